@@ -1,0 +1,36 @@
+# Tufrad: radiation-hardened 3.3 V standard cells for IHP SG13G2.
+#   make        build the whole library (every cell and view, plus reports)
+#   make test   run every gate (what .ci/run runs)
+SHELL := /bin/bash
+PYTHON311 ?= $(shell command -v python3.11 || command -v python3)
+VENV      := .venv
+PY        := $(VENV)/bin/python
+BUILD     ?= build
+JOBS      ?= $(shell nproc)
+export PDK_ROOT ?= /opt/pdk
+export PYTHONDONTWRITEBYTECODE := 1
+
+.PHONY: all venv rules template test clean
+
+all: venv rules template
+	@echo "tufrad: library built in $(BUILD)/ ; reports in reports/"
+
+venv: $(VENV)/.stamp
+$(VENV)/.stamp: requirements.txt
+	@test -n "$(PYTHON311)" || { echo "Makefile: python3.11 not found" >&2; exit 1; }
+	$(PYTHON311) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# The rule table dump, regenerated from the kit (a test compares it with the commit).
+rules: venv
+	$(PY) -m tufrad.rules tech/rules.txt
+
+template: venv
+	$(PY) -m tufrad.template
+
+test: venv
+	TUFRAD_BUILD=$(abspath $(BUILD)) $(PY) -m pytest -q -n $(JOBS) tests
+
+clean:
+	rm -rf $(BUILD) .pytest_cache

@@ -1,0 +1,38 @@
+# Tufrad
+
+Radiation-hardened standard cells for IHP SG13G2 on 3.3 V thick-oxide rows
+(`sg13_hv_nmos`, `sg13_hv_pmos`), generated in Python from hand-written CDL, for
+always-on housekeeping logic that must hold state through particle strikes.
+
+## Set-up (two commands, fresh machine)
+
+```
+make          # builds the whole library: venv, rule table, template check, cells, views, reports
+make test     # runs every gate (this is what .ci/run runs)
+```
+
+Both create `.venv` (Python 3.11) and install the pinned packages of `requirements.txt`
+themselves. The kit tools are used where they lie: `klayout`, `ngspice`, `magic`,
+`netgen`, `openroad` on PATH, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, and
+`/opt/eda/bin/python3` for the kit's `run_drc.py` / `run_lvs.py` (the environment sets
+`PDK=sky130A`; our scripts set `PDK=ihp-sg13g2` where the kit needs it).
+Build output goes to `build/` (ignored).
+
+Pinned Python packages: ortools 9.15.6755 (placer), z3-solver 4.15.4.0 (router),
+klayout 0.30.8 (same version as the `klayout` binary), pytest 9.2.0, pytest-xdist 3.8.0.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `tufrad/rules.py` | the one rule table, read from the kit's JSON files (merged as the kit's deck merges them) |
+| `tech/rules.txt` | its committed dump (a test regenerates it from the kit and compares) |
+| `tech/template.toml`, `docs/template.md` | the row template and why each value was chosen |
+| `tufrad/template.py` | loads the template and refuses an impossible one |
+| `tufrad/layers.py` | GDS layers by the kit's names, read from the kit's `sg13g2.lyp` |
+| `tech/tufrad_hardening.drc`, `docs/hardening.md` | the project's own hardening deck |
+| `tufrad/checks.py` | runs the kit's decks and the own deck, parses their reports |
+| `tests/` | the gates; `tests/cases/` inputs written by the project |
+
+Make targets: `make`, `make test`, `make rules` (regenerate the rule dump), `make
+template` (validate the template), `make clean`.

@@ -1,0 +1,36 @@
+# Own hardening rules (`tech/tufrad_hardening.drc`)
+
+A KLayout DRC deck run beside the kit's deck. Its values come from `tech/template.toml`
+through `tufrad.checks.run_own_deck`; the deck has no defaults of its own.
+
+| rule | checks | value |
+|---|---|---|
+| SENS.a | drains of each listed node pair at least this far apart, measured on drawn S/D diffusion (Activ not GatPoly) | `sensitive_drain_space` = 2.0 um |
+| SENS.b | every node named in a pair labels at least one drain (a pair that cannot be found fails) | - |
+| RING.a | tap diffusion (ntap, ptap) at least ring width wide | `ring_width` = 0.30 um |
+| RING.b | every tap is a closed ring (a polygon with a hole) | - |
+| TAP.a | every nmos Activ within the tap distance of a ptap, every pmos within it of an ntap | 10 um (0.5 x LU.a) |
+
+**How the deck knows the sensitive nodes.** The cell's hand-written CDL names the
+pairs; the generator writes a text with the node's name (layer TufradSens, 240/25, not
+a kit layer) on each drain of the node, and passes the pairs to the deck. The text only
+says which diffusion belongs to which node; the distance is measured between the
+diffusion shapes themselves, so moving a drain moves the measurement.
+
+**Why 2.0 um.** A particle track in bulk CMOS deposits charge that diffuses and is
+collected by every reverse-biased junction nearby; in 130 nm bulk processes this charge
+sharing between neighbouring devices is well documented (e.g. Amusan et al., "Charge
+collection and charge sharing in a 130 nm CMOS technology", IEEE Trans. Nucl. Sci. 53(6),
+2006; Black et al., IEEE TNS 55(6), 2008), and it decays with the distance between the
+collecting junctions. DICE-style hardening (the HLCRT latch, yan2021 in
+`../shared/references`) only works if the node pairs that must not upset together are
+not struck together. We take 2.0 um as the design value: several times the Act.b
+spacing, and a distance a 0.48 um site grid can afford inside a latch of under 1.5x the
+area of the unhardened one. The papers above are cited from memory and are not in
+`../shared/references`; the value is a design choice to be confirmed by the upset
+sweeps (issue 6), not a number taken from them.
+
+**Cases.** `tests/cases/hardening_cases.py` writes a clean case and one case per fault
+(drains too close, missing label, thin ring, broken ring, tap too far);
+`tests/test_hardening_deck.py` requires the clean one to pass and each fault to be
+flagged by exactly the rule that owns it.
