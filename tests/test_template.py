@@ -33,7 +33,7 @@ BAD = [
     (r"^tracks = 12", "tracks = 11.5", r"whole number of tracks"),
     (r"^edge_y = 2.31", "edge_y = 2.10", r"NW\.d1"),
     (r"^edge_y = 2.31", "edge_y = 2.50", r"NW\.c1"),
-    (r"^n_bottom = 0.27", "n_bottom = 0.20", r"Gat\.c \+ Gat\.b/2"),
+    (r"^n_bottom = 0.34", "n_bottom = 0.30", r"TGO\.c"),
     (r"^site_width = 0.48", "site_width = 0.30", r"Metal2 pitch"),
     (r"^m1_channel = .*", "m1_channel = [1.95, 2.20]", r"pad plus M1\.b"),
     (r"^m1_channel = .*", "m1_channel = [1.80, 2.67]", r"Cnt\.e"),

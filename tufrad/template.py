@@ -116,11 +116,14 @@ def load(path: Path | str = DEFAULT, rules: RuleTable | None = None) -> Template
     nb, nt = length("devices", "n_bottom"), length("devices", "n_top")
     pb, pt = length("devices", "p_bottom"), length("devices", "p_top")
     # Poly end caps of rows flipped about a rail face each other: half a GatPoly space each.
+    # ThickGateOx is drawn to the row edge, so a gate must also keep TGO.c to it.
     endcap = r("Gat.c") + ceil_grid(r("Gat.b") / 2, grid)
-    if nb < endcap:
-        bad(f"[devices] n_bottom {nb/1000} um < Gat.c + Gat.b/2 = {endcap/1000} um: poly end caps of flipped rows would clash")
-    if height - pt < endcap:
-        bad(f"[devices] p_top leaves {(height-pt)/1000} um to the row edge < Gat.c + Gat.b/2 = {endcap/1000} um")
+    for need_, why in ((endcap, "Gat.c + Gat.b/2 (poly end caps of flipped rows)"),
+                       (r("TGO.c"), "TGO.c (ThickGateOx ends at the row edge)")):
+        if nb < need_:
+            bad(f"[devices] n_bottom {nb/1000} um < {need_/1000} um from the row edge: {why}")
+        if height - pt < need_:
+            bad(f"[devices] p_top leaves {(height-pt)/1000} um to the row edge < {need_/1000} um: {why}")
     if not (0 < nw < height):
         bad(f"[well] edge_y {nw/1000} um is outside the row (0..{height/1000} um)")
     if nw - nt < r("NW.d1"):

@@ -12,9 +12,10 @@ thick-oxide well rules, not by the transistors:
 * NWell must enclose P+Activ in ThickGateOx by NW.c1 = 0.62 um and stay NW.d1 = 0.62 um
   from N+Activ, so 1.24 um of every row is a diffusion-free gap around the NWell edge.
   We use that gap for the gate contacts and the in-cell Metal1 channel.
-* Rows are flipped about the rails, so poly end caps of two rows face each other:
-  each band keeps Gat.c + Gat.b/2 = 0.27 um from the row edge.
-What is left is 1.42 um for nmos and 1.84 um for pmos diffusion
+* Rows are flipped about the rails, so poly end caps of two rows face each other
+  (Gat.c + Gat.b/2 = 0.27 um), and ThickGateOx is drawn to the row edge, so a gate
+  keeps TGO.c = 0.34 um to it: each band stays 0.34 um from the row edge.
+What is left is 1.35 um for nmos and 1.77 um for pmos diffusion
 (`[devices]`), enough for the x1..x4 drives as one or more fingers. 11 tracks would
 leave 1.0 + 1.4 um, too little for a pmos that matches an nmos of useful width.
 
@@ -36,7 +37,9 @@ every other Metal1 shape near it; the loader derives that spacing (`rail_space`)
 * Metal2: vertical tracks at x = 0.24 + 0.48 k; every pin shape is crossed by one.
 
 ## NWell and pSD edges
-Both at y = 2.31 um, full cell width, running to the top edge. Any two cells then abut,
+Both at y = 2.31 um, full cell width, running to the top edge. NWell goes on past the
+top edge by what NW.c1 still needs over the highest pmos (0.62 - 0.34 = 0.28 um): in a
+block that lands in the NWell of the flipped row above, and a lone row still meets NW.c1. Any two cells then abut,
 mirrored in X or not, with one continuous NWell and pSD band, and rows flipped in Y
 share NWell across the VDD rail. pSD.i1/pSD.j1 (0.40 um from a thick-oxide gate) are
 met with 0.62 um to spare.
