@@ -96,6 +96,69 @@ def run_kit_drc(gds: Path, run_dir: Path, topcell: str | None = None) -> Counter
     return total
 
 
+class LvsResult:
+    def __init__(self, match: bool, problems: list[str], run_dir: Path, devices: int):
+        self.match, self.problems, self.run_dir, self.devices = match, problems, run_dir, devices
+
+    def __repr__(self):
+        return f"LvsResult(match={self.match}, problems={self.problems[:5]})"
+
+
+def run_kit_lvs(gds: Path, cdl: Path, run_dir: Path, topcell: str) -> LvsResult:
+    """The kit's run_lvs.py.  Its exit code and its lvsdb circuit status are not
+    enough (both say yes with swapped or floating pins): we require the log's
+    "Netlists match", no error entry in the lvsdb, and that every schematic port
+    pairs with a layout net of the same name."""
+    import klayout.db as kdb
+    need_tool(KIT_PYTHON)
+    deck = kit_root() / "libs.tech/klayout/tech/lvs/run_lvs.py"
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    cmd = [KIT_PYTHON, str(deck), f"--layout={gds}", f"--netlist={cdl}", f"--run_dir={run_dir}",
+           f"--topcell={topcell}"]
+    p = subprocess.run(cmd, capture_output=True, text=True, env=kit_env())
+    log = p.stdout + p.stderr
+    (run_dir / "run_lvs.out").write_text(log)
+    problems = []
+    if "Netlists match" not in log or "don't match" in log:
+        problems.append("log: netlists do not match")
+    dbs = sorted(run_dir.glob("*.lvsdb"))
+    if not dbs:
+        return LvsResult(False, problems + [f"no lvsdb (exit {p.returncode})"], run_dir, 0)
+    text = dbs[0].read_text()
+    for m in re.finditer(r"M\(E B\('([^']*)'", text):
+        problems.append("lvsdb: " + m.group(1))
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(dbs[0]))
+    xref = lvs.xref()
+    sch = lvs.reference
+    ndev = 0
+    for cp in xref.each_circuit_pair():
+        if cp.status() != kdb.NetlistCrossReference.Match:
+            problems.append(f"circuit {topcell}: {cp.status()}")
+        for dp in xref.each_device_pair(cp):
+            ndev += 1
+            if dp.status() != kdb.NetlistCrossReference.Match:
+                problems.append(f"device {dp.first() and dp.first().expanded_name()}: {dp.status()}")
+    top = sch.circuit_by_name(topcell) or sch.circuit_by_name(topcell.upper())
+    if top is None:
+        problems.append(f"schematic has no circuit {topcell}")
+    else:
+        cp = next((c for c in xref.each_circuit_pair() if c.second() and c.second().name == top.name), None)
+        pairs = {}
+        if cp is not None:
+            for np_ in xref.each_net_pair(cp):
+                if np_.second() is not None:
+                    pairs[np_.second().name] = np_.first().name if np_.first() else None
+        for pin in top.each_pin():
+            net = top.net_for_pin(pin.id())
+            name = net.name if net else pin.name()
+            if pairs.get(name) != name:
+                problems.append(f"port {name} pairs with layout net {pairs.get(name)!r}")
+    return LvsResult(not problems, problems, run_dir, ndev)
+
+
 def main(argv: list[str]) -> int:
     import argparse
     ap = argparse.ArgumentParser(prog="tufrad.checks")

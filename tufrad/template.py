@@ -124,6 +124,8 @@ def load(path: Path | str = DEFAULT, rules: RuleTable | None = None) -> Template
             bad(f"[devices] n_bottom {nb/1000} um < {need_/1000} um from the row edge: {why}")
         if height - pt < need_:
             bad(f"[devices] p_top leaves {(height-pt)/1000} um to the row edge < {need_/1000} um: {why}")
+    if height - pt < r("pSD.i1"):
+        bad(f"[devices] p_top leaves {(height-pt)/1000} um to the row edge < pSD.i1 = {r('pSD.i1')/1000} um (pSD ends at the row edge)")
     if not (0 < nw < height):
         bad(f"[well] edge_y {nw/1000} um is outside the row (0..{height/1000} um)")
     if nw - nt < r("NW.d1"):

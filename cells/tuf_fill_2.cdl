@@ -1,0 +1,4 @@
+* Filler, 2 site(s): rails, NWell, pSD and ThickGateOx only, to keep the row continuous.
+*.PININFO VDD:P VSS:G
+.SUBCKT tuf_fill_2 VDD VSS
+.ENDS

@@ -1,0 +1,235 @@
+"""Placer: orders gate columns and diffusion shares in one n-row and one p-row with
+OR-Tools CP-SAT, minimising the cell width in sites.
+
+The row model (docs/engine.md):
+* every MOS is cut into fingers no wider than its diffusion band (folding);
+* an n-finger and a p-finger with the same gate net share a gate column (one poly);
+  the others get a column of their own (the poly stops in the channel);
+* gates sit on site centres; two neighbouring columns are 2 sites apart when each
+  row can share the diffusion between them (same net, or a row empty on one side),
+  else 3 sites (a diffusion break);
+* a cell is 3 sites wide for its first column and 2 or 3 more for each further one.
+
+CP-SAT chooses the column order (a Hamiltonian path, AddCircuit) and the source/drain
+orientation of every finger.  Node pairs whose drains must stay apart (`*.SENSITIVE`
+in the CDL) are kept at least `sens_space` apart in the model; tufrad.verify then
+re-measures them on the drawn GDS.  `exclude` holds earlier solutions the router
+could not route: each is cut off and the solver asked again.
+"""
+from __future__ import annotations
+
+import math
+import time
+from dataclasses import dataclass, field
+
+from ortools.sat.python import cp_model
+
+from .cdl import Cell, Device
+from .rules import RuleTable
+from .template import Template
+
+
+class PlaceError(Exception):
+    pass
+
+
+@dataclass
+class Finger:
+    dev: Device
+    index: int
+    w: int
+    row: str            # "n" or "p"
+
+    @property
+    def gate(self) -> str:
+        return self.dev.nets["g"]
+
+    def ends(self, flip: bool) -> tuple[str, str]:
+        """(left net, right net) of the finger's diffusion."""
+        s, d = self.dev.nets["s"], self.dev.nets["d"]
+        return (d, s) if flip else (s, d)
+
+
+@dataclass
+class Column:
+    n: Finger | None
+    p: Finger | None
+
+    @property
+    def split(self) -> bool:
+        return bool(self.n and self.p and self.n.gate != self.p.gate)
+
+    def finger(self, row: str) -> Finger | None:
+        return self.n if row == "n" else self.p
+
+
+@dataclass
+class Placement:
+    columns: list[Column]            # left to right
+    flips: list[dict[str, bool]]     # per column, per row
+    sites: list[int]                 # gate site index of each column
+    width_sites: int
+    status: str                      # "OPTIMAL" or "FEASIBLE"
+    bound_sites: int
+    seconds: float
+    key: tuple = field(default=())   # identifies the solution (for exclusion)
+
+    def ends(self, i: int, row: str) -> tuple[str, str] | None:
+        f = self.columns[i].finger(row)
+        return f.ends(self.flips[i][row]) if f else None
+
+
+def fingers(cell: Cell, tpl: Template) -> list[Finger]:
+    out = []
+    for d in cell.devices:
+        if d.kind not in ("n", "p"):
+            continue
+        band = (tpl.n_top - tpl.n_bottom) if d.kind == "n" else (tpl.p_top - tpl.p_bottom)
+        nf = max(d.ng, math.ceil(d.w / band))
+        while d.w % nf or (d.w // nf) % 5:
+            nf += 1
+            if nf > 64:
+                raise PlaceError(f"{cell.path}:{d.line}: {d.name}: w={d.w} nm cannot be split into on-grid fingers")
+        out += [Finger(d, i, d.w // nf, d.kind) for i in range(nf)]
+    return out
+
+
+def columns(fs: list[Finger]) -> list[Column]:
+    """Pair n- and p-fingers that share a gate net (one poly across the channel).
+    A cross-coupled n/p pair (each gate on the other's diffusion, as in a tie) shares
+    a split-gate column (the n poly stops at the lower channel track, the p poly at
+    the upper); what remains stands alone."""
+    ns = [f for f in fs if f.row == "n"]
+    ps = [f for f in fs if f.row == "p"]
+    cols, lone_n = [], []
+    for f in ns:
+        mate = next((p for p in ps if p.gate == f.gate), None)
+        if mate:
+            ps.remove(mate)
+            cols.append(Column(f, mate))
+        else:
+            lone_n.append(f)
+    for f in list(lone_n):
+        sd = lambda g: {g.dev.nets["s"], g.dev.nets["d"]}
+        mate = next((p for p in ps if f.gate in sd(p) and p.gate in sd(f)), None)
+        if mate:
+            ps.remove(mate)
+            lone_n.remove(f)
+            cols.append(Column(f, mate))
+    cols += [Column(f, None) for f in lone_n] + [Column(None, p) for p in ps]
+    return cols
+
+
+def place(cell: Cell, tpl: Template, rules: RuleTable, exclude: list[tuple] = (),
+          time_limit: float = 20.0) -> Placement:
+    cols = columns(fingers(cell, tpl))
+    if not cols:
+        raise PlaceError(f"{cell.path}: {cell.name} has no transistors to place")
+    C = len(cols)
+    m = cp_model.CpModel()
+    flip = [{r: m.NewBoolVar(f"f{i}{r}") for r in "np"} for i in range(C)]
+    # node 0 is the row's left end; arc 0->i: column i first, i->0: column i last
+    arcs, lit = [], {}
+    for i in range(C + 1):
+        for j in range(C + 1):
+            if i != j:
+                v = m.NewBoolVar(f"a{i}_{j}")
+                lit[i, j] = v
+                arcs.append((i, j, v))
+    if C == 1:
+        m.Add(lit[0, 1] == 1)
+        m.Add(lit[1, 0] == 1)
+    else:
+        m.AddCircuit(arcs)
+    # symmetry: a finger with source == drain has one orientation; identical columns
+    # keep their given order (otherwise every permutation is a "new" placement)
+    sig = []
+    for i, c in enumerate(cols):
+        for r in "np":
+            f = c.finger(r)
+            if not f or f.ends(False)[0] == f.ends(False)[1]:
+                m.Add(flip[i][r] == 0)
+        sig.append(tuple((f.dev.nets["g"], tuple(sorted((f.dev.nets["s"], f.dev.nets["d"]))), f.w, f.dev.l)
+                         if f else None for f in (c.n, c.p)))
+    brk = {}
+    for i in range(C):
+        for j in range(C):
+            if i == j:
+                continue
+            b = m.NewBoolVar(f"b{i}_{j}")
+            brk[i, j] = b
+            m.AddImplication(b, lit[i + 1, j + 1])
+            for r in "np":
+                fi, fj = cols[i].finger(r), cols[j].finger(r)
+                if not fi or not fj:
+                    continue
+                for a in (False, True):
+                    for c in (False, True):
+                        if fi.ends(a)[1] != fj.ends(c)[0]:
+                            # arc i->j with these orientations forces a diffusion break
+                            m.AddBoolOr([lit[i + 1, j + 1].Not(),
+                                         flip[i][r] if not a else flip[i][r].Not(),
+                                         flip[j][r] if not c else flip[j][r].Not(), b])
+    # x: gate site index of each column
+    maxx = 1 + 3 * C
+    x = [m.NewIntVar(1, maxx, f"x{i}") for i in range(C)]
+    for i in range(C):
+        m.Add(x[i] == 1).OnlyEnforceIf(lit[0, i + 1])
+        for j in range(C):
+            if i != j:
+                m.Add(x[j] == x[i] + 2 + brk[i, j]).OnlyEnforceIf(lit[i + 1, j + 1])
+    for i in range(C):
+        for j in range(i + 1, C):
+            if sig[i] == sig[j]:
+                m.Add(x[i] < x[j])
+    last = m.NewIntVar(1, maxx, "last")
+    m.AddMaxEquality(last, x)
+    # sensitive pairs: diffusion of a column reaches 1 site either side of its gate
+    site = tpl.site
+    for a, b in cell.sensitive:
+        need = math.ceil((tpl.sens_space + 2 * site) / site)
+        ca = [i for i, c in enumerate(cols) for r in "np" if c.finger(r) and a in (c.finger(r).dev.nets["s"], c.finger(r).dev.nets["d"])]
+        cb = [i for i, c in enumerate(cols) for r in "np" if c.finger(r) and b in (c.finger(r).dev.nets["s"], c.finger(r).dev.nets["d"])]
+        for i in set(ca):
+            for j in set(cb):
+                if i == j:
+                    raise PlaceError(f"{cell.path}: sensitive nodes {a} and {b} are drains of one column: cannot separate")
+                d = m.NewIntVar(0, maxx, f"d{a}{b}{i}{j}")
+                m.AddAbsEquality(d, x[i] - x[j])
+                m.Add(d >= need)
+    for key in exclude:
+        m.AddBoolOr([lit[k].Not() if isinstance(k, tuple) else
+                     (flip[k // 2]["np"[k % 2]].Not() if val else flip[k // 2]["np"[k % 2]])
+                     for k, val in key])
+    m.Minimize(last)
+    solver = cp_model.CpSolver()
+    solver.parameters.max_time_in_seconds = time_limit
+    solver.parameters.num_workers = 1          # deterministic; `make -j` parallelises cells
+    solver.parameters.random_seed = 1
+    t0 = time.monotonic()
+    st = solver.Solve(m)
+    dt = time.monotonic() - t0
+    if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        raise PlaceError(f"{cell.path}: no placement of {cell.name} ({solver.StatusName(st)})"
+                         + (" after excluding unroutable ones" if exclude else ""))
+    order = [0]
+    nxt = {i: j for (i, j), v in lit.items() if solver.Value(v)}
+    seq = []
+    cur = nxt[0]
+    while cur != 0:
+        seq.append(cur - 1)
+        cur = nxt[cur]
+    key = tuple(((i, j), True) for (i, j), v in lit.items() if solver.Value(v))
+    key += tuple((2 * i + k, bool(solver.Value(flip[i]["np"[k]])))
+                 for i in range(C) for k in (0, 1) if cols[i].finger("np"[k]))
+    sites = [solver.Value(x[i]) for i in seq]
+    return Placement(
+        columns=[cols[i] for i in seq],
+        flips=[{r: bool(solver.Value(flip[i][r])) for r in "np"} for i in seq],
+        sites=sites,
+        width_sites=max(sites) + 2,
+        status=solver.StatusName(st),
+        bound_sites=int(round(solver.BestObjectiveBound())) + 2,
+        seconds=dt,
+        key=key,
+    )

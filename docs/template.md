@@ -15,7 +15,8 @@ thick-oxide well rules, not by the transistors:
 * Rows are flipped about the rails, so poly end caps of two rows face each other
   (Gat.c + Gat.b/2 = 0.27 um), and ThickGateOx is drawn to the row edge, so a gate
   keeps TGO.c = 0.34 um to it: each band stays 0.34 um from the row edge.
-What is left is 1.35 um for nmos and 1.77 um for pmos diffusion
+pSD ends at the row edge too, so the top pmos gate keeps pSD.i1 = 0.40 um to it.
+What is left is 1.35 um for nmos and 1.71 um for pmos diffusion
 (`[devices]`), enough for the x1..x4 drives as one or more fingers. 11 tracks would
 leave 1.0 + 1.4 um, too little for a pmos that matches an nmos of useful width.
 
@@ -38,7 +39,7 @@ every other Metal1 shape near it; the loader derives that spacing (`rail_space`)
 
 ## NWell and pSD edges
 Both at y = 2.31 um, full cell width, running to the top edge. NWell goes on past the
-top edge by what NW.c1 still needs over the highest pmos (0.62 - 0.34 = 0.28 um): in a
+top edge by what NW.c1 still needs over the highest pmos (0.62 - 0.40 = 0.22 um): in a
 block that lands in the NWell of the flipped row above, and a lone row still meets NW.c1. Any two cells then abut,
 mirrored in X or not, with one continuous NWell and pSD band, and rows flipped in Y
 share NWell across the VDD rail. pSD.i1/pSD.j1 (0.40 um from a thick-oxide gate) are
