@@ -10,10 +10,14 @@ JOBS      ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all venv rules template test clean
+.PHONY: all lib venv rules template test drc lvs clean
 
-all: venv rules template
-	@echo "tufrad: library built in $(BUILD)/ ; reports in reports/"
+all: venv rules template lib
+	@echo "tufrad: library built in $(BUILD)/ ; LEF in lef/ ; reports in reports/"
+
+# Every cell and view, signed off (kit DRC, kit LVS, own deck, XOR), reports/cells.md.
+lib: venv
+	$(PY) -m tufrad.build --jobs $(JOBS) --out $(BUILD) --lef lef/tufrad.lef
 
 venv: $(VENV)/.stamp
 $(VENV)/.stamp: requirements.txt
@@ -31,6 +35,12 @@ template: venv
 
 test: venv
 	TUFRAD_BUILD=$(abspath $(BUILD)) $(PY) -m pytest -q -n $(JOBS) tests
+
+# The kit's DRC / LVS gates alone (with their planted faults).
+drc: venv
+	TUFRAD_BUILD=$(abspath $(BUILD)) $(PY) -m pytest -q -n $(JOBS) tests -k "drc or own_deck"
+lvs: venv
+	TUFRAD_BUILD=$(abspath $(BUILD)) $(PY) -m pytest -q -n $(JOBS) tests -k "lvs or physical"
 
 clean:
 	rm -rf $(BUILD) .pytest_cache

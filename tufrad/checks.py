@@ -60,6 +60,8 @@ def run_own_deck(gds: Path, out_dir: Path, pairs: list[tuple[str, str]] = (),
     """The project's hardening deck on one GDS; returns violations per rule."""
     tpl = tpl or load_template()
     klayout = need_tool("klayout")
+    out_dir = Path(out_dir).resolve()
+    gds = Path(gds).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
     report = out_dir / (Path(gds).stem + ".own.lyrdb")
     report.unlink(missing_ok=True)
@@ -79,6 +81,7 @@ def run_kit_drc(gds: Path, run_dir: Path, topcell: str | None = None) -> Counter
     """The kit's run_drc.py --no_density (deep mode); returns violations per rule."""
     need_tool(KIT_PYTHON)
     deck = kit_root() / "libs.tech/klayout/tech/drc/run_drc.py"
+    gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
@@ -112,6 +115,7 @@ def run_kit_lvs(gds: Path, cdl: Path, run_dir: Path, topcell: str) -> LvsResult:
     import klayout.db as kdb
     need_tool(KIT_PYTHON)
     deck = kit_root() / "libs.tech/klayout/tech/lvs/run_lvs.py"
+    gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
@@ -157,6 +161,59 @@ def run_kit_lvs(gds: Path, cdl: Path, run_dir: Path, topcell: str) -> LvsResult:
             if pairs.get(name) != name:
                 problems.append(f"port {name} pairs with layout net {pairs.get(name)!r}")
     return LvsResult(not problems, problems, run_dir, ndev)
+
+
+def physical_only(gds: Path, name: str, kind: str, vdd: str = "VDD", vss: str = "VSS") -> list[str]:
+    """Cells with no devices get no LVS verdict, so they are checked here: no gate
+    anywhere; a fill has no diffusion or contact at all; a tap's p+ diffusion (ptap)
+    is connected to the VSS rail and its n+ diffusion in NWell (ntap) to VDD, traced
+    through Cont and Metal1 on the drawn layout."""
+    import klayout.db as kdb
+    from .layers import layer
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(name)
+    li = lambda n, p="drawing": ly.layer(*layer(n, p))
+    reg = lambda n, p="drawing": kdb.Region(top.begin_shapes_rec(li(n, p)))
+    activ, poly, nwell, psd = reg("Activ"), reg("GatPoly"), reg("NWell"), reg("pSD")
+    problems = []
+    if not (activ & poly).is_empty():
+        problems.append(f"{name}: has a gate (Activ under GatPoly)")
+    if kind == "fill":
+        if not activ.is_empty() or not reg("Cont").is_empty():
+            problems.append(f"{name}: a fill cell has diffusion or contacts")
+        return problems
+    ntap = (activ & nwell) - psd
+    ptap = (activ & psd) - nwell
+    if not (activ - ntap - ptap).is_empty():
+        problems.append(f"{name}: diffusion that is neither ntap nor ptap")
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
+    lay = {k: l2n.make_layer(li(k), k) for k in ("Cont", "Metal1")}
+    nt = l2n.make_polygon_layer(li("Activ"), "activ")
+    t = l2n.make_text_layer(li("Metal1", "text"), "m1t")
+    l2n.connect(nt)
+    l2n.connect(lay["Cont"])
+    l2n.connect(lay["Metal1"])
+    l2n.connect(nt, lay["Cont"])
+    l2n.connect(lay["Cont"], lay["Metal1"])
+    l2n.connect(lay["Metal1"], t)
+    l2n.extract_netlist()
+    circ = l2n.netlist().circuit_by_name(name)
+    for region, want, what in ((ptap, vss, "ptap"), (ntap, vdd, "ntap")):
+        if region.is_empty():
+            problems.append(f"{name}: no {what}")
+            continue
+        ok = False
+        for net in circ.each_net():
+            shapes = l2n.shapes_of_net(net, nt, True)
+            if not (shapes & region).is_empty():
+                ok = net.name == want
+                if not ok:
+                    problems.append(f"{name}: {what} is on net {net.name!r}, not {want}")
+                break
+        if not ok and not any(want in p for p in problems):
+            problems.append(f"{name}: {what} reaches no net")
+    return problems
 
 
 def main(argv: list[str]) -> int:

@@ -115,7 +115,7 @@ def draw_logic(ly: db.Layout, cell: Cell, pl: Placement, rt: Routing, tpl: Templ
     for net, rects in rt.m1.items():
         for b in rects:
             cv.box("Metal1", *b)
-            if net in cell.ports and net not in (vdd, vss):
+            if net in cell.ports:
                 cv.box("M1pin", *b)
     for net, (x, y) in rt.access.items():
         cv.text("M1text", net, x, y)

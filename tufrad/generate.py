@@ -6,6 +6,7 @@ routing -> GDS.  An unroutable placement is excluded and the placer asked again.
 from __future__ import annotations
 
 import json
+import os
 import sys
 import time
 import tomllib
@@ -91,7 +92,7 @@ def write_cell(name: str, out: Path) -> Result:
     ly = draw.new_layout()
     res = generate(name, ly)
     out.mkdir(parents=True, exist_ok=True)
-    tmp = out / f".{name}.tmp.gds"
+    tmp = out / f".{name}.{os.getpid()}.tmp.gds"
     ly.write(str(tmp))
     tmp.replace(out / f"{name}.gds")
     (out / f"{name}.json").write_text(json.dumps(res.__dict__) + "\n")

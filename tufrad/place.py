@@ -79,6 +79,14 @@ class Placement:
         return f.ends(self.flips[i][row]) if f else None
 
 
+def reach(cell: Cell, rules: RuleTable) -> tuple[int, int]:
+    """(gate centre to edge contact centre, gate centre to diffusion end) in nm."""
+    from .template import ceil_grid
+    lmax = max(d.l for d in cell.devices if d.kind in "np")
+    off = ceil_grid(lmax / 2 + rules.nm("Cnt.f") + rules.nm("Cnt.a") / 2, rules.grid_nm)
+    return off, off + rules.nm("Cnt.a") // 2 + rules.nm("Cnt.c")
+
+
 def fingers(cell: Cell, tpl: Template) -> list[Finger]:
     out = []
     for d in cell.devices:
@@ -151,14 +159,23 @@ def place(cell: Cell, tpl: Template, rules: RuleTable, exclude: list[tuple] = ()
                 m.Add(flip[i][r] == 0)
         sig.append(tuple((f.dev.nets["g"], tuple(sorted((f.dev.nets["s"], f.dev.nets["d"]))), f.w, f.dev.l)
                          if f else None for f in (c.n, c.p)))
-    brk = {}
+    # gap[i, j]: extra sites between columns i and j beyond the 2 of a shared
+    # diffusion; at least 1 (a diffusion break) where the rows cannot share
+    site = tpl.site
+    _, rch = reach(cell, rules)
+    sens_sites = math.ceil((tpl.sens_space + 2 * rch) / site) if cell.sensitive else 0
+    maxgap = max(1, sens_sites)
+    brk, isbrk = {}, {}
     for i in range(C):
         for j in range(C):
             if i == j:
                 continue
+            g = m.NewIntVar(0, maxgap, f"g{i}_{j}")
             b = m.NewBoolVar(f"b{i}_{j}")
-            brk[i, j] = b
+            brk[i, j], isbrk[i, j] = g, b
+            m.Add(g >= 1).OnlyEnforceIf(b)
             m.AddImplication(b, lit[i + 1, j + 1])
+            m.Add(g == 0).OnlyEnforceIf(lit[i + 1, j + 1].Not())
             for r in "np":
                 fi, fj = cols[i].finger(r), cols[j].finger(r)
                 if not fi or not fj:
@@ -169,9 +186,9 @@ def place(cell: Cell, tpl: Template, rules: RuleTable, exclude: list[tuple] = ()
                             # arc i->j with these orientations forces a diffusion break
                             m.AddBoolOr([lit[i + 1, j + 1].Not(),
                                          flip[i][r] if not a else flip[i][r].Not(),
-                                         flip[j][r] if not c else flip[j][r].Not(), b])
+                                         flip[j][r] if not c else flip[j][r].Not(), isbrk[i, j]])
     # x: gate site index of each column
-    maxx = 1 + 3 * C
+    maxx = 1 + (2 + maxgap) * C
     x = [m.NewIntVar(1, maxx, f"x{i}") for i in range(C)]
     for i in range(C):
         m.Add(x[i] == 1).OnlyEnforceIf(lit[0, i + 1])
@@ -184,10 +201,10 @@ def place(cell: Cell, tpl: Template, rules: RuleTable, exclude: list[tuple] = ()
                 m.Add(x[i] < x[j])
     last = m.NewIntVar(1, maxx, "last")
     m.AddMaxEquality(last, x)
-    # sensitive pairs: diffusion of a column reaches 1 site either side of its gate
-    site = tpl.site
+    # sensitive pairs: a column's diffusion reaches `rch` either side of its gate,
+    # so gates sens_sites apart keep any two of their drains sens_space apart
     for a, b in cell.sensitive:
-        need = math.ceil((tpl.sens_space + 2 * site) / site)
+        need = sens_sites
         ca = [i for i, c in enumerate(cols) for r in "np" if c.finger(r) and a in (c.finger(r).dev.nets["s"], c.finger(r).dev.nets["d"])]
         cb = [i for i, c in enumerate(cols) for r in "np" if c.finger(r) and b in (c.finger(r).dev.nets["s"], c.finger(r).dev.nets["d"])]
         for i in set(ca):

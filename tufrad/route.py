@@ -64,11 +64,9 @@ class Routing:
 
 
 def slots_of(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> tuple[list[Slot], int, int]:
-    lmax = max(d.l for d in cell.devices if d.kind in "np")
-    g = rules.grid_nm
-    off = ceil_grid(lmax / 2 + rules.nm("Cnt.f") + rules.nm("Cnt.a") / 2, g)
-    reach = off + rules.nm("Cnt.a") // 2 + rules.nm("Cnt.c")
-    if tpl.gate_x(1) - reach < ceil_grid(rules.nm("Act.b") / 2, g):
+    from .place import reach as diffusion_reach
+    off, reach = diffusion_reach(cell, rules)
+    if tpl.gate_x(1) - reach < ceil_grid(rules.nm("Act.b") / 2, rules.grid_nm):
         raise Unroutable("edge diffusion would break Act.b with the neighbour cell")
     slots: list[Slot] = []
     for r in "np":

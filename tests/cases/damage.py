@@ -1,0 +1,112 @@
+"""Damaged copies of real cells, made at test time from the generated GDS, each
+planting one fault that a gate must catch."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as db
+
+from tufrad.layers import TUFRAD_SENS, layer
+
+
+def _load(gds: Path):
+    ly = db.Layout()
+    ly.read(str(gds))
+    return ly
+
+
+def _li(ly, name, purpose="drawing"):
+    return ly.layer(*layer(name, purpose))
+
+
+def remove_only_contact(gds: Path, cell: str, net: str, out: Path) -> Path:
+    """Delete the contact under the Metal1 pad labelled `net` (a gate pad has one)."""
+    ly = _load(gds)
+    c = ly.cell(cell)
+    label = next(t for t in c.shapes(_li(ly, "Metal1", "text")).each() if t.text_string == net)
+    pos = label.text_pos
+    conts = c.shapes(_li(ly, "Cont"))
+    victim = min((s for s in conts.each()), key=lambda s: s.box.center().distance(db.Point(pos.x, pos.y)))
+    conts.erase(victim)
+    ly.write(str(out))
+    return out
+
+
+def swap_labels(gds: Path, cell: str, a: str, b: str, out: Path) -> Path:
+    ly = _load(gds)
+    c = ly.cell(cell)
+    for s in c.shapes(_li(ly, "Metal1", "text")).each():
+        if s.text_string == a:
+            s.text_string = b
+        elif s.text_string == b:
+            s.text_string = a
+    ly.write(str(out))
+    return out
+
+
+def cut_metal1_space(gds: Path, cell: str, space_nm: int, out: Path) -> Path:
+    """Widen one Metal1 box toward its nearest neighbour until the gap is `space_nm`."""
+    ly = _load(gds)
+    c = ly.cell(cell)
+    shapes = c.shapes(_li(ly, "Metal1"))
+    boxes = [s for s in shapes.each() if s.is_box()]
+    best = None
+    for s in boxes:
+        for t in boxes:
+            a, b = s.box, t.box
+            if a.top <= b.bottom or b.top <= a.bottom or a.right >= b.left:
+                continue  # only a pair side by side, a left of b
+            gap = b.left - a.right
+            if db.Region(a).interacting(db.Region(b)).count():
+                continue
+            if best is None or gap < best[0]:
+                best = (gap, s, a)
+    gap, s, a = best
+    s.box = db.Box(a.left, a.bottom, a.right + gap - space_nm, a.top)
+    ly.write(str(out))
+    return out
+
+
+def shift_right_half(gds: Path, cell: str, dx_nm: int, out: Path) -> Path:
+    """Move every device shape right of the cell's middle left by dx (drains closer)."""
+    ly = _load(gds)
+    c = ly.cell(cell)
+    mid = c.bbox().center().x
+    for name, purpose in (("Activ", "drawing"), ("GatPoly", "drawing"), ("Cont", "drawing")):
+        sh = c.shapes(_li(ly, name, purpose))
+        for s in list(sh.each()):
+            if s.bbox().left > mid:
+                s.transform(db.Trans(-dx_nm, 0))
+    sens = c.shapes(ly.layer(*TUFRAD_SENS))
+    for s in list(sens.each()):
+        if s.bbox().left > mid:
+            s.transform(db.Trans(-dx_nm, 0))
+    m1 = c.shapes(_li(ly, "Metal1"))
+    for s in list(m1.each()):
+        b = s.bbox()
+        if b.left > mid and b.height() < 4000:
+            s.transform(db.Trans(-dx_nm, 0))
+    ly.write(str(out))
+    return out
+
+
+def add_gate_to_fill(gds: Path, cell: str, out: Path) -> Path:
+    ly = _load(gds)
+    c = ly.cell(cell)
+    c.shapes(_li(ly, "Activ")).insert(db.Box(100, 1000, 400, 1500))
+    c.shapes(_li(ly, "GatPoly")).insert(db.Box(200, 800, 300, 1700))
+    ly.write(str(out))
+    return out
+
+
+def cut_tap_contacts(gds: Path, cell: str, out: Path) -> Path:
+    """Remove every contact of the ntap ring: the ring no longer reaches VDD."""
+    ly = _load(gds)
+    c = ly.cell(cell)
+    conts = c.shapes(_li(ly, "Cont"))
+    mid = c.bbox().center().y
+    for s in list(conts.each()):
+        if s.bbox().bottom > mid:
+            conts.erase(s)
+    ly.write(str(out))
+    return out

@@ -1,0 +1,141 @@
+"""The first cells, rebuilt from source and signed off with the kit's own decks,
+and damaged copies that each gate must catch."""
+import json
+import os
+from pathlib import Path
+
+import pytest
+
+from tests.cases import damage
+from tufrad import arrays, checks, xor
+from tufrad.build import build
+from tufrad.generate import CELLS, library
+from tufrad.rules import kit_root
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="session")
+def lib(build_dir):
+    """One build per test run, shared by the xdist workers (the first builds, the
+    others wait on the lock and read its sign-off)."""
+    import fcntl
+    out = build_dir / "lib"
+    run = os.environ.get("PYTEST_XDIST_TESTRUNUID", str(os.getpid()))
+    with open(build_dir / "lib.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = out / f"done-{run}"
+        if not done.exists():
+            rc = build(out, int(os.environ.get("TUFRAD_JOBS", os.cpu_count())), None, report=False)
+            done.write_text(str(rc))
+        rc = int(done.read_text())
+    return out, rc, json.loads((out / "signoff.json").read_text())
+
+
+def test_every_cell_built(lib):
+    out, _, s = lib
+    assert {r["cell"] for r in s["rows"]} == set(library())
+    for n in library():
+        assert (out / "gds" / f"{n}.gds").is_file()
+
+
+def test_kit_drc_between_taps_and_abutment(lib):
+    _, _, s = lib
+    assert s["drc_between_taps"] == {}, s["drc_between_taps"]
+    assert s["drc_abutment"] == {}, s["drc_abutment"]
+
+
+def test_kit_lvs_every_cell_with_devices(lib):
+    _, _, s = lib
+    with_devices = [n for n, spec in library().items() if spec["kind"] in ("logic", "antenna")]
+    assert sorted(s["lvs"]) == sorted(with_devices)
+    bad = {n: v for n, v in s["lvs"].items() if not v[0]}
+    assert not bad, bad
+
+
+def test_physical_only_cells(lib):
+    _, _, s = lib
+    assert all(not v for v in s["physical"].values()), s["physical"]
+
+
+def test_own_deck_on_abutment(lib):
+    _, _, s = lib
+    assert s["own"] == {}, s["own"]
+
+
+def test_no_cell_equals_a_kit_cell(lib):
+    _, rc, s = lib
+    assert all(not v for v in s["xor"].values()), s["xor"]
+    assert rc == 0
+
+
+def test_committed_lef_equals_regenerated(lib):
+    out, _, _ = lib
+    assert (ROOT / "lef" / "tufrad.lef").read_text() == (out / "lef" / "tufrad.lef").read_text(), \
+        "lef/tufrad.lef differs from the build: run `make`"
+
+
+def test_placer_widths_proven(lib):
+    _, _, s = lib
+    for r in s["rows"]:
+        assert r["placer"].startswith(("optimal", "fixed")), r
+
+
+# ---- damaged copies -------------------------------------------------------
+
+def _lvs(lib, gds, name, tag):
+    out, _, _ = lib
+    row = arrays.lvs_wrap(name, gds, out / "gds" / "tuf_tap.gds", out / "damage" / f"{tag}.row.gds")
+    return checks.run_kit_lvs(row, CELLS / f"{name}.cdl", out / "damage" / tag, name)
+
+
+def test_lvs_catches_removed_contact(lib):
+    out, _, _ = lib
+    (out / "damage").mkdir(exist_ok=True)
+    g = damage.remove_only_contact(out / "gds" / "tuf_nand2_1.gds", "tuf_nand2_1", "A",
+                                   out / "damage" / "nocont.gds")
+    r = _lvs(lib, g, "tuf_nand2_1", "nocont")
+    assert not r.match, r
+
+
+def test_lvs_catches_swapped_nand2_inputs(lib):
+    out, _, _ = lib
+    (out / "damage").mkdir(exist_ok=True)
+    g = damage.swap_labels(out / "gds" / "tuf_nand2_1.gds", "tuf_nand2_1", "A", "B",
+                           out / "damage" / "swap.gds")
+    r = _lvs(lib, g, "tuf_nand2_1", "swap")
+    assert not r.match, r
+    assert any("port" in p for p in r.problems), r.problems
+
+
+def test_drc_catches_spacing_cut(lib):
+    out, _, _ = lib
+    d = out / "damage" / "space"
+    d.mkdir(parents=True, exist_ok=True)
+    damage.cut_metal1_space(out / "gds" / "tuf_nand2_1.gds", "tuf_nand2_1", 150, d / "tuf_nand2_1.gds")
+    (d / "tuf_tap.gds").write_bytes((out / "gds" / "tuf_tap.gds").read_bytes())
+    g = arrays.between_taps(["tuf_nand2_1"], d, d / "row.gds")
+    counts = checks.run_kit_drc(g, d / "drc")
+    assert counts.get("M1.b", 0) > 0, dict(counts)
+
+
+def test_xor_catches_a_kit_cell(build_dir):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(kit_root() / xor.KIT_GDS[0]))
+    out = db.Layout()
+    out.create_cell("tuf_fake").copy_tree(ly.cell("sg13g2_nor2_1"))
+    p = build_dir / "tuf_fake.gds"
+    out.write(str(p))
+    assert xor.equal_kit_cells(p, "tuf_fake") == ["sg13g2_nor2_1"]
+
+
+def test_physical_check_catches_damage(lib):
+    out, _, _ = lib
+    d = out / "damage"
+    d.mkdir(exist_ok=True)
+    g = damage.add_gate_to_fill(out / "gds" / "tuf_fill_4.gds", "tuf_fill_4", d / "fill.gds")
+    assert checks.physical_only(g, "tuf_fill_4", "fill")
+    g = damage.cut_tap_contacts(out / "gds" / "tuf_tap.gds", "tuf_tap", d / "tap.gds")
+    probs = checks.physical_only(g, "tuf_tap", "tap")
+    assert any("ntap" in p for p in probs), probs
