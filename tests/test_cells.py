@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from tests.cases import damage
-from tufrad import arrays, checks, xor
+from tufrad import arrays, checks, lef, xor
 from tufrad.build import build
 from tufrad.generate import CELLS, library
 from tufrad.rules import kit_root
@@ -139,3 +139,21 @@ def test_physical_check_catches_damage(lib):
     g = damage.cut_tap_contacts(out / "gds" / "tuf_tap.gds", "tuf_tap", d / "tap.gds")
     probs = checks.physical_only(g, "tuf_tap", "tap")
     assert any("ntap" in p for p in probs), probs
+
+
+def test_lef_pins_lie_on_drawn_pins(lib):
+    out, _, _ = lib
+    assert lef.check_against_gds((ROOT / "lef" / "tufrad.lef").read_text(), out / "gds") == []
+
+
+def test_lef_gate_catches_moved_pin(lib):
+    """A LEF copy with pin A of the inverter moved one site is caught, by the text
+    comparison and by the check against the drawn pin shapes."""
+    out, _, _ = lib
+    text = (ROOT / "lef" / "tufrad.lef").read_text()
+    old = "  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    ANTENNAGATEAREA 0.9250 ;\n    PORT\n      LAYER Metal1 ;\n        RECT 0.57 1.8 0.87 2.1 ;"
+    assert old in text
+    moved = text.replace(old, old.replace("RECT 0.57 1.8 0.87 2.1", "RECT 1.05 1.8 1.35 2.1"), 1)
+    assert moved != (out / "lef" / "tufrad.lef").read_text()
+    probs = lef.check_against_gds(moved, out / "gds")
+    assert any("tuf_inv_1: pin A" in p for p in probs), probs

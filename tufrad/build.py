@@ -79,6 +79,8 @@ def build(out: Path, jobs: int, lef_out: Path | None, report: bool = True) -> in
     if lef_out:
         lef_out.parent.mkdir(parents=True, exist_ok=True)
         lef_out.write_text(text)
+    lef_probs = lef.check_against_gds(text, out / "gds")
+    log(f"  LEF pins against the drawn pin shapes: {len(lef_probs)} problems {lef_probs[:3] or ''}")
     bt = arrays.between_taps(names, out / "gds", out / "between_taps.gds")
     ab = arrays.abutment(names, out / "gds", out / "abutment.gds")
 
@@ -146,7 +148,7 @@ def build(out: Path, jobs: int, lef_out: Path | None, report: bool = True) -> in
     (out / "signoff.json").write_text(json.dumps({"rows": rows, "drc_between_taps": drc_bt, "drc_abutment": drc_ab, "own": dict(own), "lvs": {k: [v[0], v[1], v[2]] for k, v in lvs.items()}, "physical": phys, "sensitive": sens, "xor": same}, indent=1))
     bad = (sum(drc_bt.values()) + sum(drc_ab.values()) + sum(own.values())
            + sum(not v[0] for v in lvs.values()) + sum(bool(v) for v in phys.values())
-           + sum(bool(v) for v in sens.values()) + sum(bool(v) for v in same.values()))
+           + sum(bool(v) for v in sens.values()) + sum(bool(v) for v in same.values()) + len(lef_probs))
     log(f"library built and signed off in {total:.0f} s: {'all clean' if not bad else f'{bad} FAILURES'}")
     return 1 if bad else 0
 

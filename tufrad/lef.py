@@ -114,3 +114,38 @@ def main(argv: list[str]) -> int:
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))
+
+
+def check_against_gds(lef_text: str, gds_dir: Path) -> list[str]:
+    """Every LEF pin rectangle must lie on the drawn Metal1 of its cell and touch the
+    Metal1.pin shape labelled with the pin's name; SIZE must equal the boundary."""
+    import re
+    problems = []
+    for m in re.finditer(r"MACRO (\S+)\n(.*?)\nEND \1\n", lef_text, re.S):
+        name, body = m.group(1), m.group(2)
+        gds = gds_dir / f"{name}.gds"
+        if not gds.is_file():
+            problems.append(f"{name}: no GDS")
+            continue
+        ly = db.Layout()
+        ly.read(str(gds))
+        top = ly.cell(name)
+        li = lambda n, p="drawing": ly.layer(*layer(n, p))
+        m1 = db.Region(top.begin_shapes_rec(li("Metal1"))).merged()
+        pins = db.Region(top.begin_shapes_rec(li("Metal1", "pin"))).merged()
+        texts = list(db.Texts(top.begin_shapes_rec(li("Metal1", "text"))).each())
+        bnd = db.Region(top.begin_shapes_rec(li("prBoundary", "boundary"))).bbox()
+        size = re.search(r"SIZE ([\d.]+) BY ([\d.]+)", body)
+        if not size or (round(float(size.group(1)) * 1000), round(float(size.group(2)) * 1000)) != (bnd.width(), bnd.height()):
+            problems.append(f"{name}: SIZE differs from the GDS boundary")
+        for pm in re.finditer(r"  PIN (\S+)\n(.*?)\n  END \1", body, re.S):
+            pin = pm.group(1)
+            own = db.Region()
+            for poly in pins.each():
+                if any(poly.bbox().contains(t.position()) for t in texts if t.string == pin):
+                    own.insert(poly)
+            for r in re.finditer(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", pm.group(2)):
+                b = db.Box(*(round(float(v) * 1000) for v in r.groups()))
+                if not (db.Region(b) - m1).is_empty() or not (db.Region(b) - own).is_empty():
+                    problems.append(f"{name}: pin {pin} rectangle {r.group(0)} is off its drawn pin shape")
+    return problems

@@ -32,7 +32,17 @@ klayout 0.30.8 (same version as the `klayout` binary), pytest 9.2.0, pytest-xdis
 | `tufrad/layers.py` | GDS layers by the kit's names, read from the kit's `sg13g2.lyp` |
 | `tech/tufrad_hardening.drc`, `docs/hardening.md` | the project's own hardening deck |
 | `tufrad/checks.py` | runs the kit's decks and the own deck, parses their reports |
+| `cells/<cell>.cdl`, `cells/library.toml` | the hand-written schematics and the short per-cell spec |
+| `tufrad/cdl.py`, `place.py`, `route.py`, `draw.py`, `lef.py` | CDL reader, CP-SAT placer, z3 router, GDS and LEF emitters (docs/engine.md) |
+| `tufrad/verify.py`, `xor.py`, `arrays.py` | sensitive spacings re-measured on the GDS, XOR against the kit, DRC/LVS test layouts |
+| `tufrad/build.py` | builds and signs off the whole library, writes `lef/tufrad.lef` and `reports/cells.md` |
+| `lef/tufrad.lef` | committed LEF (a test requires it to equal the build's) |
+| `reports/cells.md` | per cell: sites, area, placer status, DRC, LVS, ratio to the kit's cell |
 | `tests/` | the gates; `tests/cases/` inputs written by the project |
 
-Make targets: `make`, `make test`, `make rules` (regenerate the rule dump), `make
-template` (validate the template), `make clean`.
+Make targets: `make` (everything), `make lib` (cells, views, sign-off, report),
+`make test`, `make drc`, `make lvs` (those gates alone), `make rules` (regenerate the
+rule dump), `make template` (validate the template), `make clean`.
+
+`make` takes about 35 s and `make test` about 50 s on 8 cores (plus the venv on a fresh
+machine).
