@@ -25,7 +25,7 @@ MACRO tuf_inv_1
     ANTENNAGATEAREA 0.9250 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.57 1.8 0.87 2.1 ;
+        RECT 0.57 2.52 0.87 2.82 ;
     END
   END A
   PIN Y
@@ -33,7 +33,7 @@ MACRO tuf_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.055 0.97 1.215 4.39 ;
+        RECT 1.055 0.965 1.215 4.395 ;
         RECT 1.215 1.845 1.345 2.055 ;
     END
   END Y
@@ -72,7 +72,7 @@ MACRO tuf_inv_2
     ANTENNAGATEAREA 1.8500 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.53 1.8 1.83 2.1 ;
+        RECT 1.53 2.52 1.83 2.82 ;
     END
   END A
   PIN Y
@@ -80,9 +80,9 @@ MACRO tuf_inv_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.12 0.97 1.28 1.845 ;
-        RECT 1.055 1.845 1.345 2.055 ;
-        RECT 1.12 2.055 1.28 4.39 ;
+        RECT 1.12 0.965 1.28 2.565 ;
+        RECT 1.055 2.565 1.345 2.775 ;
+        RECT 1.12 2.775 1.28 4.395 ;
     END
   END Y
   PIN VDD
@@ -122,13 +122,7 @@ MACRO tuf_inv_4
     ANTENNAGATEAREA 3.7000 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.12 0.97 1.28 1.845 ;
-        RECT 3.04 0.97 3.2 1.845 ;
-        RECT 0.225 1.845 3.935 2.055 ;
-        RECT 3.935 1.845 4.095 4.39 ;
-        RECT 0.225 2.055 0.385 4.39 ;
-        RECT 2.08 2.055 2.24 4.39 ;
-        RECT 2.49 2.52 2.79 2.82 ;
+        RECT 2.49 1.8 2.79 2.1 ;
     END
   END A
   PIN Y
@@ -136,12 +130,10 @@ MACRO tuf_inv_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.12 0.97 1.28 1.845 ;
-        RECT 3.04 0.97 3.2 1.845 ;
-        RECT 0.225 1.845 3.935 2.055 ;
-        RECT 3.935 1.845 4.095 4.39 ;
-        RECT 0.225 2.055 0.385 4.39 ;
-        RECT 2.08 2.055 2.24 4.39 ;
+        RECT 1.12 0.965 1.28 2.565 ;
+        RECT 3.04 0.965 3.2 4.395 ;
+        RECT 1.12 2.565 3.04 2.775 ;
+        RECT 1.12 2.775 1.28 4.395 ;
     END
   END Y
   PIN VDD
@@ -150,8 +142,9 @@ MACRO tuf_inv_4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.12 2.955 1.28 4.8 ;
-        RECT 3.04 2.955 3.2 4.8 ;
+        RECT 0.225 2.955 0.385 4.8 ;
+        RECT 2.08 2.955 2.24 4.8 ;
+        RECT 3.935 2.955 4.095 4.8 ;
         RECT 0 4.8 4.32 5.28 ;
     END
   END VDD
@@ -182,7 +175,7 @@ MACRO tuf_buf_2
     ANTENNAGATEAREA 0.9250 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.49 1.8 2.79 2.1 ;
+        RECT 2.49 2.52 2.79 2.82 ;
     END
   END A
   PIN X
@@ -190,9 +183,9 @@ MACRO tuf_buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.12 0.97 1.28 1.845 ;
+        RECT 1.12 0.965 1.28 1.845 ;
         RECT 1.055 1.845 1.345 2.055 ;
-        RECT 1.12 2.055 1.28 4.39 ;
+        RECT 1.12 2.055 1.28 4.395 ;
     END
   END X
   PIN VDD
@@ -219,10 +212,10 @@ MACRO tuf_buf_2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 2.975 0.97 3.135 4.39 ;
-      RECT 1.53 2.52 1.83 2.565 ;
-      RECT 1.53 2.565 2.975 2.775 ;
-      RECT 1.53 2.775 1.83 2.82 ;
+      RECT 2.975 0.965 3.135 4.395 ;
+      RECT 1.53 1.8 1.83 1.845 ;
+      RECT 1.53 1.845 2.975 2.055 ;
+      RECT 1.53 2.055 1.83 2.1 ;
   END
 END tuf_buf_2
 
@@ -239,7 +232,7 @@ MACRO tuf_buf_4
     ANTENNAGATEAREA 0.9250 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.41 2.52 4.71 2.82 ;
+        RECT 4.41 1.8 4.71 2.1 ;
     END
   END A
   PIN X
@@ -247,10 +240,10 @@ MACRO tuf_buf_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.12 0.97 1.28 1.845 ;
-        RECT 3.04 0.97 3.2 4.39 ;
-        RECT 1.055 1.845 3.04 2.055 ;
-        RECT 1.12 2.055 1.28 4.39 ;
+        RECT 1.12 0.965 1.28 1.845 ;
+        RECT 3.04 0.965 3.2 4.395 ;
+        RECT 1.12 1.845 3.04 2.055 ;
+        RECT 1.12 2.055 1.28 4.395 ;
     END
   END X
   PIN VDD
@@ -279,10 +272,10 @@ MACRO tuf_buf_4
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 4.895 0.97 5.055 4.39 ;
-      RECT 3.45 1.8 3.75 1.845 ;
-      RECT 3.45 1.845 4.895 2.055 ;
-      RECT 3.45 2.055 3.75 2.1 ;
+      RECT 4.895 0.965 5.055 4.395 ;
+      RECT 3.45 2.52 3.75 2.565 ;
+      RECT 3.45 2.565 4.895 2.775 ;
+      RECT 3.45 2.775 3.75 2.82 ;
   END
 END tuf_buf_4
 
@@ -299,9 +292,6 @@ MACRO tuf_nand2_1
     ANTENNAGATEAREA 1.1230 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.225 0.53 0.385 2.055 ;
-        RECT 0.385 1.845 1.28 2.055 ;
-        RECT 1.12 2.055 1.28 4.39 ;
         RECT 0.57 2.52 0.87 2.82 ;
     END
   END A
@@ -311,7 +301,7 @@ MACRO tuf_nand2_1
     ANTENNAGATEAREA 1.1230 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.53 1.8 1.83 2.1 ;
+        RECT 1.53 2.52 1.83 2.82 ;
     END
   END B
   PIN Y
@@ -319,9 +309,9 @@ MACRO tuf_nand2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.225 0.53 0.385 2.055 ;
+        RECT 0.225 0.525 0.385 2.055 ;
         RECT 0.385 1.845 1.28 2.055 ;
-        RECT 1.12 2.055 1.28 4.39 ;
+        RECT 1.12 2.055 1.28 4.395 ;
     END
   END Y
   PIN VDD
@@ -360,9 +350,6 @@ MACRO tuf_nor2_1
     ANTENNAGATEAREA 1.0130 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.12 0.97 1.28 2.055 ;
-        RECT 0.225 1.845 1.12 2.055 ;
-        RECT 0.225 2.055 0.385 4.58 ;
         RECT 0.57 2.52 0.87 2.82 ;
     END
   END A
@@ -372,7 +359,7 @@ MACRO tuf_nor2_1
     ANTENNAGATEAREA 1.0130 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.53 1.8 1.83 2.1 ;
+        RECT 1.53 2.52 1.83 2.82 ;
     END
   END B
   PIN Y
@@ -380,7 +367,7 @@ MACRO tuf_nor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.12 0.97 1.28 2.055 ;
+        RECT 1.12 0.965 1.28 2.055 ;
         RECT 0.225 1.845 1.12 2.055 ;
         RECT 0.225 2.055 0.385 4.58 ;
     END
@@ -423,7 +410,7 @@ MACRO tuf_tiehi
         RECT 0.57 1.8 0.87 2.055 ;
         RECT 0.87 1.845 1.215 2.055 ;
         RECT 0.57 2.055 0.87 2.1 ;
-        RECT 1.055 2.055 1.215 4.39 ;
+        RECT 1.055 2.055 1.215 4.395 ;
     END
   END HI
   PIN VDD
@@ -448,7 +435,7 @@ MACRO tuf_tiehi
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.225 0.97 0.385 2.565 ;
+      RECT 0.225 0.965 0.385 2.565 ;
       RECT 0.57 2.52 0.87 2.82 ;
       RECT 0.225 2.565 0.57 2.775 ;
   END
@@ -466,7 +453,7 @@ MACRO tuf_tielo
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.225 0.97 0.385 2.565 ;
+        RECT 0.225 0.965 0.385 2.565 ;
         RECT 0.57 2.52 0.87 2.82 ;
         RECT 0.225 2.565 0.57 2.775 ;
     END
@@ -496,7 +483,7 @@ MACRO tuf_tielo
       RECT 0.57 1.8 0.87 2.055 ;
       RECT 0.87 1.845 1.215 2.055 ;
       RECT 0.57 2.055 0.87 2.1 ;
-      RECT 1.055 2.055 1.215 4.39 ;
+      RECT 1.055 2.055 1.215 4.395 ;
   END
 END tuf_tielo
 
@@ -530,10 +517,10 @@ MACRO tuf_decap_4
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.055 0.97 1.215 2.565 ;
+      RECT 1.055 0.965 1.215 2.565 ;
       RECT 0.57 1.8 0.87 2.1 ;
       RECT 0.225 1.845 0.57 2.055 ;
-      RECT 0.225 2.055 0.385 4.39 ;
+      RECT 0.225 2.055 0.385 4.395 ;
       RECT 0.57 2.52 0.87 2.565 ;
       RECT 1.53 2.52 1.83 2.82 ;
       RECT 0.57 2.565 1.53 2.775 ;
@@ -574,13 +561,13 @@ MACRO tuf_decap_8
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 2.145 0.97 2.305 2.565 ;
+      RECT 2.145 0.965 2.305 2.565 ;
       RECT 2.49 1.8 2.79 1.845 ;
       RECT 3.45 1.8 3.75 1.845 ;
       RECT 4.41 1.8 4.71 2.1 ;
       RECT 2.49 1.845 4.41 2.055 ;
       RECT 2.49 2.055 2.79 2.1 ;
-      RECT 2.975 2.055 3.135 4.39 ;
+      RECT 2.975 2.055 3.135 4.395 ;
       RECT 3.45 2.055 3.75 2.1 ;
       RECT 0.57 2.52 0.87 2.565 ;
       RECT 1.53 2.52 1.83 2.565 ;
@@ -603,7 +590,7 @@ MACRO tuf_antenna
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.57 1.3 0.87 1.6 ;
+        RECT 0.57 1.295 0.87 1.595 ;
     END
   END A
   PIN VDD
@@ -765,5 +752,81 @@ MACRO tuf_fill_8
     END
   END VSS
 END tuf_fill_8
+
+MACRO tuf_c3_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tuf_c3_1 0 0 ;
+  SIZE 5.28 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE TufradHvSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.9250 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.57 2.52 0.87 2.82 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.9250 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.53 2.52 1.83 2.82 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.9250 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.49 2.52 2.79 2.82 ;
+    END
+  END C
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.895 0.965 5.055 4.395 ;
+        RECT 3.45 1.8 3.75 1.845 ;
+        RECT 3.45 1.845 4.895 2.055 ;
+        RECT 3.45 2.055 3.75 2.1 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.225 2.955 0.385 4.8 ;
+        RECT 4 2.955 4.16 4.8 ;
+        RECT 0 4.8 5.28 5.28 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.24 5.28 0.24 ;
+        RECT 0.225 0.24 0.385 1.665 ;
+        RECT 4 0.24 4.16 1.665 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 3.04 1.405 3.2 2.565 ;
+      RECT 4.41 2.52 4.71 2.82 ;
+      RECT 3.04 2.565 4.41 2.775 ;
+      RECT 3.04 2.775 3.2 3.215 ;
+  END
+END tuf_c3_1
 
 END LIBRARY

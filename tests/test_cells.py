@@ -150,10 +150,11 @@ def test_lef_gate_catches_moved_pin(lib):
     """A LEF copy with pin A of the inverter moved one site is caught, by the text
     comparison and by the check against the drawn pin shapes."""
     out, _, _ = lib
+    import re
     text = (ROOT / "lef" / "tufrad.lef").read_text()
-    old = "  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    ANTENNAGATEAREA 0.9250 ;\n    PORT\n      LAYER Metal1 ;\n        RECT 0.57 1.8 0.87 2.1 ;"
-    assert old in text
-    moved = text.replace(old, old.replace("RECT 0.57 1.8 0.87 2.1", "RECT 1.05 1.8 1.35 2.1"), 1)
+    m = re.search(r"MACRO tuf_inv_1\n.*?  PIN A\n.*?RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", text, re.S)
+    x0, y0, x1, y1 = (float(v) for v in m.groups())
+    moved = text[:m.start(1)] + f"{x0 + 0.48:g} {y0:g} {x1 + 0.48:g} {y1:g} ;" + text[m.end(4) + 2:]
     assert moved != (out / "lef" / "tufrad.lef").read_text()
     probs = lef.check_against_gds(moved, out / "gds")
     assert any("tuf_inv_1: pin A" in p for p in probs), probs

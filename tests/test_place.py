@@ -41,7 +41,7 @@ def test_placer_keeps_sensitive_pair_apart(sens_gds):
     free = place(parse(CASE), tpl, table())
     assert free.width_sites == res.width_sites
     cell = parse(CASE)
-    cell.sensitive = []
+    cell.separate = []
     assert place(cell, tpl, table()).width_sites < res.width_sites
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from tufrad.rules import DEFAULT_JSON, TECH_JSON, RuleError, RuleTable, kit_root
+from tufrad.rules import DEFAULT_JSON, MAXIMAL_DRC, TECH_JSON, RuleError, RuleTable, kit_root
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -23,7 +23,7 @@ def test_values_the_generators_lean_on():
     assert t["Gat.a3"].source == DEFAULT_JSON  # the deck's merge: its default JSON wins
 
 
-def _fake_kit(tmp_path, edit_default=None, edit_tech=None):
+def _fake_kit(tmp_path, edit_default=None, edit_tech=None, edit_deck=None):
     root = tmp_path / "ihp-sg13g2"
     for rel, edit in ((TECH_JSON, edit_tech), (DEFAULT_JSON, edit_default)):
         dst = root / rel
@@ -32,6 +32,10 @@ def _fake_kit(tmp_path, edit_default=None, edit_tech=None):
         if edit:
             edit(data)
         dst.write_text(json.dumps(data))
+    deck = root / MAXIMAL_DRC
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    text = (kit_root() / MAXIMAL_DRC).read_text()
+    deck.write_text(edit_deck(text) if edit_deck else text)
     return root
 
 
@@ -47,7 +51,8 @@ def test_missing_kit(tmp_path):
 def test_missing_rule_named(tmp_path):
     def drop(d):
         del d["drc_rules"]["Gat_a3"]
-    root = _fake_kit(tmp_path, edit_default=drop, edit_tech=drop)
+    root = _fake_kit(tmp_path, edit_default=drop, edit_tech=drop,
+                     edit_deck=lambda t: t.replace('output("Gat.a3"', 'output("Gat.zz"'))
     with pytest.raises(RuleError, match=r"Gat\.a3"):
         RuleTable(root)
 
@@ -75,3 +80,10 @@ def test_cli_exit_and_no_half_written_dump(tmp_path, monkeypatch):
     assert p.returncode != 0
     assert "kit not found" in p.stderr and len(p.stderr.strip().splitlines()) == 1
     assert not out.exists()
+
+
+def test_rule_only_in_the_deck_is_read_and_missing_named(tmp_path):
+    assert RuleTable().nm("M2.c1") == 50
+    root = _fake_kit(tmp_path, edit_deck=lambda t: t.replace('output("M2.c1"', 'output("M2.x1"'))
+    with pytest.raises(RuleError, match=r"M2\.c1"):
+        RuleTable(root)

@@ -32,6 +32,7 @@ BAD = [
     (r"^track = 0.42", "track = 0.4213", r"off the kit's 5 nm grid"),
     (r"^tracks = 12", "tracks = 11.5", r"whole number of tracks"),
     (r"^edge_y = 2.31", "edge_y = 2.10", r"NW\.d1"),
+    (r"^n_top = 1.685", "n_top = 1.69", r"m1_channel too close to the bands"),
     (r"^edge_y = 2.31", "edge_y = 2.50", r"NW\.c1"),
     (r"^n_bottom = 0.34", "n_bottom = 0.30", r"TGO\.c"),
     (r"^site_width = 0.48", "site_width = 0.30", r"Metal2 pitch"),

@@ -4,7 +4,9 @@ Accepted, one cell per file:
 
     * comment
     *.PININFO A:I Y:O VDD:P VSS:G          directions of every port (required)
-    *.SENSITIVE N1:N2 N1:N3                node pairs whose drains must stay apart
+    *.SENSITIVE N1:N2 N1:N3                node pairs of interest to the upset sweeps
+    *.SEPARATE N3:Q                        pairs that must not upset together: their
+                                           drains stay the own spacing rule apart
     .SUBCKT name port ...
     XMN1 d g s b sg13_hv_nmos w=0.74u l=0.45u [ng=1] [m=1]    (M... also accepted)
     D1 anode cathode dantenna w=0.78u l=0.78u
@@ -53,6 +55,7 @@ class Cell:
     devices: list[Device]
     sensitive: list[tuple[str, str]] = field(default_factory=list)
     path: Path | None = None
+    separate: list[tuple[str, str]] = field(default_factory=list)
 
     def nets(self) -> set[str]:
         return {n for d in self.devices for n in d.nets.values()} | set(self.ports)
@@ -91,6 +94,7 @@ def parse(path: Path | str) -> Cell:
     subckt_line = 0
     directions: dict[str, str] = {}
     sensitive: list[tuple[str, str]] = []
+    separate: list[tuple[str, str]] = []
     devices: list[Device] = []
     ended = False
     for n, text in lines:
@@ -106,12 +110,12 @@ def parse(path: Path | str) -> Cell:
                     raise CdlError(f"{where}: pin direction {tok!r} must be one of {','.join(DIRECTIONS)}")
                 directions[pin] = DIRECTIONS[d.upper()]
             continue
-        if up.startswith("*.SENSITIVE"):
+        if up.startswith("*.SENSITIVE") or up.startswith("*.SEPARATE"):
             for tok in t.split()[1:]:
                 a, _, b = tok.partition(":")
                 if not a or not b or a == b:
                     raise CdlError(f"{where}: sensitive pair {tok!r} must be NODE:OTHER")
-                sensitive.append((a, b))
+                (separate if up.startswith("*.SEPARATE") else sensitive).append((a, b))
             continue
         if t.startswith("*"):
             continue
@@ -154,11 +158,14 @@ def parse(path: Path | str) -> Cell:
     if dirs.count("POWER") != 1 or dirs.count("GROUND") != 1:
         raise CdlError(f"{where}: need exactly one POWER (:P) and one GROUND (:G) port")
     nets = used | set(ports)
-    for a, b in sensitive:
+    for a, b in sensitive + separate:
         for x in (a, b):
             if x not in nets:
                 raise CdlError(f"{where}: sensitive node {x} is not a net of {name}")
-    return Cell(name, ports, directions, devices, sensitive, path)
+    for pair in separate:  # a pair kept apart is a sensitive pair too
+        if pair not in sensitive and pair[::-1] not in sensitive:
+            sensitive.append(pair)
+    return Cell(name, ports, directions, devices, sensitive, path, separate)
 
 
 def _device(t: str, where: str, line: int) -> Device:

@@ -22,7 +22,7 @@ LAYERS = {
     "Cont": ("Cont", "drawing"), "Metal1": ("Metal1", "drawing"),
     "M1pin": ("Metal1", "pin"), "M1text": ("Metal1", "text"),
     "NWell": ("NWell", "drawing"), "pSD": ("pSD", "drawing"),
-    "TGO": ("ThickGateOx", "drawing"), "Boundary": ("prBoundary", "boundary"),
+    "TGO": ("ThickGateOx", "drawing"), "Metal2": ("Metal2", "drawing"), "Via1": ("Via1", "drawing"), "Boundary": ("prBoundary", "boundary"),
     "RecogDiode": ("Recog", "diode"),
 }
 
@@ -117,10 +117,14 @@ def draw_logic(ly: db.Layout, cell: Cell, pl: Placement, rt: Routing, tpl: Templ
             cv.box("Metal1", *b)
             if net in cell.ports:
                 cv.box("M1pin", *b)
+    for lay, shapes in (("Metal2", rt.m2), ("Via1", rt.via1)):
+        for net, rects in shapes.items():
+            for b in rects:
+                cv.box(lay, *b)
     for net, (x, y) in rt.access.items():
         cv.text("M1text", net, x, y)
     # sensitive drains are named for the own hardening deck
-    sens = {n for pair in cell.sensitive for n in pair}
+    sens = {n for pair in cell.sensitive + cell.separate for n in pair}
     for s in rt.slots:
         if s.net in sens:
             yc = (tpl.n_top - 100) if s.row == "n" else (tpl.p_bottom + 100)

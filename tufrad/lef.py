@@ -66,7 +66,7 @@ def macro(gds: Path, cell: Cell, lef_class: str, tpl: Template) -> str:
             raise LefError(f"{gds}: {cell.name}: port {port} has no Metal1 label")
         shapes = db.Region()
         for poly in pins.merged().each():
-            if any(poly.inside(t.position()) or poly.bbox().contains(t.position()) for t in labels):
+            if any(poly.inside(t.position()) for t in labels):
                 shapes.insert(poly)
         if shapes.is_empty():
             raise LefError(f"{gds}: {cell.name}: label {port} is not on a Metal1.pin shape")
@@ -83,8 +83,13 @@ def macro(gds: Path, cell: Cell, lef_class: str, tpl: Template) -> str:
         out += [f"        {_rect(b)}" for b in _boxes(shapes)]
         out += ["    END", f"  END {port}"]
     obs = m1 - pin_all
-    if not obs.is_empty():
-        out += ["  OBS", "    LAYER Metal1 ;"] + [f"      {_rect(b)}" for b in _boxes(obs)] + ["  END"]
+    m2 = db.Region(top.begin_shapes_rec(li("Metal2")))
+    if not obs.is_empty() or not m2.is_empty():
+        out.append("  OBS")
+        for lname, reg in (("Metal1", obs), ("Metal2", m2)):
+            if not reg.is_empty():
+                out += [f"    LAYER {lname} ;"] + [f"      {_rect(b)}" for b in _boxes(reg)]
+        out.append("  END")
     out.append(f"END {cell.name}\n")
     return "\n".join(out) + "\n"
 
@@ -142,7 +147,7 @@ def check_against_gds(lef_text: str, gds_dir: Path) -> list[str]:
             pin = pm.group(1)
             own = db.Region()
             for poly in pins.each():
-                if any(poly.bbox().contains(t.position()) for t in texts if t.string == pin):
+                if any(poly.inside(t.position()) for t in texts if t.string == pin):
                     own.insert(poly)
             for r in re.finditer(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", pm.group(2)):
                 b = db.Box(*(round(float(v) * 1000) for v in r.groups()))

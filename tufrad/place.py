@@ -104,32 +104,60 @@ def fingers(cell: Cell, tpl: Template) -> list[Finger]:
 
 def columns(fs: list[Finger]) -> list[Column]:
     """Pair n- and p-fingers that share a gate net (one poly across the channel).
-    A cross-coupled n/p pair (each gate on the other's diffusion, as in a tie) shares
-    a split-gate column (the n poly stops at the lower channel track, the p poly at
+    A transmission gate (an n/p pair on the same two diffusion nets) or a cross-coupled
+    n/p pair (each gate on the other's diffusion, as in a tie) shares a split-gate column (the n poly stops at the lower channel track, the p poly at
     the upper); what remains stands alone."""
     ns = [f for f in fs if f.row == "n"]
     ps = [f for f in fs if f.row == "p"]
+    sd = lambda g: {g.dev.nets["s"], g.dev.nets["d"]}
+    # channel-connected components: transistors joined through non-supply diffusion
+    supplies = {n for f in fs for n in (f.dev.nets["b"],)}
+    parent: dict[str, str] = {}
+
+    def find(a):
+        while parent.setdefault(a, a) != a:
+            a = parent[a]
+        return a
+    for f in fs:
+        a, b = (n for n in (f.dev.nets["s"], f.dev.nets["d"]))
+        ends = [n for n in (a, b) if n not in supplies]
+        for n in ends[1:]:
+            parent[find(n)] = find(ends[0])
+    ccc = lambda f: {find(n) for n in sd(f) if n not in supplies}
+
+    def score(n: Finger, p: Finger) -> int:
+        if n.gate == p.gate and sd(n) & sd(p) - supplies:
+            return 6                                    # one inverter
+        if sd(n) == sd(p):
+            return 5                                    # a transmission gate
+        if sd(n) & sd(p) - supplies:
+            return 4                                    # two halves of one stack's output
+        if n.gate == p.gate:
+            return 3                                    # one gate net, one poly
+        if ccc(n) & ccc(p):
+            return 2                                    # same channel-connected gate
+        if n.gate in sd(p) and p.gate in sd(n):
+            return 1                                    # cross-coupled (tie) pair
+        return 0
+
     cols, lone_n = [], []
-    for f in ns:
-        mate = next((p for p in ps if p.gate == f.gate), None)
-        if mate:
-            ps.remove(mate)
-            cols.append(Column(f, mate))
-        else:
-            lone_n.append(f)
-    for f in list(lone_n):
-        sd = lambda g: {g.dev.nets["s"], g.dev.nets["d"]}
-        mate = next((p for p in ps if f.gate in sd(p) and p.gate in sd(f)), None)
-        if mate:
-            ps.remove(mate)
-            lone_n.remove(f)
-            cols.append(Column(f, mate))
+    pairs = sorted(((score(n, p), -i, -j) for i, n in enumerate(ns) for j, p in enumerate(ps)), reverse=True)
+    used_n, used_p = set(), set()
+    for sc, mi, mj in pairs:
+        i, j = -mi, -mj
+        if sc == 0 or i in used_n or j in used_p:
+            continue
+        used_n.add(i)
+        used_p.add(j)
+        cols.append(Column(ns[i], ps[j]))
+    lone_n = [f for i, f in enumerate(ns) if i not in used_n]
+    ps = [f for j, f in enumerate(ps) if j not in used_p]
     cols += [Column(f, None) for f in lone_n] + [Column(None, p) for p in ps]
     return cols
 
 
 def place(cell: Cell, tpl: Template, rules: RuleTable, exclude: list[tuple] = (),
-          time_limit: float = 20.0) -> Placement:
+          time_limit: float = 20.0, span_time: float = 5.0) -> Placement:
     cols = columns(fingers(cell, tpl))
     if not cols:
         raise PlaceError(f"{cell.path}: {cell.name} has no transistors to place")
@@ -163,7 +191,7 @@ def place(cell: Cell, tpl: Template, rules: RuleTable, exclude: list[tuple] = ()
     # diffusion; at least 1 (a diffusion break) where the rows cannot share
     site = tpl.site
     _, rch = reach(cell, rules)
-    sens_sites = math.ceil((tpl.sens_space + 2 * rch) / site) if cell.sensitive else 0
+    sens_sites = math.ceil((tpl.sens_space + 2 * rch) / site) if cell.separate else 0
     maxgap = max(1, sens_sites)
     brk, isbrk = {}, {}
     for i in range(C):
@@ -199,11 +227,13 @@ def place(cell: Cell, tpl: Template, rules: RuleTable, exclude: list[tuple] = ()
         for j in range(i + 1, C):
             if sig[i] == sig[j]:
                 m.Add(x[i] < x[j])
+    # width = 3 sites + 2 per further column + every gap: linear, so CP-SAT bounds it well
     last = m.NewIntVar(1, maxx, "last")
     m.AddMaxEquality(last, x)
+    m.Add(last == 1 + 2 * (C - 1) + sum(brk.values()))
     # sensitive pairs: a column's diffusion reaches `rch` either side of its gate,
     # so gates sens_sites apart keep any two of their drains sens_space apart
-    for a, b in cell.sensitive:
+    for a, b in cell.separate:
         need = sens_sites
         ca = [i for i, c in enumerate(cols) for r in "np" if c.finger(r) and a in (c.finger(r).dev.nets["s"], c.finger(r).dev.nets["d"])]
         cb = [i for i, c in enumerate(cols) for r in "np" if c.finger(r) and b in (c.finger(r).dev.nets["s"], c.finger(r).dev.nets["d"])]
@@ -218,13 +248,54 @@ def place(cell: Cell, tpl: Template, rules: RuleTable, exclude: list[tuple] = ()
         m.AddBoolOr([lit[k].Not() if isinstance(k, tuple) else
                      (flip[k // 2]["np"[k % 2]].Not() if val else flip[k // 2]["np"[k % 2]])
                      for k, val in key])
-    m.Minimize(last)
+    width_obj = sum(brk.values())
+    m.Minimize(width_obj)
     solver = cp_model.CpSolver()
-    solver.parameters.max_time_in_seconds = time_limit
+    # deterministic time, not wall time: the same CDL gives the same cell on any load
+    solver.parameters.max_deterministic_time = time_limit
     solver.parameters.num_workers = 1          # deterministic; `make -j` parallelises cells
     solver.parameters.random_seed = 1
     t0 = time.monotonic()
     st = solver.Solve(m)
+    if st in (cp_model.OPTIMAL, cp_model.FEASIBLE) and C > 2:
+        # second stage: keep that width, shorten the nets (sum of each net's span of
+        # gate columns) so the router has room; the width's proof stands from stage 1
+        best, bound = solver.ObjectiveValue(), solver.BestObjectiveBound()
+        m.ClearObjective()
+        m.Add(width_obj <= int(best))
+        spans = []
+        nets_cols: dict[str, set[int]] = {}
+        for i, c in enumerate(cols):
+            for f in (c.n, c.p):
+                if f:
+                    for t in ("g", "s", "d"):
+                        if f.dev.nets[t] not in cell.supplies:
+                            nets_cols.setdefault(f.dev.nets[t], set()).add(i)
+        for net, cs in nets_cols.items():
+            if len(cs) < 2:
+                continue
+            lo_ = m.NewIntVar(1, maxx, f"lo_{net}")
+            hi_ = m.NewIntVar(1, maxx, f"hi_{net}")
+            m.AddMinEquality(lo_, [x[i] for i in cs])
+            m.AddMaxEquality(hi_, [x[i] for i in cs])
+            spans.append(hi_ - lo_)
+        m.Minimize(sum(spans))
+        hint = {v: solver.Value(v) for v in [*x]}
+        for v, val in hint.items():
+            m.AddHint(v, val)
+        st1 = st
+        solver2 = cp_model.CpSolver()
+        solver2.parameters.max_deterministic_time = span_time
+        solver2.parameters.num_workers = 1
+        solver2.parameters.random_seed = 1
+        st2 = solver2.Solve(m)
+        if st2 in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            solver, st = solver2, st1
+            solver_bound = bound
+        else:
+            solver_bound = bound
+    else:
+        solver_bound = solver.BestObjectiveBound() if st in (cp_model.OPTIMAL, cp_model.FEASIBLE) else 0
     dt = time.monotonic() - t0
     if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         raise PlaceError(f"{cell.path}: no placement of {cell.name} ({solver.StatusName(st)})"
@@ -245,8 +316,8 @@ def place(cell: Cell, tpl: Template, rules: RuleTable, exclude: list[tuple] = ()
         flips=[{r: bool(solver.Value(flip[i][r])) for r in "np"} for i in seq],
         sites=sites,
         width_sites=max(sites) + 2,
-        status=solver.StatusName(st),
-        bound_sites=int(round(solver.BestObjectiveBound())) + 2,
+        status=cp_model.CpSolver().StatusName(st) if False else {cp_model.OPTIMAL: "OPTIMAL", cp_model.FEASIBLE: "FEASIBLE"}[st],
+        bound_sites=int(round(solver_bound)) + 2 * (C - 1) + 3,
         seconds=dt,
         key=key,
     )

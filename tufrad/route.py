@@ -16,6 +16,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
+import os
+
 import z3
 
 from .cdl import Cell
@@ -61,6 +63,8 @@ class Routing:
     offset: int = 0                                # gate centre to edge-slot centre
     reach: int = 0                                 # gate centre to diffusion end
     bars: list[tuple[int, int]] = field(default_factory=list)  # (first, last) column joined by poly
+    m2: dict[str, list[Rect]] = field(default_factory=dict)
+    via1: dict[str, list[Rect]] = field(default_factory=dict)
 
 
 def slots_of(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> tuple[list[Slot], int, int]:
@@ -97,23 +101,10 @@ def slots_of(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> tupl
     return slots, off, reach
 
 
-def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> Routing:
-    slots, off, reach = slots_of(cell, pl, tpl, rules)
-    vdd, vss = cell.supplies
-    r = rules.nm
-    width = pl.width_sites * tpl.site
-    lo, hi = 0, 1                                  # channel track indices
-    ty = tpl.m1_channel
-    m1b = r("M1.b")
-    half_pad = tpl.pad // 2
-    half_strap = r("M1.a") // 2
-    # segments are wide enough to land a Via1 with its enclosure
-    seg_half = ceil_grid((r("V1.a") + 2 * r("V1.c")) / 2, 5)
-    via_reach = r("V1.a") // 2 + r("V1.c1")
-    edge_keep = ceil_grid(m1b / 2, rules.grid_nm)
-
-    # Neighbouring columns with one common gate net are joined by a poly bar across
-    # the channel (under the Metal1), and get a single gate pad between them.
+def _pads(cell: Cell, pl: Placement, tpl: Template, slots: list[Slot]):
+    """Gate pads.  Neighbouring columns with one common gate net are joined by a poly
+    bar across the channel (under the Metal1) and get a single pad."""
+    lo, hi = 0, 1
     groups: list[list[int]] = []
     for i, c in enumerate(pl.columns):
         common = c.n and c.p and not c.split
@@ -144,149 +135,252 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> Routing
             pads.append(Pad(i, gx, c.n.gate, [lo], "n"))
         elif c.p and not c.n:
             pads.append(Pad(i, gx, c.p.gate, [hi], "p"))
+    return pads, bars
+
+
+@dataclass
+class Option:
+    """One way to route one net: every shape it would draw."""
+    net: str
+    kind: str                                    # "m1", "m2" or "pad"
+    track: int                                   # M1 channel index or M2 track number
+    shapes: list[tuple[str, Rect]]               # ("M1"|"M2"|"V1", box)
+    pad_track: dict[int, int]
+    access: tuple[int, int] | None
+    cost: int
+
+
+def _box(x0, y0, x1, y1) -> Rect:
+    return (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+def _gap(a: Rect, b: Rect) -> float:
+    """Euclidean gap between two boxes (0 when they touch or overlap)."""
+    dx = max(0, max(a[0], b[0]) - min(a[2], b[2]))
+    dy = max(0, max(a[1], b[1]) - min(a[3], b[3]))
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> Routing:
+    slots, off, reach = slots_of(cell, pl, tpl, rules)
+    vdd, vss = cell.supplies
+    r = rules.nm
+    g5 = rules.grid_nm
+    width = pl.width_sites * tpl.site
+    lo, hi = 0, 1
+    ty = tpl.m1_channel
+    space = {"M1": r("M1.b"), "M2": r("M2.b"), "V1": r("V1.b")}
+    hp, hs = tpl.pad // 2, r("M1.a") // 2
+    seg_half = ceil_grid((r("V1.a") + 2 * r("V1.c")) / 2, g5)          # M1 segment, via-able
+    via_h = r("V1.a") // 2
+    land_w = via_h + r("V1.c")                                         # M1 landing half-width
+    land_h = via_h + r("V1.c1")                                        # M1 landing half-height
+    m2_half = ceil_grid(max(r("M2.a"), r("V1.a") + 2 * r("M2.c")) / 2, g5)
+    m2_end = via_h + r("M2.c1")
+    m2_len = ceil_grid(rules["M2.d"].value * 1e6 / (2 * m2_half), g5)
+    edge = {"M1": ceil_grid(r("M1.b") / 2, g5), "M2": ceil_grid(r("M2.b") / 2, g5), "V1": 0}
+    keep_lo = tpl.rail_width // 2 + tpl.rail_space
+    keep_hi = tpl.height - keep_lo
+
+    pads, bars = _pads(cell, pl, tpl, slots)
     for s in slots:
-        if s.contact and s.net == vdd and s.row == "n" or s.net == vss and s.row == "p":
+        if s.contact and (s.net == vdd and s.row == "n" or s.net == vss and s.row == "p"):
             raise Unroutable(f"supply {s.net} on the far diffusion row")
     for p in pads:
         if p.net in (vdd, vss):
             raise Unroutable(f"gate tied straight to rail {p.net} (use a tie structure)")
 
+    # static shapes: rails and supply straps
+    static: list[tuple[str, str, Rect]] = []
+    R = Routing(slots, pads, {}, {}, {}, {}, off, reach, bars)
+    ext = r("M1.c1")
+    for s in slots:
+        if s.contact and s.net in (vdd, vss):
+            y0, y1 = contact_span(s, pl, tpl, rules, supply=True)
+            b = (s.x - hs, -tpl.rail_width // 2, s.x + hs, y1 + ext) if s.net == vss else \
+                (s.x - hs, y0 - ext, s.x + hs, tpl.height + tpl.rail_width // 2)
+            static.append((s.net, "M1", b))
+    static.append((vss, "M1", (0, -tpl.rail_width // 2, width, tpl.rail_width // 2)))
+    static.append((vdd, "M1", (0, tpl.height - tpl.rail_width // 2, width, tpl.height + tpl.rail_width // 2)))
+
     sig = sorted({s.net for s in slots if s.contact and s.net not in (vdd, vss)} | {p.net for p in pads})
-    terms = {n: [s for s in slots if s.contact and s.net == n] for n in sig}
-    tpads = {n: [k for k, p in enumerate(pads) if p.net == n] for n in sig}
-    xs = {n: sorted({s.x for s in terms[n]} | {pads[k].x for k in tpads[n]}) for n in sig}
     tracks_x = tpl.m2_tracks(width)
     ports = [p for p in cell.ports if p not in (vdd, vss)]
-
-    S = z3.Solver()
-    U = {n: z3.Bool(f"up_{n}") for n in sig}        # the net's segment on the upper track
-    P = {k: z3.Bool(f"pad_{k}") for k in range(len(pads))}
-    for k, p in enumerate(pads):
-        if p.tracks == [lo]:
-            S.add(z3.Not(P[k]))
-        elif p.tracks == [hi]:
-            S.add(P[k])
-    # A net with a segment: its pads lie on that segment's track.
-    seg_nets = []
-    stub_choices: dict[str, list[tuple[z3.BoolRef, int]]] = {}
-    for n in sig:
-        has_pad_on_track = any(x in tracks_x for x in (pads[k].x for k in tpads[n]))
-        need_stub = n in ports and not has_pad_on_track
-        if len(xs[n]) > 1 or need_stub:
-            seg_nets.append(n)
-            for k in tpads[n]:
-                S.add(P[k] == U[n])
-        if need_stub:
-            lo_x, hi_x = xs[n][0], xs[n][-1]
-            inside = [t for t in tracks_x if lo_x <= t <= hi_x]
-            cands = inside or sorted(tracks_x, key=lambda t: min(abs(t - lo_x), abs(t - hi_x)))[:2]
-            cands = [t for t in cands if edge_keep <= t - via_reach and t + via_reach <= width - edge_keep]
-            if not cands:
-                raise Unroutable(f"port {n}: no Metal2 track can reach it")
-            stub_choices[n] = [(z3.Bool(f"stub_{n}_{t}"), t) for t in cands]
-            S.add(z3.Or([b for b, _ in stub_choices[n]]))
-
-    # Occupied intervals per track: (net, x0, x1, condition-on-this-track)
-    def on(track: int, cond_upper):
-        return cond_upper if track == hi else z3.Not(cond_upper)
-
-    occ: list[tuple[str, int, int, object, int]] = []   # net, x0, x1, cond, track
-    for k, p in enumerate(pads):
-        for t in (lo, hi):
-            occ.append((p.net, p.x - half_pad, p.x + half_pad, on(t, P[k]), t))
-    for n in seg_nets:
-        ext = [(s.x - half_strap, s.x + half_strap) for s in terms[n]] + \
-              [(pads[k].x - half_pad, pads[k].x + half_pad) for k in tpads[n]]
-        x0, x1 = min(a for a, _ in ext), max(b for _, b in ext)
-        choices = stub_choices.get(n, [(z3.BoolVal(True), None)])
-        for b, t_x in choices:
-            sx0, sx1 = (x0, x1) if t_x is None else (min(x0, t_x - via_reach), max(x1, t_x + via_reach))
-            for t in (lo, hi):
-                occ.append((n, sx0, sx1, z3.And(b, on(t, U[n])), t))
-        # straps crossing the near track to reach the far one
-        for s in terms[n]:
-            if s.row == "n":
-                occ.append((n, s.x - half_strap, s.x + half_strap, U[n], lo))
-            else:
-                occ.append((n, s.x - half_strap, s.x + half_strap, z3.Not(U[n]), hi))
-    for n in sig:
-        if n in seg_nets:
-            continue
-        # no segment: the net's straps run straight from n to p diffusion at one x
-        rows = {s.row for s in terms[n]}
-        if rows == {"n", "p"}:
-            x = terms[n][0].x
-            for t in (lo, hi):
-                occ.append((n, x - half_strap, x + half_strap, z3.BoolVal(True), t))
-    for a in range(len(occ)):
-        na, a0, a1, ca, ta = occ[a]
-        for b in range(a + 1, len(occ)):
-            nb, b0, b1, cb, tb = occ[b]
-            if na == nb or ta != tb:
-                continue
-            if a0 - m1b < b1 and b0 - m1b < a1:       # closer than M1.b
-                S.add(z3.Not(z3.And(ca, cb)))
-    # nothing of a cell's Metal1 comes within M1.b/2 of its left/right edge
-    for n, x0, x1, c, t in occ:
-        if x0 < edge_keep or x1 > width - edge_keep:
-            S.add(z3.Not(c))
-    if S.check() != z3.sat:
-        raise Unroutable("Metal1 channel cannot hold the nets of this placement")
-    mdl = S.model()
-    val = lambda e: z3.is_true(mdl.eval(e, model_completion=True))
-    pad_track = {k: (hi if val(P[k]) else lo) for k in range(len(pads))}
-    net_track = {n: (hi if val(U[n]) else lo) for n in seg_nets}
-
-    R = Routing(slots, pads, pad_track, net_track, {}, {}, off, reach, bars)
-    add = lambda n, rect: R.m1.setdefault(n, []).append(rect)
-    # contact stacks: y ranges where contacts may sit, per row and net
+    strap_ext = {}
     for s in slots:
-        if not s.contact:
-            continue
-        y0, y1 = contact_span(s, pl, tpl, rules, supply=s.net in (vdd, vss))
-        ext = r("M1.c1")
-        if s.net == vss:
-            add(s.net, (s.x - half_strap, -tpl.rail_width // 2, s.x + half_strap, y1 + ext))
-        elif s.net == vdd:
-            add(s.net, (s.x - half_strap, y0 - ext, s.x + half_strap, tpl.height + tpl.rail_width // 2))
-        else:
-            if s.net in net_track:
-                ty_ = ty[net_track[s.net]]
-                yy0, yy1 = (y0 - ext, ty_ + seg_half) if s.row == "n" else (ty_ - seg_half, y1 + ext)
-            else:  # straight n-to-p strap
-                other = [t for t in slots if t.net == s.net and t.row != s.row and t.contact]
-                if not other:
-                    yy0, yy1 = y0 - ext, y1 + ext
-                elif s.row == "n":
-                    oy0, _ = contact_span(other[0], pl, tpl, rules, supply=False)
-                    yy0, yy1 = y0 - ext, oy0 - ext
-                else:
-                    continue  # drawn from the n side
-            add(s.net, (s.x - half_strap, min(yy0, yy1), s.x + half_strap, max(yy0, yy1)))
-    for k, p in enumerate(pads):
-        y = ty[pad_track[k]]
-        add(p.net, (p.x - half_pad, y - half_pad, p.x + half_pad, y + half_pad))
-        if p.net in ports and p.x in tracks_x and p.net not in R.access:
-            R.access[p.net] = (p.x, y)
-    for n in seg_nets:
-        y = ty[net_track[n]]
-        ext = [(s.x - half_strap, s.x + half_strap) for s in terms[n]] + \
-              [(pads[k].x - half_pad, pads[k].x + half_pad) for k in tpads[n]]
-        x0, x1 = min(a for a, _ in ext), max(b for _, b in ext)
-        if n in stub_choices:
-            t_x = next(t for b, t in stub_choices[n] if val(b))
-            x0, x1 = min(x0, t_x - via_reach), max(x1, t_x + via_reach)
-            R.access[n] = (t_x, y)
-        elif n in ports and n not in R.access:
-            t_x = next((t for t in tracks_x if x0 + via_reach <= t <= x1 - via_reach), None)
-            if t_x is not None:
-                R.access[n] = (t_x, y)
-        add(n, (x0, y - seg_half, x1, y + seg_half))
+        if s.contact and s.net not in (vdd, vss):
+            y0, y1 = contact_span(s, pl, tpl, rules, supply=False)
+            strap_ext[id(s)] = (y0 - ext, y1 + ext)
+
+    def strap_to(s: Slot, y_lo: int, y_hi: int) -> Rect:
+        a, b = strap_ext[id(s)]
+        return (s.x - hs, min(a, y_lo), s.x + hs, max(b, y_hi))
+
+    m2_tracks = [k * tpl.track for k in range(1, tpl.tracks)]
+    options: dict[str, list[Option]] = {n: [] for n in sig}
+    for n in sig:
+        terms = [s for s in slots if s.contact and s.net == n]
+        tp = [k for k, p in enumerate(pads) if p.net == n]
+        xs = sorted({s.x for s in terms} | {pads[k].x for k in tp})
+        is_port = n in ports
+        # --- Metal1 channel options (with a pin-access stub for ports)
+        for T in (lo, hi):
+            if any(T not in pads[k].tracks for k in tp):
+                continue
+            y = ty[T]
+            base = [("M1", strap_to(s, y - seg_half, y + seg_half)) for s in terms]
+            base += [("M1", (pads[k].x - hp, y - hp, pads[k].x + hp, y + hp)) for k in tp]
+            ext_x = [(s.x - hs, s.x + hs) for s in terms] + [(pads[k].x - hp, pads[k].x + hp) for k in tp]
+            x0, x1 = min(a for a, _ in ext_x), max(b for _, b in ext_x)
+            pad_at_track = [pads[k].x for k in tp if pads[k].x in tracks_x]
+            stubs: list[int | None] = [None]
+            if is_port and not pad_at_track:
+                inside = [t for t in tracks_x if x0 + land_h <= t <= x1 - land_h]
+                stubs = inside[:1] or sorted(tracks_x, key=lambda t: min(abs(t - x0), abs(t - x1)))[:2]
+            for t_x in stubs:
+                sx0, sx1 = x0, x1
+                if t_x is not None:
+                    sx0, sx1 = min(x0, t_x - land_h), max(x1, t_x + land_h)
+                shapes = list(base)
+                if len(xs) > 1 or t_x is not None:
+                    shapes.append(("M1", (sx0, y - seg_half, sx1, y + seg_half)))
+                elif len(terms) > 1 or (terms and tp):
+                    shapes.append(("M1", (sx0, y - seg_half, sx1, y + seg_half)))
+                acc = (pad_at_track[0], y) if pad_at_track else ((t_x, y) if t_x is not None else None)
+                if is_port and acc is None:
+                    continue
+                options[n].append(Option(n, "m1", T, shapes, {k: T for k in tp}, acc, (sx1 - sx0) // tpl.site))
+        # --- Metal2 track options
+        for k2, y in enumerate(m2_tracks, 1):
+            if len(terms) + len(tp) < 2:
+                break
+            if is_port:
+                pad_ok = [pads[k] for k in tp if pads[k].x in tracks_x
+                          and all(abs(y - ty[t]) >= 2 * tpl.track for t in pads[k].tracks)]
+                if not pad_ok:
+                    continue
+            shapes, ok, ptrack = [], True, {}
+            for s in terms:
+                a, b = strap_ext[id(s)]
+                if y - land_h < keep_lo or y + land_h > keep_hi:
+                    ok = False
+                    break
+                shapes.append(("M1", strap_to(s, y - land_h, y + land_h)))
+                shapes.append(("M1", (s.x - land_w, y - land_h, s.x + land_w, y + land_h)))
+                shapes.append(("V1", (s.x - via_h, y - via_h, s.x + via_h, y + via_h)))
+            if not ok:
+                continue
+            for k in tp:
+                p = pads[k]
+                T = min(p.tracks, key=lambda t: abs(ty[t] - y))
+                ptrack[k] = T
+                py = ty[T]
+                shapes.append(("M1", (p.x - hp, py - hp, p.x + hp, py + hp)))
+                if abs(y - py) > hp - land_h:
+                    shapes.append(("M1", _box(p.x - hs, py, p.x + hs, y + (land_h if y > py else -land_h))))
+                shapes.append(("M1", (p.x - land_w, y - land_h, p.x + land_w, y + land_h)))
+                shapes.append(("V1", (p.x - via_h, y - via_h, p.x + via_h, y + via_h)))
+            mx0, mx1 = xs[0] - m2_end, xs[-1] + m2_end
+            if mx1 - mx0 < m2_len:
+                grow = (m2_len - (mx1 - mx0) + 1) // 2
+                mx0, mx1 = mx0 - grow, mx1 + grow
+                if mx0 < edge["M2"]:
+                    mx0, mx1 = edge["M2"], edge["M2"] + max(m2_len, mx1 - mx0)
+                if mx1 > width - edge["M2"]:
+                    mx0, mx1 = width - edge["M2"] - max(m2_len, mx1 - mx0), width - edge["M2"]
+            shapes.append(("M2", (mx0, y - m2_half, mx1, y + m2_half)))
+            acc = None
+            if is_port:
+                p = pad_ok[0]
+                acc = (p.x, ty[ptrack[pads.index(p)]])
+            options[n].append(Option(n, "m2", k2, shapes, ptrack, acc, 20 + (mx1 - mx0) // tpl.site))
+
+    # drop options that break a rule on their own or against the static shapes
+    def clash(a_layer, a, b_layer, b, same):
+        if a_layer != b_layer:
+            return False
+        g = _gap(a, b)
+        if same and g == 0:
+            return False
+        return g < space[a_layer]
+
+    def inside(shapes):
+        return all(b[0] >= edge[l] and b[2] <= width - edge[l] for l, b in shapes if l != "V1")
+
+    for n in sig:
+        keep = []
+        for o in options[n]:
+            if not inside([(l, b) for l, b in o.shapes if not (l == "M1" and b[1] < 0)]):
+                continue
+            bad = any(clash(l, b, sl, sb, False) for l, b in o.shapes for sn, sl, sb in static)
+            # shapes of one option that do not touch must keep the spacing (no notches)
+            if not bad:
+                sh = o.shapes
+                bad = any(clash(sh[i][0], sh[i][1], sh[j][0], sh[j][1], True) and _gap(sh[i][1], sh[j][1]) > 0
+                          for i in range(len(sh)) for j in range(i + 1, len(sh)))
+            if not bad:
+                keep.append(o)
+        if not keep:
+            raise Unroutable(f"net {n}: no route option fits")
+        options[n] = keep
+
+    if os.environ.get("TUFRAD_ROUTE_DEBUG"):
+        for n in sig:
+            print(f"route: {n}: {len(options[n])} options "
+                  f"({sum(o.kind == 'm1' for o in options[n])} M1, {sum(o.kind == 'm2' for o in options[n])} M2)")
+    # a fresh z3 context per cell: the global one carries state from cell to cell,
+    # and the same placement must always give the same routing
+    ctx = z3.Context()
+    opt = z3.Optimize(ctx=ctx)
+    var = {}
+    for n in sig:
+        vs = []
+        for i, o in enumerate(options[n]):
+            v = z3.Bool(f"{n}#{i}", ctx)
+            var[n, i] = v
+            vs.append(v)
+        opt.add(z3.PbEq([(v, 1) for v in vs], 1))
+    # bounding boxes per layer speed the pairwise test
+    def bbox(o, layer):
+        bs = [b for l, b in o.shapes if l == layer]
+        if not bs:
+            return None
+        return (min(b[0] for b in bs), min(b[1] for b in bs), max(b[2] for b in bs), max(b[3] for b in bs))
+    boxes = {(n, i, l): bbox(o, l) for n in sig for i, o in enumerate(options[n]) for l in ("M1", "M2", "V1")}
+    for ai, a in enumerate(sig):
+        for b in sig[ai + 1:]:
+            for i, oa in enumerate(options[a]):
+                for j, ob in enumerate(options[b]):
+                    hit = False
+                    for l in ("M1", "M2", "V1"):
+                        ba, bb = boxes[a, i, l], boxes[b, j, l]
+                        if ba is None or bb is None or _gap(ba, bb) >= space[l]:
+                            continue
+                        if any(_gap(x, y) < space[l] for lx, x in oa.shapes if lx == l
+                               for ly, y in ob.shapes if ly == l):
+                            hit = True
+                            break
+                    if hit:
+                        opt.add(z3.Not(z3.And(var[a, i], var[b, j])))
+    opt.minimize(z3.Sum([z3.If(var[n, i], o.cost, 0) for n in sig for i, o in enumerate(options[n])]))
+    if opt.check() != z3.sat:
+        raise Unroutable("Metal1 channel and Metal2 tracks cannot hold the nets of this placement")
+    mdl = opt.model()
+    for n in sig:
+        i = next(i for i in range(len(options[n])) if z3.is_true(mdl.eval(var[n, i], model_completion=True)))
+        o = options[n][i]
+        R.pad_track.update(o.pad_track)
+        if o.kind == "m1":
+            R.net_track[n] = o.track
+        for l, b in o.shapes:
+            {"M1": R.m1, "M2": R.m2, "V1": R.via1}[l].setdefault(n, []).append(b)
+        if o.access:
+            R.access[n] = o.access
+    for n, l, b in static:
+        R.m1.setdefault(n, []).append(b)
     for p in ports:
         if p not in R.access:
             raise Unroutable(f"port {p} has no Metal2 access point")
-    add(vss, (0, -tpl.rail_width // 2, width, tpl.rail_width // 2))
-    add(vdd, (0, tpl.height - tpl.rail_width // 2, width, tpl.height + tpl.rail_width // 2))
     return R
 
 

@@ -20,6 +20,9 @@ from pathlib import Path
 
 TECH_JSON = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
 DEFAULT_JSON = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+# Rules the JSON files lack but the deck's extra ("maximal") rules check with a value
+# in their message, e.g. output("M2.c1", "... = 0.05"); read from there.
+MAXIMAL_DRC = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc"
 
 # Rule families a generator or check of this project uses, by the kit's prefix.
 # (M2.x is stored by the kit as Mn_x: "Metal n" rules apply to Metal2..Metal5.)
@@ -41,7 +44,7 @@ USED = (
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2",
     "M1.a", "M1.b", "M1.c1", "M1.d", "M1.e", "M1.e_w", "M1.e_cr",
     "V1.a", "V1.b", "V1.c", "V1.c1",
-    "M2.a", "M2.b", "M2.d", "M2.e", "M2.e_w",
+    "M2.a", "M2.b", "M2.c", "M2.c1", "M2.d", "M2.e", "M2.e_w",
     "LU.a", "LU.b", "Ant.g",
 )
 
@@ -127,6 +130,18 @@ class RuleTable:
                 continue
             unit = _unit(key)
             self.rules[_dotted(key)] = Rule(_dotted(key), key, float(val), unit, src)
+        try:
+            deck = (self.root / MAXIMAL_DRC).read_text()
+        except FileNotFoundError:
+            raise RuleError(f"{self.root / MAXIMAL_DRC}: kit file missing") from None
+        import re
+        for m in re.finditer(r'output\("([A-Za-z0-9]+)\.([a-z0-9]+)", "([^"]*)= ([0-9.]+)"\)', deck):
+            fam, rest, text, val = m.groups()
+            name = f"{fam}.{rest}"
+            key = f"{'Mn' if fam == 'M2' else fam}_{rest}"
+            if fam.split("_")[0] in FAMILIES + ("M2",) and name not in self.rules and "µm²" not in text \
+                    and "um2" not in text and "[%]" not in text:
+                self.rules[name] = Rule(name, key, float(val), "um", MAXIMAL_DRC)
         pc = self._load(tech).get("pcells", {})
         for key in PCELL_KEYS:
             if key not in pc:

@@ -158,6 +158,12 @@ def load(path: Path | str = DEFAULT, rules: RuleTable | None = None) -> Template
     for a, b in zip(chan_nm, chan_nm[1:]):
         if b - a < pad + r("M1.b"):
             bad(f"[tracks] m1_channel tracks {a/1000} and {b/1000} um closer than a pad plus M1.b ({(pad+r('M1.b'))/1000} um)")
+    # a contact at the channel-side edge of a band, with its Metal1 end cap, keeps M1.b
+    # to a channel segment wide enough to land a Via1 (V1.a + 2 V1.c)
+    seg_half = ceil_grid((r("V1.a") + 2 * r("V1.c")) / 2, grid)
+    if chan_nm[0] - seg_half - r("M1.b") - r("M1.c1") < nt - r("Cnt.c") or \
+            chan_nm[-1] + seg_half + r("M1.b") + r("M1.c1") > pb + r("Cnt.c"):
+        bad("[tracks] m1_channel too close to the bands: a band-edge contact's Metal1 would break M1.b")
     m2o = length("tracks", "m2_offset")
     if m2o >= site:
         bad(f"[tracks] m2_offset {m2o/1000} um must lie inside the first site")

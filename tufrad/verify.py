@@ -69,7 +69,7 @@ def check(gds: Path, cdl: Path) -> list[str]:
     cell = parse(cdl)
     tpl = load()
     problems = []
-    for (a, b), d in drain_spacings(gds, cell.name, cell.sensitive).items():
+    for (a, b), d in drain_spacings(gds, cell.name, cell.separate).items():
         if d is None:
             problems.append(f"{cell.name}: node {a} or {b} has no drain in the layout")
         elif d < tpl.sens_space:

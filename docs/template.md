@@ -16,7 +16,7 @@ thick-oxide well rules, not by the transistors:
   (Gat.c + Gat.b/2 = 0.27 um), and ThickGateOx is drawn to the row edge, so a gate
   keeps TGO.c = 0.34 um to it: each band stays 0.34 um from the row edge.
 pSD ends at the row edge too, so the top pmos gate keeps pSD.i1 = 0.40 um to it.
-What is left is 1.35 um for nmos and 1.71 um for pmos diffusion
+What is left is 1.345 um for nmos and 1.705 um for pmos diffusion (the channel-side edges also keep a band-edge contact M1.b from a channel segment)
 (`[devices]`), enough for the x1..x4 drives as one or more fingers. 11 tracks would
 leave 1.0 + 1.4 um, too little for a pmos that matches an nmos of useful width.
 
