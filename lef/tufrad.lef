@@ -183,9 +183,9 @@ MACRO tuf_buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.12 0.965 1.28 1.845 ;
-        RECT 1.055 1.845 1.345 2.055 ;
-        RECT 1.12 2.055 1.28 4.395 ;
+        RECT 1.12 0.965 1.28 2.565 ;
+        RECT 1.055 2.565 1.345 2.775 ;
+        RECT 1.12 2.775 1.28 4.395 ;
     END
   END X
   PIN VDD
@@ -240,10 +240,10 @@ MACRO tuf_buf_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.12 0.965 1.28 1.845 ;
+        RECT 1.12 0.965 1.28 2.565 ;
         RECT 3.04 0.965 3.2 4.395 ;
-        RECT 1.12 1.845 3.04 2.055 ;
-        RECT 1.12 2.055 1.28 4.395 ;
+        RECT 1.12 2.565 3.04 2.775 ;
+        RECT 1.12 2.775 1.28 4.395 ;
     END
   END X
   PIN VDD

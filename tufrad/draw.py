@@ -108,10 +108,11 @@ def draw_logic(ly: db.Layout, cell: Cell, pl: Placement, rt: Routing, tpl: Templ
         for cy in contacts(y0, y1, rules):
             cv.box("Cont", s.x - ca // 2, cy, s.x + ca // 2, cy + ca)
     for k, p in enumerate(rt.pads):
-        y = ty[rt.pad_track[k]]
         hp = tpl.pad // 2
-        cv.box("GatPoly", p.x - hp, y - hp, p.x + hp, y + hp)
-        cv.box("Cont", p.x - ca // 2, y - ca // 2, p.x + ca // 2, y + ca // 2)
+        for t in ((0, 1) if rt.pad_track[k] == 2 else (rt.pad_track[k],)):   # 2: both tracks
+            y = ty[t]
+            cv.box("GatPoly", p.x - hp, y - hp, p.x + hp, y + hp)
+            cv.box("Cont", p.x - ca // 2, y - ca // 2, p.x + ca // 2, y + ca // 2)
     for net, rects in rt.m1.items():
         for b in rects:
             cv.box("Metal1", *b)

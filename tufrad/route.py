@@ -295,6 +295,89 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> Routing
                 acc = (p.x, ty[ptrack[pads.index(p)]])
             options[n].append(Option(n, "m2", k2, shapes, ptrack, acc, 20 + (mx1 - mx0) // tpl.site))
 
+        # --- two Metal2 tracks, one over each band, joined across the channel by the
+        # net's own poly (a common-gate column, contacted on both channel tracks) or by
+        # a straight strap where the net has diffusion in both rows at one x
+        n_side = [s for s in terms if s.row == "n"]
+        p_side = [s for s in terms if s.row == "p"]
+        lo_pads = [k for k in tp if pads[k].tracks == [lo]]
+        hi_pads = [k for k in tp if pads[k].tracks == [hi]]
+        np_pads = [k for k in tp if pads[k].tracks == [lo, hi]]
+        if (n_side or lo_pads) and (p_side or hi_pads):
+            jumpers = [("poly", k) for k in np_pads] + \
+                [("strap", x) for x in sorted({s.x for s in n_side} & {s.x for s in p_side})]
+            n_tracks = [y for y in m2_tracks if keep_lo + land_h <= y and y + land_h + r("M1.b") <= ty[lo] - hp]
+            p_tracks = [y for y in m2_tracks if y - land_h - r("M1.b") >= ty[hi] + hp and y + land_h <= keep_hi]
+            acc_pads = [k for k in tp if pads[k].x in tracks_x]
+            for jk, jv in jumpers[:3]:
+                for yn in n_tracks:
+                    for yp in p_tracks:
+                        if is_port and not acc_pads:
+                            continue
+                        shapes, ptrack = [], {}
+                        def land(x, y):
+                            shapes.append(("M1", (x - land_w, y - land_h, x + land_w, y + land_h)))
+                            shapes.append(("V1", (x - via_h, y - via_h, x + via_h, y + via_h)))
+                        for sl in n_side:
+                            shapes.append(("M1", strap_to(sl, yn - land_h, yn + land_h)))
+                            land(sl.x, yn)
+                        for sl in p_side:
+                            shapes.append(("M1", strap_to(sl, yp - land_h, yp + land_h)))
+                            land(sl.x, yp)
+                        for k in lo_pads + hi_pads:
+                            p = pads[k]
+                            T = p.tracks[0]
+                            ptrack[k] = T
+                            py, y = ty[T], (yn if T == lo else yp)
+                            shapes.append(("M1", (p.x - hp, py - hp, p.x + hp, py + hp)))
+                            shapes.append(("M1", _box(p.x - hs, py, p.x + hs, y + (land_h if y > py else -land_h))))
+                            land(p.x, y)
+                        xs_n = [sl.x for sl in n_side] + [pads[k].x for k in lo_pads]
+                        xs_p = [sl.x for sl in p_side] + [pads[k].x for k in hi_pads]
+                        for k in np_pads:
+                            p = pads[k]
+                            if jk == "poly" and jv == k:
+                                ptrack[k] = 2            # contacted on both channel tracks
+                                for T, y in ((lo, yn), (hi, yp)):
+                                    py = ty[T]
+                                    shapes.append(("M1", (p.x - hp, py - hp, p.x + hp, py + hp)))
+                                    shapes.append(("M1", _box(p.x - hs, py, p.x + hs, y + (land_h if y > py else -land_h))))
+                                    land(p.x, y)
+                                xs_n.append(p.x)
+                                xs_p.append(p.x)
+                            else:
+                                T = lo
+                                ptrack[k] = T
+                                py = ty[T]
+                                shapes.append(("M1", (p.x - hp, py - hp, p.x + hp, py + hp)))
+                                shapes.append(("M1", _box(p.x - hs, py, p.x + hs, yn - land_h)))
+                                land(p.x, yn)
+                                xs_n.append(p.x)
+                        if jk == "strap":
+                            x = jv
+                            a = next(sl for sl in n_side if sl.x == x)
+                            b = next(sl for sl in p_side if sl.x == x)
+                            shapes.append(("M1", (x - hs, strap_ext[id(a)][0], x + hs, strap_ext[id(b)][1])))
+                        seg_ok = True
+                        for y, xs_ in ((yn, xs_n), (yp, xs_p)):
+                            if not xs_:
+                                seg_ok = False
+                                break
+                            mx0, mx1 = min(xs_) - m2_end, max(xs_) + m2_end
+                            if mx1 - mx0 < m2_len:
+                                grow = (m2_len - (mx1 - mx0) + 1) // 2
+                                mx0, mx1 = mx0 - grow, mx1 + grow
+                            shapes.append(("M2", (mx0, y - m2_half, mx1, y + m2_half)))
+                        if not seg_ok:
+                            continue
+                        acc = None
+                        if is_port:
+                            k = acc_pads[0]
+                            T = ptrack.get(k, lo)
+                            acc = (pads[k].x, ty[lo if T == 2 else T])
+                        cost = 30 + sum((b[2] - b[0]) // tpl.site for l, b in shapes if l == "M2")
+                        options[n].append(Option(n, "dual", 0, shapes, ptrack, acc, cost))
+
     # drop options that break a rule on their own or against the static shapes
     def clash(a_layer, a, b_layer, b, same):
         if a_layer != b_layer:
