@@ -80,9 +80,9 @@ MACRO tuf_inv_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.12 0.965 1.28 2.565 ;
-        RECT 1.055 2.565 1.345 2.775 ;
-        RECT 1.12 2.775 1.28 4.395 ;
+        RECT 1.12 0.965 1.28 1.845 ;
+        RECT 1.055 1.845 1.345 2.055 ;
+        RECT 1.12 2.055 1.28 4.395 ;
     END
   END Y
   PIN VDD
@@ -122,7 +122,7 @@ MACRO tuf_inv_4
     ANTENNAGATEAREA 3.7000 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.49 1.8 2.79 2.1 ;
+        RECT 2.49 2.52 2.79 2.82 ;
     END
   END A
   PIN Y
@@ -130,10 +130,10 @@ MACRO tuf_inv_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.12 0.965 1.28 2.565 ;
+        RECT 1.12 0.965 1.28 1.845 ;
         RECT 3.04 0.965 3.2 4.395 ;
-        RECT 1.12 2.565 3.04 2.775 ;
-        RECT 1.12 2.775 1.28 4.395 ;
+        RECT 1.12 1.845 3.04 2.055 ;
+        RECT 1.12 2.055 1.28 4.395 ;
     END
   END Y
   PIN VDD
@@ -175,7 +175,7 @@ MACRO tuf_buf_2
     ANTENNAGATEAREA 0.9250 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.49 2.52 2.79 2.82 ;
+        RECT 2.49 1.8 2.79 2.1 ;
     END
   END A
   PIN X
@@ -183,9 +183,9 @@ MACRO tuf_buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.12 0.965 1.28 2.565 ;
-        RECT 1.055 2.565 1.345 2.775 ;
-        RECT 1.12 2.775 1.28 4.395 ;
+        RECT 1.12 0.965 1.28 1.845 ;
+        RECT 1.055 1.845 1.345 2.055 ;
+        RECT 1.12 2.055 1.28 4.395 ;
     END
   END X
   PIN VDD
@@ -213,9 +213,9 @@ MACRO tuf_buf_2
   OBS
     LAYER Metal1 ;
       RECT 2.975 0.965 3.135 4.395 ;
-      RECT 1.53 1.8 1.83 1.845 ;
-      RECT 1.53 1.845 2.975 2.055 ;
-      RECT 1.53 2.055 1.83 2.1 ;
+      RECT 1.53 2.52 1.83 2.565 ;
+      RECT 1.53 2.565 2.975 2.775 ;
+      RECT 1.53 2.775 1.83 2.82 ;
   END
 END tuf_buf_2
 
@@ -292,7 +292,7 @@ MACRO tuf_nand2_1
     ANTENNAGATEAREA 1.1230 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.57 2.52 0.87 2.82 ;
+        RECT 0.57 1.8 0.87 2.1 ;
     END
   END A
   PIN B
@@ -309,9 +309,9 @@ MACRO tuf_nand2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.225 0.525 0.385 2.055 ;
-        RECT 0.385 1.845 1.28 2.055 ;
-        RECT 1.12 2.055 1.28 4.395 ;
+        RECT 0.225 0.525 0.385 2.775 ;
+        RECT 0.385 2.565 1.28 2.775 ;
+        RECT 1.12 2.775 1.28 4.395 ;
     END
   END Y
   PIN VDD
@@ -350,7 +350,7 @@ MACRO tuf_nor2_1
     ANTENNAGATEAREA 1.0130 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.57 2.52 0.87 2.82 ;
+        RECT 0.57 1.8 0.87 2.1 ;
     END
   END A
   PIN B
@@ -367,9 +367,9 @@ MACRO tuf_nor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.12 0.965 1.28 2.055 ;
-        RECT 0.225 1.845 1.12 2.055 ;
-        RECT 0.225 2.055 0.385 4.58 ;
+        RECT 1.12 0.965 1.28 2.565 ;
+        RECT 0.225 2.565 0.385 4.58 ;
+        RECT 0.385 2.565 1.28 2.775 ;
     END
   END Y
   PIN VDD

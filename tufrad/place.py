@@ -102,6 +102,46 @@ def fingers(cell: Cell, tpl: Template) -> list[Finger]:
     return out
 
 
+def stack_nodes(fs: list[Finger], ports=(), supplies=()) -> set[str]:
+    """Nets that only join two single-finger devices' diffusion in one row: the inner
+    nodes of series stacks."""
+    use: dict[str, list[Finger]] = {}
+    gates = {f.gate for f in fs}
+    for f in fs:
+        for n in {f.dev.nets["s"], f.dev.nets["d"]}:
+            use.setdefault(n, []).append(f)
+    bodies = {f.dev.nets["b"] for f in fs}
+    return {n for n, us in use.items() if len(us) == 2 and n not in gates and n not in bodies
+            and n not in ports and n not in supplies and us[0].row == us[1].row
+            and all(u.dev.ng == 1 and u.w == u.dev.w for u in us)}
+
+
+def stack_chains(fs: list[Finger]) -> list[list[Finger]]:
+    """Series stacks of one row, each ordered from its supply (body) end."""
+    inner = stack_nodes(fs)
+    link: dict[int, list[Finger]] = {}
+    for f in fs:
+        for n in {f.dev.nets["s"], f.dev.nets["d"]} & inner:
+            other = next(g for g in fs if g is not f and n in (g.dev.nets["s"], g.dev.nets["d"]))
+            link.setdefault(id(f), []).append(other)
+    chains, seen = [], set()
+    for f in fs:
+        if id(f) in seen or id(f) not in link or f.dev.nets["b"] not in (f.dev.nets["s"], f.dev.nets["d"]):
+            continue
+        chain, cur, prev = [f], f, None
+        seen.add(id(f))
+        while True:
+            nxt = [g for g in link.get(id(cur), []) if g is not prev and id(g) not in seen]
+            if not nxt:
+                break
+            prev, cur = cur, nxt[0]
+            seen.add(id(cur))
+            chain.append(cur)
+        if len(chain) > 1:
+            chains.append(chain)
+    return chains
+
+
 def columns(fs: list[Finger]) -> list[Column]:
     """Pair n- and p-fingers that share a gate net (one poly across the channel).
     A transmission gate (an n/p pair on the same two diffusion nets) or a cross-coupled
@@ -141,8 +181,31 @@ def columns(fs: list[Finger]) -> list[Column]:
         return 0
 
     cols, lone_n = [], []
-    pairs = sorted(((score(n, p), -i, -j) for i, n in enumerate(ns) for j, p in enumerate(ps)), reverse=True)
     used_n, used_p = set(), set()
+    # Series stacks first: an n-chain and a p-chain of equal length that end on one
+    # output net are paired finger by finger from their supply ends, so both stacks
+    # run side by side without a routed internal node.
+    chains = {r: stack_chains([f for f in fs if f.row == r]) for r in "np"}
+    taken: set[int] = set()
+    for cn in chains["n"]:
+        best, best_score = None, -1
+        for k, cp in enumerate(chains["p"]):
+            if len(cn) != len(cp) or k in taken:
+                continue
+            out_n = sd(cn[-1]) - sd(cn[-2])
+            out_p = sd(cp[-1]) - sd(cp[-2])
+            if out_n and out_n == out_p:
+                sc = sum(score(a, b) for a, b in zip(cn, cp))
+                if sc > best_score:
+                    best, best_score = k, sc
+        if best is not None:
+            taken.add(best)
+            for a, b in zip(cn, chains["p"][best]):
+                used_n.add(ns.index(a))
+                used_p.add(ps.index(b))
+                cols.append(Column(a, b))
+    used_p = {i for i in used_p}
+    pairs = sorted(((score(n, p), -i, -j) for i, n in enumerate(ns) for j, p in enumerate(ps)), reverse=True)
     for sc, mi, mj in pairs:
         i, j = -mi, -mj
         if sc == 0 or i in used_n or j in used_p:
@@ -158,7 +221,8 @@ def columns(fs: list[Finger]) -> list[Column]:
 
 def place(cell: Cell, tpl: Template, rules: RuleTable, exclude: list[tuple] = (),
           time_limit: float = 20.0, span_time: float = 5.0) -> Placement:
-    cols = columns(fingers(cell, tpl))
+    fingers_all = fingers(cell, tpl)
+    cols = columns(fingers_all)
     if not cols:
         raise PlaceError(f"{cell.path}: {cell.name} has no transistors to place")
     C = len(cols)
@@ -244,6 +308,13 @@ def place(cell: Cell, tpl: Template, rules: RuleTable, exclude: list[tuple] = ()
                 d = m.NewIntVar(0, maxx, f"d{a}{b}{i}{j}")
                 m.AddAbsEquality(d, x[i] - x[j])
                 m.Add(d >= need)
+    # inner stack nodes are shared diffusion: their two columns sit side by side
+    inner = stack_nodes(fingers_all, cell.ports, cell.supplies)
+    for net in inner:
+        us = [i for i, c in enumerate(cols) for f in (c.n, c.p) if f and net in (f.dev.nets["s"], f.dev.nets["d"])]
+        if len(us) == 2 and us[0] != us[1]:
+            i, j = us
+            m.AddBoolOr([lit[i + 1, j + 1], lit[j + 1, i + 1]])
     for key in exclude:
         m.AddBoolOr([lit[k].Not() if isinstance(k, tuple) else
                      (flip[k // 2]["np"[k % 2]].Not() if val else flip[k // 2]["np"[k % 2]])

@@ -204,6 +204,8 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> Routing
     static.append((vdd, "M1", (0, tpl.height - tpl.rail_width // 2, width, tpl.height + tpl.rail_width // 2)))
 
     sig = sorted({s.net for s in slots if s.contact and s.net not in (vdd, vss)} | {p.net for p in pads})
+    skip = set(filter(None, os.environ.get("TUFRAD_ROUTE_SKIP", "").split(",")))  # debugging aid
+    sig = [n for n in sig if n not in skip]
     tracks_x = tpl.m2_tracks(width)
     ports = [p for p in cell.ports if p not in (vdd, vss)]
     strap_ext = {}
@@ -217,6 +219,20 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> Routing
         return (s.x - hs, min(a, y_lo), s.x + hs, max(b, y_hi))
 
     m2_tracks = [k * tpl.track for k in range(1, tpl.tracks)]
+    acc_clear = m2_half + land_h + r("M2.b")     # an outside via on our pin clears our own Metal2
+
+    def strap_access(terms_, used_y: dict[str, int]):
+        """A via landing on a strap that sits on a Metal2 track, away from the net's own
+        Metal2 on that row: (x, y, landing box) or None."""
+        for sl in terms_:
+            if sl.x not in tracks_x:
+                continue
+            a, b = strap_ext[id(sl)]
+            for y in range((a + land_h) // 5 * 5, b - land_h + 1, 5):
+                uy = used_y.get(sl.row)
+                if uy is None or abs(y - uy) >= acc_clear:
+                    return sl.x, y, (sl.x - land_w, y - land_h, sl.x + land_w, y + land_h)
+        return None
     options: dict[str, list[Option]] = {n: [] for n in sig}
     for n in sig:
         terms = [s for s in slots if s.contact and s.net == n]
@@ -254,11 +270,14 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> Routing
         for k2, y in enumerate(m2_tracks, 1):
             if len(terms) + len(tp) < 2:
                 break
+            strap_acc = None
             if is_port:
                 pad_ok = [pads[k] for k in tp if pads[k].x in tracks_x
                           and all(abs(y - ty[t]) >= 2 * tpl.track for t in pads[k].tracks)]
                 if not pad_ok:
-                    continue
+                    strap_acc = strap_access(terms, {"n": y, "p": y})
+                    if strap_acc is None:
+                        continue
             shapes, ok, ptrack = [], True, {}
             for s in terms:
                 a, b = strap_ext[id(s)]
@@ -290,9 +309,12 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> Routing
                     mx0, mx1 = width - edge["M2"] - max(m2_len, mx1 - mx0), width - edge["M2"]
             shapes.append(("M2", (mx0, y - m2_half, mx1, y + m2_half)))
             acc = None
-            if is_port:
+            if is_port and pad_ok:
                 p = pad_ok[0]
                 acc = (p.x, ty[ptrack[pads.index(p)]])
+            elif is_port:
+                acc = strap_acc[:2]
+                shapes.append(("M1", strap_acc[2]))
             options[n].append(Option(n, "m2", k2, shapes, ptrack, acc, 20 + (mx1 - mx0) // tpl.site))
 
         # --- two Metal2 tracks, one over each band, joined across the channel by the
@@ -306,14 +328,20 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> Routing
         if (n_side or lo_pads) and (p_side or hi_pads):
             jumpers = [("poly", k) for k in np_pads] + \
                 [("strap", x) for x in sorted({s.x for s in n_side} & {s.x for s in p_side})]
-            n_tracks = [y for y in m2_tracks if keep_lo + land_h <= y and y + land_h + r("M1.b") <= ty[lo] - hp]
-            p_tracks = [y for y in m2_tracks if y - land_h - r("M1.b") >= ty[hi] + hp and y + land_h <= keep_hi]
+            chan = [y for y in m2_tracks if ty[lo] < y < ty[hi]]
+            n_tracks = [y for y in m2_tracks if keep_lo + land_h <= y and y + land_h + r("M1.b") <= ty[lo] - hp] + chan
+            p_tracks = chan + [y for y in m2_tracks if y - land_h - r("M1.b") >= ty[hi] + hp and y + land_h <= keep_hi]
             acc_pads = [k for k in tp if pads[k].x in tracks_x]
             for jk, jv in jumpers[:3]:
                 for yn in n_tracks:
                     for yp in p_tracks:
-                        if is_port and not acc_pads:
+                        if yp <= yn:
                             continue
+                        strap_acc = None
+                        if is_port and not acc_pads:
+                            strap_acc = strap_access(terms, {"n": yn, "p": yp})
+                            if strap_acc is None:
+                                continue
                         shapes, ptrack = [], {}
                         def land(x, y):
                             shapes.append(("M1", (x - land_w, y - land_h, x + land_w, y + land_h)))
@@ -371,10 +399,13 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> Routing
                         if not seg_ok:
                             continue
                         acc = None
-                        if is_port:
+                        if is_port and acc_pads:
                             k = acc_pads[0]
                             T = ptrack.get(k, lo)
                             acc = (pads[k].x, ty[lo if T == 2 else T])
+                        elif is_port:
+                            acc = strap_acc[:2]
+                            shapes.append(("M1", strap_acc[2]))
                         cost = 30 + sum((b[2] - b[0]) // tpl.site for l, b in shapes if l == "M2")
                         options[n].append(Option(n, "dual", 0, shapes, ptrack, acc, cost))
 
@@ -462,7 +493,7 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> Routing
     for n, l, b in static:
         R.m1.setdefault(n, []).append(b)
     for p in ports:
-        if p not in R.access:
+        if p not in R.access and p in sig:
             raise Unroutable(f"port {p} has no Metal2 access point")
     return R
 
