@@ -10,9 +10,9 @@ JOBS      ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all lib venv rules template test drc lvs clean
+.PHONY: all lib venv rules template test drc lvs clean char
 
-all: venv rules template lib
+all: venv rules template lib char
 	@echo "tufrad: library built in $(BUILD)/ ; LEF in lef/ ; reports in reports/"
 
 # Every cell and view, signed off (kit DRC, kit LVS, own deck, XOR), reports/cells.md.
@@ -25,6 +25,11 @@ $(VENV)/.stamp: requirements.txt
 	$(PYTHON311) -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# Extraction (Magic), post-layout function, Liberty per corner, Verilog, reports/characterization.md
+# (needs the cells of `make lib` in $(BUILD)/gds).
+char: venv lib
+	$(PY) -m tufrad.char --jobs $(JOBS) --gds $(BUILD)/gds --work $(BUILD)/char
 
 # The rule table dump, regenerated from the kit (a test compares it with the commit).
 rules: venv

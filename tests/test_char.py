@@ -1,0 +1,369 @@
+"""Extraction, post-layout function, Liberty and Verilog of the cells (tufrad.char),
+and a damaged copy for every check, which that check must catch.
+
+The cells are rebuilt from source by the shared `lib` build (the same one
+test_cells.py uses: one build per run, the first worker builds under a lock), then
+every cell is extracted and characterized once per corner (cached per run, under a
+lock per cell and corner, so xdist workers share it).  Liberty comparison is
+bit-for-bit: the writer is deterministic (5 significant digits, no dates).
+"""
+import fcntl
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from tufrad import char, extract, liberty, spice, verilog
+from tufrad.build import build
+from tufrad.cdl import parse as parse_cdl
+from tufrad.generate import library
+
+ROOT = Path(__file__).resolve().parent.parent
+NAMES = char.characterized(list(library()))
+COMB = [n for n in NAMES if verilog.family(n) in verilog.PRIMITIVE]
+CORNERS = list(spice.CORNERS)
+LIBS = {c: ROOT / "liberty" / f"{spice.CORNERS[c].lib}.lib" for c in CORNERS}
+MODELS = ROOT / "verilog" / "tufrad.v"
+RUN = os.environ.get("PYTEST_XDIST_TESTRUNUID", str(os.getpid()))
+
+
+@pytest.fixture(scope="session")
+def lib(build_dir):
+    """The library rebuilt from source (shared with test_cells.py: same lock, same marker)."""
+    out = build_dir / "lib"
+    with open(build_dir / "lib.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = out / f"done-{RUN}"
+        if not done.exists():
+            rc = build(out, int(os.environ.get("TUFRAD_JOBS", os.cpu_count())), None, report=False)
+            done.write_text(str(rc))
+    return out
+
+
+def _cached(build_dir: Path, key: str, fn):
+    d = build_dir / "char"
+    d.mkdir(parents=True, exist_ok=True)
+    with open(d / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        f = d / f"{key}.{RUN}.json"
+        if not f.exists():
+            f.write_text(json.dumps(fn()))
+        return json.loads(f.read_text())
+
+
+def result(lib, build_dir, cell, corner) -> dict:
+    return _cached(build_dir, f"{cell}_{corner}",
+                   lambda: char.run_cell(cell, corner, lib / "gds", build_dir / "char" / "work" / cell))
+
+
+def spec(lib, work: Path, cell: str, hook=None) -> char.CellSpec:
+    x = extract.extract(cell, lib / "gds", work / "extract")
+    if hook:
+        hook(x.path)
+        x = extract.parse_spice(x.path)
+    return char.spec_of(cell, x)
+
+
+def drives():
+    return {n: verilog.drive(n) for n in NAMES}
+
+
+def test_every_library_cell_characterized_or_pending():
+    """A cell of the library is either characterized or listed, with its reason, in PENDING."""
+    allnames = list(library())
+    assert set(NAMES) | (set(char.PENDING) & set(allnames)) == set(allnames)
+    with pytest.raises(verilog.VerilogError, match="tuf_xor9_1"):
+        char.characterized(allnames + ["tuf_xor9_1"])
+
+
+# ---------------------------------------------------------------- extraction
+
+@pytest.mark.parametrize("cell", NAMES)
+def test_extracted_devices_are_hv_subcircuits(lib, tmp_path, cell):
+    x = extract.extract(cell, lib / "gds", tmp_path)   # refuses bad bulks and a netlist unlike the CDL
+    assert sorted(x.ports) == sorted(parse_cdl(ROOT / "cells" / f"{cell}.cdl").ports)
+    assert extract.device_problems(x) == []
+    assert all(d.model in ("sg13_hv_nmos", "sg13_hv_pmos", "dantenna") for d in x.devices)
+    if verilog.family(cell) in verilog.FAMILIES or cell.startswith("tuf_decap"):
+        assert {d.model for d in x.devices} == {"sg13_hv_nmos", "sg13_hv_pmos"}
+
+
+def test_device_check_catches_floating_bulk(lib, tmp_path):
+    """Damaged netlist: the pmos bulk of tuf_inv_1 on a net of its own (a cell with no tap)."""
+    x = extract.extract("tuf_inv_1", lib / "gds", tmp_path)
+    bad = tmp_path / "bad.spice"
+    t = x.path.read_text()
+    bad.write_text(re.sub(r"(^X\d+ \S+ \S+ VDD) VDD( sg13_hv_pmos)", r"\1 nwell\2", t, flags=re.M))
+    assert bad.read_text() != t
+    p = extract.device_problems(extract.parse_spice(bad))
+    assert len(p) == 1 and "bulk" in p[0], p
+
+
+def test_extraction_refuses_netlist_unlike_cdl(lib, tmp_path):
+    """Damaged CDL copy (a width changed): the extracted netlist no longer agrees."""
+    cdl = (ROOT / "cells" / "tuf_nand2_1.cdl").read_text()
+    bad = tmp_path / "tuf_nand2_1.cdl"
+    bad.write_text(cdl.replace("MP1 Y B VDD VDD sg13_hv_pmos w=1.48u", "MP1 Y B VDD VDD sg13_hv_pmos w=1.20u"))
+    assert bad.read_text() != cdl
+    with pytest.raises(extract.ExtractError, match="devices differ"):
+        extract.extract("tuf_nand2_1", lib / "gds", tmp_path / "x", cdl=bad)
+
+
+def test_extraction_catches_rail_short(lib, tmp_path):
+    """Damaged GDS: a Metal1 bar from VSS to VDD in a fill cell merges the rails."""
+    import klayout.db as db
+    from tufrad.layers import layer
+    g = tmp_path / "gds"
+    g.mkdir()
+    shutil.copy(lib / "gds" / "tuf_tap.gds", g)
+    ly = db.Layout()
+    ly.read(str(lib / "gds" / "tuf_fill_2.gds"))
+    ly.cell("tuf_fill_2").shapes(ly.layer(*layer("Metal1"))).insert(db.Box(300, 0, 500, 5040))
+    ly.write(str(g / "tuf_fill_2.gds"))
+    with pytest.raises(extract.ExtractError, match="ports"):
+        extract.extract("tuf_fill_2", g, tmp_path / "x")
+
+
+# ---------------------------------------------------------------- Liberty equals a rebuild
+
+def _header(corner):
+    comb = [n for n in NAMES if verilog.family(n) in verilog.PRIMITIVE]
+    loads = {verilog.drive(n): [round(c * verilog.drive(n), 6) for c in char.LOADS_X1] for n in comb}
+    return liberty.header(spice.CORNERS[corner], char.SLEWS, loads)
+
+
+def liberty_differences(text: str, corner: str, groups: dict[str, str]) -> list[str]:
+    """Where a committed Liberty text differs from regenerated cell groups (bit for bit)."""
+    head, cells = liberty.split_cells(text)
+    p = []
+    if head != _header(corner):
+        p.append("header differs")
+    for n, g in groups.items():
+        if cells.get(n) != g:
+            p.append(f"cell {n} differs")
+    if list(cells) != NAMES:
+        p.append(f"cells {list(cells)} are not the library's {NAMES}")
+    elif text != head + "".join(cells[n] for n in NAMES) + "}\n":
+        p.append("text outside the cell groups")
+    return p
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_file_structure(corner):
+    text = LIBS[corner].read_text()
+    assert liberty_differences(text, corner, {}) == [], f"{LIBS[corner]}: run `make char`"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", NAMES)
+def test_liberty_cell_equals_rebuild(lib, build_dir, corner, cell):
+    res = result(lib, build_dir, cell, corner)
+    g = liberty.cell_group(res, liberty.lef_areas()[cell], verilog.drive(cell))
+    assert liberty_differences(LIBS[corner].read_text(), corner, {cell: g}) == [], \
+        f"{LIBS[corner]}: {cell} differs from the rebuild: run `make char`"
+
+
+def test_liberty_comparison_catches_one_changed_digit():
+    text = LIBS["typ"].read_text()
+    head, cells = liberty.split_cells(text)
+    g = cells["tuf_inv_1"]
+    m = re.search(r"values \( \\\n\s+\"(\d)", g)
+    bad = text.replace(g, g[:m.start(1)] + str((int(m.group(1)) + 1) % 10) + g[m.end(1):])
+    assert bad != text
+    assert liberty_differences(bad, "typ", {"tuf_inv_1": g}) == ["cell tuf_inv_1 differs"]
+    assert liberty_differences(text, "typ", {"tuf_inv_1": g}) == []
+    junk = text.replace("\n  cell (tuf_inv_2)", "\n  junk : 1;\n  cell (tuf_inv_2)")
+    assert junk != text and liberty_differences(junk, "typ", {}) == ["text outside the cell groups"]
+
+
+# ---------------------------------------------------------------- post-layout function vs Verilog
+
+def _verilog_rows(res, models, work):
+    if res["kind"] == "comb":
+        return verilog.simulate(res["cell"], res["function"]["vectors"], models, work)
+    if res["kind"] == "tie":
+        return verilog.simulate(res["cell"], [{}], models, work)
+    return None
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", NAMES)
+def test_post_layout_function_agrees_with_verilog(lib, build_dir, tmp_path, corner, cell):
+    res = result(lib, build_dir, cell, corner)
+    rows = _verilog_rows(res, MODELS, tmp_path)
+    assert char.function_problems(res, rows) == []
+
+
+def test_function_check_catches_wrong_verilog(lib, build_dir, tmp_path):
+    """Damaged model copy: tuf_nand2_1 written as an AND."""
+    res = result(lib, build_dir, "tuf_nand2_1", "typ")
+    text = MODELS.read_text()
+    bad = tmp_path / "bad.v"
+    bad.write_text(text.replace("nand (Y, A, B);", "and (Y, A, B);"))
+    assert bad.read_text() != text
+    p = char.function_problems(res, _verilog_rows(res, bad, tmp_path))
+    assert any("Verilog" in x for x in p), p
+
+
+def _drop_device(pred):
+    def hook(path: Path):
+        lines = path.read_text().splitlines()
+        keep = [ln for ln in lines if not (ln.startswith("X") and pred(ln.split()))]
+        assert len(keep) < len(lines), "damage did not apply"
+        path.write_text("\n".join(keep) + "\n")
+    return hook
+
+
+def test_function_check_catches_missing_pullup(lib, tmp_path):
+    """Damaged netlist: the pmos of tuf_nand2_1 with gate B removed."""
+    s = spec(lib, tmp_path, "tuf_nand2_1", _drop_device(lambda t: t[2] == "B" and "pmos" in t[5]))
+    res = char.characterize_comb(s, spice.CORNERS["typ"], tmp_path / "typ", tables=False)
+    p = char.function_problems(res)
+    assert any("B': 0" in x for x in p), p
+
+
+def test_tie_check_catches_missing_pmos(lib, tmp_path):
+    s = spec(lib, tmp_path, "tuf_tiehi", _drop_device(lambda t: "pmos" in t[5]))
+    res = char.characterize_tie(s, spice.CORNERS["slow"], tmp_path / "slow")
+    assert char.function_problems(res), res["levels"]
+
+
+def test_decap_check_catches_shorted_and_missing_capacitor(lib, tmp_path):
+    def short_gate(path: Path):   # the capacitor's gate moved onto its own plate (VDD)
+        t = path.read_text()
+        bad = re.sub(r"^(X\d+ VDD )\S+( VDD VDD sg13_hv_pmos)", r"\1VDD\2", t, flags=re.M)
+        assert bad != t
+        path.write_text(bad)
+    s = spec(lib, tmp_path / "a", "tuf_decap_4", short_gate)
+    res = char.characterize_supply(s, spice.CORNERS["typ"], tmp_path / "a" / "typ")
+    assert any("add" in x for x in char.function_problems(res)), res
+    s = spec(lib, tmp_path / "b", "tuf_decap_4", _drop_device(lambda t: t[1] == t[3] == t[4] == "VDD"))
+    res = char.characterize_supply(s, spice.CORNERS["typ"], tmp_path / "b" / "typ")
+    assert any("no capacitor" in x for x in char.function_problems(res)), res
+
+
+def test_antenna_check_catches_missing_diode_and_leak(lib, tmp_path):
+    s = spec(lib, tmp_path / "a", "tuf_antenna", _drop_device(lambda t: "dantenna" in t))
+    res = char.characterize_antenna(s, spice.CORNERS["typ"], tmp_path / "a" / "typ")
+    assert any("no diode" in x for x in char.function_problems(res)), res
+    s = spec(lib, tmp_path / "b", "tuf_antenna")
+    s.netlist.write_text(s.netlist.read_text().replace(".ends", "R0 A VSS 100Meg\n.ends"))
+    res = char.characterize_antenna(s, spice.CORNERS["typ"], tmp_path / "b" / "typ")
+    assert any("reverse current" in x for x in char.function_problems(res)), res
+
+
+def test_dc_path_check_catches_resistor(lib, tmp_path):
+    """Damaged netlist: 100 Mohm between the rails of a fill cell (33 nA at 3.3 V)."""
+    def add_r(path: Path):
+        t = path.read_text()
+        path.write_text(t.replace(".ends", "R0 VDD VSS 100Meg\n.ends"))
+    s = spec(lib, tmp_path, "tuf_fill_4")
+    add_r(s.netlist)
+    res = char.characterize_supply(s, spice.CORNERS["typ"], tmp_path / "typ")
+    assert any("DC path" in x for x in char.function_problems(res)), res
+
+
+def test_committed_verilog_equals_regenerated():
+    text = LIBS["typ"].read_text()
+    assert MODELS.read_text() == verilog.library_text(NAMES, verilog.delays_from_liberty(text)), \
+        f"{MODELS}: run `make char`"
+
+
+def test_verilog_comparison_catches_changed_delay(tmp_path):
+    text = LIBS["typ"].read_text()
+    d = verilog.delays_from_liberty(text)
+    d["tuf_inv_1"]["A"] = (d["tuf_inv_1"]["A"][0] * 2, d["tuf_inv_1"]["A"][1])
+    assert MODELS.read_text() != verilog.library_text(NAMES, d)
+
+
+# ---------------------------------------------------------------- one arc re-simulated
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", COMB)
+def test_arc_resimulates_within_tolerance(lib, tmp_path, corner, cell):
+    s = spec(lib, tmp_path, cell)
+    assert char.arc_problems(LIBS[corner], s, corner, tmp_path) == []
+
+
+def test_arc_check_catches_halved_delay(lib, tmp_path):
+    """Liberty copy with cell_rise of tuf_inv_1 at the checked point halved."""
+    text = LIBS["typ"].read_text()
+    head, cells = liberty.split_cells(text)
+    g = cells["tuf_inv_1"]
+    m = re.search(r"cell_rise \(\w+\) \{.*?values \( \\\n((?:.*\n){7})", g, re.S)
+    rows = m.group(1).splitlines()
+    vals = re.search(r'"([^"]+)"', rows[char.MID]).group(1).split(", ")
+    vals[char.MID] = liberty.num(float(vals[char.MID]) / 2)
+    rows[char.MID] = re.sub(r'"[^"]+"', '"' + ", ".join(vals) + '"', rows[char.MID])
+    g2 = g[:m.start(1)] + "\n".join(rows) + "\n" + g[m.end(1):]
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text.replace(g, g2))
+    assert bad.read_text() != text
+    s = spec(lib, tmp_path, "tuf_inv_1")
+    p = char.arc_problems(bad, s, "typ", tmp_path)
+    assert len(p) == 1 and "rise delay" in p[0], p
+
+
+# ---------------------------------------------------------------- OpenSTA and Yosys
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_reads_without_warnings(tmp_path, corner):
+    bad, n = liberty.sta_read(LIBS[corner], tmp_path)
+    assert bad == [] and n == len(NAMES), (bad, n)
+
+
+def test_opensta_check_catches_short_table_row(tmp_path):
+    text = LIBS["typ"].read_text()
+    i = text.index("values ( \\\n")
+    j = text.index('"', i)
+    k = text.index(",", j)
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text[:j + 1] + text[k + 2:])
+    warn, _ = liberty.sta_read(bad, tmp_path / "sta")
+    assert warn and "columns" in warn[0], warn
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_yosys_maps_and_is_equivalent(tmp_path, corner):
+    ok, msg, counts = liberty.yosys_map(LIBS[corner], MODELS, tmp_path)
+    assert ok, msg
+    assert {"tuf_tiehi", "tuf_tielo"} <= set(counts) and len(counts) >= 3, counts
+
+
+def test_yosys_check_catches_wrong_function(tmp_path):
+    text = LIBS["typ"].read_text()
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text.replace('function : "!(A&B)";', 'function : "(A&B)";'))
+    assert bad.read_text() != text
+    ok, msg, counts = liberty.yosys_map(bad, MODELS, tmp_path / "y")
+    assert not ok and "equivalence" in msg, (msg, counts)
+
+
+# ---------------------------------------------------------------- bad input
+
+def test_bad_input_one_line_error_nothing_written(tmp_path):
+    out = tmp_path / "lib"
+    p = subprocess.run([sys.executable, "-m", "tufrad.char", "--gds", str(tmp_path / "nowhere"),
+                        "--work", str(tmp_path / "w"), "--liberty", str(out), "--verilog", str(tmp_path / "v.v"),
+                        "--report", str(tmp_path / "r.md"), "--no-kit", "--jobs", "2"], capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode != 0
+    err = [ln for ln in p.stderr.splitlines() if ln.startswith("tufrad.char: error:")]
+    assert len(err) == 1 and "nowhere" in err[0] and "GDS missing" in err[0], p.stderr
+    assert not out.exists() and not (tmp_path / "v.v").exists() and not (tmp_path / "r.md").exists()
+
+
+def test_bad_spice_netlist_refused(tmp_path):
+    f = tmp_path / "x.spice"
+    f.write_text(".subckt x A Y VDD VSS\nX0 Y A VSS VSS nfet_made_up w=1u l=1u\n.ends\n")
+    with pytest.raises(extract.ExtractError, match=r"x.spice:2: unknown device model"):
+        extract.parse_spice(f)
+
+
+def test_bad_liberty_refused(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="truncated|unbalanced"):
+        liberty.parse(LIBS["typ"].read_text()[:5000], "cut.lib")

@@ -1,0 +1,394 @@
+"""Liberty writer (one file per corner), a small Liberty reader, and the two
+consumers the library must satisfy: OpenSTA reads it without a warning, Yosys maps a
+small design onto it with `abc -liberty` (checked for equivalence against the
+behavioural Verilog).
+
+Output is deterministic: every number is written with 5 significant digits from the
+ngspice results, no dates, cells in cells/library.toml order; a rebuild gives the
+same bytes.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .spice import Corner
+
+ROOT = Path(__file__).resolve().parent.parent
+LEF = ROOT / "lef" / "tufrad.lef"
+LEAK_RESOLUTION_PW = 1e-3   # leakage below this is written as 0
+
+
+class LibertyError(Exception):
+    pass
+
+
+def num(x: float) -> str:
+    s = f"{x:.5g}"
+    return "0" if s in ("-0", "0", "-0.0") else s
+
+
+def leak(x: float) -> str:
+    return "0" if abs(x) < LEAK_RESOLUTION_PW else num(x)
+
+
+def lef_areas(path: Path = LEF) -> dict[str, float]:
+    try:
+        text = Path(path).read_text()
+    except OSError as e:
+        raise LibertyError(f"{path}: cannot read ({e.strerror})") from None
+    out = {}
+    for m in re.finditer(r"^MACRO (\S+)(.*?)^END \1", text, re.S | re.M):
+        s = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", m.group(2))
+        if not s:
+            raise LibertyError(f"{path}: MACRO {m.group(1)} has no SIZE")
+        out[m.group(1)] = round(float(s.group(1)) * float(s.group(2)), 6)
+    return out
+
+
+def _tmpl(drive: int) -> str:
+    return f"tufrad_7x7_x{drive}"
+
+
+def header(c: Corner, slews: list[float], loads_by_drive: dict[int, list[float]]) -> str:
+    L = [f"library ({c.lib}) {{",
+         '  comment : "Tufrad radiation-hardened 3.3 V cells for IHP SG13G2 (thick oxide). '
+         'Characterized with ngspice on Magic-extracted layouts by tufrad.char";',
+         "  delay_model : table_lookup;",
+         "  capacitive_load_unit (1,pf);",
+         '  current_unit : "1uA";',
+         '  leakage_power_unit : "1pW";',
+         '  pulling_resistance_unit : "1kohm";',
+         '  time_unit : "1ns";',
+         '  voltage_unit : "1V";',
+         "  default_cell_leakage_power : 0;",
+         "  default_fanout_load : 1;",
+         "  default_inout_pin_cap : 0;",
+         "  default_input_pin_cap : 0;",
+         "  default_output_pin_cap : 0;",
+         "  default_leakage_power_density : 0;",
+         f"  default_max_transition : {num(max(slews))};",
+         "  input_threshold_pct_fall : 50;",
+         "  input_threshold_pct_rise : 50;",
+         "  output_threshold_pct_fall : 50;",
+         "  output_threshold_pct_rise : 50;",
+         "  slew_derate_from_library : 1;",
+         "  slew_lower_threshold_pct_fall : 20;",
+         "  slew_lower_threshold_pct_rise : 20;",
+         "  slew_upper_threshold_pct_fall : 80;",
+         "  slew_upper_threshold_pct_rise : 80;",
+         f"  nom_process : {num(c.process)};",
+         f"  nom_temperature : {num(c.temp)};",
+         f"  nom_voltage : {num(c.vdd)};",
+         f"  operating_conditions ({c.lib}) {{",
+         f"    process : {num(c.process)};",
+         f"    temperature : {num(c.temp)};",
+         f"    voltage : {num(c.vdd)};",
+         "  }",
+         f"  default_operating_conditions : {c.lib};"]
+    for drv in sorted(loads_by_drive):
+        idx = (f'    index_1 ("{", ".join(num(s) for s in slews)}");\n'
+               f'    index_2 ("{", ".join(num(x) for x in loads_by_drive[drv])}");\n')
+        L.append(f"  lu_table_template ({_tmpl(drv)}) {{\n"
+                 "    variable_1 : input_net_transition;\n"
+                 "    variable_2 : total_output_net_capacitance;\n" + idx + "  }")
+        L.append(f"  power_lut_template (power_{_tmpl(drv)}) {{\n"
+                 "    variable_1 : input_transition_time;\n"
+                 "    variable_2 : total_output_net_capacitance;\n" + idx + "  }")
+    return "\n".join(L) + "\n"
+
+
+def _table(kind: str, tmpl: str, slews, loads, m, ind: str) -> list[str]:
+    rows = ", \\\n".join(f'{ind}    "{", ".join(num(v) for v in row)}"' for row in m)
+    return [f"{ind}{kind} ({tmpl}) {{",
+            f'{ind}  index_1 ("{", ".join(num(s) for s in slews)}");',
+            f'{ind}  index_2 ("{", ".join(num(x) for x in loads)}");',
+            f"{ind}  values ( \\", rows + " \\", f"{ind}  );", f"{ind}}}"]
+
+
+def cell_group(res: dict, area: float, drive: int) -> str:
+    name, kind = res["cell"], res["kind"]
+    fam = res["family"]
+    L = [f"  cell ({name}) {{", f"    area : {num(area)};", f'    cell_footprint : "{fam}";']
+    lk = res.get("leakage", [])
+    L.append(f"    cell_leakage_power : {leak(sum(x['power_pw'] for x in lk) / len(lk)) if lk else 0};")
+    if kind in ("decap", "fill", "tap", "antenna"):
+        L += ["    dont_touch : true;", "    dont_use : true;"]
+        if kind == "decap":
+            L.append("    is_decap_cell : true;")
+        elif kind == "fill":
+            L.append("    is_filler_cell : true;")
+    if len(lk) > 1:
+        for x in lk:
+            L += ["    leakage_power () {", f"      value : {leak(x['power_pw'])};",
+                  f'      when : "{x["when"]}";', "    }"]
+    if kind == "comb":
+        slews, loads = res["slews"], res["loads"]
+        tmpl = _tmpl(drive)
+        ins = sorted(res["pins"])
+        for p in ins:
+            c = res["pins"][p]
+            L += [f"    pin ({p}) {{", "      direction : input;",
+                  f"      capacitance : {num((c['rise'] + c['fall']) / 2)};",
+                  f"      rise_capacitance : {num(c['rise'])};",
+                  f"      rise_capacitance_range ({num(c['rise_range'][0])}, {num(c['rise_range'][1])});",
+                  f"      fall_capacitance : {num(c['fall'])};",
+                  f"      fall_capacitance_range ({num(c['fall_range'][0])}, {num(c['fall_range'][1])});",
+                  f"      max_transition : {num(max(slews))};", "    }"]
+        outs = []
+        for a in res["arcs"]:
+            if a["out"] not in outs:
+                outs.append(a["out"])
+        from .verilog import FAMILIES
+        fns = FAMILIES[fam][1]
+        for o in outs:
+            L += [f"    pin ({o}) {{", "      direction : output;", f'      function : "{fns[o]}";',
+                  f"      max_capacitance : {num(max(loads))};",
+                  f"      max_transition : {num(max(slews))};"]
+            for a in res["arcs"]:
+                if a["out"] != o:
+                    continue
+                L += ["      timing () {", f'        related_pin : "{a["pin"]}";',
+                      f"        timing_sense : {a['sense']};", "        timing_type : combinational;"]
+                for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    L += _table(k, tmpl, slews, loads, a[k], "        ")
+                L.append("      }")
+            for a in res["arcs"]:
+                if a["out"] != o:
+                    continue
+                L += ["      internal_power () {", f'        related_pin : "{a["pin"]}";']
+                for k in ("rise_power", "fall_power"):
+                    L += _table(k, "power_" + tmpl, slews, loads, a[k], "        ")
+                L.append("      }")
+            L.append("    }")
+    elif kind == "tie":
+        L += [f"    pin ({res['output']}) {{", "      direction : output;",
+              f'      function : "{res["function"]}";', "    }"]
+    elif kind == "antenna":
+        L += ["    pin (A) {", "      direction : input;",
+              f"      capacitance : {num(res['pins']['A']['cap'])};", "    }"]
+    L.append("  }")
+    return "\n".join(L) + "\n"
+
+
+def library_text(c: Corner, results: list[dict], areas: dict[str, float], drives: dict[str, int]) -> str:
+    comb = [r for r in results if r["kind"] == "comb"]
+    slews = comb[0]["slews"] if comb else []
+    loads_by_drive = {drives[r["cell"]]: r["loads"] for r in comb}
+    for r in results:
+        if r["cell"] not in areas:
+            raise LibertyError(f"{LEF}: no MACRO {r['cell']} (run `make lib`)")
+    return (header(c, slews, loads_by_drive) + "".join(cell_group(r, areas[r["cell"]], drives[r["cell"]])
+                                                        for r in results) + "}\n")
+
+
+def split_cells(text: str) -> tuple[str, dict[str, str]]:
+    """Header text and each cell group's text, as library_text writes them."""
+    cells = {}
+    for m in re.finditer(r"^  cell \((\w+)\) \{\n.*?^  \}\n", text, re.S | re.M):
+        cells[m.group(1)] = m.group(0)
+    head = text.split("\n  cell (", 1)[0] + "\n"
+    return head, cells
+
+
+# ---------------------------------------------------------------- a small reader
+
+@dataclass
+class Group:
+    kind: str
+    args: list[str]
+    attrs: dict[str, object] = field(default_factory=dict)
+    groups: list["Group"] = field(default_factory=list)
+
+    def sub(self, kind: str, arg: str | None = None) -> list["Group"]:
+        return [g for g in self.groups if g.kind == kind and (arg is None or (g.args and g.args[0] == arg))]
+
+
+_TOK = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|(\\\n)|([^\s{}();:,"]+))', re.S)
+
+
+def parse(text: str, where: str = "<liberty>") -> Group:
+    toks = []
+    pos = 0
+    while pos < len(text):
+        m = _TOK.match(text, pos)
+        if not m or m.end() == pos:
+            if text[pos:].strip() == "":
+                break
+            raise LibertyError(f"{where}: cannot read at character {pos}")
+        pos = m.end()
+        if m.group(1) or m.group(4):
+            continue
+        toks.append(m.group(2) or m.group(3) or m.group(5))
+    i = 0
+
+    def val(t):
+        return t[1:-1] if t.startswith('"') else t
+
+    def group_body(g: Group):
+        nonlocal i
+        while i < len(toks):
+            t = toks[i]
+            if t == "}":
+                i += 1
+                return
+            name = t
+            i += 1
+            if toks[i] == ":":
+                g.attrs[name] = val(toks[i + 1])
+                i += 2
+                if i < len(toks) and toks[i] == ";":
+                    i += 1
+            elif toks[i] == "(":
+                i += 1
+                args = []
+                while toks[i] != ")":
+                    if toks[i] != ",":
+                        args.append(val(toks[i]))
+                    i += 1
+                i += 1
+                if i < len(toks) and toks[i] == "{":
+                    i += 1
+                    sg = Group(name, args)
+                    group_body(sg)
+                    g.groups.append(sg)
+                else:
+                    if i < len(toks) and toks[i] == ";":
+                        i += 1
+                    g.attrs[name] = args
+            else:
+                raise LibertyError(f"{where}: unexpected {toks[i]!r} after {name}")
+        raise LibertyError(f"{where}: unbalanced braces")
+
+    try:
+        if toks[0] != "library" or toks[1] != "(":
+            raise LibertyError(f"{where}: not a Liberty library")
+        lib = Group("library", [val(toks[2])])
+        i = 5
+        group_body(lib)
+    except IndexError:
+        raise LibertyError(f"{where}: truncated") from None
+    return lib
+
+
+def table_values(g: Group) -> list[list[float]]:
+    return [[float(v) for v in row.split(",")] for row in g.attrs["values"]]
+
+
+# ---------------------------------------------------------------- consumers
+
+def need(tool: str) -> str:
+    p = shutil.which(tool)
+    if not p:
+        raise LibertyError(f"tool {tool} not found on PATH")
+    return p
+
+
+def sta_read(lib: Path, work: Path) -> tuple[list[str], int]:
+    """OpenSTA reads the file; returns (warning/error lines, number of cells it holds)."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    tcl = work / "read.tcl"
+    tcl.write_text(f"read_liberty {Path(lib).resolve()}\n"
+                   "puts \"CELLS [llength [get_lib_cells */*]]\"\nexit\n")
+    p = subprocess.run([need("sta"), "-no_init", "-no_splash", "-exit", str(tcl)],
+                       capture_output=True, text=True, timeout=300)
+    out = p.stdout + p.stderr
+    bad = [ln for ln in out.splitlines() if re.search(r"warning|error", ln, re.I)]
+    m = re.search(r"^CELLS (\d+)", out, re.M)
+    if p.returncode != 0 and not bad:
+        bad.append(f"sta exit {p.returncode}")
+    return bad, int(m.group(1)) if m else -1
+
+
+def sta_arc(lib: Path, cell: str, pin: str, out: str, slew: float, load: float, work: Path) -> dict:
+    """OpenSTA's delay and slew of one arc of `cell` driven with `slew` (ns) into
+    `load` (pF): {rise: (delay, slew), fall: (delay, slew)} of the output edges."""
+    from .verilog import FAMILIES, family
+    ins, _ = FAMILIES[family(cell)]
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    v = work / "top.v"
+    ports = ", ".join([f"{i.lower()}_i" for i in ins] + ["y_o"])
+    conn = ", ".join([f".{i}({i.lower()}_i)" for i in ins] + [f".{out}(y_o)"])
+    v.write_text(f"module top ({ports});\n" + "".join(f"  input {i.lower()}_i;\n" for i in ins)
+                 + f"  output y_o;\n  {cell} u ({conn});\nendmodule\n")
+    tcl = work / "arc.tcl"
+    tcl.write_text(f"read_liberty {Path(lib).resolve()}\nread_verilog {v}\nlink_design top\n"
+                   f"set_input_transition {slew} [all_inputs]\nset_load {load} [get_ports y_o]\n"
+                   f"report_dcalc -from u/{pin} -to u/{out} -digits 6\nexit\n")
+    p = subprocess.run([need("sta"), "-no_init", "-no_splash", "-exit", str(tcl)],
+                       capture_output=True, text=True, timeout=300)
+    text = p.stdout + p.stderr
+    res = {}
+    # report_dcalc prints one block per edge: "A ^ -> Y v" ... "Delay = x" ... "Slew = y"
+    for m in re.finditer(r"^(\S+) ([\^v]) -> (\S+) ([\^v])\s*$(.*?)(?=^\S+ [\^v] -> |\Z)", text, re.S | re.M):
+        md = re.search(r"^Delay = ([-\d.eE+]+)", m.group(5), re.M)
+        ms = re.search(r"^Slew = ([-\d.eE+]+)", m.group(5), re.M)
+        if md and ms:
+            res["rise" if m.group(4) == "^" else "fall"] = (float(md.group(1)), float(ms.group(1)))
+    if set(res) != {"rise", "fall"}:
+        raise LibertyError(f"{lib}: OpenSTA report_dcalc for {cell} {pin}->{out} unreadable:\n{text[-800:]}")
+    return res
+
+
+TINY = """module tiny (a, b, c, d, y, z, w, one, zero);
+  input a, b, c, d;
+  output y, z, w, one, zero;
+  assign y = ~(a & b) | c;
+  assign z = (a | d) ^ b;
+  assign w = ~(c | d) & a;
+  assign one = 1'b1;
+  assign zero = 1'b0;
+endmodule
+"""
+
+
+def yosys_map(lib: Path, models: Path, work: Path) -> tuple[bool, str, dict[str, int]]:
+    """Synthesizes TINY onto `lib` (abc -liberty, hilomap onto the tie cells), then
+    proves the mapped netlist, with the cells' behavioural Verilog, equivalent to the
+    source.  Returns (ok, log tail, cell counts of the mapped netlist)."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    src = work / "tiny.v"
+    src.write_text(TINY)
+    mapped = work / "tiny_mapped.v"
+    lib = Path(lib).resolve()
+    script = work / "map.ys"
+    script.write_text(
+        f"read_verilog {src}\nsynth -top tiny -flatten\n"
+        f"abc -liberty {lib}\n"
+        "hilomap -hicell tuf_tiehi HI -locell tuf_tielo LO -singleton\n"
+        "opt_clean\n"
+        f"stat -liberty {lib}\n"
+        f"write_verilog -noattr {mapped}\n")
+    p = subprocess.run([need("yosys"), "-q", "-l", str(work / "map.log"), "-s", str(script)],
+                       capture_output=True, text=True, timeout=300)
+    log = (work / "map.log").read_text() if (work / "map.log").exists() else p.stdout + p.stderr
+    if p.returncode != 0 or not mapped.exists():
+        return False, (p.stderr or log)[-800:], {}
+    counts: dict[str, int] = {}
+    for m in re.finditer(r"^\s*(\w+)\s+\w+\s*\(", mapped.read_text(), re.M):
+        if m.group(1) not in ("module",):
+            counts[m.group(1)] = counts.get(m.group(1), 0) + 1
+    foreign = [c for c in counts if not c.startswith("tuf_")]
+    if foreign or not counts:
+        return False, f"mapped netlist has cells {sorted(counts)} (not all tuf_*)", counts
+    # equivalence: gold = source, gate = mapped netlist with the cells' Verilog models
+    eq = work / "equiv.ys"
+    eq.write_text(
+        f"read_verilog {src}\nprep -top tiny\nrename tiny gold\ndesign -stash gold\n"
+        f"read_verilog {models}\nread_verilog {mapped}\nprep -top tiny -flatten\nrename tiny gate\n"
+        "design -stash gate\n"
+        "design -copy-from gold -as gold gold\ndesign -copy-from gate -as gate gate\n"
+        "miter -equiv -flatten -make_assert gold gate miter\n"
+        "sat -verify -prove-asserts -show-ports -set-init-zero miter\n")
+    q = subprocess.run([need("yosys"), "-q", "-l", str(work / "equiv.log"), "-s", str(eq)],
+                       capture_output=True, text=True, timeout=300)
+    elog = (work / "equiv.log").read_text() if (work / "equiv.log").exists() else ""
+    if q.returncode != 0 or "SUCCESS" not in elog:
+        return False, "equivalence failed: " + (q.stderr or elog)[-600:], counts
+    return True, log[-400:], counts

@@ -26,18 +26,18 @@ Input capacitance (mean of rise and fall at the middle of the table), delay and 
 |---|---|---|---|---|---|---|
 | tuf_inv_1 | 7.26 | typ | A 5.53 | A: 181 / 160 | A: 160 / 141 | 0.772 |
 | tuf_inv_1 | 7.26 | slow | A 5.31 | A: 241 / 213 | A: 238 / 189 | 55.9 |
-| tuf_inv_2 | 12.10 | typ | A 10.89 | A: 179 / 158 | A: 158 / 140 | 1.54 |
-| tuf_inv_2 | 12.10 | slow | A 10.44 | A: 238 / 210 | A: 233 / 186 | 111 |
-| tuf_inv_4 | 21.77 | typ | A 21.81 | A: 179 / 158 | A: 158 / 140 | 3.08 |
+| tuf_inv_2 | 12.10 | typ | A 10.86 | A: 179 / 158 | A: 158 / 140 | 1.54 |
+| tuf_inv_2 | 12.10 | slow | A 10.41 | A: 238 / 210 | A: 233 / 186 | 111 |
+| tuf_inv_4 | 21.77 | typ | A 21.80 | A: 179 / 158 | A: 158 / 140 | 3.08 |
 | tuf_inv_4 | 21.77 | slow | A 20.90 | A: 238 / 210 | A: 234 / 186 | 222 |
-| tuf_buf_2 | 16.93 | typ | A 5.66 | A: 249 / 266 | A: 151 / 131 | 2.31 |
-| tuf_buf_2 | 16.93 | slow | A 5.44 | A: 355 / 366 | A: 236 / 194 | 167 |
+| tuf_buf_2 | 16.93 | typ | A 5.67 | A: 249 / 265 | A: 151 / 131 | 2.31 |
+| tuf_buf_2 | 16.93 | slow | A 5.44 | A: 355 / 365 | A: 236 / 194 | 167 |
 | tuf_buf_4 | 26.61 | typ | A 5.67 | A: 313 / 335 | A: 160 / 146 | 3.85 |
 | tuf_buf_4 | 26.61 | slow | A 5.44 | A: 441 / 471 | A: 249 / 217 | 278 |
-| tuf_nand2_1 | 12.10 | typ | A 6.75, B 6.56 | A: 190 / 155; B: 204 / 145 | A: 163 / 149; B: 180 / 145 | 0.85 |
-| tuf_nand2_1 | 12.10 | slow | A 6.47, B 6.27 | A: 255 / 219; B: 275 / 216 | A: 245 / 211; B: 271 / 210 | 61.3 |
-| tuf_nor2_1 | 12.10 | typ | A 6.05, B 5.71 | A: 255 / 166; B: 250 / 180 | A: 264 / 142; B: 265 / 158 | 0.889 |
-| tuf_nor2_1 | 12.10 | slow | A 5.81, B 5.46 | A: 366 / 223; B: 370 / 241 | A: 415 / 192; B: 415 / 215 | 86.2 |
+| tuf_nand2_1 | 12.10 | typ | A 6.80, B 6.53 | A: 190 / 155; B: 204 / 145 | A: 163 / 149; B: 180 / 145 | 0.85 |
+| tuf_nand2_1 | 12.10 | slow | A 6.51, B 6.24 | A: 256 / 220; B: 276 / 216 | A: 246 / 211; B: 271 / 211 | 61.3 |
+| tuf_nor2_1 | 12.10 | typ | A 6.01, B 5.78 | A: 255 / 166; B: 250 / 180 | A: 264 / 142; B: 265 / 158 | 0.889 |
+| tuf_nor2_1 | 12.10 | slow | A 5.77, B 5.54 | A: 366 / 222; B: 371 / 241 | A: 414 / 192; B: 415 / 215 | 86.2 |
 | tuf_tiehi | 7.26 | typ |  |  |  | 3.29e-05 |
 | tuf_tiehi | 7.26 | slow |  |  |  | -9.76e-07 |
 | tuf_tielo | 7.26 | typ |  |  |  | 3.29e-05 |
@@ -211,4 +211,4 @@ The kit's schematics (`libs.ref/sg13g2_stdcell/cdl`, thin-oxide `sg13_lv_*`, no 
 
 ## Time
 
-Extraction and characterization of 17 cells at 2 corners plus 3 kit cells: 52 s on 8 jobs; with the Liberty, Verilog, function, OpenSTA and Yosys checks: 53 s.
+Extraction and characterization of 17 cells at 2 corners plus 3 kit cells: 51 s on 8 jobs; with the Liberty, Verilog, function, OpenSTA and Yosys checks: 52 s.
