@@ -38,11 +38,18 @@ klayout 0.30.8 (same version as the `klayout` binary), pytest 9.2.0, pytest-xdis
 | `tufrad/build.py` | builds and signs off the whole library, writes `lef/tufrad.lef` and `reports/cells.md` |
 | `lef/tufrad.lef` | committed LEF (a test requires it to equal the build's) |
 | `reports/cells.md` | per cell: sites, area, placer status, DRC, LVS, ratio to the kit's cell |
+| `tufrad/extract.py`, `spice.py`, `char.py`, `liberty.py`, `verilog.py` | Magic extraction, ngspice benches, Liberty and Verilog views (docs/characterization.md) |
+| `liberty/*.lib`, `verilog/tufrad.v` | committed Liberty (typ 3.3 V 25 C, slow 3.0 V 125 C) and Verilog models (a test requires them to equal the build's) |
+| `reports/characterization.md` | FO4, pin capacitance, delay, leakage per state, the kit's cells through the same harness |
 | `tests/` | the gates; `tests/cases/` inputs written by the project |
 
-Make targets: `make` (everything), `make lib` (cells, views, sign-off, report),
+Make targets: `make` (everything), `make lib` (cells, LEF, sign-off, report), `make char`
+(extraction, Liberty, Verilog, characterization report),
 `make test`, `make drc`, `make lvs` (those gates alone), `make rules` (regenerate the
 rule dump), `make template` (validate the template), `make clean`.
 
-`make` takes about 35 s and `make test` about 50 s on 8 cores (plus the venv on a fresh
-machine).
+`make` takes about 1.5 min and `make test` about 2 min on 8 cores (plus about a minute for
+the venv on a fresh machine).
+
+Extraction uses Magic (on PATH, with the kit's magicrc) rather than klayout-pex: see
+docs/characterization.md.
