@@ -10,9 +10,9 @@ JOBS      ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all lib venv rules template test drc lvs clean char
+.PHONY: all lib venv rules template test drc lvs clean char datasheets
 
-all: venv rules template lib char
+all: venv rules template lib char datasheets
 	@echo "tufrad: library built in $(BUILD)/ ; LEF in lef/ ; reports in reports/"
 
 # Every cell and view, signed off (kit DRC, kit LVS, own deck, XOR), reports/cells.md.
@@ -30,6 +30,11 @@ $(VENV)/.stamp: requirements.txt
 # (needs the cells of `make lib` in $(BUILD)/gds).
 char: venv lib
 	$(PY) -m tufrad.char --jobs $(JOBS) --gds $(BUILD)/gds --work $(BUILD)/char
+
+# One datasheet per cell, docs/datasheets/<cell>.md (committed), from the committed CDL, LEF and
+# Liberty; layout pictures (not committed) into $(BUILD)/datasheets from the cells of `make lib`.
+datasheets: venv char
+	$(PY) -m tufrad.datasheet --gds $(BUILD)/gds --pictures $(BUILD)/datasheets
 
 # The rule table dump, regenerated from the kit (a test compares it with the commit).
 rules: venv

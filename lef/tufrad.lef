@@ -22,7 +22,7 @@ MACRO tuf_inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.9250 ;
+    ANTENNAGATEAREA 1.2873 ;
     PORT
       LAYER Metal1 ;
         RECT 0.57 2.52 0.87 2.82 ;
@@ -33,7 +33,7 @@ MACRO tuf_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.055 0.965 1.215 4.395 ;
+        RECT 1.055 0.46 1.215 4.58 ;
         RECT 1.215 1.845 1.345 2.055 ;
     END
   END Y
@@ -69,7 +69,7 @@ MACRO tuf_inv_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.8500 ;
+    ANTENNAGATEAREA 2.5745 ;
     PORT
       LAYER Metal1 ;
         RECT 1.53 2.52 1.83 2.82 ;
@@ -80,9 +80,9 @@ MACRO tuf_inv_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.12 0.965 1.28 1.845 ;
+        RECT 1.12 0.46 1.28 1.845 ;
         RECT 1.055 1.845 1.345 2.055 ;
-        RECT 1.12 2.055 1.28 4.395 ;
+        RECT 1.12 2.055 1.28 4.58 ;
     END
   END Y
   PIN VDD
@@ -119,10 +119,10 @@ MACRO tuf_inv_4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 3.7000 ;
+    ANTENNAGATEAREA 5.1490 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.49 2.52 2.79 2.82 ;
+        RECT 2.49 1.8 2.79 2.1 ;
     END
   END A
   PIN Y
@@ -130,10 +130,10 @@ MACRO tuf_inv_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.12 0.965 1.28 1.845 ;
-        RECT 3.04 0.965 3.2 4.395 ;
-        RECT 1.12 1.845 3.04 2.055 ;
-        RECT 1.12 2.055 1.28 4.395 ;
+        RECT 1.12 0.46 1.28 2.565 ;
+        RECT 3.04 0.46 3.2 4.58 ;
+        RECT 1.12 2.565 3.04 2.775 ;
+        RECT 1.12 2.775 1.28 4.58 ;
     END
   END Y
   PIN VDD
@@ -172,7 +172,7 @@ MACRO tuf_buf_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.9250 ;
+    ANTENNAGATEAREA 1.2873 ;
     PORT
       LAYER Metal1 ;
         RECT 2.49 1.8 2.79 2.1 ;
@@ -183,9 +183,9 @@ MACRO tuf_buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.12 0.965 1.28 1.845 ;
+        RECT 1.12 0.46 1.28 1.845 ;
         RECT 1.055 1.845 1.345 2.055 ;
-        RECT 1.12 2.055 1.28 4.395 ;
+        RECT 1.12 2.055 1.28 4.58 ;
     END
   END X
   PIN VDD
@@ -212,7 +212,7 @@ MACRO tuf_buf_2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 2.975 0.965 3.135 4.395 ;
+      RECT 2.975 0.46 3.135 4.58 ;
       RECT 1.53 2.52 1.83 2.565 ;
       RECT 1.53 2.565 2.975 2.775 ;
       RECT 1.53 2.775 1.83 2.82 ;
@@ -229,7 +229,7 @@ MACRO tuf_buf_4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.9250 ;
+    ANTENNAGATEAREA 1.2873 ;
     PORT
       LAYER Metal1 ;
         RECT 4.41 1.8 4.71 2.1 ;
@@ -240,10 +240,10 @@ MACRO tuf_buf_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.12 0.965 1.28 2.565 ;
-        RECT 3.04 0.965 3.2 4.395 ;
-        RECT 1.12 2.565 3.04 2.775 ;
-        RECT 1.12 2.775 1.28 4.395 ;
+        RECT 1.12 0.46 1.28 1.845 ;
+        RECT 3.04 0.46 3.2 4.58 ;
+        RECT 1.12 1.845 3.04 2.055 ;
+        RECT 1.12 2.055 1.28 4.58 ;
     END
   END X
   PIN VDD
@@ -272,7 +272,7 @@ MACRO tuf_buf_4
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 4.895 0.965 5.055 4.395 ;
+      RECT 4.895 0.46 5.055 4.58 ;
       RECT 3.45 2.52 3.75 2.565 ;
       RECT 3.45 2.565 4.895 2.775 ;
       RECT 3.45 2.775 3.75 2.82 ;

@@ -14,3 +14,41 @@ def build_dir() -> Path:
     d = BUILD / "tests"
     d.mkdir(parents=True, exist_ok=True)
     return d
+
+
+# ---- CI hygiene: stage times, and a skipped gate is a failure ---------------
+
+_spans: dict[str, list[float]] = {}
+
+
+def pytest_runtest_logreport(report):
+    start, stop = getattr(report, "start", None), getattr(report, "stop", None)
+    if start is None or stop is None:
+        return
+    stage = report.nodeid.split("::")[0].removeprefix("tests/").removesuffix(".py")
+    s = _spans.setdefault(stage, [start, stop])
+    s[0], s[1] = min(s[0], start), max(s[1], stop)
+
+
+def pytest_terminal_summary(terminalreporter, exitstatus, config):
+    if not _spans:
+        return
+    rows = sorted(_spans.items(), key=lambda kv: kv[1][0])
+    t0 = min(s for s, _ in _spans.values())
+    terminalreporter.write_sep("-", "stage times (wall clock, stages overlap under -n)")
+    for stage, (a, b) in rows:
+        terminalreporter.write_line(f"{stage:<24} starts {a - t0:7.1f} s  lasts {b - a:7.1f} s")
+    terminalreporter.write_line(f"{'all':<24} {max(b for _, b in _spans.values()) - t0:7.1f} s")
+    out = BUILD / "stage_times.csv"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("stage,start_s,duration_s\n" + "".join(
+        f"{st},{a - t0:.1f},{b - a:.1f}\n" for st, (a, b) in rows))
+    skipped = terminalreporter.stats.get("skipped", [])
+    if skipped:
+        terminalreporter.write_sep("!", f"{len(skipped)} gate(s) skipped: a skipped gate is a failure")
+
+
+def pytest_sessionfinish(session, exitstatus):
+    tr = session.config.pluginmanager.get_plugin("terminalreporter")
+    if tr is not None and tr.stats.get("skipped") and session.exitstatus == 0:
+        session.exitstatus = 1

@@ -204,8 +204,6 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> Routing
     static.append((vdd, "M1", (0, tpl.height - tpl.rail_width // 2, width, tpl.height + tpl.rail_width // 2)))
 
     sig = sorted({s.net for s in slots if s.contact and s.net not in (vdd, vss)} | {p.net for p in pads})
-    skip = set(filter(None, os.environ.get("TUFRAD_ROUTE_SKIP", "").split(",")))  # debugging aid
-    sig = [n for n in sig if n not in skip]
     tracks_x = tpl.m2_tracks(width)
     ports = [p for p in cell.ports if p not in (vdd, vss)]
     strap_ext = {}
@@ -329,8 +327,8 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> Routing
             jumpers = [("poly", k) for k in np_pads] + \
                 [("strap", x) for x in sorted({s.x for s in n_side} & {s.x for s in p_side})]
             chan = [y for y in m2_tracks if ty[lo] < y < ty[hi]]
-            n_tracks = [y for y in m2_tracks if keep_lo + land_h <= y and y + land_h + r("M1.b") <= ty[lo] - hp] + chan
-            p_tracks = chan + [y for y in m2_tracks if y - land_h - r("M1.b") >= ty[hi] + hp and y + land_h <= keep_hi]
+            n_tracks = [y for y in m2_tracks if keep_lo + land_h <= y < ty[lo]] + chan
+            p_tracks = chan + [y for y in m2_tracks if ty[hi] < y and y + land_h <= keep_hi]
             acc_pads = [k for k in tp if pads[k].x in tracks_x]
             for jk, jv in jumpers[:3]:
                 for yn in n_tracks:
@@ -493,7 +491,7 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> Routing
     for n, l, b in static:
         R.m1.setdefault(n, []).append(b)
     for p in ports:
-        if p not in R.access and p in sig:
+        if p not in R.access:
             raise Unroutable(f"port {p} has no Metal2 access point")
     return R
 

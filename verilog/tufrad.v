@@ -9,7 +9,7 @@ module tuf_inv_1 (Y, A);
   input A;
   not (Y, A);
   specify
-    (A => Y) = (0.1809, 0.1598);
+    (A => Y) = (0.1749, 0.1059);
   endspecify
 endmodule
 `endcelldefine
@@ -21,7 +21,7 @@ module tuf_inv_2 (Y, A);
   input A;
   not (Y, A);
   specify
-    (A => Y) = (0.1789, 0.1578);
+    (A => Y) = (0.1727, 0.1041);
   endspecify
 endmodule
 `endcelldefine
@@ -33,7 +33,7 @@ module tuf_inv_4 (Y, A);
   input A;
   not (Y, A);
   specify
-    (A => Y) = (0.1792, 0.1580);
+    (A => Y) = (0.1729, 0.1042);
   endspecify
 endmodule
 `endcelldefine
@@ -45,7 +45,7 @@ module tuf_buf_2 (X, A);
   input A;
   buf (X, A);
   specify
-    (A => X) = (0.2486, 0.2655);
+    (A => X) = (0.2121, 0.2377);
   endspecify
 endmodule
 `endcelldefine
@@ -57,7 +57,7 @@ module tuf_buf_4 (X, A);
   input A;
   buf (X, A);
   specify
-    (A => X) = (0.3132, 0.3350);
+    (A => X) = (0.2675, 0.3079);
   endspecify
 endmodule
 `endcelldefine

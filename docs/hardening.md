@@ -34,3 +34,21 @@ sweeps (issue 6), not a number taken from them.
 (drains too close, missing label, thin ring, broken ring, tap too far);
 `tests/test_hardening_deck.py` requires the clean one to pass and each fault to be
 flagged by exactly the rule that owns it.
+
+## Hardened cells: status of this release
+
+* **tuf_c3_1** (3-input C-element with a weak keeper, so its held state is static): generated,
+  kit DRC and LVS clean, in the LEF; not yet in the Liberty (sequential: needs state-dependent
+  arcs).
+* **tuf_dlhr_1** (HLCRT latch, `cells/tuf_dlhr_1.cdl`): the schematic is written (40
+  transistors, the paper's node names, differences from the paper stated in its header). The
+  placer pairs its series stacks finger by finger and places it in 42 sites (20.2 um x 5.04 um =
+  101.6 um^2, proven minimal in the row model; the public 3.3 V `dlhq_1` is 102.8 um^2). It is
+  **not routed**: its nine nets that reach both diffusion rows (D, GATE, NCK, N1, N1b, N2,
+  N2b, N3, Q) need more horizontal tracks than one row offers to the in-cell router (two
+  Metal1 channel tracks, which the gate pads of the split clock columns block, and nine Metal2
+  tracks, each net needing one over each band). Every pair of those nets routes; the smallest
+  unsatisfiable set found is {GATE, NCK, N2, N2b, N3, Q}. Next step: a third routing layer for
+  the two clock nets (Metal3 over the cell), or local clock inverters so GATE/NCK stop spanning
+  the cell.
+* The flip-flop and the spare-gate cell wait for the latch.

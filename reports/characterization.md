@@ -13,8 +13,8 @@ A chain of three inverters, each driving the next plus three more copies; delay 
 
 | cell | corner | rise ps | fall ps | FO4 ps | vs 142 ps |
 |---|---|---|---|---|---|
-| tuf_inv_1 (extracted) | typ 3.3 V 25 C | 182.0 | 159.4 | **170.7** | misses |
-| tuf_inv_1 (extracted) | slow 3.0 V 125 C | 263.6 | 242.9 | **253.3** | misses |
+| tuf_inv_1 (extracted) | typ 3.3 V 25 C | 189.8 | 135.8 | **162.8** | misses |
+| tuf_inv_1 (extracted) | slow 3.0 V 125 C | 273.7 | 213.7 | **243.7** | misses |
 | sg13g2_inv_1 (kit CDL, 1.2 V thin oxide) | typ 1.2 V 25 C | 72.4 | 78.8 | 75.6 | |
 | sg13g2_inv_1 (kit CDL, 1.2 V thin oxide) | slow 1.08 V 125 C | 112.7 | 122.2 | 117.5 | |
 
@@ -24,16 +24,16 @@ Input capacitance (mean of rise and fall at the middle of the table), delay and 
 
 | cell | area um^2 | corner | pin cap fF | delay rise / fall ps | transition rise / fall ps | leakage pW |
 |---|---|---|---|---|---|---|
-| tuf_inv_1 | 7.26 | typ | A 5.53 | A: 181 / 160 | A: 160 / 141 | 0.772 |
-| tuf_inv_1 | 7.26 | slow | A 5.31 | A: 241 / 213 | A: 238 / 189 | 55.9 |
-| tuf_inv_2 | 12.10 | typ | A 10.86 | A: 179 / 158 | A: 158 / 140 | 1.54 |
-| tuf_inv_2 | 12.10 | slow | A 10.41 | A: 238 / 210 | A: 233 / 186 | 111 |
-| tuf_inv_4 | 21.77 | typ | A 21.80 | A: 179 / 158 | A: 158 / 140 | 3.08 |
-| tuf_inv_4 | 21.77 | slow | A 20.90 | A: 238 / 210 | A: 234 / 186 | 222 |
-| tuf_buf_2 | 16.93 | typ | A 5.67 | A: 249 / 265 | A: 151 / 131 | 2.31 |
-| tuf_buf_2 | 16.93 | slow | A 5.44 | A: 355 / 365 | A: 236 / 194 | 167 |
-| tuf_buf_4 | 26.61 | typ | A 5.67 | A: 313 / 335 | A: 160 / 146 | 3.85 |
-| tuf_buf_4 | 26.61 | slow | A 5.44 | A: 441 / 471 | A: 249 / 217 | 278 |
+| tuf_inv_1 | 7.26 | typ | A 7.62 | A: 175 / 106 | A: 145 / 102 | 0.975 |
+| tuf_inv_1 | 7.26 | slow | A 7.29 | A: 229 / 148 | A: 215 / 122 | 68.9 |
+| tuf_inv_2 | 12.10 | typ | A 15.02 | A: 173 / 104 | A: 143 / 101 | 1.94 |
+| tuf_inv_2 | 12.10 | slow | A 14.37 | A: 225 / 145 | A: 210 / 121 | 137 |
+| tuf_inv_4 | 21.77 | typ | A 30.12 | A: 173 / 104 | A: 143 / 101 | 3.88 |
+| tuf_inv_4 | 21.77 | slow | A 28.82 | A: 225 / 145 | A: 210 / 121 | 274 |
+| tuf_buf_2 | 16.93 | typ | A 7.75 | A: 212 / 238 | A: 134 / 86 | 2.92 |
+| tuf_buf_2 | 16.93 | slow | A 7.42 | A: 309 / 322 | A: 209 / 127 | 206 |
+| tuf_buf_4 | 26.61 | typ | A 7.75 | A: 268 / 308 | A: 139 / 106 | 4.86 |
+| tuf_buf_4 | 26.61 | slow | A 7.42 | A: 377 / 431 | A: 217 / 159 | 343 |
 | tuf_nand2_1 | 12.10 | typ | A 6.80, B 6.53 | A: 190 / 155; B: 204 / 145 | A: 163 / 149; B: 180 / 145 | 0.85 |
 | tuf_nand2_1 | 12.10 | slow | A 6.51, B 6.24 | A: 256 / 220; B: 276 / 216 | A: 246 / 211; B: 271 / 211 | 61.3 |
 | tuf_nor2_1 | 12.10 | typ | A 6.01, B 5.78 | A: 255 / 166; B: 250 / 180 | A: 264 / 142; B: 265 / 158 | 0.889 |
@@ -65,16 +65,16 @@ Static power drawn from VDD and the inputs (pW), DC operating point with each in
 
 | cell | state | typ pW | slow pW |
 |---|---|---|---|
-| tuf_inv_1 | !A | 0.2921 | 20.4 |
-| tuf_inv_1 | A | 1.251 | 91.42 |
-| tuf_inv_2 | !A | 0.5742 | 40.55 |
-| tuf_inv_2 | A | 2.501 | 181.6 |
-| tuf_inv_4 | !A | 1.148 | 81.09 |
-| tuf_inv_4 | A | 5.002 | 363.2 |
-| tuf_buf_2 | !A | 2.793 | 202 |
-| tuf_buf_2 | A | 1.825 | 132 |
-| tuf_buf_4 | !A | 5.294 | 383.6 |
-| tuf_buf_4 | A | 2.399 | 172.5 |
+| tuf_inv_1 | !A | 0.5316 | 34.32 |
+| tuf_inv_1 | A | 1.419 | 103.4 |
+| tuf_inv_2 | !A | 1.046 | 68.23 |
+| tuf_inv_2 | A | 2.836 | 205.4 |
+| tuf_inv_4 | !A | 2.093 | 136.5 |
+| tuf_inv_4 | A | 5.673 | 410.8 |
+| tuf_buf_2 | !A | 3.367 | 239.7 |
+| tuf_buf_2 | A | 2.465 | 171.6 |
+| tuf_buf_4 | !A | 6.204 | 445.2 |
+| tuf_buf_4 | A | 3.512 | 239.8 |
 | tuf_nand2_1 | !A&!B | 0.08242 | 8.127 |
 | tuf_nand2_1 | !A&B | 0.465 | 30.41 |
 | tuf_nand2_1 | A&!B | 0.3523 | 24.86 |
@@ -211,4 +211,4 @@ The kit's schematics (`libs.ref/sg13g2_stdcell/cdl`, thin-oxide `sg13_lv_*`, no 
 
 ## Time
 
-Extraction and characterization of 17 cells at 2 corners plus 3 kit cells: 51 s on 8 jobs; with the Liberty, Verilog, function, OpenSTA and Yosys checks: 52 s.
+Extraction and characterization of 17 cells at 2 corners plus 3 kit cells: 59 s on 8 jobs; with the Liberty, Verilog, function, OpenSTA and Yosys checks: 60 s.
