@@ -108,6 +108,15 @@ def test_lvs_catches_swapped_nand2_inputs(lib):
     assert any("port" in p for p in r.problems), r.problems
 
 
+def test_lvs_catches_cut_inner_node(lib):
+    out, _, _ = lib
+    (out / "damage").mkdir(exist_ok=True)
+    g = damage.cut_inner_node(out / "gds" / "tuf_buf_2.gds", "tuf_buf_2", ["A", "X", "VDD", "VSS"],
+                              out / "damage" / "cut.gds")
+    r = _lvs(lib, g, "tuf_buf_2", "cut")
+    assert not r.match, r
+
+
 def test_drc_catches_spacing_cut(lib):
     out, _, _ = lib
     d = out / "damage" / "space"

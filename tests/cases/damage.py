@@ -110,3 +110,21 @@ def cut_tap_contacts(gds: Path, cell: str, out: Path) -> Path:
             conts.erase(s)
     ly.write(str(out))
     return out
+
+
+def cut_inner_node(gds: Path, cell: str, ports: list[str], out: Path) -> Path:
+    """Cut the Metal1 of an internal net: delete the widest horizontal Metal1 box that
+    carries no port label and does not touch a rail."""
+    ly = _load(gds)
+    c = ly.cell(cell)
+    m1 = c.shapes(_li(ly, "Metal1"))
+    labels = [t.text_pos for t in c.shapes(_li(ly, "Metal1", "text")).each()
+              if t.is_text() and t.text_string in ports]
+    h = c.bbox().height()
+    cands = [s for s in m1.each() if s.is_box() and s.box.width() > s.box.height()
+             and s.box.bottom > 300 and s.box.top < h - 1000
+             and not any(s.box.contains(db.Point(p.x, p.y)) for p in labels)]
+    victim = max(cands, key=lambda s: s.box.width())
+    m1.erase(victim)
+    ly.write(str(out))
+    return out
