@@ -10,9 +10,9 @@ JOBS      ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all lib venv rules template test drc lvs clean char datasheets
+.PHONY: all lib venv rules template test drc lvs clean char datasheets block
 
-all: venv rules template lib char datasheets
+all: venv rules template lib char datasheets block
 	@echo "tufrad: library built in $(BUILD)/ ; LEF in lef/ ; reports in reports/"
 
 # Every cell and view, signed off (kit DRC, kit LVS, own deck, XOR), reports/cells.md.
@@ -35,6 +35,11 @@ char: venv lib
 # Liberty; layout pictures (not committed) into $(BUILD)/datasheets from the cells of `make lib`.
 datasheets: venv char
 	$(PY) -m tufrad.datasheet --gds $(BUILD)/gds --pictures $(BUILD)/datasheets
+
+# The housekeeping block of flow/ (needs the cells of `make lib` in $(BUILD)/gds): Yosys, OpenROAD,
+# OpenRCX, OpenSTA at both corners, gate-level simulation, merged GDS, kit DRC and LVS, reports/block.md.
+block: venv lib
+	$(PY) -m tufrad.block --gds $(BUILD)/gds --work $(BUILD)/block --report reports/block.md
 
 # The rule table dump, regenerated from the kit (a test compares it with the commit).
 rules: venv

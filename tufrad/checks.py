@@ -77,8 +77,25 @@ def run_own_deck(gds: Path, out_dir: Path, pairs: list[tuple[str, str]] = (),
     return lyrdb_counts(report)
 
 
-def run_kit_drc(gds: Path, run_dir: Path, topcell: str | None = None) -> Counter:
-    """The kit's run_drc.py --no_density (deep mode); returns violations per rule."""
+def _run_group(cmd: list[str], env: dict, timeout: float | None) -> subprocess.CompletedProcess:
+    """subprocess.run in its own process group, so a timeout also ends the KLayout the
+    kit's script starts (not only the script)."""
+    import signal
+    p = subprocess.Popen(cmd, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, env=env,
+                         start_new_session=True)
+    try:
+        out, err = p.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        os.killpg(p.pid, signal.SIGKILL)
+        p.communicate()
+        raise CheckError(f"{cmd[1]} timed out after {timeout} s") from None
+    return subprocess.CompletedProcess(cmd, p.returncode, out, err)
+
+
+def run_kit_drc(gds: Path, run_dir: Path, topcell: str | None = None,
+                timeout: float | None = None) -> Counter:
+    """The kit's run_drc.py --no_density (deep mode); returns violations per rule.
+    With a timeout, a run that takes longer is ended (with its KLayout) and an error."""
     need_tool(KIT_PYTHON)
     deck = kit_root() / "libs.tech/klayout/tech/drc/run_drc.py"
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
@@ -88,7 +105,7 @@ def run_kit_drc(gds: Path, run_dir: Path, topcell: str | None = None) -> Counter
     cmd = [KIT_PYTHON, str(deck), f"--path={gds}", "--no_density", f"--run_dir={run_dir}"]
     if topcell:
         cmd.append(f"--topcell={topcell}")
-    p = subprocess.run(cmd, capture_output=True, text=True, env=kit_env())
+    p = _run_group(cmd, kit_env(), timeout)
     (run_dir / "run_drc.log").write_text(p.stdout + p.stderr)
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if not dbs:
@@ -158,7 +175,9 @@ def run_kit_lvs(gds: Path, cdl: Path, run_dir: Path, topcell: str) -> LvsResult:
         for pin in top.each_pin():
             net = top.net_for_pin(pin.id())
             name = net.name if net else pin.name()
-            if pairs.get(name) != name:
+            # SPICE names are case-insensitive (KLayout's reader upper-cases the schematic)
+            got = pairs.get(name)
+            if got is None or got.upper() != name.upper():
                 problems.append(f"port {name} pairs with layout net {pairs.get(name)!r}")
     return LvsResult(not problems, problems, run_dir, ndev)
 

@@ -1,0 +1,122 @@
+# OpenROAD: the housekeeping block on Tufrad rows, floorplan to routed and filled.
+# Run by tufrad/block.py (`make block`); inputs and outputs come from the environment:
+#   TUF_TECH_LEF  build copy of the kit's tech LEF (tufrad.block.tech_lef)   TUF_LEF  lef/tufrad.lef
+#   TUF_LIB       typ Liberty                       TUF_NETLIST  Yosys netlist
+#   TUF_SDC       flow/housekeeping.sdc             TUF_RCX   OpenRCX rules for the kit's stack
+#   TUF_OUT       output folder                     TUF_UTIL  target utilisation (0..1)
+#   TUF_TAP_DIST  tapcell -distance (um)         TUF_CDL_MASTERS  cells/*.cdl for write_cdl
+set out $::env(TUF_OUT)
+set top housekeeping
+
+read_lef $::env(TUF_TECH_LEF)
+read_lef $::env(TUF_LEF)
+read_liberty $::env(TUF_LIB)
+read_verilog $::env(TUF_NETLIST)
+link_design $top
+read_sdc $::env(TUF_SDC)
+
+# ---- floorplan: whole sites, whole rows; the core starts on a site multiple so the
+# Metal2 tracks at x = 0.24 + 0.48 k cross every pin (docs/template.md)
+set site_w 0.48
+set row_h 5.04
+set area 0.0
+foreach inst [[ord::get_db_block] getInsts] {
+  set m [$inst getMaster]
+  set area [expr {$area + [ord::dbu_to_microns [$m getWidth]] * [ord::dbu_to_microns [$m getHeight]]}]
+}
+set util $::env(TUF_UTIL)
+set core_area [expr {$area / $util}]
+set rows [expr {int(ceil(sqrt($core_area) / $row_h))}]
+set sites [expr {int(ceil($core_area / ($rows * $row_h) / $site_w))}]
+set cw [expr {$sites * $site_w}]
+set ch [expr {$rows * $row_h}]
+set mx [expr {10 * $site_w}]
+set my $row_h
+initialize_floorplan -site TufradHvSite \
+  -die_area [list 0 0 [expr {$cw + 2 * $mx}] [expr {$ch + 2 * $my}]] \
+  -core_area [list $mx $my [expr {$mx + $cw}] [expr {$my + $ch}]]
+puts "tufrad: cell area $area um^2, $rows rows x $sites sites"
+
+make_tracks Metal1 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
+make_tracks Metal2 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
+make_tracks Metal3 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
+make_tracks Metal4 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
+make_tracks Metal5 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
+
+# ---- taps: a tuf_tap at both ends of every row and at most 20 um apart, centre to
+# centre, inside it (docs/template.md, tap policy); checked again on the DEF by the test
+tapcell -tapcell_master tuf_tap -endcap_master tuf_tap -distance $::env(TUF_TAP_DIST) \
+  -tap_prefix TAP_ -endcap_prefix ENDCAP_
+
+# ---- one antenna diode on every primary input: the wires that reach the block from
+# outside are the long ones
+set block [ord::get_db_block]
+set diode [[ord::get_db] findMaster tuf_antenna]
+foreach bterm [$block getBTerms] {
+  if {[$bterm getIoType] ne "INPUT"} continue
+  set net [$bterm getNet]
+  set name [string map {[ _ ] _} [$bterm getName]]
+  set inst [odb::dbInst_create $block $diode "ANT_$name"]
+  [$inst findITerm A] connect $net
+}
+
+# ---- power: Metal1 rails on every row (followpins), Metal4 stripes joining them
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -power VDD -ground VSS
+define_pdn_grid -name core -pins Metal4
+add_pdn_stripe -grid core -layer Metal1 -width 0.48 -followpins
+add_pdn_stripe -grid core -layer Metal4 -width 1.2 -spacing 2.4 -pitch 19.2 -offset 4.8 \
+  -extend_to_boundary
+add_pdn_connect -grid core -layers {Metal1 Metal4}
+pdngen
+
+# ---- placement
+set_wire_rc -signal -layer Metal3
+global_placement -density [expr {min(0.9, $util + 0.2)}] -skip_io
+place_pins -hor_layers Metal3 -ver_layers Metal2 -corner_avoidance 5 -min_distance 0.96
+global_placement -density [expr {min(0.9, $util + 0.2)}]
+detailed_placement
+optimize_mirroring
+check_placement -verbose
+
+# ---- fill before routing, so the router sees every cell's Metal1; decaps first
+filler_placement {tuf_decap_8 tuf_decap_4 tuf_fill_8 tuf_fill_4 tuf_fill_2 tuf_fill_1}
+global_connect
+check_placement -verbose
+
+# ---- routing on Metal2 and above (Metal1 belongs to the cells)
+set_routing_layers -signal Metal2-Metal5
+global_route -allow_congestion -verbose
+detailed_route \
+  -output_drc $out/drt.rpt -droute_end_iter 64 -verbose 0
+set antenna_violations [check_antennas -report_file $out/antenna.rpt]
+
+# ---- parasitics (OpenRCX) and views
+extract_parasitics -ext_model_file $::env(TUF_RCX)
+write_spef $out/$top.spef
+write_def $out/$top.def
+write_db $out/$top.odb
+write_verilog $out/$top.routed.v
+write_verilog -include_pwr_gnd $out/$top.routed_pg.v
+# the routed netlist for LVS: every instance with a device-free or device CDL (-include_fillers
+# keeps taps, fill and decaps: decaps carry devices), ports ordered by the cells' CDL
+write_cdl -include_fillers -masters $::env(TUF_CDL_MASTERS) $out/$top.cdl
+
+# ---- facts for the report and the test
+set f [open $out/block_facts.tcl w]
+set die [$block getDieArea]
+puts $f "set die_um {[ord::dbu_to_microns [$die xMin]] [ord::dbu_to_microns [$die yMin]] [ord::dbu_to_microns [$die xMax]] [ord::dbu_to_microns [$die yMax]]}"
+puts $f "set core_um {$mx $my [expr {$mx + $cw}] [expr {$my + $ch}]}"
+puts $f "set rows $rows"
+puts $f "set sites $sites"
+set unrouted {}
+foreach net [$block getNets] {
+  if {[$net getSigType] in {POWER GROUND}} continue
+  set n [expr {[llength [$net getITerms]] + [llength [$net getBTerms]]}]
+  if {$n >= 2 && [$net getWire] eq "NULL"} { lappend unrouted [$net getName] }
+}
+puts $f "set unrouted {$unrouted}"
+puts $f "set antenna_violations $antenna_violations"
+close $f
