@@ -4,16 +4,17 @@ Wall-clock span of each test module (stage) in one `make test` run with `-n 8` o
 
 | landing | stage | starts s | lasts s |
 |---|---|---|---|
-| 2026-12-16 | test_cells | 0.0 | 54.7 |
-| 2026-12-16 | test_cdl | 0.0 | 0.3 |
-| 2026-12-16 | test_char | 0.0 | 115.7 |
-| 2026-12-16 | test_checks | 65.7 | 0.1 |
-| 2026-12-16 | test_ci | 65.7 | 0.6 |
-| 2026-12-16 | test_datasheet | 65.8 | 1.6 |
-| 2026-12-16 | test_hardening_deck | 67.2 | 3.9 |
-| 2026-12-16 | test_place | 69.2 | 5.7 |
-| 2026-12-16 | test_rules | 69.2 | 0.1 |
-| 2026-12-16 | test_template | 69.3 | 0.6 |
-| 2026-12-16 | all (make test) | 0 | 118.2 |
+| 2026-12-16 (block) | test_block | 0.0 | 69.1 |
+| 2026-12-16 (block) | test_cdl | 0.0 | 69.1 |
+| 2026-12-16 (block) | test_char | 0.0 | 99.4 |
+| 2026-12-16 (block) | test_cells | 0.0 | 45.2 |
+| 2026-12-16 (block) | test_checks | 73.5 | 0.9 |
+| 2026-12-16 (block) | test_ci | 73.5 | 1.2 |
+| 2026-12-16 (block) | test_datasheet | 74.4 | 3.3 |
+| 2026-12-16 (block) | test_hardening_deck | 76.4 | 7.2 |
+| 2026-12-16 (block) | test_place | 83.2 | 15.3 |
+| 2026-12-16 (block) | test_rules | 83.2 | 0.1 |
+| 2026-12-16 (block) | test_template | 83.3 | 4.0 |
+| 2026-12-16 (block) | all (pytest) | 0 | 101.8 |
 
-A fresh clone (venv creation included) ran `.ci/run` in 81 s on 2026-12-16 before characterization landed.
+Fresh clone, `.ci/run` with venv creation: 81 s before characterization landed, 122 s with characterization, datasheets and the block (2026-12-16).
