@@ -10,9 +10,9 @@ JOBS      ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all lib venv rules template test drc lvs clean char datasheets block
+.PHONY: all lib venv rules template test drc lvs clean char datasheets block seu
 
-all: venv rules template lib char datasheets block
+all: venv rules template lib char datasheets block seu
 	@echo "tufrad: library built in $(BUILD)/ ; LEF in lef/ ; reports in reports/"
 
 # Every cell and view, signed off (kit DRC, kit LVS, own deck, XOR), reports/cells.md.
@@ -40,6 +40,11 @@ datasheets: venv char
 # OpenRCX, OpenSTA at both corners, gate-level simulation, merged GDS, kit DRC and LVS, reports/block.md.
 block: venv lib
 	$(PY) -m tufrad.block --gds $(BUILD)/gds --work $(BUILD)/block --report reports/block.md
+
+# Upset sweeps on the schematics of tuf_dlhr_1, tuf_c3_1 and two unhardened reference latches,
+# one ngspice session per cell and corner: reports/upset.md, reports/upset.csv.
+seu: venv
+	$(PY) -m tufrad.seu --jobs $(JOBS) --work $(BUILD)/seu
 
 # The rule table dump, regenerated from the kit (a test compares it with the commit).
 rules: venv

@@ -757,7 +757,7 @@ MACRO tuf_c3_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN tuf_c3_1 0 0 ;
-  SIZE 5.28 BY 5.04 ;
+  SIZE 7.2 BY 5.04 ;
   SYMMETRY X Y ;
   SITE TufradHvSite ;
   PIN A
@@ -792,10 +792,10 @@ MACRO tuf_c3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.895 0.965 5.055 4.395 ;
-        RECT 3.45 1.8 3.75 1.845 ;
-        RECT 3.45 1.845 4.895 2.055 ;
-        RECT 3.45 2.055 3.75 2.1 ;
+        RECT 6.815 0.965 6.975 4.395 ;
+        RECT 5.37 2.52 5.67 2.565 ;
+        RECT 5.37 2.565 6.815 2.775 ;
+        RECT 5.37 2.775 5.67 2.82 ;
     END
   END Y
   PIN VDD
@@ -805,8 +805,8 @@ MACRO tuf_c3_1
     PORT
       LAYER Metal1 ;
         RECT 0.225 2.955 0.385 4.8 ;
-        RECT 4 2.955 4.16 4.8 ;
-        RECT 0 4.8 5.28 5.28 ;
+        RECT 5.92 2.955 6.08 4.8 ;
+        RECT 0 4.8 7.2 5.28 ;
     END
   END VDD
   PIN VSS
@@ -815,17 +815,17 @@ MACRO tuf_c3_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.24 5.28 0.24 ;
+        RECT 0 -0.24 7.2 0.24 ;
         RECT 0.225 0.24 0.385 1.665 ;
-        RECT 4 0.24 4.16 1.665 ;
+        RECT 5.92 0.24 6.08 1.665 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 3.04 1.405 3.2 2.565 ;
-      RECT 4.41 2.52 4.71 2.82 ;
-      RECT 3.04 2.565 4.41 2.775 ;
-      RECT 3.04 2.775 3.2 3.215 ;
+      RECT 3.04 1.405 3.2 1.845 ;
+      RECT 6.33 1.8 6.63 2.1 ;
+      RECT 3.04 1.845 6.33 2.055 ;
+      RECT 3.04 2.055 3.2 3.215 ;
   END
 END tuf_c3_1
 

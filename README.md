@@ -44,16 +44,18 @@ klayout 0.30.8 (same version as the `klayout` binary), pytest 9.2.0, pytest-xdis
 | `tufrad/datasheet.py`, `docs/datasheets/` | one generated datasheet per cell (committed; a test requires them to equal the generator's), layout pictures built into `build/datasheets/` |
 | `flow/`, `tufrad/block.py` | the first OpenROAD block: housekeeping RTL and testbench, Yosys / OpenROAD / OpenSTA scripts, the flow driver (merged GDS, kit DRC and LVS) |
 | `reports/block.md` | the block: area, utilisation, cells, slack per corner, DRC, LVS, run time |
+| `tufrad/latchsim.py`, `tufrad/seu.py` | latch and C-element function benches; upset sweeps (critical charge per node and pair) |
+| `reports/upset.md`, `reports/upset.csv` | upset sweeps, schematic level until the latch is routed |
 | `tests/` | the gates; `tests/cases/` inputs written by the project |
 
 Make targets: `make` (everything), `make lib` (cells, LEF, sign-off, report), `make char`
 (extraction, Liberty, Verilog, characterization report), `make datasheets` (docs/datasheets and
 the layout pictures),
 `make block` (the housekeeping block of `flow/` through Yosys, OpenROAD, OpenSTA and the kit's DRC/LVS,
-`reports/block.md`), `make test`, `make drc`, `make lvs` (those gates alone), `make rules` (regenerate the
+`reports/block.md`), `make seu` (upset sweeps, `reports/upset.md`), `make test`, `make drc`, `make lvs` (those gates alone), `make rules` (regenerate the
 rule dump), `make template` (validate the template), `make clean`.
 
-`make` takes about 1.5 min and `make test` about 2 min on 8 cores (plus about a minute for
+`make` takes about 3 min and `make test` about 3 min on 8 cores (plus about a minute for
 the venv on a fresh machine).
 
 Extraction uses Magic (on PATH, with the kit's magicrc) rather than klayout-pex: see

@@ -86,4 +86,4 @@ on irq / irq_n).
 
 ## Run time (wall clock, 8 cores)
 
-Yosys 0.2 s, OpenROAD (floorplan to OpenRCX) 6.9 s, OpenSTA 0.1 + 0.1 s, simulation 0.1 + 0.1 s, GDS merge 0.0 s, kit DRC 21.0 s and kit LVS 5.0 s (side by side); whole flow 28.6 s.
+Yosys 0.3 s, OpenROAD (floorplan to OpenRCX) 6.2 s, OpenSTA 0.1 + 0.1 s, simulation 0.1 + 0.1 s, GDS merge 0.0 s, kit DRC 20.3 s and kit LVS 3.6 s (side by side); whole flow 27.1 s.

@@ -211,4 +211,4 @@ The kit's schematics (`libs.ref/sg13g2_stdcell/cdl`, thin-oxide `sg13_lv_*`, no 
 
 ## Time
 
-Extraction and characterization of 17 cells at 2 corners plus 3 kit cells: 59 s on 8 jobs; with the Liberty, Verilog, function, OpenSTA and Yosys checks: 60 s.
+Extraction and characterization of 17 cells at 2 corners plus 3 kit cells: 47 s on 8 jobs; with the Liberty, Verilog, function, OpenSTA and Yosys checks: 48 s.

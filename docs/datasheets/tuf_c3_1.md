@@ -14,9 +14,9 @@ The picture is built, not committed: `make datasheets` draws `build/datasheets/t
 
 | quantity | value |
 |---|---|
-| size | 5.28 x 5.04 um |
-| area | 26.61 um^2 |
-| width | 11 sites of 0.48 um |
+| size | 7.2 x 5.04 um |
+| area | 36.29 um^2 |
+| width | 15 sites of 0.48 um |
 | LEF class | `CORE` |
 | kind (cells/library.toml) | `logic` |
 
@@ -32,8 +32,12 @@ Ports: A (input), B (input), C (input), Y (output), VDD (power), VSS (ground).
 | MN0 | sg13_hv_nmos | x | C | n2 | VSS | 0.74 | 0.45 | 1 |
 | MN1 | sg13_hv_nmos | n2 | B | n1 | VSS | 0.74 | 0.45 | 1 |
 | MN2 | sg13_hv_nmos | n1 | A | VSS | VSS | 0.74 | 0.45 | 1 |
-| MNK | sg13_hv_nmos | x | Y | VSS | VSS | 0.30 | 0.45 | 1 |
-| MPK | sg13_hv_pmos | x | Y | VDD | VDD | 0.30 | 0.40 | 1 |
+| MNK1 | sg13_hv_nmos | x | Y | k1 | VSS | 0.30 | 0.45 | 1 |
+| MNK2 | sg13_hv_nmos | k1 | Y | k2 | VSS | 0.30 | 0.45 | 1 |
+| MNK3 | sg13_hv_nmos | k2 | Y | VSS | VSS | 0.30 | 0.45 | 1 |
+| MPK1 | sg13_hv_pmos | x | Y | j1 | VDD | 0.30 | 0.40 | 1 |
+| MPK2 | sg13_hv_pmos | j1 | Y | j2 | VDD | 0.30 | 0.40 | 1 |
+| MPK3 | sg13_hv_pmos | j2 | Y | VDD | VDD | 0.30 | 0.40 | 1 |
 | MN3 | sg13_hv_nmos | Y | x | VSS | VSS | 0.74 | 0.45 | 1 |
 | MP3 | sg13_hv_pmos | Y | x | VDD | VDD | 1.48 | 0.40 | 1 |
 
