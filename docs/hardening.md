@@ -37,18 +37,23 @@ flagged by exactly the rule that owns it.
 
 ## Hardened cells: status of this release
 
-* **tuf_c3_1** (3-input C-element with a weak keeper, so its held state is static): generated,
-  kit DRC and LVS clean, in the LEF; not yet in the Liberty (sequential: needs state-dependent
-  arcs).
-* **tuf_dlhr_1** (HLCRT latch, `cells/tuf_dlhr_1.cdl`): the schematic is written (40
-  transistors, the paper's node names, differences from the paper stated in its header). The
-  placer pairs its series stacks finger by finger and places it in 42 sites (20.2 um x 5.04 um =
-  101.6 um^2, proven minimal in the row model; the public 3.3 V `dlhq_1` is 102.8 um^2). It is
-  **not routed**: its nine nets that reach both diffusion rows (D, GATE, NCK, N1, N1b, N2,
-  N2b, N3, Q) need more horizontal tracks than one row offers to the in-cell router (two
-  Metal1 channel tracks, which the gate pads of the split clock columns block, and nine Metal2
-  tracks, each net needing one over each band). Every pair of those nets routes; the smallest
-  unsatisfiable set found is {GATE, NCK, N2, N2b, N3, Q}. Next step: a third routing layer for
-  the two clock nets (Metal3 over the cell), or local clock inverters so GATE/NCK stop spanning
-  the cell.
+* **tuf_c3_1** (3-input C-element with a weak keeper, so its held state is static): 15 sites,
+  kit DRC and LVS clean, in the LEF; its function bench passes at both corners
+  (tests/test_latch_function.py); not yet in the Liberty (sequential: needs state-dependent
+  arcs). Its first keeper (one minimum device per side) was stronger than the three-high C
+  stack and held Y at 1 for good; the bench found it, the keeper is now three devices in series.
+* **tuf_dlhr_1** (HLCRT latch, `cells/tuf_dlhr_1.cdl`, 38 transistors, the paper's node names,
+  differences from the paper stated in its header): the schematic passes the transparent /
+  hold / D-changes-in-hold bench at typ and slow and the upset sweeps (reports/upset.md):
+  every internal node and every pair without Q survives 200 fC per node at both corners; Q
+  itself (and so <N3, Q>) glitches at 13 fC (typ) / 10 fC (slow), as any latch output does.
+  The placer pairs its series stacks finger by finger and places it in 40 sites (19.2 um x
+  5.04 um = 96.8 um^2, proven minimal in the row model; the public 3.3 V `dlhq_1` is
+  102.8 um^2). It is **not routed**: its nine nets that reach both diffusion rows (D, GATE,
+  NCK, N1, N1b, N2, N2b, N3, Q) need more horizontal tracks than one row offers the in-cell
+  router (two Metal1 channel tracks, which the gate pads of the split clock columns block,
+  and nine Metal2 tracks, each such net needing one over each band). Every pair of those nets
+  routes; the smallest unsatisfiable set found was {GATE, NCK, N2, N2b, N3, Q}. Next step: a
+  third routing layer for the two clock nets (Metal3 over the cell), or local clock inverters
+  so GATE/NCK stop spanning the cell.
 * The flip-flop and the spare-gate cell wait for the latch.
