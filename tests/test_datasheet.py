@@ -110,7 +110,10 @@ def test_sensitive_pair_spacing_measured(build_dir, tmp_path):
 def test_uncharacterized_cell_says_what_is_missing():
     page = (COMMITTED / "tuf_c3_1.md").read_text()
     assert "**Not characterized yet:**" in page and "**Missing:**" in page
-    assert "## Schematic" in page and "11 sites" in page
+    import re
+    lef = (ROOT / "lef" / "tufrad.lef").read_text()
+    w = float(re.search(r"MACRO tuf_c3_1\n.*?SIZE ([\d.]+) BY", lef, re.S).group(1))
+    assert "## Schematic" in page and f"{round(w / 0.48)} sites" in page
 
 
 def _run(tmp_path, *args):
