@@ -4,17 +4,19 @@ Wall-clock span of each test module (stage) in one `make test` run with `-n 8` o
 
 | landing | stage | starts s | lasts s |
 |---|---|---|---|
-| 2026-12-16 (block) | test_block | 0.0 | 69.1 |
-| 2026-12-16 (block) | test_cdl | 0.0 | 69.1 |
-| 2026-12-16 (block) | test_char | 0.0 | 99.4 |
-| 2026-12-16 (block) | test_cells | 0.0 | 45.2 |
-| 2026-12-16 (block) | test_checks | 73.5 | 0.9 |
-| 2026-12-16 (block) | test_ci | 73.5 | 1.2 |
-| 2026-12-16 (block) | test_datasheet | 74.4 | 3.3 |
-| 2026-12-16 (block) | test_hardening_deck | 76.4 | 7.2 |
-| 2026-12-16 (block) | test_place | 83.2 | 15.3 |
-| 2026-12-16 (block) | test_rules | 83.2 | 0.1 |
-| 2026-12-16 (block) | test_template | 83.3 | 4.0 |
-| 2026-12-16 (block) | all (pytest) | 0 | 101.8 |
+| 2026-12-16 (upsets) | test_char | 0.0 | 79.2 |
+| 2026-12-16 (upsets) | test_block | 0.0 | 57.4 |
+| 2026-12-16 (upsets) | test_cells | 0.0 | 40.8 |
+| 2026-12-16 (upsets) | test_cdl | 0.0 | 57.5 |
+| 2026-12-16 (upsets) | test_checks | 59.1 | 0.0 |
+| 2026-12-16 (upsets) | test_ci | 59.1 | 0.5 |
+| 2026-12-16 (upsets) | test_datasheet | 59.6 | 1.7 |
+| 2026-12-16 (upsets) | test_hardening_deck | 60.9 | 6.1 |
+| 2026-12-16 (upsets) | test_latch_function | 65.0 | 11.3 |
+| 2026-12-16 (upsets) | test_place | 71.7 | 7.4 |
+| 2026-12-16 (upsets) | test_rules | 71.9 | 4.0 |
+| 2026-12-16 (upsets) | test_seu | 72.0 | 81.0 |
+| 2026-12-16 (upsets) | test_template | 78.1 | 0.9 |
+| 2026-12-16 (upsets) | all (pytest) | 0 | 155.0 |
 
-Fresh clone, `.ci/run` with venv creation: 81 s before characterization landed, 122 s with characterization, datasheets and the block (2026-12-16).
+Fresh clone, `.ci/run` with venv creation: 81 s before characterization landed; 122 s with characterization, datasheets and the block; 174 s with the latch benches and upset sweeps (2026-12-16, 8 cores; 11.6 CPU-minutes, so about 6-7 min on 2 cores).
