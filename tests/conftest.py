@@ -9,6 +9,31 @@ sys.path.insert(0, str(ROOT))
 BUILD = Path(os.environ.get("TUFRAD_BUILD", ROOT / "build"))
 
 
+RUN = os.environ.get("PYTEST_XDIST_TESTRUNUID", str(os.getpid()))
+
+
+def run_once(lock: Path, marker: Path, fn) -> str:
+    """Run fn() once per test run across the xdist workers: the first takes the lock and
+    runs it, the others wait and read what it left in `marker`."""
+    import fcntl
+    with open(lock, "w") as fh:
+        fcntl.flock(fh, fcntl.LOCK_EX)
+        if not marker.exists():
+            marker.parent.mkdir(parents=True, exist_ok=True)
+            marker.write_text(str(fn()))
+        return marker.read_text()
+
+
+@pytest.fixture(scope="session")
+def built_lib(build_dir) -> tuple[Path, int]:
+    """The library rebuilt from source, once per test run: (build folder, build exit code)."""
+    from tufrad.build import build
+    out = build_dir / "lib"
+    rc = run_once(build_dir / "lib.lock", out / f"done-{RUN}",
+                  lambda: build(out, int(os.environ.get("TUFRAD_JOBS", os.cpu_count())), None, report=False))
+    return out, int(rc)
+
+
 @pytest.fixture(scope="session")
 def build_dir() -> Path:
     d = BUILD / "tests"

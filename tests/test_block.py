@@ -1,8 +1,6 @@
 """The housekeeping block (flow/): the whole flow from RTL to a merged GDS, signed off with
 the kit's decks, and damaged copies that the gates must catch."""
-import fcntl
 import json
-import os
 import re
 import shutil
 from pathlib import Path
@@ -10,34 +8,21 @@ from pathlib import Path
 import pytest
 
 from tufrad import block, checks
-from tufrad.build import build
 
-RUN = os.environ.get("PYTEST_XDIST_TESTRUNUID", str(os.getpid()))
+from tests.conftest import RUN, run_once
 
 
 @pytest.fixture(scope="session")
-def lib(build_dir):
-    """The library rebuilt from source (shared with test_cells.py: same lock, same marker)."""
-    out = build_dir / "lib"
-    with open(build_dir / "lib.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        done = out / f"done-{RUN}"
-        if not done.exists():
-            rc = build(out, int(os.environ.get("TUFRAD_JOBS", os.cpu_count())), None, report=False)
-            done.write_text(str(rc))
-    return out
+def lib(built_lib):
+    return built_lib[0]
 
 
 @pytest.fixture(scope="session")
 def flow(lib, build_dir):
     """One run of the whole flow per test session (xdist workers share it)."""
     work = build_dir / "block"
-    with open(build_dir / "block.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        done = build_dir / f"block-done-{RUN}"
-        if not done.exists():
-            block.run(lib / "gds", work)
-            done.write_text("1")
+    run_once(build_dir / "block.lock", build_dir / f"block-done-{RUN}",
+             lambda: block.run(lib / "gds", work) or 1)
     return work, json.loads((work / "block.json").read_text())
 
 

@@ -8,7 +8,6 @@ import pytest
 
 from tests.cases import damage
 from tufrad import arrays, checks, lef, xor
-from tufrad.build import build
 from tufrad.generate import CELLS, library
 from tufrad.rules import kit_root
 
@@ -16,19 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.fixture(scope="session")
-def lib(build_dir):
-    """One build per test run, shared by the xdist workers (the first builds, the
-    others wait on the lock and read its sign-off)."""
-    import fcntl
-    out = build_dir / "lib"
-    run = os.environ.get("PYTEST_XDIST_TESTRUNUID", str(os.getpid()))
-    with open(build_dir / "lib.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        done = out / f"done-{run}"
-        if not done.exists():
-            rc = build(out, int(os.environ.get("TUFRAD_JOBS", os.cpu_count())), None, report=False)
-            done.write_text(str(rc))
-        rc = int(done.read_text())
+def lib(built_lib):
+    out, rc = built_lib
     return out, rc, json.loads((out / "signoff.json").read_text())
 
 

@@ -7,9 +7,7 @@ every cell is extracted and characterized once per corner (cached per run, under
 lock per cell and corner, so xdist workers share it).  Liberty comparison is
 bit-for-bit: the writer is deterministic (5 significant digits, no dates).
 """
-import fcntl
 import json
-import os
 import re
 import shutil
 import subprocess
@@ -19,7 +17,6 @@ from pathlib import Path
 import pytest
 
 from tufrad import char, extract, liberty, spice, verilog
-from tufrad.build import build
 from tufrad.cdl import parse as parse_cdl
 from tufrad.generate import library
 
@@ -29,31 +26,18 @@ COMB = [n for n in NAMES if verilog.family(n) in verilog.PRIMITIVE]
 CORNERS = list(spice.CORNERS)
 LIBS = {c: ROOT / "liberty" / f"{spice.CORNERS[c].lib}.lib" for c in CORNERS}
 MODELS = ROOT / "verilog" / "tufrad.v"
-RUN = os.environ.get("PYTEST_XDIST_TESTRUNUID", str(os.getpid()))
+from tests.conftest import RUN, run_once
 
 
 @pytest.fixture(scope="session")
-def lib(build_dir):
-    """The library rebuilt from source (shared with test_cells.py: same lock, same marker)."""
-    out = build_dir / "lib"
-    with open(build_dir / "lib.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        done = out / f"done-{RUN}"
-        if not done.exists():
-            rc = build(out, int(os.environ.get("TUFRAD_JOBS", os.cpu_count())), None, report=False)
-            done.write_text(str(rc))
-    return out
+def lib(built_lib):
+    return built_lib[0]
 
 
 def _cached(build_dir: Path, key: str, fn):
     d = build_dir / "char"
     d.mkdir(parents=True, exist_ok=True)
-    with open(d / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        f = d / f"{key}.{RUN}.json"
-        if not f.exists():
-            f.write_text(json.dumps(fn()))
-        return json.loads(f.read_text())
+    return json.loads(run_once(d / f"{key}.lock", d / f"{key}.{RUN}.json", lambda: json.dumps(fn())))
 
 
 def result(lib, build_dir, cell, corner) -> dict:
