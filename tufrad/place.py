@@ -204,7 +204,6 @@ def columns(fs: list[Finger]) -> list[Column]:
                 used_n.add(ns.index(a))
                 used_p.add(ps.index(b))
                 cols.append(Column(a, b))
-    used_p = {i for i in used_p}
     pairs = sorted(((score(n, p), -i, -j) for i, n in enumerate(ns) for j, p in enumerate(ps)), reverse=True)
     for sc, mi, mj in pairs:
         i, j = -mi, -mj
@@ -351,20 +350,16 @@ def place(cell: Cell, tpl: Template, rules: RuleTable, exclude: list[tuple] = ()
             m.AddMaxEquality(hi_, [x[i] for i in cs])
             spans.append(hi_ - lo_)
         m.Minimize(sum(spans))
-        hint = {v: solver.Value(v) for v in [*x]}
-        for v, val in hint.items():
-            m.AddHint(v, val)
-        st1 = st
+        for v in x:
+            m.AddHint(v, solver.Value(v))
         solver2 = cp_model.CpSolver()
         solver2.parameters.max_deterministic_time = span_time
         solver2.parameters.num_workers = 1
         solver2.parameters.random_seed = 1
         st2 = solver2.Solve(m)
         if st2 in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            solver, st = solver2, st1
-            solver_bound = bound
-        else:
-            solver_bound = bound
+            solver = solver2        # its layout; the status and bound stay stage 1's
+        solver_bound = bound
     else:
         solver_bound = solver.BestObjectiveBound() if st in (cp_model.OPTIMAL, cp_model.FEASIBLE) else 0
     dt = time.monotonic() - t0
@@ -387,7 +382,7 @@ def place(cell: Cell, tpl: Template, rules: RuleTable, exclude: list[tuple] = ()
         flips=[{r: bool(solver.Value(flip[i][r])) for r in "np"} for i in seq],
         sites=sites,
         width_sites=max(sites) + 2,
-        status=cp_model.CpSolver().StatusName(st) if False else {cp_model.OPTIMAL: "OPTIMAL", cp_model.FEASIBLE: "FEASIBLE"}[st],
+        status={cp_model.OPTIMAL: "OPTIMAL", cp_model.FEASIBLE: "FEASIBLE"}[st],
         bound_sites=int(round(solver_bound)) + 2 * (C - 1) + 3,
         seconds=dt,
         key=key,
