@@ -25,7 +25,7 @@ MACRO tuf_inv_1
     ANTENNAGATEAREA 1.2873 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.57 2.52 0.87 2.82 ;
+        RECT 0.57 1.8 0.87 2.1 ;
     END
   END A
   PIN Y
@@ -72,7 +72,7 @@ MACRO tuf_inv_2
     ANTENNAGATEAREA 2.5745 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.53 2.52 1.83 2.82 ;
+        RECT 1.53 1.8 1.83 2.1 ;
     END
   END A
   PIN Y
@@ -292,7 +292,7 @@ MACRO tuf_nand2_1
     ANTENNAGATEAREA 1.1230 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.57 1.8 0.87 2.1 ;
+        RECT 0.57 2.52 0.87 2.82 ;
     END
   END A
   PIN B
@@ -301,7 +301,7 @@ MACRO tuf_nand2_1
     ANTENNAGATEAREA 1.1230 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.53 2.52 1.83 2.82 ;
+        RECT 1.53 1.8 1.83 2.1 ;
     END
   END B
   PIN Y
@@ -309,9 +309,9 @@ MACRO tuf_nand2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.225 0.525 0.385 2.775 ;
-        RECT 0.385 2.565 1.28 2.775 ;
-        RECT 1.12 2.775 1.28 4.395 ;
+        RECT 0.225 0.525 0.385 2.055 ;
+        RECT 0.385 1.845 1.28 2.055 ;
+        RECT 1.12 2.055 1.28 4.395 ;
     END
   END Y
   PIN VDD
@@ -350,7 +350,7 @@ MACRO tuf_nor2_1
     ANTENNAGATEAREA 1.0130 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.57 1.8 0.87 2.1 ;
+        RECT 0.57 2.52 0.87 2.82 ;
     END
   END A
   PIN B
@@ -359,7 +359,7 @@ MACRO tuf_nor2_1
     ANTENNAGATEAREA 1.0130 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.53 2.52 1.83 2.82 ;
+        RECT 1.53 1.8 1.83 2.1 ;
     END
   END B
   PIN Y
@@ -367,9 +367,9 @@ MACRO tuf_nor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.12 0.965 1.28 2.565 ;
-        RECT 0.225 2.565 0.385 4.58 ;
-        RECT 0.385 2.565 1.28 2.775 ;
+        RECT 1.12 0.965 1.28 2.055 ;
+        RECT 0.225 1.845 1.12 2.055 ;
+        RECT 0.225 2.055 0.385 4.58 ;
     END
   END Y
   PIN VDD
@@ -766,7 +766,7 @@ MACRO tuf_c3_1
     ANTENNAGATEAREA 0.9250 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.57 2.52 0.87 2.82 ;
+        RECT 0.57 1.8 0.87 2.1 ;
     END
   END A
   PIN B
@@ -775,7 +775,7 @@ MACRO tuf_c3_1
     ANTENNAGATEAREA 0.9250 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.53 2.52 1.83 2.82 ;
+        RECT 1.53 1.8 1.83 2.1 ;
     END
   END B
   PIN C
@@ -784,7 +784,7 @@ MACRO tuf_c3_1
     ANTENNAGATEAREA 0.9250 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.49 2.52 2.79 2.82 ;
+        RECT 2.49 1.8 2.79 2.1 ;
     END
   END C
   PIN Y

@@ -22,7 +22,8 @@ LAYERS = {
     "Cont": ("Cont", "drawing"), "Metal1": ("Metal1", "drawing"),
     "M1pin": ("Metal1", "pin"), "M1text": ("Metal1", "text"),
     "NWell": ("NWell", "drawing"), "pSD": ("pSD", "drawing"),
-    "TGO": ("ThickGateOx", "drawing"), "Metal2": ("Metal2", "drawing"), "Via1": ("Via1", "drawing"), "Boundary": ("prBoundary", "boundary"),
+    "TGO": ("ThickGateOx", "drawing"), "Metal2": ("Metal2", "drawing"), "Via1": ("Via1", "drawing"),
+    "Metal3": ("Metal3", "drawing"), "Via2": ("Via2", "drawing"), "Boundary": ("prBoundary", "boundary"),
     "RecogDiode": ("Recog", "diode"),
 }
 
@@ -118,7 +119,7 @@ def draw_logic(ly: db.Layout, cell: Cell, pl: Placement, rt: Routing, tpl: Templ
             cv.box("Metal1", *b)
             if net in cell.ports:
                 cv.box("M1pin", *b)
-    for lay, shapes in (("Metal2", rt.m2), ("Via1", rt.via1)):
+    for lay, shapes in (("Metal2", rt.m2), ("Via1", rt.via1), ("Metal3", rt.m3), ("Via2", rt.via2)):
         for net, rects in shapes.items():
             for b in rects:
                 cv.box(lay, *b)

@@ -75,7 +75,7 @@ def generate(name: str, layout, cdl_path: Path | None = None, spec: dict | None 
     for tries in range(1, MAX_TRIES + 1):
         pl = place(cell, tpl, rules, exclude)
         try:
-            rt = route(cell, pl, tpl, rules)
+            rt = route(cell, pl, tpl, rules, metal3=spec.get("metal3", False))
         except Unroutable as e:
             exclude.append(pl.key)
             last_err = e

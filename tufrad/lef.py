@@ -84,9 +84,10 @@ def macro(gds: Path, cell: Cell, lef_class: str, tpl: Template) -> str:
         out += ["    END", f"  END {port}"]
     obs = m1 - pin_all
     m2 = db.Region(top.begin_shapes_rec(li("Metal2")))
-    if not obs.is_empty() or not m2.is_empty():
+    m3 = db.Region(top.begin_shapes_rec(li("Metal3")))
+    if not obs.is_empty() or not m2.is_empty() or not m3.is_empty():
         out.append("  OBS")
-        for lname, reg in (("Metal1", obs), ("Metal2", m2)):
+        for lname, reg in (("Metal1", obs), ("Metal2", m2), ("Metal3", m3)):
             if not reg.is_empty():
                 out += [f"    LAYER {lname} ;"] + [f"      {_rect(b)}" for b in _boxes(reg)]
         out.append("  END")

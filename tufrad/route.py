@@ -18,12 +18,19 @@ from dataclasses import dataclass, field
 
 import os
 
+import numpy as np
 import z3
 
 from .cdl import Cell
 from .place import Placement
 from .rules import RuleTable
 from .template import Template, ceil_grid
+
+
+ROUTE_RLIMIT = 2_000_000
+# base cost of each option kind (plus its length in sites): the Metal1 channel first,
+# then Metal2, then Metal3, so a cell uses the upper layers only where it must
+BASE_COST = {"m1": 0, "m2": 20, "dual": 30, "m3": 40, "dual3": 60}
 
 
 class Unroutable(Exception):
@@ -65,6 +72,8 @@ class Routing:
     bars: list[tuple[int, int]] = field(default_factory=list)  # (first, last) column joined by poly
     m2: dict[str, list[Rect]] = field(default_factory=dict)
     via1: dict[str, list[Rect]] = field(default_factory=dict)
+    m3: dict[str, list[Rect]] = field(default_factory=dict)
+    via2: dict[str, list[Rect]] = field(default_factory=dict)
 
 
 def slots_of(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> tuple[list[Slot], int, int]:
@@ -142,9 +151,9 @@ def _pads(cell: Cell, pl: Placement, tpl: Template, slots: list[Slot]):
 class Option:
     """One way to route one net: every shape it would draw."""
     net: str
-    kind: str                                    # "m1", "m2" or "pad"
+    kind: str                                    # "m1", "m2", "dual", "m3" or "dual3"
     track: int                                   # M1 channel index or M2 track number
-    shapes: list[tuple[str, Rect]]               # ("M1"|"M2"|"V1", box)
+    shapes: list[tuple[str, Rect]]               # ("M1"|"M2"|"M3"|"V1"|"V2", box)
     pad_track: dict[int, int]
     access: tuple[int, int] | None
     cost: int
@@ -161,7 +170,31 @@ def _gap(a: Rect, b: Rect) -> float:
     return (dx * dx + dy * dy) ** 0.5
 
 
-def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> Routing:
+def _bridged(a, b, shapes) -> bool:
+    """True when the gap between same-net boxes a and b (facing each other) is filled
+    by one other shape of the layer spanning both facing edges, so the merged metal
+    has no notch there."""
+    (l, p), (_, q) = a, b
+    if p[2] <= q[0] or q[2] <= p[0]:            # side by side: gap in x
+        if p[2] > q[0]:
+            p, q = q, p
+        y0, y1 = max(p[1], q[1]), min(p[3], q[3])
+        if y0 >= y1:
+            return False
+        g = (p[2], y0, q[0], y1)
+    else:                                       # one above the other: gap in y
+        if p[3] > q[1]:
+            p, q = q, p
+        x0, x1 = max(p[0], q[0]), min(p[2], q[2])
+        g = (x0, p[3], x1, q[1])
+    return any(c[0] <= g[0] and c[1] <= g[1] and c[2] >= g[2] and c[3] >= g[3]
+               for lc, c in shapes if lc == l and c != p and c != q)
+
+
+def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable, metal3: bool = False) -> Routing:
+    """metal3: the cell's spec allows Metal3 (horizontal, over the cell) for nets the
+    Metal1 channel and Metal2 cannot hold; a terminal then reaches its Metal3 track by
+    a Via1 + Metal2 pad + Via2 stack, so the net's Metal2 is only those pads."""
     slots, off, reach = slots_of(cell, pl, tpl, rules)
     vdd, vss = cell.supplies
     r = rules.nm
@@ -169,7 +202,8 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> Routing
     width = pl.width_sites * tpl.site
     lo, hi = 0, 1
     ty = tpl.m1_channel
-    space = {"M1": r("M1.b"), "M2": r("M2.b"), "V1": r("V1.b")}
+    # Metal3 width/space/area are the kit's Mn rules (stored as M2.x), see rules.py
+    space = {"M1": r("M1.b"), "M2": r("M2.b"), "M3": r("M2.b"), "V1": r("V1.b"), "V2": r("V2.b")}
     hp, hs = tpl.pad // 2, r("M1.a") // 2
     seg_half = ceil_grid((r("V1.a") + 2 * r("V1.c")) / 2, g5)          # M1 segment, via-able
     via_h = r("V1.a") // 2
@@ -178,7 +212,14 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> Routing
     m2_half = ceil_grid(max(r("M2.a"), r("V1.a") + 2 * r("M2.c")) / 2, g5)
     m2_end = via_h + r("M2.c1")
     m2_len = ceil_grid(rules["M2.d"].value * 1e6 / (2 * m2_half), g5)
-    edge = {"M1": ceil_grid(r("M1.b") / 2, g5), "M2": ceil_grid(r("M2.b") / 2, g5), "V1": 0}
+    edge = {"M1": ceil_grid(r("M1.b") / 2, g5), "M2": ceil_grid(r("M2.b") / 2, g5),
+            "M3": ceil_grid(r("M2.b") / 2, g5), "V1": 0, "V2": 0}
+    v2_h = r("V2.a") // 2
+    m3_half = ceil_grid(max(r("M2.a"), r("V2.a") + 2 * r("M3.c")) / 2, g5)
+    m3_end = v2_h + r("M3.c1")
+    stack_h = max(m2_half, v2_h + r("V2.c"), via_h + r("M2.c"))          # Metal2 pad of a via stack
+    stack_w = max(ceil_grid(rules["M2.d"].value * 1e6 / (2 * stack_h) / 2, g5),
+                  via_h + r("M2.c1"), v2_h + r("V2.c1"))
     keep_lo = tpl.rail_width // 2 + tpl.rail_space
     keep_hi = tpl.height - keep_lo
 
@@ -231,6 +272,132 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> Routing
                 if uy is None or abs(y - uy) >= acc_clear:
                     return sl.x, y, (sl.x - land_w, y - land_h, sl.x + land_w, y + land_h)
         return None
+    def _metal3_options(n, terms, tp, is_port) -> list[Option]:
+        """Metal3 routes of net n: one Metal3 track, or one over each band joined across
+        the channel as the two-band Metal2 route is (own poly or a straight strap);
+        each side on Metal3, the other on Metal3 or Metal2."""
+        out: list[Option] = []
+        acc_pads = [k for k in tp if pads[k].x in tracks_x]
+
+        def land(shapes, x, y, layer):
+            shapes.append(("M1", (x - land_w, y - land_h, x + land_w, y + land_h)))
+            shapes.append(("V1", (x - via_h, y - via_h, x + via_h, y + via_h)))
+            if layer == "M3":  # the Metal2 pad slides inward at a cell edge
+                x0 = min(max(x - stack_w, edge["M2"]), width - edge["M2"] - 2 * stack_w)
+                shapes.append(("M2", (x0, y - stack_h, x0 + 2 * stack_w, y + stack_h)))
+                shapes.append(("V2", (x - v2_h, y - v2_h, x + v2_h, y + v2_h)))
+
+        def riser(shapes, p, T, y):
+            py = ty[T]
+            shapes.append(("M1", (p.x - hp, py - hp, p.x + hp, py + hp)))
+            if abs(y - py) > hp - land_h:
+                # a riser shorter than the space is as wide as the landing: no notch
+                w = land_w if abs(y - py) - hp - land_h < space["M1"] else hs
+                shapes.append(("M1", _box(p.x - w, py, p.x + w, y + (land_h if y > py else -land_h))))
+
+        def line(shapes, xs_, y, layer):
+            end = m3_end if layer == "M3" else m2_end
+            half = m3_half if layer == "M3" else m2_half
+            mx0, mx1 = min(xs_) - end, max(xs_) + end
+            if mx1 - mx0 < m2_len:
+                grow = (m2_len - (mx1 - mx0) + 1) // 2
+                mx0, mx1 = mx0 - grow, mx1 + grow
+            shapes.append((layer, (mx0, y - half, mx1, y + half)))
+
+        def access(shapes, ptrack, yn, yp):
+            if not is_port:
+                return None, True
+            if acc_pads:
+                k = acc_pads[0]
+                T = ptrack.get(k, lo)
+                return (pads[k].x, ty[lo if T == 2 else T]), True
+            sa = strap_access(terms, {"n": yn, "p": yp})
+            if sa is None:
+                return None, False
+            shapes.append(("M1", sa[2]))
+            return sa[:2], True
+
+        # the Metal2 tracks, the channel tracks themselves (a via stack right on a gate
+        # pad) and Metal3 lines packed at minimum pitch out from the channel
+        pitch3 = 2 * m3_half + space["M3"]
+        ys = sorted(set(m2_tracks) | set(ty) | {ty[lo] - k * pitch3 for k in range(1, 5)}
+                    | {ty[hi] + k * pitch3 for k in range(1, 5)})
+        ys = [y for y in ys if keep_lo + land_h <= y <= keep_hi - land_h]
+        # one Metal3 track
+        if len(terms) + len(tp) >= 2:
+            for y in ys:
+                shapes, ptrack = [], {}
+                for sl in terms:
+                    shapes.append(("M1", strap_to(sl, y - land_h, y + land_h)))
+                    land(shapes, sl.x, y, "M3")
+                for k in tp:
+                    T = min(pads[k].tracks, key=lambda t: abs(ty[t] - y))
+                    ptrack[k] = T
+                    riser(shapes, pads[k], T, y)
+                    land(shapes, pads[k].x, y, "M3")
+                line(shapes, [sl.x for sl in terms] + [pads[k].x for k in tp], y, "M3")
+                acc, ok = access(shapes, ptrack, y, y)
+                if ok:
+                    out.append(Option(n, "m3", 0, shapes, ptrack, acc,
+                                      BASE_COST["m3"] + sum((b[2] - b[0]) // tpl.site for l, b in shapes if l == "M3")))
+        # one track over each band
+        n_side = [sl for sl in terms if sl.row == "n"]
+        p_side = [sl for sl in terms if sl.row == "p"]
+        lo_pads = [k for k in tp if pads[k].tracks == [lo]]
+        hi_pads = [k for k in tp if pads[k].tracks == [hi]]
+        np_pads = [k for k in tp if pads[k].tracks == [lo, hi]]
+        if not ((n_side or lo_pads) and (p_side or hi_pads)):
+            return out
+        jumpers = [("poly", k) for k in np_pads] + \
+            [("strap", x) for x in sorted({sl.x for sl in n_side} & {sl.x for sl in p_side})]
+        n_ys = [y for y in ys if y <= ty[hi] - land_h]
+        p_ys = [y for y in ys if y >= ty[lo] + land_h]
+        for jk, jv in jumpers[:3]:
+            for ln, lp in (("M3", "M3"), ("M3", "M2"), ("M2", "M3")):
+                for yn in n_ys:
+                    for yp in p_ys:
+                        if yp <= yn:
+                            continue
+                        shapes, ptrack = [], {}
+                        xs_n = [sl.x for sl in n_side] + [pads[k].x for k in lo_pads]
+                        xs_p = [sl.x for sl in p_side] + [pads[k].x for k in hi_pads]
+                        for sl in n_side:
+                            shapes.append(("M1", strap_to(sl, yn - land_h, yn + land_h)))
+                            land(shapes, sl.x, yn, ln)
+                        for sl in p_side:
+                            shapes.append(("M1", strap_to(sl, yp - land_h, yp + land_h)))
+                            land(shapes, sl.x, yp, lp)
+                        for k in lo_pads + hi_pads:
+                            T = pads[k].tracks[0]
+                            ptrack[k] = T
+                            y, lay = (yn, ln) if T == lo else (yp, lp)
+                            riser(shapes, pads[k], T, y)
+                            land(shapes, pads[k].x, y, lay)
+                        for k in np_pads:
+                            if jk == "poly" and jv == k:
+                                ptrack[k] = 2            # contacted on both channel tracks
+                                for T, y, lay in ((lo, yn, ln), (hi, yp, lp)):
+                                    riser(shapes, pads[k], T, y)
+                                    land(shapes, pads[k].x, y, lay)
+                                xs_n.append(pads[k].x)
+                                xs_p.append(pads[k].x)
+                            else:
+                                ptrack[k] = lo
+                                riser(shapes, pads[k], lo, yn)
+                                land(shapes, pads[k].x, yn, ln)
+                                xs_n.append(pads[k].x)
+                        if jk == "strap":
+                            a = next(sl for sl in n_side if sl.x == jv)
+                            b = next(sl for sl in p_side if sl.x == jv)
+                            shapes.append(("M1", (jv - hs, strap_ext[id(a)][0], jv + hs, strap_ext[id(b)][1])))
+                        line(shapes, xs_n, yn, ln)
+                        line(shapes, xs_p, yp, lp)
+                        acc, ok = access(shapes, ptrack, yn, yp)
+                        if ok:
+                            out.append(Option(n, "dual3", 0, shapes, ptrack, acc,
+                                              BASE_COST["dual3"] + sum((b[2] - b[0]) // tpl.site for l, b in shapes if l in ("M2", "M3"))))
+        return out
+
     options: dict[str, list[Option]] = {n: [] for n in sig}
     for n in sig:
         terms = [s for s in slots if s.contact and s.net == n]
@@ -263,7 +430,8 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> Routing
                 acc = (pad_at_track[0], y) if pad_at_track else ((t_x, y) if t_x is not None else None)
                 if is_port and acc is None:
                     continue
-                options[n].append(Option(n, "m1", T, shapes, {k: T for k in tp}, acc, (sx1 - sx0) // tpl.site))
+                options[n].append(Option(n, "m1", T, shapes, {k: T for k in tp}, acc,
+                                         BASE_COST["m1"] + (sx1 - sx0) // tpl.site))
         # --- Metal2 track options
         for k2, y in enumerate(m2_tracks, 1):
             if len(terms) + len(tp) < 2:
@@ -313,7 +481,7 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> Routing
             elif is_port:
                 acc = strap_acc[:2]
                 shapes.append(("M1", strap_acc[2]))
-            options[n].append(Option(n, "m2", k2, shapes, ptrack, acc, 20 + (mx1 - mx0) // tpl.site))
+            options[n].append(Option(n, "m2", k2, shapes, ptrack, acc, BASE_COST["m2"] + (mx1 - mx0) // tpl.site))
 
         # --- two Metal2 tracks, one over each band, joined across the channel by the
         # net's own poly (a common-gate column, contacted on both channel tracks) or by
@@ -404,8 +572,11 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> Routing
                         elif is_port:
                             acc = strap_acc[:2]
                             shapes.append(("M1", strap_acc[2]))
-                        cost = 30 + sum((b[2] - b[0]) // tpl.site for l, b in shapes if l == "M2")
+                        cost = BASE_COST["dual"] + sum((b[2] - b[0]) // tpl.site for l, b in shapes if l == "M2")
                         options[n].append(Option(n, "dual", 0, shapes, ptrack, acc, cost))
+
+        if metal3:
+            options[n] += _metal3_options(n, terms, tp, is_port)
 
     # drop options that break a rule on their own or against the static shapes
     def clash(a_layer, a, b_layer, b, same):
@@ -429,6 +600,7 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> Routing
             if not bad:
                 sh = o.shapes
                 bad = any(clash(sh[i][0], sh[i][1], sh[j][0], sh[j][1], True) and _gap(sh[i][1], sh[j][1]) > 0
+                          and not _bridged(sh[i], sh[j], sh)
                           for i in range(len(sh)) for j in range(i + 1, len(sh)))
             if not bad:
                 keep.append(o)
@@ -439,7 +611,7 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> Routing
     if os.environ.get("TUFRAD_ROUTE_DEBUG"):
         for n in sig:
             print(f"route: {n}: {len(options[n])} options "
-                  f"({sum(o.kind == 'm1' for o in options[n])} M1, {sum(o.kind == 'm2' for o in options[n])} M2)")
+                  f"({sum(o.kind == 'm1' for o in options[n])} M1, {sum(o.kind == 'm2' for o in options[n])} M2, {sum(o.kind in ('m3', 'dual3') for o in options[n])} M3)")
     # a fresh z3 context per cell: the global one carries state from cell to cell,
     # and the same placement must always give the same routing
     ctx = z3.Context()
@@ -452,31 +624,47 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> Routing
             var[n, i] = v
             vs.append(v)
         opt.add(z3.PbEq([(v, 1) for v in vs], 1))
-    # bounding boxes per layer speed the pairwise test
-    def bbox(o, layer):
-        bs = [b for l, b in o.shapes if l == layer]
-        if not bs:
-            return None
-        return (min(b[0] for b in bs), min(b[1] for b in bs), max(b[2] for b in bs), max(b[3] for b in bs))
-    boxes = {(n, i, l): bbox(o, l) for n in sig for i, o in enumerate(options[n]) for l in ("M1", "M2", "V1")}
-    for ai, a in enumerate(sig):
-        for b in sig[ai + 1:]:
-            for i, oa in enumerate(options[a]):
-                for j, ob in enumerate(options[b]):
-                    hit = False
-                    for l in ("M1", "M2", "V1"):
-                        ba, bb = boxes[a, i, l], boxes[b, j, l]
-                        if ba is None or bb is None or _gap(ba, bb) >= space[l]:
-                            continue
-                        if any(_gap(x, y) < space[l] for lx, x in oa.shapes if lx == l
-                               for ly, y in ob.shapes if ly == l):
-                            hit = True
-                            break
-                    if hit:
-                        opt.add(z3.Not(z3.And(var[a, i], var[b, j])))
+    # Conflicts are found between distinct shapes, not option pairs: options of a net
+    # share most of their shapes, so a shape-level table is far smaller.  Option v uses
+    # shape s (v -> s); two shapes of different nets closer than their layer's space
+    # cannot both be used.
+    sid: dict[tuple, int] = {}
+    svar = []
+    for n in sig:
+        for i, o in enumerate(options[n]):
+            for l, b in o.shapes:
+                k = (n, l, b)
+                if k not in sid:
+                    sid[k] = len(sid)
+                    svar.append(z3.Bool(f"s{len(svar)}", ctx))
+                opt.add(z3.Implies(var[n, i], svar[sid[k]]))
+    net_no = {n: k for k, n in enumerate(sig)}
+    for l in ("M1", "M2", "M3", "V1", "V2"):
+        keys = [k for k in sid if k[1] == l]
+        if len(keys) < 2:
+            continue
+        b = np.array([k[2] for k in keys], dtype=np.int64)
+        nn = np.array([net_no[k[0]] for k in keys])
+        ids = np.array([sid[k] for k in keys])
+        for a in range(len(keys)):
+            dx = np.maximum(0, np.maximum(b[a, 0], b[a + 1:, 0]) - np.minimum(b[a, 2], b[a + 1:, 2]))
+            dy = np.maximum(0, np.maximum(b[a, 1], b[a + 1:, 1]) - np.minimum(b[a, 3], b[a + 1:, 3]))
+            hit = (dx * dx + dy * dy < space[l] ** 2) & (nn[a + 1:] != nn[a])
+            for j in np.nonzero(hit)[0]:
+                opt.add(z3.Not(z3.And(svar[ids[a]], svar[ids[a + 1 + j]])))
     opt.minimize(z3.Sum([z3.If(var[n, i], o.cost, 0) for n in sig for i, o in enumerate(options[n])]))
-    if opt.check() != z3.sat:
-        raise Unroutable("Metal1 channel and Metal2 tracks cannot hold the nets of this placement")
+    # a deterministic work limit (z3 resource units, not seconds): the routing problems
+    # of the row cells take under 1e5; a placement that needs more is given up on
+    # (Unroutable), so the generator moves to the next placement instead of hanging
+    opt.set("rlimit", ROUTE_RLIMIT)
+    res = opt.check()
+    if os.environ.get("TUFRAD_ROUTE_DEBUG"):
+        print("route: z3", res, opt.statistics().get_key_value("rlimit count"))
+    if res != z3.sat:
+        if os.environ.get("TUFRAD_ROUTE_DEBUG"):
+            _explain(sig, options, var, opt, ctx)
+        raise Unroutable("Metal1 channel and Metal2 tracks cannot hold the nets of this placement"
+                         if res == z3.unsat else f"z3 gave up after {ROUTE_RLIMIT} resource units")
     mdl = opt.model()
     for n in sig:
         i = next(i for i in range(len(options[n])) if z3.is_true(mdl.eval(var[n, i], model_completion=True)))
@@ -485,7 +673,7 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> Routing
         if o.kind == "m1":
             R.net_track[n] = o.track
         for l, b in o.shapes:
-            {"M1": R.m1, "M2": R.m2, "V1": R.via1}[l].setdefault(n, []).append(b)
+            {"M1": R.m1, "M2": R.m2, "M3": R.m3, "V1": R.via1, "V2": R.via2}[l].setdefault(n, []).append(b)
         if o.access:
             R.access[n] = o.access
     for n, l, b in static:
@@ -494,6 +682,21 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> Routing
         if p not in R.access:
             raise Unroutable(f"port {p} has no Metal2 access point")
     return R
+
+
+def _explain(sig, options, var, opt, ctx) -> None:
+    """Debug aid: print a small set of nets that cannot be routed together."""
+    sv = z3.Solver(ctx=ctx)
+    sv.set("rlimit", ROUTE_RLIMIT)
+    for a in opt.assertions():
+        if not (z3.is_app_of(a, z3.Z3_OP_PB_EQ)):
+            sv.add(a)
+    sel = {n: z3.Bool(f"need_{n}", ctx) for n in sig}
+    for n in sig:
+        sv.add(z3.Implies(sel[n], z3.Or([var[n, i] for i in range(len(options[n]))])))
+    if sv.check(list(sel.values())) == z3.unsat:
+        core = [str(c)[5:] for c in sv.unsat_core()]
+        print("route: unsatisfiable together:", " ".join(core))
 
 
 def contact_span(s: Slot, pl: Placement, tpl: Template, rules: RuleTable, supply: bool) -> tuple[int, int]:

@@ -21,7 +21,7 @@ module tuf_inv_2 (Y, A);
   input A;
   not (Y, A);
   specify
-    (A => Y) = (0.1727, 0.1041);
+    (A => Y) = (0.1728, 0.1041);
   endspecify
 endmodule
 `endcelldefine
@@ -70,8 +70,8 @@ module tuf_nand2_1 (Y, A, B);
   input B;
   nand (Y, A, B);
   specify
-    (A => Y) = (0.1901, 0.1553);
-    (B => Y) = (0.2037, 0.1448);
+    (A => Y) = (0.1898, 0.1550);
+    (B => Y) = (0.2036, 0.1447);
   endspecify
 endmodule
 `endcelldefine
@@ -84,8 +84,8 @@ module tuf_nor2_1 (Y, A, B);
   input B;
   nor (Y, A, B);
   specify
-    (A => Y) = (0.2550, 0.1659);
-    (B => Y) = (0.2501, 0.1799);
+    (A => Y) = (0.2556, 0.1662);
+    (B => Y) = (0.2504, 0.1800);
   endspecify
 endmodule
 `endcelldefine

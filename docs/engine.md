@@ -37,15 +37,27 @@ cells/<cell>.cdl + cells/library.toml      hand-written schematic + a few lines 
   even in the worst orientation. `tufrad/verify.py` then measures the drawn diffusion.
 
 ## Router
-Supply diffusion is strapped straight to its rail. Every other net gets one horizontal
-Metal1 segment on one of the two channel tracks between the bands, joined to its
-diffusion by vertical straps and to its gates by the gate pads; neighbouring columns with
-one gate net are joined by a poly bar under the channel and get one pad. z3 picks the
-track of every segment and pad and the Metal2 track each output pin is reached on, such
-that no two nets come closer than M1.b on a track and nothing comes within M1.b/2 of the
-cell edge. If z3 finds no assignment, the placement is excluded and CP-SAT asked for the
-next one (`generate.py`); rules are never relaxed. Metal2 is left entirely to the block
-router in this release.
+Supply diffusion is strapped straight to its rail. Every other net chooses one of its
+*options*, each a complete set of shapes: a horizontal Metal1 segment on one of the two
+channel tracks between the bands (joined to its diffusion by vertical straps and to its
+gates by the gate pads; neighbouring columns with one gate net share a poly bar and one
+pad); one horizontal Metal2 line reached by Via1 on straps and gate risers; or two Metal2
+lines, one over each band, joined across the channel by the net's own poly or a straight
+strap. A cell whose spec in `cells/library.toml` says `metal3 = true` may also use
+horizontal Metal3 lines (one, or one over each band), each terminal reaching them through a
+Via1 + Metal2 pad + Via2 stack; Metal3 takes the kit's Mn width/space/area and M3.c/M3.c1
+enclosures. An option that breaks a rule on its own (a notch between two of its shapes not
+filled by a third, a shape within half a space of the cell edge) is dropped.
+
+z3 then picks one option per net so that no two nets' shapes on a layer come closer than the
+layer's space. The conflicts are found between distinct shapes, not between option pairs
+(options of a net share most shapes): option -> its shapes, and two close shapes of
+different nets exclude each other. The cheapest assignment wins. z3 runs under a
+deterministic resource limit (`ROUTE_RLIMIT`, z3 units, not seconds; the row cells need
+under 1e5); an unsatisfiable or given-up problem excludes the placement and CP-SAT is asked
+for the next one (`generate.py`); rules are never relaxed.
+`TUFRAD_ROUTE_DEBUG=1` prints the option counts and, for an unsatisfiable cell, a set of
+nets that cannot be routed together.
 
 ## Views
 GDS layers come from the kit's `sg13g2.lyp` by name. Pins are Metal1.pin with Metal1.text

@@ -49,11 +49,26 @@ flagged by exactly the rule that owns it.
   itself (and so <N3, Q>) glitches at 13 fC (typ) / 10 fC (slow), as any latch output does.
   The placer pairs its series stacks finger by finger and places it in 40 sites (19.2 um x
   5.04 um = 96.8 um^2, proven minimal in the row model; the public 3.3 V `dlhq_1` is
-  102.8 um^2). It is **not routed**: its nine nets that reach both diffusion rows (D, GATE,
-  NCK, N1, N1b, N2, N2b, N3, Q) need more horizontal tracks than one row offers the in-cell
-  router (two Metal1 channel tracks, which the gate pads of the split clock columns block,
-  and nine Metal2 tracks, each such net needing one over each band). Every pair of those nets
-  routes; the smallest unsatisfiable set found was {GATE, NCK, N2, N2b, N3, Q}. Next step: a
-  third routing layer for the two clock nets (Metal3 over the cell), or local clock inverters
-  so GATE/NCK stop spanning the cell.
+  102.8 um^2). It is **not routed**, and this session showed that no router of this
+  row can route that placement:
+  - The router can now use Metal3 (horizontal lines over the cell, reached by Via1 +
+    Metal2 pad + Via2 stacks; `metal3 = true` in a cell's spec; tests/test_route_metal3.py
+    signs off a Metal3-routed tuf_c3_1 with the kit's DRC and LVS). With Metal3 the latch's
+    40-site placement gives 9 nets, about 3,400 route options, 4,300 distinct shapes and
+    31,000 shape conflicts. z3 proved it unsatisfiable after 54 minutes; the same model
+    handed to OR-Tools CP-SAT (a one-off experiment, not in the flow) was proven infeasible
+    in 3 s. Without Metal3 for the four DICE nets, the nets {GATE, NCK, N1, N1b, N2, N2b}
+    are the smallest set found that cannot be routed together (every five of them route).
+  - Why: 12 of the 19 columns have split gates (the DICE's split inverters and the clocked
+    transmission gates and stacks), so their n gate pad is on the lower channel track and
+    their p gate pad on the upper one at the same x, and nothing crosses the channel there.
+    Each of the nine nets has terminals in both rows on both sides of the cell's middle, so
+    at the middle it needs one line over each band: 18 lines. A band offers four Metal3
+    lines at the 0.41 um Metal3 pitch between the rail keep-out and the channel, and Metal2
+    lines between them only away from the other nets' via stacks: fewer than 18 in all.
+  - The router now gives up on a placement after a deterministic z3 work limit
+    (`ROUTE_RLIMIT`), so an unroutable latch placement costs about 11 s, not an hour.
+  - Next step (not started): a double-height hardened cell (two rows, four bands, two
+    channels, 10.08 um) or a different row for the hardened cells. Stretching this row
+    does not help: the shortage is in y, at every x.
 * The flip-flop and the spare-gate cell wait for the latch.

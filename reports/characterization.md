@@ -24,20 +24,20 @@ Input capacitance (mean of rise and fall at the middle of the table), delay and 
 
 | cell | area um^2 | corner | pin cap fF | delay rise / fall ps | transition rise / fall ps | leakage pW |
 |---|---|---|---|---|---|---|
-| tuf_inv_1 | 7.26 | typ | A 7.62 | A: 175 / 106 | A: 145 / 102 | 0.975 |
+| tuf_inv_1 | 7.26 | typ | A 7.61 | A: 175 / 106 | A: 145 / 102 | 0.975 |
 | tuf_inv_1 | 7.26 | slow | A 7.29 | A: 229 / 148 | A: 215 / 122 | 68.9 |
-| tuf_inv_2 | 12.10 | typ | A 15.02 | A: 173 / 104 | A: 143 / 101 | 1.94 |
-| tuf_inv_2 | 12.10 | slow | A 14.37 | A: 225 / 145 | A: 210 / 121 | 137 |
+| tuf_inv_2 | 12.10 | typ | A 15.05 | A: 173 / 104 | A: 143 / 101 | 1.94 |
+| tuf_inv_2 | 12.10 | slow | A 14.40 | A: 225 / 145 | A: 210 / 121 | 137 |
 | tuf_inv_4 | 21.77 | typ | A 30.12 | A: 173 / 104 | A: 143 / 101 | 3.88 |
 | tuf_inv_4 | 21.77 | slow | A 28.82 | A: 225 / 145 | A: 210 / 121 | 274 |
 | tuf_buf_2 | 16.93 | typ | A 7.75 | A: 212 / 238 | A: 134 / 86 | 2.92 |
 | tuf_buf_2 | 16.93 | slow | A 7.42 | A: 309 / 322 | A: 209 / 127 | 206 |
 | tuf_buf_4 | 26.61 | typ | A 7.75 | A: 268 / 308 | A: 139 / 106 | 4.86 |
 | tuf_buf_4 | 26.61 | slow | A 7.42 | A: 377 / 431 | A: 217 / 159 | 343 |
-| tuf_nand2_1 | 12.10 | typ | A 6.80, B 6.53 | A: 190 / 155; B: 204 / 145 | A: 163 / 149; B: 180 / 145 | 0.85 |
-| tuf_nand2_1 | 12.10 | slow | A 6.51, B 6.24 | A: 256 / 220; B: 276 / 216 | A: 246 / 211; B: 271 / 211 | 61.3 |
-| tuf_nor2_1 | 12.10 | typ | A 6.01, B 5.78 | A: 255 / 166; B: 250 / 180 | A: 264 / 142; B: 265 / 158 | 0.889 |
-| tuf_nor2_1 | 12.10 | slow | A 5.77, B 5.54 | A: 366 / 222; B: 371 / 241 | A: 414 / 192; B: 415 / 215 | 86.2 |
+| tuf_nand2_1 | 12.10 | typ | A 6.75, B 6.55 | A: 190 / 155; B: 204 / 145 | A: 163 / 149; B: 180 / 145 | 0.85 |
+| tuf_nand2_1 | 12.10 | slow | A 6.47, B 6.26 | A: 255 / 219; B: 275 / 216 | A: 245 / 211; B: 271 / 210 | 61.3 |
+| tuf_nor2_1 | 12.10 | typ | A 6.05, B 5.76 | A: 256 / 166; B: 250 / 180 | A: 264 / 143; B: 265 / 158 | 0.889 |
+| tuf_nor2_1 | 12.10 | slow | A 5.80, B 5.52 | A: 367 / 223; B: 371 / 241 | A: 415 / 192; B: 415 / 215 | 86.2 |
 | tuf_tiehi | 7.26 | typ |  |  |  | 3.29e-05 |
 | tuf_tiehi | 7.26 | slow |  |  |  | -9.76e-07 |
 | tuf_tielo | 7.26 | typ |  |  |  | 3.29e-05 |
@@ -211,4 +211,4 @@ The kit's schematics (`libs.ref/sg13g2_stdcell/cdl`, thin-oxide `sg13_lv_*`, no 
 
 ## Time
 
-Extraction and characterization of 17 cells at 2 corners plus 3 kit cells: 47 s on 8 jobs; with the Liberty, Verilog, function, OpenSTA and Yosys checks: 48 s.
+Extraction and characterization of 17 cells at 2 corners plus 3 kit cells: 50 s on 8 jobs; with the Liberty, Verilog, function, OpenSTA and Yosys checks: 51 s.

@@ -40,7 +40,7 @@ From the Liberty `function`: Y = `!A`.
 
 | pin | typ fF | typ rise / fall fF | slow fF | slow rise / fall fF |
 |---|---|---|---|---|
-| A | 7.615 | 7.615 / 7.615 | 7.291 | 7.291 / 7.290 |
+| A | 7.615 | 7.615 / 7.615 | 7.290 | 7.290 / 7.290 |
 
 ## Delay (NLDM excerpt)
 
