@@ -18,7 +18,8 @@ themselves. The kit tools are used where they lie: `klayout`, `ngspice`, `magic`
 `PDK=sky130A`; our scripts set `PDK=ihp-sg13g2` where the kit needs it).
 Build output goes to `build/` (ignored).
 
-Pinned Python packages: ortools 9.15.6755 (placer), z3-solver 4.15.4.0 (router),
+Pinned Python packages: ortools 9.15.6755 (placer), z3-solver 4.15.4.0 (router), numpy 2.4.6
+(the router's shape-conflict search; ortools needs it too),
 klayout 0.30.8 (same version as the `klayout` binary), pytest 9.2.0, pytest-xdist 3.8.0.
 
 ## Layout of the repository
