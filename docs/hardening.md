@@ -49,26 +49,31 @@ flagged by exactly the rule that owns it.
   itself (and so <N3, Q>) glitches at 13 fC (typ) / 10 fC (slow), as any latch output does.
   The placer pairs its series stacks finger by finger and places it in 40 sites (19.2 um x
   5.04 um = 96.8 um^2, proven minimal in the row model; the public 3.3 V `dlhq_1` is
-  102.8 um^2). It is **not routed**, and this session showed that no router of this
-  row can route that placement:
+  102.8 um^2). It is **not routed**. This session added Metal3 to the router and
+  measured how far that gets:
   - The router can now use Metal3 (horizontal lines over the cell, reached by Via1 +
     Metal2 pad + Via2 stacks; `metal3 = true` in a cell's spec; tests/test_route_metal3.py
     signs off a Metal3-routed tuf_c3_1 with the kit's DRC and LVS). With Metal3 the latch's
     40-site placement gives 9 nets, about 3,400 route options, 4,300 distinct shapes and
     31,000 shape conflicts. z3 proved it unsatisfiable after 54 minutes; the same model
     handed to OR-Tools CP-SAT (a one-off experiment, not in the flow) was proven infeasible
-    in 3 s. Without Metal3 for the four DICE nets, the nets {GATE, NCK, N1, N1b, N2, N2b}
-    are the smallest set found that cannot be routed together (every five of them route).
-  - Why: 12 of the 19 columns have split gates (the DICE's split inverters and the clocked
-    transmission gates and stacks), so their n gate pad is on the lower channel track and
-    their p gate pad on the upper one at the same x, and nothing crosses the channel there.
-    Each of the nine nets has terminals in both rows on both sides of the cell's middle, so
-    at the middle it needs one line over each band: 18 lines. A band offers four Metal3
-    lines at the 0.41 um Metal3 pitch between the rail keep-out and the channel, and Metal2
-    lines between them only away from the other nets' via stacks: fewer than 18 in all.
-  - The router now gives up on a placement after a deterministic z3 work limit
+    in 3 s. With Metal3 offered to the clock nets only, the nets {GATE, NCK, N1, N1b, N2,
+    N2b} cannot be routed together (every five of them can).
+  - A second placement, pairing n and p fingers by common gate before transmission gates
+    (a one-off change to the placer, not kept), has 8 split-gate columns instead of 12 and
+    42 sites; its routing problem is infeasible too (CP-SAT, 3 s).
+  - What is measured about the demand: in the 40-site placement, 12 of 19 columns have split
+    gates, so nothing crosses the channel at their x; counting for each band the nets whose
+    terminals in that band lie on both sides of x, the peak is 6 nets per band (at
+    x = 4.3-4.8 um: N2b, N1b, D, N2, NCK, GATE). A band has room for four Metal3 lines at
+    the 0.41 um pitch between the rail keep-out and the channel, and Metal2 lines between
+    them only where no other net's via stack is within 0.41 um in y. Which of the option
+    menu's limits (one line per band spanning all of the band's terminals; joins across
+    the channel only through the net's own poly or a straight strap) makes the problem
+    infeasible was not isolated.
+  - The router gives up on a placement after a deterministic z3 work limit
     (`ROUTE_RLIMIT`), so an unroutable latch placement costs about 11 s, not an hour.
-  - Next step (not started): a double-height hardened cell (two rows, four bands, two
-    channels, 10.08 um) or a different row for the hardened cells. Stretching this row
-    does not help: the shortage is in y, at every x.
+  - Next steps, not started: joins across the channel by a vertical Metal2 jumper on any
+    free track (so a net's line in one band need not span the whole net), and, if that is
+    not enough, a double-height hardened cell (two rows: four bands, two channels).
 * The flip-flop and the spare-gate cell wait for the latch.
