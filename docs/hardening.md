@@ -73,7 +73,11 @@ flagged by exactly the rule that owns it.
     infeasible was not isolated.
   - The router gives up on a placement after a deterministic z3 work limit
     (`ROUTE_RLIMIT`), so an unroutable latch placement costs about 11 s, not an hour.
-  - Next steps, not started: joins across the channel by a vertical Metal2 jumper on any
-    free track (so a net's line in one band need not span the whole net), and, if that is
-    not enough, a double-height hardened cell (two rows: four bands, two channels).
+  - Joining the two Metal3 lines by a vertical Metal2 jumper at any of the net's own
+    gate tracks (a one-off experiment, not kept: 9,400 options, 464,000 shape conflicts)
+    is infeasible too (CP-SAT, 11 s): the jumper frees where the net crosses the channel,
+    but each band's line still spans all of that band's terminals.
+  - Next steps, not started: routes made of several segments per band (a net's line may
+    stop and continue on another level), or a double-height hardened cell (two rows: four
+    bands, two channels), which a 38-transistor DICE latch is commonly drawn as.
 * The flip-flop and the spare-gate cell wait for the latch.
