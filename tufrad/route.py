@@ -258,89 +258,101 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable, metal3: bo
         return (s.x - hs, min(a, y_lo), s.x + hs, max(b, y_hi))
 
     m2_tracks = [k * tpl.track for k in range(1, tpl.tracks)]
-    acc_clear = m2_half + land_h + r("M2.b")     # an outside via on our pin clears our own Metal2
 
-    def strap_access(terms_, used_y: dict[str, int]):
-        """A via landing on a strap that sits on a Metal2 track, away from the net's own
-        Metal2 on that row: (x, y, landing box) or None."""
-        for sl in terms_:
+    # a via the block drops onto a pin (Via1 with its Metal2 endcap, on a vertical
+    # Metal2 track) must clear the net's own Metal2, which the LEF gives as OBS
+    blk_h = via_h + r("M2.c1")
+
+    def access(shapes, terms, tp, ptrack):
+        """A Metal2 access point for a port: a gate pad on a Metal2 track, else a spot on
+        a strap there, clear of the option's own Metal2.  (x, y) or None; a strap spot
+        adds its Metal1 landing to shapes."""
+        own = [b for l, b in shapes if l == "M2"]
+
+        def clear(x, y):
+            blk = (x - m2_half, y - blk_h, x + m2_half, y + blk_h)
+            return all(_gap(blk, b) >= r("M2.b") for b in own)
+        for k in tp:
+            if pads[k].x in tracks_x:
+                y = ty[lo if ptrack.get(k, lo) == 2 else ptrack.get(k, lo)]
+                if clear(pads[k].x, y):
+                    return pads[k].x, y
+        for sl in terms:
             if sl.x not in tracks_x:
                 continue
             a, b = strap_ext[id(sl)]
             for y in range((a + land_h) // 5 * 5, b - land_h + 1, 5):
-                uy = used_y.get(sl.row)
-                if uy is None or abs(y - uy) >= acc_clear:
-                    return sl.x, y, (sl.x - land_w, y - land_h, sl.x + land_w, y + land_h)
+                if clear(sl.x, y):
+                    shapes.append(("M1", (sl.x - land_w, y - land_h, sl.x + land_w, y + land_h)))
+                    return sl.x, y
         return None
-    def _metal3_options(n, terms, tp, is_port) -> list[Option]:
-        """Metal3 routes of net n: one Metal3 track, or one over each band joined across
-        the channel as the two-band Metal2 route is (own poly or a straight strap);
-        each side on Metal3, the other on Metal3 or Metal2."""
+
+    def land(shapes, x, y, layer):
+        """Metal1 landing and Via1 at (x, y); for Metal3 also a Metal2 pad and Via2 (the
+        pad slides inward at a cell edge)."""
+        shapes.append(("M1", (x - land_w, y - land_h, x + land_w, y + land_h)))
+        shapes.append(("V1", (x - via_h, y - via_h, x + via_h, y + via_h)))
+        if layer == "M3":
+            x0 = min(max(x - stack_w, edge["M2"]), width - edge["M2"] - 2 * stack_w)
+            shapes.append(("M2", (x0, y - stack_h, x0 + 2 * stack_w, y + stack_h)))
+            shapes.append(("V2", (x - v2_h, y - v2_h, x + v2_h, y + v2_h)))
+
+    def riser(shapes, p, T, y):
+        """Gate pad p contacted on channel track T, and Metal1 from it to a landing at y."""
+        py = ty[T]
+        shapes.append(("M1", (p.x - hp, py - hp, p.x + hp, py + hp)))
+        if abs(y - py) > hp - land_h:
+            # a riser shorter than the space is as wide as the landing: no notch
+            w = land_w if abs(y - py) - hp - land_h < space["M1"] else hs
+            shapes.append(("M1", _box(p.x - w, py, p.x + w, y + (land_h if y > py else -land_h))))
+
+    def line(shapes, xs_, y, layer) -> int:
+        """A horizontal line over xs_ at y, at least the layer's minimum area, inside
+        the cell; returns its length in sites (the option's cost)."""
+        end, half = (m3_end, m3_half) if layer == "M3" else (m2_end, m2_half)
+        mx0, mx1 = min(xs_) - end, max(xs_) + end
+        if mx1 - mx0 < m2_len:
+            grow = (m2_len - (mx1 - mx0) + 1) // 2
+            mx0, mx1 = mx0 - grow, mx1 + grow
+            e = edge[layer]
+            if mx0 < e:
+                mx0, mx1 = e, e + max(m2_len, mx1 - mx0)
+            if mx1 > width - e:
+                mx0, mx1 = width - e - max(m2_len, mx1 - mx0), width - e
+        shapes.append((layer, (mx0, y - half, mx1, y + half)))
+        return (mx1 - mx0) // tpl.site
+
+    # line levels: Metal2 on its tracks; Metal3 also right on the channel tracks (a via
+    # stack on a gate pad) and packed at its minimum pitch out from the channel
+    pitch3 = 2 * m3_half + space["M3"]
+    levels = {"M2": m2_tracks,
+              "M3": sorted(set(m2_tracks) | set(ty) | {ty[lo] - k * pitch3 for k in range(1, 5)}
+                           | {ty[hi] + k * pitch3 for k in range(1, 5)})}
+    levels = {l: [y for y in ys if keep_lo + land_h <= y <= keep_hi - land_h] for l, ys in levels.items()}
+    layers_used = ("M2", "M3") if metal3 else ("M2",)
+
+    def line_options(n, terms, tp, is_port) -> list[Option]:
+        """Routes of net n on lines above Metal1: one line, or one over each band joined
+        across the channel by the net's own poly or a straight strap.  Metal2 lines are
+        reached by Via1, Metal3 lines by Via1 + Metal2 pad + Via2."""
         out: list[Option] = []
-        acc_pads = [k for k in tp if pads[k].x in tracks_x]
-
-        def land(shapes, x, y, layer):
-            shapes.append(("M1", (x - land_w, y - land_h, x + land_w, y + land_h)))
-            shapes.append(("V1", (x - via_h, y - via_h, x + via_h, y + via_h)))
-            if layer == "M3":  # the Metal2 pad slides inward at a cell edge
-                x0 = min(max(x - stack_w, edge["M2"]), width - edge["M2"] - 2 * stack_w)
-                shapes.append(("M2", (x0, y - stack_h, x0 + 2 * stack_w, y + stack_h)))
-                shapes.append(("V2", (x - v2_h, y - v2_h, x + v2_h, y + v2_h)))
-
-        def riser(shapes, p, T, y):
-            py = ty[T]
-            shapes.append(("M1", (p.x - hp, py - hp, p.x + hp, py + hp)))
-            if abs(y - py) > hp - land_h:
-                # a riser shorter than the space is as wide as the landing: no notch
-                w = land_w if abs(y - py) - hp - land_h < space["M1"] else hs
-                shapes.append(("M1", _box(p.x - w, py, p.x + w, y + (land_h if y > py else -land_h))))
-
-        def line(shapes, xs_, y, layer):
-            end = m3_end if layer == "M3" else m2_end
-            half = m3_half if layer == "M3" else m2_half
-            mx0, mx1 = min(xs_) - end, max(xs_) + end
-            if mx1 - mx0 < m2_len:
-                grow = (m2_len - (mx1 - mx0) + 1) // 2
-                mx0, mx1 = mx0 - grow, mx1 + grow
-            shapes.append((layer, (mx0, y - half, mx1, y + half)))
-
-        def access(shapes, ptrack, yn, yp):
-            if not is_port:
-                return None, True
-            if acc_pads:
-                k = acc_pads[0]
-                T = ptrack.get(k, lo)
-                return (pads[k].x, ty[lo if T == 2 else T]), True
-            sa = strap_access(terms, {"n": yn, "p": yp})
-            if sa is None:
-                return None, False
-            shapes.append(("M1", sa[2]))
-            return sa[:2], True
-
-        # the Metal2 tracks, the channel tracks themselves (a via stack right on a gate
-        # pad) and Metal3 lines packed at minimum pitch out from the channel
-        pitch3 = 2 * m3_half + space["M3"]
-        ys = sorted(set(m2_tracks) | set(ty) | {ty[lo] - k * pitch3 for k in range(1, 5)}
-                    | {ty[hi] + k * pitch3 for k in range(1, 5)})
-        ys = [y for y in ys if keep_lo + land_h <= y <= keep_hi - land_h]
-        # one Metal3 track
+        kind = {"M2": ("m2", "dual"), "M3": ("m3", "dual3")}
         if len(terms) + len(tp) >= 2:
-            for y in ys:
-                shapes, ptrack = [], {}
-                for sl in terms:
-                    shapes.append(("M1", strap_to(sl, y - land_h, y + land_h)))
-                    land(shapes, sl.x, y, "M3")
-                for k in tp:
-                    T = min(pads[k].tracks, key=lambda t: abs(ty[t] - y))
-                    ptrack[k] = T
-                    riser(shapes, pads[k], T, y)
-                    land(shapes, pads[k].x, y, "M3")
-                line(shapes, [sl.x for sl in terms] + [pads[k].x for k in tp], y, "M3")
-                acc, ok = access(shapes, ptrack, y, y)
-                if ok:
-                    out.append(Option(n, "m3", 0, shapes, ptrack, acc,
-                                      BASE_COST["m3"] + sum((b[2] - b[0]) // tpl.site for l, b in shapes if l == "M3")))
-        # one track over each band
+            for lay in layers_used:
+                for y in levels[lay]:
+                    shapes, ptrack = [], {}
+                    for sl in terms:
+                        shapes.append(("M1", strap_to(sl, y - land_h, y + land_h)))
+                        land(shapes, sl.x, y, lay)
+                    for k in tp:
+                        T = min(pads[k].tracks, key=lambda t: abs(ty[t] - y))
+                        ptrack[k] = T
+                        riser(shapes, pads[k], T, y)
+                        land(shapes, pads[k].x, y, lay)
+                    sites = line(shapes, [sl.x for sl in terms] + [pads[k].x for k in tp], y, lay)
+                    acc = access(shapes, terms, tp, ptrack) if is_port else None
+                    if not is_port or acc:
+                        out.append(Option(n, kind[lay][0], y, shapes, ptrack, acc, BASE_COST[kind[lay][0]] + sites))
         n_side = [sl for sl in terms if sl.row == "n"]
         p_side = [sl for sl in terms if sl.row == "p"]
         lo_pads = [k for k in tp if pads[k].tracks == [lo]]
@@ -350,12 +362,12 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable, metal3: bo
             return out
         jumpers = [("poly", k) for k in np_pads] + \
             [("strap", x) for x in sorted({sl.x for sl in n_side} & {sl.x for sl in p_side})]
-        n_ys = [y for y in ys if y <= ty[hi] - land_h]
-        p_ys = [y for y in ys if y >= ty[lo] + land_h]
+        pairs = [(a, b) for a in layers_used for b in layers_used]
         for jk, jv in jumpers[:3]:
-            for ln, lp in (("M3", "M3"), ("M3", "M2"), ("M2", "M3")):
-                for yn in n_ys:
-                    for yp in p_ys:
+            for ln, lp in pairs:
+                kd = "dual3" if "M3" in (ln, lp) else "dual"
+                for yn in [y for y in levels[ln] if y <= ty[hi] - land_h]:
+                    for yp in [y for y in levels[lp] if y >= ty[lo] + land_h]:
                         if yp <= yn:
                             continue
                         shapes, ptrack = [], {}
@@ -390,12 +402,10 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable, metal3: bo
                             a = next(sl for sl in n_side if sl.x == jv)
                             b = next(sl for sl in p_side if sl.x == jv)
                             shapes.append(("M1", (jv - hs, strap_ext[id(a)][0], jv + hs, strap_ext[id(b)][1])))
-                        line(shapes, xs_n, yn, ln)
-                        line(shapes, xs_p, yp, lp)
-                        acc, ok = access(shapes, ptrack, yn, yp)
-                        if ok:
-                            out.append(Option(n, "dual3", 0, shapes, ptrack, acc,
-                                              BASE_COST["dual3"] + sum((b[2] - b[0]) // tpl.site for l, b in shapes if l in ("M2", "M3"))))
+                        sites = line(shapes, xs_n, yn, ln) + line(shapes, xs_p, yp, lp)
+                        acc = access(shapes, terms, tp, ptrack) if is_port else None
+                        if not is_port or acc:
+                            out.append(Option(n, kd, 0, shapes, ptrack, acc, BASE_COST[kd] + sites))
         return out
 
     options: dict[str, list[Option]] = {n: [] for n in sig}
@@ -432,151 +442,7 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable, metal3: bo
                     continue
                 options[n].append(Option(n, "m1", T, shapes, {k: T for k in tp}, acc,
                                          BASE_COST["m1"] + (sx1 - sx0) // tpl.site))
-        # --- Metal2 track options
-        for k2, y in enumerate(m2_tracks, 1):
-            if len(terms) + len(tp) < 2:
-                break
-            strap_acc = None
-            if is_port:
-                pad_ok = [pads[k] for k in tp if pads[k].x in tracks_x
-                          and all(abs(y - ty[t]) >= 2 * tpl.track for t in pads[k].tracks)]
-                if not pad_ok:
-                    strap_acc = strap_access(terms, {"n": y, "p": y})
-                    if strap_acc is None:
-                        continue
-            shapes, ok, ptrack = [], True, {}
-            for s in terms:
-                a, b = strap_ext[id(s)]
-                if y - land_h < keep_lo or y + land_h > keep_hi:
-                    ok = False
-                    break
-                shapes.append(("M1", strap_to(s, y - land_h, y + land_h)))
-                shapes.append(("M1", (s.x - land_w, y - land_h, s.x + land_w, y + land_h)))
-                shapes.append(("V1", (s.x - via_h, y - via_h, s.x + via_h, y + via_h)))
-            if not ok:
-                continue
-            for k in tp:
-                p = pads[k]
-                T = min(p.tracks, key=lambda t: abs(ty[t] - y))
-                ptrack[k] = T
-                py = ty[T]
-                shapes.append(("M1", (p.x - hp, py - hp, p.x + hp, py + hp)))
-                if abs(y - py) > hp - land_h:
-                    shapes.append(("M1", _box(p.x - hs, py, p.x + hs, y + (land_h if y > py else -land_h))))
-                shapes.append(("M1", (p.x - land_w, y - land_h, p.x + land_w, y + land_h)))
-                shapes.append(("V1", (p.x - via_h, y - via_h, p.x + via_h, y + via_h)))
-            mx0, mx1 = xs[0] - m2_end, xs[-1] + m2_end
-            if mx1 - mx0 < m2_len:
-                grow = (m2_len - (mx1 - mx0) + 1) // 2
-                mx0, mx1 = mx0 - grow, mx1 + grow
-                if mx0 < edge["M2"]:
-                    mx0, mx1 = edge["M2"], edge["M2"] + max(m2_len, mx1 - mx0)
-                if mx1 > width - edge["M2"]:
-                    mx0, mx1 = width - edge["M2"] - max(m2_len, mx1 - mx0), width - edge["M2"]
-            shapes.append(("M2", (mx0, y - m2_half, mx1, y + m2_half)))
-            acc = None
-            if is_port and pad_ok:
-                p = pad_ok[0]
-                acc = (p.x, ty[ptrack[pads.index(p)]])
-            elif is_port:
-                acc = strap_acc[:2]
-                shapes.append(("M1", strap_acc[2]))
-            options[n].append(Option(n, "m2", k2, shapes, ptrack, acc, BASE_COST["m2"] + (mx1 - mx0) // tpl.site))
-
-        # --- two Metal2 tracks, one over each band, joined across the channel by the
-        # net's own poly (a common-gate column, contacted on both channel tracks) or by
-        # a straight strap where the net has diffusion in both rows at one x
-        n_side = [s for s in terms if s.row == "n"]
-        p_side = [s for s in terms if s.row == "p"]
-        lo_pads = [k for k in tp if pads[k].tracks == [lo]]
-        hi_pads = [k for k in tp if pads[k].tracks == [hi]]
-        np_pads = [k for k in tp if pads[k].tracks == [lo, hi]]
-        if (n_side or lo_pads) and (p_side or hi_pads):
-            jumpers = [("poly", k) for k in np_pads] + \
-                [("strap", x) for x in sorted({s.x for s in n_side} & {s.x for s in p_side})]
-            chan = [y for y in m2_tracks if ty[lo] < y < ty[hi]]
-            n_tracks = [y for y in m2_tracks if keep_lo + land_h <= y < ty[lo]] + chan
-            p_tracks = chan + [y for y in m2_tracks if ty[hi] < y and y + land_h <= keep_hi]
-            acc_pads = [k for k in tp if pads[k].x in tracks_x]
-            for jk, jv in jumpers[:3]:
-                for yn in n_tracks:
-                    for yp in p_tracks:
-                        if yp <= yn:
-                            continue
-                        strap_acc = None
-                        if is_port and not acc_pads:
-                            strap_acc = strap_access(terms, {"n": yn, "p": yp})
-                            if strap_acc is None:
-                                continue
-                        shapes, ptrack = [], {}
-                        def land(x, y):
-                            shapes.append(("M1", (x - land_w, y - land_h, x + land_w, y + land_h)))
-                            shapes.append(("V1", (x - via_h, y - via_h, x + via_h, y + via_h)))
-                        for sl in n_side:
-                            shapes.append(("M1", strap_to(sl, yn - land_h, yn + land_h)))
-                            land(sl.x, yn)
-                        for sl in p_side:
-                            shapes.append(("M1", strap_to(sl, yp - land_h, yp + land_h)))
-                            land(sl.x, yp)
-                        for k in lo_pads + hi_pads:
-                            p = pads[k]
-                            T = p.tracks[0]
-                            ptrack[k] = T
-                            py, y = ty[T], (yn if T == lo else yp)
-                            shapes.append(("M1", (p.x - hp, py - hp, p.x + hp, py + hp)))
-                            shapes.append(("M1", _box(p.x - hs, py, p.x + hs, y + (land_h if y > py else -land_h))))
-                            land(p.x, y)
-                        xs_n = [sl.x for sl in n_side] + [pads[k].x for k in lo_pads]
-                        xs_p = [sl.x for sl in p_side] + [pads[k].x for k in hi_pads]
-                        for k in np_pads:
-                            p = pads[k]
-                            if jk == "poly" and jv == k:
-                                ptrack[k] = 2            # contacted on both channel tracks
-                                for T, y in ((lo, yn), (hi, yp)):
-                                    py = ty[T]
-                                    shapes.append(("M1", (p.x - hp, py - hp, p.x + hp, py + hp)))
-                                    shapes.append(("M1", _box(p.x - hs, py, p.x + hs, y + (land_h if y > py else -land_h))))
-                                    land(p.x, y)
-                                xs_n.append(p.x)
-                                xs_p.append(p.x)
-                            else:
-                                T = lo
-                                ptrack[k] = T
-                                py = ty[T]
-                                shapes.append(("M1", (p.x - hp, py - hp, p.x + hp, py + hp)))
-                                shapes.append(("M1", _box(p.x - hs, py, p.x + hs, yn - land_h)))
-                                land(p.x, yn)
-                                xs_n.append(p.x)
-                        if jk == "strap":
-                            x = jv
-                            a = next(sl for sl in n_side if sl.x == x)
-                            b = next(sl for sl in p_side if sl.x == x)
-                            shapes.append(("M1", (x - hs, strap_ext[id(a)][0], x + hs, strap_ext[id(b)][1])))
-                        seg_ok = True
-                        for y, xs_ in ((yn, xs_n), (yp, xs_p)):
-                            if not xs_:
-                                seg_ok = False
-                                break
-                            mx0, mx1 = min(xs_) - m2_end, max(xs_) + m2_end
-                            if mx1 - mx0 < m2_len:
-                                grow = (m2_len - (mx1 - mx0) + 1) // 2
-                                mx0, mx1 = mx0 - grow, mx1 + grow
-                            shapes.append(("M2", (mx0, y - m2_half, mx1, y + m2_half)))
-                        if not seg_ok:
-                            continue
-                        acc = None
-                        if is_port and acc_pads:
-                            k = acc_pads[0]
-                            T = ptrack.get(k, lo)
-                            acc = (pads[k].x, ty[lo if T == 2 else T])
-                        elif is_port:
-                            acc = strap_acc[:2]
-                            shapes.append(("M1", strap_acc[2]))
-                        cost = BASE_COST["dual"] + sum((b[2] - b[0]) // tpl.site for l, b in shapes if l == "M2")
-                        options[n].append(Option(n, "dual", 0, shapes, ptrack, acc, cost))
-
-        if metal3:
-            options[n] += _metal3_options(n, terms, tp, is_port)
+        options[n] += line_options(n, terms, tp, is_port)
 
     # drop options that break a rule on their own or against the static shapes
     def clash(a_layer, a, b_layer, b, same):
