@@ -27,7 +27,7 @@ from .rules import RuleTable
 from .template import Template, ceil_grid
 
 
-ROUTE_RLIMIT = 2_000_000
+ROUTE_RLIMIT = 30_000_000
 # base cost of each option kind (plus its length in sites): the Metal1 channel first,
 # then Metal2, then Metal3, so a cell uses the upper layers only where it must
 BASE_COST = {"m1": 0, "m2": 20, "dual": 30, "m3": 40, "dual3": 60}
@@ -362,9 +362,16 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable, metal3: bo
             return out
         jumpers = [("poly", k) for k in np_pads] + \
             [("strap", x) for x in sorted({sl.x for sl in n_side} & {sl.x for sl in p_side})]
+        jumpers = jumpers[:3]
+        if metal3:
+            # or a vertical Metal2 jumper between two Metal3 lines, on the Metal2 track
+            # of one of the net's own gate pads (nothing of another net crosses there)
+            jumpers += [("via", x) for x in sorted({pads[k].x for k in tp} & set(tracks_x))]
         pairs = [(a, b) for a in layers_used for b in layers_used]
-        for jk, jv in jumpers[:3]:
+        for jk, jv in jumpers:
             for ln, lp in pairs:
+                if jk == "via" and (ln, lp) != ("M3", "M3"):
+                    continue
                 kd = "dual3" if "M3" in (ln, lp) else "dual"
                 for yn in [y for y in levels[ln] if y <= ty[hi] - land_h]:
                     for yp in [y for y in levels[lp] if y >= ty[lo] + land_h]:
@@ -402,6 +409,12 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable, metal3: bo
                             a = next(sl for sl in n_side if sl.x == jv)
                             b = next(sl for sl in p_side if sl.x == jv)
                             shapes.append(("M1", (jv - hs, strap_ext[id(a)][0], jv + hs, strap_ext[id(b)][1])))
+                        if jk == "via":
+                            e = v2_h + r("V2.c1")
+                            shapes.append(("M2", (jv - stack_h, yn - e, jv + stack_h, yp + e)))
+                            shapes += [("V2", (jv - v2_h, y - v2_h, jv + v2_h, y + v2_h)) for y in (yn, yp)]
+                            xs_n.append(jv)
+                            xs_p.append(jv)
                         sites = line(shapes, xs_n, yn, ln) + line(shapes, xs_p, yp, lp)
                         acc = access(shapes, terms, tp, ptrack) if is_port else None
                         if not is_port or acc:
@@ -519,9 +532,9 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable, metal3: bo
             for j in np.nonzero(hit)[0]:
                 opt.add(z3.Not(z3.And(svar[ids[a]], svar[ids[a + 1 + j]])))
     opt.minimize(z3.Sum([z3.If(var[n, i], o.cost, 0) for n in sig for i, o in enumerate(options[n])]))
-    # a deterministic work limit (z3 resource units, not seconds): the routing problems
-    # of the row cells take under 1e5; a placement that needs more is given up on
-    # (Unroutable), so the generator moves to the next placement instead of hanging
+    # a deterministic work limit (z3 resource units, not seconds): the row cells take
+    # under 1e5, the DICE half of the latch (Metal3) 2.8e7; a placement that needs more
+    # is given up on (Unroutable) and the generator moves to the next placement
     opt.set("rlimit", ROUTE_RLIMIT)
     res = opt.check()
     if os.environ.get("TUFRAD_ROUTE_DEBUG"):

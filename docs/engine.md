@@ -45,7 +45,8 @@ pad); one horizontal Metal2 line reached by Via1 on straps and gate risers; or t
 lines, one over each band, joined across the channel by the net's own poly or a straight
 strap. A cell whose spec in `cells/library.toml` says `metal3 = true` may also use
 horizontal Metal3 lines (one, or one over each band), each terminal reaching them through a
-Via1 + Metal2 pad + Via2 stack; Metal3 takes the kit's Mn width/space/area and M3.c/M3.c1
+Via1 + Metal2 pad + Via2 stack, and the two lines of a net may be joined by a vertical
+Metal2 jumper on the track of one of its own gate pads; Metal3 takes the kit's Mn width/space/area and M3.c/M3.c1
 enclosures. An option that breaks a rule on its own (a notch between two of its shapes not
 filled by a third, a shape within half a space of the cell edge) is dropped.
 
@@ -54,7 +55,7 @@ layer's space. The conflicts are found between distinct shapes, not between opti
 (options of a net share most shapes): option -> its shapes, and two close shapes of
 different nets exclude each other. The cheapest assignment wins. z3 runs under a
 deterministic resource limit (`ROUTE_RLIMIT`, z3 units, not seconds; the row cells need
-under 1e5); an unsatisfiable or given-up problem excludes the placement and CP-SAT is asked
+under 1e5, the DICE half of the latch 2.8e7); an unsatisfiable or given-up problem excludes the placement and CP-SAT is asked
 for the next one (`generate.py`); rules are never relaxed.
 `TUFRAD_ROUTE_DEBUG=1` prints the option counts and, for an unsatisfiable cell, a set of
 nets that cannot be routed together.

@@ -73,11 +73,20 @@ flagged by exactly the rule that owns it.
     infeasible was not isolated.
   - The router gives up on a placement after a deterministic z3 work limit
     (`ROUTE_RLIMIT`), so an unroutable latch placement costs about 11 s, not an hour.
-  - Joining the two Metal3 lines by a vertical Metal2 jumper at any of the net's own
-    gate tracks (a one-off experiment, not kept: 9,400 options, 464,000 shape conflicts)
-    is infeasible too (CP-SAT, 11 s): the jumper frees where the net crosses the channel,
-    but each band's line still spans all of that band's terminals.
-  - Next steps, not started: routes made of several segments per band (a net's line may
-    stop and continue on another level), or a double-height hardened cell (two rows: four
-    bands, two channels), which a 38-transistor DICE latch is commonly drawn as.
+  - The router now also joins two Metal3 lines by a vertical Metal2 jumper on the Metal2
+    track of one of the net's own gate pads (cells with `metal3 = true` only). For the
+    whole latch in one row that is still infeasible (CP-SAT, 7 s, on the 40-site placement).
+  - Split in two, each half routes. The DICE half (TG1, TG2 and the four DICE split
+    inverters, 16 T, `tests/cases/tuf_dice_half.cdl`) places in 17 sites and routes in
+    20 s with Metal3 and the jumpers, kit DRC 0 between taps and kit LVS match
+    (tests/test_route_metal3.py); without the jumpers its two clock nets alone cannot be
+    routed (their gate pads are in both rows and they have nothing else that crosses the
+    channel). The other half (TG3, the clock inverter, the N3 inverter and keeper, the
+    C-element: 22 T) routed in 23 sites on its third placement (a one-off run, not in the
+    tests).
+  - Next step, not started: a double-height latch made of these two halves (two rows
+    sharing the VDD rail; 23 sites x 10.08 um = 111 um^2, 1.08x the public 3.3 V dlhq_1),
+    which needs a stitch between the rows for the six nets the halves share (D, GATE, NCK,
+    N1b, N2b, N2), LEF/OpenROAD support for a two-row macro, and the sensitive-pair rule
+    checked across the two rows.
 * The flip-flop and the spare-gate cell wait for the latch.
