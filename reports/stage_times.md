@@ -18,20 +18,20 @@ Wall-clock span of each test module (stage) in one `make test` run with `-n 8` o
 | 2026-12-16 (upsets) | test_seu | 72.0 | 81.0 |
 | 2026-12-16 (upsets) | test_template | 78.1 | 0.9 |
 | 2026-12-16 (upsets) | all (pytest) | 0 | 155.0 |
-| 2026-12-16 (Metal3 router) | test_block | 0.0 | 72.8 |
-| 2026-12-16 (Metal3 router) | test_cells | 0.0 | 59.7 |
-| 2026-12-16 (Metal3 router) | test_cdl | 0.0 | 72.9 |
-| 2026-12-16 (Metal3 router) | test_char | 0.0 | 121.9 |
-| 2026-12-16 (Metal3 router) | test_checks | 78.8 | 0.0 |
-| 2026-12-16 (Metal3 router) | test_ci | 78.8 | 0.6 |
-| 2026-12-16 (Metal3 router) | test_datasheet | 79.4 | 2.3 |
-| 2026-12-16 (Metal3 router) | test_hardening_deck | 80.6 | 5.7 |
-| 2026-12-16 (Metal3 router) | test_latch_function | 81.6 | 15.9 |
-| 2026-12-16 (Metal3 router) | test_place | 90.0 | 4.3 |
-| 2026-12-16 (Metal3 router) | test_route_metal3 | 90.1 | 24.6 |
-| 2026-12-16 (Metal3 router) | test_rules | 90.1 | 0.1 |
-| 2026-12-16 (Metal3 router) | test_seu | 90.2 | 99.5 |
-| 2026-12-16 (Metal3 router) | test_template | 119.0 | 1.4 |
-| 2026-12-16 (Metal3 router) | all (pytest) | 0 | 189.7 |
+| 2026-12-16 (Metal3 router) | test_block | 0.0 | 78.0 |
+| 2026-12-16 (Metal3 router) | test_cells | 0.0 | 54.2 |
+| 2026-12-16 (Metal3 router) | test_cdl | 0.0 | 78.1 |
+| 2026-12-16 (Metal3 router) | test_char | 0.0 | 105.9 |
+| 2026-12-16 (Metal3 router) | test_checks | 77.2 | 0.8 |
+| 2026-12-16 (Metal3 router) | test_ci | 77.2 | 0.6 |
+| 2026-12-16 (Metal3 router) | test_datasheet | 77.8 | 1.9 |
+| 2026-12-16 (Metal3 router) | test_hardening_deck | 78.1 | 5.5 |
+| 2026-12-16 (Metal3 router) | test_latch_function | 80.3 | 11.1 |
+| 2026-12-16 (Metal3 router) | test_place | 86.4 | 18.8 |
+| 2026-12-16 (Metal3 router) | test_rules | 89.2 | 0.1 |
+| 2026-12-16 (Metal3 router) | test_seu | 89.4 | 99.4 |
+| 2026-12-16 (Metal3 router) | test_route_metal3 | 90.0 | 33.0 |
+| 2026-12-16 (Metal3 router) | test_template | 105.5 | 67.8 |
+| 2026-12-16 (Metal3 router) | all (pytest) | 0 | 188.8 |
 
-Fresh clone, `.ci/run` with venv creation: 81 s before characterization landed; 122 s with characterization, datasheets and the block; 174 s with the latch benches and upset sweeps (2026-12-16, 8 cores; 11.6 CPU-minutes, so about 6-7 min on 2 cores); 212 s with the Metal3 router test (239 tests, 14.5 CPU-minutes: about 8 min on 2 cores).
+Fresh clone, `.ci/run` with venv creation: 81 s before characterization landed; 122 s with characterization, datasheets and the block; 174 s with the latch benches and upset sweeps (2026-12-16, 8 cores; 11.6 CPU-minutes, so about 6-7 min on 2 cores); 211 s with the Metal3 router tests (240 tests, 13.9 CPU-minutes: about 7-8 min on 2 cores).
