@@ -152,7 +152,7 @@ class Option:
     """One way to route one net: every shape it would draw."""
     net: str
     kind: str                                    # "m1", "m2", "dual", "m3" or "dual3"
-    track: int                                   # M1 channel index or M2 track number
+    track: int                                   # M1 channel index (m1), line y in nm (m2, m3), 0 for two-band routes
     shapes: list[tuple[str, Rect]]               # ("M1"|"M2"|"M3"|"V1"|"V2", box)
     pad_track: dict[int, int]
     access: tuple[int, int] | None
