@@ -829,4 +829,275 @@ MACRO tuf_c3_1
   END
 END tuf_c3_1
 
+MACRO tuf_dlhr_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tuf_dlhr_1 0 0 ;
+  SIZE 19.2 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE TufradHvSite ;
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.975 0.965 4.185 1.255 ;
+        RECT 18.815 0.965 18.975 4.395 ;
+        RECT 4 1.255 4.16 4.165 ;
+        RECT 18.975 2.525 19.065 2.815 ;
+        RECT 19.065 2.565 19.105 2.775 ;
+        RECT 3.975 4.165 4.185 4.455 ;
+    END
+  END D
+  PIN GATE
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 4.1530 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.37 2.52 5.67 2.82 ;
+        RECT 11.61 2.52 11.91 2.82 ;
+        RECT 5.44 2.82 5.6 3.345 ;
+        RECT 11.68 2.82 11.84 3.215 ;
+        RECT 11.655 3.215 11.865 3.505 ;
+        RECT 5.415 3.345 5.625 3.635 ;
+    END
+  END GATE
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 13.575 0.695 13.785 0.985 ;
+        RECT 13.6 0.985 13.76 1.8 ;
+        RECT 13.53 1.8 13.83 2.1 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.12 2.955 1.28 4.8 ;
+        RECT 6.88 2.955 7.04 4.8 ;
+        RECT 9.28 2.955 9.44 4.8 ;
+        RECT 14.08 2.955 14.24 4.8 ;
+        RECT 0 4.8 19.2 5.28 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.24 19.2 0.24 ;
+        RECT 1.12 0.24 1.28 1.665 ;
+        RECT 6.88 0.24 7.04 1.665 ;
+        RECT 9.28 0.24 9.44 1.665 ;
+        RECT 14.08 0.24 14.24 1.665 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.615 0.575 0.825 0.865 ;
+      RECT 4.935 0.575 5.145 0.865 ;
+      RECT 17.895 0.695 18.105 0.985 ;
+      RECT 0.64 0.865 0.8 1.8 ;
+      RECT 4.96 0.865 5.12 4.165 ;
+      RECT 0.225 0.965 0.385 1.115 ;
+      RECT 3.04 0.965 3.2 4.165 ;
+      RECT 7.775 0.965 7.935 1.395 ;
+      RECT 8.385 0.965 8.545 1.115 ;
+      RECT 3.015 0.985 3.04 1.275 ;
+      RECT 3.2 0.985 3.225 1.275 ;
+      RECT 7.335 0.985 7.545 1.275 ;
+      RECT 17.92 0.985 18.08 4.395 ;
+      RECT 0.2 1.115 0.41 1.405 ;
+      RECT 1.575 1.115 1.785 1.405 ;
+      RECT 8.36 1.115 8.57 1.405 ;
+      RECT 11.655 1.115 11.865 1.405 ;
+      RECT 17.415 1.115 17.625 1.405 ;
+      RECT 7.36 1.275 7.52 1.8 ;
+      RECT 2.535 1.395 2.745 1.8 ;
+      RECT 5.415 1.395 5.625 1.8 ;
+      RECT 6.375 1.395 6.585 1.8 ;
+      RECT 7.75 1.395 7.96 1.685 ;
+      RECT 0.225 1.405 0.385 2.935 ;
+      RECT 1.6 1.405 1.76 1.8 ;
+      RECT 8.385 1.405 8.545 3.635 ;
+      RECT 11.2 1.405 11.36 4.055 ;
+      RECT 11.68 1.405 11.84 1.8 ;
+      RECT 17.44 1.405 17.6 1.8 ;
+      RECT 8.775 1.535 8.985 1.8 ;
+      RECT 10.695 1.535 10.905 1.8 ;
+      RECT 18.375 1.535 18.585 1.8 ;
+      RECT 7.775 1.685 7.935 3.755 ;
+      RECT 0.57 1.8 0.87 2.1 ;
+      RECT 1.53 1.8 1.83 2.1 ;
+      RECT 2.49 1.8 2.79 2.1 ;
+      RECT 3.45 1.8 3.75 2.1 ;
+      RECT 4.41 1.8 4.71 2.1 ;
+      RECT 5.37 1.8 5.67 2.1 ;
+      RECT 6.33 1.8 6.63 2.1 ;
+      RECT 7.29 1.8 7.59 2.1 ;
+      RECT 8.73 1.8 9.03 2.1 ;
+      RECT 10.65 1.8 10.95 2.1 ;
+      RECT 11.61 1.8 11.91 2.1 ;
+      RECT 17.37 1.8 17.67 2.1 ;
+      RECT 18.33 1.8 18.63 2.1 ;
+      RECT 3.495 2.1 3.705 2.245 ;
+      RECT 4.455 2.1 4.665 2.245 ;
+      RECT 0.57 2.52 0.87 2.82 ;
+      RECT 1.53 2.52 1.83 2.82 ;
+      RECT 2.49 2.52 2.79 2.82 ;
+      RECT 3.45 2.52 3.75 2.82 ;
+      RECT 4.41 2.52 4.71 2.82 ;
+      RECT 6.33 2.52 6.63 2.82 ;
+      RECT 7.29 2.52 7.59 2.82 ;
+      RECT 8.73 2.52 9.03 2.82 ;
+      RECT 9.69 2.52 9.99 2.82 ;
+      RECT 10.65 2.52 10.95 2.82 ;
+      RECT 12.57 2.52 12.87 2.82 ;
+      RECT 14.49 2.52 14.79 2.82 ;
+      RECT 15.45 2.52 15.75 2.82 ;
+      RECT 16.41 2.52 16.71 2.82 ;
+      RECT 17.37 2.52 17.67 2.82 ;
+      RECT 18.33 2.52 18.63 2.82 ;
+      RECT 0.64 2.82 0.8 4.165 ;
+      RECT 1.6 2.82 1.76 3.755 ;
+      RECT 2.56 2.82 2.72 3.345 ;
+      RECT 6.375 2.82 6.585 3.225 ;
+      RECT 7.36 2.82 7.52 4.165 ;
+      RECT 8.8 2.82 8.96 3.215 ;
+      RECT 9.735 2.82 9.945 3.085 ;
+      RECT 10.72 2.82 10.88 3.635 ;
+      RECT 12.615 2.82 12.825 3.085 ;
+      RECT 16.48 2.82 16.64 4.055 ;
+      RECT 17.44 2.82 17.6 3.215 ;
+      RECT 18.4 2.82 18.56 3.635 ;
+      RECT 0.2 2.935 0.41 3.225 ;
+      RECT 8.775 3.215 8.985 3.505 ;
+      RECT 17.415 3.215 17.625 3.505 ;
+      RECT 0.225 3.225 0.385 4.395 ;
+      RECT 2.535 3.345 2.745 3.635 ;
+      RECT 8.36 3.635 8.57 3.925 ;
+      RECT 10.695 3.635 10.905 3.925 ;
+      RECT 18.375 3.635 18.585 3.925 ;
+      RECT 1.575 3.755 1.785 4.045 ;
+      RECT 7.75 3.755 7.96 4.045 ;
+      RECT 8.385 3.925 8.545 4.395 ;
+      RECT 7.775 4.045 7.935 4.395 ;
+      RECT 11.175 4.055 11.385 4.345 ;
+      RECT 16.455 4.055 16.665 4.345 ;
+      RECT 0.615 4.165 0.825 4.455 ;
+      RECT 3.015 4.165 3.225 4.455 ;
+      RECT 4.935 4.165 5.145 4.455 ;
+      RECT 7.335 4.165 7.545 4.455 ;
+    LAYER Metal2 ;
+      RECT 0.36 0.62 1.08 0.82 ;
+      RECT 4.68 0.62 5.4 0.82 ;
+      RECT 13.535 0.74 18.145 0.94 ;
+      RECT 2.76 1.03 3.48 1.23 ;
+      RECT 7.08 1.03 7.8 1.23 ;
+      RECT 0.16 1.16 1.825 1.36 ;
+      RECT 8.32 1.16 17.665 1.36 ;
+      RECT 5.42 1.395 5.62 2.815 ;
+      RECT 2.28 1.44 3 1.64 ;
+      RECT 5.16 1.44 5.42 1.64 ;
+      RECT 5.62 1.44 5.88 1.64 ;
+      RECT 6.12 1.44 6.84 1.64 ;
+      RECT 7.335 1.44 8.055 1.64 ;
+      RECT 8.735 1.58 18.625 1.78 ;
+      RECT 2.54 1.955 2.74 3.39 ;
+      RECT 3.24 2 3.96 2.2 ;
+      RECT 4.2 2 4.92 2.2 ;
+      RECT 18.375 2.525 19.095 2.815 ;
+      RECT 3.24 2.57 3.96 2.77 ;
+      RECT 4.2 2.57 4.92 2.77 ;
+      RECT 14.28 2.57 15 2.77 ;
+      RECT 15.24 2.57 15.96 2.77 ;
+      RECT 9.695 2.84 12.865 3.04 ;
+      RECT 0.105 2.98 0.825 3.18 ;
+      RECT 6.12 2.98 6.84 3.18 ;
+      RECT 8.735 3.26 17.665 3.46 ;
+      RECT 2.28 3.39 3 3.59 ;
+      RECT 5.16 3.39 5.88 3.59 ;
+      RECT 2.54 3.59 2.74 3.635 ;
+      RECT 8.32 3.68 18.625 3.88 ;
+      RECT 1.32 3.8 2.04 4 ;
+      RECT 7.335 3.8 8.055 4 ;
+      RECT 11.135 4.1 16.705 4.3 ;
+      RECT 0.36 4.21 1.08 4.41 ;
+      RECT 2.76 4.21 3.48 4.41 ;
+      RECT 3.72 4.21 4.44 4.41 ;
+      RECT 4.68 4.21 5.4 4.41 ;
+      RECT 7.08 4.21 7.8 4.41 ;
+    LAYER Metal3 ;
+      RECT 0.575 0.62 5.185 0.82 ;
+      RECT 2.975 1.03 7.585 1.23 ;
+      RECT 8.265 1.16 8.985 1.36 ;
+      RECT 2.495 1.44 5.665 1.64 ;
+      RECT 6.335 1.44 8 1.64 ;
+      RECT 10.44 1.58 11.16 1.78 ;
+      RECT 2.495 2 4.705 2.2 ;
+      RECT 18.375 2.525 19.095 2.815 ;
+      RECT 3.455 2.57 5.665 2.77 ;
+      RECT 14.28 2.57 15 2.77 ;
+      RECT 15.24 2.57 15.96 2.77 ;
+      RECT 9.48 2.84 10.2 3.04 ;
+      RECT 0.16 2.98 6.625 3.18 ;
+      RECT 2.495 3.39 5.665 3.59 ;
+      RECT 1.535 3.8 8 4 ;
+      RECT 0.575 4.21 3.265 4.41 ;
+      RECT 3.72 4.21 4.44 4.41 ;
+      RECT 4.895 4.21 7.585 4.41 ;
+    LAYER Metal4 ;
+      RECT 3.02 0.77 3.22 1.495 ;
+      RECT 9.74 0.985 9.94 3.085 ;
+      RECT 8.365 1.065 8.565 1.79 ;
+      RECT 2.54 1.205 2.74 1.93 ;
+      RECT 7.755 1.395 7.955 2.735 ;
+      RECT 10.7 1.53 10.9 2.255 ;
+      RECT 3.5 1.74 3.7 2.465 ;
+      RECT 14.54 2.27 14.74 2.995 ;
+      RECT 15.5 2.515 15.7 3.24 ;
+      RECT 18.86 2.525 19.06 4.285 ;
+      RECT 0.205 2.72 0.405 3.445 ;
+      RECT 3.98 3.865 4.18 4.59 ;
+    LAYER Metal5 ;
+      RECT 3.02 0.985 3.22 1.03 ;
+      RECT 9.74 0.985 9.94 1.275 ;
+      RECT 2.975 1.03 9.74 1.23 ;
+      RECT 9.94 1.03 9.985 1.23 ;
+      RECT 3.02 1.23 3.22 1.275 ;
+      RECT 2.54 1.445 2.74 1.49 ;
+      RECT 8.365 1.445 8.565 1.735 ;
+      RECT 2.495 1.49 8.365 1.69 ;
+      RECT 8.565 1.49 8.61 1.69 ;
+      RECT 2.54 1.69 2.74 1.735 ;
+      RECT 3.5 1.955 3.7 2 ;
+      RECT 10.7 1.955 10.9 2.245 ;
+      RECT 3.455 2 10.7 2.2 ;
+      RECT 10.9 2 10.945 2.2 ;
+      RECT 3.5 2.2 3.7 2.245 ;
+      RECT 7.755 2.445 7.955 2.49 ;
+      RECT 14.54 2.445 14.74 2.735 ;
+      RECT 7.71 2.49 14.54 2.69 ;
+      RECT 14.74 2.49 14.785 2.69 ;
+      RECT 7.755 2.69 7.955 2.735 ;
+      RECT 0.205 2.935 0.405 2.98 ;
+      RECT 15.5 2.935 15.7 3.225 ;
+      RECT 0.16 2.98 15.5 3.18 ;
+      RECT 15.7 2.98 15.745 3.18 ;
+      RECT 0.205 3.18 0.405 3.225 ;
+      RECT 3.98 3.995 4.18 4.04 ;
+      RECT 18.86 3.995 19.06 4.285 ;
+      RECT 3.935 4.04 18.86 4.24 ;
+      RECT 19.06 4.04 19.095 4.24 ;
+      RECT 3.98 4.24 4.18 4.285 ;
+  END
+END tuf_dlhr_1
+
 END LIBRARY

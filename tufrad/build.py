@@ -127,7 +127,13 @@ def build(out: Path, jobs: int, lef_out: Path | None, report: bool = True) -> in
         else:
             lvs_txt = f"match ({lv[1]} devices)" if lv[0] else "MISMATCH"
         status = r["status"]
-        if status.startswith("OPTIMAL") and r["width_sites"] == r["bound_sites"]:
+        if status.startswith("parts:"):
+            # a composed cell: each part's width proven minimal; the split is the spec's
+            per = [x.split(":") for x in status[6:].split("+")]
+            ok = all(st == "OPTIMAL" for _, st in per) and r["width_sites"] == r["bound_sites"]
+            placer = (f"{'optimal' if ok else 'FEASIBLE'} per part "
+                      f"({'+'.join(w for w, _ in per)} sites, {r['seconds']:.2f} s)")
+        elif status.startswith("OPTIMAL") and r["width_sites"] == r["bound_sites"]:
             placer = f"optimal ({r['seconds']:.2f} s)"
         elif status == "fixed":
             placer = "fixed width"
@@ -155,7 +161,7 @@ def build(out: Path, jobs: int, lef_out: Path | None, report: bool = True) -> in
 
 # Published areas of the public 3.3 V library for this kit (retargeted from IHP's
 # hand layout, 17-track 7.14 um row), as quoted in the project's brief.
-PUBLIC_33V = {"tuf_inv_1": 13.7, "tuf_nand2_1": 20.6, "tuf_nor2_1": 24.0}
+PUBLIC_33V = {"tuf_inv_1": 13.7, "tuf_nand2_1": 20.6, "tuf_nor2_1": 24.0, "tuf_dlhr_1": 102.8}
 
 
 def write_report(rows, drc_bt, drc_ab, own, total, t_gen, tpl):
@@ -191,7 +197,9 @@ def write_report(rows, drc_bt, drc_ab, own, total, t_gen, tpl):
         "with the layout net of its name. Tap and fill cells have no devices, so no LVS verdict: "
         "they get the physical-only check (no gate; taps wired to their rails).",
         "* Placer: \"optimal\" means CP-SAT proved the width minimal in the row model of "
-        "docs/engine.md (and the router took that placement or another of the same width).",
+        "docs/engine.md (and the router took that placement or another of the same width); "
+        "\"optimal per part\": a composed cell (tufrad/compose.py), each part's width proven "
+        "minimal, the split into parts given by its spec.",
         "* Kit areas are the kit's thin-oxide 1.2 V cells (`sg13g2_stdcell` LEF SIZE); the ratio is ours over "
         "theirs. Public 3.3 V areas are as quoted in the project brief.",
         f"* Generating all cells took {t_gen:.1f} s; the whole build with sign-off took {total:.0f} s "

@@ -55,6 +55,8 @@ LEVEL_SETTLE = 0.02     # output within 2 % of its rail at the end of an edge wi
 PENDING = {
     "tuf_c3_1": "sequential (C-element holding state): needs state-dependent arcs and a "
                 "statetable model, not in this part of issue 5",
+    "tuf_dlhr_1": "sequential (HLCRT latch): needs latch arcs (D->Q transparent, GATE->Q), "
+                  "setup/hold and a latch model; its function is checked by tests/test_latch_function.py",
 }
 
 

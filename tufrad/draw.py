@@ -23,7 +23,8 @@ LAYERS = {
     "M1pin": ("Metal1", "pin"), "M1text": ("Metal1", "text"),
     "NWell": ("NWell", "drawing"), "pSD": ("pSD", "drawing"),
     "TGO": ("ThickGateOx", "drawing"), "Metal2": ("Metal2", "drawing"), "Via1": ("Via1", "drawing"),
-    "Metal3": ("Metal3", "drawing"), "Via2": ("Via2", "drawing"), "Boundary": ("prBoundary", "boundary"),
+    "Metal3": ("Metal3", "drawing"), "Via2": ("Via2", "drawing"),
+    "Metal4": ("Metal4", "drawing"), "Via3": ("Via3", "drawing"), "Boundary": ("prBoundary", "boundary"),
     "RecogDiode": ("Recog", "diode"),
 }
 
@@ -64,8 +65,11 @@ def frame(cv: Canvas, width: int, tpl: Template, rules: RuleTable, vdd: str, vss
 
 
 def draw_logic(ly: db.Layout, cell: Cell, pl: Placement, rt: Routing, tpl: Template,
-               rules: RuleTable) -> db.Cell:
+               rules: RuleTable, pins: set[str] | None = None) -> db.Cell:
+    """pins: the nets drawn as Metal1 pins with a label (default: the cell's ports; a
+    part of a composed cell passes the whole cell's ports)."""
     r = rules.nm
+    pins = set(cell.ports) if pins is None else pins
     width = pl.width_sites * tpl.site
     vdd, vss = cell.supplies
     cv = Canvas(ly, cell.name)
@@ -117,14 +121,15 @@ def draw_logic(ly: db.Layout, cell: Cell, pl: Placement, rt: Routing, tpl: Templ
     for net, rects in rt.m1.items():
         for b in rects:
             cv.box("Metal1", *b)
-            if net in cell.ports:
+            if net in pins:
                 cv.box("M1pin", *b)
     for lay, shapes in (("Metal2", rt.m2), ("Via1", rt.via1), ("Metal3", rt.m3), ("Via2", rt.via2)):
         for net, rects in shapes.items():
             for b in rects:
                 cv.box(lay, *b)
     for net, (x, y) in rt.access.items():
-        cv.text("M1text", net, x, y)
+        if net in pins:
+            cv.text("M1text", net, x, y)
     # sensitive drains are named for the own hardening deck
     sens = {n for pair in cell.sensitive + cell.separate for n in pair}
     for s in rt.slots:

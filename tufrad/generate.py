@@ -71,6 +71,17 @@ def generate(name: str, layout, cdl_path: Path | None = None, spec: dict | None 
     if kind == "antenna":
         draw.draw_antenna(layout, cell, spec["sites"], tpl, rules)
         return Result(name, spec["sites"], "fixed", spec["sites"], 0.0, 0, 0)
+    if spec.get("parts"):
+        from .compose import ComposeError, compose
+        try:
+            _, parts = compose(layout, cell, spec, tpl, rules)
+        except ComposeError as e:
+            raise GenerateError(str(e)) from None
+        return Result(name, sum(p.pl.width_sites for p in parts),
+                      "parts:" + "+".join(f"{p.pl.width_sites}:{p.pl.status}" for p in parts),
+                      sum(p.pl.bound_sites for p in parts),
+                      time.monotonic() - t0, max(p.tries for p in parts),
+                      sum(1 for d in cell.devices if d.kind in "np"))
     exclude, last_err = [], None
     for tries in range(1, MAX_TRIES + 1):
         pl = place(cell, tpl, rules, exclude)

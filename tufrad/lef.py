@@ -85,9 +85,11 @@ def macro(gds: Path, cell: Cell, lef_class: str, tpl: Template) -> str:
     obs = m1 - pin_all
     m2 = db.Region(top.begin_shapes_rec(li("Metal2")))
     m3 = db.Region(top.begin_shapes_rec(li("Metal3")))
-    if not obs.is_empty() or not m2.is_empty() or not m3.is_empty():
+    m4 = db.Region(top.begin_shapes_rec(li("Metal4")))
+    m5 = db.Region(top.begin_shapes_rec(li("Metal5")))
+    if not (obs.is_empty() and m2.is_empty() and m3.is_empty() and m4.is_empty() and m5.is_empty()):
         out.append("  OBS")
-        for lname, reg in (("Metal1", obs), ("Metal2", m2), ("Metal3", m3)):
+        for lname, reg in (("Metal1", obs), ("Metal2", m2), ("Metal3", m3), ("Metal4", m4), ("Metal5", m5)):
             if not reg.is_empty():
                 out += [f"    LAYER {lname} ;"] + [f"      {_rect(b)}" for b in _boxes(reg)]
         out.append("  END")

@@ -74,6 +74,8 @@ class Routing:
     via1: dict[str, list[Rect]] = field(default_factory=dict)
     m3: dict[str, list[Rect]] = field(default_factory=dict)
     via2: dict[str, list[Rect]] = field(default_factory=dict)
+    stack: dict[str, tuple[int, int]] = field(default_factory=dict)  # port -> Metal3 pad centre
+    optimal: bool = True                           # cost proven minimal (else only feasible)
 
 
 def slots_of(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable) -> tuple[list[Slot], int, int]:
@@ -157,6 +159,7 @@ class Option:
     pad_track: dict[int, int]
     access: tuple[int, int] | None
     cost: int
+    stack: tuple[int, int] | None = None         # where a Via3 may land (stacked nets)
 
 
 def _box(x0, y0, x1, y1) -> Rect:
@@ -191,10 +194,17 @@ def _bridged(a, b, shapes) -> bool:
                for lc, c in shapes if lc == l and c != p and c != q)
 
 
-def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable, metal3: bool = False) -> Routing:
+def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable, metal3: bool = False,
+          stacked: frozenset[str] = frozenset(), pins: frozenset[str] | None = None) -> Routing:
     """metal3: the cell's spec allows Metal3 (horizontal, over the cell) for nets the
     Metal1 channel and Metal2 cannot hold; a terminal then reaches its Metal3 track by
-    a Via1 + Metal2 pad + Via2 stack, so the net's Metal2 is only those pads."""
+    a Via1 + Metal2 pad + Via2 stack, so the net's Metal2 is only those pads.
+    stacked: ports of a part of a larger cell (tufrad.compose) whose access point
+    carries a Via1 + Metal2 + Via2 + Metal3 pad stack, where a Via3 joins them later;
+    the stack is part of each option, so it clears every other net.  A route with a
+    Metal3 line offers the Via2 of one of its landings instead (no pad added), one with
+    a Metal2 line a Via2 and Metal3 pad on one of its Via1.
+    pins: the ports that need a Metal2 access point for the block (default: all)."""
     slots, off, reach = slots_of(cell, pl, tpl, rules)
     vdd, vss = cell.supplies
     r = rules.nm
@@ -204,6 +214,8 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable, metal3: bo
     ty = tpl.m1_channel
     # Metal3 width/space/area are the kit's Mn rules (stored as M2.x), see rules.py
     space = {"M1": r("M1.b"), "M2": r("M2.b"), "M3": r("M2.b"), "V1": r("V1.b"), "V2": r("V2.b")}
+    if set(stacked) - set(cell.ports):
+        raise Unroutable(f"stacked nets {sorted(set(stacked) - set(cell.ports))} are not ports")
     hp, hs = tpl.pad // 2, r("M1.a") // 2
     seg_half = ceil_grid((r("V1.a") + 2 * r("V1.c")) / 2, g5)          # M1 segment, via-able
     via_h = r("V1.a") // 2
@@ -222,6 +234,11 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable, metal3: bo
                   via_h + r("M2.c1"), v2_h + r("V2.c1"))
     keep_lo = tpl.rail_width // 2 + tpl.rail_space
     keep_hi = tpl.height - keep_lo
+    # Metal3 pad of a port stack: encloses Via2 (M3.c/c1) and the Via3 on top (V3 is
+    # Vn: V2.c/c1), at least the Metal3 (Mn) area
+    pad3_h = max(m3_half, v2_h + r("M3.c"), v2_h + r("V2.c"))
+    pad3_w = max(ceil_grid(rules["M2.d"].value * 1e6 / (2 * pad3_h) / 2, g5),
+                 v2_h + r("M3.c1"), v2_h + r("V2.c1"))
 
     pads, bars = _pads(cell, pl, tpl, slots)
     for s in slots:
@@ -246,7 +263,7 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable, metal3: bo
 
     sig = sorted({s.net for s in slots if s.contact and s.net not in (vdd, vss)} | {p.net for p in pads})
     tracks_x = tpl.m2_tracks(width)
-    ports = [p for p in cell.ports if p not in (vdd, vss)]
+    ports = [p for p in cell.ports if p not in (vdd, vss) and (pins is None or p in pins)]
     strap_ext = {}
     for s in slots:
         if s.contact and s.net not in (vdd, vss):
@@ -294,8 +311,51 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable, metal3: bo
         shapes.append(("V1", (x - via_h, y - via_h, x + via_h, y + via_h)))
         if layer == "M3":
             x0 = min(max(x - stack_w, edge["M2"]), width - edge["M2"] - 2 * stack_w)
-            shapes.append(("M2", (x0, y - stack_h, x0 + 2 * stack_w, y + stack_h)))
+            shapes.append(("M2", (x0, y - endcap_h(x, x0, stack_w, stack_h), x0 + 2 * stack_w,
+                                  y + endcap_h(x, x0, stack_w, stack_h))))
             shapes.append(("V2", (x - v2_h, y - v2_h, x + v2_h, y + v2_h)))
+
+    def endcap_h(x, x0, w, h):
+        """Half-height of a via pad slid inward at a cell edge: when the slide leaves
+        less than an endcap (V2.c1, the Vn/Mn endcap) on a side in x, the endcap is
+        taken in y instead."""
+        if min(x - v2_h - x0, x0 + 2 * w - x - v2_h) < r("V2.c1"):
+            return max(h, v2_h + r("V2.c1"))
+        return h
+
+    def stack(shapes, x, y):
+        """Via1 + Metal2 pad + Via2 + Metal3 pad on a port's access point (x, y)."""
+        land(shapes, x, y, "M3")
+        x0 = min(max(x - pad3_w, edge["M3"]), width - edge["M3"] - 2 * pad3_w)
+        h = endcap_h(x, x0, pad3_w, pad3_h)
+        shapes.append(("M3", (x0, y - h, x0 + 2 * pad3_w, y + h)))
+
+    def stack_point(o: Option, terms, tp):
+        """The Via3 point of a stacked net's option, adding what it needs (see route)."""
+        def on(layer, via):
+            lines = [b for l, b in o.shapes if l == layer]
+            for l, v in o.shapes:
+                if l == via:
+                    c = ((v[0] + v[2]) // 2, (v[1] + v[3]) // 2)
+                    if any(b[0] <= c[0] - v2_h - r("V2.c1") and c[0] + v2_h + r("V2.c1") <= b[2]
+                           and b[1] <= c[1] - v2_h - r("V2.c") and c[1] + v2_h + r("V2.c") <= b[3]
+                           for b in lines):
+                        return c
+            return None
+        c = on("M3", "V2")
+        if c:
+            return c
+        c = on("M2", "V1")
+        if c:
+            x0 = min(max(c[0] - pad3_w, edge["M3"]), width - edge["M3"] - 2 * pad3_w)
+            h = endcap_h(c[0], x0, pad3_w, pad3_h)
+            o.shapes.append(("V2", (c[0] - v2_h, c[1] - v2_h, c[0] + v2_h, c[1] + v2_h)))
+            o.shapes.append(("M3", (x0, c[1] - h, x0 + 2 * pad3_w, c[1] + h)))
+            return c
+        c = o.access or access(o.shapes, terms, tp, o.pad_track)
+        if c:
+            stack(o.shapes, *c)
+        return c
 
     def riser(shapes, p, T, y):
         """Gate pad p contacted on channel track T, and Metal1 from it to a landing at y."""
@@ -456,6 +516,10 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable, metal3: bo
                 options[n].append(Option(n, "m1", T, shapes, {k: T for k in tp}, acc,
                                          BASE_COST["m1"] + (sx1 - sx0) // tpl.site))
         options[n] += line_options(n, terms, tp, is_port)
+        if n in stacked:
+            for o in options[n]:
+                o.stack = stack_point(o, terms, tp)
+            options[n] = [o for o in options[n] if o.stack]
 
     # drop options that break a rule on their own or against the static shapes
     def clash(a_layer, a, b_layer, b, same):
@@ -494,7 +558,7 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable, metal3: bo
     # a fresh z3 context per cell: the global one carries state from cell to cell,
     # and the same placement must always give the same routing
     ctx = z3.Context()
-    opt = z3.Optimize(ctx=ctx)
+    hard = []
     var = {}
     for n in sig:
         vs = []
@@ -502,7 +566,7 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable, metal3: bo
             v = z3.Bool(f"{n}#{i}", ctx)
             var[n, i] = v
             vs.append(v)
-        opt.add(z3.PbEq([(v, 1) for v in vs], 1))
+        hard.append(z3.PbEq([(v, 1) for v in vs], 1))
     # Conflicts are found between distinct shapes, not option pairs: options of a net
     # share most of their shapes, so a shape-level table is far smaller.  Option v uses
     # shape s (v -> s); two shapes of different nets closer than their layer's space
@@ -516,7 +580,7 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable, metal3: bo
                 if k not in sid:
                     sid[k] = len(sid)
                     svar.append(z3.Bool(f"s{len(svar)}", ctx))
-                opt.add(z3.Implies(var[n, i], svar[sid[k]]))
+                hard.append(z3.Implies(var[n, i], svar[sid[k]]))
     net_no = {n: k for k, n in enumerate(sig)}
     for l in ("M1", "M2", "M3", "V1", "V2"):
         keys = [k for k in sid if k[1] == l]
@@ -530,21 +594,34 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable, metal3: bo
             dy = np.maximum(0, np.maximum(b[a, 1], b[a + 1:, 1]) - np.minimum(b[a, 3], b[a + 1:, 3]))
             hit = (dx * dx + dy * dy < space[l] ** 2) & (nn[a + 1:] != nn[a])
             for j in np.nonzero(hit)[0]:
-                opt.add(z3.Not(z3.And(svar[ids[a]], svar[ids[a + 1 + j]])))
+                hard.append(z3.Not(z3.And(svar[ids[a]], svar[ids[a + 1 + j]])))
+    # First a pure feasibility check on z3's SAT engine (QF_FD: bit-blasted 0/1
+    # constraints): it settles a placement in seconds where the optimiser can spend
+    # minutes proving it unroutable.  Both run under a deterministic work limit (z3
+    # resource units, not seconds), so an unroutable placement is given up on and the
+    # generator moves to the next one.
+    fd = z3.SolverFor("QF_FD", ctx=ctx)
+    fd.set("rlimit", ROUTE_RLIMIT)
+    fd.add(hard)
+    res = fd.check()
+    if os.environ.get("TUFRAD_ROUTE_DEBUG"):
+        print("route: z3 QF_FD", res, fd.statistics().get_key_value("rlimit count"))
+    if res != z3.sat:
+        if os.environ.get("TUFRAD_ROUTE_DEBUG"):
+            _explain(sig, options, var, hard, ctx)
+        raise Unroutable("Metal1 channel and Metal2 tracks cannot hold the nets of this placement"
+                         if res == z3.unsat else f"z3 gave up after {ROUTE_RLIMIT} resource units")
+    # Then the cheapest routing (Metal1 first, shortest lines); where the optimiser
+    # reaches the work limit the feasible routing stands, and Routing.optimal says so
+    opt = z3.Optimize(ctx=ctx)
+    opt.add(hard)
     opt.minimize(z3.Sum([z3.If(var[n, i], o.cost, 0) for n in sig for i, o in enumerate(options[n])]))
-    # a deterministic work limit (z3 resource units, not seconds): the row cells take
-    # under 1e5, the DICE half of the latch (Metal3) 2.8e7; a placement that needs more
-    # is given up on (Unroutable) and the generator moves to the next placement
     opt.set("rlimit", ROUTE_RLIMIT)
     res = opt.check()
     if os.environ.get("TUFRAD_ROUTE_DEBUG"):
-        print("route: z3", res, opt.statistics().get_key_value("rlimit count"))
-    if res != z3.sat:
-        if os.environ.get("TUFRAD_ROUTE_DEBUG"):
-            _explain(sig, options, var, opt, ctx)
-        raise Unroutable("Metal1 channel and Metal2 tracks cannot hold the nets of this placement"
-                         if res == z3.unsat else f"z3 gave up after {ROUTE_RLIMIT} resource units")
-    mdl = opt.model()
+        print("route: z3 optimise", res, opt.statistics().get_key_value("rlimit count"))
+    R.optimal = res == z3.sat
+    mdl = opt.model() if R.optimal else fd.model()
     for n in sig:
         i = next(i for i in range(len(options[n])) if z3.is_true(mdl.eval(var[n, i], model_completion=True)))
         o = options[n][i]
@@ -555,6 +632,8 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable, metal3: bo
             {"M1": R.m1, "M2": R.m2, "M3": R.m3, "V1": R.via1, "V2": R.via2}[l].setdefault(n, []).append(b)
         if o.access:
             R.access[n] = o.access
+        if o.stack:
+            R.stack[n] = o.stack
     for n, l, b in static:
         R.m1.setdefault(n, []).append(b)
     for p in ports:
@@ -563,11 +642,11 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable, metal3: bo
     return R
 
 
-def _explain(sig, options, var, opt, ctx) -> None:
+def _explain(sig, options, var, hard, ctx) -> None:
     """Debug aid: print a small set of nets that cannot be routed together."""
     sv = z3.Solver(ctx=ctx)
     sv.set("rlimit", ROUTE_RLIMIT)
-    for a in opt.assertions():
+    for a in hard:
         if not (z3.is_app_of(a, z3.Z3_OP_PB_EQ)):
             sv.add(a)
     sel = {n: z3.Bool(f"need_{n}", ctx) for n in sig}

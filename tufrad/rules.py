@@ -26,7 +26,8 @@ MAXIMAL_DRC = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc"
 
 # Rule families a generator or check of this project uses, by the kit's prefix.
 # (M2.x is stored by the kit as Mn_x: "Metal n" rules apply to Metal2..Metal5, so the
-# Metal3 width, space and area are M2.a, M2.b, M2.d; V2.x is stored as Vn_x, Via2..Via4.)
+# Metal3..Metal5 width, space and area are M2.a, M2.b, M2.d; V2.x is stored as Vn_x, Via2..Via4,
+# so Via3 and Via4 use the V2.x values.)
 FAMILIES = ("grid", "NW", "Act", "TGO", "Gat", "pSD", "Cnt", "M1", "V1", "Mn", "Vn", "LU", "Ant")
 
 # Rules whose values are not lengths.  Everything else is a length in um.
@@ -46,7 +47,7 @@ USED = (
     "M1.a", "M1.b", "M1.c1", "M1.d", "M1.e", "M1.e_w", "M1.e_cr",
     "V1.a", "V1.b", "V1.c", "V1.c1",
     "M2.a", "M2.b", "M2.c", "M2.c1", "M2.d", "M2.e", "M2.e_w",
-    "V2.a", "V2.b", "V2.c", "V2.c1", "M3.c", "M3.c1",
+    "V2.a", "V2.b", "V2.c", "V2.c1", "M3.c", "M3.c1", "M4.c", "M4.c1", "M5.c", "M5.c1",
     "LU.a", "LU.b", "Ant.g",
 )
 
@@ -140,7 +141,7 @@ class RuleTable:
             fam, rest, text, val = m.groups()
             name = f"{fam}.{rest}"
             key = f"{'Mn' if fam == 'M2' else fam}_{rest}"
-            if fam.split("_")[0] in FAMILIES + ("M2", "M3", "V2") and name not in self.rules and "µm²" not in text \
+            if fam.split("_")[0] in FAMILIES + ("M2", "M3", "M4", "M5", "V2") and name not in self.rules and "µm²" not in text \
                     and "um2" not in text and "[%]" not in text:
                 self.rules[name] = Rule(name, key, float(val), "um", MAXIMAL_DRC)
         pc = self._load(tech).get("pcells", {})

@@ -128,3 +128,14 @@ def cut_inner_node(gds: Path, cell: str, ports: list[str], out: Path) -> Path:
     m1.erase(victim)
     ly.write(str(out))
     return out
+
+
+def cut_upper_join(gds: Path, cell: str, out: Path) -> Path:
+    """Delete the longest Metal5 line of a composed cell: one shared net is split
+    between the cell's parts (tufrad/compose.py)."""
+    ly = _load(gds)
+    c = ly.cell(cell)
+    shapes = c.shapes(_li(ly, "Metal5"))
+    shapes.erase(max(shapes.each(), key=lambda s: s.box.width()))
+    ly.write(str(out))
+    return out

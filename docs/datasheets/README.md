@@ -24,3 +24,4 @@ One page per cell of `cells/library.toml`, generated from the committed CDL, LEF
 | [tuf_fill_4](tuf_fill_4.md) | `fill` | `CORE SPACER` | 4 | 9.68 |  | yes |
 | [tuf_fill_8](tuf_fill_8.md) | `fill` | `CORE SPACER` | 8 | 19.35 |  | yes |
 | [tuf_c3_1](tuf_c3_1.md) | `logic` | `CORE` | 15 | 36.29 |  | **no** |
+| [tuf_dlhr_1](tuf_dlhr_1.md) | `logic` | `CORE` | 40 | 96.77 |  | **no** |
