@@ -19,7 +19,7 @@ def test_latch_parts_share_the_expected_nets():
     parts, shared = split(cell, library()[LATCH]["parts"])
     assert shared == ["D", "GATE", "N1b", "N2", "N2b", "NCK"]
     assert [len(p.devices) for p in parts] == [16, 22]
-    assert "N1" in parts[0].ports and "Q" not in parts[0].ports       # N1 stays inside the DICE part
+    assert "N1" not in parts[0].ports and "Q" not in parts[0].ports   # N1 stays inside the DICE part
     assert ("N3", "Q") in parts[1].separate                            # <N3, Q> kept apart in its part
 
 
@@ -49,7 +49,7 @@ def test_latch_is_composed_and_signed_off(built_lib):
     import klayout.db as db
     ly = db.Layout()
     ly.read(str(out / "gds" / f"{LATCH}.gds"))
-    assert ly.top_cell().name == LATCH and len(ly.cells()) == 1      # flat: no part cells left
+    assert ly.top_cell().name == LATCH and ly.cells() == 1            # flat: no part cells left
 
 
 def test_lvs_catches_latch_d_and_gate_swapped(built_lib):

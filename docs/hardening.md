@@ -47,46 +47,34 @@ flagged by exactly the rule that owns it.
   hold / D-changes-in-hold bench at typ and slow and the upset sweeps (reports/upset.md):
   every internal node and every pair without Q survives 200 fC per node at both corners; Q
   itself (and so <N3, Q>) glitches at 13 fC (typ) / 10 fC (slow), as any latch output does.
-  The placer pairs its series stacks finger by finger and places it in 40 sites (19.2 um x
-  5.04 um = 96.8 um^2, proven minimal in the row model; the public 3.3 V `dlhq_1` is
-  102.8 um^2). It is **not routed**. This session added Metal3 to the router and
-  measured how far that gets:
-  - The router can now use Metal3 (horizontal lines over the cell, reached by Via1 +
-    Metal2 pad + Via2 stacks; `metal3 = true` in a cell's spec; tests/test_route_metal3.py
-    signs off a Metal3-routed tuf_c3_1 with the kit's DRC and LVS). With Metal3 the latch's
-    40-site placement gives 9 nets, about 3,400 route options, 4,300 distinct shapes and
-    31,000 shape conflicts. z3 proved it unsatisfiable after 54 minutes; the same model
-    handed to OR-Tools CP-SAT (a one-off experiment, not in the flow) was proven infeasible
-    in 3 s. With Metal3 offered to the clock nets only, the nets {GATE, NCK, N1, N1b, N2,
-    N2b} cannot be routed together (every five of them can).
-  - A second placement, pairing n and p fingers by common gate before transmission gates
-    (a one-off change to the placer, not kept), has 8 split-gate columns instead of 12 and
-    42 sites; its routing problem is infeasible too (CP-SAT, 3 s).
-  - What is measured about the demand: in the 40-site placement, 12 of 19 columns have split
-    gates, so nothing crosses the channel at their x; counting for each band the nets whose
-    terminals in that band lie on both sides of x, the peak is 6 nets per band (at
-    x = 4.3-4.8 um: N2b, N1b, D, N2, NCK, GATE). A band has room for four Metal3 lines at
-    the 0.41 um pitch between the rail keep-out and the channel, and Metal2 lines between
-    them only where no other net's via stack is within 0.41 um in y. Which of the option
-    menu's limits (one line per band spanning all of the band's terminals; joins across
-    the channel only through the net's own poly or a straight strap) makes the problem
-    infeasible was not isolated.
-  - The router gives up on a placement after a deterministic z3 work limit
-    (`ROUTE_RLIMIT`), so an unroutable latch placement costs about 11 s, not an hour.
-  - The router now also joins two Metal3 lines by a vertical Metal2 jumper on the Metal2
-    track of one of the net's own gate pads (cells with `metal3 = true` only). For the
-    whole latch in one row that is still infeasible (CP-SAT, 7 s, on the 40-site placement).
-  - Split in two, each half routes. The DICE half (TG1, TG2 and the four DICE split
-    inverters, 16 T, `tests/cases/tuf_dice_half.cdl`) places in 17 sites and routes in
-    20 s with Metal3 and the jumpers, kit DRC 0 between taps and kit LVS match
-    (tests/test_route_metal3.py); without the jumpers its two clock nets alone cannot be
-    routed (their gate pads are in both rows and they have nothing else that crosses the
-    channel). The other half (TG3, the clock inverter, the N3 inverter and keeper, the
-    C-element: 22 T) routed in 23 sites on its third placement (a one-off run, not in the
-    tests).
-  - Next step, not started: a double-height latch made of these two halves (two rows
-    sharing the VDD rail; 23 sites x 10.08 um = 111 um^2, 1.08x the public 3.3 V dlhq_1),
-    which needs a stitch between the rows for the six nets the halves share (D, GATE, NCK,
-    N1b, N2b, N2), LEF/OpenROAD support for a two-row macro, and the sensitive-pair rule
-    checked across the two rows.
+  **In the library** since this release: 40 sites (19.2 um x 5.04 um = 96.8 um^2; 0.94x the
+  public 3.3 V `dlhq_1`, 3.14x the kit's thin-oxide `sg13g2_dlhq_1`), kit DRC 0 between taps
+  and in the abutment array, kit LVS match against the hand CDL, own deck clean; every
+  sensitive pair's drain spacing is in reports/hardening.md (<N3, Q>: 6.16 um against 2.0).
+  How it is built (tufrad/compose.py, `parts` in cells/library.toml):
+  - In one row the whole latch cannot be routed on Metal1-Metal3 (measured in the previous
+    release: infeasible for two placements, with and without Metal2 jumpers). It is therefore
+    placed and routed as two parts side by side, each an ordinary row cell: the DICE part (TG1,
+    TG2, the four DICE split inverters; 17 sites) and the rest (clock inverter, TG3, N3
+    inverter and keeper, C-element; 23 sites). Each part's width is proven minimal by the
+    placer; the split itself is the spec's choice, so the whole width is not proven minimal.
+  - The six nets the parts share (D, GATE, NCK, N1b, N2, N2b) get, in each part, a point where
+    a Via3 may land: on the net's own Metal3 line if it has one, else a Via2 + Metal3 pad on
+    its Metal2 line, else a full Via1..Metal3 stack on its access point. The stack shapes are
+    part of the net's route options, so the router keeps every other net clear of them.
+  - z3 then joins each shared net by a Via3, a vertical Metal4 riser per point and one
+    horizontal Metal5 line. With Metal4 alone it is unsatisfiable (every shared net spans the
+    cell, so lines and risers cross); with risers on Metal4 and lines on Metal5 it is solved
+    in about 9 s.
+  - The router first checks feasibility on z3's QF_FD (SAT) engine, then asks the optimiser
+    for the cheapest routing; on the DICE part the optimiser reaches the work limit and the
+    feasible routing is used (`Routing.optimal` is False there). The QF_FD check settled the
+    DICE part's placements in 2.5 s (sat) / 3.8 s (unsat) where the optimiser ran past its
+    limit (about a minute) without an answer. The whole latch generates in about 75 s.
+  - Not done: the latch's Liberty (it is in `tufrad.char.PENDING`), its post-layout function
+    check on the extracted netlist, and upset sweeps on the extracted netlist (issue 6). The
+    block does not use it yet; note that its Metal4/Metal5 are OBS, and the block's Metal4
+    power stripes cannot cross it (issue 7 must move the stripes or keep them off the latch).
+  - DICE node pairs other than <N3, Q> are reported, not bound: <N1, N2> is 1.36 um apart,
+    under the 2.0 um design value; the placer is not asked to separate it.
 * The flip-flop and the spare-gate cell wait for the latch.

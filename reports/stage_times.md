@@ -35,3 +35,19 @@ Wall-clock span of each test module (stage) in one `make test` run with `-n 8` o
 | 2026-12-16 (Metal3 router) | all (pytest) | 0 | 188.8 |
 
 Fresh clone, `.ci/run` with venv creation: 81 s before characterization landed; 122 s with characterization, datasheets and the block; 174 s with the latch benches and upset sweeps (2026-12-16, 8 cores; 11.6 CPU-minutes, so about 6-7 min on 2 cores); 211 s with the Metal3 router tests (240 tests, 13.9 CPU-minutes: about 7-8 min on 2 cores).
+| 2026-12-16 (latch composed) | test_block | 0.0 | 207.0 |
+| 2026-12-16 (latch composed) | test_char | 0.0 | 324.2 |
+| 2026-12-16 (latch composed) | test_cdl | 0.0 | 207.2 |
+| 2026-12-16 (latch composed) | test_cells | 0.0 | 175.2 |
+| 2026-12-16 (latch composed) | test_checks | 204.7 | 0.0 |
+| 2026-12-16 (latch composed) | test_ci | 204.7 | 1.0 |
+| 2026-12-16 (latch composed) | test_compose | 204.8 | 12.0 |
+| 2026-12-16 (latch composed) | test_datasheet | 205.7 | 99.5 |
+| 2026-12-16 (latch composed) | test_hardening_deck | 207.6 | 97.2 |
+| 2026-12-16 (latch composed) | test_latch_function | 213.7 | 99.3 |
+| 2026-12-16 (latch composed) | test_place | 223.0 | 6.2 |
+| 2026-12-16 (latch composed) | test_route_metal3 | 227.7 | 85.6 |
+| 2026-12-16 (latch composed) | test_rules | 229.2 | 37.6 |
+| 2026-12-16 (latch composed) | test_seu | 229.3 | 196.3 |
+| 2026-12-16 (latch composed) | test_template | 305.8 | 18.5 |
+| 2026-12-16 (latch composed) | all (pytest) | 0 | 428.6 |
