@@ -19,12 +19,10 @@ import z3
 
 from . import draw
 from .cdl import Cell
-from .place import Placement, place
-from .route import Routing, Unroutable, route
+from .place import Placement
+from .route import Routing, _gap
 from .rules import RuleTable
 from .template import Template, ceil_grid
-
-MAX_TRIES = 50
 
 
 class ComposeError(Exception):
@@ -66,22 +64,6 @@ def split(cell: Cell, groups: list[list[str]]) -> tuple[list[Cell], list[str]]:
                           [p for p in cell.sensitive if set(p) & ns],
                           cell.path, [p for p in cell.separate if set(p) <= ns]))
     return parts, shared
-
-
-def _place_route(sub: Cell, shared: list[str], pins: set[str], tpl, rules,
-                 metal3: bool) -> tuple[Placement, Routing, int]:
-    exclude, last = [], None
-    for tries in range(1, MAX_TRIES + 1):
-        pl = place(sub, tpl, rules, exclude)
-        try:
-            rt = route(sub, pl, tpl, rules, metal3=metal3,
-                       stacked=frozenset(n for n in shared if n in sub.ports),
-                       pins=frozenset(p for p in sub.ports if p in pins))
-            return pl, rt, tries
-        except Unroutable as e:
-            exclude.append(pl.key)
-            last = e
-    raise ComposeError(f"{sub.path}: part {sub.name}: no routable placement in {MAX_TRIES} tries ({last})")
 
 
 def join_upper(points: dict[str, list[tuple[int, int]]], width: int, tpl: Template,
@@ -128,16 +110,11 @@ def join_upper(points: dict[str, list[tuple[int, int]]], width: int, tpl: Templa
     for n in opts:
         opt.add(z3.PbEq([(var[n, i], 1) for i in range(len(opts[n]))], 1))
     nets = sorted(opts)
-
-    def gap(a, b):
-        dx = max(0, max(a[0], b[0]) - min(a[2], b[2]))
-        dy = max(0, max(a[1], b[1]) - min(a[3], b[3]))
-        return (dx * dx + dy * dy) ** 0.5
     for ia, na in enumerate(nets):
         for nb in nets[ia + 1:]:
             for i, sa in enumerate(opts[na]):
                 for j, sb in enumerate(opts[nb]):
-                    if any(la == lb and gap(a, b) < (vspace if la[0] == "V" else space)
+                    if any(la == lb and _gap(a, b) < (vspace if la[0] == "V" else space)
                            for la, a in sa for lb, b in sb):
                         opt.add(z3.Not(z3.And(var[na, i], var[nb, j])))
     opt.minimize(z3.Sum([z3.If(var[n, i], cost[n][i], 0) for n in opts for i in range(len(opts[n]))]))
@@ -151,10 +128,14 @@ def join_upper(points: dict[str, list[tuple[int, int]]], width: int, tpl: Templa
 
 def compose(ly: db.Layout, cell: Cell, spec: dict, tpl: Template, rules: RuleTable) -> tuple[db.Cell, list[Part]]:
     """Draw `cell` from its parts into `ly`; returns the flat cell and the parts."""
+    from .generate import place_and_route
     subs, shared = split(cell, spec["parts"])
     parts, x = [], 0
     for sub in subs:
-        pl, rt, tries = _place_route(sub, shared, set(cell.ports), tpl, rules, spec.get("metal3", False))
+        pl, rt, tries = place_and_route(
+            sub, tpl, rules, metal3=spec.get("metal3", False),
+            stacked=frozenset(n for n in shared if n in sub.ports),
+            pins=frozenset(p for p in sub.ports if p in cell.ports))
         parts.append(Part(sub, pl, rt, x, tries))
         x += pl.width_sites * tpl.site
     width = x
@@ -162,7 +143,10 @@ def compose(ly: db.Layout, cell: Cell, spec: dict, tpl: Template, rules: RuleTab
     for p in parts:
         for n, (px, py) in p.rt.stack.items():
             points.setdefault(n, []).append((px + p.x, py))
-    joins = join_upper(points, width, tpl, rules)
+    try:
+        joins = join_upper(points, width, tpl, rules)
+    except ComposeError as e:
+        raise ComposeError(f"{cell.path}: {e}") from None
     top = ly.create_cell(cell.name)
     for p in parts:
         c = draw.draw_logic(ly, p.cell, p.pl, p.rt, tpl, rules, pins=set(cell.ports))

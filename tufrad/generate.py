@@ -82,20 +82,25 @@ def generate(name: str, layout, cdl_path: Path | None = None, spec: dict | None 
                       sum(p.pl.bound_sites for p in parts),
                       time.monotonic() - t0, max(p.tries for p in parts),
                       sum(1 for d in cell.devices if d.kind in "np"))
+    pl, rt, tries = place_and_route(cell, tpl, rules, metal3=spec.get("metal3", False))
+    draw.draw_logic(layout, cell, pl, rt, tpl, rules)
+    status = pl.status if tries == 1 else f"{pl.status}-after-{tries - 1}-unroutable"
+    return Result(name, pl.width_sites, status, pl.bound_sites, time.monotonic() - t0, tries,
+                  sum(1 for d in cell.devices if d.kind in "np"))
+
+
+def place_and_route(cell, tpl, rules, **route_args):
+    """The placer's best placement the router can route: an unroutable one is excluded
+    and the placer asked again.  (placement, routing, tries)."""
     exclude, last_err = [], None
     for tries in range(1, MAX_TRIES + 1):
         pl = place(cell, tpl, rules, exclude)
         try:
-            rt = route(cell, pl, tpl, rules, metal3=spec.get("metal3", False))
+            return pl, route(cell, pl, tpl, rules, **route_args), tries
         except Unroutable as e:
             exclude.append(pl.key)
             last_err = e
-            continue
-        draw.draw_logic(layout, cell, pl, rt, tpl, rules)
-        status = pl.status if tries == 1 else f"{pl.status}-after-{tries - 1}-unroutable"
-        return Result(name, pl.width_sites, status, pl.bound_sites, time.monotonic() - t0, tries,
-                      sum(1 for d in cell.devices if d.kind in "np"))
-    raise GenerateError(f"{cell.path}: no routable placement in {MAX_TRIES} tries ({last_err})")
+    raise GenerateError(f"{cell.path}: {cell.name}: no routable placement in {MAX_TRIES} tries ({last_err})")
 
 
 def write_cell(name: str, out: Path) -> Result:

@@ -304,31 +304,27 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable, metal3: bo
                     return sl.x, y
         return None
 
+    def via_pad(shapes, layer, x, y, w, h):
+        """A via pad of half-size (w, h) centred on x, slid inward at a cell edge; when
+        the slide leaves less than an endcap (V2.c1, the Vn/Mn endcap) on a side in x,
+        the endcap is taken in y instead."""
+        x0 = min(max(x - w, edge[layer]), width - edge[layer] - 2 * w)
+        if min(x - v2_h - x0, x0 + 2 * w - x - v2_h) < r("V2.c1"):
+            h = max(h, v2_h + r("V2.c1"))
+        shapes.append((layer, (x0, y - h, x0 + 2 * w, y + h)))
+
     def land(shapes, x, y, layer):
-        """Metal1 landing and Via1 at (x, y); for Metal3 also a Metal2 pad and Via2 (the
-        pad slides inward at a cell edge)."""
+        """Metal1 landing and Via1 at (x, y); for Metal3 also a Metal2 pad and Via2."""
         shapes.append(("M1", (x - land_w, y - land_h, x + land_w, y + land_h)))
         shapes.append(("V1", (x - via_h, y - via_h, x + via_h, y + via_h)))
         if layer == "M3":
-            x0 = min(max(x - stack_w, edge["M2"]), width - edge["M2"] - 2 * stack_w)
-            shapes.append(("M2", (x0, y - endcap_h(x, x0, stack_w, stack_h), x0 + 2 * stack_w,
-                                  y + endcap_h(x, x0, stack_w, stack_h))))
+            via_pad(shapes, "M2", x, y, stack_w, stack_h)
             shapes.append(("V2", (x - v2_h, y - v2_h, x + v2_h, y + v2_h)))
-
-    def endcap_h(x, x0, w, h):
-        """Half-height of a via pad slid inward at a cell edge: when the slide leaves
-        less than an endcap (V2.c1, the Vn/Mn endcap) on a side in x, the endcap is
-        taken in y instead."""
-        if min(x - v2_h - x0, x0 + 2 * w - x - v2_h) < r("V2.c1"):
-            return max(h, v2_h + r("V2.c1"))
-        return h
 
     def stack(shapes, x, y):
         """Via1 + Metal2 pad + Via2 + Metal3 pad on a port's access point (x, y)."""
         land(shapes, x, y, "M3")
-        x0 = min(max(x - pad3_w, edge["M3"]), width - edge["M3"] - 2 * pad3_w)
-        h = endcap_h(x, x0, pad3_w, pad3_h)
-        shapes.append(("M3", (x0, y - h, x0 + 2 * pad3_w, y + h)))
+        via_pad(shapes, "M3", x, y, pad3_w, pad3_h)
 
     def stack_point(o: Option, terms, tp):
         """The Via3 point of a stacked net's option, adding what it needs (see route)."""
@@ -347,10 +343,8 @@ def route(cell: Cell, pl: Placement, tpl: Template, rules: RuleTable, metal3: bo
             return c
         c = on("M2", "V1")
         if c:
-            x0 = min(max(c[0] - pad3_w, edge["M3"]), width - edge["M3"] - 2 * pad3_w)
-            h = endcap_h(c[0], x0, pad3_w, pad3_h)
             o.shapes.append(("V2", (c[0] - v2_h, c[1] - v2_h, c[0] + v2_h, c[1] + v2_h)))
-            o.shapes.append(("M3", (x0, c[1] - h, x0 + 2 * pad3_w, c[1] + h)))
+            via_pad(o.shapes, "M3", c[0], c[1], pad3_w, pad3_h)
             return c
         c = o.access or access(o.shapes, terms, tp, o.pad_track)
         if c:
