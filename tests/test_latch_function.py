@@ -20,7 +20,7 @@ from tufrad.latchsim import damaged, function_problems, read_cdl, read_kit
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 CORNERS = list(spice.CORNERS)
-REAL = {"tuf_dlhr_1": "swap_d_gate", "tuf_c3_1": "c3_no_c"}
+REAL = {"tuf_dlhr_1": "swap_d_gate", "tuf_dfhr_1": "swap_d_clk", "tuf_c3_1": "c3_no_c"}
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -12,6 +12,8 @@ Via3, a vertical Metal4 riser and a Via4 (join_upper).
 """
 from __future__ import annotations
 
+import os
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -126,16 +128,24 @@ def join_upper(points: dict[str, list[tuple[int, int]]], width: int, tpl: Templa
             for n in nets}
 
 
+def _part(args):
+    from .generate import place_and_route
+    sub, tpl, rules, metal3, stacked, pins = args
+    return place_and_route(sub, tpl, rules, metal3=metal3, stacked=stacked, pins=pins)
+
+
 def compose(ly: db.Layout, cell: Cell, spec: dict, tpl: Template, rules: RuleTable) -> tuple[db.Cell, list[Part]]:
     """Draw `cell` from its parts into `ly`; returns the flat cell and the parts."""
-    from .generate import place_and_route
     subs, shared = split(cell, spec["parts"])
+    jobs = [(sub, tpl, rules, spec.get("metal3", False),
+             frozenset(n for n in shared if n in sub.ports),
+             frozenset(p for p in sub.ports if p in cell.ports)) for sub in subs]
+    # the parts are independent until the join: one process each (the flip-flop's four
+    # parts take ~200 s one after another, which would be the build's critical path)
+    with ProcessPoolExecutor(min(len(jobs), os.cpu_count() or 1)) as ex:
+        done = list(ex.map(_part, jobs))
     parts, x = [], 0
-    for sub in subs:
-        pl, rt, tries = place_and_route(
-            sub, tpl, rules, metal3=spec.get("metal3", False),
-            stacked=frozenset(n for n in shared if n in sub.ports),
-            pins=frozenset(p for p in sub.ports if p in cell.ports))
+    for sub, (pl, rt, tries) in zip(subs, done):
         parts.append(Part(sub, pl, rt, x, tries))
         x += pl.width_sites * tpl.site
     width = x

@@ -114,6 +114,7 @@ def damaged(src: Path, out: Path, kind: str) -> Path:
     """A damaged copy of a real CDL, written to `out` (the tests' planted faults).
 
     swap_d_gate:  every device net D <-> GATE (pins swapped inside the cell)
+    swap_d_clk:   the same for a flip-flop's D and CLK
     c3_no_c:      tuf_c3_1's nmos of input C (MN0) gated by VDD: the C stage ignores C
                   when pulling x low, so mixed inputs no longer hold
     dice_cut:     tuf_dlhr_1's MND1 (N1b's pull-down) gate cut from N2 and tied to N1:
@@ -132,8 +133,9 @@ def damaged(src: Path, out: Path, kind: str) -> Path:
         if hit != 1:
             raise SimError(f"{src}: damage {kind}: device {dev} not found once")
 
-    if kind == "swap_d_gate":
-        sw = {"D": "GATE", "GATE": "D"}
+    if kind in ("swap_d_gate", "swap_d_clk"):
+        clk = "GATE" if kind == "swap_d_gate" else "CLK"
+        sw = {"D": clk, clk: "D"}
         for i, ln in enumerate(lines):
             toks = ln.split()
             if toks and toks[0][:1] in "MX":
@@ -175,8 +177,26 @@ _C3 = [("000", 0), ("100", 0), ("110", 0), ("111", 1), ("011", 1), ("001", 1), (
 C3_STEPS = [({"A": int(v[0]), "B": int(v[1]), "C": int(v[2])}, y,
              "agree" if v in ("000", "111") else "differ: hold") for v, y in _C3]
 
+# D changes only while CLK stays put (no step moves both): each capture meets setup/hold
+FF_STEPS = [  # D, CLK -> Q (rising-edge capture)
+    ({"D": 0, "CLK": 0}, None, "start (Q unknown)"),
+    ({"D": 0, "CLK": 1}, 0, "capture 0"),
+    ({"D": 1, "CLK": 1}, 0, "hold, D changes while CLK is high"),
+    ({"D": 1, "CLK": 0}, 0, "hold, CLK falls (master loads 1)"),
+    ({"D": 0, "CLK": 0}, 0, "hold, D changes while CLK is low"),
+    ({"D": 1, "CLK": 0}, 0, "hold, D changes while CLK is low"),
+    ({"D": 1, "CLK": 1}, 1, "capture 1"),
+    ({"D": 0, "CLK": 1}, 1, "hold, D changes while CLK is high"),
+    ({"D": 0, "CLK": 0}, 1, "hold, CLK falls (master loads 0)"),
+    ({"D": 1, "CLK": 0}, 1, "hold, D changes while CLK is low"),
+    ({"D": 0, "CLK": 0}, 1, "hold, D changes while CLK is low"),
+    ({"D": 0, "CLK": 1}, 0, "capture 0"),
+    ({"D": 1, "CLK": 1}, 0, "hold, D changes while CLK is high"),
+]
+
 BENCHES = {  # cell -> (steps, output)
     "tuf_dlhr_1": (LATCH_STEPS, "Q"),
+    "tuf_dfhr_1": (FF_STEPS, "Q"),
     "tuf_c3_1": (C3_STEPS, "Y"),
     "ref_dlh_hv": (LATCH_STEPS, "Q"),       # the upset sweeps' references (tufrad/seu.py)
     "sg13g2_dlhq_1": (LATCH_STEPS, "Q"),
@@ -224,6 +244,8 @@ def function_problems(sub: Subckt, corner: str, work: Path, kit: bool = False) -
     V, probs = c.vdd, []
     for k, (vec, want, what) in enumerate(steps):
         vs = " ".join(f"{p}={v}" for p, v in vec.items())
+        if want is None:
+            continue
         got = spice.level(r[f"end{k}"], V)
         if got != str(want):
             probs.append(f"step {k + 1} ({what}, {vs}): {out}={got} ({r[f'end{k}']:.3f} V), want {want}")
