@@ -1059,13 +1059,13 @@ MACRO tuf_dlhr_1
       RECT 8.365 1.065 8.565 1.79 ;
       RECT 2.54 1.205 2.74 1.93 ;
       RECT 7.755 1.395 7.955 2.735 ;
-      RECT 10.7 1.53 10.9 2.255 ;
-      RECT 3.5 1.74 3.7 2.465 ;
+      RECT 10.7 1.525 10.9 2.25 ;
+      RECT 3.5 1.735 3.7 2.46 ;
       RECT 14.54 2.27 14.74 2.995 ;
       RECT 15.5 2.515 15.7 3.24 ;
-      RECT 18.86 2.525 19.06 4.285 ;
+      RECT 18.86 2.525 19.06 3.985 ;
       RECT 0.205 2.72 0.405 3.445 ;
-      RECT 3.98 3.865 4.18 4.59 ;
+      RECT 3.98 3.695 4.18 4.455 ;
     LAYER Metal5 ;
       RECT 3.02 0.985 3.22 1.03 ;
       RECT 9.74 0.985 9.94 1.275 ;
@@ -1077,11 +1077,11 @@ MACRO tuf_dlhr_1
       RECT 2.495 1.49 8.365 1.69 ;
       RECT 8.565 1.49 8.61 1.69 ;
       RECT 2.54 1.69 2.74 1.735 ;
-      RECT 3.5 1.955 3.7 2 ;
-      RECT 10.7 1.955 10.9 2.245 ;
-      RECT 3.455 2 10.7 2.2 ;
-      RECT 10.9 2 10.945 2.2 ;
-      RECT 3.5 2.2 3.7 2.245 ;
+      RECT 3.5 1.945 3.7 1.99 ;
+      RECT 10.7 1.945 10.9 2.235 ;
+      RECT 3.455 1.99 10.7 2.19 ;
+      RECT 10.9 1.99 10.945 2.19 ;
+      RECT 3.5 2.19 3.7 2.235 ;
       RECT 7.755 2.445 7.955 2.49 ;
       RECT 14.54 2.445 14.74 2.735 ;
       RECT 7.71 2.49 14.54 2.69 ;
@@ -1092,12 +1092,512 @@ MACRO tuf_dlhr_1
       RECT 0.16 2.98 15.5 3.18 ;
       RECT 15.7 2.98 15.745 3.18 ;
       RECT 0.205 3.18 0.405 3.225 ;
-      RECT 3.98 3.995 4.18 4.04 ;
-      RECT 18.86 3.995 19.06 4.285 ;
-      RECT 3.935 4.04 18.86 4.24 ;
-      RECT 19.06 4.04 19.095 4.24 ;
-      RECT 3.98 4.24 4.18 4.285 ;
+      RECT 3.98 3.695 4.18 3.74 ;
+      RECT 18.86 3.695 19.06 3.985 ;
+      RECT 3.935 3.74 18.86 3.94 ;
+      RECT 19.06 3.74 19.095 3.94 ;
+      RECT 3.98 3.94 4.18 3.985 ;
   END
 END tuf_dlhr_1
+
+MACRO tuf_dfhr_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tuf_dfhr_1 0 0 ;
+  SIZE 19.2 BY 10.08 ;
+  SYMMETRY X Y ;
+  SITE TufradHvSite ;
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.975 0.965 4.185 1.255 ;
+        RECT 18.815 0.965 18.975 4.395 ;
+        RECT 4 1.255 4.16 4.165 ;
+        RECT 18.975 2.525 19.065 2.815 ;
+        RECT 19.065 2.565 19.105 2.775 ;
+        RECT 3.975 4.165 4.185 4.455 ;
+    END
+  END D
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 7.6550 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.45 2.52 3.75 2.82 ;
+        RECT 10.65 2.52 10.95 2.82 ;
+        RECT 3.52 2.82 3.68 3.345 ;
+        RECT 10.72 2.82 10.88 3.215 ;
+        RECT 10.695 3.215 10.905 3.505 ;
+        RECT 3.495 3.345 3.705 3.635 ;
+        RECT 2.535 6.445 2.745 6.735 ;
+        RECT 15.495 6.575 15.705 6.865 ;
+        RECT 2.56 6.735 2.72 7.26 ;
+        RECT 15.52 6.865 15.68 7.26 ;
+        RECT 2.49 7.26 2.79 7.56 ;
+        RECT 15.45 7.26 15.75 7.56 ;
+    END
+  END CLK
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 13.575 5.735 13.785 6.025 ;
+        RECT 13.6 6.025 13.76 7.26 ;
+        RECT 13.53 7.26 13.83 7.56 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.12 2.955 1.28 4.8 ;
+        RECT 6.88 2.955 7.04 4.8 ;
+        RECT 9.28 2.955 9.44 4.8 ;
+        RECT 14.08 2.955 14.24 4.8 ;
+        RECT 0 4.8 19.2 5.28 ;
+        RECT 1.12 5.28 1.28 7.125 ;
+        RECT 6.88 5.28 7.04 7.125 ;
+        RECT 13.12 5.28 13.28 7.125 ;
+        RECT 17.855 5.28 18.015 7.125 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.24 19.2 0.24 ;
+        RECT 1.12 0.24 1.28 1.665 ;
+        RECT 6.88 0.24 7.04 1.665 ;
+        RECT 9.28 0.24 9.44 1.665 ;
+        RECT 14.08 0.24 14.24 1.665 ;
+        RECT 1.12 8.415 1.28 9.84 ;
+        RECT 6.88 8.415 7.04 9.84 ;
+        RECT 13.12 8.415 13.28 9.84 ;
+        RECT 17.855 8.415 18.015 9.84 ;
+        RECT 0 9.84 19.2 10.32 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.2 0.575 0.41 0.865 ;
+      RECT 1.575 0.575 1.785 0.865 ;
+      RECT 3.015 0.575 3.225 0.865 ;
+      RECT 7.335 0.575 7.545 0.865 ;
+      RECT 8.36 0.695 8.57 0.985 ;
+      RECT 10.695 0.695 10.905 0.985 ;
+      RECT 18.375 0.695 18.585 0.985 ;
+      RECT 0.225 0.865 0.385 1.665 ;
+      RECT 1.6 0.865 1.76 1.8 ;
+      RECT 3.04 0.865 3.2 4.165 ;
+      RECT 7.36 0.865 7.52 1.8 ;
+      RECT 4.96 0.965 5.12 4.165 ;
+      RECT 7.775 0.965 7.935 1.115 ;
+      RECT 17.92 0.965 18.08 3.635 ;
+      RECT 0.615 0.985 0.825 1.275 ;
+      RECT 4.935 0.985 4.96 1.275 ;
+      RECT 5.12 0.985 5.145 1.275 ;
+      RECT 8.385 0.985 8.545 4.055 ;
+      RECT 10.72 0.985 10.88 1.8 ;
+      RECT 18.4 0.985 18.56 1.8 ;
+      RECT 6.375 1.115 6.585 1.405 ;
+      RECT 7.75 1.115 7.96 1.405 ;
+      RECT 0.64 1.275 0.8 1.8 ;
+      RECT 3.495 1.395 3.705 1.8 ;
+      RECT 4.455 1.395 4.665 1.8 ;
+      RECT 6.4 1.405 6.56 1.8 ;
+      RECT 7.775 1.405 7.935 3.755 ;
+      RECT 11.2 1.405 11.36 1.535 ;
+      RECT 11.175 1.535 11.385 1.825 ;
+      RECT 16.455 1.535 16.665 1.8 ;
+      RECT 0.57 1.8 0.87 2.1 ;
+      RECT 1.53 1.8 1.83 2.1 ;
+      RECT 2.49 1.8 2.79 2.1 ;
+      RECT 3.45 1.8 3.75 2.1 ;
+      RECT 4.41 1.8 4.71 2.1 ;
+      RECT 5.37 1.8 5.67 2.1 ;
+      RECT 6.33 1.8 6.63 2.1 ;
+      RECT 7.29 1.8 7.59 2.1 ;
+      RECT 8.73 1.8 9.03 2.1 ;
+      RECT 10.65 1.8 10.95 2.1 ;
+      RECT 11.61 1.8 11.91 2.1 ;
+      RECT 16.41 1.8 16.71 2.1 ;
+      RECT 17.37 1.8 17.67 2.1 ;
+      RECT 18.33 1.8 18.63 2.1 ;
+      RECT 11.2 1.825 11.36 3.215 ;
+      RECT 2.535 2.1 2.745 2.245 ;
+      RECT 5.415 2.1 5.625 2.245 ;
+      RECT 8.775 2.1 8.985 2.245 ;
+      RECT 11.655 2.1 11.865 2.245 ;
+      RECT 17.415 2.1 17.625 2.245 ;
+      RECT 9.735 2.375 9.945 2.52 ;
+      RECT 12.615 2.375 12.825 2.52 ;
+      RECT 0.57 2.52 0.87 2.82 ;
+      RECT 1.53 2.52 1.83 2.82 ;
+      RECT 2.49 2.52 2.79 2.82 ;
+      RECT 4.41 2.52 4.71 2.82 ;
+      RECT 5.37 2.52 5.67 2.82 ;
+      RECT 6.33 2.52 6.63 2.82 ;
+      RECT 7.29 2.52 7.59 2.82 ;
+      RECT 8.73 2.52 9.03 2.82 ;
+      RECT 9.69 2.52 9.99 2.82 ;
+      RECT 11.61 2.52 11.91 2.82 ;
+      RECT 12.57 2.52 12.87 2.82 ;
+      RECT 13.53 2.52 13.83 2.82 ;
+      RECT 14.49 2.52 14.79 2.82 ;
+      RECT 15.45 2.52 15.75 2.82 ;
+      RECT 17.37 2.52 17.67 2.82 ;
+      RECT 18.33 2.52 18.63 2.82 ;
+      RECT 0.64 2.82 0.8 4.165 ;
+      RECT 1.6 2.82 1.76 3.755 ;
+      RECT 4.48 2.82 4.64 3.345 ;
+      RECT 6.375 2.82 6.585 3.225 ;
+      RECT 7.36 2.82 7.52 4.165 ;
+      RECT 8.8 2.82 8.96 3.215 ;
+      RECT 11.68 2.82 11.84 4.055 ;
+      RECT 13.6 2.82 13.76 3.635 ;
+      RECT 17.44 2.82 17.6 4.055 ;
+      RECT 18.4 2.82 18.56 3.215 ;
+      RECT 0.2 2.935 0.41 3.225 ;
+      RECT 8.775 3.215 8.985 3.505 ;
+      RECT 18.375 3.215 18.585 3.505 ;
+      RECT 0.225 3.225 0.385 4.395 ;
+      RECT 4.455 3.345 4.665 3.635 ;
+      RECT 13.575 3.635 13.785 3.925 ;
+      RECT 17.895 3.635 18.105 3.925 ;
+      RECT 1.575 3.755 1.785 4.045 ;
+      RECT 7.75 3.755 7.96 4.045 ;
+      RECT 17.92 3.925 18.08 4.395 ;
+      RECT 7.775 4.045 7.935 4.395 ;
+      RECT 8.36 4.055 8.57 4.345 ;
+      RECT 11.655 4.055 11.865 4.345 ;
+      RECT 17.415 4.055 17.625 4.345 ;
+      RECT 0.615 4.165 0.825 4.455 ;
+      RECT 3.015 4.165 3.225 4.455 ;
+      RECT 4.935 4.165 5.145 4.455 ;
+      RECT 7.335 4.165 7.545 4.455 ;
+      RECT 8.385 4.345 8.545 4.395 ;
+      RECT 0.615 5.625 0.825 5.915 ;
+      RECT 3.015 5.625 3.225 5.915 ;
+      RECT 3.975 5.625 4.185 5.915 ;
+      RECT 4.935 5.625 5.145 5.915 ;
+      RECT 7.335 5.625 7.545 5.915 ;
+      RECT 0.225 5.685 0.385 6.035 ;
+      RECT 7.775 5.685 7.935 6.855 ;
+      RECT 8.385 5.685 8.545 6.575 ;
+      RECT 9.28 5.685 9.44 5.735 ;
+      RECT 9.255 5.735 9.465 6.025 ;
+      RECT 14.535 5.735 14.745 6.025 ;
+      RECT 17.415 5.735 17.625 6.025 ;
+      RECT 0.64 5.915 0.8 7.26 ;
+      RECT 3.04 5.915 3.2 9.215 ;
+      RECT 4 5.915 4.16 8.675 ;
+      RECT 4.96 5.915 5.12 8.805 ;
+      RECT 7.36 5.915 7.52 7.26 ;
+      RECT 9.28 6.025 9.44 9.115 ;
+      RECT 14.56 6.025 14.72 7.26 ;
+      RECT 17.44 6.025 17.6 7.26 ;
+      RECT 0.2 6.035 0.41 6.325 ;
+      RECT 6.375 6.035 6.585 6.325 ;
+      RECT 10.695 6.155 10.905 6.445 ;
+      RECT 15.975 6.155 16.185 6.445 ;
+      RECT 0.225 6.325 0.385 9.215 ;
+      RECT 6.4 6.325 6.56 7.26 ;
+      RECT 5.415 6.445 5.625 6.735 ;
+      RECT 10.72 6.445 10.88 7.26 ;
+      RECT 16 6.445 16.16 8.675 ;
+      RECT 8.36 6.575 8.57 6.865 ;
+      RECT 9.735 6.575 9.945 6.865 ;
+      RECT 5.44 6.735 5.6 7.26 ;
+      RECT 1.575 6.855 1.785 7.26 ;
+      RECT 7.75 6.855 7.96 7.145 ;
+      RECT 8.385 6.865 8.545 9.115 ;
+      RECT 9.76 6.865 9.92 7.26 ;
+      RECT 0.57 7.26 0.87 7.56 ;
+      RECT 1.53 7.26 1.83 7.56 ;
+      RECT 3.45 7.26 3.75 7.56 ;
+      RECT 4.41 7.26 4.71 7.56 ;
+      RECT 5.37 7.26 5.67 7.56 ;
+      RECT 6.33 7.26 6.63 7.56 ;
+      RECT 7.29 7.26 7.59 7.56 ;
+      RECT 8.73 7.26 9.03 7.56 ;
+      RECT 9.69 7.26 9.99 7.56 ;
+      RECT 10.65 7.26 10.95 7.56 ;
+      RECT 14.49 7.26 14.79 7.56 ;
+      RECT 16.41 7.26 16.71 7.56 ;
+      RECT 17.37 7.26 17.67 7.56 ;
+      RECT 3.495 7.835 3.705 7.98 ;
+      RECT 4.455 7.835 4.665 7.98 ;
+      RECT 0.57 7.98 0.87 8.28 ;
+      RECT 1.53 7.98 1.83 8.28 ;
+      RECT 2.49 7.98 2.79 8.28 ;
+      RECT 3.45 7.98 3.75 8.28 ;
+      RECT 4.41 7.98 4.71 8.28 ;
+      RECT 5.37 7.98 5.67 8.28 ;
+      RECT 6.33 7.98 6.63 8.28 ;
+      RECT 7.29 7.98 7.59 8.28 ;
+      RECT 8.73 7.98 9.03 8.28 ;
+      RECT 9.69 7.98 9.99 8.28 ;
+      RECT 11.61 7.98 11.91 8.28 ;
+      RECT 12.57 7.98 12.87 8.28 ;
+      RECT 15.45 7.98 15.75 8.28 ;
+      RECT 16.41 7.98 16.71 8.28 ;
+      RECT 0.64 8.28 0.8 8.805 ;
+      RECT 1.6 8.28 1.76 9.215 ;
+      RECT 2.535 8.28 2.745 8.685 ;
+      RECT 5.415 8.28 5.625 8.685 ;
+      RECT 6.4 8.28 6.56 8.805 ;
+      RECT 7.36 8.28 7.52 9.215 ;
+      RECT 8.775 8.28 8.985 8.685 ;
+      RECT 9.76 8.28 9.92 9.095 ;
+      RECT 15.52 8.28 15.68 9.095 ;
+      RECT 16.455 8.28 16.665 8.685 ;
+      RECT 7.775 8.415 7.935 8.805 ;
+      RECT 3.975 8.675 4.185 8.965 ;
+      RECT 0.615 8.805 0.825 9.095 ;
+      RECT 4.935 8.805 5.145 9.095 ;
+      RECT 6.375 8.805 6.585 9.095 ;
+      RECT 7.75 8.805 7.96 9.095 ;
+      RECT 4 8.965 4.16 9.115 ;
+      RECT 4.96 9.095 5.12 9.115 ;
+      RECT 7.775 9.095 7.935 9.115 ;
+      RECT 9.735 9.095 9.945 9.385 ;
+      RECT 15.495 9.095 15.705 9.385 ;
+      RECT 0.2 9.215 0.41 9.505 ;
+      RECT 1.575 9.215 1.785 9.505 ;
+      RECT 3.015 9.215 3.225 9.505 ;
+      RECT 7.335 9.215 7.545 9.505 ;
+    LAYER Metal2 ;
+      RECT 1.58 0.575 1.78 3.225 ;
+      RECT 0.105 0.62 0.825 0.82 ;
+      RECT 1.32 0.62 1.58 0.82 ;
+      RECT 1.78 0.62 2.04 0.82 ;
+      RECT 2.76 0.62 3.48 0.82 ;
+      RECT 7.08 0.62 7.8 0.82 ;
+      RECT 8.32 0.74 18.625 0.94 ;
+      RECT 0.36 1.03 1.08 1.23 ;
+      RECT 4.68 1.03 5.4 1.23 ;
+      RECT 6.335 1.16 8 1.36 ;
+      RECT 3.5 1.395 3.7 2.815 ;
+      RECT 3.24 1.44 3.5 1.64 ;
+      RECT 3.7 1.44 3.96 1.64 ;
+      RECT 4.2 1.44 4.92 1.64 ;
+      RECT 11.135 1.58 16.705 1.78 ;
+      RECT 4.46 1.955 4.66 3.39 ;
+      RECT 2.28 2 3 2.2 ;
+      RECT 5.16 2 5.88 2.2 ;
+      RECT 8.735 2 17.665 2.2 ;
+      RECT 9.695 2.42 12.865 2.62 ;
+      RECT 18.375 2.525 19.095 2.815 ;
+      RECT 2.28 2.57 3 2.77 ;
+      RECT 5.16 2.57 5.88 2.77 ;
+      RECT 14.28 2.57 15 2.77 ;
+      RECT 15.24 2.57 15.96 2.77 ;
+      RECT 0.105 2.98 0.825 3.18 ;
+      RECT 6.12 2.98 6.84 3.18 ;
+      RECT 8.735 3.26 18.625 3.46 ;
+      RECT 3.24 3.39 3.96 3.59 ;
+      RECT 4.2 3.39 4.92 3.59 ;
+      RECT 4.46 3.59 4.66 3.635 ;
+      RECT 13.535 3.68 18.145 3.88 ;
+      RECT 1.32 3.8 2.04 4 ;
+      RECT 7.335 3.8 8.055 4 ;
+      RECT 8.32 4.1 17.665 4.3 ;
+      RECT 0.36 4.21 1.08 4.41 ;
+      RECT 2.76 4.21 3.48 4.41 ;
+      RECT 3.72 4.21 4.44 4.41 ;
+      RECT 4.68 4.21 5.4 4.41 ;
+      RECT 7.08 4.21 7.8 4.41 ;
+      RECT 0.36 5.67 1.08 5.87 ;
+      RECT 2.76 5.67 3.48 5.87 ;
+      RECT 3.72 5.67 4.44 5.87 ;
+      RECT 4.68 5.67 5.4 5.87 ;
+      RECT 7.08 5.67 7.8 5.87 ;
+      RECT 9.215 5.78 13.825 5.98 ;
+      RECT 14.495 5.78 17.665 5.98 ;
+      RECT 0.105 6.08 0.825 6.28 ;
+      RECT 6.12 6.08 6.84 6.28 ;
+      RECT 10.655 6.2 16.225 6.4 ;
+      RECT 5.42 6.445 5.62 8.125 ;
+      RECT 2.28 6.49 3 6.69 ;
+      RECT 5.16 6.49 5.42 6.69 ;
+      RECT 5.62 6.49 5.88 6.69 ;
+      RECT 9.74 6.575 9.94 8.685 ;
+      RECT 8.265 6.62 8.985 6.82 ;
+      RECT 9.48 6.62 9.74 6.82 ;
+      RECT 9.94 6.62 10.2 6.82 ;
+      RECT 15.24 6.62 15.96 6.82 ;
+      RECT 6.38 6.855 6.58 8.85 ;
+      RECT 1.32 6.9 2.04 7.1 ;
+      RECT 7.335 6.9 8.055 7.1 ;
+      RECT 2.54 7.265 2.74 8.44 ;
+      RECT 15.5 7.265 15.7 9.14 ;
+      RECT 3.24 7.31 3.96 7.51 ;
+      RECT 4.2 7.31 4.92 7.51 ;
+      RECT 8.52 7.31 9.24 7.51 ;
+      RECT 16.2 7.31 16.92 7.51 ;
+      RECT 3.24 7.88 3.96 8.08 ;
+      RECT 4.2 7.88 4.92 8.08 ;
+      RECT 11.4 8.03 12.12 8.23 ;
+      RECT 12.36 8.03 13.08 8.23 ;
+      RECT 2.28 8.44 3 8.64 ;
+      RECT 5.16 8.44 5.88 8.64 ;
+      RECT 8.52 8.44 9.24 8.64 ;
+      RECT 16.2 8.44 16.92 8.64 ;
+      RECT 2.54 8.64 2.74 8.685 ;
+      RECT 3.72 8.72 4.44 8.92 ;
+      RECT 0.36 8.85 1.08 9.05 ;
+      RECT 4.68 8.85 5.4 9.05 ;
+      RECT 6.12 8.85 6.84 9.05 ;
+      RECT 7.335 8.85 8.055 9.05 ;
+      RECT 6.38 9.05 6.58 9.095 ;
+      RECT 9.48 9.14 10.2 9.34 ;
+      RECT 15.24 9.14 15.96 9.34 ;
+      RECT 0.105 9.26 0.825 9.46 ;
+      RECT 1.32 9.26 2.04 9.46 ;
+      RECT 2.76 9.26 3.48 9.46 ;
+      RECT 7.08 9.26 7.8 9.46 ;
+      RECT 15.5 9.34 15.7 9.385 ;
+    LAYER Metal3 ;
+      RECT 0.16 0.62 1.825 0.82 ;
+      RECT 2.975 0.62 7.585 0.82 ;
+      RECT 8.265 0.74 8.985 0.94 ;
+      RECT 0.575 1.03 5.185 1.23 ;
+      RECT 3.455 1.44 4.705 1.64 ;
+      RECT 2.495 2 5.665 2.2 ;
+      RECT 11.4 2 12.12 2.2 ;
+      RECT 9.48 2.42 10.2 2.62 ;
+      RECT 18.375 2.525 19.095 2.815 ;
+      RECT 2.495 2.57 5.665 2.77 ;
+      RECT 14.28 2.57 15 2.77 ;
+      RECT 15.24 2.57 15.96 2.77 ;
+      RECT 0.16 2.98 6.625 3.18 ;
+      RECT 3.455 3.39 4.705 3.59 ;
+      RECT 17.64 3.68 18.36 3.88 ;
+      RECT 1.535 3.8 8 4 ;
+      RECT 0.575 4.21 3.265 4.41 ;
+      RECT 3.72 4.21 4.44 4.41 ;
+      RECT 4.895 4.21 7.585 4.41 ;
+      RECT 0.575 5.67 3.265 5.87 ;
+      RECT 3.72 5.67 4.44 5.87 ;
+      RECT 4.895 5.67 7.585 5.87 ;
+      RECT 17.16 5.78 17.88 5.98 ;
+      RECT 0.16 6.08 6.625 6.28 ;
+      RECT 2.495 6.49 5.665 6.69 ;
+      RECT 8.265 6.62 8.985 6.82 ;
+      RECT 9.695 6.62 15.745 6.82 ;
+      RECT 1.535 6.9 8 7.1 ;
+      RECT 2.495 7.31 4.705 7.51 ;
+      RECT 8.735 7.31 16.705 7.51 ;
+      RECT 3.455 7.88 5.665 8.08 ;
+      RECT 11.4 8.03 12.12 8.23 ;
+      RECT 12.36 8.03 13.08 8.23 ;
+      RECT 2.495 8.44 5.665 8.64 ;
+      RECT 8.735 8.44 16.705 8.64 ;
+      RECT 0.575 8.85 5.185 9.05 ;
+      RECT 6.335 8.85 8 9.05 ;
+      RECT 9.695 9.14 15.745 9.34 ;
+      RECT 0.16 9.26 1.825 9.46 ;
+      RECT 2.975 9.26 7.585 9.46 ;
+    LAYER Metal4 ;
+      RECT 0.205 0.37 0.405 1.095 ;
+      RECT 3.02 0.575 3.22 1.885 ;
+      RECT 15.5 0.595 15.7 2.815 ;
+      RECT 8.365 0.695 8.565 4.185 ;
+      RECT 4.94 0.985 5.14 6.285 ;
+      RECT 3.5 1.395 3.7 4.185 ;
+      RECT 9.74 1.595 9.94 2.665 ;
+      RECT 2.54 1.955 2.74 7.635 ;
+      RECT 11.66 1.955 11.86 7.635 ;
+      RECT 14.54 2.345 14.74 3.07 ;
+      RECT 18.86 2.525 19.06 3.435 ;
+      RECT 7.755 2.595 7.955 4.045 ;
+      RECT 3.98 3.145 4.18 4.455 ;
+      RECT 17.9 3.635 18.1 4.985 ;
+      RECT 5.42 3.895 5.62 8.685 ;
+      RECT 15.5 3.895 15.7 9.385 ;
+      RECT 3.98 4.695 4.18 5.915 ;
+      RECT 17.42 5.735 17.62 6.935 ;
+      RECT 8.365 5.995 8.565 6.865 ;
+      RECT 4.94 6.645 5.14 9.095 ;
+      RECT 4.46 7.345 4.66 8.125 ;
+      RECT 16.46 7.345 16.66 8.685 ;
+      RECT 12.62 7.775 12.82 8.5 ;
+      RECT 11.66 7.985 11.86 9.035 ;
+      RECT 0.205 7.995 0.405 9.505 ;
+      RECT 7.755 8.56 7.955 9.285 ;
+    LAYER Metal5 ;
+      RECT 0.205 0.595 0.405 0.64 ;
+      RECT 15.5 0.595 15.7 0.885 ;
+      RECT 0.16 0.64 15.5 0.84 ;
+      RECT 15.7 0.64 15.745 0.84 ;
+      RECT 0.205 0.84 0.405 0.885 ;
+      RECT 3.02 1.595 3.22 1.64 ;
+      RECT 9.74 1.595 9.94 1.885 ;
+      RECT 2.975 1.64 9.74 1.84 ;
+      RECT 9.94 1.64 9.985 1.84 ;
+      RECT 3.02 1.84 3.22 1.885 ;
+      RECT 7.755 2.595 7.955 2.64 ;
+      RECT 14.54 2.595 14.74 2.885 ;
+      RECT 7.71 2.64 14.54 2.84 ;
+      RECT 14.74 2.64 14.785 2.84 ;
+      RECT 7.755 2.84 7.955 2.885 ;
+      RECT 3.98 3.145 4.18 3.19 ;
+      RECT 18.86 3.145 19.06 3.435 ;
+      RECT 3.935 3.19 18.86 3.39 ;
+      RECT 19.06 3.19 19.095 3.39 ;
+      RECT 3.98 3.39 4.18 3.435 ;
+      RECT 3.5 3.895 3.7 3.94 ;
+      RECT 5.42 3.895 5.62 3.94 ;
+      RECT 8.365 3.895 8.565 3.94 ;
+      RECT 15.5 3.895 15.7 4.185 ;
+      RECT 3.455 3.94 15.5 4.14 ;
+      RECT 15.7 3.94 15.745 4.14 ;
+      RECT 3.5 4.14 3.7 4.185 ;
+      RECT 5.42 4.14 5.62 4.185 ;
+      RECT 8.365 4.14 8.565 4.185 ;
+      RECT 3.98 4.695 4.18 4.74 ;
+      RECT 17.9 4.695 18.1 4.985 ;
+      RECT 3.935 4.74 17.9 4.94 ;
+      RECT 18.1 4.74 18.145 4.94 ;
+      RECT 3.98 4.94 4.18 4.985 ;
+      RECT 4.94 5.995 5.14 6.04 ;
+      RECT 8.365 5.995 8.565 6.285 ;
+      RECT 4.895 6.04 8.365 6.24 ;
+      RECT 8.565 6.04 8.61 6.24 ;
+      RECT 4.94 6.24 5.14 6.285 ;
+      RECT 4.94 6.645 5.14 6.69 ;
+      RECT 17.42 6.645 17.62 6.935 ;
+      RECT 4.895 6.69 17.42 6.89 ;
+      RECT 17.62 6.69 17.665 6.89 ;
+      RECT 4.94 6.89 5.14 6.935 ;
+      RECT 2.54 7.345 2.74 7.39 ;
+      RECT 4.46 7.345 4.66 7.39 ;
+      RECT 11.66 7.345 11.86 7.39 ;
+      RECT 16.46 7.345 16.66 7.635 ;
+      RECT 2.495 7.39 16.46 7.59 ;
+      RECT 16.66 7.39 16.705 7.59 ;
+      RECT 2.54 7.59 2.74 7.635 ;
+      RECT 4.46 7.59 4.66 7.635 ;
+      RECT 11.66 7.59 11.86 7.635 ;
+      RECT 0.205 7.995 0.405 8.04 ;
+      RECT 12.62 7.995 12.82 8.285 ;
+      RECT 0.16 8.04 12.62 8.24 ;
+      RECT 12.82 8.04 12.865 8.24 ;
+      RECT 0.205 8.24 0.405 8.285 ;
+      RECT 7.755 8.745 7.955 8.79 ;
+      RECT 11.66 8.745 11.86 9.035 ;
+      RECT 7.71 8.79 11.66 8.99 ;
+      RECT 11.86 8.79 11.905 8.99 ;
+      RECT 7.755 8.99 7.955 9.035 ;
+  END
+END tuf_dfhr_1
 
 END LIBRARY

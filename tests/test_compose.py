@@ -1,6 +1,7 @@
 """Composed cells (tufrad/compose.py): the HLCRT latch tuf_dlhr_1 is placed and routed
-as two parts joined on Metal4/Metal5.  The library build signs it off with every other
-cell (tests/test_cells.py); here, the part split and the faults only it can have."""
+as two parts joined on Metal4/Metal5, the HLCRT flip-flop tuf_dfhr_1 as four parts in
+two rows.  The library build signs them off with every other cell (tests/test_cells.py);
+here, the part split and the faults only they can have."""
 from pathlib import Path
 
 import pytest
@@ -8,10 +9,12 @@ import pytest
 from tests.cases import damage
 from tufrad import arrays, checks
 from tufrad.cdl import parse
-from tufrad.compose import ComposeError, split
+from tufrad.compose import ComposeError, row_layout, split
 from tufrad.generate import CELLS, library
 
 LATCH = "tuf_dlhr_1"
+FF = "tuf_dfhr_1"
+CLOCK = {LATCH: "GATE", FF: "CLK"}
 
 
 def test_latch_parts_share_the_expected_nets():
@@ -21,6 +24,27 @@ def test_latch_parts_share_the_expected_nets():
     assert [len(p.devices) for p in parts] == [16, 22]
     assert "N1" not in parts[0].ports and "Q" not in parts[0].ports   # N1 stays inside the DICE part
     assert ("N3", "Q") in parts[1].separate                            # <N3, Q> kept apart in its part
+
+
+def test_flip_flop_parts_and_rows():
+    cell = parse(CELLS / f"{FF}.cdl")
+    spec = library()[FF]
+    parts, shared = split(cell, spec["parts"])
+    assert [len(p.devices) for p in parts] == [16, 22, 16, 20]
+    assert spec["rows"] == [[0, 1], [2, 3]]
+    # the nets that cross between the rows: the clocks, the master's output M and its N1
+    # (the fast path to Q through TG6)
+    cross = {n for n in shared if {n} & set(parts[0].ports + parts[1].ports) and {n} & set(parts[2].ports + parts[3].ports)}
+    assert cross == {"CLK", "NCK", "M", "N1"}
+    assert ("N6", "Q") in parts[3].separate and ("N3", "M") in parts[1].separate
+
+
+@pytest.mark.parametrize("rows", [[[0, 1], [1, 2]], [[0, 1], [2]], [[0, 1, 2, 3, 4]]])
+def test_bad_rows_refused_naming_the_cdl(rows):
+    cell = parse(CELLS / f"{FF}.cdl")
+    with pytest.raises(ComposeError, match="exactly once") as e:
+        row_layout(cell, {"rows": rows}, 4)
+    assert str(CELLS / f"{FF}.cdl") in str(e.value)
 
 
 @pytest.mark.parametrize("groups, why", [
@@ -35,34 +59,41 @@ def test_bad_parts_refused_naming_the_cdl(groups, why):
     assert str(CELLS / f"{LATCH}.cdl") in str(e.value)
 
 
-def _lvs(out: Path, gds: Path, tag: str):
-    row = arrays.lvs_wrap(LATCH, gds, out / "gds" / "tuf_tap.gds", out / "damage" / f"{tag}.row.gds")
-    return checks.run_kit_lvs(row, CELLS / f"{LATCH}.cdl", out / "damage" / tag, LATCH)
+def _lvs(out: Path, gds: Path, tag: str, cell: str = LATCH):
+    row = arrays.lvs_wrap(cell, gds, out / "gds" / "tuf_tap.gds", out / "damage" / f"{tag}.row.gds")
+    return checks.run_kit_lvs(row, CELLS / f"{cell}.cdl", out / "damage" / tag, cell)
 
 
-def test_latch_is_composed_and_signed_off(built_lib):
+@pytest.mark.parametrize("cell, rows", [(LATCH, 1), (FF, 2)])
+def test_composed_cell_is_signed_off(built_lib, cell, rows):
     out, _ = built_lib
     import json
     s = json.loads((out / "signoff.json").read_text())
-    assert s["lvs"][LATCH][0], s["lvs"][LATCH]
-    assert s["sensitive"][LATCH] == []
+    assert s["lvs"][cell][0], s["lvs"][cell]
+    assert s["sensitive"][cell] == []
     import klayout.db as db
     ly = db.Layout()
-    ly.read(str(out / "gds" / f"{LATCH}.gds"))
-    assert ly.top_cell().name == LATCH and ly.cells() == 1            # flat: no part cells left
+    ly.read(str(out / "gds" / f"{cell}.gds"))
+    assert ly.top_cell().name == cell and ly.cells() == 1             # flat: no part cells left
+    bnd = ly.top_cell().bbox_per_layer(ly.layer(189, 4))
+    assert bnd.height() == rows * 5040
+    row = next(r for r in s["rows"] if r["cell"] == cell)
+    assert row["rows"] == rows and row["sites"] * 480 == bnd.width()
 
 
-def test_lvs_catches_latch_d_and_gate_swapped(built_lib):
+@pytest.mark.parametrize("cell", [LATCH, FF])
+def test_lvs_catches_d_and_clock_swapped(built_lib, cell):
     out, _ = built_lib
     (out / "damage").mkdir(exist_ok=True)
-    g = damage.swap_labels(out / "gds" / f"{LATCH}.gds", LATCH, "D", "GATE", out / "damage" / "latch_swap.gds")
-    r = _lvs(out, g, "latch_swap")
+    g = damage.swap_labels(out / "gds" / f"{cell}.gds", cell, "D", CLOCK[cell], out / "damage" / f"{cell}_swap.gds")
+    r = _lvs(out, g, f"{cell}_swap", cell)
     assert not r.match, r
 
 
-def test_lvs_catches_a_cut_join_between_the_parts(built_lib):
+@pytest.mark.parametrize("cell", [LATCH, FF])
+def test_lvs_catches_a_cut_join_between_the_parts(built_lib, cell):
     out, _ = built_lib
     (out / "damage").mkdir(exist_ok=True)
-    g = damage.cut_upper_join(out / "gds" / f"{LATCH}.gds", LATCH, out / "damage" / "latch_cut.gds")
-    r = _lvs(out, g, "latch_cut")
+    g = damage.cut_upper_join(out / "gds" / f"{cell}.gds", cell, out / "damage" / f"{cell}_cut.gds")
+    r = _lvs(out, g, f"{cell}_cut", cell)
     assert not r.match, r

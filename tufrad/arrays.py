@@ -54,19 +54,35 @@ def _place(top: db.Cell, c: db.Cell, x: int, y: int, mirror_x: bool, flip_y: boo
     top.insert(db.CellInstArray(c.cell_index(), t))
 
 
-def between_taps(names: list[str], gds_dir: Path, out: Path, gap_rows: int = 2) -> Path:
+def _nrows(c: db.Cell, tpl) -> int:
+    bnd = c.layout().layer(189, 4)
+    return max(1, c.bbox_per_layer(bnd).height() // tpl.height)
+
+
+def _column(top: db.Cell, c: db.Cell, x: int, y: int, nrows: int, mirror_x: bool, tpl):
+    """A one-row cell in each of `nrows` rows from y up, odd rows flipped (a tap column
+    beside a multi-row cell, or a one-row neighbour stacked to fill its band)."""
+    for k in range(nrows):
+        _place(top, c, x, y + k * tpl.height, mirror_x, k % 2 == 1, tpl.height)
+
+
+def between_taps(names: list[str], gds_dir: Path, out: Path, gap_rows: int = 1) -> Path:
     tpl = load()
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell("TUF_BETWEEN_TAPS")
     tap = _read(ly, gds_dir, TAP)
-    for k, n in enumerate(names):
+    y = 0
+    for n in names:
         c = _read(ly, gds_dir, n)
-        y = k * gap_rows * tpl.height
+        nr = _nrows(c, tpl)
         x = 0
-        for cc in (tap, c, tap):
-            _place(top, cc, x, y, False, False, tpl.height)
-            x += _width(cc)
+        _column(top, tap, x, y, nr, False, tpl)
+        x += _width(tap)
+        _place(top, c, x, y, False, False, nr * tpl.height)
+        x += _width(c)
+        _column(top, tap, x, y, nr, False, tpl)
+        y += (nr + gap_rows) * tpl.height
     ly.write(str(out))
     return out
 
@@ -74,35 +90,57 @@ def between_taps(names: list[str], gds_dir: Path, out: Path, gap_rows: int = 2) 
 def abutment(names: list[str], gds_dir: Path, out: Path) -> Path:
     """Row i is cell i beside every cell j: i j i j' ... ; odd instances mirrored in X,
     odd rows flipped in Y; a tap wherever the run since the last tap would pass
-    the template's tap pitch."""
+    the template's tap pitch.  A multi-row cell gets a band of its rows (starting on an
+    unflipped row, as in a block) in which each one-row neighbour stands in every row."""
     tpl = load()
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell("TUF_ABUTMENT")
     tap = _read(ly, gds_dir, TAP)
     cells = {n: _read(ly, gds_dir, n) for n in names}
+    nrows = {n: _nrows(c, tpl) for n, c in cells.items()}
     limit = tpl.tap_max_pitch - _width(tap)
-    for i, a in enumerate(names):
-        flip = i % 2 == 1
-        y = i * tpl.height
+    row = 0
+    for a in names:
+        band = nrows[a]
+        if band > 1 and row % 2:
+            row += 1          # a multi-row cell starts on an unflipped row
+        y = row * tpl.height
         seq = []
-        for j, b in enumerate(names):
+        for b in names:
+            if band == 1 and nrows[b] > 1:
+                continue      # shown in b's band
+            if band > 1 and nrows[b] not in (1, band):
+                continue
             seq += [a, b]
         x, run, k = 0, 0, 0
-        _place(top, tap, x, y, False, flip, tpl.height)
+
+        def put(n, x, mirror):
+            if nrows[n] == band:
+                _place(top, cells[n], x, y, mirror, band == 1 and row % 2 == 1, band * tpl.height)
+            else:
+                _column(top, cells[n], x, y, band, mirror, tpl)
+
+        def taps(x):
+            if band > 1:
+                _column(top, tap, x, y, band, False, tpl)
+            else:
+                _place(top, tap, x, y, False, row % 2 == 1, tpl.height)
+
+        taps(x)
         x += _width(tap)
         for n in seq:
-            c = cells[n]
-            w = _width(c)
+            w = _width(cells[n])
             if run + w > limit:
-                _place(top, tap, x, y, False, flip, tpl.height)
+                taps(x)
                 x += _width(tap)
                 run = 0
-            _place(top, c, x, y, k % 2 == 1, flip, tpl.height)
+            put(n, x, k % 2 == 1)
             x += w
             run += w
             k += 1
-        _place(top, tap, x, y, False, flip, tpl.height)
+        taps(x)
+        row += band
     ly.write(str(out))
     return out
 
@@ -120,10 +158,13 @@ def lvs_wrap(name: str, gds: Path, tap_gds: Path, out: Path) -> Path:
     tsrc.read(str(tap_gds))
     tap = ly.create_cell(TAP)
     tap.copy_tree(tsrc.cell(TAP))
+    nr = _nrows(cell, tpl)
     x = 0
-    for cc in (tap, cell, tap):
-        _place(top, cc, x, 0, False, False, tpl.height)
-        x += _width(cc)
+    _column(top, tap, x, 0, nr, False, tpl)
+    x += _width(tap)
+    _place(top, cell, x, 0, False, False, nr * tpl.height)
+    x += _width(cell)
+    _column(top, tap, x, 0, nr, False, tpl)
     top.flatten(True)
     for c in list(ly.each_cell()):
         if c.cell_index() != top.cell_index():

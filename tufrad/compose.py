@@ -1,8 +1,11 @@
 """Composed cells: a cell too dense for one routing channel (the HLCRT latch) is placed
-and routed as parts side by side in one row, then the nets the parts share are joined
-on Metal4.
+and routed as parts side by side, then the nets the parts share are joined on Metal4
+and Metal5.
 
-The spec names the parts (`parts = [[devices...], ...]`, left to right).  Each part is
+The spec names the parts (`parts = [[devices...], ...]`, left to right) and, for a
+cell taller than one row (the flip-flop: one row of it would be wider than the gap
+between two tap cells), the parts of each row (`rows = [[0, 1], [2, 3]]`, bottom row
+first; odd rows flipped about their shared rail, a short row completed with fill).  Each part is
 an ordinary row cell: its ports are the cell's ports it touches plus every net it
 shares with another part; the router gives each shared net a Via1..Metal3 pad stack on
 its access point (route(stacked=...)), clear of every other net of the part.  Parts
@@ -12,11 +15,13 @@ Via3, a vertical Metal4 riser and a Via4 (join_upper).
 """
 from __future__ import annotations
 
+import itertools
 import os
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 
 import klayout.db as db
+import numpy as np
 import z3
 
 from . import draw
@@ -69,7 +74,7 @@ def split(cell: Cell, groups: list[list[str]]) -> tuple[list[Cell], list[str]]:
 
 
 def join_upper(points: dict[str, list[tuple[int, int]]], width: int, tpl: Template,
-               rules: RuleTable) -> dict[str, list[tuple[str, tuple]]]:
+               rules: RuleTable, nrows: int = 1) -> dict[str, list[tuple[str, tuple]]]:
     """Per net, a Via3 on each stack point, a vertical Metal4 riser from it to a Via4,
     and one horizontal Metal5 line through the Via4s at a y z3 picks.  Risers and lines
     sit on different layers, so the nets' lines may cross each other's risers (on one
@@ -82,7 +87,7 @@ def join_upper(points: dict[str, list[tuple[int, int]]], width: int, tpl: Templa
     min_len = ceil_grid(rules["M2.d"].value * 1e6 / (2 * half), g5)   # Mn area
     edge = ceil_grid(space / 2, g5)
     lo = tpl.rail_width // 2 + half
-    hi = tpl.height - lo
+    hi = nrows * tpl.height - lo    # Metal4/Metal5 pass over the inner rails of a multi-row cell
     levels = sorted({y for pts in points.values() for _, y in pts if lo <= y <= hi}
                     | set(range(ceil_grid(lo, 10), hi + 1, 10 * g5)))
     opts: dict[str, list[list[tuple[str, tuple]]]] = {}
@@ -106,26 +111,65 @@ def join_upper(points: dict[str, list[tuple[int, int]]], width: int, tpl: Templa
             sh.append(("M5", (x0, y - half, x1, y + half)))
             opts[net].append(sh)
             cost[net].append(sum(abs(py - y) for _, py in pts))
-    ctx = z3.Context()
-    opt = z3.Optimize(ctx=ctx)
-    var = {(n, i): z3.Bool(f"{n}#{i}", ctx) for n in opts for i in range(len(opts[n]))}
-    for n in opts:
-        opt.add(z3.PbEq([(var[n, i], 1) for i in range(len(opts[n]))], 1))
     nets = sorted(opts)
+    # every option of a net has the same shape slots (layer per slot), so the
+    # conflicts of two nets are whole level x level matrices, computed with numpy;
+    # the problem goes to z3 as SMT-LIB text (hundreds of thousands of clauses: building
+    # them one by one through the Python API took minutes for the flip-flop)
+    name = {n: f"n{k}" for k, n in enumerate(nets)}
+    smt = [f"(declare-const {name[n]}_{i} Bool)" for n in nets for i in range(len(opts[n]))]
+    for n in nets:
+        smt.append(f"(assert ((_ pbeq 1 {' '.join('1' * len(opts[n]))}) "
+                   + " ".join(f"{name[n]}_{i}" for i in range(len(opts[n]))) + "))")
+    arr = {n: np.array([[b for _, b in sh] for sh in opts[n]], dtype=np.int64) for n in nets}
+    lay = {n: [la for la, _ in opts[n][0]] for n in nets}
     for ia, na in enumerate(nets):
         for nb in nets[ia + 1:]:
-            for i, sa in enumerate(opts[na]):
-                for j, sb in enumerate(opts[nb]):
-                    if any(la == lb and _gap(a, b) < (vspace if la[0] == "V" else space)
-                           for la, a in sa for lb, b in sb):
-                        opt.add(z3.Not(z3.And(var[na, i], var[nb, j])))
-    opt.minimize(z3.Sum([z3.If(var[n, i], cost[n][i], 0) for n in opts for i in range(len(opts[n]))]))
+            bad = np.zeros((len(opts[na]), len(opts[nb])), dtype=bool)
+            for sa, la in enumerate(lay[na]):
+                a = arr[na][:, sa, :][:, None, :]
+                for sb, lb in enumerate(lay[nb]):
+                    if la != lb:
+                        continue
+                    b = arr[nb][:, sb, :][None, :, :]
+                    dx = np.maximum(0, np.maximum(a[..., 0], b[..., 0]) - np.minimum(a[..., 2], b[..., 2]))
+                    dy = np.maximum(0, np.maximum(a[..., 1], b[..., 1]) - np.minimum(a[..., 3], b[..., 3]))
+                    lim = vspace if la[0] == "V" else space
+                    bad |= dx * dx + dy * dy < lim * lim
+            smt += [f"(assert (or (not {name[na]}_{i}) (not {name[nb]}_{j})))" for i, j in zip(*np.nonzero(bad))]
+    smt.append("(minimize (+ 0 " + " ".join(f"(ite {name[n]}_{i} {cost[n][i]} 0)"
+                                             for n in nets for i in range(len(opts[n]))) + "))")
+    ctx = z3.Context()
+    opt = z3.Optimize(ctx=ctx)
+    opt.from_string("\n".join(smt))
     if opt.check() != z3.sat:
         raise ComposeError("Metal4/Metal5 cannot join the shared nets of the parts: stack points "
                            + "; ".join(f"{n} {pts}" for n, pts in sorted(points.items())))
     m = opt.model()
-    return {n: opts[n][next(i for i in range(len(opts[n])) if z3.is_true(m.eval(var[n, i], model_completion=True)))]
-            for n in nets}
+    chosen = {d.name() for d in m.decls() if z3.is_true(m[d])}
+    return {n: opts[n][next(i for i in range(len(opts[n])) if f"{name[n]}_{i}" in chosen)] for n in nets}
+
+
+def _part(args):
+    from .generate import place_and_route
+    sub, tpl, rules, metal3, stacked, pins = args
+    return place_and_route(sub, tpl, rules, metal3=metal3, stacked=stacked, pins=pins)
+
+
+def row_layout(cell: Cell, spec: dict, nparts: int) -> list[list[int]]:
+    """The part indices of each row, bottom row first (`rows = [[0, 1], [2, 3]]`; one
+    row of all parts when the spec has none)."""
+    rows = spec.get("rows") or [list(range(nparts))]
+    flat = sorted(i for r in rows for i in r)
+    if flat != list(range(nparts)):
+        raise ComposeError(f"{cell.path}: rows {rows} must name each of the {nparts} parts exactly once")
+    return rows
+
+
+def _row_trans(k: int, x: int, h: int) -> db.Trans:
+    """Row k of a multi-row cell: odd rows flipped about their shared rail, so rows
+    alternate VSS-VDD-VSS like the rows of a block and the cell abuts both ways."""
+    return db.Trans(db.Trans.M0, x, (k + 1) * h) if k % 2 else db.Trans(db.Trans.R0, x, k * h)
 
 
 def _part(args):
@@ -137,6 +181,7 @@ def _part(args):
 def compose(ly: db.Layout, cell: Cell, spec: dict, tpl: Template, rules: RuleTable) -> tuple[db.Cell, list[Part]]:
     """Draw `cell` from its parts into `ly`; returns the flat cell and the parts."""
     subs, shared = split(cell, spec["parts"])
+    rows = row_layout(cell, spec, len(subs))
     jobs = [(sub, tpl, rules, spec.get("metal3", False),
              frozenset(n for n in shared if n in sub.ports),
              frozenset(p for p in sub.ports if p in cell.ports)) for sub in subs]
@@ -144,29 +189,59 @@ def compose(ly: db.Layout, cell: Cell, spec: dict, tpl: Template, rules: RuleTab
     # parts take ~200 s one after another, which would be the build's critical path)
     with ProcessPoolExecutor(min(len(jobs), os.cpu_count() or 1)) as ex:
         done = list(ex.map(_part, jobs))
-    parts, x = [], 0
-    for sub, (pl, rt, tries) in zip(subs, done):
-        parts.append(Part(sub, pl, rt, x, tries))
-        x += pl.width_sites * tpl.site
-    width = x
-    points: dict[str, list[tuple[int, int]]] = {}
-    for p in parts:
-        for n, (px, py) in p.rt.stack.items():
-            points.setdefault(n, []).append((px + p.x, py))
-    try:
-        joins = join_upper(points, width, tpl, rules)
-    except ComposeError as e:
-        raise ComposeError(f"{cell.path}: {e}") from None
+    parts: list[Part | None] = [None] * len(subs)
+    row_of, row_w = {}, []
+    for k, r in enumerate(rows):
+        x = 0
+        for i in r:
+            pl, rt, tries = done[i]
+            parts[i] = Part(subs[i], pl, rt, x, tries)
+            row_of[i] = k
+            x += pl.width_sites * tpl.site
+        row_w.append(x)
+    width, h = max(row_w), tpl.height
+
+    def trans(i: int, mirror: tuple[bool, ...]) -> db.Trans:
+        p, k = parts[i], row_of[i]
+        t = _row_trans(k, p.x, h)
+        if mirror[k]:   # the part mirrored left-right in its slot (cells abut either way)
+            t = t * db.Trans(db.Trans.M90, p.pl.width_sites * tpl.site, 0)
+        return t
+
+    # In a multi-row cell the nets that span rows rise on Metal4 from both rows; two such
+    # nets whose stacks stand one above the other in both rows cannot be joined.  Mirroring
+    # a row's parts moves their stacks: the first arrangement z3 can join is taken, rows
+    # unmirrored first (a one-row cell has only that).
+    errors = []
+    for mirror in itertools.product((False, True), repeat=len(rows)) if len(rows) > 1 else [(False,)]:
+        points: dict[str, list[tuple[int, int]]] = {}
+        for i, p in enumerate(parts):
+            t = trans(i, mirror)
+            for n, (px, py) in p.rt.stack.items():
+                q = t * db.Point(px, py)
+                points.setdefault(n, []).append((q.x, q.y))
+        try:
+            joins = join_upper(points, width, tpl, rules, len(rows))
+            break
+        except ComposeError as e:
+            errors.append(str(e))
+    else:
+        raise ComposeError(f"{cell.path}: {errors[0]}")
     top = ly.create_cell(cell.name)
-    for p in parts:
+    vdd, vss = cell.supplies
+    for i, p in enumerate(parts):
         c = draw.draw_logic(ly, p.cell, p.pl, p.rt, tpl, rules, pins=set(cell.ports))
-        top.insert(db.CellInstArray(c.cell_index(), db.Trans(p.x, 0)))
+        top.insert(db.CellInstArray(c.cell_index(), trans(i, mirror)))
+    for k, w in enumerate(row_w):
+        if w < width:   # a shorter row is completed with fill (rails, wells, pSD continue)
+            f = draw.draw_fill(ly, f"{cell.name}__fill{k}", (width - w) // tpl.site, tpl, rules, vdd, vss)
+            top.insert(db.CellInstArray(f.cell_index(), _row_trans(k, w, h)))
     top.flatten(True)
     # one boundary for the whole cell
     bnd = ly.layer(*draw.layer("prBoundary", "boundary"))
     top.shapes(bnd).clear()
-    top.shapes(bnd).insert(db.Box(0, 0, width, tpl.height))
+    top.shapes(bnd).insert(db.Box(0, 0, width, len(rows) * h))
     for n, shapes in joins.items():
         for lay, b in shapes:
             top.shapes(ly.layer(*draw.layer({"M4": "Metal4", "V3": "Via3", "M5": "Metal5", "V4": "Via4"}[lay], "drawing"))).insert(db.Box(*b))
-    return top, parts
+    return top, [p for p in parts if p is not None]

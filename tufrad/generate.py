@@ -50,6 +50,7 @@ class Result:
     seconds: float
     tries: int
     transistors: int
+    rows: int = 1          # rows the cell spans (a multi-row composed cell)
 
 
 def generate(name: str, layout, cdl_path: Path | None = None, spec: dict | None = None) -> Result:
@@ -74,14 +75,15 @@ def generate(name: str, layout, cdl_path: Path | None = None, spec: dict | None 
     if spec.get("parts"):
         from .compose import ComposeError, compose
         try:
-            _, parts = compose(layout, cell, spec, tpl, rules)
+            top, parts = compose(layout, cell, spec, tpl, rules)
         except ComposeError as e:
             raise GenerateError(str(e)) from None
-        return Result(name, sum(p.pl.width_sites for p in parts),
+        # width: the widest row (rows of the parts' proven-minimal widths)
+        return Result(name, top.bbox_per_layer(layout.layer(*draw.layer("prBoundary", "boundary"))).width() // tpl.site,
                       "parts:" + "+".join(f"{p.pl.width_sites}:{p.pl.status}" for p in parts),
                       sum(p.pl.bound_sites for p in parts),
                       time.monotonic() - t0, max(p.tries for p in parts),
-                      sum(1 for d in cell.devices if d.kind in "np"))
+                      sum(1 for d in cell.devices if d.kind in "np"), len(spec.get("rows") or [0]))
     pl, rt, tries = place_and_route(cell, tpl, rules, metal3=spec.get("metal3", False))
     draw.draw_logic(layout, cell, pl, rt, tpl, rules)
     status = pl.status if tries == 1 else f"{pl.status}-after-{tries - 1}-unroutable"
