@@ -4,7 +4,8 @@
 #   TUF_LIB       typ Liberty                       TUF_NETLIST  Yosys netlist
 #   TUF_SDC       flow/housekeeping.sdc             TUF_RCX   OpenRCX rules for the kit's stack
 #   TUF_OUT       output folder                     TUF_UTIL  target utilisation (0..1)
-#   TUF_TAP_DIST  tapcell -distance (um)         TUF_CDL_MASTERS  cells/*.cdl for write_cdl
+#   TUF_TAP_GAP   widest gap between tap cells, edge to edge (um; Template.tap_max_gap)
+#   TUF_CDL_MASTERS  cells/*.cdl for write_cdl
 set out $::env(TUF_OUT)
 set top housekeeping
 
@@ -26,8 +27,15 @@ foreach inst [[ord::get_db_block] getInsts] {
 }
 set util $::env(TUF_UTIL)
 set core_area [expr {$area / $util}]
-set rows [expr {int(ceil(sqrt($core_area) / $row_h))}]
+# tap columns: a tuf_tap, then the widest gap the tap policy allows, repeated, and a
+# tap at the end: the row is a whole number of tap pitches plus one tap
+set tap_master [[ord::get_db] findMaster tuf_tap]
+set tap_sites [expr {round([ord::dbu_to_microns [$tap_master getWidth]] / $site_w)}]
+set gap_sites [expr {int(floor($::env(TUF_TAP_GAP) / $site_w + 1e-6))}]
+set pitch_sites [expr {$tap_sites + $gap_sites}]
+set rows [expr {2 * int(ceil(sqrt($core_area) / $row_h / 2))}]
 set sites [expr {int(ceil($core_area / ($rows * $row_h) / $site_w))}]
+set sites [expr {$tap_sites + $pitch_sites * int(ceil(double($sites - $tap_sites) / $pitch_sites))}]
 set cw [expr {$sites * $site_w}]
 set ch [expr {$rows * $row_h}]
 set mx [expr {10 * $site_w}]
@@ -43,14 +51,28 @@ make_tracks Metal3 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
 make_tracks Metal4 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
 make_tracks Metal5 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
 
-# ---- taps: a tuf_tap at both ends of every row and at most 20 um apart, centre to
-# centre, inside it (docs/template.md, tap policy); checked again on the DEF by the test
-tapcell -tapcell_master tuf_tap -endcap_master tuf_tap -distance $::env(TUF_TAP_DIST) \
-  -tap_prefix TAP_ -endcap_prefix ENDCAP_
+# ---- taps (docs/template.md, tap policy): tap columns aligned in every row, one every
+# pitch_sites from the row's start, the last at its end, so a two-row cell (the HLCRT
+# flip-flop) finds the same gap in both of its rows (OpenROAD's tapcell staggers the rows);
+# checked again on the DEF by tufrad.block.tap_check
+set block [ord::get_db_block]
+set k 0
+set pitch [expr {$pitch_sites * [ord::microns_to_dbu $site_w]}]
+foreach row [$block getRows] {
+  lassign [$row getOrigin] rx ry
+  set rend [[$row getBBox] xMax]
+  for {set x $rx} {$x + [$tap_master getWidth] <= $rend} {incr x $pitch} {
+    set inst [odb::dbInst_create $block $tap_master "TAP_$k"]
+    incr k
+    $inst setOrient [$row getOrient]
+    $inst setLocation $x $ry
+    $inst setPlacementStatus FIRM
+  }
+}
+puts "tufrad: $k tap cells in columns every $pitch_sites sites"
 
 # ---- one antenna diode on every primary input: the wires that reach the block from
 # outside are the long ones
-set block [ord::get_db_block]
 set diode [[ord::get_db] findMaster tuf_antenna]
 foreach bterm [$block getBTerms] {
   if {[$bterm getIoType] ne "INPUT"} continue
@@ -60,15 +82,17 @@ foreach bterm [$block getBTerms] {
   [$inst findITerm A] connect $net
 }
 
-# ---- power: Metal1 rails on every row (followpins), Metal4 stripes joining them
+# ---- power: Metal1 rails on every row (followpins), Metal4 stripes joining them, a VDD
+# and a VSS stripe over every tap column (no cell under them: the latch and flip-flop
+# carry Metal4 and Metal5 inside): stripe centres 0.48 and 1.44 um into the 1.92 um tap)
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
 set_voltage_domain -power VDD -ground VSS
 define_pdn_grid -name core -pins Metal4
 add_pdn_stripe -grid core -layer Metal1 -width 0.48 -followpins
-add_pdn_stripe -grid core -layer Metal4 -width 1.2 -spacing 2.4 -pitch 19.2 -offset 4.8 \
-  -extend_to_boundary
+add_pdn_stripe -grid core -layer Metal4 -width 0.6 -spacing 0.36 \
+  -pitch [expr {$pitch_sites * $site_w}] -offset 0.48 -extend_to_boundary
 add_pdn_connect -grid core -layers {Metal1 Metal4}
 pdngen
 

@@ -1600,4 +1600,304 @@ MACRO tuf_dfhr_1
   END
 END tuf_dfhr_1
 
+MACRO tuf_spare_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tuf_spare_1 0 0 ;
+  SIZE 16.32 BY 10.08 ;
+  SYMMETRY X Y ;
+  SITE TufradHvSite ;
+  PIN INV_Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.775 0.46 7.935 4.58 ;
+        RECT 7.935 1.845 8.065 2.055 ;
+    END
+  END INV_Y
+  PIN NAND_Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.975 0.525 3.135 2.775 ;
+        RECT 3.135 2.565 4.415 2.775 ;
+        RECT 4.415 2.565 4.575 4.395 ;
+        RECT 2.975 2.775 3.135 4.395 ;
+    END
+  END NAND_Y
+  PIN NOR_Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.585 0.965 3.745 1.845 ;
+        RECT 5.855 0.965 6.015 2.055 ;
+        RECT 3.585 1.845 5.855 2.055 ;
+        RECT 5.025 2.055 5.185 4.58 ;
+    END
+  END NOR_Y
+  PIN LAT_Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.415 6.575 5.625 6.865 ;
+        RECT 5.44 6.865 5.6 7.26 ;
+        RECT 5.37 7.26 5.67 7.56 ;
+    END
+  END LAT_Q
+  PIN TL
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.53 2.52 1.83 2.82 ;
+        RECT 10.65 2.52 10.95 2.82 ;
+        RECT 1.6 2.82 1.76 3.635 ;
+        RECT 10.72 2.82 10.88 4.055 ;
+        RECT 1.575 3.635 1.785 3.925 ;
+        RECT 10.695 4.055 10.905 4.345 ;
+        RECT 10.17 7.98 10.47 8.28 ;
+        RECT 10.24 8.28 10.4 9.095 ;
+        RECT 10.215 9.095 10.425 9.385 ;
+    END
+  END TL
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.08 2.955 2.24 4.8 ;
+        RECT 3.585 2.955 3.745 4.8 ;
+        RECT 6.88 2.955 7.04 4.8 ;
+        RECT 9.28 2.955 9.44 4.8 ;
+        RECT 15.04 2.955 15.2 4.8 ;
+        RECT 0 4.8 16.32 5.28 ;
+        RECT 4.96 5.28 5.12 7.125 ;
+        RECT 9.76 5.28 9.92 7.125 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.24 16.32 0.24 ;
+        RECT 1.12 0.24 1.28 1.665 ;
+        RECT 4.415 0.24 4.575 1.665 ;
+        RECT 5.025 0.24 5.185 1.665 ;
+        RECT 6.945 0.24 7.105 1.665 ;
+        RECT 9.28 0.24 9.44 1.665 ;
+        RECT 15.04 0.24 15.2 1.665 ;
+        RECT 4.96 8.415 5.12 9.84 ;
+        RECT 9.76 8.415 9.92 9.84 ;
+        RECT 0 9.84 16.32 10.32 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 8.36 0.695 8.57 0.985 ;
+      RECT 9.735 0.695 9.945 0.985 ;
+      RECT 11.655 0.695 11.865 0.985 ;
+      RECT 12.135 0.695 12.345 0.985 ;
+      RECT 12.615 0.695 12.825 0.985 ;
+      RECT 0.225 0.965 0.385 3.635 ;
+      RECT 11.2 0.965 11.36 1.535 ;
+      RECT 13.12 0.965 13.28 1.115 ;
+      RECT 15.935 0.965 16.095 1.115 ;
+      RECT 8.385 0.985 8.545 3.215 ;
+      RECT 9.76 0.985 9.92 1.8 ;
+      RECT 11.68 0.985 11.84 1.8 ;
+      RECT 12.16 0.985 12.32 4.055 ;
+      RECT 12.64 0.985 12.8 1.8 ;
+      RECT 8.775 1.115 8.985 1.405 ;
+      RECT 13.095 1.115 13.305 1.405 ;
+      RECT 14.535 1.115 14.745 1.405 ;
+      RECT 15.91 1.115 16.12 1.405 ;
+      RECT 8.8 1.405 8.96 1.8 ;
+      RECT 13.12 1.405 13.28 2.795 ;
+      RECT 14.56 1.405 14.72 1.8 ;
+      RECT 15.935 1.405 16.095 3.635 ;
+      RECT 11.175 1.535 11.385 1.825 ;
+      RECT 15.495 1.535 15.705 1.8 ;
+      RECT 0.57 1.8 0.87 2.055 ;
+      RECT 8.73 1.8 9.03 2.1 ;
+      RECT 9.69 1.8 9.99 2.1 ;
+      RECT 10.65 1.8 10.95 2.1 ;
+      RECT 11.61 1.8 11.91 2.1 ;
+      RECT 12.57 1.8 12.87 2.1 ;
+      RECT 13.53 1.8 13.83 2.1 ;
+      RECT 14.49 1.8 14.79 2.1 ;
+      RECT 15.45 1.8 15.75 2.1 ;
+      RECT 11.2 1.825 11.36 2.795 ;
+      RECT 0.87 1.845 1.345 2.055 ;
+      RECT 0.57 2.055 0.87 2.1 ;
+      RECT 1.185 2.055 1.345 4.395 ;
+      RECT 10.695 2.1 10.905 2.245 ;
+      RECT 13.575 2.1 13.785 2.245 ;
+      RECT 11.655 2.375 11.865 2.52 ;
+      RECT 12.615 2.375 12.825 2.52 ;
+      RECT 6.33 2.52 6.63 2.82 ;
+      RECT 7.29 2.52 7.59 2.82 ;
+      RECT 8.73 2.52 9.03 2.82 ;
+      RECT 9.69 2.52 9.99 2.82 ;
+      RECT 11.61 2.52 11.91 2.82 ;
+      RECT 12.57 2.52 12.87 2.82 ;
+      RECT 13.53 2.52 13.83 2.82 ;
+      RECT 14.49 2.52 14.79 2.82 ;
+      RECT 15.45 2.52 15.75 2.82 ;
+      RECT 11.175 2.795 11.385 3.085 ;
+      RECT 13.095 2.795 13.305 3.085 ;
+      RECT 6.4 2.82 6.56 3.635 ;
+      RECT 7.36 2.82 7.52 3.635 ;
+      RECT 8.775 2.82 8.985 3.085 ;
+      RECT 9.76 2.82 9.92 3.635 ;
+      RECT 13.6 2.82 13.76 4.055 ;
+      RECT 14.56 2.82 14.72 3.215 ;
+      RECT 15.495 2.82 15.705 3.085 ;
+      RECT 11.2 3.085 11.36 4.395 ;
+      RECT 13.12 3.085 13.28 4.395 ;
+      RECT 8.36 3.215 8.57 3.505 ;
+      RECT 14.535 3.215 14.745 3.505 ;
+      RECT 8.385 3.505 8.545 4.395 ;
+      RECT 0.2 3.635 0.41 3.925 ;
+      RECT 6.375 3.635 6.585 3.925 ;
+      RECT 7.335 3.635 7.545 3.925 ;
+      RECT 9.735 3.635 9.945 3.925 ;
+      RECT 15.91 3.635 16.12 3.925 ;
+      RECT 15.935 3.925 16.095 4.395 ;
+      RECT 12.135 4.055 12.345 4.345 ;
+      RECT 13.575 4.055 13.785 4.345 ;
+      RECT 12.16 4.345 12.32 4.395 ;
+      RECT 0.225 5.685 0.385 6.155 ;
+      RECT 1.12 5.685 1.28 6.575 ;
+      RECT 10.655 5.685 10.815 5.735 ;
+      RECT 0.615 5.735 0.825 6.025 ;
+      RECT 8.295 5.735 8.505 6.025 ;
+      RECT 10.63 5.735 10.84 6.025 ;
+      RECT 0.64 6.025 0.8 7.26 ;
+      RECT 8.32 6.025 8.48 7.26 ;
+      RECT 10.655 6.025 10.815 8.675 ;
+      RECT 0.2 6.155 0.41 6.445 ;
+      RECT 1.575 6.155 1.785 6.445 ;
+      RECT 7.335 6.155 7.545 6.445 ;
+      RECT 0.225 6.445 0.385 9.095 ;
+      RECT 1.6 6.445 1.76 7.26 ;
+      RECT 7.36 6.445 7.52 7.26 ;
+      RECT 1.095 6.575 1.305 6.865 ;
+      RECT 1.12 6.865 1.28 9.115 ;
+      RECT 7.84 6.865 8 6.995 ;
+      RECT 2.535 6.995 2.745 7.26 ;
+      RECT 7.815 6.995 8.025 7.285 ;
+      RECT 0.57 7.26 0.87 7.56 ;
+      RECT 1.53 7.26 1.83 7.56 ;
+      RECT 2.49 7.26 2.79 7.56 ;
+      RECT 7.29 7.26 7.59 7.56 ;
+      RECT 8.25 7.26 8.55 7.56 ;
+      RECT 7.84 7.285 8 8.675 ;
+      RECT 0.57 7.98 0.87 8.28 ;
+      RECT 1.53 7.98 1.83 8.28 ;
+      RECT 3.45 7.98 3.75 8.28 ;
+      RECT 4.41 7.98 4.71 8.28 ;
+      RECT 6.33 7.98 6.63 8.28 ;
+      RECT 7.29 7.98 7.59 8.28 ;
+      RECT 8.25 7.98 8.55 8.28 ;
+      RECT 9.21 7.98 9.51 8.28 ;
+      RECT 0.64 8.28 0.8 9.095 ;
+      RECT 1.6 8.28 1.76 8.675 ;
+      RECT 6.375 8.28 6.585 8.545 ;
+      RECT 7.36 8.28 7.52 8.675 ;
+      RECT 8.32 8.28 8.48 9.095 ;
+      RECT 9.255 8.28 9.465 8.545 ;
+      RECT 1.575 8.675 1.785 8.965 ;
+      RECT 7.335 8.675 7.545 8.965 ;
+      RECT 10.63 8.675 10.84 8.965 ;
+      RECT 10.655 8.965 10.815 9.115 ;
+      RECT 0.2 9.095 0.41 9.385 ;
+      RECT 0.615 9.095 0.825 9.385 ;
+      RECT 8.295 9.095 8.505 9.385 ;
+    LAYER Metal2 ;
+      RECT 8.32 0.74 9.985 0.94 ;
+      RECT 11.615 0.74 12.865 0.94 ;
+      RECT 8.735 1.16 13.345 1.36 ;
+      RECT 14.495 1.16 16.16 1.36 ;
+      RECT 10.92 1.58 11.64 1.78 ;
+      RECT 15.24 1.58 15.96 1.78 ;
+      RECT 12.62 1.955 12.82 2.42 ;
+      RECT 10.44 2 11.16 2.2 ;
+      RECT 13.32 2 14.04 2.2 ;
+      RECT 11.4 2.42 12.12 2.62 ;
+      RECT 12.36 2.42 13.08 2.62 ;
+      RECT 12.62 2.62 12.82 2.665 ;
+      RECT 8.735 2.84 11.425 3.04 ;
+      RECT 13.055 2.84 15.745 3.04 ;
+      RECT 8.32 3.26 14.785 3.46 ;
+      RECT 0.16 3.68 7.585 3.88 ;
+      RECT 9.695 3.68 16.16 3.88 ;
+      RECT 10.655 4.1 13.825 4.3 ;
+      RECT 0.575 5.78 10.88 5.98 ;
+      RECT 0.16 6.2 7.585 6.4 ;
+      RECT 1.055 6.62 5.665 6.82 ;
+      RECT 2.495 7.04 8.065 7.24 ;
+      RECT 3.24 8.03 3.96 8.23 ;
+      RECT 4.2 8.03 4.92 8.23 ;
+      RECT 6.335 8.3 9.505 8.5 ;
+      RECT 1.535 8.72 10.88 8.92 ;
+      RECT 0.16 9.14 10.465 9.34 ;
+    LAYER Metal3 ;
+      RECT 8.265 0.74 8.985 0.94 ;
+      RECT 11.88 0.74 12.6 0.94 ;
+      RECT 15.495 1.16 16.215 1.36 ;
+      RECT 11.135 1.58 15.745 1.78 ;
+      RECT 10.655 2 13.825 2.2 ;
+      RECT 11.615 2.42 12.865 2.62 ;
+      RECT 0.105 3.68 0.825 3.88 ;
+      RECT 3.24 8.03 3.96 8.23 ;
+      RECT 4.2 8.03 4.92 8.23 ;
+      RECT 9 8.3 9.72 8.5 ;
+      RECT 10.215 8.72 10.935 8.92 ;
+      RECT 0.105 9.14 0.825 9.34 ;
+    LAYER Metal4 ;
+      RECT 8.365 0.695 8.565 2.435 ;
+      RECT 12.14 0.695 12.34 3.925 ;
+      RECT 15.915 1.115 16.115 4.785 ;
+      RECT 11.18 1.5 11.38 2.225 ;
+      RECT 9.26 1.895 9.46 8.545 ;
+      RECT 10.7 1.955 10.9 7.545 ;
+      RECT 3.5 2.145 3.7 8.275 ;
+      RECT 0.205 3.42 0.405 9.385 ;
+      RECT 4.46 4.495 4.66 8.275 ;
+      RECT 10.635 7.545 10.9 7.835 ;
+      RECT 10.635 7.835 10.835 8.965 ;
+    LAYER Metal5 ;
+      RECT 9.26 1.895 9.46 1.94 ;
+      RECT 11.18 1.895 11.38 2.185 ;
+      RECT 9.215 1.94 11.18 2.14 ;
+      RECT 11.38 1.94 11.425 2.14 ;
+      RECT 9.26 2.14 9.46 2.185 ;
+      RECT 3.5 2.145 3.7 2.19 ;
+      RECT 8.365 2.145 8.565 2.435 ;
+      RECT 3.455 2.19 8.365 2.39 ;
+      RECT 8.565 2.19 8.61 2.39 ;
+      RECT 3.5 2.39 3.7 2.435 ;
+      RECT 0.205 3.635 0.405 3.68 ;
+      RECT 12.14 3.635 12.34 3.925 ;
+      RECT 0.16 3.68 12.14 3.88 ;
+      RECT 12.34 3.68 12.385 3.88 ;
+      RECT 0.205 3.88 0.405 3.925 ;
+      RECT 4.46 4.495 4.66 4.54 ;
+      RECT 15.915 4.495 16.115 4.785 ;
+      RECT 4.415 4.54 15.915 4.74 ;
+      RECT 16.115 4.54 16.16 4.74 ;
+      RECT 4.46 4.74 4.66 4.785 ;
+      RECT 10.7 7.545 10.9 7.835 ;
+      RECT 10.405 7.59 10.7 7.79 ;
+      RECT 10.9 7.59 11.125 7.79 ;
+  END
+END tuf_spare_1
+
 END LIBRARY

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from tufrad import block, checks
+from tufrad.template import load
 
 from tests.conftest import RUN, run_once
 
@@ -117,18 +118,22 @@ def test_lvs_catches_a_removed_metal2_wire(flow, tmp_path):
 
 
 def test_tap_check_catches_a_missing_tap(flow, tmp_path):
-    """An inner tap swapped for fill of the same width, in a row where that leaves two
-    taps more than 20 um apart: the tap check must say so."""
+    """An inner tap swapped for fill of the same width, which leaves two tap cells farther
+    apart than the template's tap gap: the tap check must say so."""
     work, _ = flow
     text = (work / f"{block.TOP}.def").read_text()
     d = block.read_def(work / f"{block.TOP}.def")
     taps = [c for c in d["comps"] if c[1] == "tuf_tap"]
     for name, _, x, y, _ in taps:
+        row = sorted(c[2] for c in taps if c[3] == y)
+        if not row[0] < x < row[-1]:
+            continue     # an inner tap: the row's end taps are checked as ends
         xs = sorted(c[2] for c in taps if c[3] == y and c[0] != name)
-        if max(b - a for a, b in zip(xs, xs[1:])) / d["dbu"] > 20.0:
+        tap_w = block.lef_widths()["tuf_tap"]
+        if max(b - a for a, b in zip(xs, xs[1:])) / d["dbu"] - tap_w > load().tap_max_gap / 1000:
             break
     else:
-        raise AssertionError("no tap whose removal breaks the 20 um pitch")
+        raise AssertionError("no tap whose removal breaks the tap gap")
     bad = tmp_path / "bad.def"
     bad.write_text(re.sub(rf"^(\s+- {re.escape(name)}) tuf_tap ", r"\1 tuf_fill_4 ", text, flags=re.M))
     assert bad.read_text() != text

@@ -17,6 +17,8 @@ def test_template_loads():
     assert t.tracks <= 12 and t.height == t.tracks * 420
     assert t.site == 480 and t.height % 5 == 0
     assert t.tap_max_distance == 10000
+    # 2 x (10 um - (pSD.a + pSD.d1) 0.34 um) = 19.32 um -> 40 whole sites between two taps
+    assert t.tap_ring_inset == 340 and t.tap_max_gap == 40 * 480
 
 
 def _variant(tmp_path, old, new):
@@ -40,6 +42,7 @@ BAD = [
     (r"^m1_channel = .*", "m1_channel = [1.80, 2.67]", r"Cnt\.e"),
     (r"^ring_width = 0.30", "ring_width = 0.20", r"cannot hold a contact"),
     (r"^max_distance_fraction = 0.5", "max_distance_fraction = 1.5", r"LU\.a"),
+    (r"^max_distance_fraction = 0.5", "max_distance_fraction = 0.01", r"no site between two tap cells"),
     (r"^policy = .*", 'policy = "none"', r"policy"),
     (r"^\[hardening\]", "[hardenin]", r"\[hardening\] sensitive_drain_space missing"),
 ]

@@ -5,7 +5,7 @@
   deep-mode DRC run covers every cell;
 * `abutment`: rows in which every cell stands beside every other cell, every other
   instance mirrored left-right, every other row flipped upside down about its rail,
-  with tap cells at no more than the template's tap pitch;
+  with tap cells at most the template's tap gap apart;
 * `lvs_wrap`: one cell between two taps, flattened into a top cell of the cell's
   own name, for the kit's LVS (the tap ties the substrate and NWell to the rails,
   as it does in a block).
@@ -90,7 +90,7 @@ def between_taps(names: list[str], gds_dir: Path, out: Path, gap_rows: int = 1) 
 def abutment(names: list[str], gds_dir: Path, out: Path) -> Path:
     """Row i is cell i beside every cell j: i j i j' ... ; odd instances mirrored in X,
     odd rows flipped in Y; a tap wherever the run since the last tap would pass
-    the template's tap pitch.  A multi-row cell gets a band of its rows (starting on an
+    the template's tap gap.  A multi-row cell gets a band of its rows (starting on an
     unflipped row, as in a block) in which each one-row neighbour stands in every row."""
     tpl = load()
     ly = db.Layout()
@@ -99,7 +99,7 @@ def abutment(names: list[str], gds_dir: Path, out: Path) -> Path:
     tap = _read(ly, gds_dir, TAP)
     cells = {n: _read(ly, gds_dir, n) for n in names}
     nrows = {n: _nrows(c, tpl) for n, c in cells.items()}
-    limit = tpl.tap_max_pitch - _width(tap)
+    limit = tpl.tap_max_gap
     row = 0
     for a in names:
         band = nrows[a]

@@ -32,6 +32,7 @@ from . import checks
 from .generate import CELLS, ROOT, library
 from .layers import layer
 from .rules import kit_root
+from .template import load
 
 FLOW = ROOT / "flow"
 TOP = "housekeeping"
@@ -46,7 +47,6 @@ ROW_CELLS = ["tuf_inv_1", "tuf_inv_2", "tuf_inv_4", "tuf_buf_2", "tuf_buf_4", "t
              "tuf_nor2_1", "tuf_tiehi", "tuf_tielo", "tuf_tap", "tuf_fill_1", "tuf_fill_2",
              "tuf_fill_4", "tuf_fill_8", "tuf_decap_4", "tuf_decap_8", "tuf_antenna"]
 UTIL = 0.5           # target utilisation of the core by the netlist's cells (before taps)
-TAP_DISTANCE = 9.6   # tapcell -distance (um); the DEF is checked against the 20 um policy
 ROUTE_LAYERS = 5     # Metal2..Metal5 carry signals; Metal1 is the cells'
 
 
@@ -111,7 +111,7 @@ def pnr(work: Path) -> str:
     env = dict(os.environ, TUF_TECH_LEF=str(tech_lef(work)), TUF_LEF=str(LEF),
                TUF_LIB=str(LIBS["typ"]), TUF_NETLIST=str(work / "syn.v"),
                TUF_SDC=str(FLOW / "housekeeping.sdc"), TUF_RCX=str(rcx_rules()), TUF_OUT=str(work),
-               TUF_UTIL=str(UTIL), TUF_TAP_DIST=str(TAP_DISTANCE),
+               TUF_UTIL=str(UTIL), TUF_TAP_GAP=str(load().tap_max_gap / 1000),
                TUF_CDL_MASTERS=" ".join(str(CELLS / f"{n}.cdl") for n in library()))
     return _run([checks.need_tool("openroad"), "-no_init", "-exit", str(FLOW / "block.tcl")],
                 work, "openroad.log", env)
@@ -303,21 +303,29 @@ def def_wirelength(def_path: Path) -> dict[str, float]:
     return {k: round(v / dbu, 1) for k, v in sorted(out.items())}
 
 
-def lef_widths() -> dict[str, float]:
+def lef_sizes() -> dict[str, tuple[float, float]]:
     text = LEF.read_text()
-    return {m.group(1): float(m.group(2))
-            for m in re.finditer(r"MACRO (\S+).*?SIZE ([\d.]+) BY", text, re.S)}
+    return {m.group(1): (float(m.group(2)), float(m.group(3)))
+            for m in re.finditer(r"MACRO (\S+).*?SIZE ([\d.]+) BY ([\d.]+)", text, re.S)}
 
 
-def tap_check(def_path: Path, max_pitch: float = 20.0) -> list[str]:
+def lef_widths() -> dict[str, float]:
+    return {k: w for k, (w, _) in lef_sizes().items()}
+
+
+def tap_check(def_path: Path, max_gap: float | None = None) -> list[str]:
     """Every row: begins and ends with tuf_tap, the row is full (no gap between
-    abutting cells), tap centres at most max_pitch apart."""
+    abutting cells; a two-row cell fills both of its rows), tap cells at most the
+    template's tap gap apart, edge to edge (docs/template.md)."""
+    from .template import load
+    max_gap = max_gap if max_gap is not None else load().tap_max_gap / 1000
     d = read_def(def_path)
-    w = lef_widths()
+    size = lef_sizes()
     dbu = d["dbu"]
     problems = []
     for (x0, y, n, step) in d["rows"]:
-        here = sorted((c for c in d["comps"] if c[3] == y), key=lambda c: c[2])
+        here = sorted((c for c in d["comps"] if c[3] <= y < c[3] + round(size[c[1]][1] * dbu)),
+                      key=lambda c: c[2])
         if not here:
             problems.append(f"row y={y / dbu}: empty")
             continue
@@ -325,17 +333,17 @@ def tap_check(def_path: Path, max_pitch: float = 20.0) -> list[str]:
             problems.append(f"row y={y / dbu}: starts with {here[0][1]} at {here[0][2] / dbu}")
         end = x0 + n * step
         last = here[-1]
-        if last[1] != "tuf_tap" or last[2] + round(w[last[1]] * dbu) != end:
+        if last[1] != "tuf_tap" or last[2] + round(size[last[1]][0] * dbu) != end:
             problems.append(f"row y={y / dbu}: ends with {last[1]}")
         x = x0
         for c in here:
             if c[2] != x:
                 problems.append(f"row y={y / dbu}: gap or overlap at x={x / dbu} ({c[0]})")
-            x = c[2] + round(w[c[1]] * dbu)
-        centres = [c[2] / dbu + w["tuf_tap"] / 2 for c in here if c[1] == "tuf_tap"]
-        for a, b in zip(centres, centres[1:]):
-            if b - a > max_pitch + 1e-9:
-                problems.append(f"row y={y / dbu}: taps {b - a:.2f} um apart (centres {a:.2f}, {b:.2f})")
+            x = c[2] + round(size[c[1]][0] * dbu)
+        taps = [(c[2] / dbu, c[2] / dbu + size["tuf_tap"][0]) for c in here if c[1] == "tuf_tap"]
+        for (_, a), (b, _) in zip(taps, taps[1:]):
+            if b - a > max_gap + 1e-9:
+                problems.append(f"row y={y / dbu}: tap cells {b - a:.2f} um apart, edge to edge ({a:.2f} to {b:.2f})")
     return problems
 
 

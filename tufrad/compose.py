@@ -94,10 +94,15 @@ def join_upper(points: dict[str, list[tuple[int, int]]], width: int, tpl: Templa
     cost: dict[str, list[int]] = {}
     for net, pts in points.items():
         xs = [x for x, _ in pts]
+        # two stacks of one net closer than a via pitch (one above the other in two rows)
+        # share one Via4: their risers overlap there, and two vias would overlap (V4.a)
+        vx: list[int] = []
+        for x in xs:
+            vx.append(next((u for u in vx if abs(u - x) < 2 * v + vspace), x))
         opts[net], cost[net] = [], []
         for y in levels:
             sh = []
-            for x, py in pts:
+            for (x, py), ux in zip(pts, vx):
                 a, b = sorted((py, y))
                 a, b = a - endc, b + endc
                 if b - a < min_len:
@@ -105,9 +110,14 @@ def join_upper(points: dict[str, list[tuple[int, int]]], width: int, tpl: Templa
                 # the Via4 has its Metal5 endcap across the line (M5.c1 in y), so a
                 # line cut short at the cell edge still encloses it
                 sh += [("V3", (x - v, py - v, x + v, py + v)), ("M4", (x - half, a, x + half, b)),
-                       ("V4", (x - v, y - v, x + v, y + v)),
-                       ("M5", (x - v - r("M5.c"), y - v - r("M5.c1"), x + v + r("M5.c"), y + v + r("M5.c1")))]
+                       ("V4", (ux - v, y - v, ux + v, y + v)),
+                       ("M5", (ux - v - r("M5.c"), y - v - r("M5.c1"), ux + v + r("M5.c"), y + v + r("M5.c1")))]
             x0, x1 = max(min(xs) - endc, edge), min(max(xs) + endc, width - edge)
+            if x1 - x0 < min_len:   # a line over stacks of nearly one x: Metal5 area (Mn.d)
+                c = (x0 + x1) // 2
+                x0 = max(edge, (c - min_len // 2) // g5 * g5)
+                x1 = min(width - edge, x0 + ceil_grid(min_len, g5))
+                x0 = max(edge, x1 - ceil_grid(min_len, g5))
             sh.append(("M5", (x0, y - half, x1, y + half)))
             opts[net].append(sh)
             cost[net].append(sum(abs(py - y) for _, py in pts))

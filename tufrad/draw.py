@@ -163,7 +163,7 @@ def draw_tap(ly: db.Layout, name: str, sites: int, tpl: Template, rules: RuleTab
     rw, h = tpl.ring_width, tpl.height
     # keep the rings pSD.a plus pSD.d1 inside the cell edges: pSD strips of width pSD.a
     # at both edges continue the neighbours' pSD band past the ntap ring
-    side = r("pSD.a") + r("pSD.d1")
+    side = tpl.tap_ring_inset
     ptap = (side, tpl.n_bottom, width - side, tpl.n_top)
     ntap = (side, tpl.p_bottom, width - side, tpl.p_top)
     if ptap[2] - ptap[0] < 2 * rw + r("Act.b"):

@@ -47,7 +47,9 @@ class Template:
     tap_fraction: float
     ring_width: int
     tap_max_distance: int      # any FET Activ to the nearest tap Activ of its well
-    tap_max_pitch: int         # tap cell to tap cell, centre to centre, in a row
+    tap_ring_inset: int        # tap cell edge to its rings' Activ (pSD.a + pSD.d1, tufrad/draw.py)
+    tap_max_gap: int           # tap cell to tap cell, edge to edge, in a row: whole sites
+                               # such that 2 x (inset + half the gap) <= 2 x tap_max_distance
     rail_space: int            # spacing any other Metal1 keeps to a rail
     pad: int                   # side of a square Metal1 pad meeting M1.d
     sens_space: int            # own rule SENS.a: drain-to-drain of a sensitive pair
@@ -182,9 +184,15 @@ def load(path: Path | str = DEFAULT, rules: RuleTable | None = None) -> Template
         bad(f"[hardening] sensitive_drain_space {sens/1000} um is below Act.b: diffusion could not even be separate")
     lu = min(r("LU.a"), r("LU.b"))
     max_dist = (int(lu * frac) // grid) * grid
+    # a point of the gap is at most half the gap plus the ring inset from a ring: so
+    # the widest gap keeps every transistor within max_dist of a tap of its well
+    inset = r("pSD.a") + r("pSD.d1")
+    gap = 2 * (max_dist - inset) // site * site
+    if gap < site:
+        bad(f"[taps] max_distance_fraction {frac} leaves no site between two tap cells")
     return Template(path, track, tracks, height, site, str(get("row", "site_name")), rail,
                     nw, nb, nt, pb, pt, chan_nm, m2o, float(frac), ring, max_dist,
-                    2 * max_dist, rail_space, pad, sens)
+                    inset, gap, rail_space, pad, sens)
 
 
 def main(argv: list[str]) -> int:
@@ -194,7 +202,7 @@ def main(argv: list[str]) -> int:
         print(f"tufrad.template: error: {e}", file=sys.stderr)
         return 1
     print(f"{t.path}: ok: row {t.tracks} x {t.track/1000} um = {t.height_um} um, site {t.site/1000} um "
-          f"'{t.site_name}', tap distance <= {t.tap_max_distance/1000} um, tap pitch <= {t.tap_max_pitch/1000} um")
+          f"'{t.site_name}', tap distance <= {t.tap_max_distance/1000} um, tap gap <= {t.tap_max_gap/1000} um")
     return 0
 
 
