@@ -119,6 +119,9 @@ def damaged(src: Path, out: Path, kind: str) -> Path:
                   when pulling x low, so mixed inputs no longer hold
     dice_cut:     tuf_dlhr_1's MND1 (N1b's pull-down) gate cut from N2 and tied to N1:
                   N1b becomes a plain inverter of N1, one DICE feedback path is gone
+                  (in tuf_dfhr_1 the same cut in the master's DICE)
+    dice_cut_slave: tuf_dfhr_1's MNE1 (N4b's pull-down) gate cut from N5 and tied to N4:
+                  the same cut in the slave's DICE
     """
     text = Path(src).read_text()
     lines = text.splitlines()
@@ -147,6 +150,11 @@ def damaged(src: Path, out: Path, kind: str) -> Path:
             assert t[2] == "N2", t
             return t[:2] + ["N1"] + t[3:]
         edit("MND1", f)
+    elif kind == "dice_cut_slave":
+        def f(t):
+            assert t[2] == "N5", t
+            return t[:2] + ["N4"] + t[3:]
+        edit("MNE1", f)
     else:
         raise SimError(f"unknown damage {kind}")
     out = Path(out)
