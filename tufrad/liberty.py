@@ -9,6 +9,7 @@ same bytes.
 """
 from __future__ import annotations
 
+import itertools
 import re
 import shutil
 import subprocess
@@ -53,7 +54,12 @@ def _tmpl(drive: int) -> str:
     return f"tufrad_7x7_x{drive}"
 
 
-def header(c: Corner, slews: list[float], loads_by_drive: dict[int, list[float]]) -> str:
+CONSTRAINT_TMPL = "tufrad_constraint"
+PASSIVE_TMPL = "passive_tufrad"
+
+
+def header(c: Corner, slews: list[float], loads_by_drive: dict[int, list[float]],
+           constraint_slews: list[float] | None = None) -> str:
     L = [f"library ({c.lib}) {{",
          '  comment : "Tufrad radiation-hardened 3.3 V cells for IHP SG13G2 (thick oxide). '
          'Characterized with ngspice on Magic-extracted layouts by tufrad.char";',
@@ -98,6 +104,16 @@ def header(c: Corner, slews: list[float], loads_by_drive: dict[int, list[float]]
         L.append(f"  power_lut_template (power_{_tmpl(drv)}) {{\n"
                  "    variable_1 : input_transition_time;\n"
                  "    variable_2 : total_output_net_capacitance;\n" + idx + "  }")
+    if constraint_slews:
+        cs = ", ".join(num(s) for s in constraint_slews)
+        n = len(constraint_slews)
+        L.append(f"  lu_table_template ({CONSTRAINT_TMPL}_{n}x{n}) {{\n"
+                 "    variable_1 : constrained_pin_transition;\n"
+                 "    variable_2 : related_pin_transition;\n"
+                 f'    index_1 ("{cs}");\n    index_2 ("{cs}");\n  }}')
+        L.append(f"  power_lut_template ({PASSIVE_TMPL}_{len(slews)}) {{\n"
+                 "    variable_1 : input_transition_time;\n"
+                 f'    index_1 ("{", ".join(num(s) for s in slews)}");\n  }}')
     return "\n".join(L) + "\n"
 
 
@@ -164,6 +180,8 @@ def cell_group(res: dict, area: float, drive: int) -> str:
                     L += _table(k, "power_" + tmpl, slews, loads, a[k], "        ")
                 L.append("      }")
             L.append("    }")
+    elif kind in ("latch", "ff", "celem"):
+        L += _seq_body(res, drive)
     elif kind == "tie":
         L += [f"    pin ({res['output']}) {{", "      direction : output;",
               f'      function : "{res["function"]}";', "    }"]
@@ -174,14 +192,97 @@ def cell_group(res: dict, area: float, drive: int) -> str:
     return "\n".join(L) + "\n"
 
 
+SEQ_KINDS = ("latch", "ff", "celem")
+
+
+def _seq_body(res: dict, drive: int) -> list[str]:
+    """Pins, timing, power and the state model of a latch (`latch` group), flip-flop (`ff`)
+    or C-element (`statetable`: it follows when all inputs agree and holds otherwise,
+    which neither a latch nor an ff group can say with its inputs as data)."""
+    from .verilog import SEQUENTIAL
+    info = SEQUENTIAL[res["family"]]
+    kind, o = res["kind"], res["out"]
+    slews, loads = res["slews"], res["loads"]
+    tmpl = _tmpl(drive)
+    cs = res["constraint_slews"]
+    ctmpl = f"{CONSTRAINT_TMPL}_{len(cs)}x{len(cs)}"
+    ptmpl = f"{PASSIVE_TMPL}_{len(slews)}"
+    L = []
+    if kind == "latch":
+        L += ["    latch (IQ, IQN) {", f'      enable : "{info["clock"]}";', f'      data_in : "{info["data"]}";', "    }"]
+    elif kind == "ff":
+        L += ["    ff (IQ, IQN) {", f'      clocked_on : "{info["clock"]}";', f'      next_state : "{info["data"]}";', "    }"]
+    else:
+        ins = info["inputs"]
+        rows = []
+        for bits in itertools.product((0, 1), repeat=len(ins)):
+            nxt = ("H" if bits[0] else "L") if len(set(bits)) == 1 else "N"
+            rows.append(" ".join("H" if b else "L" for b in bits) + f" : - : {nxt}")
+        L += [f'    statetable ("{" ".join(ins)}", "IQ") {{',
+              '      table : "' + (", \\\n               ".join(rows)) + '";', "    }"]
+    for p in info["inputs"]:
+        c = res["pins"][p]
+        L += [f"    pin ({p}) {{", "      direction : input;"]
+        if p == info.get("clock"):
+            L.append("      clock : true;")
+        L += [f"      capacitance : {num((c['rise'] + c['fall']) / 2)};",
+              f"      rise_capacitance : {num(c['rise'])};",
+              f"      rise_capacitance_range ({num(c['rise_range'][0])}, {num(c['rise_range'][1])});",
+              f"      fall_capacitance : {num(c['fall'])};",
+              f"      fall_capacitance_range ({num(c['fall_range'][0])}, {num(c['fall_range'][1])});",
+              f"      max_transition : {num(max(slews))};"]
+        if p == info.get("clock"):
+            for k in ("high", "low"):
+                if k in res.get("mpw", {}):
+                    L.append(f"      min_pulse_width_{k} : {num(res['mpw'][k])};")
+        for con in res.get("constraints", []):
+            if con["pin"] != p:
+                continue
+            L += ["      timing () {", f'        related_pin : "{con["related"]}";',
+                  f"        timing_type : {con['type']};"]
+            for k, m in (("rise_constraint", con["rise"]), ("fall_constraint", con["fall"])):
+                L += _table(k, ctmpl, cs, cs, m, "        ")
+            L.append("      }")
+        for pp in res["pin_power"]:
+            if pp["pin"] != p:
+                continue
+            L.append("      internal_power () {")
+            if pp["when"]:
+                L.append(f'        when : "{pp["when"]}";')
+            for k in ("rise", "fall"):
+                L += [f"        {k}_power ({ptmpl}) {{",
+                      f'          index_1 ("{", ".join(num(s) for s in slews)}");',
+                      f'          values ("{", ".join(num(v) for v in pp[k])}");', "        }"]
+            L.append("      }")
+        L.append("    }")
+    L += [f"    pin ({o}) {{", "      direction : output;",
+          (f'      state_function : "IQ";' if kind == "celem" else f'      function : "IQ";'),
+          f"      max_capacitance : {num(max(loads))};", f"      max_transition : {num(max(slews))};"]
+    for a in res["arcs"]:
+        L += ["      timing () {", f'        related_pin : "{a["pin"]}";',
+              f"        timing_sense : {a['sense']};", f"        timing_type : {a['type']};"]
+        for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            L += _table(k, tmpl, slews, loads, a[k], "        ")
+        L.append("      }")
+    for a in res["arcs"]:
+        L += ["      internal_power () {", f'        related_pin : "{a["pin"]}";']
+        for k in ("rise_power", "fall_power"):
+            L += _table(k, "power_" + tmpl, slews, loads, a[k], "        ")
+        L.append("      }")
+    L.append("    }")
+    return L
+
+
 def library_text(c: Corner, results: list[dict], areas: dict[str, float], drives: dict[str, int]) -> str:
-    comb = [r for r in results if r["kind"] == "comb"]
+    comb = [r for r in results if r["kind"] in ("comb",) + SEQ_KINDS]
     slews = comb[0]["slews"] if comb else []
     loads_by_drive = {drives[r["cell"]]: r["loads"] for r in comb}
+    seq = [r for r in results if r["kind"] in SEQ_KINDS]
+    cslews = seq[0]["constraint_slews"] if seq else None
     for r in results:
         if r["cell"] not in areas:
             raise LibertyError(f"{LEF}: no MACRO {r['cell']} (run `make lib`)")
-    return (header(c, slews, loads_by_drive) + "".join(cell_group(r, areas[r["cell"]], drives[r["cell"]])
+    return (header(c, slews, loads_by_drive, cslews) + "".join(cell_group(r, areas[r["cell"]], drives[r["cell"]])
                                                         for r in results) + "}\n")
 
 
@@ -225,8 +326,8 @@ def parse(text: str, where: str = "<liberty>") -> Group:
         toks.append(m.group(2) or m.group(3) or m.group(5))
     i = 0
 
-    def val(t):
-        return t[1:-1] if t.startswith('"') else t
+    def val(t):   # a string's backslash-newline is a line continuation
+        return re.sub(r"\\\n\s*", "", t[1:-1]) if t.startswith('"') else t
 
     def group_body(g: Group):
         nonlocal i
@@ -307,8 +408,9 @@ def sta_read(lib: Path, work: Path) -> tuple[list[str], int]:
 def sta_arc(lib: Path, cell: str, pin: str, out: str, slew: float, load: float, work: Path) -> dict:
     """OpenSTA's delay and slew of one arc of `cell` driven with `slew` (ns) into
     `load` (pF): {rise: (delay, slew), fall: (delay, slew)} of the output edges."""
-    from .verilog import FAMILIES, family
-    ins, _ = FAMILIES[family(cell)]
+    from .verilog import FAMILIES, SEQUENTIAL, family
+    fam = family(cell)
+    ins = SEQUENTIAL[fam]["inputs"] if fam in SEQUENTIAL else FAMILIES[fam][0]
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     v = work / "top.v"
@@ -335,22 +437,26 @@ def sta_arc(lib: Path, cell: str, pin: str, out: str, slew: float, load: float, 
     return res
 
 
-TINY = """module tiny (a, b, c, d, y, z, w, one, zero);
-  input a, b, c, d;
-  output y, z, w, one, zero;
+TINY = """module tiny (clk, a, b, c, d, y, z, w, q, one, zero);
+  input clk, a, b, c, d;
+  output y, z, w, q, one, zero;
+  reg q;
   assign y = ~(a & b) | c;
   assign z = (a | d) ^ b;
   assign w = ~(c | d) & a;
+  always @(posedge clk) q <= (a & b) | d;
   assign one = 1'b1;
   assign zero = 1'b0;
 endmodule
 """
+FF_CELL = "tuf_dfhr_1"   # the flip-flop dfflibmap must pick for $_DFF_P_
 
 
 def yosys_map(lib: Path, models: Path, work: Path) -> tuple[bool, str, dict[str, int]]:
-    """Synthesizes TINY onto `lib` (abc -liberty, hilomap onto the tie cells), then
-    proves the mapped netlist, with the cells' behavioural Verilog, equivalent to the
-    source.  Returns (ok, log tail, cell counts of the mapped netlist)."""
+    """Synthesizes TINY onto `lib` (dfflibmap for its flip-flop, abc -liberty, hilomap onto
+    the tie cells), then proves the mapped netlist, with the cells' behavioural Verilog,
+    equivalent to the source (SAT, temporal induction from an all-zero state).  dfflibmap
+    must map $_DFF_P_ directly onto FF_CELL.  Returns (ok, log tail, cell counts)."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     src = work / "tiny.v"
@@ -360,6 +466,7 @@ def yosys_map(lib: Path, models: Path, work: Path) -> tuple[bool, str, dict[str,
     script = work / "map.ys"
     script.write_text(
         f"read_verilog {src}\nsynth -top tiny -flatten\n"
+        f"dfflibmap -liberty {lib}\n"
         f"abc -liberty {lib}\n"
         "hilomap -hicell tuf_tiehi HI -locell tuf_tielo LO -singleton\n"
         "opt_clean\n"
@@ -377,6 +484,8 @@ def yosys_map(lib: Path, models: Path, work: Path) -> tuple[bool, str, dict[str,
     foreign = [c for c in counts if not c.startswith("tuf_")]
     if foreign or not counts:
         return False, f"mapped netlist has cells {sorted(counts)} (not all tuf_*)", counts
+    if not re.search(rf"cell {FF_CELL} \(noninv.*direct match for cell type \$_DFF_P_", log):
+        return False, f"dfflibmap did not map $_DFF_P_ directly onto {FF_CELL}", counts
     # equivalence: gold = source, gate = mapped netlist with the cells' Verilog models
     eq = work / "equiv.ys"
     eq.write_text(
@@ -385,10 +494,64 @@ def yosys_map(lib: Path, models: Path, work: Path) -> tuple[bool, str, dict[str,
         "design -stash gate\n"
         "design -copy-from gold -as gold gold\ndesign -copy-from gate -as gate gate\n"
         "miter -equiv -flatten -make_assert gold gate miter\n"
-        "sat -verify -prove-asserts -show-ports -set-init-zero miter\n")
+        "sat -verify -tempinduct -prove-asserts -show-ports -set-init-zero miter\n")
     q = subprocess.run([need("yosys"), "-q", "-l", str(work / "equiv.log"), "-s", str(eq)],
                        capture_output=True, text=True, timeout=300)
     elog = (work / "equiv.log").read_text() if (work / "equiv.log").exists() else ""
     if q.returncode != 0 or "SUCCESS" not in elog:
         return False, "equivalence failed: " + (q.stderr or elog)[-600:], counts
     return True, log[-400:], counts
+
+
+# ---------------------------------------------------------------- the state model, evaluated
+
+def seq_rows(cell: Group, vectors: list[dict[str, int]]) -> list[str]:
+    """The output of a storage cell's Liberty model (ff, latch or statetable group and the
+    output's function of IQ) after each input vector in turn, from an unknown state:
+    '0', '1' or 'x'.  The post-layout function is checked against it."""
+    from .verilog import VerilogError, evaluate
+    name = cell.args[0]
+    outs = [p for p in cell.sub("pin") if p.attrs.get("direction") == "output"]
+    if len(outs) != 1:
+        raise LibertyError(f"{name}: {len(outs)} output pins, want 1")
+    fn = outs[0].attrs.get("function", outs[0].attrs.get("state_function"))
+    ff, lat, st = cell.sub("ff"), cell.sub("latch"), cell.sub("statetable")
+    if len(ff) + len(lat) + len(st) != 1:
+        raise LibertyError(f"{name}: not one ff, latch or statetable group")
+    g = (ff or lat or st)[0]
+    iq, iqn = (g.args + ["", ""])[:2] if g.kind != "statetable" else (g.args[1].split()[0], "")
+    if fn not in (iq, iqn):
+        raise LibertyError(f"{name}: output function {fn!r} is not the state {iq!r}")
+    rows_st = []
+    if st:
+        ins = g.args[0].split()
+        for row in g.attrs["table"].split(","):
+            parts = [x.split() for x in row.split(":")]
+            if len(parts) != 3 or len(parts[0]) != len(ins):
+                raise LibertyError(f"{name}: statetable row {row.strip()!r} unreadable")
+            rows_st.append(parts)
+    ev = lambda e, v: evaluate(e, v)
+    q, prev, out = None, None, []
+    try:
+        for vec in vectors:
+            if g.kind == "ff":
+                edge = prev is not None and ev(g.attrs["clocked_on"], prev) == 0 and ev(g.attrs["clocked_on"], vec) == 1
+                if edge:   # the data as it stood just before the edge
+                    clk = set(re.findall(r"\w+", g.attrs["clocked_on"]))
+                    q = ev(g.attrs["next_state"], {k: (vec if k in clk else prev)[k] for k in vec})
+            elif g.kind == "latch":
+                if ev(g.attrs["enable"], vec):
+                    q = ev(g.attrs["data_in"], vec)
+            else:
+                for pat, cur, nxt in rows_st:
+                    okin = all(p == "-" or (p == "H") == bool(vec[i]) for p, i in zip(pat, ins))
+                    okst = cur[0] == "-" or (q is not None and (cur[0] == "H") == bool(q))
+                    if okin and okst:
+                        q = q if nxt[0] == "N" else (1 if nxt[0] == "H" else 0 if nxt[0] == "L" else None)
+                        break
+            prev = vec
+            v = None if q is None else (q if fn == iq else 1 - q)
+            out.append("x" if v is None else str(v))
+    except (VerilogError, KeyError) as e:
+        raise LibertyError(f"{name}: state model not evaluable ({e})") from None
+    return out

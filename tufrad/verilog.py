@@ -5,7 +5,9 @@ drive suffix); the same table gives the Liberty `function`.  Combinational cells
 gate primitives with a specify block whose path delays are the typical corner's
 Liberty values at the middle of the table (an SDF file overrides them); tie cells
 drive a constant; physical-only cells have no logic (power pins under
-`USE_POWER_PINS`, the antenna cell its input).
+`USE_POWER_PINS`, the antenna cell its input).  Storage cells (latch, flip-flop,
+C-element) keep their state in a reg IQ, as the Liberty's state model does, with path
+delays and timing checks ($setup, $hold, $width) from the Liberty.
 
     python -m tufrad.verilog                 # rewrite verilog/tufrad.v from liberty/ (typ)
 """
@@ -32,6 +34,14 @@ FAMILIES = {
 }
 PRIMITIVE = {"inv": "not", "buf": "buf", "nand2": "nand", "nor2": "nor"}
 PHYSICAL = ("decap", "fill", "tap", "antenna")
+# Storage cells: family -> kind (latch, ff, celem), inputs, output; latch and ff name
+# their clock (enable) and data pins.
+SEQUENTIAL = {
+    "dlhr": {"kind": "latch", "inputs": ["D", "GATE"], "out": "Q", "clock": "GATE", "data": "D"},
+    "dfhr": {"kind": "ff", "inputs": ["D", "CLK"], "out": "Q", "clock": "CLK", "data": "D"},
+    "c3": {"kind": "celem", "inputs": ["A", "B", "C"], "out": "Y"},
+}
+CHECK_SLEW = 0.2   # ns: timing checks of the models are read from the Liberty at this slew (both pins)
 
 
 class VerilogError(Exception):
@@ -44,14 +54,14 @@ def family(cell: str) -> str:
     base = re.sub(r"_\d+$", "", base)
     if base.startswith("antenna"):
         return "antenna"
-    if base not in FAMILIES and base not in PHYSICAL:
+    if base not in FAMILIES and base not in PHYSICAL and base not in SEQUENTIAL:
         raise VerilogError(f"cell {cell}: no logic function known for family {base!r}")
     return base
 
 
 def drive(cell: str) -> int:
     m = re.search(r"_(\d+)$", cell)
-    return int(m.group(1)) if m and family(cell) in FAMILIES else 1
+    return int(m.group(1)) if m and (family(cell) in FAMILIES or family(cell) in SEQUENTIAL) else 1
 
 
 def evaluate(expr: str, values: dict[str, int]) -> int:
@@ -74,7 +84,9 @@ def module(cell: str, delays: dict[str, tuple[float, float]] | None = None) -> s
     """One cell's module.  delays: input pin -> (rise, fall) in ns for the specify block."""
     fam = family(cell)
     lines = ["`timescale 1ns/1ps", "`celldefine"]
-    if fam in FAMILIES:
+    if fam in SEQUENTIAL:
+        lines += _seq_body(cell, SEQUENTIAL[fam], delays or {})
+    elif fam in FAMILIES:
         ins, outs = FAMILIES[fam]
         ports = list(outs) + ins
         lines.append(f"module {cell} ({', '.join(ports)});")
@@ -100,6 +112,48 @@ def module(cell: str, delays: dict[str, tuple[float, float]] | None = None) -> s
     return "\n".join(lines)
 
 
+def _seq_body(cell: str, info: dict, delays: dict) -> list[str]:
+    """Storage cell: a reg IQ (the Liberty's internal state) buffered onto the output, path
+    delays from the Liberty, timing checks ($setup/$hold/$width) from its constraints.
+    Verilog's $setup/$hold take no negative limit: a negative Liberty value is written as 0."""
+    ins, o, kind = info["inputs"], info["out"], info["kind"]
+    L = [f"module {cell} ({', '.join([o] + ins)});", f"  output {o};"] + [f"  input {i};" for i in ins]
+    L.append("  reg IQ;")
+    if kind == "latch":
+        L.append(f"  always @({' or '.join(ins)}) if ({info['clock']}) IQ = {info['data']};")
+    elif kind == "ff":
+        L.append(f"  always @(posedge {info['clock']}) IQ <= {info['data']};")
+    else:   # C-element: follows when all inputs agree, holds otherwise
+        L.append(f"  always @({' or '.join(ins)})")
+        L.append(f"    if ({' & '.join(ins)}) IQ = 1'b1;")
+        L.append(f"    else if ({' & '.join('!' + i for i in ins)}) IQ = 1'b0;")
+    L.append(f"  buf ({o}, IQ);")
+    L.append("  specify")
+    lim = lambda key: max(0.0, *delays.get(key, (0.0, 0.0)))
+    if kind == "ff":
+        r, f = delays.get(info["clock"], (0.0, 0.0))
+        L.append(f"    (posedge {info['clock']} => ({o} +: {info['data']})) = ({r:.4f}, {f:.4f});")
+    else:
+        for i in ins:
+            if i == info.get("clock"):
+                continue
+            r, f = delays.get(i, (0.0, 0.0))
+            L.append(f"    ({i} => {o}) = ({r:.4f}, {f:.4f});")
+        if kind == "latch":
+            r, f = delays.get(info["clock"], (0.0, 0.0))
+            L.append(f"    (posedge {info['clock']} => ({o} +: {info['data']})) = ({r:.4f}, {f:.4f});")
+    if kind in ("latch", "ff"):
+        d, c = info["data"], info["clock"]
+        edge = "negedge" if kind == "latch" else "posedge"   # the latch closes on the falling edge
+        L.append(f"    $setup({d}, {edge} {c}, {lim('$setup'):.4f});")
+        L.append(f"    $hold({edge} {c}, {d}, {lim('$hold'):.4f});")
+        L.append(f"    $width(posedge {c}, {lim('$width_high'):.4f});")
+        if kind == "ff":
+            L.append(f"    $width(negedge {c}, {lim('$width_low'):.4f});")
+    L.append("  endspecify")
+    return L
+
+
 def library_text(cells: list[str], delays: dict[str, dict[str, tuple[float, float]]]) -> str:
     head = ("// Tufrad: behavioural models of the radiation-hardened 3.3 V cells for IHP SG13G2.\n"
             "// Generated by tufrad.verilog (make char); specify delays: typical corner, middle\n"
@@ -118,9 +172,12 @@ def simulate(cell: str, vecs: list[dict[str, int]], models: Path, work: Path) ->
     """Applies the vectors to `cell` of `models` in Icarus (specify delays on), 10 ns
     apart, and returns the outputs read 9 ns after each vector."""
     fam = family(cell)
-    if fam not in FAMILIES:
+    if fam in SEQUENTIAL:
+        ins, outs = SEQUENTIAL[fam]["inputs"], {SEQUENTIAL[fam]["out"]: ""}
+    elif fam not in FAMILIES:
         raise VerilogError(f"cell {cell}: physical-only, nothing to simulate")
-    ins, outs = FAMILIES[fam]
+    else:
+        ins, outs = FAMILIES[fam]
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     tb = [f"`timescale 1ns/1ps", "module tb;"]
@@ -148,16 +205,35 @@ def simulate(cell: str, vecs: list[dict[str, int]], models: Path, work: Path) ->
 
 
 def delays_from_liberty(text: str, where: str = "<liberty>") -> dict[str, dict[str, tuple[float, float]]]:
-    """cell -> input pin -> (cell_rise, cell_fall) at the middle of its table."""
+    """cell -> input pin -> (cell_rise, cell_fall) at the middle of its table; storage
+    cells also '$setup', '$hold' -> (rise, fall constraint) at CHECK_SLEW, '$width_high',
+    '$width_low' -> (w, w)."""
     from .liberty import parse, table_values
     out: dict[str, dict[str, tuple[float, float]]] = {}
     for cell in parse(text, where).sub("cell"):
+        d = out.setdefault(cell.args[0], {})
         for pin in cell.sub("pin"):
+            for key in ("high", "low"):
+                if f"min_pulse_width_{key}" in pin.attrs:
+                    w = float(pin.attrs[f"min_pulse_width_{key}"])
+                    d[f"$width_{key}"] = (w, w)
             for t in pin.sub("timing"):
+                tt = t.attrs.get("timing_type", "combinational")
+                if tt.startswith(("setup", "hold")):
+                    vals = []
+                    for k in ("rise_constraint", "fall_constraint"):
+                        g = t.sub(k)[0]
+                        i1 = [float(x) for x in g.attrs["index_1"][0].split(",")]
+                        i2 = [float(x) for x in g.attrs["index_2"][0].split(",")]
+                        a = min(range(len(i1)), key=lambda n: abs(i1[n] - CHECK_SLEW))
+                        b = min(range(len(i2)), key=lambda n: abs(i2[n] - CHECK_SLEW))
+                        vals.append(table_values(g)[a][b])
+                    d["$" + tt.split("_")[0]] = tuple(vals)
+                    continue
                 r, f = table_values(t.sub("cell_rise")[0]), table_values(t.sub("cell_fall")[0])
                 mid = len(r) // 2
-                out.setdefault(cell.args[0], {})[t.attrs["related_pin"]] = (r[mid][mid], f[mid][mid])
-    return out
+                d[t.attrs["related_pin"]] = (r[mid][mid], f[mid][mid])
+    return {c: d for c, d in out.items() if d}
 
 
 def main(argv: list[str]) -> int:
@@ -170,7 +246,8 @@ def main(argv: list[str]) -> int:
         print(f"tufrad.verilog: error: {lib}: cannot read ({e.strerror})", file=sys.stderr)
         return 2
     OUT.parent.mkdir(exist_ok=True)
-    OUT.write_text(library_text(list(library()), delays_from_liberty(text, str(lib))))
+    from .char import characterized   # the cells of the Liberty (not the pending ones)
+    OUT.write_text(library_text(characterized(list(library())), delays_from_liberty(text, str(lib))))
     print(f"wrote {OUT}")
     return 0
 
