@@ -30,7 +30,7 @@ from pathlib import Path
 from . import spice
 from .extract import Extracted, ExtractError, extract, parse_spice
 from .spice import Corner, Deck, SpiceError, fmt, instance, level, pwl
-from .verilog import FAMILIES, drive, evaluate, family, vectors
+from .verilog import FAMILIES, SEQUENTIAL, drive, evaluate, family, vectors
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -52,11 +52,9 @@ LEVEL_SETTLE = 0.02     # output within 2 % of its rail at the end of an edge wi
 
 # Cells of cells/library.toml this characterization does not cover yet, each with the
 # reason; every other cell must be of a family tufrad/verilog.py knows, or the run stops.
-PENDING = {
-    "tuf_c3_1": "sequential (C-element holding state): needs state-dependent arcs and a "
-                "statetable model, not in this part of issue 5",
-    "tuf_dlhr_1": "sequential (HLCRT latch): needs latch arcs (D->Q transparent, GATE->Q), "
-                  "setup/hold and a latch model; its function is checked by tests/test_latch_function.py",
+PENDING: dict[str, str] = {
+    "tuf_spare_1": "new cell (spare gates beside a latch), added after the storage cells' "
+                   "characterization; no family model yet",
 }
 
 
@@ -79,7 +77,7 @@ def characterized(names: list[str]) -> list[str]:
 class CellSpec:
     name: str
     family: str
-    kind: str                       # comb, tie, decap, antenna, tap, fill
+    kind: str                       # comb, tie, decap, antenna, tap, fill; latch, ff, celem
     inputs: list[str]
     outputs: dict[str, str]         # output -> Liberty function
     drive: int
@@ -92,7 +90,10 @@ class CellSpec:
 
 def spec_of(name: str, x: Extracted, vdd: str = "VDD", vss: str = "VSS") -> CellSpec:
     fam = family(name)
-    if fam in FAMILIES:
+    if fam in SEQUENTIAL:
+        info = SEQUENTIAL[fam]
+        ins, outs, kind = info["inputs"], {info["out"]: ""}, info["kind"]
+    elif fam in FAMILIES:
         ins, outs = FAMILIES[fam]
         kind = "tie" if not ins else "comb"
     else:
@@ -434,6 +435,8 @@ def characterize(spec: CellSpec, c: Corner, work: Path, **kw) -> dict:
     t0 = time.time()
     if spec.kind == "comb":
         res = characterize_comb(spec, c, work, **kw)
+    elif spec.kind in ("latch", "ff", "celem"):
+        res = characterize_seq(spec, c, work, **kw)
     elif spec.kind == "tie":
         res = characterize_tie(spec, c, work)
     elif spec.kind == "antenna":
@@ -444,13 +447,683 @@ def characterize(spec: CellSpec, c: Corner, work: Path, **kw) -> dict:
     return res
 
 
+# ---------------------------------------------------------------- storage cells: latch, flip-flop, C-element
+#
+# Same harness as the combinational cells (one ngspice process per deck, independent copies
+# side by side), with history: every copy first drives the cell into a known state with
+# short preparing edges, then applies the measured edge.  Leakage per stored state comes
+# from a DC sweep (continuation), not a transient: the stored state is written by sweeping
+# the inputs quasi-statically, so the operating point at the end is the held state; a
+# transient hold settles far too slowly (stack nodes still moved after 3 us) for pW.
+
+SEQ_TMAX = 20e-12          # s: largest time step of the storage-cell decks (docs/characterization.md)
+CONSTRAINT_SLEWS = [0.02, 0.2, 0.8, 1.6]   # ns: setup/hold grid, data slew x clock slew (subset of SLEWS)
+BRACKET = (-1.5, 2.5)      # ns: setup and hold are searched in here; a result at an end is an error
+WIDTH_BRACKET = (0.0, 3.0)  # ns: minimum pulse width searched in here
+RESOLUTION = 0.002         # ns: the search stops at this bracket width; the passing end is written
+PUSHOUT = 0.10             # a capture counts when CLK->Q (latch setup: D->Q) is at most 10 % over its reference
+GLITCH = 0.10              # latch hold: Q may move at most this x VDD off its stored rail
+SETTLE = 1.5               # ns: after the criterion time Q must sit at its rail (90 % / 10 %)
+PREP = 0.1                 # ns: slew of the edges that only prepare a state
+MPW_SLEW = SLEWS[MID]      # ns: clock slew of the minimum pulse width search
+SEQ_THREADS = 8            # ngspice processes of one cell and corner at a time
+DC_STEP = 0.02             # control steps of the leakage sweep (3 segments of 1)
+GMIN_DC = 1e-15            # S: the sweep keeps gmin on every junction (1e-12 by default: ~1 nW of false leakage)
+
+
+def seq_info(spec: CellSpec) -> dict:
+    return SEQUENTIAL[spec.family]
+
+
+def _wave(init: int, events: list[tuple[float, int, float]]) -> list[tuple[float, float]]:
+    """(t ns, level 0..1) points of one input: starts at `init`; each event (t_mid ns, level,
+    slew ns) is a linear ramp of slew/0.6 (the full swing of a 20-80 % slew) centred on
+    t_mid.  A ramp that starts before the previous one ends (a pulse narrower than its
+    edges) meets it in a triangle."""
+    pts = [(0.0, float(init))]
+    cur = init
+    for t, lvl, s in sorted(events):
+        if lvl == cur:
+            continue
+        r = s / 0.6
+        a, b = t - r / 2, t + r / 2
+        if a <= 0:
+            raise CharError(f"input edge at {t:.3f} ns starts before 0")
+        (t0, v0), (t1, v1) = (pts[-2] if len(pts) > 1 else pts[-1]), pts[-1]
+        if a < t1:
+            if len(pts) < 2 or a <= t0:
+                raise CharError(f"input edges at {t1:.3f} and {t:.3f} ns overlap")
+            # the two ramps' lines meet at (tx, vx)
+            k1 = (v1 - v0) / (t1 - t0)
+            k2 = (lvl - cur) / r
+            tx = (cur - k2 * a - v0 + k1 * t0) / (k1 - k2)
+            pts[-1] = (tx, v0 + k1 * (tx - t0))
+        else:
+            pts.append((a, float(cur)))
+        pts.append((b, float(lvl)))
+        cur = lvl
+    return pts
+
+
+def _seq_copy(d: Deck, spec: CellSpec, k: str, V: float, waves: dict[str, tuple[int, list]], load: float):
+    src = {p: pwl([(t * 1e-9, V * v) for t, v in _wave(init, ev)]) for p, (init, ev) in waves.items()}
+    _copy(d, spec, k, fmt(V), src, {o: load for o in spec.outputs})
+
+
+def _seq_deck(spec: CellSpec, c: Corner, title: str) -> Deck:
+    d = Deck(c, f"{spec.name} at {c.name}: {title}")
+    d.includes = [spec.netlist]
+    d.tmax = SEQ_TMAX
+    return d
+
+
+def _ns(t: float) -> str:
+    return fmt(t * 1e-9)
+
+
+# ---- arcs: plans of one copy (inputs, measured windows)
+
+def seq_arcs(spec: CellSpec) -> list[dict]:
+    info = seq_info(spec)
+    o = info["out"]
+    if info["kind"] == "latch":
+        return [{"pin": info["data"], "out": o, "type": "combinational", "sense": "positive_unate"},
+                {"pin": info["clock"], "out": o, "type": "rising_edge", "sense": "non_unate"}]
+    if info["kind"] == "ff":
+        return [{"pin": info["clock"], "out": o, "type": "rising_edge", "sense": "non_unate"}]
+    return [{"pin": p, "out": o, "type": "combinational", "sense": "positive_unate"} for p in info["inputs"]]
+
+
+def _arc_plan(spec: CellSpec, arc: dict, s: float, T: float):
+    """Inputs of one arc copy and its two measured windows (t0, t1, input edge, output edge):
+    the output rises in the first and falls in the second."""
+    info = seq_info(spec)
+    r = s / 0.6
+    p = arc["pin"]
+    if info["kind"] == "latch" and p == info["data"]:          # transparent: GATE high throughout
+        ta = 0.1
+        tb = ta + T
+        waves = {info["clock"]: (1, []), p: (0, [(ta + r / 2, 1, s), (tb + r / 2, 0, s)])}
+        return waves, [(ta, tb, "RISE", "RISE"), (tb, tb + T, "FALL", "FALL")]
+    if info["kind"] == "latch":                                 # GATE opens onto a new D
+        d, g = info["data"], p
+        ta = 1.5
+        tb = ta + T + 1.5
+        waves = {d: (0, [(1.0, 1, PREP), (ta + T + 1.0, 0, PREP)]),
+                 g: (1, [(0.5, 0, PREP), (ta + r / 2, 1, s), (ta + T + 0.5, 0, PREP), (tb + r / 2, 1, s)])}
+        return waves, [(ta, ta + T, "RISE", "RISE"), (tb, tb + T, "RISE", "FALL")]
+    if info["kind"] == "ff":                                     # capture 0, D up, capture 1, D down, capture 0
+        d, k = info["data"], p
+        ta = 3.5
+        tb = ta + T + 2.5
+        waves = {d: (0, [(2.5, 1, PREP), (ta + T + 1.5, 0, PREP)]),
+                 k: (0, [(0.5, 1, PREP), (1.5, 0, PREP), (ta + r / 2, 1, s), (ta + T + 0.5, 0, PREP),
+                         (tb + r / 2, 1, s)])}
+        return waves, [(ta, ta + T, "RISE", "RISE"), (tb, tb + T, "RISE", "FALL")]
+    # C-element: the other inputs go up first (Y holds 0), the pin's rise makes Y rise;
+    # the others go down (Y holds 1), the pin's fall makes Y fall
+    ta = 1.0
+    tb = ta + T + 1.0
+    waves = {q: (0, [(0.5, 1, PREP), (ta + T + 0.5, 0, PREP)]) for q in info["inputs"] if q != p}
+    waves[p] = (0, [(ta + r / 2, 1, s), (tb + r / 2, 0, s)])
+    return waves, [(ta, ta + T, "RISE", "RISE"), (tb, tb + T, "FALL", "FALL")]
+
+
+def _window_meas(d: Deck, k: str, w: int, pin: str, o: str, t0: float, t1: float, ein: str, eout: str,
+                 V: float, timing: bool = True):
+    vi, vo, h = f"v(in_{k}_{pin})", f"v(out_{k}_{o})", fmt(V / 2)
+    td = _ns(t0)
+    if timing:
+        lo, hi = (0.2 * V, 0.8 * V) if eout == "RISE" else (0.8 * V, 0.2 * V)
+        d.meas += [(f"d{w}_{k}", f"TRIG {vi} VAL={h} TD={td} {ein}=1 TARG {vo} VAL={h} TD={td} {eout}=1"),
+                   (f"t{w}_{k}", f"TRIG {vo} VAL={fmt(lo)} TD={td} {eout}=1 TARG {vo} VAL={fmt(hi)} TD={td} {eout}=1")]
+    d.meas += [(f"q{w}_{k}", f"INTEG i(vdd_{k}) FROM={td} TO={_ns(t1)}"),
+               (f"l{w}_{k}", f"FIND i(vdd_{k}) AT={_ns(t1)}"),
+               (f"v{w}_{k}", f"FIND {vo} AT={_ns(t1)}"),
+               (f"p{w}_{k}", f"FIND {vo} AT={td}"),
+               (f"c{w}_{k}", f"INTEG i(vin_{k}_{pin}) FROM={td} TO={_ns(t1)}")]
+
+
+def _arc_row(spec, c, arc, a, i, s, loads, work):
+    """One slew of one arc: a copy per load; windows widened x1.5 until the output settles."""
+    V = c.vdd
+    o = arc["out"]
+    T = s / 0.6 + 5.0
+    for _ in range(4):
+        d = _seq_deck(spec, c, f"arc {arc['pin']}->{o} slew {s}")
+        end = 0.0
+        for j, load in enumerate(loads):
+            k = f"a{a}_{i}_{j}"
+            waves, wins = _arc_plan(spec, arc, s, T)
+            _seq_copy(d, spec, k, V, waves, load)
+            for w, (t0, t1, ein, eout) in enumerate(wins, 1):
+                _window_meas(d, k, w, arc["pin"], o, t0, t1, ein, eout, V)
+            end = max(end, wins[-1][1])
+        d.tstop = end * 1e-9 + 1e-11
+        r = spice.run(d, work, f"{spec.name}_{c.name}_arc{a}_{i}")
+        bad = ""
+        for j in range(len(loads)):
+            k = f"a{a}_{i}_{j}"
+            for w, want in ((1, 1), (2, 0)):
+                if abs(r[f"v{w}_{k}"] - want * V) > LEVEL_SETTLE * V:
+                    bad = f"{arc['pin']}->{o} slew {s} load {loads[j]}: not settled"
+                if level(r[f"p{w}_{k}"], V) != str(1 - want):
+                    raise CharError(f"{spec.name} at {c.name}: {arc['pin']}->{o} slew {s} load {loads[j]}: "
+                                    f"output {r[f'p{w}_{k}']:.3f} V before the measured edge, want {1 - want}")
+        if not bad:
+            return T, r
+        T *= 1.5
+    raise CharError(f"{spec.name} at {c.name}: {bad} in {T / 1.5:.3g} ns windows")
+
+
+# ---- passive input power (the output does not move) and pin capacitance
+
+def passive_variants(spec: CellSpec) -> list[tuple[str, str]]:
+    """(pin, when) of each input-power group: the data pin per clock state where the
+    clock changes how much of the cell D reaches; the clock with D = Q; each input of the
+    C-element with the inputs disagreeing."""
+    info = seq_info(spec)
+    if info["kind"] == "latch":
+        return [(info["data"], "!" + info["clock"]), (info["clock"], "")]
+    if info["kind"] == "ff":
+        return [(info["data"], "!" + info["clock"]), (info["data"], info["clock"]), (info["clock"], "")]
+    return [(p, "") for p in info["inputs"]]
+
+
+def _passive_plan(spec: CellSpec, pin: str, when: str, s: float, T: float):
+    info = seq_info(spec)
+    r = s / 0.6
+    if info["kind"] in ("latch", "ff") and pin == info["data"]:
+        clk = info["clock"]
+        if info["kind"] == "latch":     # closed: GATE falls first
+            pre, ta = {clk: (1, [(0.5, 0, PREP)])}, 1.0
+        elif when.startswith("!"):      # CLK low after capturing 0
+            pre, ta = {clk: (0, [(0.5, 1, PREP), (1.5, 0, PREP)])}, 2.0
+        else:                           # CLK high after capturing 0 (Q settles: 1.5 ns at the slow corner)
+            pre, ta = {clk: (0, [(0.5, 1, PREP)])}, 2.0
+        tb = ta + T
+        waves = dict(pre)
+        waves[pin] = (0, [(ta + r / 2, 1, s), (tb + r / 2, 0, s)])
+        return waves, [(ta, tb, "RISE"), (tb, tb + T, "FALL")]
+    if info["kind"] == "latch":         # GATE closes and opens again on D = Q = 0
+        ta = 0.5
+        tb = ta + T
+        return ({info["data"]: (0, []), pin: (1, [(ta + r / 2, 0, s), (tb + r / 2, 1, s)])},
+                [(ta, tb, "FALL"), (tb, tb + T, "RISE")])
+    if info["kind"] == "ff":            # CLK up and down on D = Q = 0
+        ta = 2.0
+        tb = ta + T
+        return ({info["data"]: (0, []), pin: (0, [(0.5, 1, PREP), (1.5, 0, PREP), (ta + r / 2, 1, s), (tb + r / 2, 0, s)])},
+                [(ta, tb, "RISE"), (tb, tb + T, "FALL")])
+    ins = info["inputs"]
+    nxt = ins[(ins.index(pin) + 1) % len(ins)]
+    ta = 1.0
+    tb = ta + T
+    waves = {q: (0, []) for q in ins}
+    waves[nxt] = (0, [(0.5, 1, PREP)])
+    waves[pin] = (0, [(ta + r / 2, 1, s), (tb + r / 2, 0, s)])
+    return waves, [(ta, tb, "RISE"), (tb, tb + T, "FALL")]
+
+
+def _passive(spec, c, v, pin, when, slews, load, work):
+    V = c.vdd
+    o = seq_info(spec)["out"]
+    d = _seq_deck(spec, c, f"input power {pin} {when}")
+    end = 0.0
+    Ts = []
+    for i, s in enumerate(slews):
+        T = s / 0.6 + 5.0
+        Ts.append(T)
+        k = f"p{v}_{i}"
+        waves, wins = _passive_plan(spec, pin, when, s, T)
+        _seq_copy(d, spec, k, V, waves, load)
+        for w, (t0, t1, e) in enumerate(wins, 1):
+            _window_meas(d, k, w, pin, o, t0, t1, e, "", V, timing=False)
+        end = max(end, wins[-1][1])
+        edges = [e for _, _, e in wins]
+    d.tstop = end * 1e-9 + 1e-11
+    r = spice.run(d, work, f"{spec.name}_{c.name}_pin{v}")
+    out = {"pin": pin, "when": when, "rise": [], "fall": [], "cap_rise": [], "cap_fall": []}
+    for i in range(len(slews)):
+        k = f"p{v}_{i}"
+        for w, e in enumerate(edges, 1):
+            for x in ("p", "v"):
+                if level(r[f"{x}{w}_{k}"], V) != "0":
+                    raise CharError(f"{spec.name} at {c.name}: {pin} ({when or 'any'}) slew {slews[i]}: output "
+                                    f"moved ({r[f'{x}{w}_{k}']:.3f} V) where it must hold 0")
+            e_pj = -V * (r[f"q{w}_{k}"] - r[f"l{w}_{k}"] * Ts[i] * 1e-9) * 1e12
+            q = r[f"c{w}_{k}"] / V * 1e12
+            if e == "RISE":
+                out["rise"].append(e_pj)
+                out["cap_rise"].append(-q)
+            else:
+                out["fall"].append(e_pj)
+                out["cap_fall"].append(q)
+    return out
+
+
+# ---- setup, hold, minimum pulse width: bisection of all grid points together
+
+def _constraint_plan(spec: CellSpec, check: str, a: int, sd: float, sc: float, x: float | None):
+    """One copy of a setup or hold search: inputs, the clock edge's time, the output's
+    target level, the data edge's time.  check: setup or hold; a: the level D goes to
+    (1: rise_constraint); x: the offset searched (setup: D before the clock edge, hold: D
+    after it; None: the reference, D far from the edge).  Each copy starts its edges as
+    early as its own x allows (ngspice's time step is shared, its run time follows tstop)."""
+    info = seq_info(spec)
+    d, k = info["data"], info["clock"]
+    rd, rc = sd / 0.6, sc / 0.6
+    if check == "setup":
+        xd = BRACKET[1] if x is None else x
+        if info["kind"] == "ff":      # capture !a first, then D -> a at te - x, CLK rises at te
+            te = 2.3 + max(0.0, xd) + rd / 2 + rc / 2
+            waves = {k: (0, [(0.5, 1, PREP), (1.5, 0, PREP), (te, 1, sc)]), d: (1 - a, [(te - xd, a, sd)])}
+        else:                         # transparent on !a, D -> a at te - x, GATE falls at te
+            te = 0.5 + max(0.0, xd) + rd / 2 + rc / 2
+            waves = {k: (1, [(te, 0, sc)]), d: (1 - a, [(te - xd, a, sd)])}
+        return waves, te, a, te - xd
+    xh = 0.0 if x is None else x
+    if info["kind"] == "ff":          # capture a, D -> !a, CLK rises at te (Q -> !a), D -> a at te + x
+        te = 3.3 + max(0.0, -xh) + rd / 2 + rc / 2
+        ev = [(2.0, 1 - a, PREP)] + ([] if x is None else [(te + x, a, sd)])
+        waves = {k: (0, [(0.5, 1, PREP), (1.5, 0, PREP), (te, 1, sc)]), d: (a, ev)}
+        return waves, te, 1 - a, te + xh
+    te = 0.5 + max(0.0, -xh) + rd / 2 + rc / 2   # transparent on !a, GATE falls at te, D -> a at te + x
+    waves = {k: (1, [(te, 0, sc)]), d: (1 - a, [] if x is None else [(te + x, a, sd)])}
+    return waves, te, 1 - a, te + xh
+
+
+def _constraint_bench(spec, c, check, a, i, pts, load, work, stem):
+    """(deck(xs), passes(r, j)) of a setup or hold search (D going to `a`) at data slew
+    CONSTRAINT_SLEWS[i] and the clock slews CONSTRAINT_SLEWS[j] for j in pts; runs the
+    reference deck first.  Flip-flop, and latch setup: the capture must give a clock->Q
+    (latch: D->Q) delay at most PUSHOUT over the reference (D far from the edge), and Q
+    must stay at the new value.  Latch hold: Q must stay within GLITCH x VDD of its stored
+    rail and keep it."""
+    info = seq_info(spec)
+    V = c.vdd
+    o = info["out"]
+    h = fmt(V / 2)
+    sl = CONSTRAINT_SLEWS
+    glitch = info["kind"] == "latch" and check == "hold"
+    dref = {}
+    if not glitch:
+        # reference delay of each point: clock (latch setup: D) 50 % to Q 50 %
+        d = _seq_deck(spec, c, f"{check} reference, D -> {a}")
+        end = 0.0
+        for j in pts:
+            k = f"r_{j}"
+            waves, te, want, tdat = _constraint_plan(spec, check, a, sl[i], sl[j], None)
+            _seq_copy(d, spec, k, V, waves, load)
+            if info["kind"] == "latch":
+                trig, t_tr, r_tr, e_tr = info["data"], tdat, sl[i] / 0.6, "RISE" if a else "FALL"
+            else:
+                trig, t_tr, r_tr, e_tr = info["clock"], te, sl[j] / 0.6, "RISE"
+            td = _ns(t_tr - r_tr / 2 - 0.01)
+            d.meas.append((f"d_{k}", f"TRIG v(in_{k}_{trig}) VAL={h} TD={td} {e_tr}=1 "
+                                     f"TARG v(out_{k}_{o}) VAL={h} TD={td} {'RISE' if want else 'FALL'}=1"))
+            end = max(end, max(te, tdat) + 5.0)
+        d.tstop = end * 1e-9
+        r = spice.run(d, work, f"{stem}_ref")
+        dref = {j: r[f"d_r_{j}"] * 1e9 for j in pts}
+
+    def deck(xs: dict) -> Deck:
+        d = _seq_deck(spec, c, f"{check} search, D -> {a}")
+        end = 0.0
+        for j, x in xs.items():
+            k = f"x_{j}"
+            waves, te, want, tdat = _constraint_plan(spec, check, a, sl[i], sl[j], x)
+            _seq_copy(d, spec, k, V, waves, load)
+            vo = f"v(out_{k}_{o})"
+            rc, rdat = sl[j] / 0.6, sl[i] / 0.6
+            if glitch:
+                t_end = max(te + rc / 2, tdat + rdat / 2) + SETTLE
+                fn = "MAX" if want == 0 else "MIN"
+                d.meas.append((f"g_{k}", f"{fn} {vo} FROM={_ns(te - rc / 2)} TO={_ns(t_end)}"))
+            else:
+                t_crit = (tdat if info["kind"] == "latch" else te) + (1 + PUSHOUT) * dref[j]
+                t_end = max(t_crit, tdat + rdat / 2, te + rc / 2) + SETTLE
+                d.meas.append((f"c_{k}", f"FIND {vo} AT={_ns(t_crit)}"))
+            d.meas.append((f"e_{k}", f"FIND {vo} AT={_ns(t_end)}"))
+            end = max(end, t_end)
+        d.tstop = end * 1e-9 + 1e-11
+        return d
+
+    def passes(r, j) -> tuple[bool, float]:
+        """(pass, margin in V): the margin is continuous in x near the boundary, for the search."""
+        k = f"x_{j}"
+        want = (1 - a) if check == "hold" else a
+        if glitch:
+            m = GLITCH * V - abs(r[f"g_{k}"] - want * V)
+        else:
+            m = (r[f"c_{k}"] - V / 2) * (1 if want else -1)
+        if level(r[f"e_{k}"], V) != str(want):
+            return False, min(m, 0.0)
+        return m > 0, m
+
+    return deck, passes
+
+
+def _constraint(spec, c, check, a, i, load, work) -> list[float]:
+    """setup or hold (D going to `a`) at data slew CONSTRAINT_SLEWS[i], every clock slew, ns."""
+    pts = list(range(len(CONSTRAINT_SLEWS)))
+    stem = f"{spec.name}_{c.name}_{check}{a}_{i}"
+    deck, passes = _constraint_bench(spec, c, check, a, i, pts, load, work, stem)
+    found = _bisect(pts, deck, passes, BRACKET, work, stem,
+                    f"{spec.name} at {c.name}: {check} (D -> {a}, data slew {CONSTRAINT_SLEWS[i]} ns)")
+    return [found[j] for j in pts]
+
+
+def _bisect(points, deck, passes, bracket, work, stem, what) -> dict:
+    """All points searched together, one deck (one copy per point) per step; pass must be
+    monotonic in x.  Plain bisection: 11 steps for 4 ns to 2 ps.  (An ITP search on the pass
+    margins took 13 on the latch: a failing copy's margin is often near 0, which pulls the
+    regula-falsi point onto the failing end.)  Returns the smallest passing x found per point."""
+    lo = {p: bracket[0] for p in points}
+    hi = {p: bracket[1] for p in points}
+    it = 0
+    while True:
+        xs = {p: (lo[p] + hi[p]) / 2 for p in points if hi[p] - lo[p] > RESOLUTION}
+        if not xs:
+            break
+        r = spice.run(deck(xs), work, f"{stem}_{it}")
+        for p, x in xs.items():
+            if passes(r, p)[0]:
+                hi[p] = x
+            else:
+                lo[p] = x
+        it += 1
+    for p in points:
+        if hi[p] == bracket[1] or lo[p] == bracket[0]:
+            raise CharError(f"{what}: point {p} at the end of the searched range {bracket} ns")
+    return hi
+
+
+def mpw_variants(spec: CellSpec) -> list[str]:
+    return ["high", "low"] if seq_info(spec)["kind"] == "ff" else ["high"]
+
+
+def _mpw_plan(spec: CellSpec, which: str, w: float):
+    """A clock pulse of width w (50 %-50 %) that must write a new value: Q must hold it afterwards."""
+    info = seq_info(spec)
+    d, k = info["data"], info["clock"]
+    s = MPW_SLEW
+    r = s / 0.6
+    if info["kind"] == "latch":
+        te = 2.5 + r / 2
+        return {k: (1, [(0.5, 0, PREP), (te, 1, s), (te + w, 0, s)]), d: (0, [(1.5, 1, PREP)])}, te + w + r / 2
+    if which == "high":
+        te = 3.5 + r / 2
+        return {k: (0, [(0.5, 1, PREP), (1.5, 0, PREP), (te, 1, s), (te + w, 0, s)]), d: (0, [(2.5, 1, PREP)])}, te + w + r / 2
+    te = 2.5 + r / 2
+    return {k: (0, [(0.5, 1, PREP), (te, 0, s), (te + w, 1, s)]), d: (0, [(1.5, 1, PREP)])}, te + w + r / 2
+
+
+def _mpw(spec, c, load, work) -> dict:
+    V = c.vdd
+    o = seq_info(spec)["out"]
+    which = mpw_variants(spec)
+
+    def deck(xs):
+        d = _seq_deck(spec, c, "minimum pulse width")
+        end = 0.0
+        for p, w in xs.items():
+            waves, t = _mpw_plan(spec, p, w)
+            _seq_copy(d, spec, f"w{p}", V, waves, load)
+            d.meas.append((f"e_w{p}", f"FIND v(out_w{p}_{o}) AT={_ns(t + 1.5 * SETTLE)}"))
+            end = max(end, t + 1.5 * SETTLE)
+        d.tstop = end * 1e-9 + 1e-11
+        return d
+
+    found = _bisect(which, deck, lambda r, p: (level(r[f"e_w{p}"], V) == "1", r[f"e_w{p}"] - 0.9 * V), WIDTH_BRACKET, work,
+                    f"{spec.name}_{c.name}_mpw", f"{spec.name} at {c.name}: minimum pulse width")
+    return found
+
+
+# ---- leakage per input and stored state (DC sweep), function (the latchsim vectors)
+
+@dataclass
+class _DcDeck(Deck):
+    """A deck with a DC sweep of Vctl after its op: inputs follow Vctl through B-source
+    PWLs, so the cell is written quasi-statically and keeps what it stores."""
+    sweep: str = ""
+    dcmeas: list[tuple[str, str]] = field(default_factory=list)
+
+    def text(self) -> str:
+        ctl = [f"dc {self.sweep}"]
+        for n, s in self.dcmeas:
+            ctl += [f"meas dc {n} {s}", f"echo RES {n} $&{n}"]
+        return super().text().replace(".endc\n", "\n".join(ctl) + "\n.endc\n")
+
+    def names(self) -> list[str]:
+        return super().names() + [n for n, _ in self.dcmeas]
+
+
+def seq_states(spec: CellSpec) -> list[tuple[dict, list[dict]]]:
+    """Every input state with every value the cell can store in it: ({inputs, output},
+    waypoints of the inputs at control 0, 1, 2, 3)."""
+    info = seq_info(spec)
+    o = info["out"]
+    out = []
+    if info["kind"] == "latch":
+        D, G = info["data"], info["clock"]
+        for dv, g in itertools.product((0, 1), repeat=2):
+            for q in ((dv,) if g else (0, 1)):
+                out.append(({D: dv, G: g, o: q}, [{D: q, G: 1}, {D: q, G: 1}, {D: q, G: g}, {D: dv, G: g}]))
+    elif info["kind"] == "ff":
+        D, K = info["data"], info["clock"]
+        for dv, k, q in itertools.product((0, 1), repeat=3):
+            out.append(({D: dv, K: k, o: q}, [{D: q, K: 0}, {D: q, K: 1}, {D: q, K: k}, {D: dv, K: k}]))
+    else:
+        ins = info["inputs"]
+        for bits in itertools.product((0, 1), repeat=len(ins)):
+            for y in ((bits[0],) if len(set(bits)) == 1 else (0, 1)):
+                way = [{p: y for p in ins}]
+                for n in range(len(ins)):   # one input at a time from all-y to the state
+                    way.append({p: (bits[m] if m <= n else y) for m, p in enumerate(ins)})
+                out.append(({**dict(zip(ins, bits)), o: y}, way))
+    return out
+
+
+def _leakage_seq(spec, c, work) -> list[dict]:
+    V = c.vdd
+    o = seq_info(spec)["out"]
+    d = _DcDeck(c, f"{spec.name} at {c.name}: leakage per stored state")
+    d.includes = [spec.netlist]
+    d.options = f"gmin={GMIN_DC:g}"
+    d.add("Vctl ctl 0 0")
+    states = seq_states(spec)
+    n = len(states[0][1]) - 1
+    for s, (st, way) in enumerate(states):
+        k = f"s{s}"
+        d.add(f"Vdd_{k} vdd_{k} 0 {fmt(V)}")
+        nets = {spec.vdd: f"vdd_{k}", spec.vss: "0", o: f"out_{k}_{o}"}
+        terms = [f"{fmt(V)}*i(vdd_{k})"]
+        for p in spec.inputs:
+            pts = ", ".join(f"{m}, {fmt(V * wp[p])}" for m, wp in enumerate(way))
+            d.add(f"B_{k}_{p} src_{k}_{p} 0 V=pwl(v(ctl), {pts})")
+            d.add(f"Vin_{k}_{p} src_{k}_{p} in_{k}_{p} 0")   # current into the cell's input
+            nets[p] = f"in_{k}_{p}"
+            d.dcmeas.append((f"i_{k}_{p}", f"FIND i(vin_{k}_{p}) AT={n}"))
+        d.add(instance(k, spec.name, spec.ports, nets))
+        d.dcmeas += [(f"i_{k}", f"FIND i(vdd_{k}) AT={n}"), (f"q_{k}", f"FIND v(out_{k}_{o}) AT={n}")]
+    d.sweep = f"Vctl 0 {n} {DC_STEP}"
+    r = spice.run(d, work, f"{spec.name}_{c.name}_leak")
+    out = []
+    for s, (st, _) in enumerate(states):
+        k = f"s{s}"
+        pw = -V * r[f"i_{k}"] + sum(V * st[p] * r[f"i_{k}_{p}"] for p in spec.inputs)
+        out.append({"inputs": {p: st[p] for p in spec.inputs}, "state": st[o], "when": when(st),
+                    "power_pw": pw * 1e12, "dc": {o: r[f"q_{k}"]}})
+    return out
+
+
+def _function_seq(spec, c, load, work) -> dict:
+    """The latchsim vector sequence on the extracted netlist (same step, edges and checks)."""
+    from .latchsim import BENCHES, EDGE, STEP
+    steps, o = BENCHES[spec.name]
+    V = c.vdd
+    d = _seq_deck(spec, c, "function")
+    d.tmax = 10e-12
+    src = {}
+    for p in spec.inputs:
+        pts, prev = [(0.0, V * steps[0][0][p])], steps[0][0][p]
+        for n, (vec, _, _) in enumerate(steps[1:], 1):
+            if vec[p] != prev:
+                pts += [(n * STEP, V * prev), (n * STEP + EDGE, V * vec[p])]
+                prev = vec[p]
+        src[p] = pwl(pts)
+    _copy(d, spec, "f", fmt(V), src, {o: load})
+    for n in range(len(steps)):
+        t0, t1 = n * STEP, (n + 1) * STEP
+        d.meas += [(f"end{n}", f"FIND v(out_f_{o}) AT={fmt(t1 - 0.05e-9)}"),
+                   (f"mn{n}", f"MIN v(out_f_{o}) FROM={fmt(t0 + 0.02e-9)} TO={fmt(t1)}"),
+                   (f"mx{n}", f"MAX v(out_f_{o}) FROM={fmt(t0 + 0.02e-9)} TO={fmt(t1)}")]
+    d.tstop = len(steps) * STEP
+    r = spice.run(d, work, f"{spec.name}_{c.name}_function")
+    return {"vectors": [dict(v) for v, _, _ in steps], "want": [w for _, w, _ in steps],
+            "what": [t for _, _, t in steps], "tran": [level(r[f"end{n}"], V) for n in range(len(steps))],
+            "min": [r[f"mn{n}"] for n in range(len(steps))], "max": [r[f"mx{n}"] for n in range(len(steps))]}
+
+
+def characterize_seq(spec: CellSpec, c: Corner, work: Path, tables: bool = True) -> dict:
+    """Leakage per stored state and function; with tables, every arc (7 x 7), input power
+    and capacitance, setup/hold (CONSTRAINT_SLEWS squared) and minimum pulse width.  The
+    decks run side by side, SEQ_THREADS at a time."""
+    from concurrent.futures import ThreadPoolExecutor
+    info = seq_info(spec)
+    V = c.vdd
+    slews, loads = SLEWS, loads_for(spec)
+    work = Path(work)
+    res = {"cell": spec.name, "corner": c.name, "kind": info["kind"], "family": spec.family, "vdd": V,
+           "temp": c.temp, "slews": slews, "loads": loads, "out": info["out"]}
+    arcs = seq_arcs(spec)
+    pv = passive_variants(spec)
+    with ThreadPoolExecutor(max_workers=SEQ_THREADS) as ex:
+        f_leak = ex.submit(_leakage_seq, spec, c, work)
+        f_fun = ex.submit(_function_seq, spec, c, loads[MID], work)
+        if tables:
+            f_cons = {}
+            if info["kind"] in ("latch", "ff"):
+                f_mpw = ex.submit(_mpw, spec, c, loads[MID], work)
+                for chk in ("setup", "hold"):
+                    for a in (1, 0):
+                        for i in range(len(CONSTRAINT_SLEWS)):
+                            f_cons[(chk, a, i)] = ex.submit(_constraint, spec, c, chk, a, i, loads[MID], work)
+            f_arcs = {(a, i): ex.submit(_arc_row, spec, c, arc, a, i, s, loads, work)
+                      for a, arc in enumerate(arcs) for i, s in enumerate(slews)}
+            f_pas = [ex.submit(_passive, spec, c, v, p, w, slews, loads[MID], work) for v, (p, w) in enumerate(pv)]
+        res["leakage"] = f_leak.result()
+        res["function"] = f_fun.result()
+        if not tables:
+            return res
+        pins = [f.result() for f in f_pas]
+        rows = {key: f.result() for key, f in f_arcs.items()}
+        if info["kind"] in ("latch", "ff"):
+            res["constraints"] = [{"pin": info["data"], "related": info["clock"], "check": chk,
+                                   "type": f"{chk}_{'falling' if info['kind'] == 'latch' else 'rising'}",
+                                   "rise": [f_cons[(chk, 1, i)].result() for i in range(len(CONSTRAINT_SLEWS))],
+                                   "fall": [f_cons[(chk, 0, i)].result() for i in range(len(CONSTRAINT_SLEWS))]}
+                                  for chk in ("setup", "hold")]
+            res["mpw"] = f_mpw.result()
+    res["constraint_slews"] = CONSTRAINT_SLEWS
+    res["pin_power"] = pins
+    # the related pin's own input power (if it has no `when`, it is counted on every
+    # edge of that pin) comes out of the arc's internal power, so nothing counts twice
+    own = {p["pin"]: p for p in pins if not p["when"]}
+    n = len(slews)
+    res["arcs"] = []
+    for a, arc in enumerate(arcs):
+        tab = {key: [[0.0] * len(loads) for _ in range(n)] for key in
+               ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
+                "cap_rise", "cap_fall")}
+        window = 0.0
+        for i in range(n):
+            T, r = rows[(a, i)]
+            window = max(window, T)
+            for j in range(len(loads)):
+                k = f"a{a}_{i}_{j}"
+                e1 = -V * (r[f"q1_{k}"] - r[f"l1_{k}"] * T * 1e-9) * 1e12 - loads[j] * V * V
+                e2 = -V * (r[f"q2_{k}"] - r[f"l2_{k}"] * T * 1e-9) * 1e12
+                ein = own.get(arc["pin"])
+                if ein:
+                    # both windows of a clock arc are its rising edge; of the other arcs, rise then fall
+                    e1 -= ein["rise"][i]
+                    e2 -= ein["rise"][i] if arc["type"] == "rising_edge" else ein["fall"][i]
+                tab["cell_rise"][i][j] = r[f"d1_{k}"] * 1e9
+                tab["cell_fall"][i][j] = r[f"d2_{k}"] * 1e9
+                tab["rise_transition"][i][j] = r[f"t1_{k}"] * 1e9
+                tab["fall_transition"][i][j] = r[f"t2_{k}"] * 1e9
+                tab["rise_power"][i][j] = e1
+                tab["fall_power"][i][j] = e2
+                tab["cap_rise"][i][j] = -r[f"c1_{k}"] / V * 1e12
+                # a clock arc's second window is a rising edge too
+                tab["cap_fall"][i][j] = (-1 if arc["type"] == "rising_edge" else 1) * r[f"c2_{k}"] / V * 1e12
+        res["arcs"].append({**arc, "window_ns": window, **tab})
+    # pin capacitance: the input's charge per edge with the output held, middle slew (the
+    # largest of its `when` variants); the range spans every slew and every arc window
+    caps = {}
+    for p in spec.inputs:
+        vs = [x for x in pins if x["pin"] == p]
+        rise = max(x["cap_rise"][MID] for x in vs)
+        fall = max(x["cap_fall"][MID] for x in vs)
+        rr = [v for x in vs for v in x["cap_rise"]]
+        ff = [v for x in vs for v in x["cap_fall"]]
+        for arc in res["arcs"]:
+            if arc["pin"] == p:
+                rr += [v for row in arc["cap_rise"] for v in row]
+                (rr if arc["type"] == "rising_edge" else ff).extend(v for row in arc["cap_fall"] for v in row)
+        caps[p] = {"rise": rise, "fall": fall, "rise_range": [min(rr), max(rr)], "fall_range": [min(ff), max(ff)]}
+    res["pins"] = caps
+    return res
+
+
+def seq_function_problems(res: dict, verilog_rows: list[dict] | None = None,
+                          liberty_rows: list[str] | None = None) -> list[str]:
+    """Post-layout function of a storage cell: each step's level as the bench wants it
+    (latchsim's checks: in a hold step the output must not cross mid-rail), the DC level of
+    every stored state, and the Verilog model's and the Liberty model's output per step."""
+    p = []
+    name, corner, V = res["cell"], res["corner"], res["vdd"]
+    f = res["function"]
+    o = res["out"]
+    for n, (vec, want, what, got) in enumerate(zip(f["vectors"], f["want"], f["what"], f["tran"])):
+        vs = " ".join(f"{k}={v}" for k, v in vec.items())
+        if want is None:
+            continue
+        if got != str(want):
+            p.append(f"{name} {corner}: step {n + 1} ({what}, {vs}): extracted netlist {o}={got}, want {want}")
+        elif what.startswith(("hold", "differ")) and (f["min"][n] < V / 2 if want else f["max"][n] > V / 2):
+            p.append(f"{name} {corner}: step {n + 1} ({what}, {vs}): {o} crossed mid-rail during the hold")
+    for x in res["leakage"]:
+        got = level(x["dc"][o], V)
+        if got != str(x["state"]):
+            p.append(f"{name} {corner}: DC state {x['when']}: {o}={got} ({x['dc'][o]:.3f} V), does not hold {x['state']}")
+    for label, rows in (("Verilog", verilog_rows), ("Liberty", liberty_rows)):
+        if rows is None:
+            continue
+        if len(rows) != len(f["tran"]):
+            p.append(f"{name} {corner}: {label} gave {len(rows)} rows for {len(f['tran'])} steps")
+            continue
+        for n, (vec, want, got, mod) in enumerate(zip(f["vectors"], f["want"], f["tran"], rows)):
+            mod = mod[o] if isinstance(mod, dict) else mod
+            if want is not None and mod != got:
+                vs = " ".join(f"{k}={v}" for k, v in vec.items())
+                p.append(f"{name} {corner}: step {n + 1} ({vs}): extracted netlist {o}={got}, {label} {mod}")
+    return p
+
+
 # ---------------------------------------------------------------- checks
 
-def function_problems(res: dict, verilog_rows: list[dict] | None = None) -> list[str]:
-    """Post-layout behaviour against the cell's function (and its Verilog model)."""
+def function_problems(res: dict, verilog_rows: list[dict] | None = None,
+                      liberty_rows: list[str] | None = None) -> list[str]:
+    """Post-layout behaviour against the cell's function (and its Verilog model; a
+    storage cell also against its Liberty model)."""
     p = []
     name, corner = res["cell"], res["corner"]
     kind = res["kind"]
+    if kind in ("latch", "ff", "celem"):
+        return seq_function_problems(res, verilog_rows, liberty_rows)
     if kind == "comb":
         fam = res["family"]
         _, outs = FAMILIES[fam]
@@ -497,12 +1170,33 @@ def function_problems(res: dict, verilog_rows: list[dict] | None = None) -> list
 
 # ---------------------------------------------------------------- one cell, end to end
 
+def canonical_caps(path: Path):
+    """Magic lists the same coupling capacitances in a different order on each run; ngspice's
+    sums then differ in the last bits, enough to move a bisection step.  The capacitors are
+    rewritten sorted (nodes in order, renumbered), so one layout gives one deck."""
+    lines = Path(path).read_text().splitlines()
+    caps = []
+    for ln in lines:
+        t = ln.split()
+        if t and t[0][:1] in "Cc" and len(t) == 4:
+            a, b = sorted(t[1:3])
+            caps.append((a, b, t[3]))
+    first = next((i for i, ln in enumerate(lines) if ln[:1] in "Cc" and len(ln.split()) == 4), None)
+    if first is None:
+        return
+    rest = [ln for ln in lines if not (ln[:1] in "Cc" and len(ln.split()) == 4)]
+    new = rest[:first] + [f"C{i} {a} {b} {v}" for i, (a, b, v) in enumerate(sorted(caps))] + rest[first:]
+    Path(path).write_text("\n".join(new) + "\n")
+
+
 def run_cell(name: str, corner: str, gds_dir: Path, work: Path, netlist_hook=None) -> dict:
     """Extract (into work/extract) and characterize one cell at one corner.
     netlist_hook(path) may damage the extracted netlist (tests)."""
     c = spice.CORNERS[corner]
     work = Path(work)
     x = extract(name, gds_dir, work / corner / "extract")   # per corner: corners run in parallel
+    canonical_caps(x.path)
+    x = parse_spice(x.path)
     if netlist_hook:
         netlist_hook(x.path)
         x = parse_spice(x.path)
@@ -611,8 +1305,8 @@ def characterize_all(names: list[str], gds: Path, work: Path, jobs: int, kit: bo
     tasks = [("ours", n, c, str(gds), str(work)) for n in names for c in spice.CORNERS]
     if kit:
         tasks += [("kit", n, c, "", str(work)) for n in KIT_CELLS for c in spice.KIT_CORNERS]
-    # the longest first: cells with more arcs
-    tasks.sort(key=lambda t: -len(FAMILIES.get(family(t[1]), ([],))[0]))
+    # the longest first: storage cells, then cells with more arcs
+    tasks.sort(key=lambda t: -(100 if family(t[1]) in SEQUENTIAL else len(FAMILIES.get(family(t[1]), ([],))[0])))
     ours, theirs, errors = {}, {}, []
     with ProcessPoolExecutor(max_workers=jobs) as ex:
         futs = [ex.submit(_task, t) for t in tasks]
@@ -626,6 +1320,15 @@ def characterize_all(names: list[str], gds: Path, work: Path, jobs: int, kit: bo
     if errors:
         raise CharError(errors[0] + (f" (and {len(errors) - 1} more)" if len(errors) > 1 else ""))
     return ours, theirs
+
+
+def liberty_cell(text: str, name: str):
+    """The cell group `name` of a Liberty text (parsed on its own)."""
+    from .liberty import LibertyError, parse, split_cells
+    _, cells = split_cells(text)
+    if name not in cells:
+        raise LibertyError(f"no cell {name} in the Liberty")
+    return parse("library (x) {\n" + cells[name] + "}\n", name).sub("cell")[0]
 
 
 def _atomic_write(path: Path, text: str):
@@ -648,6 +1351,8 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--verilog", default=str(ROOT / "verilog" / "tufrad.v"))
     ap.add_argument("--report", default=str(ROOT / "reports" / "characterization.md"))
     ap.add_argument("--no-kit", action="store_true", help="skip the kit comparison (and the report)")
+    ap.add_argument("--reuse", action="store_true",
+                    help="no simulation: write and check the views from the last run's WORK/raw.json")
     a = ap.parse_args(argv[1:])
     t0 = time.time()
     work = Path(a.work).resolve()
@@ -660,8 +1365,21 @@ def main(argv: list[str]) -> int:
         areas = liberty.lef_areas()
         log(f"characterizing {len(names)} cells at {len(spice.CORNERS)} corners"
             + ("" if a.no_kit else f" and {len(KIT_CELLS)} kit cells") + f" on {a.jobs} jobs")
-        ours, theirs = characterize_all(names, Path(a.gds).resolve(), work, a.jobs, kit=not a.no_kit)
-        t_char = time.time() - t0
+        raw = work / "raw.json"   # the simulations' results, kept before any writer or check runs
+        if a.reuse:
+            j = json.loads(raw.read_text())
+            ours = {tuple(k.split("|")): v for k, v in j["ours"].items()}
+            theirs = {tuple(k.split("|")): v for k, v in j["kit"].items()}
+            t_char = j["seconds"]
+            log(f"reusing {raw} (characterization {t_char:.0f} s)")
+            t_after = time.time()
+        else:
+            ours, theirs = characterize_all(names, Path(a.gds).resolve(), work, a.jobs, kit=not a.no_kit)
+            t_char = time.time() - t0
+            raw.parent.mkdir(parents=True, exist_ok=True)
+            raw.write_text(json.dumps({"ours": {f"{n}|{c}": r for (n, c), r in ours.items()},
+                                       "kit": {f"{n}|{c}": r for (n, c), r in theirs.items()}, "seconds": t_char}))
+        t_after = time.time()
         drives = {n: drive(n) for n in names}
         libs = {c: liberty.library_text(spice.CORNERS[c], [ours[(n, c)] for n in names], areas, drives)
                 for c in spice.CORNERS}
@@ -673,11 +1391,13 @@ def main(argv: list[str]) -> int:
         vtmp.write_text(vtext)
         problems = []
         for (n, c), res in sorted(ours.items()):
-            rows = None
-            if res["kind"] in ("comb", "tie"):
-                vecs = res["function"]["vectors"] if res["kind"] == "comb" else [{}]
+            rows = lrows = None
+            if res["kind"] in ("comb", "tie") + liberty.SEQ_KINDS:
+                vecs = res["function"]["vectors"] if res["kind"] != "tie" else [{}]
                 rows = verilog.simulate(n, vecs, vtmp, chk / "iverilog")
-            problems += function_problems(res, rows)
+            if res["kind"] in liberty.SEQ_KINDS:
+                lrows = liberty.seq_rows(liberty_cell(libs[c], n), res["function"]["vectors"])
+            problems += function_problems(res, rows, lrows)
         log(f"post-layout function against Verilog: {len(problems)} problems")
         sta_warn = {}
         for c, text in libs.items():
@@ -699,7 +1419,7 @@ def main(argv: list[str]) -> int:
         for c, text in libs.items():
             _atomic_write(Path(a.liberty) / f"{spice.CORNERS[c].lib}.lib", text)
         _atomic_write(Path(a.verilog), vtext)
-        total = time.time() - t0
+        total = t_char + time.time() - t_after
         (work / "results.json").write_text(json.dumps(
             {"ours": {f"{n}|{c}": r for (n, c), r in ours.items()},
              "kit": {f"{n}|{c}": r for (n, c), r in theirs.items()},
@@ -758,6 +1478,56 @@ def single_arc(spec: CellSpec, c: Corner, pin: str, slew: float, load: float, wo
 
 
 ARC_TOL = 0.10   # a re-simulated table point must agree with the Liberty within 10 %
+CHECK_MARGIN = 0.005   # ns: a re-simulated timing check must pass at the Liberty value + this,
+CHECK_TOL = 0.10       # and fail at the Liberty value - max(CHECK_MARGIN, this x |value|)
+
+
+def check_problems(lib: Path, spec: CellSpec, corner: str, work: Path, i: int = 1, j: int = 1) -> list[str]:
+    """Setup, hold (rise and fall constraint at data slew CONSTRAINT_SLEWS[i], clock slew
+    [j]) and minimum pulse width of a latch or flip-flop as written in `lib`, re-simulated
+    on the extracted netlist: each must pass CHECK_MARGIN above the Liberty value (it is not
+    optimistic) and fail CHECK_TOL below it (it is not needlessly pessimistic)."""
+    from .liberty import table_values
+    c = spice.CORNERS[corner]
+    info = seq_info(spec)
+    g = liberty_cell(Path(lib).read_text(), spec.name)
+    load = loads_for(spec)[MID]
+    work = Path(work)
+    p = []
+
+    def judge(what, v, ok_hi, ok_lo):
+        if not ok_hi:
+            p.append(f"{lib}: {spec.name} {what} {v:.5g} ns is optimistic: the extracted netlist fails at "
+                     f"{v + CHECK_MARGIN:.5g} ns")
+        if ok_lo:
+            p.append(f"{lib}: {spec.name} {what} {v:.5g} ns is pessimistic: the extracted netlist passes at "
+                     f"{v - max(CHECK_MARGIN, CHECK_TOL * abs(v)):.5g} ns")
+
+    for pin in g.sub("pin", info["data"]):
+        for t in pin.sub("timing"):
+            check = t.attrs["timing_type"].split("_")[0]
+            for a, key in ((1, "rise_constraint"), (0, "fall_constraint")):
+                v = table_values(t.sub(key)[0])[i][j]
+                stem = f"{spec.name}_{corner}_check_{check}{a}"
+                deck, passes = _constraint_bench(spec, c, check, a, i, [j], load, work, stem)
+                ok = [passes(spice.run(deck({j: x}), work, f"{stem}_{n}"), j)[0]
+                      for n, x in enumerate((v + CHECK_MARGIN, v - max(CHECK_MARGIN, CHECK_TOL * abs(v))))]
+                judge(f"{t.attrs['timing_type']} {key} at ({CONSTRAINT_SLEWS[i]}, {CONSTRAINT_SLEWS[j]}) ns", v, *ok)
+    V = c.vdd
+    o = info["out"]
+    for pin in g.sub("pin", info["clock"]):
+        for k in mpw_variants(spec):
+            v = float(pin.attrs[f"min_pulse_width_{k}"])
+            ok = []
+            for n, w in enumerate((v + CHECK_MARGIN, v - max(CHECK_MARGIN, CHECK_TOL * abs(v)))):
+                d = _seq_deck(spec, c, f"pulse width check {k}")
+                waves, t = _mpw_plan(spec, k, w)
+                _seq_copy(d, spec, "w", V, waves, load)
+                d.meas.append(("e_w", f"FIND v(out_w_{o}) AT={_ns(t + 1.5 * SETTLE)}"))
+                d.tstop = (t + 1.5 * SETTLE) * 1e-9 + 1e-11
+                ok.append(level(spice.run(d, work, f"{spec.name}_{corner}_check_mpw{k}_{n}")["e_w"], V) == "1")
+            judge(f"min_pulse_width_{k}", v, *ok)
+    return p
 
 
 def arc_problems(lib: Path, spec: CellSpec, corner: str, work: Path, i: int = MID, j: int = MID) -> list[str]:
@@ -765,10 +1535,38 @@ def arc_problems(lib: Path, spec: CellSpec, corner: str, work: Path, i: int = MI
     transition from `lib` against a fresh single-copy simulation, rise and fall."""
     from .liberty import sta_arc
     c = spice.CORNERS[corner]
-    arc = arcs_of(spec)[0]
     slew, load = SLEWS[i], loads_for(spec)[j]
+    p = []
+    if spec.kind in ("latch", "ff", "celem"):   # every arc of a storage cell
+        for arc in seq_arcs(spec):
+            sim = single_arc_seq(spec, c, arc, slew, load, Path(work) / "sim")
+            sta = sta_arc(Path(lib), spec.name, arc["pin"], arc["out"], slew, load, Path(work) / f"sta_{arc['pin']}")
+            p += _arc_compare(lib, spec, arc, slew, load, sta, sim)
+        return p
+    arc = arcs_of(spec)[0]
     sim = single_arc(spec, c, arc["pin"], slew, load, Path(work) / "sim")
     sta = sta_arc(Path(lib), spec.name, arc["pin"], arc["out"], slew, load, Path(work) / "sta")
+    return _arc_compare(lib, spec, arc, slew, load, sta, sim)
+
+
+def single_arc_seq(spec: CellSpec, c: Corner, arc: dict, slew: float, load: float, work: Path,
+                   tmax: float = 1e-12) -> dict:
+    """One table point of a storage cell's arc on its own, at a 1 ps step: {rise|fall:
+    (delay ns, transition ns)}."""
+    V = c.vdd
+    T = slew / 0.6 + 6.0
+    d = _seq_deck(spec, c, f"{arc['pin']}->{arc['out']} slew {slew} load {load}")
+    d.tmax = tmax
+    waves, wins = _arc_plan(spec, arc, slew, T)
+    _seq_copy(d, spec, "k", V, waves, load)
+    for w, (t0, t1, ein, eout) in enumerate(wins, 1):
+        _window_meas(d, "k", w, arc["pin"], arc["out"], t0, t1, ein, eout, V)
+    d.tstop = wins[-1][1] * 1e-9
+    r = spice.run(d, work, f"{spec.name}_{c.name}_single_{arc['pin']}")
+    return {"rise": (r["d1_k"] * 1e9, r["t1_k"] * 1e9), "fall": (r["d2_k"] * 1e9, r["t2_k"] * 1e9)}
+
+
+def _arc_compare(lib, spec, arc, slew, load, sta, sim) -> list[str]:
     p = []
     for edge in ("rise", "fall"):
         for k, what in ((0, "delay"), (1, "transition")):

@@ -42,6 +42,46 @@ def _kit_leak_by_input(cell) -> dict[str, float]:
     return out
 
 
+def storage_section(names, ours) -> list[str]:
+    """Latch, flip-flop, C-element: arcs, timing checks, minimum pulse width, time."""
+    from .char import (BRACKET, CONSTRAINT_SLEWS, GLITCH, MPW_SLEW, PUSHOUT, RESOLUTION, SEQ_TMAX)
+    C = spice.CORNERS
+    k = CONSTRAINT_SLEWS.index(0.2) if 0.2 in CONSTRAINT_SLEWS else 0
+    L = ["## Storage cells", "",
+         f"Latch `tuf_dlhr_1`, flip-flop `tuf_dfhr_1`, C-element `tuf_c3_1` on their extracted netlists; largest time "
+         f"step {SEQ_TMAX * 1e12:g} ps. Delays at the middle of the table (input 0.2 ns, load 0.02 pF); setup and hold "
+         f"at data and clock slew {CONSTRAINT_SLEWS[k]:g} ns (bisection to {RESOLUTION * 1e3:g} ps in "
+         f"{BRACKET[0]:g}..{BRACKET[1]:g} ns: a capture counts when clock->Q, for the latch's setup D->Q, is at most "
+         f"{PUSHOUT * 100:g} % over its reference and Q keeps the value; the latch's hold: Q moves at most "
+         f"{GLITCH * 100:g} % of VDD); minimum pulse width at clock slew {MPW_SLEW:g} ns, the narrowest pulse "
+         "that still writes a new value.", "",
+         "| cell | corner | arc | delay rise / fall ps | transition rise / fall ps |", "|---|---|---|---|---|"]
+    for n in names:
+        for c in C:
+            r = ours[(n, c)]
+            for a in r["arcs"]:
+                L.append(f"| {n} | {c} | {a['pin']} -> {a['out']} ({a['type']}) | "
+                         f"{a['cell_rise'][MID][MID] * 1e3:.0f} / {a['cell_fall'][MID][MID] * 1e3:.0f} | "
+                         f"{a['rise_transition'][MID][MID] * 1e3:.0f} / {a['fall_transition'][MID][MID] * 1e3:.0f} |")
+    L += ["", "| cell | corner | setup D rise / fall ps | hold D rise / fall ps | min pulse width ps | "
+              "clock pin cap fF | run time s |", "|---|---|---|---|---|---|---|"]
+    for n in names:
+        for c in C:
+            r = ours[(n, c)]
+            if "constraints" not in r:
+                L.append(f"| {n} | {c} | | | | | {r['seconds']:.0f} |")
+                continue
+            con = {x["check"]: x for x in r["constraints"]}
+            f = lambda x: f"{con[x]['rise'][k][k] * 1e3:.0f} / {con[x]['fall'][k][k] * 1e3:.0f}"
+            clk = con["setup"]["related"]
+            cap = r["pins"][clk]
+            L.append(f"| {n} | {c} | {f('setup')} | {f('hold')} | "
+                     + ", ".join(f"{w} {v * 1e3:.0f}" for w, v in r["mpw"].items())
+                     + f" | {(cap['rise'] + cap['fall']) / 2 * 1e3:.2f} | {r['seconds']:.0f} |")
+    L.append("")
+    return L
+
+
 def report(names, ours, kit, areas, t_char, total, jobs, pending=None) -> str:
     C = spice.CORNERS
     L = ["# Characterization of the first release", "",
@@ -86,7 +126,7 @@ def report(names, ours, kit, areas, t_char, total, jobs, pending=None) -> str:
             r = ours[(n, c)]
             lk = r.get("leakage", [])
             mean = sum(x["power_pw"] for x in lk) / len(lk) if lk else 0.0
-            if r["kind"] == "comb":
+            if r["kind"] in ("comb", "latch", "ff", "celem"):
                 caps = ", ".join(f"{p} {(v['rise'] + v['fall']) / 2 * 1e3:.2f}" for p, v in sorted(r["pins"].items()))
                 arcs = "; ".join(f"{a['pin']}: {a['cell_rise'][MID][MID] * 1e3:.0f} / {a['cell_fall'][MID][MID] * 1e3:.0f}"
                                  for a in r["arcs"])
@@ -113,7 +153,9 @@ def report(names, ours, kit, areas, t_char, total, jobs, pending=None) -> str:
           "Extracted netlist in ngspice (one process per cell and corner) against the cell's Verilog model in "
           "Icarus (`verilog/tufrad.v`, specify delays on), same vectors: every input vector and back, 5 ns each, "
           "output loaded with the middle table load; plus the DC level of every input state. Logic 1 above "
-          "90 % of VDD, 0 below 10 %.", "",
+          "90 % of VDD, 0 below 10 %. Storage cells: the step sequences of `tufrad/latchsim.py` (5 ns steps; "
+          "'-' where the bench expects no value yet, in hold steps Q must not cross mid-rail), also against their "
+          "Liberty state model, and every stored state at DC.", "",
           "| cell | vectors | typ | slow |", "|---|---|---|---|"]
     for n in names:
         r = ours[(n, "typ")]
@@ -124,7 +166,17 @@ def report(names, ours, kit, areas, t_char, total, jobs, pending=None) -> str:
                 rc = ours[(n, c)]
                 res.append(" ".join(f"{''.join(x.values())}" for x in rc["function"]["tran"]) + " = Verilog")
             L.append(f"| {n} | {seq} | {res[0]} | {res[1]} |")
+    seq = [n for n in names if ours[(n, "typ")]["kind"] in ("latch", "ff", "celem")]
+    for n in seq:
+        r = ours[(n, "typ")]
+        seq_txt = " ".join("".join(str(v[i]) for i in v) for v in r["function"]["vectors"])
+        res = [" ".join(x if w is not None else "-" for x, w in zip(ours[(n, c)]["function"]["tran"],
+                                                                 ours[(n, c)]["function"]["want"]))
+               + " = Verilog = Liberty" for c in C]
+        L.append(f"| {n} ({'/'.join(r['function']['vectors'][0])}, tufrad/latchsim.py) | {seq_txt} | {res[0]} | {res[1]} |")
     L.append("")
+    if seq:
+        L += storage_section(seq, ours)
     L += ["## Tie, decap, antenna, tap and fill cells", "",
           f"* Tie cells: output with no load, with a resistor to the other rail that draws {TIE_LOAD * 1e6:g} uA "
           "at full swing, and after a supply ramp 0 -> VDD in 100 ns with that load:", "",

@@ -184,8 +184,33 @@ def _inputs(g: Group) -> list[str]:
     return [p.args[0] for p in g.sub("pin") if p.attrs.get("direction") == "input"]
 
 
+def _state_model(g: Group) -> str:
+    """One line for a storage cell's Liberty state model ('' if it has none)."""
+    for f in g.sub("ff"):
+        return f"flip-flop: IQ takes `{f.attrs.get('next_state')}` on the rising edge of `{f.attrs.get('clocked_on')}`"
+    for f in g.sub("latch"):
+        return f"latch: IQ follows `{f.attrs.get('data_in')}` while `{f.attrs.get('enable')}` is 1, holds otherwise"
+    for f in g.sub("statetable"):
+        return f"statetable on `{f.args[0]}`: IQ follows the inputs when they agree, holds otherwise"
+    return ""
+
+
+def _seq_function(g: Group) -> list[str]:
+    L = [f"From the Liberty state model: {_state_model(g)}; "
+         + "; ".join(f"{p.args[0]} = `{p.attrs.get('function', p.attrs.get('state_function'))}`"
+                     for p in _outputs(g)) + "."]
+    for f in g.sub("statetable"):
+        ins = f.args[0].split()
+        rows = [[x for part in row.split(":") for x in part.split()] for row in f.attrs["table"].split(",")]
+        L += ["", "Statetable (L/H inputs, current state, next state; N: no change):", ""]
+        L += _table(ins + ["IQ", "IQ next"], rows)
+    return L
+
+
 def _function(name: str, spec: dict, cell: Cell, typ: Group | None) -> list[str]:
     L = ["## Function", ""]
+    if typ is not None and _state_model(typ):
+        return L + _seq_function(typ)
     funcs: dict[str, str] = {}
     ins: list[str] = []
     src = ""
@@ -293,6 +318,44 @@ def _delays(g: dict[str, Group]) -> list[str]:
     return L
 
 
+def _checks(g: dict[str, Group]) -> list[str]:
+    """Setup, hold (corner rows of the constraint tables) and minimum pulse width."""
+    L = ["## Timing checks", ""]
+    typ = g["typ"]
+    cons = [(p.args[0], t) for p in typ.sub("pin") for t in p.sub("timing")
+            if t.attrs.get("timing_type", "").startswith(("setup", "hold"))]
+    L.append("Setup and hold of the data pin against the clock pin, ps, rise / fall constraint (D rising / "
+             "falling), data slew down, clock slew across (20-80 %, ns); minimum pulse width of the clock.")
+    for c in CORNERS:
+        if c not in g:
+            continue
+        for pin, t0 in cons:
+            tt = t0.attrs["timing_type"]
+            ts = [t for p in g[c].sub("pin", pin) for t in p.sub("timing") if t.attrs.get("timing_type") == tt]
+            if not ts:
+                L += ["", f"**Missing:** {tt} of {pin} at the {c} corner."]
+                continue
+            r, f = ts[0].sub("rise_constraint")[0], ts[0].sub("fall_constraint")[0]
+            i1 = [float(x) for x in r.attrs["index_1"][0].split(",")]
+            i2 = [float(x) for x in r.attrs["index_2"][0].split(",")]
+            rv, fv = table_values(r), table_values(f)
+            L += ["", f"{tt}, {pin} against {ts[0].attrs['related_pin']}, {_corner_title(c)}:", ""]
+            L += _table(["data \\ clock slew ns"] + [f"{x:g}" for x in i2],
+                        [[f"{i1[i]:g}"] + [f"{_ps(rv[i][j])} / {_ps(fv[i][j])}" for j in range(len(i2))]
+                         for i in range(len(i1))])
+    rows = []
+    for p in typ.sub("pin"):
+        for k in ("high", "low"):
+            if f"min_pulse_width_{k}" in p.attrs:
+                rows.append([f"{p.args[0]} {k}"] + [
+                    _ps(float(g[c].sub("pin", p.args[0])[0].attrs[f"min_pulse_width_{k}"])) if c in g else "missing"
+                    for c in CORNERS])
+    if rows:
+        L += ["", "Minimum pulse width (50 %-50 %), ps:", ""]
+        L += _table(["pin"] + [f"{c} ps" for c in CORNERS], rows)
+    return L
+
+
 def _leakage(g: dict[str, Group]) -> list[str]:
     L = ["## Leakage per state", "",
          f"pW, from the Liberty `leakage_power` groups; values under {TINY_PW:g} pW (simulator noise, "
@@ -375,6 +438,8 @@ def render(name: str, v: Views, gds_dir: Path = GDS, pending: dict[str, str] | N
     if "typ" in g:
         L += _pincaps(g) + [""]
         L += _delays(g) + [""]
+        if _state_model(g["typ"]) and g["typ"].sub("ff") + g["typ"].sub("latch"):
+            L += _checks(g) + [""]
         L += _leakage(g) + [""]
     L += _hardening(cell, gds_dir, v.sens_space)
     return "\n".join(L) + "\n"
@@ -391,7 +456,8 @@ def index(names: list[str], v: Views) -> str:
         g = v.liberty.get("typ", {}).get(n)
         fn = ""
         if g is not None:
-            fn = "; ".join(f"{p.args[0]} = `{p.attrs['function']}`" for p in _outputs(g) if "function" in p.attrs)
+            fn = _state_model(g) or "; ".join(f"{p.args[0]} = `{p.attrs['function']}`" for p in _outputs(g)
+                                             if "function" in p.attrs)
         rows.append([f"[{n}]({n}.md)", f"`{v.library[n].get('kind')}`",
                      f"`{m.cls}`" if m else "missing",
                      f"{round(m.width / v.site[0])}" if m else "", f"{m.width * m.height:.2f}" if m else "",
