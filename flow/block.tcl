@@ -4,11 +4,13 @@
 #   TUF_LIB       typ Liberty                       TUF_NETLIST  Yosys netlist
 #   TUF_SDC       flow/housekeeping.sdc             TUF_RCX   OpenRCX rules for the kit's stack
 #   TUF_OUT       output folder                     TUF_UTIL  target utilisation (0..1)
+#   TUF_THREADS   threads for routing
 #   TUF_TAP_GAP   widest gap between tap cells, edge to edge (um; Template.tap_max_gap)
 #   TUF_CDL_MASTERS  cells/*.cdl for write_cdl
 set out $::env(TUF_OUT)
 set top housekeeping
 
+set_thread_count $::env(TUF_THREADS)
 read_lef $::env(TUF_TECH_LEF)
 read_lef $::env(TUF_LEF)
 read_liberty $::env(TUF_LIB)
@@ -40,7 +42,13 @@ set cw [expr {$sites * $site_w}]
 set ch [expr {$rows * $row_h}]
 set mx [expr {10 * $site_w}]
 set my $row_h
-initialize_floorplan -site TufradHvSite \
+# a two-row cell (the flip-flop, the spare-gate cell) stands on a row of the double site,
+# laid over every other row of the single site, where its VSS-VDD-VSS rails fit
+set extra {}
+foreach lib [[ord::get_db] getLibs] {
+  if {[$lib findSite TufradHvSite2] ne "NULL"} { set extra [list -additional_sites TufradHvSite2] }
+}
+initialize_floorplan -site TufradHvSite {*}$extra \
   -die_area [list 0 0 [expr {$cw + 2 * $mx}] [expr {$ch + 2 * $my}]] \
   -core_area [list $mx $my [expr {$mx + $cw}] [expr {$my + $ch}]]
 puts "tufrad: cell area $area um^2, $rows rows x $sites sites"
@@ -59,6 +67,7 @@ set block [ord::get_db_block]
 set k 0
 set pitch [expr {$pitch_sites * [ord::microns_to_dbu $site_w]}]
 foreach row [$block getRows] {
+  if {[[$row getSite] getName] ne "TufradHvSite"} continue   ;# the double site's rows overlay these
   lassign [$row getOrigin] rx ry
   set rend [[$row getBBox] xMax]
   for {set x $rx} {$x + [$tap_master getWidth] <= $rend} {incr x $pitch} {
@@ -101,6 +110,12 @@ set_wire_rc -signal -layer Metal3
 global_placement -density [expr {min(0.9, $util + 0.2)}] -skip_io
 place_pins -hor_layers Metal3 -ver_layers Metal2 -corner_avoidance 5 -min_distance 0.96
 global_placement -density [expr {min(0.9, $util + 0.2)}]
+detailed_placement
+
+# ---- clock tree on the library's buffers (the hardened flip-flops' CLK pins)
+set_wire_rc -clock -layer Metal3
+clock_tree_synthesis -root_buf tuf_buf_4 -buf_list {tuf_buf_2 tuf_buf_4}
+set_propagated_clock [all_clocks]
 detailed_placement
 optimize_mirroring
 check_placement -verbose

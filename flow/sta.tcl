@@ -6,6 +6,7 @@ read_verilog $::env(TUF_NETLIST)
 link_design housekeeping
 read_sdc $::env(TUF_SDC)
 read_spef $::env(TUF_SPEF)
+set_propagated_clock [all_clocks]
 set rpt $::env(TUF_REPORT)
 report_checks -path_delay max -fields {slew cap input_pins fanout} -digits 3 > $rpt
 report_checks -path_delay min -digits 3 >> $rpt

@@ -7,6 +7,9 @@ read_verilog -sv $::env(TUF_RTL)
 hierarchy -check -top housekeeping
 synth -top housekeeping -flatten
 opt -purge
+# flip-flops onto the library's (the hardened tuf_dfhr_1), then the logic
+dfflibmap -liberty $lib
+opt -purge
 abc -liberty $lib
 # one tie cell per constant bit: each output of the ID word gets its own driver
 hilomap -hicell tuf_tiehi HI -locell tuf_tielo LO

@@ -155,3 +155,31 @@ def test_lef_gate_catches_moved_pin(lib):
     assert moved != (out / "lef" / "tufrad.lef").read_text()
     probs = lef.check_against_gds(moved, out / "gds")
     assert any("tuf_inv_1: pin A" in p for p in probs), probs
+
+
+def test_lef_gate_catches_moved_upper_pin(lib):
+    """The flip-flop's D pin has Metal5 (its shared net's join line): a LEF copy with that
+    rectangle moved one site is caught by the check against the drawn metal."""
+    out, _, _ = lib
+    import re
+    text = (ROOT / "lef" / "tufrad.lef").read_text()
+    m = re.search(r"MACRO tuf_dfhr_1\n.*?  PIN D\n.*?LAYER Metal5 ;\n\s+RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;",
+                  text, re.S)
+    assert m, "tuf_dfhr_1 pin D has no Metal5 in the LEF"
+    x0, y0, x1, y1 = (float(v) for v in m.groups())
+    moved = text[:m.start(1)] + f"{x0:g} {y0 + 0.84:g} {x1:g} {y1 + 0.84:g} ;" + text[m.end(4) + 2:]
+    probs = lef.check_against_gds(moved, out / "gds")
+    assert any("tuf_dfhr_1: pin D Metal5" in p for p in probs), probs
+
+
+def test_lef_upper_pins_are_not_obstructions():
+    """A pin's upper metal is in its PORT and not in OBS (as OBS the router found no
+    access to the flip-flop's CLK); the cells' cuts are in OBS."""
+    import re
+    text = (ROOT / "lef" / "tufrad.lef").read_text()
+    mac = re.search(r"MACRO tuf_dfhr_1\n.*?END tuf_dfhr_1", text, re.S).group(0)
+    clk = re.search(r"  PIN CLK\n(.*?)\n  END CLK", mac, re.S).group(1)
+    assert "LAYER Metal5 ;" in clk and "LAYER Metal4 ;" in clk
+    obs = mac[mac.index("  OBS"):]
+    assert "LAYER Via4 ;" in obs
+    assert "SITE TufradHvSite2 ;" in mac and re.search(r"SITE TufradHvSite2\n.*?SIZE 0.48 BY 10.08 ;", text, re.S)

@@ -41,11 +41,8 @@ LEF = ROOT / "lef" / "tufrad.lef"
 LIBS = {"typ": ROOT / "liberty" / "tufrad_typ_3p30V_25C.lib",
         "slow": ROOT / "liberty" / "tufrad_slow_3p00V_125C.lib"}
 MODELS = ROOT / "verilog" / "tufrad.v"
-# The rows' cells (the hardened latch and flip-flop join when they land; tuf_c3_1 is a
-# sequential C-element, not characterized yet, so not a row cell of this block).
-ROW_CELLS = ["tuf_inv_1", "tuf_inv_2", "tuf_inv_4", "tuf_buf_2", "tuf_buf_4", "tuf_nand2_1",
-             "tuf_nor2_1", "tuf_tiehi", "tuf_tielo", "tuf_tap", "tuf_fill_1", "tuf_fill_2",
-             "tuf_fill_4", "tuf_fill_8", "tuf_decap_4", "tuf_decap_8", "tuf_antenna"]
+# Every cell of the library must be used by the routed block.
+ROW_CELLS = list(library())
 UTIL = 0.5           # target utilisation of the core by the netlist's cells (before taps)
 ROUTE_LAYERS = 5     # Metal2..Metal5 carry signals; Metal1 is the cells'
 
@@ -111,7 +108,7 @@ def pnr(work: Path) -> str:
     env = dict(os.environ, TUF_TECH_LEF=str(tech_lef(work)), TUF_LEF=str(LEF),
                TUF_LIB=str(LIBS["typ"]), TUF_NETLIST=str(work / "syn.v"),
                TUF_SDC=str(FLOW / "housekeeping.sdc"), TUF_RCX=str(rcx_rules()), TUF_OUT=str(work),
-               TUF_UTIL=str(UTIL), TUF_TAP_GAP=str(load().tap_max_gap / 1000),
+               TUF_UTIL=str(UTIL), TUF_THREADS=str(os.cpu_count() or 1), TUF_TAP_GAP=str(load().tap_max_gap / 1000),
                TUF_CDL_MASTERS=" ".join(str(CELLS / f"{n}.cdl") for n in library()))
     return _run([checks.need_tool("openroad"), "-no_init", "-exit", str(FLOW / "block.tcl")],
                 work, "openroad.log", env)
@@ -243,7 +240,8 @@ def lvs_netlist(work: Path) -> Path:
     """The routed netlist (OpenROAD write_cdl) after the hand-written CDL of every cell
     it instantiates."""
     top = (work / f"{TOP}.cdl").read_text()
-    used = sorted(set(re.findall(r"^X\S+\s.*?\s(tuf_\w+)\s*$", top, re.M)))
+    # an instance card may go on over "+" lines (write_cdl wraps long ones)
+    used = sorted(set(re.findall(r"^X\S+\s.*?\s(tuf_\w+)\s*$", top.replace("\n+", " "), re.M)))
     parts = [f"* {TOP}: routed netlist (OpenROAD write_cdl) with the cells' hand-written CDL\n"]
     for n in used:
         parts.append((CELLS / f"{n}.cdl").read_text())
@@ -401,10 +399,14 @@ def run(gds_dir: Path, work: Path, signoff: bool = True) -> dict:
     if signoff:
         log("kit DRC and kit LVS")
         from concurrent.futures import ThreadPoolExecutor
-        with ThreadPoolExecutor(2) as ex:
+        with ThreadPoolExecutor(3) as ex:
             fd = ex.submit(step, "drc", drc, work, gds)
             fl = ex.submit(step, "lvs", lvs, work, gds, "lvs")
-            d, lr = fd.result(), fl.result()
+            # the own deck: every transistor within the tap distance of a tap of its well
+            # (TAP.a) and closed tap rings, on the block as placed
+            fo = ex.submit(step, "own_deck", checks.run_own_deck, gds, work / "own")
+            d, lr, own = fd.result(), fl.result(), fo.result()
+        facts["own_deck"] = dict(own)
         facts["drc"], facts["drc_runs"] = d["violations"], d["runs"]
         facts["lvs"] = {"match": lr.match, "problems": lr.problems[:20], "devices": lr.devices}
     times["total"] = round(time.time() - t_all, 1)
@@ -462,6 +464,8 @@ def failures(facts: dict) -> list[str]:
             bad.append(f"{k}: {facts[k][1]}")
     if "drc" in facts and facts["drc"]:
         bad.append(f"kit DRC: {facts['drc']}")
+    if facts.get("own_deck"):
+        bad.append(f"own deck (tap distance, rings): {facts['own_deck']}")
     if "lvs" in facts and not facts["lvs"]["match"]:
         bad.append(f"kit LVS: {facts['lvs']['problems'][:5]}")
     return bad

@@ -32,11 +32,45 @@ def _boxes(region: db.Region) -> list[db.Box]:
     return sorted(out, key=lambda b: (b.bottom, b.left, b.top, b.right))
 
 
-def header(tpl: Template) -> str:
-    return (f"VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
-            f"UNITS\n  DATABASE MICRONS 1000 ;\nEND UNITS\n\n"
-            f"SITE {tpl.site_name}\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
-            f"  SIZE {_um(tpl.site)} BY {_um(tpl.height)} ;\nEND {tpl.site_name}\n\n")
+def site_name(tpl: Template, rows: int) -> str:
+    """The site of a cell `rows` rows tall: the row site, or a site of that many rows (its
+    rows lie on every other row of the block, where the cell's VSS-VDD-VSS rails fit)."""
+    return tpl.site_name if rows == 1 else f"{tpl.site_name}{rows}"
+
+
+def header(tpl: Template, rows: tuple[int, ...] = (1,)) -> str:
+    out = (f"VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
+           f"UNITS\n  DATABASE MICRONS 1000 ;\nEND UNITS\n\n")
+    for n in sorted(set(rows) | {1}):
+        out += (f"SITE {site_name(tpl, n)}\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
+                f"  SIZE {_um(tpl.site)} BY {_um(n * tpl.height)} ;\nEND {site_name(tpl, n)}\n\n")
+    return out
+
+
+UPPER = ("Metal2", "Metal3", "Metal4", "Metal5")
+VIAS = ("Via1", "Via2", "Via3", "Via4")
+
+
+def _net_upper(top: db.Cell, li, m1_net: db.Region) -> dict[str, db.Region]:
+    """The Metal2..Metal5 shapes connected to the Metal1 shapes `m1_net` through the vias
+    (flooded up and down until nothing new joins): a pin's upper metal."""
+    metal = {"Metal1": db.Region(top.begin_shapes_rec(li("Metal1"))).merged()}
+    for n in UPPER:
+        metal[n] = db.Region(top.begin_shapes_rec(li(n))).merged()
+    vias = [db.Region(top.begin_shapes_rec(li(v))) for v in VIAS]
+    names = ("Metal1",) + UPPER
+    net = {n: db.Region() for n in names}
+    net["Metal1"] = metal["Metal1"].interacting(m1_net)
+    while True:
+        size = sum(r.count() for r in net.values())
+        for k, v in enumerate(vias):
+            lo, hi = names[k], names[k + 1]
+            net[hi] = metal[hi].interacting(v.interacting(net[lo])) + net[hi]
+            net[lo] = metal[lo].interacting(v.interacting(net[hi])) + net[lo]
+        for n in names:
+            net[n] = net[n].merged()
+        if sum(r.count() for r in net.values()) == size:
+            return {n: net[n] for n in UPPER}
 
 
 class LefError(Exception):
@@ -58,8 +92,9 @@ def macro(gds: Path, cell: Cell, lef_class: str, tpl: Template) -> str:
         raise LefError(f"{gds}: {cell.name} boundary does not start at the origin")
     out = [f"MACRO {cell.name}", f"  CLASS {lef_class} ;", "  ORIGIN 0 0 ;",
            f"  FOREIGN {cell.name} 0 0 ;", f"  SIZE {_um(bnd.width())} BY {_um(bnd.height())} ;",
-           "  SYMMETRY X Y ;", f"  SITE {tpl.site_name} ;"]
+           "  SYMMETRY X Y ;", f"  SITE {site_name(tpl, round(bnd.height() / tpl.height))} ;"]
     pin_all = db.Region()
+    pin_upper = {n: db.Region() for n in UPPER}
     for port in cell.ports:
         labels = [t for t in texts.each() if t.string == port]
         if not labels:
@@ -81,15 +116,26 @@ def macro(gds: Path, cell: Cell, lef_class: str, tpl: Template) -> str:
             out.append(f"    ANTENNAGATEAREA {gate / 1e6:.4f} ;")
         out += ["    PORT", "      LAYER Metal1 ;"]
         out += [f"        {_rect(b)}" for b in _boxes(shapes)]
+        # a signal pin's upper metal (the Metal2..Metal5 of a composed cell's shared net)
+        # is part of the pin: as OBS it would hide the pin from the router
+        if d not in ("POWER", "GROUND"):
+            for lname, reg in _net_upper(top, li, shapes).items():
+                if not reg.is_empty():
+                    pin_upper[lname] += reg
+                    out += [f"      LAYER {lname} ;"] + [f"        {_rect(b)}" for b in _boxes(reg)]
         out += ["    END", f"  END {port}"]
     obs = m1 - pin_all
-    m2 = db.Region(top.begin_shapes_rec(li("Metal2")))
-    m3 = db.Region(top.begin_shapes_rec(li("Metal3")))
-    m4 = db.Region(top.begin_shapes_rec(li("Metal4")))
-    m5 = db.Region(top.begin_shapes_rec(li("Metal5")))
-    if not (obs.is_empty() and m2.is_empty() and m3.is_empty() and m4.is_empty() and m5.is_empty()):
+    m2 = db.Region(top.begin_shapes_rec(li("Metal2"))) - pin_upper["Metal2"]
+    m3 = db.Region(top.begin_shapes_rec(li("Metal3"))) - pin_upper["Metal3"]
+    m4 = db.Region(top.begin_shapes_rec(li("Metal4"))) - pin_upper["Metal4"]
+    m5 = db.Region(top.begin_shapes_rec(li("Metal5"))) - pin_upper["Metal5"]
+    # the cells' own cuts too: a router's via dropped onto a pin's upper metal must not
+    # land on (or beside) a via the cell already has there (V<n>.a, V<n>.b)
+    cuts = [(v, db.Region(top.begin_shapes_rec(li(v)))) for v in VIAS]
+    layers = [("Metal1", obs), ("Metal2", m2), ("Metal3", m3), ("Metal4", m4), ("Metal5", m5)] + cuts
+    if not all(reg.is_empty() for _, reg in layers):
         out.append("  OBS")
-        for lname, reg in (("Metal1", obs), ("Metal2", m2), ("Metal3", m3), ("Metal4", m4), ("Metal5", m5)):
+        for lname, reg in layers:
             if not reg.is_empty():
                 out += [f"    LAYER {lname} ;"] + [f"      {_rect(b)}" for b in _boxes(reg)]
         out.append("  END")
@@ -99,7 +145,7 @@ def macro(gds: Path, cell: Cell, lef_class: str, tpl: Template) -> str:
 
 def library_lef(gds_dir: Path, names: dict[str, dict], cells_dir: Path) -> str:
     tpl = load()
-    text = header(tpl)
+    text = header(tpl, tuple(len(spec.get("rows") or [0]) for spec in names.values()))
     for name, spec in names.items():
         text += macro(gds_dir / f"{name}.gds", parse(cells_dir / f"{name}.cdl"), spec["class"], tpl)
     return text + "END LIBRARY\n"
@@ -152,8 +198,16 @@ def check_against_gds(lef_text: str, gds_dir: Path) -> list[str]:
             for poly in pins.each():
                 if any(poly.inside(t.position()) for t in texts if t.string == pin):
                     own.insert(poly)
-            for r in re.finditer(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", pm.group(2)):
-                b = db.Box(*(round(float(v) * 1000) for v in r.groups()))
-                if not (db.Region(b) - m1).is_empty() or not (db.Region(b) - own).is_empty():
-                    problems.append(f"{name}: pin {pin} rectangle {r.group(0)} is off its drawn pin shape")
+            # RECTs by the LAYER they follow: Metal1 ones on the labelled pin shape, upper
+            # ones (a composed cell's shared net) on drawn metal of their layer
+            for lm in re.finditer(r"LAYER (\S+) ;\n(.*?)(?=\n\s+LAYER |\n\s+END|$)", pm.group(2), re.S):
+                lname = lm.group(1)
+                drawn = m1 if lname == "Metal1" else db.Region(top.begin_shapes_rec(li(lname))).merged()
+                for r in re.finditer(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", lm.group(2)):
+                    b = db.Box(*(round(float(v) * 1000) for v in r.groups()))
+                    off = not (db.Region(b) - drawn).is_empty()
+                    if lname == "Metal1":
+                        off = off or not (db.Region(b) - own).is_empty()
+                    if off:
+                        problems.append(f"{name}: pin {pin} {lname} rectangle {r.group(0)} is off its drawn pin shape")
     return problems
