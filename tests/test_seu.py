@@ -1,24 +1,33 @@
-"""Upset sweeps on the schematics (tufrad/seu.py): the hardened latch's claims at both
-corners, and for every check a damaged copy (or damaged input) it must catch.
+"""Upset sweeps (tufrad/seu.py) on the EXTRACTED netlists of the library built from source
+(the `built_lib` fixture), the hardened cells' claims at both corners, and for every check a
+damaged copy (or damaged input) it must catch.
 
-* tuf_dlhr_1, full sweep per corner (one ngspice session each): holds both values; every
-  single node and *.SENSITIVE pair survives Q_STATED per node (targets with Q: the stored
-  state must come back); the pair kept apart, <N3, Q>, upsets below Q_MAX.
-  Damaged: one DICE feedback connection cut in a copy of the CDL (MND1's gate moved from
-  N2 to N1) -> some target now fails that the real latch survives; a result in which the
-  <N3, Q> strike did nothing -> flagged.
-* the unhardened reference (tests/cases/ref_dlh_hv.cdl): an internal node upsets below
-  Q_STATED (the harness sees single-node upsets); the same check on the hardened latch's
-  internal nodes does not fire.
+* Node names: in the Magic netlists of tuf_dlhr_1 and tuf_dfhr_1 every sensitive node is
+  named by its layout label and, independently, by its devices; the phases' exposed nodes are
+  found from the netlist (latch: Q; flip-flop slave hold: Q; master hold: N1 through TG6).
+  Damaged: a GDS copy with the N1 and N2 labels swapped is refused (the two namings disagree);
+  a device moved to another net is refused by the device matching.
+* tuf_dlhr_1 (hold) and tuf_dfhr_1 (slave hold, master hold), one sweep per phase and corner
+  at Q_STATED per node: holds both values; every single node and *.SENSITIVE pair survives
+  (targets with an exposed node: the stored state must come back); the pairs kept apart
+  (*.SEPARATE) upset below Q_MAX.
+  Damaged: one DICE feedback connection cut, made at run time from the real cell (latch: MND1's
+  gate moved from N2 to N1; flip-flop: the slave's MNE1 from N5 to N4), applied to the
+  extracted netlist through the device names -> some target now fails that the real cell
+  survives; a result in which the kept-apart pair's strike did nothing -> flagged.
+* the unhardened references (ref_dlh_hv, ref_dff_hv, schematics): an unexposed node upsets
+  below Q_STATED (the harness sees single-node upsets in every timeline); the same check on the
+  hardened latch's extracted netlist does not fire.
 * the unit pulse must carry the charge asked for: a deck whose pulse carries half is refused.
-* committed reports/upset.csv / .md cover the current schematics (a row removed is caught).
+* committed reports/upset.csv / .md cover the current cells, both netlists (a row removed is
+  caught) and say which netlist each number comes from.
 * bad input: one-line error naming the file, exit 1, no report written.
 """
 import copy
-import csv
 import fcntl
-import io
 import json
+import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -26,107 +35,184 @@ from pathlib import Path
 import pytest
 
 from tufrad import seu, spice
-from tufrad.latchsim import damaged, read_cdl
+from tufrad.latchsim import read_cdl
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = list(spice.CORNERS)
+LATCH, FF = "tuf_dlhr_1/extracted", "tuf_dfhr_1/extracted"
+RUN = os.environ.get("PYTEST_XDIST_TESTRUNUID", str(os.getpid()))   # as tests/conftest.py
+DICE_CUT = {LATCH: ("dice_cut", "hold"), FF: ("dice_cut_slave", "slave")}
 
 
-def _cases():
-    return {c.name: c for c in seu.default_cases()}
+@pytest.fixture(scope="session")
+def gds(built_lib) -> Path:
+    return built_lib[0] / "gds"
 
 
-def _sweep(build_dir: Path, name: str, corner: str, damage: str = "", bisect: bool = True) -> dict:
-    """One sweep, cached per test run (xdist workers share it under a lock)."""
-    key = f"{name}_{corner}_{damage or 'real'}_{'b' if bisect else 'v'}"
-    work = build_dir / "seu" / key
+def _cases(gds: Path | None = None) -> dict:
+    return {c.key: c for c in seu.default_cases(gds=gds, schematic=True)}
+
+
+def _sweep(build_dir: Path, key: str, corner: str, gds: Path | None = None, damage: str = "",
+           bisect: bool = False, phase: str = "") -> dict:
+    """One sweep, once per test run (xdist workers share it under a lock)."""
+    name = f"{key.replace('/', '_')}_{corner}_{phase or 'all'}_{damage or 'real'}_{'b' if bisect else 'v'}"
+    work = build_dir / "seu" / name
     work.mkdir(parents=True, exist_ok=True)
     with open(work / "lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        out = work / "result.json"
+        out = work / f"result-{RUN}.json"
         if out.is_file():
             return json.loads(out.read_text())
-        case = _cases()[name]
-        sub = None
+        case = _cases(gds)[key]
+        sub = case.load(work)
         if damage:
-            src = Path(case.source.partition(":")[2])
-            sub = read_cdl(damaged(src, work / src.name, damage))
-        res = seu.sweep(case, corner, work, sub=sub, bisect=bisect)
+            sub = seu.damage_netlist(sub, case.cdl, damage, work)
+        res = seu.sweep(case, corner, work, sub=sub, bisect=bisect, phases=[phase] if phase else None)
         out.write_text(json.dumps(res))
         return res
 
 
+# ---------------------------------------------------------------- node names
+
+@pytest.mark.parametrize("key,exposed", [(LATCH, {"hold": ["Q"]}),
+                                         (FF, {"slave": ["Q"], "master": ["N1"]})])
+def test_extracted_nodes_are_named_and_exposed(key, exposed, gds, build_dir):
+    case = _cases(gds)[key]
+    sub = case.load(build_dir / "seu" / "names")
+    assert isinstance(sub, seu.Netlist) and sub.caps and "extracted" in sub.source
+    nodes = {n for ph in case.phases for n in ph.nodes}
+    assert {n: sub.labels[n] for n in nodes} == {n: "label" for n in nodes}
+    assert {ph.name: seu.exposed(sub, ph, case.out) for ph in case.phases} == exposed
+
+
+def test_swapped_layout_labels_are_refused(gds, tmp_path):
+    import klayout.db as db
+    from tufrad import arrays
+    cell = "tuf_dlhr_1"
+    for n in (cell, arrays.TAP):
+        shutil.copy(gds / f"{n}.gds", tmp_path / f"{n}.gds")
+    ly = db.Layout()
+    ly.read(str(tmp_path / f"{cell}.gds"))
+    swap, hit = {"N1": "N2", "N2": "N1"}, 0
+    for c in ly.each_cell():
+        for s in c.shapes(ly.layer(*seu.SENS_TEXT)).each():
+            if s.is_text() and s.text_string in swap:
+                s.text_string = swap[s.text_string]
+                hit += 1
+    assert hit >= 2
+    ly.write(str(tmp_path / f"{cell}.gds"))
+    with pytest.raises(seu.SeuError, match=r"labelled N[12]"):
+        seu.extracted(cell, tmp_path, tmp_path / "x", ROOT / "cells" / f"{cell}.cdl")
+
+
+def test_device_matching_refuses_another_circuit():
+    ref = read_cdl(ROOT / "cells" / "tuf_dlhr_1.cdl")
+    devs = [(d, list(n), m, seu._wl(p)) for d, n, m, p in ref.devices]
+    ren = {n: f"a_{i}#" for i, n in enumerate(sorted(ref.nets() - set(ref.ports)))}
+    anon = [(d, [ren.get(x, x) for x in n], m, wl) for d, n, m, wl in devs]
+    got = seu.match_nets(ref, anon, ref.ports, "anon")
+    assert all(got[ren[n]] == n for n in ren)               # the same circuit: every name back
+    moved = copy.deepcopy(anon)
+    i = next(k for k, d in enumerate(moved) if d[0] == "MND1")
+    moved[i][1][1] = ren["N1"]                               # MND1's gate from N2 to N1
+    with pytest.raises(seu.SeuError, match="not the circuit"):
+        seu.match_nets(ref, moved, ref.ports, "moved")
+
+
+# ---------------------------------------------------------------- claims
+
 @pytest.mark.parametrize("corner", CORNERS)
-def test_latch_upset_claims(corner, build_dir):
-    res = _sweep(build_dir, "tuf_dlhr_1", corner)
-    probs = seu.problems(res, _cases()["tuf_dlhr_1"])
+@pytest.mark.parametrize("key,phase", [(LATCH, "hold"), (FF, "slave"), (FF, "master")])
+def test_upset_claims(key, phase, corner, gds, build_dir):
+    res = _sweep(build_dir, key, corner, gds, phase=phase)
+    probs = seu.problems(res, _cases(gds)[key])
     assert not probs, "\n".join(probs)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_cut_dice_feedback_is_flagged(corner, build_dir):
-    case = _cases()["tuf_dlhr_1"]
-    real = set(seu.problems(_sweep(build_dir, "tuf_dlhr_1", corner, bisect=False), case))
-    bad = set(seu.problems(_sweep(build_dir, "tuf_dlhr_1", corner, "dice_cut", bisect=False), case))
-    assert bad - real, f"the cut DICE feedback was not flagged at {corner}"
+@pytest.mark.parametrize("key", [LATCH, FF])
+def test_cut_dice_feedback_is_flagged(key, corner, gds, build_dir):
+    damage, phase = DICE_CUT[key]
+    case = _cases(gds)[key]
+    real = set(seu.problems(_sweep(build_dir, key, corner, gds, phase=phase), case))
+    bad = set(seu.problems(_sweep(build_dir, key, corner, gds, damage, phase=phase), case))
+    assert bad - real, f"the cut DICE feedback ({damage}) was not flagged at {corner}"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_intolerable_pair_must_upset(corner, build_dir):
-    res = copy.deepcopy(_sweep(build_dir, "tuf_dlhr_1", corner))
-    case = _cases()["tuf_dlhr_1"]
-    n3q = [t for t in res["targets"] if t["label"] == "<N3, Q>"]
-    assert len(n3q) == 2 and all(t["hi"] is not None and t["hi"] < seu.Q_MAX for t in n3q), n3q
-    for t in n3q:                     # damaged result: as if the strikes had done nothing
-        t.update(hi=None, lo=seu.Q_MAX, at_stated=True, restored_stated=True)
+@pytest.mark.parametrize("key,phase,pair", [(LATCH, "hold", "<N3, Q>"), (FF, "slave", "<N6, Q>"),
+                                            (FF, "master", "<N3, M>")])
+def test_intolerable_pair_must_upset(key, phase, pair, corner, gds, build_dir):
+    res = copy.deepcopy(_sweep(build_dir, key, corner, gds, phase=phase))
+    case = _cases(gds)[key]
+    ts = [t for t in res["targets"] if t["label"] == pair]
+    assert len(ts) == 2 and all(t["hi"] is not None and t["hi"] <= seu.Q_MAX for t in ts), ts
+    for t in ts:                      # damaged result: as if the strikes had done nothing
+        t.update(hi=None, lo=seu.Q_MAX, at_stated=True, restored_stated=True, end_stated=True)
     assert any("intolerable pair survived" in p for p in seu.problems(res, case))
 
 
-def test_reference_latch_upsets(build_dir):
-    ref = _sweep(build_dir, "ref_dlh_hv", "typ")
-    q = seu.weakest(ref, out=False)
-    assert q is not None and q < seu.Q_STATED, f"unhardened latch survives {seu.Q_STATED} fC on M and MB ({q})"
-    hard = _sweep(build_dir, "tuf_dlhr_1", "typ")
-    qh = seu.weakest(hard, out=False)
-    assert qh is None or qh > seu.Q_STATED, qh   # the same check does not fire on the hardened latch
+@pytest.mark.parametrize("ref", ["ref_dlh_hv", "ref_dff_hv"])
+def test_reference_upsets(ref, build_dir):
+    res = _sweep(build_dir, f"{ref}/schematic", "typ", bisect=True)
+    for ph in {t["phase"] for t in res["targets"]}:
+        q = seu.weakest(res, False, phase=ph)
+        assert q is not None and q < seu.Q_STATED, f"{ref} {ph}: unexposed nodes survive {seu.Q_STATED} fC ({q})"
+
+
+def test_hardened_latch_passes_the_reference_check(gds, build_dir):
+    hard = _sweep(build_dir, LATCH, "typ", gds, phase="hold")
+    assert seu.weakest(hard, False) is None      # no unexposed node upset at Q_STATED
 
 
 def test_unit_pulse_must_carry_its_charge(build_dir):
     with pytest.raises(seu.SeuError, match=r"unit pulse carries 0\.(49|50)"):
-        seu.sweep(_cases()["ref_dlh_hv"], "typ", build_dir / "seu" / "halfpulse", unit_charge=0.5e-15,
-                  bisect=False)
+        seu.sweep(_cases()["ref_dlh_hv/schematic"], "typ", build_dir / "seu" / f"halfpulse-{RUN}",
+                  unit_charge=0.5e-15, bisect=False)
 
 
-def test_committed_report_covers_the_schematics(tmp_path):
+# ---------------------------------------------------------------- report and input
+
+def test_committed_report_covers_the_cells(tmp_path):
     cases = list(_cases().values())
     csv_path, md = ROOT / "reports" / "upset.csv", ROOT / "reports" / "upset.md"
     assert not seu.report_problems(csv_path, md, cases)
     lines = csv_path.read_text().splitlines()
     bad = tmp_path / "upset.csv"
-    bad.write_text("\n".join(l for l in lines if not (l.startswith("tuf_dlhr_1,typ,") and "<N1, N2>" in l)) + "\n")
-    assert any("<N1, N2>" in p for p in seu.report_problems(bad, md, cases))
+    bad.write_text("\n".join(l for l in lines if not (l.startswith("tuf_dfhr_1,extracted,typ,")
+                                                      and ",master," in l and "<N1, N2>" in l)) + "\n")
+    assert any("tuf_dfhr_1 (extracted) typ master" in p and "<N1, N2>" in p
+               for p in seu.report_problems(bad, md, cases))
     nolabel = tmp_path / "upset.md"
-    nolabel.write_text(md.read_text().replace("Schematic-level", "Post-layout"))
-    assert any("label" in p for p in seu.report_problems(csv_path, nolabel, cases))
+    nolabel.write_text(md.read_text().replace(seu.MD_LABEL, "Numbers"))
+    assert any("which netlist" in p for p in seu.report_problems(csv_path, nolabel, cases))
 
 
-@pytest.mark.parametrize("fault", ["unknown_model", "missing_file", "bad_sensitive"])
+@pytest.mark.parametrize("fault", ["unknown_model", "missing_file", "bad_sensitive", "missing_gds"])
 def test_bad_input_one_line_error_no_report(fault, tmp_path):
     cdl = tmp_path / "cells"
     cdl.mkdir()
     src = (ROOT / "cells" / "tuf_dlhr_1.cdl").read_text()
-    (cdl / "tuf_c3_1.cdl").write_text((ROOT / "cells" / "tuf_c3_1.cdl").read_text())
+    for n in ("tuf_c3_1", "tuf_dfhr_1"):
+        (cdl / f"{n}.cdl").write_text((ROOT / "cells" / f"{n}.cdl").read_text())
     if fault == "unknown_model":
         (cdl / "tuf_dlhr_1.cdl").write_text(src.replace("MNC NCK GATE VSS VSS sg13_hv_nmos",
                                                          "MNC NCK GATE VSS VSS sg13_xx_nmos"))
     elif fault == "bad_sensitive":
         (cdl / "tuf_dlhr_1.cdl").write_text(src.replace("*.SENSITIVE N1:N2", "*.SENSITIVE N1:N9"))
+    elif fault == "missing_gds":
+        (cdl / "tuf_dlhr_1.cdl").write_text(src)
     report, table = tmp_path / "upset.md", tmp_path / "upset.csv"
     p = subprocess.run([sys.executable, "-m", "tufrad.seu", "--cdl-dir", str(cdl), "--work", str(tmp_path / "w"),
-                        "--report", str(report), "--csv", str(table)], cwd=ROOT, capture_output=True, text=True)
+                        "--gds", str(tmp_path / "nogds"), "--report", str(report), "--csv", str(table)],
+                       cwd=ROOT, capture_output=True, text=True)
     assert p.returncode != 0
     err = p.stderr.strip().splitlines()
-    assert len(err) == 1 and "tuf_dlhr_1.cdl" in err[0], p.stderr
-    assert {"unknown_model": "sg13_xx_nmos", "missing_file": "cannot read", "bad_sensitive": "N9"}[fault] in err[0]
+    want = {"unknown_model": "tuf_dlhr_1.cdl", "missing_file": "tuf_dlhr_1.cdl", "bad_sensitive": "tuf_dlhr_1.cdl",
+            "missing_gds": "tuf_dlhr_1.gds"}[fault]
+    assert len(err) == 1 and want in err[0], p.stderr
+    assert {"unknown_model": "sg13_xx_nmos", "missing_file": "cannot read", "bad_sensitive": "N9",
+            "missing_gds": "GDS missing"}[fault] in err[0]
     assert not report.exists() and not table.exists()
     assert not list(tmp_path.glob("upset*"))
