@@ -41,10 +41,11 @@ datasheets: venv char
 block: venv lib
 	$(PY) -m tufrad.block --gds $(BUILD)/gds --work $(BUILD)/block --report reports/block.md
 
-# Upset sweeps on the schematics of tuf_dlhr_1, tuf_c3_1 and two unhardened reference latches,
-# one ngspice session per cell and corner: reports/upset.md, reports/upset.csv.
-seu: venv
-	$(PY) -m tufrad.seu --jobs $(JOBS) --work $(BUILD)/seu
+# Upset sweeps on the extracted netlists of tuf_dlhr_1, tuf_dfhr_1, tuf_c3_1 (needs the cells of
+# `make lib` in $(BUILD)/gds), their schematics and three unhardened references, one ngspice
+# session per cell, netlist and corner: reports/upset.md, reports/upset.csv.
+seu: venv lib
+	$(PY) -m tufrad.seu --jobs $(JOBS) --gds $(BUILD)/gds --work $(BUILD)/seu
 
 # The rule table dump, regenerated from the kit (a test compares it with the commit).
 rules: venv

@@ -71,10 +71,110 @@ flagged by exactly the rule that owns it.
     feasible routing is used (`Routing.optimal` is False there). The QF_FD check settled the
     DICE part's placements in 2.5 s (sat) / 3.8 s (unsat) where the optimiser ran past its
     limit (about a minute) without an answer. The whole latch generates in about 75 s.
-  - Not done: the latch's Liberty (it is in `tufrad.char.PENDING`), its post-layout function
-    check on the extracted netlist, and upset sweeps on the extracted netlist (issue 6). The
+  - Not done: the latch's Liberty (it is in `tufrad.char.PENDING`) and its post-layout function
+    check on the extracted netlist (the upset sweeps now run on it: below). The
     block does not use it yet; note that its Metal4/Metal5 are OBS, and the block's Metal4
     power stripes cannot cross it (issue 7 must move the stripes or keep them off the latch).
   - DICE node pairs other than <N3, Q> are reported, not bound: <N1, N2> is 1.36 um apart,
     under the 2.0 um design value; the placer is not asked to separate it.
 * The flip-flop and the spare-gate cell wait for the latch.
+
+## Upset sweeps on the extracted netlists (`tufrad/seu.py`, `make seu`, issue 6)
+
+Results: `reports/upset.md` and `reports/upset.csv` (one row per cell, netlist, corner, phase,
+stored value and target; the `netlist` column says where every number comes from).
+
+**Netlists.** tuf_dlhr_1, tuf_dfhr_1 and tuf_c3_1 are swept on the netlist Magic extracts from
+their GDS of `make lib`, the way `tufrad/char.py` extracts them (`tufrad/extract.py`: the cell
+between two taps, every coupling capacitance kept, devices checked against the hand CDL). The
+latch and the C-element are also swept on their schematics, for comparison; the flip-flop is
+not (on its schematic, with no node capacitance, 200 fC on M drives it volts beyond the rails
+and every solver setting stops). The unhardened references have no layout here and are swept
+on schematics: `tests/cases/ref_dlh_hv.cdl`, the kit's `sg13g2_dlhq_1` (its own 1.2 V corners)
+and `ref_dff_hv`, a rising-edge master-slave flip-flop made at run time of two `ref_dlh_hv`
+latches and one clock inverter (`seu.two_latch_ff`).
+
+**Node names in the extracted netlist.** Magic names internal nets `a_X_Y#`. The paper's node
+names are recovered two independent ways, which must agree (`seu.extracted`):
+* labels: the generator writes each sensitive node's name on its drains (TufradSens texts,
+  above). Magic ignores that layer, so the copy of the wrapped GDS handed to Magic carries the
+  same texts on Activ (1/0, which the kit's Magic cifinput reads as diffusion labels), and Magic
+  names those nets N1, N2, ... itself. Every sensitive node of both cells (latch: N1, N2, N1b,
+  N2b, N3, Q; flip-flop: N1..N6, N1b, N2b, N4b, N5b, M, Q) is found this way;
+* device terminals: every net is identified by the devices on it (model, W, L, which terminal),
+  refined from the ports until each class holds exactly one net of the CDL and one of the
+  extraction (colour refinement, as LVS tools do). It names every net, labelled or not (the
+  stack nodes a2, g1, ... and NCK, which carry no label). A class left with two nets, or no
+  match, is refused.
+A label on a net the devices call otherwise is refused (a test swaps the N1 and N2 labels in a
+copy of the GDS). Devices take the name of the CDL device they match, so a planted fault
+defined on the CDL (`latchsim.damaged`) is applied to the extracted netlist by device name,
+parasitics kept (`seu.damage_netlist`).
+
+**Strike model.** A double-exponential current (hao2019 Sec. 3 Eq. 1; tau1 = 2 ps, tau2 = 10 ps)
+on a node, in the direction that upsets the value it holds (n-drain strike on a 1, p-drain on a
+0); pairs struck together with the same charge (yan2021 Sec. III-B, IV-B). Critical charge by
+bisection to 2 %, up to 200 fC per node; claims checked at 100 fC per node.
+
+**Timelines and clock phases.** The latch (transparent while GATE = 1): written with GATE = 1,
+hold from 0.2 ns, D flips to the other value at 0.5 ns (the transmission gates see the worst
+case), strike at 1 ns, look 2 ns. The flip-flop captures on the rising edge: its master is
+transparent while CLK = 0 and holds while CLK = 1; its slave is transparent while CLK = 1 and
+holds while CLK = 0. So both phases are struck:
+* slave hold (CLK = 0): D = stored value, CLK rises at 0.1 ns (Q takes it) and falls at 1 ns
+  (the slave holds, the master turns transparent), D flips at 2.1 ns (the master follows, the
+  slave's TG4/TG5 see the other value), strike on a slave node at 2.8 ns, CLK stays 0;
+* master hold (CLK = 1, slave transparent): the same first capture (the flip-flop has held the
+  value for a cycle), CLK rises again at 1.8 ns, D flips at 2.1 ns, strike on a master node at
+  2.8 ns, **CLK falls 1 ns after the strike**, so the slave then holds whatever the master gave
+  it. A master upset shows at Q either at once through the transparent slave or after that edge.
+Both phases end 2 ns after that falling edge. Clock phases are 0.8 ns or longer: at slow, the
+extracted NCK (one x1 inverter driving every clocked gate) takes about 0.5 ns to swing, and with
+a 0.4 ns clock pulse the slave did not take the value.
+
+**Exposed nodes.** A node joined to the output through channels the phase's clocks hold on is
+found from the netlist (`seu.exposed`): the latch's Q; the flip-flop's Q in slave hold and **N1
+in master hold** (TG6 wires N1 to Q while the slave is transparent: the paper's fast path
+N1 -> TG6 -> Q). A strike there reaches Q through a wire; for targets with an exposed node the
+claim is only that the stored state comes back.
+
+**Claims** (`seu.problems`, `tests/test_seu.py`), per hold phase, corner and stored value: the cell
+holds without a strike; every single node and every *.SENSITIVE pair without an exposed node
+survives 100 fC per node (Q never crosses mid-rail and ends at its level); targets with an
+exposed node come back; the pairs kept apart (<N3, Q>; <N6, Q> and <N3, M> in the flip-flop)
+upset below 200 fC. Planted faults, made at run time from the real cell and applied to the
+extracted netlist: one DICE feedback connection cut (latch: MND1's gate moved from N2 to N1;
+flip-flop: the slave's MNE1 from N5 to N4): the real cell passes, the cut one fails <N1, N3> /
+<N4, N6> (stored 0) and <N1, Q> / <N4, Q> (both values) at 100 fC, at both corners.
+
+**Results (extracted, this release; numbers in reports/upset.md).**
+* tuf_dlhr_1: every claim holds at both corners. No internal node or pair without Q upsets up to
+  200 fC; Q (exposed) glitches from 17.1 fC (typ) / 13.2 fC (slow), 26-29 % above the
+  schematic's 13.3 / 10.5 fC (the layout's node capacitance); <N3, Q> upsets at 18.7 / 14.4 fC (6.16 um
+  apart).
+* tuf_dfhr_1, slave hold: every claim holds at both corners, the same picture as the latch
+  (Q from 16.9 / 13.8 fC, <N6, Q> at 19.9 / 16.4 fC, 6.16 um apart).
+* **tuf_dfhr_1, master hold: the DNU claim does not hold** (6 targets at typ, 7 at slow over
+  both stored values, listed in the report). A pair inside the master's DICE that flips N1 (<N1, N2>,
+  <N1, N1b>, <N1, N2b>, <N1, N3>, and <N2, N2b>, <N1b, N2>, which drag N1 along) from 44-58 fC
+  per node drives Q to the wrong value through TG6 for the rest of the master phase. M stays
+  right (N3 keeps the master's C-element off), so the slave takes the right value when CLK
+  falls and Q ends at its level: an error on Q lasting until the falling edge, not a lost
+  state. The paper (yan2021 Sec. IV-B) argues DNU tolerance for the slave hold only. Not changed
+  here: the cell is the cell's owner's. The single node N1 (exposed) glitches Q from 47-55 fC
+  and comes back. <N3, M> upsets at 82-106 fC: M floats mid-rail between the two disagreeing
+  C-elements and the slave takes the wrong value (or a mid-rail one) at the falling edge. At
+  slow, M alone upsets at 194 fC (stored 1): M, restored by the master's C-element (a 4-high
+  stack), is not back when CLK falls 1 ns later. So a strike on M close to a falling edge is
+  captured by the slave whatever its size (the flip-flop's latching window; not swept).
+* Against the references (unexposed internal nodes, both stored values): latch > 6.3x (typ) /
+  > 7.8x (slow) ref_dlh_hv and > 31x / > 36x the kit's 1.2 V latch; flip-flop > 6.2x / > 7.7x
+  ref_dff_hv in slave hold, > 5.8x / 6.5x in master hold.
+* tuf_c3_1 alone is not hardened (x from 20 / 17 fC): it is a part of the latch, reported only.
+
+**Cost.** The whole sweep (16 sessions on 8 processes, full bisection) took 1011 s wall clock
+on a shared machine (load about 40 on 8 cores); the flip-flop's extracted sessions are the long
+pole (900-1000 s each, 84 copies per corner). The tests (`tests/test_seu.py`) sweep at 100 fC only,
+plus 200 fC on the pairs kept apart, one phase per session: about 8 min with the library build.
+The baseline's operating point is handed to every deck as `.nodeset` (the DC point of four
+bistable flip-flop copies otherwise took about 1500 Newton iterations, half the deck's time).
