@@ -20,6 +20,7 @@ from __future__ import annotations
 
 import itertools
 import json
+import shutil
 import sys
 import math
 import re
@@ -600,7 +601,15 @@ def _arc_row(spec, c, arc, a, i, s, loads, work):
                 _window_meas(d, k, w, arc["pin"], o, t0, t1, ein, eout, V)
             end = max(end, wins[-1][1])
         d.tstop = end * 1e-9 + 1e-11
-        r = spice.run(d, work, f"{spec.name}_{c.name}_arc{a}_{i}")
+        try:
+            r = spice.run(d, work, f"{spec.name}_{c.name}_arc{a}_{i}")
+        except SpiceError as e:
+            if "results missing" not in str(e):
+                raise
+            # an output too slow to finish its transition in the window: no 80 % crossing
+            bad = f"{arc['pin']}->{o} slew {s}: {e}"
+            T *= 1.5
+            continue
         bad = ""
         for j in range(len(loads)):
             k = f"a{a}_{i}_{j}"
@@ -1286,6 +1295,9 @@ def log(msg: str):
 def _task(args):
     what, name, corner, gds, work = args
     t0 = time.time()
+    keep = Path(work) / "done" / f"{what}_{name}_{corner}.json"
+    if Path(work, "done", "RESUME").exists() and keep.exists():   # --resume: a task that already finished
+        return what, name, corner, json.loads(keep.read_text()), "", 0.0
     try:
         if what == "kit":
             res = run_kit(name, corner, Path(work) / "kit" / name)
@@ -1296,6 +1308,8 @@ def _task(args):
                 res["fo4"] = fo4(spec_of(name, x), spice.CORNERS[corner], Path(work) / name / corner)
     except (CharError, SpiceError, ExtractError) as e:
         return what, name, corner, None, str(e), time.time() - t0
+    keep.parent.mkdir(parents=True, exist_ok=True)
+    keep.write_text(json.dumps(res))
     return what, name, corner, res, "", time.time() - t0
 
 
@@ -1351,6 +1365,8 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--verilog", default=str(ROOT / "verilog" / "tufrad.v"))
     ap.add_argument("--report", default=str(ROOT / "reports" / "characterization.md"))
     ap.add_argument("--no-kit", action="store_true", help="skip the kit comparison (and the report)")
+    ap.add_argument("--resume", action="store_true",
+                    help="keep the results of the tasks that finished in the last run (WORK/done), simulate the rest")
     ap.add_argument("--reuse", action="store_true",
                     help="no simulation: write and check the views from the last run's WORK/raw.json")
     a = ap.parse_args(argv[1:])
@@ -1374,7 +1390,16 @@ def main(argv: list[str]) -> int:
             log(f"reusing {raw} (characterization {t_char:.0f} s)")
             t_after = time.time()
         else:
-            ours, theirs = characterize_all(names, Path(a.gds).resolve(), work, a.jobs, kit=not a.no_kit)
+            done = work / "done"
+            if not a.resume:
+                shutil.rmtree(done, ignore_errors=True)
+            else:
+                done.mkdir(parents=True, exist_ok=True)
+                (done / "RESUME").touch()
+            try:
+                ours, theirs = characterize_all(names, Path(a.gds).resolve(), work, a.jobs, kit=not a.no_kit)
+            finally:
+                (done / "RESUME").unlink(missing_ok=True)
             t_char = time.time() - t0
             raw.parent.mkdir(parents=True, exist_ok=True)
             raw.write_text(json.dumps({"ours": {f"{n}|{c}": r for (n, c), r in ours.items()},
