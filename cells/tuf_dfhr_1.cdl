@@ -13,14 +13,7 @@
 * Node names are the paper's.  Master: N1, N2 (written from D through TG1, TG2), N1b,
 * N2b (its DICE), N3 (its C-element's third input), M (its output, TG3 from D).  Slave:
 * N4, N5 (written from M through TG4, TG5), N4b, N5b (its DICE), N6, and Q, which TG6
-* writes from M.
-*
-* Difference from the paper, and why: the paper's TG6 writes Q from the master's N1 (its
-* fast path N1 -> TG6 -> Q).  While the slave is transparent the master holds, and a
-* double strike inside the master's DICE that flips N1 then put the wrong value on Q for
-* the rest of the half cycle (44-58 fC per node on the extracted netlist, the upset
-* sweep of the previous release, reports/upset.md): the paper argues only the slave's
-* hold.  M is the master's C-element output, which such pairs cannot flip, so TG6 takes M.
+* writes from the master's N1 (the paper's fast path N1 -> TG6 -> Q).
 * The pairs the cell cannot lose together, <N6, Q> (paper) and the master's <N3, M>,
 * are kept apart (*.SEPARATE).
 *
@@ -75,13 +68,13 @@ MNC3 h3 N3 h2 VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
 MNC2 h2 N2b h1 VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
 MNC1 h1 N1b VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
 * ---- slave: transparent while CLK = 1 (n gates on CLK, p gates on NCK)
-* TG4, TG5, TG6 from M
+* TG4, TG5 from M; TG6 from the master's N1 (fast path)
 MNT4 N4 CLK M VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
 MPT4 N4 NCK M VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
 MNT5 N5 CLK M VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
 MPT5 N5 NCK M VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
-MNT6 Q CLK M VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
-MPT6 Q NCK M VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
+MNT6 Q CLK N1 VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
+MPT6 Q NCK N1 VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
 * DICE2
 MPE1 N4b N4 VDD VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
 MNE1 N4b N5 VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
