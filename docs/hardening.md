@@ -73,11 +73,27 @@ flagged by exactly the rule that owns it.
     limit (about a minute) without an answer. The whole latch generates in about 75 s.
   - Not done: the latch's Liberty (it is in `tufrad.char.PENDING`) and its post-layout function
     check on the extracted netlist (the upset sweeps now run on it: below). The
-    block does not use it yet; note that its Metal4/Metal5 are OBS, and the block's Metal4
-    power stripes cannot cross it (issue 7 must move the stripes or keep them off the latch).
+    block uses it (reports/block.md); its Metal4/Metal5 are in the LEF (the shared nets' as pin
+    shapes, the rest as OBS), and the block's Metal4 power stripes run over the tap columns only.
   - DICE node pairs other than <N3, Q> are reported, not bound: <N1, N2> is 1.36 um apart,
     under the 2.0 um design value; the placer is not asked to separate it.
-* The flip-flop and the spare-gate cell wait for the latch.
+* **tuf_dfhr_1** (HLCRT flip-flop, `cells/tuf_dfhr_1.cdl`, 74 transistors; rising-edge
+  capture: the master's gates see the paper's CLK/NCK swapped, the slave's as in the latch;
+  one clock inverter): two latches' worth of parts in **two rows** (master row: DICE 17 +
+  rest 23 sites; slave row: DICE 17 + rest 21 sites + 2 sites of fill, flipped about the
+  shared VDD rail), 40 sites x 2 rows = 193.5 um^2: 1.23x the public 3.3 V `dfrbp_1` (157.7),
+  3.68x the kit's thin-oxide `sg13g2_dfrbp_1`. One row of 78 sites would be wider than the
+  gap the tap policy allows between two tap cells (40 sites, docs/template.md). Kit DRC 0
+  (between taps, abutment band), kit LVS match, own deck clean; <N6, Q> and <N3, M> 6.16 um.
+  In a block it stands on the double site `TufradHvSite2` (rows over every other row). The
+  z3 join of the shared nets needed the slave row's parts mirrored (tried automatically:
+  with both rows unmirrored, CLK and NCK rise at the same x in both rows and cannot be
+  joined); the join is built with numpy and handed to z3 as SMT-LIB (553 s -> 9 s).
+* **tuf_spare_1** (spare-gate cell, `cells/tuf_spare_1.cdl`, 50 transistors): a tie-low
+  structure (tuf_tielo's pair, net TL) feeds an inverter, a nand2, a nor2 and an HLCRT latch
+  (D and GATE low: it holds); outputs INV_Y, NAND_Y, NOR_Y, LAT_Q and the tie net TL are pins.
+  Two rows (tie + gates and the latch's DICE below, the rest of the latch above): 34 sites x
+  2 rows = 164.5 um^2; kit DRC 0, LVS match.
 
 ## Upset sweeps on the extracted netlists (`tufrad/seu.py`, `make seu`, issue 6)
 
@@ -160,8 +176,11 @@ flip-flop: the slave's MNE1 from N5 to N4): the real cell passes, the cut one fa
   per node drives Q to the wrong value through TG6 for the rest of the master phase. M stays
   right (N3 keeps the master's C-element off), so the slave takes the right value when CLK
   falls and Q ends at its level: an error on Q lasting until the falling edge, not a lost
-  state. The paper (yan2021 Sec. IV-B) argues DNU tolerance for the slave hold only. Not changed
-  here: the cell is the cell's owner's. The single node N1 (exposed) glitches Q from 47-55 fC
+  state. The paper (yan2021 Sec. IV-B) argues DNU tolerance for the slave hold only. Writing Q
+  from M instead of N1 (TG6's source) was tried: M is the master's C-element output, which these
+  pairs cannot flip, but at the slow corner the no-strike baseline failed (M held at 0.74 V
+  while it drives Q through TG6 with the 4-high stack), so the paper's topology is kept and
+  `tests/test_seu.py` records the master-hold claims as a strict expected failure. The single node N1 (exposed) glitches Q from 47-55 fC
   and comes back. <N3, M> upsets at 82-106 fC: M floats mid-rail between the two disagreeing
   C-elements and the slave takes the wrong value (or a mid-rail one) at the falling edge. At
   slow, M alone upsets at 194 fC (stored 1): M, restored by the master's C-element (a 4-high
