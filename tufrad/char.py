@@ -554,11 +554,13 @@ def _arc_plan(spec: CellSpec, arc: dict, s: float, T: float):
                  g: (1, [(0.5, 0, PREP), (ta + r / 2, 1, s), (ta + T + 0.5, 0, PREP), (tb + r / 2, 1, s)])}
         return waves, [(ta, ta + T, "RISE", "RISE"), (tb, tb + T, "RISE", "FALL")]
     if info["kind"] == "ff":                                     # capture 0, D up, capture 1, D down, capture 0
+        # Q starts wherever the operating point put it: the first capture gets a whole
+        # window to settle (the slow corner's largest load needs 5 ns)
         d, k = info["data"], p
-        ta = 3.5
+        ta = 1.5 + T
         tb = ta + T + 2.5
-        waves = {d: (0, [(2.5, 1, PREP), (ta + T + 1.5, 0, PREP)]),
-                 k: (0, [(0.5, 1, PREP), (1.5, 0, PREP), (ta + r / 2, 1, s), (ta + T + 0.5, 0, PREP),
+        waves = {d: (0, [(1.0 + T / 2, 1, PREP), (ta + T + 1.5, 0, PREP)]),
+                 k: (0, [(0.5, 1, PREP), (0.5 + T / 2, 0, PREP), (ta + r / 2, 1, s), (ta + T + 0.5, 0, PREP),
                          (tb + r / 2, 1, s)])}
         return waves, [(ta, ta + T, "RISE", "RISE"), (tb, tb + T, "RISE", "FALL")]
     # C-element: the other inputs go up first (Y holds 0), the pin's rise makes Y rise;
@@ -616,9 +618,9 @@ def _arc_row(spec, c, arc, a, i, s, loads, work):
             for w, want in ((1, 1), (2, 0)):
                 if abs(r[f"v{w}_{k}"] - want * V) > LEVEL_SETTLE * V:
                     bad = f"{arc['pin']}->{o} slew {s} load {loads[j]}: not settled"
-                if level(r[f"p{w}_{k}"], V) != str(1 - want):
-                    raise CharError(f"{spec.name} at {c.name}: {arc['pin']}->{o} slew {s} load {loads[j]}: "
-                                    f"output {r[f'p{w}_{k}']:.3f} V before the measured edge, want {1 - want}")
+                if level(r[f"p{w}_{k}"], V) != str(1 - want):   # the preparing edges' output not settled
+                    bad = (f"{arc['pin']}->{o} slew {s} load {loads[j]}: output {r[f'p{w}_{k}']:.3f} V "
+                           f"before the measured edge, want {1 - want}")
         if not bad:
             return T, r
         T *= 1.5
