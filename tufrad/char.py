@@ -53,10 +53,7 @@ LEVEL_SETTLE = 0.02     # output within 2 % of its rail at the end of an edge wi
 
 # Cells of cells/library.toml this characterization does not cover yet, each with the
 # reason; every other cell must be of a family tufrad/verilog.py knows, or the run stops.
-PENDING: dict[str, str] = {
-    "tuf_spare_1": "new cell (spare gates beside a latch), added after the storage cells' "
-                   "characterization; no family model yet",
-}
+PENDING: dict[str, str] = {}
 
 
 class CharError(Exception):
@@ -159,6 +156,8 @@ def _copy(d: Deck, spec: CellSpec, k: str, vdd_src: str, inputs: dict[str, str],
         nets[o] = f"out_{k}_{o}"
         if out_load and out_load.get(o):
             d.add(f"Cl_{k}_{o} out_{k}_{o} 0 {fmt(out_load[o] * 1e-12)}")
+    for p in spec.ports:   # an output with no function (the spare cell's latch) stays open
+        nets.setdefault(p, f"nc_{k}_{p}")
     d.add(instance(k, spec.name, spec.ports, nets))
     return nets
 
@@ -335,26 +334,33 @@ def _function(r, spec, V) -> dict:
 
 
 def characterize_tie(spec: CellSpec, c: Corner, work: Path) -> dict:
+    """Tie cells, and the spare-gate cell (its gates' inputs tied low inside): every
+    output's level with no load, under a DC load to the other rail and after a supply ramp
+    with that load; leakage."""
     V = c.vdd
-    (o, fn), = spec.outputs.items()
-    high = fn == "1"
     d = Deck(c, f"{spec.name} at {c.name}: tie levels")
     d.includes = [spec.netlist]
     _copy(d, spec, "s0", fmt(V), {})
-    d.op += [("lk_s0", _static_power("s0", spec, V, {})), (f"dc_s0_{o}", f"v(out_s0_{o})")]
+    d.op.append(("lk_s0", _static_power("s0", spec, V, {})))
+    d.op += [(f"dc_s0_{o}", f"v(out_s0_{o})") for o in spec.outputs]
     for k, vsrc in (("ld", fmt(V)), ("pu", pwl([(0, 0), (100e-9, V)]))):
-        nets = _copy(d, spec, k, vsrc, {}, {o: 0.05})
-        # the load pulls the output towards the other rail
-        other = "0" if high else nets[spec.vdd]
-        d.add(f"Rload_{k} {nets[o]} {other} {fmt(V / TIE_LOAD)}")
-    d.op.append((f"dc_ld_{o}", f"v(out_ld_{o})"))
-    d.meas.append((f"pu_{o}", f"FIND v(out_pu_{o}) AT=300n"))
+        nets = _copy(d, spec, k, vsrc, {}, {o: 0.05 for o in spec.outputs})
+        for o, fn in spec.outputs.items():
+            # the load pulls the output towards the other rail
+            other = "0" if fn == "1" else nets[spec.vdd]
+            d.add(f"Rload_{k}_{o} {nets[o]} {other} {fmt(V / TIE_LOAD)}")
+    d.op += [(f"dc_ld_{o}", f"v(out_ld_{o})") for o in spec.outputs]
+    d.meas += [(f"pu_{o}", f"FIND v(out_pu_{o}) AT=300n") for o in spec.outputs]
     d.tstop, d.tmax = 301e-9, 1e-9
     r = spice.run(d, work, f"{spec.name}_{c.name}")
+    outs = {o: {"function": fn, "levels": {"no_load": r[f"dc_s0_{o}"], "dc_load": r[f"dc_ld_{o}"],
+                                           "power_up_load": r[f"pu_{o}"]}}
+            for o, fn in spec.outputs.items()}
+    o0 = next(iter(outs))
     return {"cell": spec.name, "corner": c.name, "kind": "tie", "family": spec.family, "vdd": V, "temp": c.temp,
-            "output": o, "function": fn,
+            "output": o0, "function": outs[o0]["function"], "levels": outs[o0]["levels"],
+            "functions": {o: v["function"] for o, v in outs.items()}, "outputs": outs,
             "leakage": [{"inputs": {}, "when": "", "power_pw": r["lk_s0"] * 1e12}],
-            "levels": {"no_load": r[f"dc_s0_{o}"], "dc_load": r[f"dc_ld_{o}"], "power_up_load": r[f"pu_{o}"]},
             "load_a": TIE_LOAD}
 
 
@@ -1156,12 +1162,14 @@ def function_problems(res: dict, verilog_rows: list[dict] | None = None,
                 if got != ver:
                     p.append(f"{name} {corner}: {vec}: extracted netlist {got}, Verilog {ver}")
     elif kind == "tie":
-        want = res["function"]
-        for k, v in res["levels"].items():
-            if level(v, res["vdd"]) != want:
-                p.append(f"{name} {corner}: output {v:.3f} V ({k}) is not logic {want}")
-        if verilog_rows is not None and any(r.get(res["output"]) != want for r in verilog_rows):
-            p.append(f"{name} {corner}: Verilog gives {verilog_rows}, netlist {want}")
+        outs = res.get("outputs", {res["output"]: {"function": res["function"], "levels": res["levels"]}})
+        for o, ov in outs.items():
+            want = ov["function"]
+            for k, v in ov["levels"].items():
+                if level(v, res["vdd"]) != want:
+                    p.append(f"{name} {corner}: output {o} {v:.3f} V ({k}) is not logic {want}")
+            if verilog_rows is not None and any(r.get(o) != want for r in verilog_rows):
+                p.append(f"{name} {corner}: Verilog gives {verilog_rows}, netlist {o} = {want}")
     elif kind == "antenna":
         if not res["i_forward_a"] >= I_FWD_MIN:
             p.append(f"{name} {corner}: forward current {res['i_forward_a']:.3g} A at -{V_FWD} V < {I_FWD_MIN} A: no diode")

@@ -185,9 +185,10 @@ def report(names, ours, kit, areas, t_char, total, jobs, pending=None) -> str:
         for c in C:
             r = ours[(n, c)]
             if r["kind"] == "tie":
-                lv = r["levels"]
-                L.append(f"| {n} | {c} | {lv['no_load']:.3f} | {lv['dc_load']:.3f} | {lv['power_up_load']:.3f} | "
-                         f"{r['leakage'][0]['power_pw']:.3g} |")
+                for o, ov in r.get("outputs", {r["output"]: {"levels": r["levels"]}}).items():
+                    lv = ov["levels"]
+                    L.append(f"| {n} {o} | {c} | {lv['no_load']:.3f} | {lv['dc_load']:.3f} | {lv['power_up_load']:.3f} | "
+                             f"{r['leakage'][0]['power_pw']:.3g} |")
     L += ["", f"* Decap: capacitance VDD-VSS by AC at 1 MHz; what the capacitor devices add (cell minus the cell "
               f"without them) must reach {DECAP_MIN_FRACTION} x their gate area times the capacitance per area of a "
               f"10 x 10 um reference device of the same model and bias; DC current must stay under "

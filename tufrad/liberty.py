@@ -183,8 +183,12 @@ def cell_group(res: dict, area: float, drive: int) -> str:
     elif kind in ("latch", "ff", "celem"):
         L += _seq_body(res, drive)
     elif kind == "tie":
-        L += [f"    pin ({res['output']}) {{", "      direction : output;",
-              f'      function : "{res["function"]}";', "    }"]
+        from .verilog import NO_FUNCTION
+        if res["family"] not in ("tiehi", "tielo"):
+            L.append("    dont_use : true;")   # a spare cell is placed on purpose, never by synthesis
+        for o, fn in res.get("functions", {res["output"]: res["function"]}).items():
+            L += [f"    pin ({o}) {{", "      direction : output;", f'      function : "{fn}";', "    }"]
+        L += [f"    pin ({o}) {{", "      direction : output;", "    }"] for o in NO_FUNCTION.get(res["family"], [])]
     elif kind == "antenna":
         L += ["    pin (A) {", "      direction : input;",
               f"      capacitance : {num(res['pins']['A']['cap'])};", "    }"]

@@ -31,7 +31,11 @@ FAMILIES = {
     "nor2": (["A", "B"], {"Y": "!(A|B)"}),
     "tiehi": ([], {"HI": "1"}),
     "tielo": ([], {"LO": "0"}),
+    # spare-gate cell: every input tied low inside (TL), so the gates' outputs are constants
+    "spare": ([], {"INV_Y": "1", "NAND_Y": "1", "NOR_Y": "1", "TL": "0"}),
 }
+# outputs with no function: the spare cell's latch holds whatever it powered up with
+NO_FUNCTION = {"spare": ["LAT_Q"]}
 PRIMITIVE = {"inv": "not", "buf": "buf", "nand2": "nand", "nor2": "nor"}
 PHYSICAL = ("decap", "fill", "tap", "antenna")
 # Storage cells: family -> kind (latch, ff, celem), inputs, output; latch and ff name
@@ -88,9 +92,10 @@ def module(cell: str, delays: dict[str, tuple[float, float]] | None = None) -> s
         lines += _seq_body(cell, SEQUENTIAL[fam], delays or {})
     elif fam in FAMILIES:
         ins, outs = FAMILIES[fam]
-        ports = list(outs) + ins
+        extra = NO_FUNCTION.get(fam, [])
+        ports = list(outs) + extra + ins
         lines.append(f"module {cell} ({', '.join(ports)});")
-        lines += [f"  output {o};" for o in outs] + [f"  input {i};" for i in ins]
+        lines += [f"  output {o};" for o in list(outs) + extra] + [f"  input {i};" for i in ins]
         if fam in PRIMITIVE:
             (o,) = outs
             lines.append(f"  {PRIMITIVE[fam]} ({o}, {', '.join(ins)});")
@@ -100,8 +105,8 @@ def module(cell: str, delays: dict[str, tuple[float, float]] | None = None) -> s
                 lines.append(f"    ({i} => {o}) = ({r:.4f}, {f:.4f});")
             lines.append("  endspecify")
         else:
-            (o, fn), = outs.items()
-            lines.append(f"  assign {o} = 1'b{fn};")
+            lines += [f"  assign {o} = 1'b{fn};" for o, fn in outs.items()]
+            lines += [f"  assign {o} = 1'bx;" for o in extra]
     else:
         pins = ["A"] if fam == "antenna" else []
         lines += [f"module {cell} (", "`ifdef USE_POWER_PINS", "  VDD, VSS" + (", " if pins else ""),
