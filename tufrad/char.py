@@ -1396,7 +1396,7 @@ def main(argv: list[str]) -> int:
             j = json.loads(raw.read_text())
             ours = {tuple(k.split("|")): v for k, v in j["ours"].items()}
             theirs = {tuple(k.split("|")): v for k, v in j["kit"].items()}
-            t_char = j["seconds"]
+            t_char, kept = j["seconds"], j.get("kept", 0)
             log(f"reusing {raw} (characterization {t_char:.0f} s)")
             t_after = time.time()
         else:
@@ -1406,6 +1406,7 @@ def main(argv: list[str]) -> int:
             else:
                 done.mkdir(parents=True, exist_ok=True)
                 (done / "RESUME").touch()
+            kept = len(list(done.glob("*.json")))
             try:
                 ours, theirs = characterize_all(names, Path(a.gds).resolve(), work, a.jobs, kit=not a.no_kit)
             finally:
@@ -1413,7 +1414,8 @@ def main(argv: list[str]) -> int:
             t_char = time.time() - t0
             raw.parent.mkdir(parents=True, exist_ok=True)
             raw.write_text(json.dumps({"ours": {f"{n}|{c}": r for (n, c), r in ours.items()},
-                                       "kit": {f"{n}|{c}": r for (n, c), r in theirs.items()}, "seconds": t_char}))
+                                       "kit": {f"{n}|{c}": r for (n, c), r in theirs.items()}, "seconds": t_char,
+                                       "kept": kept}))
         t_after = time.time()
         drives = {n: drive(n) for n in names}
         libs = {c: liberty.library_text(spice.CORNERS[c], [ours[(n, c)] for n in names], areas, drives)
@@ -1462,7 +1464,7 @@ def main(argv: list[str]) -> int:
         if not a.no_kit:
             from .charreport import report
             pending = {n: PENDING[n] for n in everything if n in PENDING}
-            _atomic_write(Path(a.report), report(names, ours, theirs, areas, t_char, total, a.jobs, pending))
+            _atomic_write(Path(a.report), report(names, ours, theirs, areas, t_char, total, a.jobs, pending, kept))
         log(f"wrote {a.liberty}/*.lib, {a.verilog}" + ("" if a.no_kit else f", {a.report}")
             + f" in {total:.0f} s")
     except (CharError, SpiceError, ExtractError) as e:

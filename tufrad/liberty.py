@@ -188,7 +188,8 @@ def cell_group(res: dict, area: float, drive: int) -> str:
             L.append("    dont_use : true;")   # a spare cell is placed on purpose, never by synthesis
         for o, fn in res.get("functions", {res["output"]: res["function"]}).items():
             L += [f"    pin ({o}) {{", "      direction : output;", f'      function : "{fn}";', "    }"]
-        L += [f"    pin ({o}) {{", "      direction : output;", "    }"] for o in NO_FUNCTION.get(res["family"], [])]
+        for o in NO_FUNCTION.get(res["family"], []):
+            L += [f"    pin ({o}) {{", "      direction : output;", "    }"]
     elif kind == "antenna":
         L += ["    pin (A) {", "      direction : input;",
               f"      capacitance : {num(res['pins']['A']['cap'])};", "    }"]

@@ -226,3 +226,77 @@ module tuf_fill_8 (
 `endif
 endmodule
 `endcelldefine
+
+`timescale 1ns/1ps
+`celldefine
+module tuf_c3_1 (Y, A, B, C);
+  output Y;
+  input A;
+  input B;
+  input C;
+  reg IQ;
+  always @(A or B or C)
+    if (A & B & C) IQ = 1'b1;
+    else if (!A & !B & !C) IQ = 1'b0;
+  buf (Y, IQ);
+  specify
+    (A => Y) = (0.3207, 0.5260);
+    (B => Y) = (0.3469, 0.5470);
+    (C => Y) = (0.3638, 0.5241);
+  endspecify
+endmodule
+`endcelldefine
+
+`timescale 1ns/1ps
+`celldefine
+module tuf_dlhr_1 (Q, D, GATE);
+  output Q;
+  input D;
+  input GATE;
+  reg IQ;
+  always @(D or GATE) if (GATE) IQ = D;
+  buf (Q, IQ);
+  specify
+    (D => Q) = (0.1094, 0.1033);
+    (posedge GATE => (Q +: D)) = (0.3223, 0.1752);
+    $setup(D, negedge GATE, 0.2285);
+    $hold(negedge GATE, D, 0.2520);
+    $width(posedge GATE, 0.3325);
+  endspecify
+endmodule
+`endcelldefine
+
+`timescale 1ns/1ps
+`celldefine
+module tuf_dfhr_1 (Q, D, CLK);
+  output Q;
+  input D;
+  input CLK;
+  reg IQ;
+  always @(posedge CLK) IQ <= D;
+  buf (Q, IQ);
+  specify
+    (posedge CLK => (Q +: D)) = (0.6430, 0.2182);
+    $setup(D, posedge CLK, 0.2324);
+    $hold(posedge CLK, D, 0.2754);
+    $width(posedge CLK, 1.1587);
+    $width(negedge CLK, 0.2695);
+  endspecify
+endmodule
+`endcelldefine
+
+`timescale 1ns/1ps
+`celldefine
+module tuf_spare_1 (INV_Y, NAND_Y, NOR_Y, TL, LAT_Q);
+  output INV_Y;
+  output NAND_Y;
+  output NOR_Y;
+  output TL;
+  output LAT_Q;
+  assign INV_Y = 1'b1;
+  assign NAND_Y = 1'b1;
+  assign NOR_Y = 1'b1;
+  assign TL = 1'b0;
+  assign LAT_Q = 1'bx;
+endmodule
+`endcelldefine

@@ -5,16 +5,24 @@ build/gds/<cell>.gds (make lib)
   -> tufrad/extract.py   cell between two tuf_tap cells, Magic + the kit's magicrc -> extracted .spice
                          (checked: X devices of the kit, bulks on the rails, same devices as the CDL)
   -> tufrad/char.py      ngspice benches (tufrad/spice.py), one process per cell and corner
-                         (combinational cells: one more per arc, run side by side)
+                         (combinational cells: one more per arc, run side by side;
+                          storage cells: one per deck below, SEQ_THREADS = 8 at a time)
   -> tufrad/liberty.py   liberty/tufrad_typ_3p30V_25C.lib, liberty/tufrad_slow_3p00V_125C.lib
   -> tufrad/verilog.py   verilog/tufrad.v (behavioural, specify blocks)
   -> checks              function vs Verilog (Icarus), OpenSTA reads, Yosys maps + equivalence
   -> tufrad/charreport.py reports/characterization.md (with the kit's cells through the same harness)
 ```
 
-`make char` runs it all (about 55 s on 8 cores after `make lib`); nothing is written unless
+`make char` runs it all: about 25-30 min on 8 cores after `make lib` (it was 55 s before the
+storage cells). Almost all of it is the flip-flop's and the latch's setup/hold searches (per
+corner 16 points x 4 checks x 11 bisection steps, 2.5 s of CPU per flip-flop copy and step);
+the flip-flop at typ ends the run (its task: 14 min alone with the slow corner, up to 29 min
+with everything else sharing the machine; per-cell times in reports/characterization.md).
+Nothing is written unless
 every check passes (Liberty, Verilog and report are written to a temporary name and renamed).
-Extraction and simulation output stays in `build/char/`.
+Extraction and simulation output stays in `build/char/`; `build/char/raw.json` keeps the
+simulations' results, and `python -m tufrad.char --reuse` writes and checks the views from it
+again without simulating (for work on the writers).
 
 ## Extractor: Magic
 
@@ -81,6 +89,70 @@ process measures a whole table:
 * **Tap, fill**: DC current VDD-VSS < 10 nA ("no DC path").
 * **FO4** (report): three tuf_inv_1 in a chain, each loaded by three more copies; middle stage.
 
+### Storage cells: latch `tuf_dlhr_1`, flip-flop `tuf_dfhr_1`, C-element `tuf_c3_1`
+
+Same harness, with history: each copy first drives the cell into a known state with
+preparing edges (0.1 ns slew), then applies the measured edge. Largest time step 20 ps
+(`SEQ_TMAX`): on the latch's D->Q at 0.2 ns / 0.02 pF, 5 ps and 20 ps agree within 0.01 ps;
+every arc is re-simulated at a 1 ps step by a test (below). The time a deck takes is set by
+its edges, not by the step limit (a flip-flop deck: 10.2 s at 20 ps, 8.4 s at 50 ps).
+
+* **Arcs** (7 x 7, the combinational grid, one deck per input slew): latch D->Q (GATE high,
+  `combinational`, positive unate) and GATE->Q (`rising_edge`: D changed while closed, then
+  GATE opens); flip-flop CLK->Q (`rising_edge`: capture 0, D up, capture 1, D down, capture 0);
+  C-element A, B, C -> Y (`combinational`, positive unate: the other two inputs go first, so
+  the measured input's edge is the one that moves Y). Delay, transition and settling as for the
+  combinational cells.
+* **Input power and capacitance** with the output held (one deck per pin, the 7 slews): the
+  latch's D while GATE is low (`when : "!GATE"`), its GATE with D = Q; the flip-flop's D with
+  CLK low and high (`when : "!CLK"`, `"CLK"`), its CLK with D = Q; each C-element input with the
+  other two disagreeing. A pin power without `when` is counted by the tools on every edge of
+  that pin, so it is taken out of the internal power of that pin's arcs (GATE->Q, CLK->Q, A/B/C->Y);
+  the latch's D->Q keeps all of its energy (D's power only counts while GATE is low). Internal
+  power of an arc as for the combinational cells otherwise (window energy, leakage and, on the
+  rising edge, C_load x VDD^2 taken out). Pin capacitance: the held-output charge per edge at the
+  middle slew (the larger of a pin's `when` variants); `rise/fall_capacitance_range` spans every
+  slew and every arc window of the pin. The latch's D range reaches 0.2 pF: while GATE is high,
+  D drives Q through TG3, so its driver sees Q's load (see "what this cannot say" below).
+* **Setup and hold** (`setup_rising`/`hold_rising` of D against CLK, `setup_falling`/
+  `hold_falling` of D against GATE; `rise_constraint` for D rising, `fall_constraint` for D
+  falling) on a **4 x 4 grid**, data slew x clock slew `0.02 0.2 0.8 1.6` ns (`CONSTRAINT_SLEWS`,
+  a subset of the table slews; the kit's own constraint tables are 4 x 4 too), output load
+  0.02 pF. The full 7 x 7 grid would take 3 times as long for tables the tools interpolate
+  linearly anyway (the latch's setup is near-linear in clock slew). Search: bisection of every
+  point in `-1.5 .. 2.5` ns (`BRACKET`; a result at either end is an error) down to 2 ps
+  (`RESOLUTION`), one deck per (check, data edge, data slew) with a copy per clock slew, 11
+  steps; the smallest passing offset is written. Pass criteria:
+  - flip-flop setup and hold, latch setup: the capture must give a clock->Q (latch setup: D->Q)
+    delay at most 10 % (`PUSHOUT`) over the reference with D far from the edge (read as: Q past
+    50 % by reference x 1.1), and Q must be at the new (hold: the captured) rail 1.5 ns after that;
+  - latch hold: no Q transition is expected, so Q must stay within 10 % of VDD (`GLITCH`) of its
+    stored rail from the closing edge on, and keep it. While GATE closes, D still reaches Q
+    through TG3, so this is stricter than "the latch keeps its value" (any looser glitch limit
+    can only give a smaller hold); a downstream gate sees no glitch beyond 10 % of VDD.
+* **Minimum pulse width** (`min_pulse_width_high` of GATE and CLK, `min_pulse_width_low` of
+  CLK) at clock slew 0.2 ns: the narrowest pulse (50 %-50 %; narrower than its edges, a
+  triangle) after which Q holds a new value, bisected in `0 .. 3` ns to 2 ps. The latch has no
+  low-pulse requirement (GATE low only holds).
+* **Leakage per input and stored state** (`when` with the output: `"!D&GATE&!Q"`): every input
+  state with every value the cell can hold in it (latch 6, flip-flop 8, C-element 14 states).
+  A transient hold does not settle (stack nodes still moved after 3 us: 1 nW instead of pW),
+  so a DC sweep writes the state quasi-statically: the inputs follow a swept control through
+  B-source PWLs (write the value, close, move the inputs to the state), and the operating point
+  at the end is the held state. The sweep keeps gmin on every junction (1e-12 S: 1 nW of false
+  leakage), so these decks set `gmin=1e-15`; a transparent latch state then agrees with the
+  plain `op` to 5 digits (4.8997 pW). The output's DC level must be the stored value.
+* **Function** on the extracted netlist: the step sequences of `tufrad/latchsim.py` (`LATCH_STEPS`,
+  `FF_STEPS`, `C3_STEPS`: 5 ns steps, 0.1 ns edges, the checks of the schematic bench: the level
+  at the end of each step, and in a hold step the output must not cross mid-rail), middle-table
+  load. Icarus simulates the Verilog model with the same vectors, and the Liberty state model
+  (`ff`, `latch`, `statetable` evaluated by `liberty.seq_rows`) gives its own output per step;
+  all three must agree.
+
+What this cannot say: the latch's Q is driven from D through TG3 while GATE is high, so D's
+driver sees Q's load and the D->Q delay depends on that driver; NLDM assumes an ideal input
+ramp. The D->Q table is the delay from a 20-80 % ramp source.
+
 ## Liberty
 
 Units ns, pF, pJ, pW, V. Thresholds as the kit's: delay 50 %, slew 20-80 %, `slew_derate_from_library 1`.
@@ -95,10 +167,24 @@ keeps its input pin with the diode capacitance.
 Output is deterministic: numbers with 5 significant digits, no date, cells in
 `cells/library.toml` order. A rebuild must give the same bytes (`tests/test_char.py`).
 
-Cells of `cells/library.toml` that are not characterized are listed in `tufrad.char.PENDING`
-with the reason (now `tuf_c3_1`, sequential); any other unknown cell family stops the run.
+Storage cells: the latch as a `latch` group (`enable : "GATE"`, `data_in : "D"`), the flip-flop
+as an `ff` group (`clocked_on : "CLK"`, `next_state : "D"`; Yosys `dfflibmap` maps `$_DFF_P_`
+onto it directly), both with `function : "IQ"` on Q, `clock : true` on the clock pin, timing
+checks on D and the minimum pulse widths on the clock pin. The C-element is a `statetable`
+("A B C" -> IQ: L L L -> L, H H H -> H, every mixed row N, no change) with `state_function :
+"IQ"` on Y and one `combinational` positive-unate arc per input. Neither a `latch` nor an `ff`
+group fits: the C-element has no clock, and a latch with enable `A&B&C | !A&!B&!C` would make
+OpenSTA time A, B, C as clocks. OpenSTA 3.1 reads the statetable silently and times through its
+arcs; Yosys leaves it to instantiation (abc ignores it, as it should). Templates:
+`tufrad_constraint_4x4` (constrained, related pin transition) and `passive_tufrad_7` (1-D input
+power over the table slews).
 
-## Tests (tests/test_char.py) and the damaged copy each must catch
+Cells of `cells/library.toml` that are not characterized are listed in `tufrad.char.PENDING`
+with the reason (now none); any other unknown cell family stops the run. A run interrupted
+or failed late can go on with `--resume` (each finished task is kept in `build/char/done/`);
+the report then says how many tasks were kept.
+
+## Tests (tests/test_char.py, tests/test_char_seq.py) and the damaged copy each must catch
 
 | check | tolerance | damaged copy that fails it |
 |---|---|---|
@@ -114,3 +200,9 @@ with the reason (now `tuf_c3_1`, sequential); any other unknown cell family stop
 | OpenSTA reads each file, all cells, no warning or error | none | a table row one value short |
 | Yosys `abc -liberty` + `hilomap` maps a small design onto tuf_* cells only, proven equivalent (SAT) with the behavioural models | exact | nand2's function written as an and |
 | bad input | one-line error, exit != 0, nothing written | missing GDS directory; unknown device model; truncated Liberty |
+| storage cells: post-layout function (latchsim steps) = Verilog = Liberty state model, both corners; every stored state at DC | exact levels, no mid-rail crossing in a hold step | extracted netlist with D and CLK swapped (flip-flop), D and GATE swapped (latch), the C-stage nmos of C removed (C-element); Liberty copy with `clocked_on : "!CLK"`, `next_state : "!D"`, `enable : "!GATE"`, the C-element's `H H H` row made `N`; Verilog copy with the flip-flop on `negedge` |
+| storage cells: one `leakage_power` per input and stored state | exact list of `when`s | Liberty copy with the latch's `!D&!GATE&Q` written `!D&!GATE` |
+| setup, hold (rise and fall, data and clock slew 0.2 ns) and minimum pulse width re-simulated on the extracted netlist, both corners | pass at Liberty + 5 ps, fail at Liberty - max(5 ps, 10 %) | flip-flop setup halved; latch hold doubled; flip-flop low pulse width halved |
+| every storage-cell arc (table point 4,4): OpenSTA vs a one-copy simulation at a 1 ps step, both corners | 10 % on delay and transition | flip-flop CLK->Q cell_rise halved |
+| Yosys maps TINY's flip-flop with `dfflibmap` directly onto tuf_dfhr_1, equivalent by SAT temporal induction | exact | `clocked_on : "!CLK"` (not a direct match) |
+| OpenSTA times a latch -> C-element -> flip-flop path with setup checks and pulse widths, no warning | none | (the warning check is the OpenSTA read test's: a table row one value short) |
