@@ -116,9 +116,10 @@ def test_extraction_catches_rail_short(lib, tmp_path):
 # ---------------------------------------------------------------- Liberty equals a rebuild
 
 def _header(corner):
-    comb = [n for n in NAMES if verilog.family(n) in verilog.PRIMITIVE]
+    comb = [n for n in NAMES if verilog.family(n) in verilog.PRIMITIVE or verilog.family(n) in verilog.SEQUENTIAL]
     loads = {verilog.drive(n): [round(c * verilog.drive(n), 6) for c in char.LOADS_X1] for n in comb}
-    return liberty.header(spice.CORNERS[corner], char.SLEWS, loads)
+    seq = any(verilog.family(n) in verilog.SEQUENTIAL for n in NAMES)
+    return liberty.header(spice.CORNERS[corner], char.SLEWS, loads, char.CONSTRAINT_SLEWS if seq else None)
 
 
 def liberty_differences(text: str, corner: str, groups: dict[str, str]) -> list[str]:
@@ -168,7 +169,7 @@ def test_liberty_comparison_catches_one_changed_digit():
 # ---------------------------------------------------------------- post-layout function vs Verilog
 
 def _verilog_rows(res, models, work):
-    if res["kind"] == "comb":
+    if res["kind"] in ("comb",) + liberty.SEQ_KINDS:
         return verilog.simulate(res["cell"], res["function"]["vectors"], models, work)
     if res["kind"] == "tie":
         return verilog.simulate(res["cell"], [{}], models, work)
@@ -180,7 +181,10 @@ def _verilog_rows(res, models, work):
 def test_post_layout_function_agrees_with_verilog(lib, build_dir, tmp_path, corner, cell):
     res = result(lib, build_dir, cell, corner)
     rows = _verilog_rows(res, MODELS, tmp_path)
-    assert char.function_problems(res, rows) == []
+    lrows = None
+    if res["kind"] in liberty.SEQ_KINDS:   # and the Liberty's state model (ff, latch, statetable)
+        lrows = liberty.seq_rows(char.liberty_cell(LIBS[corner].read_text(), cell), res["function"]["vectors"])
+    assert char.function_problems(res, rows, lrows) == []
 
 
 def test_function_check_catches_wrong_verilog(lib, build_dir, tmp_path):
@@ -316,7 +320,7 @@ def test_opensta_check_catches_short_table_row(tmp_path):
 def test_yosys_maps_and_is_equivalent(tmp_path, corner):
     ok, msg, counts = liberty.yosys_map(LIBS[corner], MODELS, tmp_path)
     assert ok, msg
-    assert {"tuf_tiehi", "tuf_tielo"} <= set(counts) and len(counts) >= 3, counts
+    assert {"tuf_tiehi", "tuf_tielo", liberty.FF_CELL} <= set(counts) and len(counts) >= 4, counts
 
 
 def test_yosys_check_catches_wrong_function(tmp_path):
