@@ -1,7 +1,7 @@
 # OpenROAD: the housekeeping block on Tufrad rows, floorplan to routed and filled.
 # Run by tufrad/block.py (`make block`); inputs and outputs come from the environment:
 #   TUF_TECH_LEF  build copy of the kit's tech LEF (tufrad.block.tech_lef)   TUF_LEF  lef/tufrad.lef
-#   TUF_LIB       typ Liberty                       TUF_NETLIST  Yosys netlist
+#   TUF_LIB       slow Liberty                      TUF_NETLIST  Yosys netlist
 #   TUF_SDC       flow/housekeeping.sdc             TUF_RCX   OpenRCX rules for the kit's stack
 #   TUF_OUT       output folder                     TUF_UTIL  target utilisation (0..1)
 #   TUF_THREADS   threads for routing
@@ -110,12 +110,18 @@ set_wire_rc -signal -layer Metal3
 global_placement -density [expr {min(0.9, $util + 0.2)}] -skip_io
 place_pins -hor_layers Metal3 -ver_layers Metal2 -corner_avoidance 5 -min_distance 0.96
 global_placement -density [expr {min(0.9, $util + 0.2)}]
+# slew and capacitance limits of the Liberty (the storage cells drive through their
+# C-elements): buffers or larger drives where a net breaks them
+estimate_parasitics -placement
+repair_design
 detailed_placement
 
 # ---- clock tree on the library's buffers (the hardened flip-flops' CLK pins)
 set_wire_rc -clock -layer Metal3
 clock_tree_synthesis -root_buf tuf_buf_4 -buf_list {tuf_buf_2 tuf_buf_4}
 set_propagated_clock [all_clocks]
+estimate_parasitics -placement
+repair_timing -setup
 detailed_placement
 optimize_mirroring
 check_placement -verbose
