@@ -128,6 +128,17 @@ def facts_tcl(work: Path) -> dict:
     return out
 
 
+def _drives_a_net(netlist: Path, pin: str) -> bool:
+    """True when instance pin `inst/PIN` of the routed Verilog is connected to a net."""
+    inst, _, port = pin.rpartition("/")
+    text = netlist.read_text()
+    m = re.search(rf"^\s*\w+\s+{re.escape(inst)}\s*\((.*?)\);", text, re.M | re.S)
+    if not m:
+        return True   # unknown instance: keep it reported
+    c = re.search(rf"\.{re.escape(port)}\s*\(\s*([^)\s]*)\s*\)", m.group(1))
+    return bool(c and c.group(1))
+
+
 def sta(work: Path, corner: str) -> dict:
     env = dict(os.environ, TUF_LIB=str(LIBS[corner]), TUF_NETLIST=str(work / f"{TOP}.routed.v"),
                TUF_SDC=str(FLOW / "housekeeping.sdc"), TUF_SPEF=str(work / f"{TOP}.spef"),
@@ -146,7 +157,10 @@ def sta(work: Path, corner: str) -> dict:
     m = re.search(r"Found (\d+) unannotated drivers\.\n((?: \S+\n)*)", rpt)
     if not m:
         raise BlockError(f"OpenSTA ({corner}): no parasitic annotation report")
-    res["unannotated"] = sorted(set(m.group(2).split()) - {"VDD", "VSS"})
+    # a driver pin that drives no net (a spare cell's outputs, CTS's dummy load) has no
+    # parasitics to annotate: only drivers of a net count
+    res["unannotated"] = sorted(p for p in set(m.group(2).split()) - {"VDD", "VSS"}
+                                if _drives_a_net(work / f"{TOP}.routed.v", p))
     if re.search(r"^(Error|Warning)\b", text, re.M):
         raise BlockError(f"OpenSTA ({corner}) warned or failed; see {work}/sta_{corner}.log")
     return res
