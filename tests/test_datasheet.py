@@ -107,13 +107,27 @@ def test_sensitive_pair_spacing_measured(build_dir, tmp_path):
         datasheet.render("tuf_sens_pair", v, tmp_path / "none", pending={})
 
 
-def test_uncharacterized_cell_says_what_is_missing():
-    page = (COMMITTED / "tuf_c3_1.md").read_text()
-    assert "**Not characterized yet:**" in page and "**Missing:**" in page
-    import re
+def test_uncharacterized_cell_says_what_is_missing(tmp_path, gds):
+    """Liberty copies without tuf_c3_1 (every cell is characterized now): its page says so."""
+    from tufrad.liberty import split_cells
+    libs = {}
+    for c, path in datasheet.LIBS.items():
+        text = path.read_text()
+        libs[c] = tmp_path / path.name
+        libs[c].write_text(text.replace(split_cells(text)[1]["tuf_c3_1"], ""))
+    v = datasheet.load_views(libs=libs)
+    page = datasheet.render("tuf_c3_1", v, gds, pending={"tuf_c3_1": "a reason"})
+    assert "**Not characterized yet:**" in page and "(a reason)" in page and "**Missing:**" in page
     lef = (ROOT / "lef" / "tufrad.lef").read_text()
     w = float(re.search(r"MACRO tuf_c3_1\n.*?SIZE ([\d.]+) BY", lef, re.S).group(1))
     assert "## Schematic" in page and f"{round(w / 0.48)} sites" in page
+
+
+def test_storage_cell_pages_show_state_model_and_checks():
+    ff = (COMMITTED / "tuf_dfhr_1.md").read_text()
+    assert "flip-flop: IQ takes `D` on the rising edge of `CLK`" in ff
+    assert "## Timing checks" in ff and "setup_rising" in ff and "CLK low" in ff
+    assert "statetable on `A B C`" in (COMMITTED / "tuf_c3_1.md").read_text()
 
 
 def _run(tmp_path, *args):
