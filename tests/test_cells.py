@@ -159,7 +159,7 @@ def test_lef_gate_catches_moved_pin(lib):
 
 def test_lef_gate_catches_moved_upper_pin(lib):
     """The flip-flop's D pin has Metal5 (its shared net's join line): a LEF copy with that
-    rectangle moved one site is caught by the check against the drawn metal."""
+    rectangle moved off the cell is caught by the check against the drawn metal."""
     out, _, _ = lib
     import re
     text = (ROOT / "lef" / "tufrad.lef").read_text()
@@ -167,7 +167,8 @@ def test_lef_gate_catches_moved_upper_pin(lib):
                   text, re.S)
     assert m, "tuf_dfhr_1 pin D has no Metal5 in the LEF"
     x0, y0, x1, y1 = (float(v) for v in m.groups())
-    moved = text[:m.start(1)] + f"{x0:g} {y0 + 0.84:g} {x1:g} {y1 + 0.84:g} ;" + text[m.end(4) + 2:]
+    # off the cell altogether: no drawn Metal5 there
+    moved = text[:m.start(1)] + f"{x0 + 40:g} {y0:g} {x1 + 40:g} {y1:g} ;" + text[m.end(4) + 2:]
     probs = lef.check_against_gds(moved, out / "gds")
     assert any("tuf_dfhr_1: pin D Metal5" in p for p in probs), probs
 

@@ -122,7 +122,6 @@ def test_device_matching_refuses_another_circuit():
 
 # ---------------------------------------------------------------- claims
 
-@pytest.mark.parametrize("corner", CORNERS)
 # The flip-flop's master hold does NOT meet the claims, and this is recorded, not hidden:
 # the paper's fast path TG6 wires the master's N1 to Q while the slave is transparent, so
 # a double strike that flips N1 (pairs with N1, and <N2, N2b>, <N1b, N2> which drag it)
@@ -134,6 +133,7 @@ MASTER_KNOWN = pytest.mark.xfail(strict=True, reason="paper's TG6 fast path expo
                                  "while the slave is transparent (reports/upset.md)")
 
 
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("key,phase", [(LATCH, "hold"), (FF, "slave"),
                                        pytest.param(FF, "master", marks=MASTER_KNOWN)])
 def test_upset_claims(key, phase, corner, gds, build_dir):
