@@ -4,6 +4,7 @@ Wall-clock span of each test module (stage) in one `make test` run with `-n 8` o
 
 | landing | stage | starts s | lasts s |
 |---|---|---|---|
+| 2026-12-16 (flip-flop, spare cell, block with state) | all (pytest, 8 workers, a helper's char tests running beside it) | 0 | 2378.6 |
 | 2026-12-16 (upsets) | test_char | 0.0 | 79.2 |
 | 2026-12-16 (upsets) | test_block | 0.0 | 57.4 |
 | 2026-12-16 (upsets) | test_cells | 0.0 | 40.8 |
