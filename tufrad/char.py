@@ -764,25 +764,23 @@ def _constraint_bench(spec, c, check, a, i, pts, load, work, stem):
     sl = CONSTRAINT_SLEWS
     glitch = info["kind"] == "latch" and check == "hold"
     dref = {}
-    if not glitch:
-        # reference delay of each point: clock (latch setup: D) 50 % to Q 50 %
+    # reference delay of each point, one deck each (as every search deck): clock (latch
+    # setup: D) 50 % to Q 50 %
+    for j in ([] if glitch else pts):
         d = _seq_deck(spec, c, f"{check} reference, D -> {a}")
-        end = 0.0
-        for j in pts:
-            k = f"r_{j}"
-            waves, te, want, tdat = _constraint_plan(spec, check, a, sl[i], sl[j], None)
-            _seq_copy(d, spec, k, V, waves, load)
-            if info["kind"] == "latch":
-                trig, t_tr, r_tr, e_tr = info["data"], tdat, sl[i] / 0.6, "RISE" if a else "FALL"
-            else:
-                trig, t_tr, r_tr, e_tr = info["clock"], te, sl[j] / 0.6, "RISE"
-            td = _ns(t_tr - r_tr / 2 - 0.01)
-            d.meas.append((f"d_{k}", f"TRIG v(in_{k}_{trig}) VAL={h} TD={td} {e_tr}=1 "
-                                     f"TARG v(out_{k}_{o}) VAL={h} TD={td} {'RISE' if want else 'FALL'}=1"))
-            end = max(end, max(te, tdat) + 5.0)
+        k = f"r_{j}"
+        waves, te, want, tdat = _constraint_plan(spec, check, a, sl[i], sl[j], None)
+        _seq_copy(d, spec, k, V, waves, load)
+        if info["kind"] == "latch":
+            trig, t_tr, r_tr, e_tr = info["data"], tdat, sl[i] / 0.6, "RISE" if a else "FALL"
+        else:
+            trig, t_tr, r_tr, e_tr = info["clock"], te, sl[j] / 0.6, "RISE"
+        td = _ns(t_tr - r_tr / 2 - 0.01)
+        d.meas.append((f"d_{k}", f"TRIG v(in_{k}_{trig}) VAL={h} TD={td} {e_tr}=1 "
+                                 f"TARG v(out_{k}_{o}) VAL={h} TD={td} {'RISE' if want else 'FALL'}=1"))
+        end = max(te, tdat) + 5.0
         d.tstop = end * 1e-9
-        r = spice.run(d, work, f"{stem}_ref")
-        dref = {j: r[f"d_r_{j}"] * 1e9 for j in pts}
+        dref[j] = spice.run(d, work, f"{stem}_ref{j}")[f"d_r_{j}"] * 1e9
 
     def deck(xs: dict) -> Deck:
         d = _seq_deck(spec, c, f"{check} search, D -> {a}")
@@ -832,10 +830,14 @@ def _constraint(spec, c, check, a, i, load, work) -> list[float]:
 
 
 def _bisect(points, deck, passes, bracket, work, stem, what) -> dict:
-    """All points searched together, one deck (one copy per point) per step; pass must be
-    monotonic in x.  Plain bisection: 11 steps for 4 ns to 2 ps.  (An ITP search on the pass
-    margins took 13 on the latch: a failing copy's margin is often near 0, which pulls the
-    regula-falsi point onto the failing end.)  Returns the smallest passing x found per point."""
+    """All points searched side by side, each step one deck per point with that point's copy
+    alone: ngspice's time step is shared by a deck's copies, so a copy's result depends on
+    its neighbours by a few ps, and a search in shared decks was not reproduced by a
+    one-copy re-simulation (tests/test_char_seq.py).  Pass must be monotonic in x.  Plain
+    bisection: 11 steps for 4 ns to 2 ps.  (An ITP search on the pass margins took 13 on
+    the latch: a failing copy's margin is often near 0, which pulls the regula-falsi point
+    onto the failing end.)  Returns the smallest passing x found per point."""
+    from concurrent.futures import ThreadPoolExecutor
     lo = {p: bracket[0] for p in points}
     hi = {p: bracket[1] for p in points}
     it = 0
@@ -843,8 +845,11 @@ def _bisect(points, deck, passes, bracket, work, stem, what) -> dict:
         xs = {p: (lo[p] + hi[p]) / 2 for p in points if hi[p] - lo[p] > RESOLUTION}
         if not xs:
             break
-        r = spice.run(deck(xs), work, f"{stem}_{it}")
+        with ThreadPoolExecutor(max_workers=len(xs)) as ex:
+            runs = {p: ex.submit(spice.run, deck({p: x}), work, f"{stem}_{p}_{it}") for p, x in xs.items()}
+            res = {p: f.result() for p, f in runs.items()}
         for p, x in xs.items():
+            r = res[p]
             if passes(r, p)[0]:
                 hi[p] = x
             else:
@@ -876,22 +881,24 @@ def _mpw_plan(spec: CellSpec, which: str, w: float):
     return {k: (0, [(0.5, 1, PREP), (te, 0, s), (te + w, 1, s)]), d: (0, [(1.5, 1, PREP)])}, te + w + r / 2
 
 
-def _mpw(spec, c, load, work) -> dict:
+def _mpw_deck(spec, c, load, xs: dict) -> Deck:
     V = c.vdd
     o = seq_info(spec)["out"]
+    d = _seq_deck(spec, c, "minimum pulse width")
+    end = 0.0
+    for p, w in xs.items():
+        waves, t = _mpw_plan(spec, p, w)
+        _seq_copy(d, spec, f"w{p}", V, waves, load)
+        d.meas.append((f"e_w{p}", f"FIND v(out_w{p}_{o}) AT={_ns(t + 1.5 * SETTLE)}"))
+        end = max(end, t + 1.5 * SETTLE)
+    d.tstop = end * 1e-9 + 1e-11
+    return d
+
+
+def _mpw(spec, c, load, work) -> dict:
+    V = c.vdd
     which = mpw_variants(spec)
-
-    def deck(xs):
-        d = _seq_deck(spec, c, "minimum pulse width")
-        end = 0.0
-        for p, w in xs.items():
-            waves, t = _mpw_plan(spec, p, w)
-            _seq_copy(d, spec, f"w{p}", V, waves, load)
-            d.meas.append((f"e_w{p}", f"FIND v(out_w{p}_{o}) AT={_ns(t + 1.5 * SETTLE)}"))
-            end = max(end, t + 1.5 * SETTLE)
-        d.tstop = end * 1e-9 + 1e-11
-        return d
-
+    deck = lambda xs: _mpw_deck(spec, c, load, xs)
     found = _bisect(which, deck, lambda r, p: (level(r[f"e_w{p}"], V) == "1", r[f"e_w{p}"] - 0.9 * V), WIDTH_BRACKET, work,
                     f"{spec.name}_{c.name}_mpw", f"{spec.name} at {c.name}: minimum pulse width")
     return found
@@ -1557,12 +1564,8 @@ def check_problems(lib: Path, spec: CellSpec, corner: str, work: Path, i: int = 
             v = float(pin.attrs[f"min_pulse_width_{k}"])
             ok = []
             for n, w in enumerate((v + CHECK_MARGIN, v - max(CHECK_MARGIN, CHECK_TOL * abs(v)))):
-                d = _seq_deck(spec, c, f"pulse width check {k}")
-                waves, t = _mpw_plan(spec, k, w)
-                _seq_copy(d, spec, "w", V, waves, load)
-                d.meas.append(("e_w", f"FIND v(out_w_{o}) AT={_ns(t + 1.5 * SETTLE)}"))
-                d.tstop = (t + 1.5 * SETTLE) * 1e-9 + 1e-11
-                ok.append(level(spice.run(d, work, f"{spec.name}_{corner}_check_mpw{k}_{n}")["e_w"], V) == "1")
+                r = spice.run(_mpw_deck(spec, c, load, {k: w}), work, f"{spec.name}_{corner}_check_mpw{k}_{n}")
+                ok.append(level(r[f"e_w{k}"], V) == "1")
             judge(f"min_pulse_width_{k}", v, *ok)
     return p
 

@@ -121,8 +121,10 @@ its edges, not by the step limit (a flip-flop deck: 10.2 s at 20 ps, 8.4 s at 50
   0.02 pF. The full 7 x 7 grid would take 3 times as long for tables the tools interpolate
   linearly anyway (the latch's setup is near-linear in clock slew). Search: bisection of every
   point in `-1.5 .. 2.5` ns (`BRACKET`; a result at either end is an error) down to 2 ps
-  (`RESOLUTION`), one deck per (check, data edge, data slew) with a copy per clock slew, 11
-  steps; the smallest passing offset is written. Pass criteria:
+  (`RESOLUTION`), 11 steps; the smallest passing offset is written. Each step runs one deck
+  per point with that copy alone (and each point's reference delay its own deck): ngspice's
+  time step is shared by a deck's copies, and with the four clock slews of a data slew in one
+  deck, the latch's hold at typ (0.2 ns, 0.2 ns) came out 5 ps off a one-copy re-simulation. Pass criteria:
   - flip-flop setup and hold, latch setup: the capture must give a clock->Q (latch setup: D->Q)
     delay at most 10 % (`PUSHOUT`) over the reference with D far from the edge (read as: Q past
     50 % by reference x 1.1), and Q must be at the new (hold: the captured) rail 1.5 ns after that;

@@ -171,10 +171,10 @@ Latch `tuf_dlhr_1`, flip-flop `tuf_dfhr_1`, C-element `tuf_c3_1` on their extrac
 |---|---|---|---|---|---|---|
 | tuf_c3_1 | typ | | | | | 120 |
 | tuf_c3_1 | slow | | | | | 122 |
-| tuf_dlhr_1 | typ | 229 / 195 | 98 / 252 | high 333 | 35.40 | 668 |
-| tuf_dlhr_1 | slow | 246 / 242 | 143 / 297 | high 447 | 34.77 | 573 |
-| tuf_dfhr_1 | typ | 232 / 213 | 275 / 80 | high 1159, low 270 | 55.73 | 861 |
-| tuf_dfhr_1 | slow | 316 / 324 | 346 / 105 | high 1750, low 344 | 54.13 | 389 |
+| tuf_dlhr_1 | typ | 229 / 195 | 105 / 252 | high 333 | 35.40 | 622 |
+| tuf_dlhr_1 | slow | 246 / 242 | 143 / 297 | high 447 | 34.77 | 535 |
+| tuf_dfhr_1 | typ | 232 / 213 | 275 / 80 | high 1159, low 270 | 55.73 | 1310 |
+| tuf_dfhr_1 | slow | 316 / 324 | 346 / 105 | high 1750, low 344 | 54.13 | 1308 |
 
 ## Tie, decap, antenna, tap and fill cells
 
@@ -286,4 +286,4 @@ The kit's schematics (`libs.ref/sg13g2_stdcell/cdl`, thin-oxide `sg13_lv_*`, no 
 
 ## Time
 
-Extraction and characterization of 21 cells at 2 corners plus 3 kit cells: 5 s on 8 jobs (a resumed run: 42 finished tasks kept from the run before, `--resume`); with the Liberty, Verilog, function, OpenSTA and Yosys checks: 7 s. Per storage cell and corner (its own decks side by side, sharing the machine with the other tasks): the run time column of the storage-cell table.
+Extraction and characterization of 21 cells at 2 corners plus 3 kit cells: 1310 s on 8 jobs (a resumed run: 44 finished tasks kept from the run before, `--resume`); with the Liberty, Verilog, function, OpenSTA and Yosys checks: 1312 s. Per storage cell and corner (its own decks side by side, sharing the machine with the other tasks): the run time column of the storage-cell table.
