@@ -11,6 +11,13 @@ set out $::env(TUF_OUT)
 set top housekeeping
 
 set_thread_count $::env(TUF_THREADS)
+# progress: each step's wall-clock seconds, printed as the flow goes
+set ::tuf_t0 [clock milliseconds]
+proc stage {what} {
+  set now [clock milliseconds]
+  puts [format "tufrad: stage %-22s %7.1f s" $what [expr {($now - $::tuf_t0) / 1000.0}]]
+  set ::tuf_t0 $now
+}
 read_lef $::env(TUF_TECH_LEF)
 read_lef $::env(TUF_LEF)
 read_liberty $::env(TUF_LIB)
@@ -79,6 +86,7 @@ foreach row [$block getRows] {
   }
 }
 puts "tufrad: $k tap cells in columns every $pitch_sites sites"
+stage floorplan+taps
 
 # ---- one antenna diode on every primary input: the wires that reach the block from
 # outside are the long ones
@@ -104,43 +112,54 @@ add_pdn_stripe -grid core -layer Metal4 -width 0.6 -spacing 0.36 \
   -pitch [expr {$pitch_sites * $site_w}] -offset 0.48 -extend_to_boundary
 add_pdn_connect -grid core -layers {Metal1 Metal4}
 pdngen
+stage pdn
 
 # ---- placement
 set_wire_rc -signal -layer Metal3
 global_placement -density [expr {min(0.9, $util + 0.2)}] -skip_io
+stage global_placement
 place_pins -hor_layers Metal3 -ver_layers Metal2 -corner_avoidance 5 -min_distance 0.96
 global_placement -density [expr {min(0.9, $util + 0.2)}]
+stage pins+global_placement
 # slew and capacitance limits of the Liberty (the storage cells drive through their
 # C-elements): buffers or larger drives where a net breaks them
 estimate_parasitics -placement
 repair_design
+stage repair_design
 detailed_placement
+stage detailed_placement
 
 # ---- clock tree on the library's buffers (the hardened flip-flops' CLK pins)
 set_wire_rc -clock -layer Metal3
 clock_tree_synthesis -root_buf tuf_buf_4 -buf_list {tuf_buf_2 tuf_buf_4}
 set_propagated_clock [all_clocks]
+stage cts
 estimate_parasitics -placement
 repair_timing -setup
 detailed_placement
 optimize_mirroring
 check_placement -verbose
+stage repair_timing
 
 # ---- fill before routing, so the router sees every cell's Metal1; decaps first
 filler_placement {tuf_decap_8 tuf_decap_4 tuf_fill_8 tuf_fill_4 tuf_fill_2 tuf_fill_1}
 global_connect
 check_placement -verbose
+stage fill
 
 # ---- routing on Metal2 and above (Metal1 belongs to the cells)
 set_routing_layers -signal Metal2-Metal5
 global_route -allow_congestion -verbose
+stage global_route
 detailed_route \
-  -output_drc $out/drt.rpt -droute_end_iter 64 -verbose 0
+  -output_drc $out/drt.rpt -droute_end_iter 64 -verbose 1
+stage detailed_route
 set antenna_violations [check_antennas -report_file $out/antenna.rpt]
 
 # ---- parasitics (OpenRCX) and views
 extract_parasitics -ext_model_file $::env(TUF_RCX)
 write_spef $out/$top.spef
+stage rcx
 write_def $out/$top.def
 write_db $out/$top.odb
 write_verilog $out/$top.routed.v

@@ -1024,8 +1024,16 @@ def characterize_seq(spec: CellSpec, c: Corner, work: Path, tables: bool = True)
     arcs = seq_arcs(spec)
     pv = passive_variants(spec)
     with ThreadPoolExecutor(max_workers=SEQ_THREADS) as ex:
-        f_leak = ex.submit(_leakage_seq, spec, c, work)
         f_fun = ex.submit(_function_seq, spec, c, loads[MID], work)
+        if not tables:
+            # a function check alone: a cell that already fails its transient steps is not
+            # walked through its stored states too (a damaged cell's DC walk can thrash for
+            # minutes before ngspice gives up)
+            res["function"] = f_fun.result()
+            if seq_function_problems({**res, "leakage": []}):
+                res["leakage"], res["leakage_error"] = [], "not walked: the transient steps already fail"
+                return res
+        f_leak = ex.submit(_leakage_seq, spec, c, work)
         if tables:
             f_cons = {}
             if info["kind"] in ("latch", "ff"):
@@ -1037,7 +1045,14 @@ def characterize_seq(spec: CellSpec, c: Corner, work: Path, tables: bool = True)
             f_arcs = {(a, i): ex.submit(_arc_row, spec, c, arc, a, i, s, loads, work)
                       for a, arc in enumerate(arcs) for i, s in enumerate(slews)}
             f_pas = [ex.submit(_passive, spec, c, v, p, w, slews, loads[MID], work) for v, (p, w) in enumerate(pv)]
-        res["leakage"] = f_leak.result()
+        # in a function check, a damaged cell's state walk that does not converge is a
+        # function failure to report (seq_function_problems); in a build it stops the build
+        try:
+            res["leakage"] = f_leak.result()
+        except spice.SpiceError as e:
+            if tables:
+                raise
+            res["leakage"], res["leakage_error"] = [], str(e)
         res["function"] = f_fun.result()
         if not tables:
             return res
@@ -1119,6 +1134,8 @@ def seq_function_problems(res: dict, verilog_rows: list[dict] | None = None,
             p.append(f"{name} {corner}: step {n + 1} ({what}, {vs}): extracted netlist {o}={got}, want {want}")
         elif what.startswith(("hold", "differ")) and (f["min"][n] < V / 2 if want else f["max"][n] > V / 2):
             p.append(f"{name} {corner}: step {n + 1} ({what}, {vs}): {o} crossed mid-rail during the hold")
+    if res.get("leakage_error"):
+        p.append(f"{name} {corner}: DC stored states could not be walked: {res['leakage_error']}")
     for x in res["leakage"]:
         got = level(x["dc"][o], V)
         if got != str(x["state"]):

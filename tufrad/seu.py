@@ -532,6 +532,7 @@ class Session:
         cmd = [ngspice, "-p"]
         if shutil.which("stdbuf"):
             cmd = ["stdbuf", "-oL", "-eL"] + cmd
+        cmd = spice.niced(cmd)
         self.p = subprocess.Popen(cmd, cwd=self.work, env=spice.kit_env(), text=True, bufsize=1,
                                   stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.q: queue.Queue = queue.Queue()

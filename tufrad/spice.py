@@ -109,6 +109,15 @@ class Deck:
 _RES = re.compile(r"^RES (\S+) ?(.*)$")
 
 
+def niced(cmd: list[str]) -> list[str]:
+    """ngspice at nice 10: simulation batches are throughput work, so under a shared load
+    (make test's workers) the flow tools beside them (OpenROAD, KLayout) get the CPU
+    first; alone on a machine it changes nothing.  (`nice`, not a preexec_fn: decks are
+    started from threads.)"""
+    nice = shutil.which("nice")
+    return [nice, "-n", "10"] + cmd if nice else cmd
+
+
 def run(deck: Deck, work: Path, stem: str, timeout: int = 1200) -> dict[str, float]:
     """Runs one deck in one ngspice process; returns every named result."""
     ngspice = shutil.which("ngspice")
@@ -131,7 +140,7 @@ def run(deck: Deck, work: Path, stem: str, timeout: int = 1200) -> dict[str, flo
     path.write_text(deck.text())
     env = kit_env()
     try:
-        p = subprocess.run([ngspice, "-b", path.name], capture_output=True, text=True, cwd=work,
+        p = subprocess.run(niced([ngspice, "-b", path.name]), capture_output=True, text=True, cwd=work,
                            env=env, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise SpiceError(f"{path}: ngspice timed out after {timeout} s") from None
