@@ -153,6 +153,24 @@ def test_liberty_cell_equals_rebuild(lib, build_dir, corner, cell):
         f"{LIBS[corner]}: {cell} differs from the rebuild: run `make char`"
 
 
+@pytest.mark.parametrize("corner", CORNERS)
+def test_max_capacitance_keeps_max_transition(corner):
+    """A load at max_capacitance gives an output transition within max_transition."""
+    assert liberty.load_limit_problems(LIBS[corner].read_text(), str(LIBS[corner])) == []
+
+
+def test_load_limit_check_catches_the_table_maximum():
+    """The flip-flop's Q with the table's largest load as its limit (as before): caught."""
+    text = LIBS["slow"].read_text()
+    _, cells = liberty.split_cells(text)
+    g = cells["tuf_dfhr_1"]
+    m = re.search(r"max_capacitance : ([0-9.]+);", g)
+    bad = text.replace(g, g[:m.start(1)] + "0.16" + g[m.end(1):])
+    assert bad != text
+    p = liberty.load_limit_problems(bad, "bad")
+    assert p and all("tuf_dfhr_1 Q" in x for x in p), p
+
+
 def test_liberty_comparison_catches_one_changed_digit():
     text = LIBS["typ"].read_text()
     head, cells = liberty.split_cells(text)

@@ -125,6 +125,26 @@ def _table(kind: str, tmpl: str, slews, loads, m, ind: str) -> list[str]:
             f"{ind}  values ( \\", rows + " \\", f"{ind}  );", f"{ind}}}"]
 
 
+def max_load(res: dict, out: str) -> float:
+    """max_capacitance of an output: the largest load at which every arc to it, driven at
+    the table's smallest input transition (the cell's own drive, not a slow input passed
+    through), still gives an output transition within max_transition (the table's largest
+    input transition); linear between table loads, at most the table's largest load.
+    (Before: always the table's largest load, which let the flip-flop's Q reach 4.8 ns at
+    slow while its Liberty allowed it.)"""
+    loads, lim = res["loads"], max(res["slews"])
+    worst = [max(max(a["rise_transition"][0][j], a["fall_transition"][0][j])
+                 for a in res["arcs"] if a["out"] == out) for j in range(len(loads))]
+    if worst[0] > lim:
+        raise ValueError(f"{res['cell']} {res['corner']}: {out} exceeds max_transition {lim} ns "
+                         f"at the smallest load ({worst[0]:.3g} ns)")
+    for j in range(1, len(loads)):
+        if worst[j] > lim:
+            f = (lim - worst[j - 1]) / (worst[j] - worst[j - 1])
+            return round(loads[j - 1] + f * (loads[j] - loads[j - 1]), 5)
+    return loads[-1]
+
+
 def cell_group(res: dict, area: float, drive: int) -> str:
     name, kind = res["cell"], res["kind"]
     fam = res["family"]
@@ -162,7 +182,7 @@ def cell_group(res: dict, area: float, drive: int) -> str:
         fns = FAMILIES[fam][1]
         for o in outs:
             L += [f"    pin ({o}) {{", "      direction : output;", f'      function : "{fns[o]}";',
-                  f"      max_capacitance : {num(max(loads))};",
+                  f"      max_capacitance : {num(max_load(res, o))};",
                   f"      max_transition : {num(max(slews))};"]
             for a in res["arcs"]:
                 if a["out"] != o:
@@ -262,7 +282,7 @@ def _seq_body(res: dict, drive: int) -> list[str]:
         L.append("    }")
     L += [f"    pin ({o}) {{", "      direction : output;",
           (f'      state_function : "IQ";' if kind == "celem" else f'      function : "IQ";'),
-          f"      max_capacitance : {num(max(loads))};", f"      max_transition : {num(max(slews))};"]
+          f"      max_capacitance : {num(max_load(res, o))};", f"      max_transition : {num(max(slews))};"]
     for a in res["arcs"]:
         L += ["      timing () {", f'        related_pin : "{a["pin"]}";',
               f"        timing_sense : {a['sense']};", f"        timing_type : {a['type']};"]
@@ -559,4 +579,28 @@ def seq_rows(cell: Group, vectors: list[dict[str, int]]) -> list[str]:
             out.append("x" if v is None else str(v))
     except (VerilogError, KeyError) as e:
         raise LibertyError(f"{name}: state model not evaluable ({e})") from None
+    return out
+
+
+def load_limit_problems(text: str, where: str = "<liberty>") -> list[str]:
+    """Every output pin whose own transition tables, read at the smallest input transition
+    and at its max_capacitance (linear between loads), exceed its max_transition: a flow
+    that keeps loads under max_capacitance must not meet a slew the library forbids."""
+    out = []
+    for cell in parse(text, where).sub("cell"):
+        for pin in cell.sub("pin"):
+            if pin.attrs.get("direction") != "output" or "max_capacitance" not in pin.attrs:
+                continue
+            cap, lim = float(pin.attrs["max_capacitance"]), float(pin.attrs["max_transition"])
+            for t in pin.sub("timing"):
+                for kind in ("rise_transition", "fall_transition"):
+                    for g in t.sub(kind):
+                        loads = [float(x) for x in g.attrs["index_2"][0].split(",")]
+                        row = table_values(g)[0]
+                        j = next((k for k in range(1, len(loads)) if loads[k] >= cap), len(loads) - 1)
+                        f = (cap - loads[j - 1]) / (loads[j] - loads[j - 1])
+                        tr = row[j - 1] + f * (row[j] - row[j - 1])
+                        if tr > lim * (1 + 1e-4):    # the 5 digits the writer keeps
+                            out.append(f"{where}: {cell.args[0]} {pin.args[0]} ({t.attrs.get('related_pin')}): "
+                                       f"{kind} {tr:.4g} ns at max_capacitance {cap} pF > max_transition {lim}")
     return out

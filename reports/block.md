@@ -12,13 +12,13 @@ from that run. `tests/test_block.py` runs the same flow and asserts the results.
 |---|---|
 | die | 117.12 x 120.96 um = 14167 um^2 |
 | core | 107.52 x 110.88 um, 22 rows x 224 sites of TufradHvSite |
-| utilisation | 50.4 % of the core by placed cells (logic, ties, taps, antenna diodes; logic and ties alone 37.3 %); the rest is fill and decap |
-| logic and tie cells | 229 (+ 132 taps, 39 antenna diodes, 302 fill/decap) |
-| routed wire | 4228 um (Metal2 1645, Metal3 1818, Metal4 689, Metal5 77); unrouted nets: 0; detailed-route violations: 0; antenna violations: 0 |
+| utilisation | 50.7 % of the core by placed cells (logic, ties, taps, antenna diodes; logic and ties alone 37.6 %); the rest is fill and decap |
+| logic and tie cells | 231 (+ 132 taps, 39 antenna diodes, 298 fill/decap) |
+| routed wire | 4276 um (Metal2 1620, Metal3 1842, Metal4 741, Metal5 72); unrouted nets: 0; detailed-route violations: 0; antenna violations: 0 |
 | tap policy | met (every row starts and ends with tuf_tap, tap cells at most 19.2 um apart edge to edge) |
 | own deck (tap distance TAP.a, tap rings) on the merged GDS | 0 errors  |
 | kit DRC (run_drc.py --no_density) | 0 errors  |
-| kit LVS (run_lvs.py) | match (2651 devices) |
+| kit LVS (run_lvs.py) | match (2642 devices) |
 | gate-level simulation (routed netlist, verilog/tufrad.v) | TB PASS 3881 vectors |
 
 ## Cells
@@ -28,20 +28,20 @@ from that run. `tests/test_block.py` runs the same flow and asserts the results.
 | tuf_inv_1 | 37 |
 | tuf_inv_2 | 1 |
 | tuf_inv_4 | 2 |
-| tuf_buf_2 | 18 |
+| tuf_buf_2 | 20 |
 | tuf_buf_4 | 13 |
 | tuf_nand2_1 | 74 |
 | tuf_nor2_1 | 56 |
 | tuf_tiehi | 4 |
 | tuf_tielo | 4 |
-| tuf_decap_4 | 44 |
-| tuf_decap_8 | 102 |
+| tuf_decap_4 | 41 |
+| tuf_decap_8 | 100 |
 | tuf_antenna | 39 |
 | tuf_tap | 132 |
-| tuf_fill_1 | 55 |
-| tuf_fill_2 | 65 |
-| tuf_fill_4 | 20 |
-| tuf_fill_8 | 16 |
+| tuf_fill_1 | 54 |
+| tuf_fill_2 | 63 |
+| tuf_fill_4 | 21 |
+| tuf_fill_8 | 19 |
 | tuf_c3_1 | 1 |
 | tuf_dlhr_1 | 1 |
 | tuf_dfhr_1 | 16 |
@@ -55,8 +55,8 @@ period, 0.2 ns input transition, 20 fF output load (80 fF on irq / irq_n).
 
 | corner | Liberty | longest path (ns) | worst slack, max (ns) | worst slack, min (ns) | slew / cap / fanout violations |
 |---|---|---|---|---|---|
-| typ | `liberty/tufrad_typ_3p30V_25C.lib` | 1.733 | 0.000 | 0.321 | 0 / 0 / 0 |
-| slow | `liberty/tufrad_slow_3p00V_125C.lib` | 2.574 | 0.000 | 0.537 | 0 / 0 / 0 |
+| typ | `liberty/tufrad_typ_3p30V_25C.lib` | 1.736 | 0.000 | 0.313 | 0 / 0 / 0 |
+| slow | `liberty/tufrad_slow_3p00V_125C.lib` | 2.579 | 0.000 | 0.472 | 0 / 0 / 0 |
 
 ## How the block is built (and what the kit needed)
 
@@ -99,4 +99,4 @@ period, 0.2 ns input transition, 20 fF output load (80 fF on irq / irq_n).
 
 ## Run time (wall clock, 8 cores)
 
-Yosys 0.5 s, OpenROAD (floorplan to OpenRCX) 134.7 s, OpenSTA 0.1 + 0.1 s, simulation 0.3 + 0.3 s, GDS merge 0.1 s, kit DRC 68.8 s and kit LVS 13.8 s (side by side); whole flow 205.1 s.
+Yosys 0.5 s, OpenROAD (floorplan to OpenRCX) 96.9 s, OpenSTA 0.1 + 0.1 s, simulation 0.3 + 0.2 s, GDS merge 0.0 s, kit DRC 46.7 s and kit LVS 9.1 s (side by side); whole flow 144.8 s.

@@ -286,4 +286,4 @@ The kit's schematics (`libs.ref/sg13g2_stdcell/cdl`, thin-oxide `sg13_lv_*`, no 
 
 ## Time
 
-Extraction and characterization of 21 cells at 2 corners plus 3 kit cells: 1310 s on 8 jobs (a resumed run: 44 finished tasks kept from the run before, `--resume`); with the Liberty, Verilog, function, OpenSTA and Yosys checks: 1312 s. Per storage cell and corner (its own decks side by side, sharing the machine with the other tasks): the run time column of the storage-cell table.
+Extraction and characterization of 21 cells at 2 corners plus 3 kit cells: 1310 s on 8 jobs (a resumed run: 44 finished tasks kept from the run before, `--resume`); with the Liberty, Verilog, function, OpenSTA and Yosys checks: 1311 s. Per storage cell and corner (its own decks side by side, sharing the machine with the other tasks): the run time column of the storage-cell table.
