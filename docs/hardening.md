@@ -180,7 +180,22 @@ flip-flop: the slave's MNE1 from N5 to N4): the real cell passes, the cut one fa
   from M instead of N1 (TG6's source) was tried: M is the master's C-element output, which these
   pairs cannot flip, but at the slow corner the no-strike baseline failed (M held at 0.74 V
   while it drives Q through TG6 with the 4-high stack), so the paper's topology is kept and
-  `tests/test_seu.py` records the master-hold claims as a strict expected failure. The single node N1 (exposed) glitches Q from 47-55 fC
+  `tests/test_seu.py` records the master-hold claims as a strict expected failure.
+  A second variant was built and measured on 2026-12-16 (layout, extraction and sweep; not
+  committed): no TG6 at all, the slave's C-element not clock-gated (so Q is always its output),
+  and a clock inverter of its own for the slave. Same width (40 sites x 2 rows), 72 devices.
+  Its master hold met every claim at slow for stored 0 (no target upset at 100 fC), as the
+  C-element filter predicts. But M, the master's C-element output, now has to charge the
+  slave's N4 and N5 through TG4/TG5 alone, and charge sharing with the slave's old value pulls
+  it to about 0.4 V at the edge: CLK->Q at 20 fF rose to 1.69 ns (rise) / 0.77 ns (fall) at typ
+  and 2.63 / 1.22 ns at slow, against 0.61 / 0.18 and 0.91 / 0.27 ns for this cell (ngspice on
+  both extracted netlists, the same bench), and the sweep's 0.9 ns capture pulse no longer
+  wrote a 1 at slow. A stronger M (wider C-element stacks) does not fit: both rows are at the
+  40-site limit between tap cells. We kept the fast cell. What the master-hold error means in
+  a rising-edge design: Q is wrong from the strike until CLK falls and right again after the
+  falling edge, so flip-flops of the same clock that sample at the next rising edge see the
+  right value if Q settles in time; logic that samples while CLK is high (a latch transparent
+  on CLK, an output read asynchronously) can see the error. The single node N1 (exposed) glitches Q from 47-55 fC
   and comes back. <N3, M> upsets at 82-106 fC: M floats mid-rail between the two disagreeing
   C-elements and the slave takes the wrong value (or a mid-rail one) at the falling edge. At
   slow, M alone upsets at 194 fC (stored 1): M, restored by the master's C-element (a 4-high
