@@ -48,7 +48,7 @@ klayout 0.30.8 (same version as the `klayout` binary), pytest 9.2.0, pytest-xdis
 | `flow/`, `tufrad/block.py` | the first OpenROAD block: housekeeping RTL and testbench, Yosys / OpenROAD / OpenSTA scripts, the flow driver (merged GDS, kit DRC and LVS) |
 | `reports/block.md` | the block: area, utilisation, cells, slack per corner, DRC, LVS, run time |
 | `tufrad/latchsim.py`, `tufrad/seu.py` | latch and C-element function benches; upset sweeps (critical charge per node and pair) |
-| `reports/upset.md`, `reports/upset.csv` | upset sweeps, schematic level until the latch is routed |
+| `reports/upset.md`, `reports/upset.csv` | upset sweeps on the extracted netlists of the latch, the flip-flop and the C-element (and the schematics), with unhardened references |
 | `tests/` | the gates; `tests/cases/` inputs written by the project |
 
 Make targets: `make` (everything), `make lib` (cells, LEF, sign-off, report), `make char`
@@ -58,8 +58,11 @@ the layout pictures),
 `reports/block.md`), `make seu` (upset sweeps, `reports/upset.md`), `make test`, `make drc`, `make lvs` (those gates alone), `make rules` (regenerate the
 rule dump), `make template` (validate the template), `make clean`.
 
-`make` takes about 3 min and `make test` about 3 min on 8 cores (plus about a minute for
-the venv on a fresh machine).
+Time on this 8-core machine (2026-12-16): `make test` 27.5 min wall clock, 175 CPU-minutes
+(`reports/stage_times.md` keeps each landing's stage times); `make lib` about 3 min, `make char`
+about 24 min (its rebuild inside `make test`; the storage cells' setup/hold searches are
+three quarters of it), `make block`
+2.5-4 min, `make seu` about 17 min, plus about a minute for the venv on a fresh machine.
 
 Extraction uses Magic (on PATH, with the kit's magicrc) rather than klayout-pex: see
 docs/characterization.md.
