@@ -58,7 +58,8 @@ the layout pictures),
 `reports/block.md`), `make seu` (upset sweeps, `reports/upset.md`), `make test`, `make drc`, `make lvs` (those gates alone), `make rules` (regenerate the
 rule dump), `make template` (validate the template), `make clean`.
 
-Time on this 8-core machine (2026-12-16): `make test` 27.5 min wall clock, 175 CPU-minutes
+Time on this 8-core machine (2026-12-16): `make test` 27.5 min wall clock, 175 CPU-minutes;
+`.ci/run` on a fresh clone held to 2 cores (`taskset -c 0,1`): 73.7 min with the venv
 (`reports/stage_times.md` keeps each landing's stage times); `make lib` about 3 min, `make char`
 about 24 min (its rebuild inside `make test`; the storage cells' setup/hold searches are
 three quarters of it), `make block`
