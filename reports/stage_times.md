@@ -4,40 +4,40 @@ Wall-clock span of each test module (stage) in one `make test` run with `-n 8` o
 
 | landing | stage | starts s | lasts s |
 |---|---|---|---|
-| 2026-12-16 (same commit, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_block | 0.0 | 535.9 |
-| 2026-12-16 (same commit, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_cells | 0.0 | 566.0 |
-| 2026-12-16 (same commit, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_char | 350.3 | 3029.8 |
-| 2026-12-16 (same commit, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_cdl | 535.9 | 0.6 |
-| 2026-12-16 (same commit, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_char_seq | 3352.4 | 441.1 |
-| 2026-12-16 (same commit, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_checks | 3466.6 | 0.0 |
-| 2026-12-16 (same commit, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_ci | 3466.6 | 1.1 |
-| 2026-12-16 (same commit, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_compose | 3467.7 | 25.9 |
-| 2026-12-16 (same commit, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_datasheet | 3493.6 | 295.4 |
-| 2026-12-16 (same commit, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_hardening_deck | 3789.0 | 15.3 |
-| 2026-12-16 (same commit, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_latch_function | 3793.5 | 64.7 |
-| 2026-12-16 (same commit, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_place | 3819.6 | 5.1 |
-| 2026-12-16 (same commit, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_route_metal3 | 3824.7 | 92.7 |
-| 2026-12-16 (same commit, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_rules | 3858.2 | 59.2 |
-| 2026-12-16 (same commit, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_seu | 3858.3 | 533.4 |
-| 2026-12-16 (same commit, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_template | 4262.4 | 1.3 |
-| 2026-12-16 (same commit, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | all (pytest, 2 workers; 134.6 CPU-min; .ci/run with the venv 73.7 min) | 0 | 4391.7 |
-| 2026-12-16 (CI fixes: nice ngspice, damaged-FF walk) | test_char | 0.0 | 1444.7 |
-| 2026-12-16 (CI fixes: nice ngspice, damaged-FF walk) | test_cells | 0.0 | 219.4 |
-| 2026-12-16 (CI fixes: nice ngspice, damaged-FF walk) | test_cdl | 0.0 | 0.7 |
-| 2026-12-16 (CI fixes: nice ngspice, damaged-FF walk) | test_block | 0.0 | 376.4 |
-| 2026-12-16 (CI fixes: nice ngspice, damaged-FF walk) | test_char_seq | 308.2 | 1142.5 |
-| 2026-12-16 (CI fixes: nice ngspice, damaged-FF walk) | test_checks | 1056.6 | 0.0 |
-| 2026-12-16 (CI fixes: nice ngspice, damaged-FF walk) | test_ci | 1056.6 | 1.1 |
-| 2026-12-16 (CI fixes: nice ngspice, damaged-FF walk) | test_compose | 1056.7 | 28.1 |
-| 2026-12-16 (CI fixes: nice ngspice, damaged-FF walk) | test_datasheet | 1057.7 | 338.9 |
-| 2026-12-16 (CI fixes: nice ngspice, damaged-FF walk) | test_hardening_deck | 1258.3 | 146.0 |
-| 2026-12-16 (CI fixes: nice ngspice, damaged-FF walk) | test_latch_function | 1273.0 | 164.6 |
-| 2026-12-16 (CI fixes: nice ngspice, damaged-FF walk) | test_place | 1412.8 | 38.0 |
-| 2026-12-16 (CI fixes: nice ngspice, damaged-FF walk) | test_route_metal3 | 1412.8 | 126.3 |
-| 2026-12-16 (CI fixes: nice ngspice, damaged-FF walk) | test_rules | 1420.8 | 3.9 |
-| 2026-12-16 (CI fixes: nice ngspice, damaged-FF walk) | test_seu | 1420.9 | 224.4 |
-| 2026-12-16 (CI fixes: nice ngspice, damaged-FF walk) | test_template | 1506.7 | 1.2 |
-| 2026-12-16 (CI fixes: nice ngspice, damaged-FF walk) | all (pytest, 8 workers; 174.9 CPU-min; two of my ngspice runs beside it for 25 min) | 0 | 1645.3 |
+| 2026-12-16 (08df84e, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_block | 0.0 | 535.9 |
+| 2026-12-16 (08df84e, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_cells | 0.0 | 566.0 |
+| 2026-12-16 (08df84e, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_char | 350.3 | 3029.8 |
+| 2026-12-16 (08df84e, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_cdl | 535.9 | 0.6 |
+| 2026-12-16 (08df84e, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_char_seq | 3352.4 | 441.1 |
+| 2026-12-16 (08df84e, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_checks | 3466.6 | 0.0 |
+| 2026-12-16 (08df84e, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_ci | 3466.6 | 1.1 |
+| 2026-12-16 (08df84e, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_compose | 3467.7 | 25.9 |
+| 2026-12-16 (08df84e, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_datasheet | 3493.6 | 295.4 |
+| 2026-12-16 (08df84e, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_hardening_deck | 3789.0 | 15.3 |
+| 2026-12-16 (08df84e, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_latch_function | 3793.5 | 64.7 |
+| 2026-12-16 (08df84e, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_place | 3819.6 | 5.1 |
+| 2026-12-16 (08df84e, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_route_metal3 | 3824.7 | 92.7 |
+| 2026-12-16 (08df84e, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_rules | 3858.2 | 59.2 |
+| 2026-12-16 (08df84e, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_seu | 3858.3 | 533.4 |
+| 2026-12-16 (08df84e, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_template | 4262.4 | 1.3 |
+| 2026-12-16 (08df84e, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | all (pytest, 2 workers; 134.6 CPU-min; .ci/run with the venv 73.7 min) | 0 | 4391.7 |
+| 2026-12-16 (02291bd, CI fixes: nice ngspice, damaged-FF walk) | test_char | 0.0 | 1444.7 |
+| 2026-12-16 (02291bd, CI fixes: nice ngspice, damaged-FF walk) | test_cells | 0.0 | 219.4 |
+| 2026-12-16 (02291bd, CI fixes: nice ngspice, damaged-FF walk) | test_cdl | 0.0 | 0.7 |
+| 2026-12-16 (02291bd, CI fixes: nice ngspice, damaged-FF walk) | test_block | 0.0 | 376.4 |
+| 2026-12-16 (02291bd, CI fixes: nice ngspice, damaged-FF walk) | test_char_seq | 308.2 | 1142.5 |
+| 2026-12-16 (02291bd, CI fixes: nice ngspice, damaged-FF walk) | test_checks | 1056.6 | 0.0 |
+| 2026-12-16 (02291bd, CI fixes: nice ngspice, damaged-FF walk) | test_ci | 1056.6 | 1.1 |
+| 2026-12-16 (02291bd, CI fixes: nice ngspice, damaged-FF walk) | test_compose | 1056.7 | 28.1 |
+| 2026-12-16 (02291bd, CI fixes: nice ngspice, damaged-FF walk) | test_datasheet | 1057.7 | 338.9 |
+| 2026-12-16 (02291bd, CI fixes: nice ngspice, damaged-FF walk) | test_hardening_deck | 1258.3 | 146.0 |
+| 2026-12-16 (02291bd, CI fixes: nice ngspice, damaged-FF walk) | test_latch_function | 1273.0 | 164.6 |
+| 2026-12-16 (02291bd, CI fixes: nice ngspice, damaged-FF walk) | test_place | 1412.8 | 38.0 |
+| 2026-12-16 (02291bd, CI fixes: nice ngspice, damaged-FF walk) | test_route_metal3 | 1412.8 | 126.3 |
+| 2026-12-16 (02291bd, CI fixes: nice ngspice, damaged-FF walk) | test_rules | 1420.8 | 3.9 |
+| 2026-12-16 (02291bd, CI fixes: nice ngspice, damaged-FF walk) | test_seu | 1420.9 | 224.4 |
+| 2026-12-16 (02291bd, CI fixes: nice ngspice, damaged-FF walk) | test_template | 1506.7 | 1.2 |
+| 2026-12-16 (02291bd, CI fixes: nice ngspice, damaged-FF walk) | all (pytest, 8 workers; 174.9 CPU-min; two of my ngspice runs beside it for 25 min) | 0 | 1645.3 |
 | 2026-12-16 (flip-flop, spare cell, block with state) | all (pytest, 8 workers, a helper's char tests running beside it) | 0 | 2378.6 |
 | 2026-12-16 (upsets) | test_char | 0.0 | 79.2 |
 | 2026-12-16 (upsets) | test_block | 0.0 | 57.4 |
