@@ -4,6 +4,23 @@ Wall-clock span of each test module (stage) in one `make test` run with `-n 8` o
 
 | landing | stage | starts s | lasts s |
 |---|---|---|---|
+| 2026-12-16 (90863ba, the landing: max_capacitance from the tables) | test_cdl | 0.0 | 0.9 |
+| 2026-12-16 (90863ba, the landing: max_capacitance from the tables) | test_block | 0.0 | 476.8 |
+| 2026-12-16 (90863ba, the landing: max_capacitance from the tables) | test_char | 0.0 | 1474.6 |
+| 2026-12-16 (90863ba, the landing: max_capacitance from the tables) | test_cells | 0.0 | 290.9 |
+| 2026-12-16 (90863ba, the landing: max_capacitance from the tables) | test_char_seq | 421.4 | 1052.8 |
+| 2026-12-16 (90863ba, the landing: max_capacitance from the tables) | test_ci | 1417.3 | 29.8 |
+| 2026-12-16 (90863ba, the landing: max_capacitance from the tables) | test_compose | 1418.4 | 55.3 |
+| 2026-12-16 (90863ba, the landing: max_capacitance from the tables) | test_checks | 1447.1 | 0.0 |
+| 2026-12-16 (90863ba, the landing: max_capacitance from the tables) | test_datasheet | 1447.1 | 197.0 |
+| 2026-12-16 (90863ba, the landing: max_capacitance from the tables) | test_hardening_deck | 1454.6 | 192.5 |
+| 2026-12-16 (90863ba, the landing: max_capacitance from the tables) | test_latch_function | 1473.2 | 106.9 |
+| 2026-12-16 (90863ba, the landing: max_capacitance from the tables) | test_place | 1486.0 | 8.8 |
+| 2026-12-16 (90863ba, the landing: max_capacitance from the tables) | test_route_metal3 | 1486.1 | 129.5 |
+| 2026-12-16 (90863ba, the landing: max_capacitance from the tables) | test_rules | 1494.8 | 120.7 |
+| 2026-12-16 (90863ba, the landing: max_capacitance from the tables) | test_seu | 1495.0 | 299.8 |
+| 2026-12-16 (90863ba, the landing: max_capacitance from the tables) | test_template | 1682.5 | 2.0 |
+| 2026-12-16 (90863ba, the landing: max_capacitance from the tables) | all (pytest, 8 workers; 198.9 CPU-min) | 0 | 1794.8 |
 | 2026-12-16 (08df84e, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_block | 0.0 | 535.9 |
 | 2026-12-16 (08df84e, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_cells | 0.0 | 566.0 |
 | 2026-12-16 (08df84e, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone) | test_char | 350.3 | 3029.8 |
