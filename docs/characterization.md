@@ -160,7 +160,10 @@ ramp. The D->Q table is the delay from a 20-80 % ramp source.
 Units ns, pF, pJ, pW, V. Thresholds as the kit's: delay 50 %, slew 20-80 %, `slew_derate_from_library 1`.
 Per cell: area (LEF SIZE of `lef/tufrad.lef`), `cell_footprint`, leakage per input state with
 `when` and the mean as `cell_leakage_power`, pin capacitances, `max_transition` 1.6 ns (inputs and
-outputs), `max_capacitance` = the largest table load, NLDM `cell_rise`, `rise_transition`,
+outputs), `max_capacitance` = the load at which the output's transition, driven at the
+smallest table slew, reaches `max_transition` (linear between table loads, at most the largest
+table load; `liberty.max_load`, checked by `liberty.load_limit_problems`: at slow the flip-flop's
+Q gets 0.027 pF, the nor2 0.087 pF), NLDM `cell_rise`, `rise_transition`,
 `cell_fall`, `fall_transition` and `internal_power` 7 x 7. Tie cells: `function : "1"` / `"0"`.
 Tap, fill, decap and antenna: `dont_touch`, `dont_use` (decap `is_decap_cell`, fill
 `is_filler_cell`, the kit's own attributes; OpenSTA and Yosys accept them silently). The antenna
