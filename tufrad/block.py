@@ -128,10 +128,9 @@ def facts_tcl(work: Path) -> dict:
     return out
 
 
-def _drives_a_net(netlist: Path, pin: str) -> bool:
-    """True when instance pin `inst/PIN` of the routed Verilog is connected to a net."""
+def _drives_a_net(text: str, pin: str) -> bool:
+    """True when instance pin `inst/PIN` of the routed Verilog `text` is connected to a net."""
     inst, _, port = pin.rpartition("/")
-    text = netlist.read_text()
     m = re.search(rf"^\s*\w+\s+{re.escape(inst)}\s*\((.*?)\);", text, re.M | re.S)
     if not m:
         return True   # unknown instance: keep it reported
@@ -159,8 +158,9 @@ def sta(work: Path, corner: str) -> dict:
         raise BlockError(f"OpenSTA ({corner}): no parasitic annotation report")
     # a driver pin that drives no net (a spare cell's outputs, CTS's dummy load) has no
     # parasitics to annotate: only drivers of a net count
+    routed = (work / f"{TOP}.routed.v").read_text()
     res["unannotated"] = sorted(p for p in set(m.group(2).split()) - {"VDD", "VSS"}
-                                if _drives_a_net(work / f"{TOP}.routed.v", p))
+                                if _drives_a_net(routed, p))
     if re.search(r"^(Error|Warning)\b", text, re.M):
         raise BlockError(f"OpenSTA ({corner}) warned or failed; see {work}/sta_{corner}.log")
     return res
