@@ -168,3 +168,30 @@ def test_generator_writes_committed_pages(tmp_path):
     r, out = _run(tmp_path)
     assert r.returncode == 0, r.stderr
     assert {p.name: p.read_bytes() for p in out.iterdir()} == {p.name: p.read_bytes() for p in COMMITTED.iterdir()}
+
+
+def test_damaged_upset_table_caught(tmp_path, gds):
+    """One critical charge changed in a copy of reports/upset.csv: only the latch's page
+    differs from the committed one, in that pair's row."""
+    lines = datasheet.UPSET.read_text().splitlines(keepends=True)
+    i = next(k for k, l in enumerate(lines)
+             if l.startswith('tuf_dlhr_1,extracted,typ,') and ',hold,0,"<N3, Q>",pair,' in l)
+    old = lines[i].rstrip("\n").split(",")[-2]
+    assert re.fullmatch(r"\d+(\.\d+)?", old), lines[i]
+    new = f"{float(old) * 2:g}"
+    lines[i] = lines[i].replace(f",{old},done", f",{new},done")
+    bad = tmp_path / "upset.csv"
+    bad.write_text("".join(lines))
+    diff = differences(datasheet.render_all(datasheet.load_views(upset=bad), gds), COMMITTED)
+    assert len(diff) == 1 and diff[0].startswith("tuf_dlhr_1.md:"), diff
+    assert f"| <N3, Q> | hold |" in diff[0] and f"| {new} |" in diff[0] and f"| {old} |" in diff[0], diff
+
+
+def test_bad_upset_table_one_line_error_nothing_written(tmp_path):
+    bad = tmp_path / "upset.csv"
+    text = datasheet.UPSET.read_text().replace(",>200,done", ",lots,done", 1)
+    bad.write_text(text)
+    r, out = _run(tmp_path, "--upset", str(bad))
+    lines = r.stderr.strip().splitlines()
+    assert r.returncode != 0 and len(lines) == 1 and str(bad) in lines[0] and "critical charge" in lines[0], r.stderr
+    assert not out.exists() or not any(out.iterdir())

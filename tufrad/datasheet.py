@@ -6,6 +6,7 @@ derived from the committed views and the build, never typed by hand:
   liberty/<typ>.lib, liberty/<slow>.lib   function, pin capacitance, NLDM delays, leakage per state
   build/gds/<cell>.gds (make lib)         drain spacing of each sensitive pair (tufrad/verify.py),
                                           layout picture build/datasheets/<cell>.png (tufrad/picture.py)
+  reports/upset.csv (make seu)            critical charge per node and pair on the extracted netlist
 
 The markdown is deterministic (fixed formats, library order, repo-relative source names, no
 dates); pictures are built, never committed.  Every input is read and every page rendered
@@ -34,6 +35,7 @@ OUT = ROOT / "docs" / "datasheets"
 GDS = ROOT / "build" / "gds"
 PICTURES = ROOT / "build" / "datasheets"
 LEF = ROOT / "lef" / "tufrad.lef"
+UPSET = ROOT / "reports" / "upset.csv"
 CELLS = ROOT / "cells"
 LIBS = {c: ROOT / "liberty" / f"{k.lib}.lib" for c, k in CORNERS.items()}
 # the picture's path as the committed page links it (relative to docs/datasheets/)
@@ -65,6 +67,7 @@ class Views:
     liberty: dict[str, dict[str, Group]]   # corner -> cell -> cell group
     cdl: dict[str, Cell]
     sens_space: int                    # nm, the own rule for *.SEPARATE pairs
+    upset: dict[str, list[dict]]       # cell -> rows of reports/upset.csv on its extracted netlist
 
 
 def _read(path: Path) -> str:
@@ -100,8 +103,29 @@ def read_liberty(path: Path) -> dict[str, Group]:
     return {g.args[0]: g for g in lib.sub("cell")}
 
 
+UPSET_COLUMNS = ("cell", "netlist", "corner", "phase", "stored", "target", "kind", "exposed", "critical_fC")
+
+
+def read_upset(path: Path) -> dict[str, list[dict]]:
+    """The extracted-netlist rows of `make seu`'s CSV, per cell."""
+    import csv
+    import io
+    rows = list(csv.DictReader(io.StringIO(_read(path))))
+    missing = [c for c in UPSET_COLUMNS if rows and c not in rows[0]]
+    if not rows or missing:
+        raise DatasheetError(f"{path}: not an upset table (no rows or no column {missing[:1]})")
+    out: dict[str, list[dict]] = {}
+    for i, r in enumerate(rows, 2):
+        if r["netlist"] != "extracted":
+            continue
+        if r["corner"] not in CORNERS or not re.fullmatch(r"(>\s*)?\d+(\.\d+)?", r["critical_fC"] or ""):
+            raise DatasheetError(f"{path}:{i}: bad corner or critical charge ({r['corner']!r}, {r['critical_fC']!r})")
+        out.setdefault(r["cell"], []).append(r)
+    return out
+
+
 def load_views(library: dict[str, dict] | None = None, lef: Path = LEF, libs: dict[str, Path] | None = None,
-               cells: Path = CELLS, cdl_paths: dict[str, Path] | None = None) -> Views:
+               cells: Path = CELLS, cdl_paths: dict[str, Path] | None = None, upset: Path = UPSET) -> Views:
     """Reads every input; any missing or unreadable file raises DatasheetError naming it."""
     from .generate import GenerateError, library as read_library
     from .template import TemplateError, load as load_template
@@ -121,7 +145,7 @@ def load_views(library: dict[str, dict] | None = None, lef: Path = LEF, libs: di
             cdl[n] = parse_cdl(p)
         except CdlError as e:
             raise DatasheetError(str(e)) from None
-    return Views(lib, macros, site, liberty, cdl, tpl.sens_space)
+    return Views(lib, macros, site, liberty, cdl, tpl.sens_space, read_upset(upset))
 
 
 # ---------------------------------------------------------------- formatting
@@ -406,8 +430,34 @@ def _hardening(cell: Cell, gds_dir: Path, sens_space: int) -> list[str]:
              "own rule SENS.a.")
     L.append("")
     L += _table(["pair", "CDL", "measured um", "required um", ""], rows)
-    L += ["", "Critical charge per node: **not yet measured** (comes with the upset issue)."]
     return L
+
+
+def _critical(name: str, rows: list[dict]) -> list[str]:
+    """Critical charge per struck node and pair, per hold phase, corner and stored value."""
+    L = ["## Critical charge", ""]
+    if not rows:
+        L.append("Not swept: `make seu` sweeps the storage cells only (reports/upset.md).")
+        return L
+    L += ["Upset sweeps on the extracted netlist (`make seu`, tufrad/seu.py; method, strike and "
+          "verdicts in reports/upset.md): the smallest charge per node, in fC, that upset the cell "
+          "(a double-exponential strike, 2 ps / 10 ps, in the direction that flips the stored value; a "
+          "pair struck together with that charge on each node). \"> 200\": not upset by the largest "
+          "charge tried. Exposed: wired to the output in that phase, so a strike there shows on it.", ""]
+    cols = [(c, v) for c in CORNERS for v in ("0", "1")]
+    head = lambda first: [first, "phase", "exposed"] + [f"{c}, stored {v}" for c, v in cols]
+    for kind, title in (("node", "node"), ("pair", "pair")):
+        keys = list(dict.fromkeys((r["phase"], r["target"]) for r in rows if r["kind"] == kind))
+        if not keys:
+            continue
+        val = {(r["phase"], r["target"], r["corner"], r["stored"]): r for r in rows if r["kind"] == kind}
+        table = []
+        for ph, tgt in keys:
+            got = [val.get((ph, tgt, c, v)) for c, v in cols]
+            exposed = "yes" if any(g and g["exposed"] == "1" for g in got) else ""
+            table.append([tgt, ph, exposed] + [(g["critical_fC"].replace(">", "> ") if g else "-") for g in got])
+        L += _table(head(title), table) + [""]
+    return L[:-1]
 
 
 def render(name: str, v: Views, gds_dir: Path = GDS, pending: dict[str, str] | None = None) -> str:
@@ -442,6 +492,8 @@ def render(name: str, v: Views, gds_dir: Path = GDS, pending: dict[str, str] | N
             L += _checks(g) + [""]
         L += _leakage(g) + [""]
     L += _hardening(cell, gds_dir, v.sens_space)
+    if cell.sensitive or name in v.upset:
+        L += [""] + _critical(name, v.upset.get(name, []))
     return "\n".join(L) + "\n"
 
 
@@ -517,12 +569,14 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--pictures", default=str(PICTURES))
     ap.add_argument("--no-pictures", action="store_true")
     ap.add_argument("--lef", default=str(LEF))
+    ap.add_argument("--upset", default=str(UPSET), help="reports/upset.csv of `make seu`")
     for c in CORNERS:
         ap.add_argument(f"--lib-{c}", default=str(LIBS[c]))
     a = ap.parse_args(argv[1:])
     t0 = time.monotonic()
     try:
-        v = load_views(lef=Path(a.lef), libs={c: Path(getattr(a, f"lib_{c}")) for c in CORNERS})
+        v = load_views(lef=Path(a.lef), libs={c: Path(getattr(a, f"lib_{c}")) for c in CORNERS},
+                       upset=Path(a.upset))
         pages = render_all(v, Path(a.gds))
         if not a.no_pictures:
             pictures(list(v.library), Path(a.gds), Path(a.pictures))

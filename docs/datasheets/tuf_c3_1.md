@@ -189,3 +189,12 @@ pW, from the Liberty `leakage_power` groups; values under 0.01 pW (simulator noi
 ## Sensitive node pairs
 
 None: the CDL has no `*.SENSITIVE` / `*.SEPARATE` pairs.
+
+## Critical charge
+
+Upset sweeps on the extracted netlist (`make seu`, tufrad/seu.py; method, strike and verdicts in reports/upset.md): the smallest charge per node, in fC, that upset the cell (a double-exponential strike, 2 ps / 10 ps, in the direction that flips the stored value; a pair struck together with that charge on each node). "> 200": not upset by the largest charge tried. Exposed: wired to the output in that phase, so a strike there shows on it.
+
+| node | phase | exposed | typ, stored 0 | typ, stored 1 | slow, stored 0 | slow, stored 1 |
+|---|---|---|---|---|---|---|
+| x | hold |  | 19.7 | 22.9 | 17.1 | 20.1 |
+| Y | hold | yes | 19.1 | 18.9 | 15 | 14.4 |

@@ -246,4 +246,54 @@ Smallest distance between the source/drain diffusions of the two nodes, measured
 | N5b:Q | SENSITIVE | 1.07 |  |  |
 | N6:Q | SEPARATE | 6.16 | 2.00 | kept |
 
-Critical charge per node: **not yet measured** (comes with the upset issue).
+## Critical charge
+
+Upset sweeps on the extracted netlist (`make seu`, tufrad/seu.py; method, strike and verdicts in reports/upset.md): the smallest charge per node, in fC, that upset the cell (a double-exponential strike, 2 ps / 10 ps, in the direction that flips the stored value; a pair struck together with that charge on each node). "> 200": not upset by the largest charge tried. Exposed: wired to the output in that phase, so a strike there shows on it.
+
+| node | phase | exposed | typ, stored 0 | typ, stored 1 | slow, stored 0 | slow, stored 1 |
+|---|---|---|---|---|---|---|
+| N4 | slave |  | > 200 | > 200 | > 200 | > 200 |
+| N5 | slave |  | > 200 | > 200 | > 200 | > 200 |
+| N4b | slave |  | > 200 | > 200 | > 200 | > 200 |
+| N5b | slave |  | > 200 | > 200 | > 200 | > 200 |
+| N6 | slave |  | > 200 | > 200 | > 200 | > 200 |
+| Q | slave | yes | 16.9 | 17.9 | 13.8 | 14.5 |
+| N1 | master | yes | 55.1 | 55.1 | 50 | 47.4 |
+| N2 | master |  | > 200 | > 200 | > 200 | > 200 |
+| N1b | master |  | > 200 | > 200 | > 200 | > 200 |
+| N2b | master |  | > 200 | > 200 | > 200 | > 200 |
+| N3 | master |  | > 200 | > 200 | > 200 | > 200 |
+| M | master |  | > 200 | > 200 | > 200 | 194 |
+
+| pair | phase | exposed | typ, stored 0 | typ, stored 1 | slow, stored 0 | slow, stored 1 |
+|---|---|---|---|---|---|---|
+| <N4, N5> | slave |  | > 200 | > 200 | > 200 | > 200 |
+| <N4, N4b> | slave |  | > 200 | > 200 | > 200 | > 200 |
+| <N4, N5b> | slave |  | > 200 | > 200 | > 200 | > 200 |
+| <N4b, N5> | slave |  | > 200 | > 200 | > 200 | > 200 |
+| <N4b, N5b> | slave |  | > 200 | > 200 | > 200 | > 200 |
+| <N5, N5b> | slave |  | > 200 | > 200 | > 200 | > 200 |
+| <N4, N6> | slave |  | > 200 | > 200 | > 200 | > 200 |
+| <N4b, N6> | slave |  | > 200 | > 200 | > 200 | > 200 |
+| <N5, N6> | slave |  | > 200 | > 200 | > 200 | > 200 |
+| <N5b, N6> | slave |  | > 200 | > 200 | > 200 | > 200 |
+| <N4, Q> | slave | yes | 16.7 | 17.9 | 13.6 | 14.4 |
+| <N4b, Q> | slave | yes | 17.1 | 18.1 | 13.9 | 14.7 |
+| <N5, Q> | slave | yes | 16.6 | 17.5 | 13.5 | 14.2 |
+| <N5b, Q> | slave | yes | 17.3 | 18.5 | 14.1 | 14.9 |
+| <N6, Q> | slave | yes | 19.9 | 22.2 | 16.4 | 17.5 |
+| <N1, N2> | master | yes | 54.5 | 53.4 | 49.5 | 45.9 |
+| <N1, N1b> | master | yes | 50 | 51.7 | 43.9 | 44.4 |
+| <N1, N2b> | master | yes | 53.9 | 52.8 | 48.4 | 45.4 |
+| <N1b, N2> | master |  | > 200 | 58.2 | > 200 | 48.9 |
+| <N1b, N2b> | master |  | 119 | 118 | 113 | 111 |
+| <N2, N2b> | master |  | 55.7 | > 200 | 48.4 | > 200 |
+| <N1, N3> | master | yes | 55.1 | 55.7 | 50 | 47.9 |
+| <N1b, N3> | master |  | > 200 | > 200 | > 200 | > 200 |
+| <N2, N3> | master |  | > 200 | > 200 | > 200 | > 200 |
+| <N2b, N3> | master |  | > 200 | > 200 | > 200 | > 200 |
+| <N1, M> | master | yes | 53.9 | 52.8 | 49.5 | 44.9 |
+| <N1b, M> | master |  | > 200 | > 200 | > 200 | 168 |
+| <N2, M> | master |  | > 200 | > 200 | 192 | 170 |
+| <N2b, M> | master |  | > 200 | > 200 | 194 | 154 |
+| <N3, M> | master |  | 86.9 | 106 | 82.3 | 90.7 |

@@ -224,4 +224,33 @@ Smallest distance between the source/drain diffusions of the two nodes, measured
 | N2b:Q | SENSITIVE | 17.20 |  |  |
 | N3:Q | SEPARATE | 6.16 | 2.00 | kept |
 
-Critical charge per node: **not yet measured** (comes with the upset issue).
+## Critical charge
+
+Upset sweeps on the extracted netlist (`make seu`, tufrad/seu.py; method, strike and verdicts in reports/upset.md): the smallest charge per node, in fC, that upset the cell (a double-exponential strike, 2 ps / 10 ps, in the direction that flips the stored value; a pair struck together with that charge on each node). "> 200": not upset by the largest charge tried. Exposed: wired to the output in that phase, so a strike there shows on it.
+
+| node | phase | exposed | typ, stored 0 | typ, stored 1 | slow, stored 0 | slow, stored 1 |
+|---|---|---|---|---|---|---|
+| N1 | hold |  | > 200 | > 200 | > 200 | > 200 |
+| N2 | hold |  | > 200 | > 200 | > 200 | > 200 |
+| N1b | hold |  | > 200 | > 200 | > 200 | > 200 |
+| N2b | hold |  | > 200 | > 200 | > 200 | > 200 |
+| N3 | hold |  | > 200 | > 200 | > 200 | > 200 |
+| Q | hold | yes | 17.1 | 18.1 | 13.2 | 14.5 |
+
+| pair | phase | exposed | typ, stored 0 | typ, stored 1 | slow, stored 0 | slow, stored 1 |
+|---|---|---|---|---|---|---|
+| <N1, N2> | hold |  | > 200 | > 200 | > 200 | > 200 |
+| <N1, N1b> | hold |  | > 200 | > 200 | > 200 | > 200 |
+| <N1, N2b> | hold |  | > 200 | > 200 | > 200 | > 200 |
+| <N1b, N2> | hold |  | > 200 | > 200 | > 200 | > 200 |
+| <N1b, N2b> | hold |  | > 200 | > 200 | > 200 | > 200 |
+| <N2, N2b> | hold |  | > 200 | > 200 | > 200 | > 200 |
+| <N1, N3> | hold |  | > 200 | > 200 | > 200 | > 200 |
+| <N1b, N3> | hold |  | > 200 | > 200 | > 200 | > 200 |
+| <N2, N3> | hold |  | > 200 | > 200 | > 200 | > 200 |
+| <N2b, N3> | hold |  | > 200 | > 200 | > 200 | > 200 |
+| <N1, Q> | hold | yes | 16.9 | 17.7 | 13.1 | 14.4 |
+| <N1b, Q> | hold | yes | 17.3 | 18.3 | 13.3 | 14.7 |
+| <N2, Q> | hold | yes | 16.9 | 17.5 | 12.9 | 14.2 |
+| <N2b, Q> | hold | yes | 17.5 | 18.5 | 13.5 | 14.9 |
+| <N3, Q> | hold | yes | 18.7 | 20.8 | 14.4 | 16.4 |

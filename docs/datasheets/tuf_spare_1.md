@@ -121,4 +121,6 @@ Smallest distance between the source/drain diffusions of the two nodes, measured
 | N2b:LAT_Q | SENSITIVE | 6.95 |  |  |
 | N3:LAT_Q | SEPARATE | 6.16 | 2.00 | kept |
 
-Critical charge per node: **not yet measured** (comes with the upset issue).
+## Critical charge
+
+Not swept: `make seu` sweeps the storage cells only (reports/upset.md).
