@@ -28,6 +28,16 @@ foreach port [all_outputs] {
 puts "TUF worst_slack_max [expr {[sta::worst_slack_cmd max] * 1e9}]"
 puts "TUF worst_slack_min [expr {[sta::worst_slack_cmd min] * 1e9}]"
 puts "TUF tns_max [expr {[sta::total_negative_slack_cmd max] * 1e9}]"
+# the worst max path's endpoint, and whether it is a latch that borrows (its slack is then 0 by
+# construction: the borrow is charged to the path out of the latch); the worst other endpoint
+set pe [lindex [find_timing_paths -path_delay max -sort_by_slack] 0]
+puts "TUF worst_max_endpoint [get_full_name [$pe pin]]"
+puts "TUF worst_max_latch [$pe is_latch_check]"
+set other 1e30
+foreach pe [find_timing_paths -path_delay max -sort_by_slack -group_path_count 100000 -endpoint_path_count 1] {
+  if {![$pe is_latch_check]} { set other [expr {[$pe slack] * 1e9}]; break }
+}
+puts "TUF worst_slack_max_not_latch $other"
 set path [lindex [find_timing_paths -path_delay max] 0]
 puts "TUF max_arrival [expr {[$path data_arrival_time] * 1e9}]"
 puts "TUF slew_violations [sta::max_slew_violation_count]"

@@ -56,6 +56,14 @@ def test_timing_met_at_both_corners(flow):
         assert s["max_arrival"] <= 7.0, (corner, s)
         assert s["slew_violations"] == s["cap_violations"] == s["fanout_violations"] == 0, (corner, s)
         assert s["unconstrained"] == 0 and s["unannotated"] == [], (corner, s)
+        # a worst slack of 0 is only a borrowing latch's; every other endpoint meets timing too
+        assert s["worst_max_latch"] or s["worst_slack_max"] > 0, (corner, s)
+        assert s["worst_slack_max_not_latch"] >= 0, (corner, s)
+
+
+def test_picture_of_the_routed_block(flow):
+    _, f = flow
+    assert Path(f["picture"]).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n", f["picture"]
 
 
 def test_gate_level_simulation(flow):

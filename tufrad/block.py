@@ -151,6 +151,12 @@ def sta(work: Path, corner: str) -> dict:
         if not m:
             raise BlockError(f"OpenSTA ({corner}) did not report {key}; see {work}/sta_{corner}.log")
         res[key] = float(m.group(1))
+    for key, conv in (("worst_max_endpoint", str), ("worst_max_latch", lambda v: bool(int(v))),
+                      ("worst_slack_max_not_latch", float)):
+        m = re.search(rf"^TUF {key} (\S+)$", text, re.M)
+        if not m:
+            raise BlockError(f"OpenSTA ({corner}) did not report {key}; see {work}/sta_{corner}.log")
+        res[key] = conv(m.group(1))
     # every driver but the supplies carries OpenRCX parasitics
     rpt = (work / f"sta_{corner}.rpt").read_text()
     m = re.search(r"Found (\d+) unannotated drivers\.\n((?: \S+\n)*)", rpt)
@@ -412,6 +418,8 @@ def run(gds_dir: Path, work: Path, signoff: bool = True) -> dict:
     log("merged GDS")
     gds = step("merge", merge_gds, work, gds_dir)
     facts["gds"] = str(gds)
+    log("picture")
+    facts["picture"] = str(step("picture", picture, gds, work / f"{TOP}.png"))
     if signoff:
         log("kit DRC and kit LVS")
         from concurrent.futures import ThreadPoolExecutor
@@ -428,6 +436,16 @@ def run(gds_dir: Path, work: Path, signoff: bool = True) -> dict:
     times["total"] = round(time.time() - t_all, 1)
     (work / "block.json").write_text(json.dumps(facts, indent=1))
     return facts
+
+
+def picture(gds: Path, out: Path) -> Path:
+    """A PNG of the merged block (built, not committed)."""
+    from .picture import png
+    out.unlink(missing_ok=True)
+    png(gds, out, 1000, 1000, cell=TOP)
+    if not out.is_file() or out.read_bytes()[:8] != b"\x89PNG\r\n\x1a\n":
+        raise BlockError(f"{out}: picture of the block not written")
+    return out
 
 
 DRC_TIMEOUT = 300  # s; the kit's deck takes about 20 s on this block
@@ -487,6 +505,12 @@ def failures(facts: dict) -> list[str]:
     return bad
 
 
+def _shown(path: str) -> str:
+    """A build path as the report names it: relative to the repository when inside it."""
+    p = Path(path)
+    return str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)
+
+
 def report(facts: dict, path: Path):
     (x0, y0, x1, y1) = facts["die_um"]
     (cx0, cy0, cx1, cy1) = facts["core_um"]
@@ -521,6 +545,7 @@ def report(facts: dict, path: Path):
         f"| kit DRC (run_drc.py --no_density) | {sum(facts['drc'].values())} errors {dict(facts['drc']) or ''} |",
         f"| kit LVS (run_lvs.py) | {'match' if facts['lvs']['match'] else 'NO MATCH'} ({facts['lvs']['devices']} devices) |",
         f"| gate-level simulation (routed netlist, verilog/tufrad.v) | {facts['sim_routed'][1]} |",
+        f"| picture | `{_shown(facts['picture'])}` (built by `make block`, not committed) |",
         "",
         "## Cells",
         "",
@@ -543,6 +568,12 @@ def report(facts: dict, path: Path):
     for c, s in facts["sta"].items():
         lines.append(f"| {c} | `{LIBS[c].relative_to(ROOT)}` | {s['max_arrival'] - 3.0:.3f} | {s['worst_slack_max']:.3f} | "
                      f"{s['worst_slack_min']:.3f} | {int(s['slew_violations'])} / {int(s['cap_violations'])} / {int(s['fanout_violations'])} |")
+    for c, s in facts["sta"].items():
+        if s["worst_max_latch"]:
+            lines += ["", f"{c}: the worst max slack ends at `{s['worst_max_endpoint']}`, a latch that borrows time "
+                      "(OpenSTA charges the borrow to the path out of the latch, so this slack is 0 by construction "
+                      "and that later path carries the margin); the worst endpoint that is not a borrowing latch has "
+                      f"{s['worst_slack_max_not_latch']:.3f} ns."]
     lines += [
         "",
         "## How the block is built (and what the kit needed)",
@@ -590,7 +621,7 @@ def report(facts: dict, path: Path):
         "",
         f"Yosys {t['synth']} s, OpenROAD (floorplan to OpenRCX) {t['openroad']} s, OpenSTA "
         f"{t['sta_typ']} + {t['sta_slow']} s, simulation {t['sim_rtl']} + {t['sim_routed']} s, "
-        f"GDS merge {t['merge']} s, kit DRC {t['drc']} s and kit LVS {t['lvs']} s (side by side); "
+        f"GDS merge {t['merge']} s, picture {t['picture']} s, kit DRC {t['drc']} s and kit LVS {t['lvs']} s (side by side); "
         f"whole flow {t['total']} s.",
         "",
     ]
