@@ -20,6 +20,7 @@ from that run. `tests/test_block.py` runs the same flow and asserts the results.
 | kit DRC (run_drc.py --no_density) | 0 errors  |
 | kit LVS (run_lvs.py) | match (2642 devices) |
 | gate-level simulation (routed netlist, verilog/tufrad.v) | TB PASS 3881 vectors |
+| picture | `build/block/housekeeping.png` (built by `make block`, not committed) |
 
 ## Cells
 
@@ -57,6 +58,10 @@ period, 0.2 ns input transition, 20 fF output load (80 fF on irq / irq_n).
 |---|---|---|---|---|---|
 | typ | `liberty/tufrad_typ_3p30V_25C.lib` | 1.736 | 0.000 | 0.313 | 0 / 0 / 0 |
 | slow | `liberty/tufrad_slow_3p00V_125C.lib` | 2.579 | 0.000 | 0.472 | 0 / 0 / 0 |
+
+typ: the worst max slack ends at `u_seen/D`, a latch that borrows time (OpenSTA charges the borrow to the path out of the latch, so this slack is 0 by construction and that later path carries the margin); the worst endpoint that is not a borrowing latch has 2.264 ns.
+
+slow: the worst max slack ends at `u_seen/D`, a latch that borrows time (OpenSTA charges the borrow to the path out of the latch, so this slack is 0 by construction and that later path carries the margin); the worst endpoint that is not a borrowing latch has 1.421 ns.
 
 ## How the block is built (and what the kit needed)
 
@@ -99,4 +104,4 @@ period, 0.2 ns input transition, 20 fF output load (80 fF on irq / irq_n).
 
 ## Run time (wall clock, 8 cores)
 
-Yosys 0.5 s, OpenROAD (floorplan to OpenRCX) 96.9 s, OpenSTA 0.1 + 0.1 s, simulation 0.3 + 0.2 s, GDS merge 0.0 s, kit DRC 46.7 s and kit LVS 9.1 s (side by side); whole flow 144.8 s.
+Yosys 0.5 s, OpenROAD (floorplan to OpenRCX) 61.6 s, OpenSTA 0.1 + 0.1 s, simulation 0.2 + 0.2 s, GDS merge 0.0 s, picture 0.4 s, kit DRC 51.4 s and kit LVS 10.4 s (side by side); whole flow 114.6 s.
