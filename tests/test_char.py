@@ -22,7 +22,7 @@ from tufrad.generate import library
 
 ROOT = Path(__file__).resolve().parent.parent
 NAMES = char.characterized(list(library()))
-COMB = [n for n in NAMES if verilog.family(n) in verilog.PRIMITIVE]
+COMB = [n for n in NAMES if verilog.family(n) in verilog.COMBINATIONAL]
 CORNERS = list(spice.CORNERS)
 LIBS = {c: ROOT / "liberty" / f"{spice.CORNERS[c].lib}.lib" for c in CORNERS}
 MODELS = ROOT / "verilog" / "tufrad.v"
@@ -116,7 +116,7 @@ def test_extraction_catches_rail_short(lib, tmp_path):
 # ---------------------------------------------------------------- Liberty equals a rebuild
 
 def _header(corner):
-    comb = [n for n in NAMES if verilog.family(n) in verilog.PRIMITIVE or verilog.family(n) in verilog.SEQUENTIAL]
+    comb = [n for n in NAMES if verilog.family(n) in verilog.COMBINATIONAL or verilog.family(n) in verilog.SEQUENTIAL]
     loads = {verilog.drive(n): [round(c * verilog.drive(n), 6) for c in char.LOADS_X1] for n in comb}
     seq = any(verilog.family(n) in verilog.SEQUENTIAL for n in NAMES)
     return liberty.header(spice.CORNERS[corner], char.SLEWS, loads, char.CONSTRAINT_SLEWS if seq else None)

@@ -29,6 +29,10 @@ FAMILIES = {
     "buf": (["A"], {"X": "A"}),
     "nand2": (["A", "B"], {"Y": "!(A&B)"}),
     "nor2": (["A", "B"], {"Y": "!(A|B)"}),
+    "nand3": (["A", "B", "C"], {"Y": "!(A&B&C)"}),
+    "nor3": (["A", "B", "C"], {"Y": "!(A|B|C)"}),
+    "a21oi": (["A1", "A2", "B1"], {"Y": "!((A1&A2)|B1)"}),
+    "o21ai": (["A1", "A2", "B1"], {"Y": "!((A1|A2)&B1)"}),
     "tiehi": ([], {"HI": "1"}),
     "tielo": ([], {"LO": "0"}),
     # spare-gate cell: every input tied low inside (TL), so the gates' outputs are constants
@@ -36,7 +40,9 @@ FAMILIES = {
 }
 # outputs with no function: the spare cell's latch holds whatever it powered up with
 NO_FUNCTION = {"spare": ["LAT_Q"]}
-PRIMITIVE = {"inv": "not", "buf": "buf", "nand2": "nand", "nor2": "nor"}
+# the families with inputs: gates with arcs (the others are constants)
+COMBINATIONAL = tuple(f for f, (ins, _) in FAMILIES.items() if ins)
+PRIMITIVE = {"inv": "not", "buf": "buf", "nand2": "nand", "nor2": "nor", "nand3": "nand", "nor3": "nor"}
 PHYSICAL = ("decap", "fill", "tap", "antenna")
 # Storage cells: family -> kind (latch, ff, celem), inputs, output; latch and ff name
 # their clock (enable) and data pins.
@@ -96,9 +102,12 @@ def module(cell: str, delays: dict[str, tuple[float, float]] | None = None) -> s
         ports = list(outs) + extra + ins
         lines.append(f"module {cell} ({', '.join(ports)});")
         lines += [f"  output {o};" for o in list(outs) + extra] + [f"  input {i};" for i in ins]
-        if fam in PRIMITIVE:
+        if ins:
             (o,) = outs
-            lines.append(f"  {PRIMITIVE[fam]} ({o}, {', '.join(ins)});")
+            if fam in PRIMITIVE:
+                lines.append(f"  {PRIMITIVE[fam]} ({o}, {', '.join(ins)});")
+            else:   # a complex gate: its Liberty function as a continuous assignment
+                lines.append(f"  assign {o} = {outs[o].replace('!', '~')};")
             lines.append("  specify")
             for i in ins:
                 r, f = (delays or {}).get(i, (0.0, 0.0))

@@ -92,6 +92,70 @@ endmodule
 
 `timescale 1ns/1ps
 `celldefine
+module tuf_nand3_1 (Y, A, B, C);
+  output Y;
+  input A;
+  input B;
+  input C;
+  nand (Y, A, B, C);
+  specify
+    (A => Y) = (0.1958, 0.1937);
+    (B => Y) = (0.2097, 0.1935);
+    (C => Y) = (0.2218, 0.1888);
+  endspecify
+endmodule
+`endcelldefine
+
+`timescale 1ns/1ps
+`celldefine
+module tuf_nor3_1 (Y, A, B, C);
+  output Y;
+  input A;
+  input B;
+  input C;
+  nor (Y, A, B, C);
+  specify
+    (A => Y) = (0.3462, 0.1710);
+    (B => Y) = (0.3651, 0.1864);
+    (C => Y) = (0.3721, 0.1950);
+  endspecify
+endmodule
+`endcelldefine
+
+`timescale 1ns/1ps
+`celldefine
+module tuf_a21oi_1 (Y, A1, A2, B1);
+  output Y;
+  input A1;
+  input A2;
+  input B1;
+  assign Y = ~((A1&A2)|B1);
+  specify
+    (A1 => Y) = (0.2665, 0.1762);
+    (A2 => Y) = (0.2912, 0.1667);
+    (B1 => Y) = (0.2128, 0.1664);
+  endspecify
+endmodule
+`endcelldefine
+
+`timescale 1ns/1ps
+`celldefine
+module tuf_o21ai_1 (Y, A1, A2, B1);
+  output Y;
+  input A1;
+  input A2;
+  input B1;
+  assign Y = ~((A1|A2)&B1);
+  specify
+    (A1 => Y) = (0.2941, 0.1684);
+    (A2 => Y) = (0.2989, 0.1542);
+    (B1 => Y) = (0.1905, 0.1552);
+  endspecify
+endmodule
+`endcelldefine
+
+`timescale 1ns/1ps
+`celldefine
 module tuf_tiehi (HI);
   output HI;
   assign HI = 1'b1;

@@ -37,6 +37,14 @@ Input capacitance (mean of rise and fall at the middle of the table), delay and 
 | tuf_nand2_1 | 12.10 | slow | A 6.47, B 6.26 | A: 255 / 219; B: 275 / 216 | A: 245 / 211; B: 271 / 210 | 61.3 |
 | tuf_nor2_1 | 12.10 | typ | A 6.05, B 5.76 | A: 256 / 166; B: 250 / 180 | A: 264 / 143; B: 265 / 158 | 0.889 |
 | tuf_nor2_1 | 12.10 | slow | A 5.80, B 5.52 | A: 367 / 223; B: 371 / 241 | A: 415 / 192; B: 415 / 215 | 86.2 |
+| tuf_nand3_1 | 16.93 | typ | A 6.80, B 6.56, C 6.57 | A: 196 / 194; B: 210 / 194; C: 222 / 189 | A: 169 / 203; B: 186 / 203; C: 203 / 200 | 0.653 |
+| tuf_nand3_1 | 16.93 | slow | A 6.52, B 6.27, C 6.27 | A: 266 / 287; B: 287 / 298; C: 305 / 301 | A: 256 / 313; B: 282 / 314; C: 307 / 313 | 47.8 |
+| tuf_nor3_1 | 16.93 | typ | A 6.01, B 5.88, C 5.94 | A: 346 / 171; B: 365 / 186; C: 372 / 195 | A: 411 / 146; B: 412 / 161; C: 412 / 176 | 0.834 |
+| tuf_nor3_1 | 16.93 | slow | A 5.76, B 5.64, C 5.69 | A: 514 / 230; B: 557 / 252; C: 574 / 263 | A: 654 / 199; B: 654 / 221; C: 654 / 244 | 95.8 |
+| tuf_a21oi_1 | 16.93 | typ | A1 7.03, A2 6.89, B1 6.09 | A1: 267 / 176; A2: 291 / 167; B1: 213 / 166 | A1: 268 / 166; A2: 298 / 163; B1: 204 / 144 | 1.01 |
+| tuf_a21oi_1 | 16.93 | slow | A1 6.73, A2 6.58, B1 5.85 | A1: 398 / 252; A2: 435 / 249; B1: 296 / 222 | A1: 422 / 241; A2: 466 / 241; B1: 313 / 195 | 91.7 |
+| tuf_o21ai_1 | 16.93 | typ | A1 6.89, A2 7.07, B1 6.84 | A1: 294 / 168; A2: 299 / 154; B1: 191 / 155 | A1: 308 / 159; A2: 307 / 144; B1: 164 / 150 | 1.12 |
+| tuf_o21ai_1 | 16.93 | slow | A1 6.59, A2 6.76, B1 6.55 | A1: 439 / 251; A2: 434 / 231; B1: 256 / 219 | A1: 482 / 235; A2: 482 / 210; B1: 247 / 213 | 91 |
 | tuf_tiehi | 7.26 | typ |  |  |  | 3.29e-05 |
 | tuf_tiehi | 7.26 | slow |  |  |  | -9.76e-07 |
 | tuf_tielo | 7.26 | typ |  |  |  | 3.29e-05 |
@@ -90,6 +98,38 @@ Static power drawn from VDD and the inputs (pW), DC operating point with each in
 | tuf_nor2_1 | !A&B | 0.4614 | 140 |
 | tuf_nor2_1 | A&!B | 1.415 | 103.1 |
 | tuf_nor2_1 | A&B | 1.106 | 60.9 |
+| tuf_nand3_1 | !A&!B&!C | 0.051 | 4.9 |
+| tuf_nand3_1 | !A&!B&C | 0.08241 | 8.127 |
+| tuf_nand3_1 | !A&B&!C | 0.08271 | 8.183 |
+| tuf_nand3_1 | !A&B&C | 0.465 | 30.41 |
+| tuf_nand3_1 | A&!B&!C | 0.08527 | 7.931 |
+| tuf_nand3_1 | A&!B&C | 0.3523 | 24.86 |
+| tuf_nand3_1 | A&B&!C | 0.3539 | 24.82 |
+| tuf_nand3_1 | A&B&C | 3.752 | 273 |
+| tuf_nor3_1 | !A&!B&!C | 0.8663 | 60.95 |
+| tuf_nor3_1 | !A&!B&C | 0.4586 | 184.4 |
+| tuf_nor3_1 | !A&B&!C | 0.4613 | 140 |
+| tuf_nor3_1 | !A&B&C | 0.2179 | 104.4 |
+| tuf_nor3_1 | A&!B&!C | 1.415 | 103.1 |
+| tuf_nor3_1 | A&!B&C | 1.106 | 61.79 |
+| tuf_nor3_1 | A&B&!C | 1.106 | 60.89 |
+| tuf_nor3_1 | A&B&C | 1.039 | 50.99 |
+| tuf_a21oi_1 | !A1&!A2&!B1 | 0.3645 | 28.27 |
+| tuf_a21oi_1 | !A1&!A2&B1 | 1.415 | 103.1 |
+| tuf_a21oi_1 | !A1&A2&!B1 | 0.7471 | 50.55 |
+| tuf_a21oi_1 | !A1&A2&B1 | 1.415 | 103.1 |
+| tuf_a21oi_1 | A1&!A2&!B1 | 0.6345 | 45 |
+| tuf_a21oi_1 | A1&!A2&B1 | 1.415 | 103.1 |
+| tuf_a21oi_1 | A1&A2&!B1 | 0.9078 | 227.2 |
+| tuf_a21oi_1 | A1&A2&B1 | 1.188 | 73.23 |
+| tuf_o21ai_1 | !A1&!A2&!B1 | 0.1342 | 12.76 |
+| tuf_o21ai_1 | !A1&!A2&B1 | 0.6856 | 48.95 |
+| tuf_o21ai_1 | !A1&A2&!B1 | 0.465 | 30.41 |
+| tuf_o21ai_1 | !A1&A2&B1 | 2.665 | 193.3 |
+| tuf_o21ai_1 | A1&!A2&!B1 | 0.465 | 30.41 |
+| tuf_o21ai_1 | A1&!A2&B1 | 1.711 | 230.2 |
+| tuf_o21ai_1 | A1&A2&!B1 | 0.4651 | 30.41 |
+| tuf_o21ai_1 | A1&A2&B1 | 2.356 | 151.1 |
 | tuf_tiehi | - | 3.292e-05 | -9.758e-07 |
 | tuf_tielo | - | 3.292e-05 | 2.439e-05 |
 | tuf_decap_4 | - | -1.646e-05 | -3.936e-05 |
@@ -144,6 +184,10 @@ Extracted netlist in ngspice (one process per cell and corner) against the cell'
 | tuf_buf_4 | 0 1 0 | 0 1 0 = Verilog | 0 1 0 = Verilog |
 | tuf_nand2_1 | 00 01 10 11 10 01 00 | 1 1 1 0 1 1 1 = Verilog | 1 1 1 0 1 1 1 = Verilog |
 | tuf_nor2_1 | 00 01 10 11 10 01 00 | 1 0 0 0 0 0 1 = Verilog | 1 0 0 0 0 0 1 = Verilog |
+| tuf_nand3_1 | 000 001 010 011 100 101 110 111 110 101 100 011 010 001 000 | 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 = Verilog | 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 = Verilog |
+| tuf_nor3_1 | 000 001 010 011 100 101 110 111 110 101 100 011 010 001 000 | 1 0 0 0 0 0 0 0 0 0 0 0 0 0 1 = Verilog | 1 0 0 0 0 0 0 0 0 0 0 0 0 0 1 = Verilog |
+| tuf_a21oi_1 | 000 001 010 011 100 101 110 111 110 101 100 011 010 001 000 | 1 0 1 0 1 0 0 0 0 0 1 0 1 0 1 = Verilog | 1 0 1 0 1 0 0 0 0 0 1 0 1 0 1 = Verilog |
+| tuf_o21ai_1 | 000 001 010 011 100 101 110 111 110 101 100 011 010 001 000 | 1 1 1 0 1 0 1 0 1 0 1 0 1 1 1 = Verilog | 1 1 1 0 1 0 1 0 1 0 1 0 1 1 1 = Verilog |
 | tuf_c3_1 (A/B/C, tufrad/latchsim.py) | 000 100 110 111 011 001 000 010 011 111 101 100 000 | 0 0 0 1 1 1 0 0 0 1 1 1 0 = Verilog = Liberty | 0 0 0 1 1 1 0 0 0 1 1 1 0 = Verilog = Liberty |
 | tuf_dlhr_1 (D/GATE, tufrad/latchsim.py) | 01 11 10 00 10 00 01 00 10 00 10 11 | 0 1 1 1 1 1 0 0 0 0 0 1 = Verilog = Liberty | 0 1 1 1 1 1 0 0 0 0 0 1 = Verilog = Liberty |
 | tuf_dfhr_1 (D/CLK, tufrad/latchsim.py) | 00 01 11 10 00 10 11 01 00 10 00 01 11 | - 0 0 0 0 0 1 1 1 1 1 0 0 = Verilog = Liberty | - 0 0 0 0 0 1 1 1 1 1 0 0 = Verilog = Liberty |
@@ -169,12 +213,12 @@ Latch `tuf_dlhr_1`, flip-flop `tuf_dfhr_1`, C-element `tuf_c3_1` on their extrac
 
 | cell | corner | setup D rise / fall ps | hold D rise / fall ps | min pulse width ps | clock pin cap fF | run time s |
 |---|---|---|---|---|---|---|
-| tuf_c3_1 | typ | | | | | 120 |
-| tuf_c3_1 | slow | | | | | 122 |
-| tuf_dlhr_1 | typ | 229 / 195 | 105 / 252 | high 333 | 35.40 | 622 |
-| tuf_dlhr_1 | slow | 246 / 242 | 143 / 297 | high 447 | 34.77 | 535 |
-| tuf_dfhr_1 | typ | 232 / 213 | 275 / 80 | high 1159, low 270 | 55.73 | 1310 |
-| tuf_dfhr_1 | slow | 316 / 324 | 346 / 105 | high 1750, low 344 | 54.13 | 1308 |
+| tuf_c3_1 | typ | | | | | 74 |
+| tuf_c3_1 | slow | | | | | 80 |
+| tuf_dlhr_1 | typ | 229 / 195 | 105 / 252 | high 333 | 35.40 | 498 |
+| tuf_dlhr_1 | slow | 246 / 242 | 143 / 297 | high 447 | 34.77 | 368 |
+| tuf_dfhr_1 | typ | 232 / 213 | 275 / 80 | high 1159, low 270 | 55.73 | 1008 |
+| tuf_dfhr_1 | slow | 316 / 324 | 346 / 105 | high 1750, low 344 | 54.13 | 1009 |
 
 ## Tie, decap, antenna, tap and fill cells
 
@@ -286,4 +330,4 @@ The kit's schematics (`libs.ref/sg13g2_stdcell/cdl`, thin-oxide `sg13_lv_*`, no 
 
 ## Time
 
-Extraction and characterization of 21 cells at 2 corners plus 3 kit cells: 1310 s on 8 jobs (a resumed run: 44 finished tasks kept from the run before, `--resume`); with the Liberty, Verilog, function, OpenSTA and Yosys checks: 1311 s. Per storage cell and corner (its own decks side by side, sharing the machine with the other tasks): the run time column of the storage-cell table.
+Extraction and characterization of 25 cells at 2 corners plus 3 kit cells: 1009 s on 8 jobs; with the Liberty, Verilog, function, OpenSTA and Yosys checks: 1011 s. Per storage cell and corner (its own decks side by side, sharing the machine with the other tasks): the run time column of the storage-cell table.

@@ -13,6 +13,10 @@ One page per cell of `cells/library.toml`, generated from the committed CDL, LEF
 | [tuf_buf_4](tuf_buf_4.md) | `logic` | `CORE` | 11 | 26.61 | X = `A` | yes |
 | [tuf_nand2_1](tuf_nand2_1.md) | `logic` | `CORE` | 5 | 12.10 | Y = `!(A&B)` | yes |
 | [tuf_nor2_1](tuf_nor2_1.md) | `logic` | `CORE` | 5 | 12.10 | Y = `!(A\|B)` | yes |
+| [tuf_nand3_1](tuf_nand3_1.md) | `logic` | `CORE` | 7 | 16.93 | Y = `!(A&B&C)` | yes |
+| [tuf_nor3_1](tuf_nor3_1.md) | `logic` | `CORE` | 7 | 16.93 | Y = `!(A\|B\|C)` | yes |
+| [tuf_a21oi_1](tuf_a21oi_1.md) | `logic` | `CORE` | 7 | 16.93 | Y = `!((A1&A2)\|B1)` | yes |
+| [tuf_o21ai_1](tuf_o21ai_1.md) | `logic` | `CORE` | 7 | 16.93 | Y = `!((A1\|A2)&B1)` | yes |
 | [tuf_tiehi](tuf_tiehi.md) | `logic` | `CORE TIEHIGH` | 3 | 7.26 | HI = `1` | yes |
 | [tuf_tielo](tuf_tielo.md) | `logic` | `CORE TIELOW` | 3 | 7.26 | LO = `0` | yes |
 | [tuf_decap_4](tuf_decap_4.md) | `logic` | `CORE SPACER` | 5 | 12.10 |  | yes |
