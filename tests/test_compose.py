@@ -97,3 +97,26 @@ def test_lvs_catches_a_cut_join_between_the_parts(built_lib, cell):
     g = damage.cut_upper_join(out / "gds" / f"{cell}.gds", cell, out / "damage" / f"{cell}_cut.gds")
     r = _lvs(out, g, f"{cell}_cut", cell)
     assert not r.match, r
+
+
+@pytest.mark.parametrize("cell, a, b", [(LATCH, "N3", "Q"), (FF, "N3", "M"), (FF, "N6", "Q")])
+def test_checker_and_own_deck_catch_separate_drains_moved_closer(built_lib, tmp_path, cell, a, b):
+    """The real hardened cell passes the independent spacing checker (tufrad/verify.py) and
+    the own deck's SENS.a between taps; a copy made from it with the drains of one
+    *.SEPARATE pair moved closer than the rule fails both, on that pair alone."""
+    from tufrad import verify
+    from tufrad.template import load
+    out, _ = built_lib
+    gds, cdl = out / "gds" / f"{cell}.gds", CELLS / f"{cell}.cdl"
+    pairs = parse(cdl).separate
+    rule = load().sens_space
+    assert verify.check(gds, cdl) == []
+    row = arrays.lvs_wrap(cell, gds, out / "gds" / "tuf_tap.gds", tmp_path / "good.row.gds")
+    assert sum(checks.run_own_deck(row, tmp_path / "own", pairs).values()) == 0
+    bad = damage.move_drains_closer(gds, cell, a, b, rule, tmp_path / f"{cell}.gds")
+    assert verify.check(bad, cdl) == [f"{cell}: drains of {a} and {b} are "
+                                      f"{verify.drain_spacings(bad, cell, [(a, b)])[(a, b)] / 1000:.3f} um apart "
+                                      f"< {rule / 1000} um"]
+    row = arrays.lvs_wrap(cell, bad, out / "gds" / "tuf_tap.gds", tmp_path / "bad.row.gds")
+    hit = checks.run_own_deck(row, tmp_path / "own", pairs)
+    assert set(hit) == {f"SENS.a {a}:{b}"} and hit[f"SENS.a {a}:{b}"] > 0, dict(hit)

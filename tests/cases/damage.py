@@ -139,3 +139,50 @@ def cut_upper_join(gds: Path, cell: str, out: Path) -> Path:
     shapes.erase(max(shapes.each(), key=lambda s: s.box.width()))
     ly.write(str(out))
     return out
+
+
+def move_drains_closer(gds: Path, cell: str, a: str, b: str, space_nm: int, out: Path) -> Path:
+    """A copy of a real (flat) cell in which the drains of nodes a and b end closer than
+    space_nm: every device shape, TufradSens label and short Metal1 box of a's row beyond a
+    cut line halfway between the two nodes' nearest labels moves toward the other node,
+    further each try until the independent checker measures less than space_nm."""
+    from tufrad.verify import drain_spacings
+    d0 = drain_spacings(gds, cell, [(a, b)])[(a, b)]
+    src = _load(gds)
+    labels = [t for t in src.cell(cell).shapes(src.layer(*TUFRAD_SENS)).each() if t.is_text()]
+    xa = [t.text_pos.x for t in labels if t.text_string == a]
+    xb = [t.text_pos.x for t in labels if t.text_string == b]
+    if not xa or not xb:
+        raise ValueError(f"{gds}: no TufradSens label of {a} or {b} in {cell}")
+    # b right of a: move what lies right of the cut to the left (and the mirror case)
+    sign = 1 if min(xb) > max(xa) else -1
+    cut = (max(xa) + min(xb)) // 2 if sign > 0 else (min(xa) + max(xb)) // 2
+    # only a's row of a multi-row cell (rows are one template height each, from y = 0)
+    h = src.cell(cell).bbox_per_layer(src.layer(189, 4)).height() // max(1, round(
+        src.cell(cell).bbox_per_layer(src.layer(189, 4)).height() / 5040))
+    rows = {t.text_pos.y // h for t in labels if t.text_string == a}
+    y0, y1 = min(rows) * h, (max(rows) + 1) * h
+    inrow = lambda bx: bx.bottom >= y0 and bx.top <= y1
+    beyond = ((lambda bx: bx.left > cut and inrow(bx)) if sign > 0 else
+              (lambda bx: bx.right < cut and inrow(bx)))
+    dx = (d0 - space_nm + 480) // 10 * 10
+    for _ in range(8):
+        ly = _load(gds)
+        c = ly.cell(cell)
+        t = db.Trans(-sign * dx, 0)
+        for name in ("Activ", "GatPoly", "Cont"):
+            for s in list(c.shapes(_li(ly, name)).each()):
+                if beyond(s.bbox()):
+                    s.transform(t)
+        for s in list(c.shapes(ly.layer(*TUFRAD_SENS)).each()):
+            if beyond(s.bbox()):
+                s.transform(t)
+        for s in list(c.shapes(_li(ly, "Metal1")).each()):
+            if beyond(s.bbox()) and s.bbox().height() < 4000:
+                s.transform(t)
+        ly.write(str(out))
+        d = drain_spacings(out, cell, [(a, b)])[(a, b)]
+        if d is not None and d < space_nm:
+            return out
+        dx += 480
+    raise ValueError(f"{gds}: could not move the drains of {a} and {b} closer than {space_nm} nm")

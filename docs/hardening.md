@@ -17,6 +17,14 @@ a kit layer) on each drain of the node, and passes the pairs to the deck. The te
 says which diffusion belongs to which node; the distance is measured between the
 diffusion shapes themselves, so moving a drain moves the measurement.
 
+**Shown to catch a real fault.** `tests/test_compose.py` makes, at run time from each built
+hardened cell, a copy in which the devices on one side of a `*.SEPARATE` pair are moved
+toward the other node until the drains are closer than 2.0 um (`tests/cases/damage.py
+move_drains_closer`: <N3, Q> of the latch, <N3, M> and <N6, Q> of the flip-flop, 6.16 um
+apart as built, 1.36 um in the copy). The independent checker (`tufrad/verify.py`, which
+extracts connectivity from the GDS itself) and SENS.a of this deck pass the real cell and
+both flag the copy, on that pair alone.
+
 **Why 2.0 um.** A particle track in bulk CMOS deposits charge that diffuses and is
 collected by every reverse-biased junction nearby; in 130 nm bulk processes this charge
 sharing between neighbouring devices is well documented (e.g. Amusan et al., "Charge
