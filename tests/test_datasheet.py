@@ -86,7 +86,7 @@ def test_tiny_and_negative_leakage_not_printed_as_numbers():
 
 def test_sensitive_pair_spacing_measured(build_dir, tmp_path):
     """A cell with a *.SEPARATE pair (the placer's test case) gets its measured drain
-    spacing, the required one, the 'not yet measured' critical-charge line, and - not being in
+    spacing, the required one, the critical-charge section saying it was not swept, and - not being in
     the LEF or the Liberty - the lines saying what is missing."""
     out = tmp_path / "gds"
     from tufrad import draw
@@ -100,7 +100,7 @@ def test_sensitive_pair_spacing_measured(build_dir, tmp_path):
     page = datasheet.render("tuf_sens_pair", v, out, pending={})
     m = re.search(r"^\| Y1:Y2 \| SEPARATE \| ([\d.]+) \| ([\d.]+) \| kept \|$", page, re.M)
     assert m and float(m.group(1)) >= float(m.group(2)) == v.sens_space / 1000, page
-    assert "Critical charge per node: **not yet measured**" in page
+    assert "## Critical charge\n\nNot swept: `make seu` sweeps the storage cells only" in page
     assert "**Not characterized yet:**" in page and "no MACRO tuf_sens_pair" in page
     # without its GDS the page cannot be written: an error naming the file
     with pytest.raises(datasheet.DatasheetError, match=re.escape(str(tmp_path / "none" / "tuf_sens_pair.gds"))):
