@@ -2,10 +2,10 @@
 the committed views, bit for bit; a damaged view makes the regenerated page differ and the
 comparison catch it; bad input gives a one-line error, a non-zero exit and no page.
 
-Fast: no simulation, no sign-off.  Only cells with *.SENSITIVE/*.SEPARATE pairs need a GDS
-(their drain spacings); those few are generated here (tufrad.generate, well under a second
-per cell)."""
-import os
+No simulation.  Only cells with *.SENSITIVE/*.SEPARATE pairs need a GDS (their drain
+spacings): they come from the run's one library build (the `built_lib` fixture that
+test_cells.py signs off), not generated again here (the composed latch and flip-flop take
+over a minute each, once per xdist worker)."""
 import re
 import shutil
 import subprocess
@@ -15,7 +15,6 @@ from pathlib import Path
 import pytest
 
 from tufrad import datasheet
-from tufrad.generate import write_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "docs" / "datasheets"
@@ -37,15 +36,9 @@ def differences(pages: dict[str, str], folder: Path) -> list[str]:
 
 
 @pytest.fixture(scope="module")
-def gds(build_dir):
-    """GDS of the library cells whose CDL has sensitive pairs (none needs more)."""
-    v = datasheet.load_views()
-    out = build_dir / "datasheet" / f"gds-{os.getpid()}"
-    for n, c in v.cdl.items():
-        if c.sensitive:
-            write_cell(n, out)
-    out.mkdir(parents=True, exist_ok=True)
-    return out
+def gds(built_lib):
+    """GDS of the library's cells, from the run's one build."""
+    return built_lib[0] / "gds"
 
 
 def test_committed_datasheets_equal_generator(gds):
@@ -159,12 +152,9 @@ def test_truncated_liberty_leaves_existing_pages_untouched(tmp_path):
     assert {p.name: p.read_bytes() for p in out.iterdir()} == before
 
 
-def test_generator_writes_committed_pages(tmp_path):
+def test_generator_writes_committed_pages(tmp_path, gds):
     """The command line writes the same bytes as the committed pages (and nothing else)."""
-    (tmp_path / "gds").mkdir()
-    for n, c in datasheet.load_views().cdl.items():
-        if c.sensitive:
-            write_cell(n, tmp_path / "gds")
+    (tmp_path / "gds").symlink_to(gds)
     r, out = _run(tmp_path)
     assert r.returncode == 0, r.stderr
     assert {p.name: p.read_bytes() for p in out.iterdir()} == {p.name: p.read_bytes() for p in COMMITTED.iterdir()}
