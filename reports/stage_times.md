@@ -4,6 +4,40 @@ Wall-clock span of each test module (stage) in one `make test` run with `-n 8` o
 
 | landing | stage | starts s | lasts s |
 |---|---|---|---|
+| 2026-12-16 (7a5ce37, four new gates; 8 workers) | test_cells | 0.0 | 202.3 |
+| 2026-12-16 (7a5ce37, four new gates; 8 workers) | test_block | 0.0 | 378.3 |
+| 2026-12-16 (7a5ce37, four new gates; 8 workers) | test_char | 0.0 | 1296.9 |
+| 2026-12-16 (7a5ce37, four new gates; 8 workers) | test_cdl | 0.0 | 0.6 |
+| 2026-12-16 (7a5ce37, four new gates; 8 workers) | test_char_seq | 507.9 | 964.8 |
+| 2026-12-16 (7a5ce37, four new gates; 8 workers) | test_ci | 1226.2 | 55.7 |
+| 2026-12-16 (7a5ce37, four new gates; 8 workers) | test_compose | 1227.3 | 25.4 |
+| 2026-12-16 (7a5ce37, four new gates; 8 workers) | test_datasheet | 1252.8 | 321.4 |
+| 2026-12-16 (7a5ce37, four new gates; 8 workers) | test_checks | 1281.9 | 0.0 |
+| 2026-12-16 (7a5ce37, four new gates; 8 workers) | test_hardening_deck | 1282.8 | 293.6 |
+| 2026-12-16 (7a5ce37, four new gates; 8 workers) | test_latch_function | 1294.3 | 147.1 |
+| 2026-12-16 (7a5ce37, four new gates; 8 workers) | test_place | 1370.0 | 7.3 |
+| 2026-12-16 (7a5ce37, four new gates; 8 workers) | test_route_metal3 | 1377.4 | 96.1 |
+| 2026-12-16 (7a5ce37, four new gates; 8 workers) | test_rules | 1396.6 | 76.8 |
+| 2026-12-16 (7a5ce37, four new gates; 8 workers) | test_seu | 1396.7 | 192.6 |
+| 2026-12-16 (7a5ce37, four new gates; 8 workers) | test_template | 1520.7 | 1.5 |
+| 2026-12-16 (7a5ce37, four new gates; 8 workers) | all (pytest, 8 workers; 185.4 CPU-min; 1 failure: test_datasheet still expected 'not yet measured', fixed in 074d51f) | 0 | 1589.4 |
+| 2026-12-16 (e99e2e9, four new gates, datasheet test on the shared build; `taskset -c 2-7 make test`, 6 workers, beside the 2-core run) | test_block | 0.0 | 332.9 |
+| 2026-12-16 (e99e2e9, four new gates, datasheet test on the shared build; `taskset -c 2-7 make test`, 6 workers, beside the 2-core run) | test_cdl | 0.0 | 333.1 |
+| 2026-12-16 (e99e2e9, four new gates, datasheet test on the shared build; `taskset -c 2-7 make test`, 6 workers, beside the 2-core run) | test_cells | 0.0 | 230.8 |
+| 2026-12-16 (e99e2e9, four new gates, datasheet test on the shared build; `taskset -c 2-7 make test`, 6 workers, beside the 2-core run) | test_char | 0.0 | 1475.8 |
+| 2026-12-16 (e99e2e9, four new gates, datasheet test on the shared build; `taskset -c 2-7 make test`, 6 workers, beside the 2-core run) | test_char_seq | 1241.0 | 325.6 |
+| 2026-12-16 (e99e2e9, four new gates, datasheet test on the shared build; `taskset -c 2-7 make test`, 6 workers, beside the 2-core run) | test_checks | 1316.5 | 0.0 |
+| 2026-12-16 (e99e2e9, four new gates, datasheet test on the shared build; `taskset -c 2-7 make test`, 6 workers, beside the 2-core run) | test_ci | 1316.5 | 0.8 |
+| 2026-12-16 (e99e2e9, four new gates, datasheet test on the shared build; `taskset -c 2-7 make test`, 6 workers, beside the 2-core run) | test_compose | 1317.3 | 35.8 |
+| 2026-12-16 (e99e2e9, four new gates, datasheet test on the shared build; `taskset -c 2-7 make test`, 6 workers, beside the 2-core run) | test_datasheet | 1353.1 | 5.3 |
+| 2026-12-16 (e99e2e9, four new gates, datasheet test on the shared build; `taskset -c 2-7 make test`, 6 workers, beside the 2-core run) | test_hardening_deck | 1358.5 | 16.0 |
+| 2026-12-16 (e99e2e9, four new gates, datasheet test on the shared build; `taskset -c 2-7 make test`, 6 workers, beside the 2-core run) | test_latch_function | 1374.5 | 93.7 |
+| 2026-12-16 (e99e2e9, four new gates, datasheet test on the shared build; `taskset -c 2-7 make test`, 6 workers, beside the 2-core run) | test_place | 1457.3 | 11.0 |
+| 2026-12-16 (e99e2e9, four new gates, datasheet test on the shared build; `taskset -c 2-7 make test`, 6 workers, beside the 2-core run) | test_route_metal3 | 1462.7 | 82.5 |
+| 2026-12-16 (e99e2e9, four new gates, datasheet test on the shared build; `taskset -c 2-7 make test`, 6 workers, beside the 2-core run) | test_rules | 1468.3 | 0.1 |
+| 2026-12-16 (e99e2e9, four new gates, datasheet test on the shared build; `taskset -c 2-7 make test`, 6 workers, beside the 2-core run) | test_seu | 1468.4 | 171.0 |
+| 2026-12-16 (e99e2e9, four new gates, datasheet test on the shared build; `taskset -c 2-7 make test`, 6 workers, beside the 2-core run) | test_template | 1566.3 | 8.3 |
+| 2026-12-16 (e99e2e9, four new gates, datasheet test on the shared build; `taskset -c 2-7 make test`, 6 workers, beside the 2-core run) | all (pytest, 6 workers; 145.6 CPU-min; 367 passed, 2 xfailed) | 0 | 1639.4 |
 | 2026-12-16 (90863ba, the landing: max_capacitance from the tables) | test_cdl | 0.0 | 0.9 |
 | 2026-12-16 (90863ba, the landing: max_capacitance from the tables) | test_block | 0.0 | 476.8 |
 | 2026-12-16 (90863ba, the landing: max_capacitance from the tables) | test_char | 0.0 | 1474.6 |
