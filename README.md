@@ -58,12 +58,13 @@ the layout pictures),
 `reports/block.md`), `make seu` (upset sweeps, `reports/upset.md`), `make test`, `make drc`, `make lvs` (those gates alone), `make rules` (regenerate the
 rule dump), `make template` (validate the template), `make clean`.
 
-Time on this 8-core machine (2026-12-16): `make test` 27.5 min wall clock, 175 CPU-minutes;
-`.ci/run` on a fresh clone held to 2 cores (`taskset -c 0,1`): 73.7 min with the venv
-(`reports/stage_times.md` keeps each landing's stage times); `make lib` about 3 min, `make char`
-about 24 min (its rebuild inside `make test`; the storage cells' setup/hold searches are
-three quarters of it), `make block`
-2.5-4 min, `make seu` about 17 min, plus about a minute for the venv on a fresh machine.
+Time on this 8-core machine (2026-12-16, 25 cells): `make test` 26.5 min wall clock on 8 workers
+(185 CPU-minutes under a load of 20-80), 27.4 min on 6 workers beside another run (146
+CPU-minutes). `.ci/run` on a fresh clone held to 2 cores (`taskset -c 0,1`): 73.7 min with 21
+cells; with 25 cells not measured cleanly yet (see `reports/stage_times.md`, which keeps each
+landing's stage times). `make lib` about 2 min, `make char` about 17 min (its rebuild inside
+`make test`; the storage cells' setup/hold searches are most of it), `make block` about 2 min,
+`make seu` about 17 min, plus about a minute for the venv on a fresh machine.
 
 Extraction uses Magic (on PATH, with the kit's magicrc) rather than klayout-pex: see
 docs/characterization.md.
