@@ -60,9 +60,9 @@ rule dump), `make template` (validate the template), `make clean`.
 
 Time on this 8-core machine (2026-12-16, 25 cells): `make test` 26.5 min wall clock on 8 workers
 (185 CPU-minutes under a load of 20-80), 27.4 min on 6 workers beside another run (146
-CPU-minutes). `.ci/run` on a fresh clone held to 2 cores (`taskset -c 0,1`): 73.7 min with 21
-cells; with 25 cells not measured cleanly yet (see `reports/stage_times.md`, which keeps each
-landing's stage times). `make lib` about 2 min, `make char` about 17 min (its rebuild inside
+CPU-minutes). `.ci/run` on a fresh clone held to 2 cores (`taskset -c 0,1`): 81.7 min with 25 cells
+(another run shared the machine for its first 28 min; 73.7 min with 21 cells), under CI's
+90-minute limit (`reports/stage_times.md` keeps each landing's stage times). `make lib` about 2 min, `make char` about 17 min (its rebuild inside
 `make test`; the storage cells' setup/hold searches are most of it), `make block` about 2 min,
 `make seu` about 17 min, plus about a minute for the venv on a fresh machine.
 

@@ -4,6 +4,23 @@ Wall-clock span of each test module (stage) in one `make test` run with `-n 8` o
 
 | landing | stage | starts s | lasts s |
 |---|---|---|---|
+| 2026-12-16 (e99e2e9, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone; a 6-worker run beside it for its first 28 min) | test_char | 0.0 | 4418.8 |
+| 2026-12-16 (e99e2e9, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone; a 6-worker run beside it for its first 28 min) | test_block | 0.0 | 552.6 |
+| 2026-12-16 (e99e2e9, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone; a 6-worker run beside it for its first 28 min) | test_cdl | 552.6 | 0.6 |
+| 2026-12-16 (e99e2e9, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone; a 6-worker run beside it for its first 28 min) | test_cells | 553.2 | 25.5 |
+| 2026-12-16 (e99e2e9, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone; a 6-worker run beside it for its first 28 min) | test_char_seq | 4378.1 | 294.0 |
+| 2026-12-16 (e99e2e9, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone; a 6-worker run beside it for its first 28 min) | test_compose | 4418.8 | 34.9 |
+| 2026-12-16 (e99e2e9, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone; a 6-worker run beside it for its first 28 min) | test_datasheet | 4453.8 | 5.5 |
+| 2026-12-16 (e99e2e9, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone; a 6-worker run beside it for its first 28 min) | test_hardening_deck | 4459.3 | 15.4 |
+| 2026-12-16 (e99e2e9, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone; a 6-worker run beside it for its first 28 min) | test_latch_function | 4474.7 | 90.2 |
+| 2026-12-16 (e99e2e9, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone; a 6-worker run beside it for its first 28 min) | test_place | 4564.9 | 4.8 |
+| 2026-12-16 (e99e2e9, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone; a 6-worker run beside it for its first 28 min) | test_route_metal3 | 4569.7 | 60.2 |
+| 2026-12-16 (e99e2e9, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone; a 6-worker run beside it for its first 28 min) | test_rules | 4629.9 | 0.1 |
+| 2026-12-16 (e99e2e9, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone; a 6-worker run beside it for its first 28 min) | test_seu | 4630.0 | 238.9 |
+| 2026-12-16 (e99e2e9, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone; a 6-worker run beside it for its first 28 min) | test_checks | 4672.1 | 0.0 |
+| 2026-12-16 (e99e2e9, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone; a 6-worker run beside it for its first 28 min) | test_ci | 4672.1 | 0.6 |
+| 2026-12-16 (e99e2e9, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone; a 6-worker run beside it for its first 28 min) | test_template | 4864.0 | 1.4 |
+| 2026-12-16 (e99e2e9, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone; a 6-worker run beside it for its first 28 min) | all (pytest, 2 workers; 160.8 CPU-min; .ci/run with the venv 81.7 min; 367 passed, 2 xfailed) | 0 | 4868.9 |
 | 2026-12-16 (7a5ce37, four new gates; 8 workers) | test_cells | 0.0 | 202.3 |
 | 2026-12-16 (7a5ce37, four new gates; 8 workers) | test_block | 0.0 | 378.3 |
 | 2026-12-16 (7a5ce37, four new gates; 8 workers) | test_char | 0.0 | 1296.9 |
