@@ -445,8 +445,7 @@ def _critical(name: str, rows: list[dict]) -> list[str]:
           "pair struck together with that charge on each node). \"> 200\": not upset by the largest "
           "charge tried. Exposed: wired to the output in that phase, so a strike there shows on it.", ""]
     cols = [(c, v) for c in CORNERS for v in ("0", "1")]
-    head = lambda first: [first, "phase", "exposed"] + [f"{c}, stored {v}" for c, v in cols]
-    for kind, title in (("node", "node"), ("pair", "pair")):
+    for kind in ("node", "pair"):
         keys = list(dict.fromkeys((r["phase"], r["target"]) for r in rows if r["kind"] == kind))
         if not keys:
             continue
@@ -456,7 +455,7 @@ def _critical(name: str, rows: list[dict]) -> list[str]:
             got = [val.get((ph, tgt, c, v)) for c, v in cols]
             exposed = "yes" if any(g and g["exposed"] == "1" for g in got) else ""
             table.append([tgt, ph, exposed] + [(g["critical_fC"].replace(">", "> ") if g else "-") for g in got])
-        L += _table(head(title), table) + [""]
+        L += _table([kind, "phase", "exposed"] + [f"{c}, stored {v}" for c, v in cols], table) + [""]
     return L[:-1]
 
 

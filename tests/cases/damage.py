@@ -146,6 +146,7 @@ def move_drains_closer(gds: Path, cell: str, a: str, b: str, space_nm: int, out:
     space_nm: every device shape, TufradSens label and short Metal1 box of a's row beyond a
     cut line halfway between the two nodes' nearest labels moves toward the other node,
     further each try until the independent checker measures less than space_nm."""
+    from tufrad.template import load
     from tufrad.verify import drain_spacings
     d0 = drain_spacings(gds, cell, [(a, b)])[(a, b)]
     src = _load(gds)
@@ -158,8 +159,7 @@ def move_drains_closer(gds: Path, cell: str, a: str, b: str, space_nm: int, out:
     sign = 1 if min(xb) > max(xa) else -1
     cut = (max(xa) + min(xb)) // 2 if sign > 0 else (min(xa) + max(xb)) // 2
     # only a's row of a multi-row cell (rows are one template height each, from y = 0)
-    h = src.cell(cell).bbox_per_layer(src.layer(189, 4)).height() // max(1, round(
-        src.cell(cell).bbox_per_layer(src.layer(189, 4)).height() / 5040))
+    h = load().height
     rows = {t.text_pos.y // h for t in labels if t.text_string == a}
     y0, y1 = min(rows) * h, (max(rows) + 1) * h
     inrow = lambda bx: bx.bottom >= y0 and bx.top <= y1
@@ -170,16 +170,12 @@ def move_drains_closer(gds: Path, cell: str, a: str, b: str, space_nm: int, out:
         ly = _load(gds)
         c = ly.cell(cell)
         t = db.Trans(-sign * dx, 0)
-        for name in ("Activ", "GatPoly", "Cont"):
-            for s in list(c.shapes(_li(ly, name)).each()):
-                if beyond(s.bbox()):
+        # device shapes and their labels; of Metal1 only the short boxes, not the rails
+        for li, tall_ok in [(_li(ly, n), True) for n in ("Activ", "GatPoly", "Cont")] + \
+                           [(ly.layer(*TUFRAD_SENS), True), (_li(ly, "Metal1"), False)]:
+            for s in list(c.shapes(li).each()):
+                if beyond(s.bbox()) and (tall_ok or s.bbox().height() < 4000):
                     s.transform(t)
-        for s in list(c.shapes(ly.layer(*TUFRAD_SENS)).each()):
-            if beyond(s.bbox()):
-                s.transform(t)
-        for s in list(c.shapes(_li(ly, "Metal1")).each()):
-            if beyond(s.bbox()) and s.bbox().height() < 4000:
-                s.transform(t)
         ly.write(str(out))
         d = drain_spacings(out, cell, [(a, b)])[(a, b)]
         if d is not None and d < space_nm:
