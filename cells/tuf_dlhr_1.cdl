@@ -1,80 +1,107 @@
-* HLCRT latch, transparent while GATE is high (the kit's latch clock name), after
-* Yan et al., J. Electron. Test. 37 (2021) 489-502, Sec. III-A (yan2021 in the
-* project's references).  Node names are the paper's: N1, N2 (written from D through
-* TG1, TG2), N1b, N2b (the DICE's other two nodes), N3 (the clock-gated inverter's
-* output, the C-element's third input) and Q.  NCK is made inside from GATE.
+* Hardened latch, transparent while GATE is high (the kit's latch clock name): a DICE cell,
+* a clock-gated 3-input C-element and an output inverter, after the HLCRT latch of
+* Yan et al., J. Electron. Test. 37 (2021) 489-502, Sec. III-A (yan2021 in the project's
+* references).  Node names are the paper's: N1, N2 (written through TG1, TG2), N1b, N2b (the
+* DICE's other two nodes), N3 (the clock-gated inverter's output, the C-element's third
+* input); QB is the C-element's output, Q the pin.
 *
-* Transparent (GATE=1): TG1, TG2 drive N1, N2 from D; TG3 drives Q from D (the fast
-* path); the inverter makes N3 = !N2; the DICE drivers and the C-element are gated off.
-* Hold (GATE=0): the DICE closes its loops, the C-element drives Q from N1b, N2b, N3.
-* The one node pair the latch cannot lose together is <N3, Q>: kept apart (*.SEPARATE).
+* Pins are buffered (issue 14): D enters through an inverter (DB), GATE through a two-inverter
+* clock buffer (NCK, CK), and Q leaves through an inverter from QB, so no transmission gate
+* joins a pin to another pin or to Q's load.  Polarity: DB = !D; transparent, TG1, TG2 write
+* N1 = N2 = DB, TG3 writes QB = DB (the fast path), N3 = !N2 = D; Q = !QB = D.
+* Hold: the DICE closes its loops, the C-element drives QB from N1b, N2b, N3 (all = D).
 *
-* Differences from the paper, and why: the two DICE drivers of N1, N2 are clock-gated
-* (the paper gates the two driving N1b, N2b), so TG1/TG2 never fight a DICE driver
-* during the transparent phase at 3.3 V; the drivers of N1b, N2b are not gated, so
-* N1b, N2b are precharged to !D while transparent (if they are gated too, N1b, N2b
-* keep the previous value and, when the hold starts, the DICE loops race the stale
-* value against the new N1, N2: a 0 written after a 1 was lost at both corners,
-* tests/test_latch_function.py); a weak clock-gated keeper drives N3 in hold,
-* so N3 (floating in hold in the paper) is static for an always-on register that may
-* hold for hours (a clock-gated 2-input C-element on Q and N2, see below).  The paper's fourth transmission gate is in its Fig. 4 only, which
-* the text copy lacks; its place is not described in the prose, so it is not drawn.
+* Every node is static in hold, so the state survives hours of clock gating (the paper's N3 and
+* its C-element output float in hold; yan2021 leans on a short clock period):
+* - QB has a weak keeper from Q (an inverter of three minimum devices in series per side, as in
+*   tuf_c3_1): QB and Q form a weak latch that the C-element overpowers.  After a DICE double
+*   upset the C-element's inputs disagree and let go; the keeper holds QB, and so Q.
+* - N3 has a weak keeper from QB (the same three-series inverter): it restores N3 after a strike
+*   on N3 and holds it when the DICE is flipped.  It is slow next to the C-element, so a strike
+*   on QB alone is undone by the C-element before the keeper can drag N3 along.
+* The one node pair whose upset the latch cannot undo is <N3, QB>: kept apart (*.SEPARATE).
 *
-* Sizes (W in um; L at the kit's minimum hv lengths, 0.45 nmos / 0.40 pmos):
-* TG1-TG3 0.74/1.48 (one x1 inverter each, strong enough to set N1, N2, Q alone);
-* N1, N2 DICE drivers and inverter stacks 0.74/1.48 (two in series: half an x1 inverter);
-* N1b, N2b DICE drivers 0.74/1.48 (one x1 split inverter each);
-* C-element 4-stacks 0.74/1.48; keeper 0.30/0.30 (the kit's minimum: a keeper only).
+* Differences from the paper, and why: the two DICE drivers of N1, N2 are clock-gated (the
+* paper gates the two driving N1b, N2b), so TG1/TG2 never fight a DICE driver while
+* transparent at 3.3 V; the drivers of N1b, N2b are not gated, so N1b, N2b follow !DB while
+* transparent (gated, they kept the previous value and a 0 written after a 1 was lost at both
+* corners when the hold started).  The paper's fourth transmission gate is in its Fig. 4 only,
+* which the text copy lacks; it is not drawn.
+*
+* Sizes (W in um; L at the kit's minimum hv lengths, 0.45 nmos / 0.40 pmos): input inverter,
+* clock buffer, output inverter, TG1-TG3, DICE drivers, N3 inverter and C-element stacks
+* 0.74/1.48 (x1); keepers 0.30/0.30 (the kit's minimum), three in series.
 *
 *.PININFO D:I GATE:I Q:O VDD:P VSS:G
-*.SENSITIVE N1:N2 N1:N1b N1:N2b N1b:N2 N1b:N2b N2:N2b N1:N3 N1b:N3 N2:N3 N2b:N3 N1:Q N1b:Q N2:Q N2b:Q N3:Q
-*.SEPARATE N3:Q
+*.SENSITIVE N1:N2 N1:N1b N1:N2b N1b:N2 N1b:N2b N2:N2b N1:N3 N1b:N3 N2:N3 N2b:N3
+*.SENSITIVE N1:QB N1b:QB N2:QB N2b:QB N1:Q N1b:Q N2:Q N2b:Q N3:Q QB:Q N3:QB N3X:QB N3:N3X
+*.SEPARATE N3:QB N3X:QB
 .SUBCKT tuf_dlhr_1 D GATE Q VDD VSS
-* clock inverter
+* input stage
+MNI0 DB D VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
+MPI0 DB D VDD VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
+* local clock buffer
 MNC NCK GATE VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
 MPC NCK GATE VDD VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
+MNB CK NCK VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
+MPB CK NCK VDD VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
 * TG1, TG2, TG3
-MNT1 N1 GATE D VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
-MPT1 N1 NCK D VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
-MNT2 N2 GATE D VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
-MPT2 N2 NCK D VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
-MNT3 Q GATE D VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
-MPT3 Q NCK D VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
+MNT1 N1 CK DB VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
+MPT1 N1 NCK DB VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
+MNT2 N2 CK DB VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
+MPT2 N2 NCK DB VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
+MNT3 QB CK DB VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
+MPT3 QB NCK DB VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
 * DICE, split inverters: N1b(p:N1,n:N2) N2(p:N1b,n:N2b) N2b(p:N2,n:N1) N1(p:N2b,n:N1b);
 * those driving N1, N2 clock-gated (off while transparent), those driving N1b, N2b not
 MPD1 N1b N1 VDD VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
 MND1 N1b N2 VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
 MPD2 a2 N1b VDD VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
-MPG2 N2 GATE a2 VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
+MPG2 N2 CK a2 VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
 MNG2 N2 NCK b2 VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
 MND2 b2 N2b VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
 MPD3 N2b N2 VDD VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
 MND3 N2b N1 VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
 MPD4 a4 N2b VDD VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
-MPG4 N1 GATE a4 VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
+MPG4 N1 CK a4 VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
 MNG4 N1 NCK b4 VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
 MND4 b4 N1b VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
 * clock-gated inverter N2 -> N3 (on while transparent)
 MPI c1 N2 VDD VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
 MPIG N3 NCK c1 VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
-MNIG N3 GATE d1 VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
+MNIG N3 CK d1 VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
 MNI d1 N2 VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
-* weak clock-gated keeper for N3 (on while holding): a 2-input C-element on Q and N2, so
-* it pulls N3 only while Q and N2 agree; a strike on Q alone no longer drags N3 along
-* (with a plain Q -> N3 inverter, ~40 fC on Q lost a stored 0: tests/test_seu.py)
-MPK e1 Q VDD VDD sg13_hv_pmos w=0.30u l=0.40u ng=1 m=1
-MPK2 e2 N2 e1 VDD sg13_hv_pmos w=0.30u l=0.40u ng=1 m=1
-MPKG N3 GATE e2 VDD sg13_hv_pmos w=0.30u l=0.40u ng=1 m=1
-MNKG N3 NCK f1 VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
-MNK2 f1 N2 f2 VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
-MNK f2 Q VSS VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
-* clock-gated 3-input C-element N1b, N2b, N3 -> Q (on while holding)
+* keeper of N3 (minimum devices): N3 = !QB while QB agrees with both N1 and N2 (restores N3
+* after a strike on N3) or with N3X = !N3 (holds N3 while the DICE is flipped).  When a strike
+* flips QB, alone or with one DICE node, QB agrees with neither and the keeper lets go, so it
+* cannot drag N3 along before the C-element restores QB (with N2 alone in the restore path,
+* <N2, QB> dragged N3 and was lost at 100 fC, typ, schematic)
+MPK1 e1 QB VDD VDD sg13_hv_pmos w=0.30u l=0.40u ng=1 m=1
+MPK4 e2 N1 e1 VDD sg13_hv_pmos w=0.30u l=0.40u ng=1 m=1
+MPK2 N3 N2 e2 VDD sg13_hv_pmos w=0.30u l=0.40u ng=1 m=1
+MPK3 N3 N3X e1 VDD sg13_hv_pmos w=0.30u l=0.40u ng=1 m=1
+MNK3 N3 N3X f1 VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
+MNK2 N3 N2 f2 VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
+MNK4 f2 N1 f1 VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
+MNK1 f1 QB VSS VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
+MPX N3X N3 VDD VDD sg13_hv_pmos w=0.30u l=0.40u ng=1 m=1
+MNX N3X N3 VSS VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
+* clock-gated 3-input C-element N1b, N2b, N3 -> QB (on while holding)
 MPC1 g1 N1b VDD VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
 MPC2 g2 N2b g1 VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
 MPC3 g3 N3 g2 VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
-MPCG Q GATE g3 VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
-MNCG Q NCK h3 VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
+MPCG QB CK g3 VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
+MNCG QB NCK h3 VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
 MNC3 h3 N3 h2 VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
 MNC2 h2 N2b h1 VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
 MNC1 h1 N1b VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
+* keeper of QB: a 2-input C-element of Q and N3, so it drives QB only while Q and N3 agree (it
+* never fights the C-element, whose third input is N3, and lets go when a strike flips Q)
+MPQ1 j1 Q VDD VDD sg13_hv_pmos w=0.30u l=0.40u ng=1 m=1
+MPQ2 QB N3 j1 VDD sg13_hv_pmos w=0.30u l=0.40u ng=1 m=1
+MNQ2 QB N3 k1 VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
+MNQ1 k1 Q VSS VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
+* output inverter
+MNO Q QB VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
+MPO Q QB VDD VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
 .ENDS

@@ -103,6 +103,8 @@ T_HOLD = 0.2e-9       # s, hold starts (GATE falls / C-element inputs split)
 T_FLIP = 0.5e-9       # s, latch D flips to the other value during the hold
 T_STRIKE = 1.0e-9     # s, pulse starts (latch, C-element)
 T_LOOK = 2.0e-9       # s, we look this long after the strike
+T_LONG = 100e-3       # s, the long hold after the strike window: the output must stay at its level (issue 14)
+LONG_TMAX = 1e-3      # s, largest time step of the long hold (nothing switches there; leakage acts in us-ms)
 FF_CAPTURE = 0.1e-9   # s, flip-flop: CLK rises (Q takes D), both phases
 FF_OPEN = 1.0e-9      # s, flip-flop: CLK falls (slave phase: its hold starts; master phase: the
                       # master is transparent again, the slave holds the value it took)
@@ -207,9 +209,28 @@ class Case:
         return spice.KIT_CORNERS if self.kit else spice.CORNERS
 
 
-LATCH_HOLD = {"GATE": 0, "NCK": 1}
+LATCH_HOLD = {"GATE": 0, "NCK": 1, "CK": 0}   # nets a cell lacks are ignored (`exposed`)
 FF_MASTER_NODES = ["N1", "N2", "N1b", "N2b", "N3", "M"]
 FF_SLAVE_NODES = ["N4", "N5", "N4b", "N5b", "N6", "Q"]
+
+
+def pair_nodes(pairs) -> list[str]:
+    """The nodes a cell's *.SENSITIVE pairs name, in order of first appearance."""
+    out: list[str] = []
+    for p in pairs:
+        out += [n for n in p if n not in out]
+    return out
+
+
+def latch_case(cdl: Path, name: str = "tuf_dlhr_1", netlist: str = "extracted", gds: str = "",
+               note: str = "") -> Case:
+    """A hardened latch: every node its *.SENSITIVE pairs name is struck alone, every pair together."""
+    s = read_cdl(cdl)
+    if not s.sensitive:
+        raise SeuError(f"{cdl}: no *.SENSITIVE pairs to sweep")
+    return Case(name, "latch", f"cdl:{cdl}", [Phase("hold", pair_nodes(s.sensitive), list(s.sensitive),
+                                                   list(s.separate), LATCH_HOLD)],
+                netlist=netlist, gds=gds, note=note)
 
 
 def _split(pairs, nodes) -> list[tuple[str, str]]:
@@ -232,9 +253,7 @@ def hardened_cases(cdl_dir: Path, netlist: str = "extracted", gds: Path | None =
                        + (f" (not {odd[0]})" if odd else ""))
     kw = dict(netlist=netlist, gds=gds)
     return [
-        Case("tuf_dlhr_1", "latch", f"cdl:{latch}",
-             [Phase("hold", ["N1", "N2", "N1b", "N2b", "N3", "Q"], list(ls.sensitive), list(ls.separate),
-                    LATCH_HOLD)], **kw),
+        latch_case(latch, **kw),
         Case("tuf_dfhr_1", "ff", f"cdl:{ff}",
              [Phase("slave", FF_SLAVE_NODES, _split(fs.sensitive, FF_SLAVE_NODES),
                     _split(fs.separate, FF_SLAVE_NODES), {"CLK": 0, "NCK": 1}),
@@ -467,7 +486,8 @@ def damage_netlist(sub: Subckt, cdl: Path, kind: str, work: Path) -> Subckt:
 
 def exposed(sub: Subckt, phase: Phase, out: str) -> list[str]:
     """The phase's target nodes joined to `out` through channels its clock levels hold on
-    (nmos gate at 1, pmos gate at 0), the supplies excluded."""
+    (nmos gate at 1, pmos gate at 0), the supplies excluded, and the input of a static stage
+    that drives `out` from a rail (an output inverter)."""
     parent: dict[str, str] = {}
 
     def find(a):
@@ -481,7 +501,11 @@ def exposed(sub: Subckt, phase: Phase, out: str) -> list[str]:
         if lvl == (1 if "nmos" in model else 0):
             parent[find(d)] = find(s)
     root = find(out)
-    return [n for n in phase.nodes if find(n) == root]
+    # the output driver's input: a static stage (one device from a rail to the output) passes a
+    # glitch on its input straight to the output, like a wire (tuf_dlhr_1's QB -> Q inverter)
+    drv = {find(g) for _, (d, g, s, _b), _, _ in sub.devices
+           if ({d, s} & {"VDD", "VSS"}) and find(s if d in ("VDD", "VSS") else d) == root}
+    return [n for n in phase.nodes if find(n) == root or find(n) in drv]
 
 
 def spacings(path: Path | None = None) -> dict[str, dict[str, float]]:
@@ -608,6 +632,7 @@ class Target:
     at_stated: bool | None = None
     restored_stated: bool | None = None
     end_stated: bool | None = None      # the output at its stored level at the end (it may have glitched)
+    held_stated: bool | None = None     # the long-hold check at the stated charge (None: not asked)
 
     @property
     def label(self) -> str:
@@ -648,6 +673,45 @@ def _stimulus(case: Case, phase: str, value: int, V: float) -> dict[str, str]:
         return {"CLK": spice.pwl(clk), "D": d}
     return {"A": f"DC {fmt(v)}", "B": f"DC {fmt(v)}",
             "C": spice.pwl([(0, v), (T_HOLD, v), (T_HOLD + EDGE, w)])}
+
+
+def _final(case: Case, phase: str, value: int, V: float) -> dict[str, float]:
+    """Every input's level once the timeline is over (where the long hold keeps it)."""
+    v, w = V * value, V * (1 - value)
+    if case.kind == "latch":
+        return {"GATE": 0.0, "D": w}
+    if case.kind == "ff":
+        return {"CLK": 0.0, "D": w}         # both phases end with CLK low: the slave holds
+    return {"A": v, "B": v, "C": w}
+
+
+def copy_nets(case: Case, sub: Subckt, t: Target) -> list[str]:
+    """The nets of copy t a long hold starts from: every net of the cell but inputs and supplies."""
+    conn, o, _ = names_of(case, sub, t)
+    return sorted({node(n, f"c{t.k}", sub, conn).lower() for n in sub.nets()
+                   if n not in case.inputs and n not in ("VDD", "VSS")})
+
+
+def long_deck(case: Case, sub: Subckt, c: Corner, targets: list[Target], ends: dict[int, dict[str, float]],
+              title: str = "", options: str = SOLVER[0][0]) -> str:
+    """The long-hold check of copies `targets` from their post-strike node values `ends`: the inputs
+    at their final levels, every net's value given as .ic (the transient's first operating point
+    is solved with the nets held there, then they are let go)."""
+    V = c.vdd
+    out = [f"* long hold {case.name} ({case.netlist}) {c.name} {title}", f".lib {c.mos_lib} {c.mos}",
+           f".lib cornerDIO.lib {c.dio}", f".temp {fmt(c.temp)}",
+           f".options nomod {options}", f"VDD vdd 0 {fmt(V)}"]
+    for ph in sorted({t.phase for t in targets}):
+        for value in (0, 1):
+            for p, x in _final(case, ph, value, V).items():
+                out.append(f"V{p}_{ph}_{value} in_{p}_{ph}_{value} 0 DC {fmt(x)}")
+    for t in targets:
+        conn, _, _ = names_of(case, sub, t)
+        out += flat_netlist(sub, f"c{t.k}", conn)
+        for n, x in sorted(ends[t.k].items()):
+            out.append(f".ic v({n})={x:.6g}")
+    out.append(".end")
+    return "\n".join(out) + "\n"
 
 
 def names_of(case: Case, sub: Subckt, t: Target) -> tuple[dict, str, dict]:
@@ -726,10 +790,15 @@ def read_op(path: Path, copies: dict[int, tuple[str, int]]) -> dict[tuple[str, i
 
 def sweep(case: Case, corner: str, work: Path, progress=None, tau1: float = TAU1, tau2: float = TAU2,
           bisect: bool = True, only: list[tuple[str, ...]] | None = None, unit_charge: float = 1e-15,
-          sub: Subckt | None = None, phases: list[str] | None = None) -> dict:
+          sub: Subckt | None = None, phases: list[str] | None = None, long_hold: bool = True) -> dict:
     """Sweeps one cell (one netlist) at one corner in one ngspice session; returns the results.
+    long_hold: a copy survives only if its output also holds from the post-strike node values:
+    at the DC operating point found from there and through a T_LONG transient (False: the
+    transient window alone, the criterion before issue 14).
     `sub` overrides the netlist (a damaged copy); `phases`, `only` restrict the targets."""
     t0 = time.time()
+    if corner not in case.corners():
+        raise SeuError(f"corner {corner}: unknown (known: {', '.join(case.corners())})")
     c = case.corners()[corner]
     V = c.vdd
     sub = sub or case.load(work)
@@ -772,7 +841,45 @@ def sweep(case: Case, corner: str, work: Path, progress=None, tau1: float = TAU1
                     fallbacks += 1
                     say(f"{name}: round {rounds}: {ses.last_trouble[:60]}...; "
                         f"again with '{SOLVER[i + 1][0] or 'default'}' step {SOLVER[i + 1][1]:g}")
-            return _judge(these, r, meas, pre)
+            held = _long(these, r) if long_hold and not ses.last_trouble else {}
+            return _judge(these, r, meas, pre, held)
+
+        def _long(these, r) -> dict[int, bool]:
+            """Per copy: the output stays on its side of mid-rail through a T_LONG transient that
+            starts from the post-strike node values, and ends at its level.  (A DC operating point
+            from those values as .nodeset was tried first: on these bistable copies ngspice's
+            Newton fails, falls back to gmin and source stepping and so loses the starting point.)"""
+            nonlocal sims
+            ends = {}
+            for t in these:
+                nets = copy_nets(case, sub, t)
+                if any(f"z{t.k}_{i}" not in r for i in range(len(nets))):
+                    raise SpiceError(f"{ses.deck}: round {rounds}: no post-strike node values; see {ses.logpath}")
+                ends[t.k] = {n: r[f"z{t.k}_{i}"] for i, n in enumerate(nets)}
+            deck = ses.deck.with_suffix(".long.sp")
+            for opts, _ in SOLVER:
+                sims += 1
+                deck.write_text(long_deck(case, sub, c, these, ends, f"round {rounds} run {sims}", opts))
+                cmds = [f"source {deck.name}", f"tran {fmt(LONG_TMAX / 10)} {fmt(T_LONG)} 0 {fmt(LONG_TMAX)}"]
+                for t in these:
+                    for n, spec in ((f"lmn{t.k}", f"min v(out_{t.k}) from=0 to={fmt(T_LONG)}"),
+                                    (f"lmx{t.k}", f"max v(out_{t.k}) from=0 to={fmt(T_LONG)}"),
+                                    (f"lend{t.k}", f"find v(out_{t.k}) at={fmt(T_LONG)}")):
+                        cmds += [f"meas tran {n} {spec}", f"echo RES {n} $&{n}"]
+                cmds += ["destroy all", "remcirc"]
+                q = ses.cmd([x.lower() for x in cmds])
+                if not ses.last_trouble:
+                    break
+            out = {}
+            for t in these:
+                miss = [k for k in (f"lmn{t.k}", f"lmx{t.k}", f"lend{t.k}") if k not in q]
+                if miss or ses.last_trouble:
+                    raise SpiceError(f"{deck}: round {rounds}: long hold: no result {miss[0] if miss else ''} "
+                                     f"{ses.last_trouble}; see {ses.logpath}")
+                at = (lambda x: x > 0.9 * V) if t.value else (lambda x: x < 0.1 * V)
+                cross = q[f"lmn{t.k}"] < V / 2 if t.value else q[f"lmx{t.k}"] > V / 2
+                out[t.k] = at(q[f"lend{t.k}"]) and not cross
+            return out
 
         def _sim(these, charges, pre, opts, tmax):
             nonlocal sims
@@ -790,6 +897,8 @@ def sweep(case: Case, corner: str, work: Path, progress=None, tau1: float = TAU1
                 _, o, nodes = names_of(case, sub, t)
                 tr = fmt(t_restore(case, t.phase))
                 cmds += [f"save v({o})"] + [f"save v({x})" for x in nodes.values() if x != o]
+                if long_hold:
+                    cmds += [f"save v({x})" for x in copy_nets(case, sub, t) if x != o and x not in nodes.values()]
                 meas += [(f"mn{t.k}", f"min v({o}) from={fmt(ts)} to={te}"),
                          (f"mx{t.k}", f"max v({o}) from={fmt(ts)} to={te}"),
                          (f"eo{t.k}", f"find v({o}) at={te}")]
@@ -799,6 +908,8 @@ def sweep(case: Case, corner: str, work: Path, progress=None, tau1: float = TAU1
                         meas.append((f"p{t.k}_{n}", f"find v({x}) at={tp}"))
                 if pre:
                     meas.append((f"po{t.k}", f"find v({o}) at={tp}"))
+                if long_hold:
+                    meas += [(f"z{t.k}_{i}", f"find v({x}) at={te}") for i, x in enumerate(copy_nets(case, sub, t))]
             meas.append(("uq", f"integ v(upulse) from=0 to={te}"))
             cmds.append(f"tran 1p {te} 0 {fmt(tmax)}")
             for n, spec in meas:
@@ -806,7 +917,7 @@ def sweep(case: Case, corner: str, work: Path, progress=None, tau1: float = TAU1
             cmds += ["destroy all", "remcirc"]
             return ses.cmd([x.lower() for x in cmds]), meas
 
-        def _judge(these, r, meas, pre):
+        def _judge(these, r, meas, pre, held):
             if ses.last_trouble:
                 raise SpiceError(f"{ses.deck}: round {rounds}: ngspice: {ses.last_trouble}; see {ses.logpath}")
             if "uq" not in r:
@@ -830,6 +941,10 @@ def sweep(case: Case, corner: str, work: Path, progress=None, tau1: float = TAU1
                 end = eo > 0.9 * V if t.value else eo < 0.1 * V
                 ok = end and (r[f"mn{t.k}"] > V / 2 if t.value else r[f"mx{t.k}"] < V / 2)
                 restored = all((e[n] > V / 2) == (t.pre[n] > V / 2) for n in nodes)
+                if long_hold:   # the window alone is not enough: the state must also hold
+                    h = held[t.k]
+                    ok, restored, end = ok and h, restored and h, end and h
+                    t.last_held = h
                 res[t.k] = (ok, restored, end)
             return res
 
@@ -855,6 +970,7 @@ def sweep(case: Case, corner: str, work: Path, progress=None, tau1: float = TAU1
             r = run({t.k: Q_STATED for t in live})
             for t in live:
                 t.at_stated, t.restored_stated, t.end_stated = r[t.k]
+                t.held_stated = getattr(t, "last_held", None)
                 if t.at_stated:
                     t.lo = Q_STATED
                 else:
@@ -906,13 +1022,13 @@ def sweep(case: Case, corner: str, work: Path, progress=None, tau1: float = TAU1
     return {"cell": case.name, "netlist": case.netlist, "corner": corner, "vdd": V, "temp": c.temp,
             "mos": c.mos, "kit": case.kit, "source": sub.source,
             "runtime": time.time() - t0, "rounds": rounds, "copies": len(targets), "runs": sims,
-            "fallbacks": fallbacks, "bisect": bisect,
+            "fallbacks": fallbacks, "bisect": bisect, "long_hold": long_hold,
             "devices": len(sub.devices), "caps": len(getattr(sub, "caps", [])),
             "named": dict(getattr(sub, "labels", {})),
             "note": case.note, "out": case.out, "exposed": expo,
             "targets": [dict(label=t.label, phase=t.phase, nodes=list(t.nodes), value=t.value, status=t.status,
                              lo=t.lo, hi=t.hi, at_stated=t.at_stated, restored_stated=t.restored_stated,
-                             end_stated=t.end_stated,
+                             end_stated=t.end_stated, held_stated=t.held_stated,
                              pre={n: round(v, 4) for n, v in t.pre.items()})
                         for t in targets]}
 
