@@ -71,9 +71,13 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
     skipped = terminalreporter.stats.get("skipped", [])
     if skipped:
         terminalreporter.write_sep("!", f"{len(skipped)} gate(s) skipped: a skipped gate is a failure")
+    xf = terminalreporter.stats.get("xfailed", []) + terminalreporter.stats.get("xpassed", [])
+    if xf:
+        terminalreporter.write_sep("!", f"{len(xf)} gate(s) marked xfail: an xfailed gate is a failure "
+                                        "(a figure not met is a row of reports/unmet.md)")
 
 
 def pytest_sessionfinish(session, exitstatus):
     tr = session.config.pluginmanager.get_plugin("terminalreporter")
-    if tr is not None and tr.stats.get("skipped") and session.exitstatus == 0:
+    if tr is not None and session.exitstatus == 0 and any(tr.stats.get(k) for k in ("skipped", "xfailed", "xpassed")):
         session.exitstatus = 1

@@ -34,7 +34,7 @@ from pathlib import Path
 
 import pytest
 
-from tufrad import seu, spice
+from tufrad import seu, spice, unmet
 from tufrad.latchsim import read_cdl
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,6 +42,8 @@ CORNERS = list(spice.CORNERS)
 LATCH, FF = "tuf_dlhr_1/extracted", "tuf_dfhr_1/extracted"
 RUN = os.environ.get("PYTEST_XDIST_TESTRUNUID", str(os.getpid()))   # as tests/conftest.py
 DICE_CUT = {LATCH: ("dice_cut", "hold"), FF: ("dice_cut_slave", "slave")}
+FLOATING = ROOT / "tests" / "cases" / "tuf_dlhr_1_floating.cdl"
+UNMET = ROOT / "reports" / "unmet.md"
 
 
 @pytest.fixture(scope="session")
@@ -75,7 +77,7 @@ def _sweep(build_dir: Path, key: str, corner: str, gds: Path | None = None, dama
 
 # ---------------------------------------------------------------- node names
 
-@pytest.mark.parametrize("key,exposed", [(LATCH, {"hold": ["Q"]}),
+@pytest.mark.parametrize("key,exposed", [(LATCH, {"hold": ["QB", "Q"]}),
                                          (FF, {"slave": ["Q"], "master": ["N1"]})])
 def test_extracted_nodes_are_named_and_exposed(key, exposed, gds, build_dir):
     case = _cases(gds)[key]
@@ -122,24 +124,38 @@ def test_device_matching_refuses_another_circuit():
 
 # ---------------------------------------------------------------- claims
 
-# The flip-flop's master hold does NOT meet the claims, and this is recorded, not hidden:
-# the paper's fast path TG6 wires the master's N1 to Q while the slave is transparent, so
-# a double strike that flips N1 (pairs with N1, and <N2, N2b>, <N1b, N2> which drag it)
-# shows on Q until CLK falls (44-58 fC per node, reports/upset.md); M keeps the right
-# value and the slave takes it at the falling edge.  Writing Q from M instead failed the
-# slow corner's no-strike baseline (M at 0.74 V against the 4-high C-element).  strict:
-# should the failure go away, this test fails and the mark must go.
-MASTER_KNOWN = pytest.mark.xfail(strict=True, reason="paper's TG6 fast path exposes the master's N1 on Q "
-                                 "while the slave is transparent (reports/upset.md)")
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("key,phase", [(LATCH, "hold"), (FF, "slave"), (FF, "master")])
+def test_upset_claims(key, phase, corner, gds, build_dir):
+    """Every claim met, or the miss is a row of reports/unmet.md (and a row there is a miss:
+    a claim met while its row stays listed fails too).  The flip-flop's master hold is listed:
+    the paper's fast path TG6 wires the master's N1 to Q while the slave is transparent."""
+    res = _sweep(build_dir, key, corner, gds, phase=phase)
+    probs = seu.problems(res, _cases(gds)[key])
+    row = unmet.upset_key(res["cell"], phase, corner)
+    listed = row in unmet.keys(UNMET)
+    assert bool(probs) == listed, (f"{row}: {'listed in' if listed else 'missing from'} {UNMET}; claims not met:\n"
+                                   + ("\n".join(probs) or "none"))
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("key,phase", [(LATCH, "hold"), (FF, "slave"),
-                                       pytest.param(FF, "master", marks=MASTER_KNOWN)])
-def test_upset_claims(key, phase, corner, gds, build_dir):
-    res = _sweep(build_dir, key, corner, gds, phase=phase)
-    probs = seu.problems(res, _cases(gds)[key])
-    assert not probs, "\n".join(probs)
+def test_long_hold_fails_the_floating_latch(corner, build_dir):
+    """The planted case: the latch as built until issue 14 (tests/cases/tuf_dlhr_1_floating.cdl,
+    schematic), whose C-element output and N3 float in hold.  Looking 2 ns after the strike it
+    survives every DICE pair at 100 fC; with the long hold (T_LONG from the post-strike state)
+    the DICE pairs that flip the DICE are lost, at both corners.  The new latch passes the same
+    long hold (test_upset_claims, extracted)."""
+    case = seu.latch_case(FLOATING, netlist="schematic")
+    dice = {"<N1, N2>", "<N1, N1b>", "<N1, N2b>", "<N1b, N2>", "<N1b, N2b>", "<N2, N2b>"}
+    got = {}
+    for long_hold in (False, True):
+        work = build_dir / "seu" / f"floating_{corner}_{int(long_hold)}_{RUN}"
+        res = seu.sweep(case, corner, work, bisect=False, long_hold=long_hold,
+                        only=[tuple(p[1:-1].split(", ")) for p in dice])
+        got[long_hold] = {t["label"] for t in res["targets"] if not t["at_stated"]}
+        assert all(t["status"] != "no-hold" for t in res["targets"])
+    assert not got[False], f"2 ns window: {sorted(got[False])} upset"
+    assert got[True] and got[True] <= dice, f"long hold: {sorted(got[True])}"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -153,7 +169,7 @@ def test_cut_dice_feedback_is_flagged(key, corner, gds, build_dir):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("key,phase,pair", [(LATCH, "hold", "<N3, Q>"), (FF, "slave", "<N6, Q>"),
+@pytest.mark.parametrize("key,phase,pair", [(LATCH, "hold", "<N3, QB>"), (FF, "slave", "<N6, Q>"),
                                             (FF, "master", "<N3, M>")])
 def test_intolerable_pair_must_upset(key, phase, pair, corner, gds, build_dir):
     res = copy.deepcopy(_sweep(build_dir, key, corner, gds, phase=phase))
@@ -201,7 +217,7 @@ def test_committed_report_covers_the_cells(tmp_path):
     assert any("which netlist" in p for p in seu.report_problems(csv_path, nolabel, cases))
 
 
-@pytest.mark.parametrize("fault", ["unknown_model", "missing_file", "bad_sensitive", "missing_gds"])
+@pytest.mark.parametrize("fault", ["unknown_model", "missing_file", "bad_sensitive", "missing_gds", "unknown_corner"])
 def test_bad_input_one_line_error_no_report(fault, tmp_path):
     cdl = tmp_path / "cells"
     cdl.mkdir()
@@ -213,18 +229,19 @@ def test_bad_input_one_line_error_no_report(fault, tmp_path):
                                                          "MNC NCK GATE VSS VSS sg13_xx_nmos"))
     elif fault == "bad_sensitive":
         (cdl / "tuf_dlhr_1.cdl").write_text(src.replace("*.SENSITIVE N1:N2", "*.SENSITIVE N1:N9"))
-    elif fault == "missing_gds":
+    elif fault in ("missing_gds", "unknown_corner"):
         (cdl / "tuf_dlhr_1.cdl").write_text(src)
     report, table = tmp_path / "upset.md", tmp_path / "upset.csv"
     p = subprocess.run([sys.executable, "-m", "tufrad.seu", "--cdl-dir", str(cdl), "--work", str(tmp_path / "w"),
-                        "--gds", str(tmp_path / "nogds"), "--report", str(report), "--csv", str(table)],
+                        "--gds", str(tmp_path / "nogds"), "--report", str(report), "--csv", str(table)]
+                       + (["--corner", "typ", "--corner", "ff99"] if fault == "unknown_corner" else []),
                        cwd=ROOT, capture_output=True, text=True)
     assert p.returncode != 0
     err = p.stderr.strip().splitlines()
     want = {"unknown_model": "tuf_dlhr_1.cdl", "missing_file": "tuf_dlhr_1.cdl", "bad_sensitive": "tuf_dlhr_1.cdl",
-            "missing_gds": "tuf_dlhr_1.gds"}[fault]
+            "missing_gds": "tuf_dlhr_1.gds", "unknown_corner": "corner ff99"}[fault]
     assert len(err) == 1 and want in err[0], p.stderr
     assert {"unknown_model": "sg13_xx_nmos", "missing_file": "cannot read", "bad_sensitive": "N9",
-            "missing_gds": "GDS missing"}[fault] in err[0]
+            "missing_gds": "GDS missing", "unknown_corner": "unknown"}[fault] in err[0]
     assert not report.exists() and not table.exists()
     assert not list(tmp_path.glob("upset*"))

@@ -137,6 +137,13 @@ def arcs_of(spec: CellSpec) -> list[dict]:
     return arcs
 
 
+def side_states(spec: CellSpec, pin: str) -> list[dict[str, int]]:
+    """Every state of the other inputs of `pin` (sensitizing or not), in binary order: the
+    states its capacitance is measured in (the largest is written)."""
+    others = [i for i in spec.inputs if i != pin]
+    return [dict(zip(others, bits)) for bits in itertools.product((0, 1), repeat=len(others))]
+
+
 def when(values: dict[str, int]) -> str:
     return "&".join(k if v else "!" + k for k, v in values.items())
 
@@ -170,7 +177,10 @@ def _static_power(k: str, spec: CellSpec, vdd: float, inputs: dict[str, float]) 
 def comb_deck(spec: CellSpec, c: Corner, T: float, slews: list[float], loads: list[float],
               arcs: list[tuple[int, dict]], static: bool, function: bool, Tf: float = 5.0) -> Deck:
     """Copies of a combinational cell: per input state (static), per (arc, slew, load)
-    for the given arcs (numbered as in arcs_of), and the function sequence."""
+    for the given arcs (numbered as in arcs_of), and the function sequence.  The deck of
+    the first arc of a pin also holds one copy per state of the other inputs (side_states)
+    at the middle slew and load, the pin rising and falling in the arc's windows: its
+    capacitance in every state."""
     V = c.vdd
     d = Deck(c, f"{spec.name} at {c.name}: " + ("leakage, function" if static else f"arcs {[a for a, _ in arcs]}"))
     d.includes = [spec.netlist]
@@ -211,6 +221,18 @@ def comb_deck(spec: CellSpec, c: Corner, T: float, slews: list[float], loads: li
                     (f"c1_{k}", f"INTEG i(vin_{k}_{pin}) FROM={fmt(ta * 1e-9)} TO={fmt(tb * 1e-9)}"),
                     (f"c2_{k}", f"INTEG i(vin_{k}_{pin}) FROM={fmt(tb * 1e-9)} TO={fmt(te * 1e-9)}"),
                 ]
+        if _first_arc_of_pin(spec, a):
+            r = slews[MID] / 0.6
+            for m, side in enumerate(side_states(spec, pin)):
+                k = f"s{a}_{m}"
+                src = {pin: pwl([(0, 0), (ta * 1e-9, 0), ((ta + r) * 1e-9, V), (tb * 1e-9, V), ((tb + r) * 1e-9, 0)])}
+                src.update({s: fmt(V * v) for s, v in side.items()})
+                _copy(d, spec, k, fmt(V), src, {q: loads[MID] for q in spec.outputs})
+                d.meas += [(f"c1_{k}", f"INTEG i(vin_{k}_{pin}) FROM={fmt(ta * 1e-9)} TO={fmt(tb * 1e-9)}"),
+                           (f"c2_{k}", f"INTEG i(vin_{k}_{pin}) FROM={fmt(tb * 1e-9)} TO={fmt(te * 1e-9)}")]
+                for q in spec.outputs:
+                    d.meas += [(f"v1_{k}_{q}", f"FIND v(out_{k}_{q}) AT={fmt(tb * 1e-9)}"),
+                               (f"v2_{k}_{q}", f"FIND v(out_{k}_{q}) AT={fmt(te * 1e-9)}")]
     tstop = te if arcs else 0.0
     if function:
         # every vector and back, Tf ns each, 0.1 ns edges, a mid-table load
@@ -229,6 +251,11 @@ def comb_deck(spec: CellSpec, c: Corner, T: float, slews: list[float], loads: li
     d.tstop = tstop * 1e-9 + 1e-11
     d.tmax = TMAX if arcs else 20e-12
     return d
+
+
+def _first_arc_of_pin(spec: CellSpec, a: int) -> bool:
+    arcs = arcs_of(spec)
+    return next(i for i, x in enumerate(arcs) if x["pin"] == arcs[a]["pin"]) == a
 
 
 def _tran(v: str, edge: str, lo: float, hi: float) -> str:
@@ -255,7 +282,7 @@ def characterize_comb(spec: CellSpec, c: Corner, work: Path, slews=None, loads=N
         for _ in range(4):
             deck = comb_deck(spec, c, T, slews, loads, [(a, arcs[a])], False, False)
             r = spice.run(deck, work, f"{spec.name}_{c.name}_arc{a}")
-            bad = _unsettled(r, a, arcs[a], slews, loads, V)
+            bad = _unsettled(r, a, arcs[a], slews, loads, V) or _states_unsettled(spec, r, a, V)
             if not bad:
                 return T, r
             T *= 1.5
@@ -296,12 +323,24 @@ def characterize_comb(spec: CellSpec, c: Corner, work: Path, slews=None, loads=N
                "rise_transition": ns(t1 if pos else t2), "fall_transition": ns(t2 if pos else t1),
                "rise_power": rise_e, "fall_power": fall_e}
         res["arcs"].append(out)
-        cr = [-r[f"c1_a{a}_{i}_{j}"] / V * 1e12 for i in range(n) for j in range(len(loads))]
-        cf = [r[f"c2_a{a}_{i}_{j}"] / V * 1e12 for i in range(n) for j in range(len(loads))]
-        mid = MID * len(loads) + MID
-        pincap[arc["pin"]] = {"rise": cr[mid], "fall": cf[mid], "rise_range": [min(cr), max(cr)],
-                              "fall_range": [min(cf), max(cf)]}
-    res["pins"] = pincap
+        # every table point of the arc widens the ranges
+        pc = pincap.setdefault(arc["pin"], {"rise_all": [], "fall_all": []})
+        pc["rise_all"] += [-r[f"c1_a{a}_{i}_{j}"] / V * 1e12 for i in range(n) for j in range(len(loads))]
+        pc["fall_all"] += [r[f"c2_a{a}_{i}_{j}"] / V * 1e12 for i in range(n) for j in range(len(loads))]
+        if _first_arc_of_pin(spec, a):
+            pc["states"] = [{"side": side, "rise": -r[f"c1_s{a}_{m}"] / V * 1e12, "fall": r[f"c2_s{a}_{m}"] / V * 1e12}
+                            for m, side in enumerate(side_states(spec, arc["pin"]))]
+    # pin capacitance: the largest charge per edge over every state of the other inputs
+    # (middle slew and load); the ranges span those and every table point of the pin's arcs
+    res["pins"] = {}
+    for p in spec.inputs:
+        if p not in pincap:
+            continue
+        pc = pincap[p]
+        rr = pc["rise_all"] + [x["rise"] for x in pc["states"]]
+        ff = pc["fall_all"] + [x["fall"] for x in pc["states"]]
+        res["pins"][p] = {"rise": max(x["rise"] for x in pc["states"]), "fall": max(x["fall"] for x in pc["states"]),
+                          "rise_range": [min(rr), max(rr)], "fall_range": [min(ff), max(ff)], "states": pc["states"]}
     return res
 
 
@@ -313,6 +352,21 @@ def _unsettled(r, a, arc, slews, loads, V) -> str:
             v1, v2 = r[f"v1_a{a}_{i}_{j}"], r[f"v2_a{a}_{i}_{j}"]
             if abs(v1 - want1) > LEVEL_SETTLE * V or abs(v2 - want2) > LEVEL_SETTLE * V:
                 return f"arc {a} point {i},{j}"
+    return ""
+
+
+def _states_unsettled(spec, r, a, V) -> str:
+    """The state copies of arc a's deck (if it holds them): every output at its function's
+    level at the end of both windows (a non-sensitizing state: where it was)."""
+    if not _first_arc_of_pin(spec, a):
+        return ""
+    pin = arcs_of(spec)[a]["pin"]
+    for m, side in enumerate(side_states(spec, pin)):
+        for q, fn in spec.outputs.items():
+            for w, v in ((1, 1), (2, 0)):
+                want = evaluate(fn, {**side, pin: v}) * V
+                if abs(r[f"v{w}_s{a}_{m}_{q}"] - want) > LEVEL_SETTLE * V:
+                    return f"{pin} with {when(side)} window {w}"
     return ""
 
 
@@ -682,9 +736,40 @@ def _passive_plan(spec: CellSpec, pin: str, when: str, s: float, T: float):
     return waves, [(ta, tb, "RISE"), (tb, tb + T, "FALL")]
 
 
-def _passive(spec, c, v, pin, when, slews, load, work):
+STATE_STEP = 2.5           # ns between the preparing steps of a state copy (Q settles in 1.5 ns at slow)
+
+
+def _seq_next(info: dict, pin: str, new: dict[str, int], q: int) -> int:
+    """The stored value after `pin` moved the inputs to `new` (from q)."""
+    if info["kind"] == "latch":
+        return new[info["data"]] if new[info["clock"]] else q
+    if info["kind"] == "ff":
+        return new[info["data"]] if pin == info["clock"] and new[pin] else q
+    vals = {new[p] for p in info["inputs"]}
+    return vals.pop() if len(vals) == 1 else q
+
+
+def _state_plan(spec: CellSpec, pin: str, way: list[dict], start: dict, s: float):
+    """One state copy of a storage cell: the inputs walk through the state's waypoints
+    (seq_states, STATE_STEP apart, PREP edges), then `pin` toggles at ta with slew s.
+    Returns (waves, ta)."""
+    ta = len(way) * STATE_STEP
+    waves = {}
+    for p in spec.inputs:
+        ev = [(m * STATE_STEP, way[m][p], PREP) for m in range(1, len(way)) if way[m][p] != way[m - 1][p]]
+        if p == pin:
+            ev.append((ta + s / 0.6 / 2, 1 - start[p], s))
+        waves[p] = (way[0][p], ev)
+    return waves, ta
+
+
+def _passive(spec, c, v, pin, when, slews, load, work, states: bool = False):
+    """Input power and charge of `pin` with the output held (one copy per slew); with
+    states, one more copy per input and stored state (seq_states) at the middle slew, the
+    pin's one edge out of it: its capacitance in every state (out["states"])."""
     V = c.vdd
-    o = seq_info(spec)["out"]
+    info = seq_info(spec)
+    o = info["out"]
     d = _seq_deck(spec, c, f"input power {pin} {when}")
     end = 0.0
     Ts = []
@@ -698,9 +783,34 @@ def _passive(spec, c, v, pin, when, slews, load, work):
             _window_meas(d, k, w, pin, o, t0, t1, e, "", V, timing=False)
         end = max(end, wins[-1][1])
         edges = [e for _, _, e in wins]
+    plans = seq_states(spec) if states else []
+    T_mid = slews[MID] / 0.6 + 5.0
+    for m, (st, way) in enumerate(plans):
+        k = f"z{v}_{m}"
+        waves, ta = _state_plan(spec, pin, way, st, slews[MID])
+        _seq_copy(d, spec, k, V, waves, load)
+        d.meas += [(f"zc_{k}", f"INTEG i(vin_{k}_{pin}) FROM={_ns(ta)} TO={_ns(ta + T_mid)}"),
+                   (f"zp_{k}", f"FIND v(out_{k}_{o}) AT={_ns(ta)}"),
+                   (f"zv_{k}", f"FIND v(out_{k}_{o}) AT={_ns(ta + T_mid)}")]
+        end = max(end, ta + T_mid)
     d.tstop = end * 1e-9 + 1e-11
     r = spice.run(d, work, f"{spec.name}_{c.name}_pin{v}")
     out = {"pin": pin, "when": when, "rise": [], "fall": [], "cap_rise": [], "cap_fall": []}
+    if states:
+        out["states"] = []
+    for m, (st, _) in enumerate(plans):
+        k = f"z{v}_{m}"
+        new = {p: st[p] for p in spec.inputs}
+        new[pin] = 1 - new[pin]
+        want = _seq_next(info, pin, new, st[o])
+        for x, lv, at in (("zp", st[o], "before"), ("zv", want, "after")):
+            if level(r[f"{x}_{k}"], V) != str(lv):
+                label = " ".join(f"{q}={b}" for q, b in st.items())
+                raise CharError(f"{spec.name} at {c.name}: state copy {label}: {o} {r[f'{x}_{k}']:.3f} V "
+                                f"{at} the {pin} edge, want {lv}")
+        rising = st[pin] == 0
+        out["states"].append({"from": st, "edge": "rise" if rising else "fall",
+                              "cap": (-1 if rising else 1) * r[f"zc_{k}"] / V * 1e12})
     for i in range(len(slews)):
         k = f"p{v}_{i}"
         for w, e in enumerate(edges, 1):
@@ -1044,7 +1154,9 @@ def characterize_seq(spec: CellSpec, c: Corner, work: Path, tables: bool = True)
                             f_cons[(chk, a, i)] = ex.submit(_constraint, spec, c, chk, a, i, loads[MID], work)
             f_arcs = {(a, i): ex.submit(_arc_row, spec, c, arc, a, i, s, loads, work)
                       for a, arc in enumerate(arcs) for i, s in enumerate(slews)}
-            f_pas = [ex.submit(_passive, spec, c, v, p, w, slews, loads[MID], work) for v, (p, w) in enumerate(pv)]
+            first = {p: v for v, (p, _) in reversed(list(enumerate(pv)))}   # a pin's first variant holds its state copies
+            f_pas = [ex.submit(_passive, spec, c, v, p, w, slews, loads[MID], work, first[p] == v)
+                     for v, (p, w) in enumerate(pv)]
         # in a function check, a damaged cell's state walk that does not converge is a
         # function failure to report (seq_function_problems); in a build it stops the build
         try:
@@ -1057,6 +1169,10 @@ def characterize_seq(spec: CellSpec, c: Corner, work: Path, tables: bool = True)
         if not tables:
             return res
         pins = [f.result() for f in f_pas]
+        states = {}
+        for x in pins:
+            if "states" in x:
+                states[x["pin"]] = x.pop("states")
         rows = {key: f.result() for key, f in f_arcs.items()}
         if info["kind"] in ("latch", "ff"):
             res["constraints"] = [{"pin": info["data"], "related": info["clock"], "check": chk,
@@ -1099,20 +1215,26 @@ def characterize_seq(spec: CellSpec, c: Corner, work: Path, tables: bool = True)
                 # a clock arc's second window is a rising edge too
                 tab["cap_fall"][i][j] = (-1 if arc["type"] == "rising_edge" else 1) * r[f"c2_{k}"] / V * 1e12
         res["arcs"].append({**arc, "window_ns": window, **tab})
-    # pin capacitance: the input's charge per edge with the output held, middle slew (the
-    # largest of its `when` variants); the range spans every slew and every arc window
+    # pin capacitance: the largest charge per edge at the middle slew (and load) over every
+    # state the pin can toggle in: each input and stored state (the state copies), the held-
+    # output variants and the arcs' windows (the latch's D while transparent); the ranges span
+    # those, every slew of the variants and every point of the arcs' windows
     caps = {}
     for p in spec.inputs:
         vs = [x for x in pins if x["pin"] == p]
-        rise = max(x["cap_rise"][MID] for x in vs)
-        fall = max(x["cap_fall"][MID] for x in vs)
-        rr = [v for x in vs for v in x["cap_rise"]]
-        ff = [v for x in vs for v in x["cap_fall"]]
+        st = states[p]
+        rise = [x["cap_rise"][MID] for x in vs] + [x["cap"] for x in st if x["edge"] == "rise"]
+        fall = [x["cap_fall"][MID] for x in vs] + [x["cap"] for x in st if x["edge"] == "fall"]
+        rr = [v for x in vs for v in x["cap_rise"]] + rise
+        ff = [v for x in vs for v in x["cap_fall"]] + fall
         for arc in res["arcs"]:
             if arc["pin"] == p:
+                rise.append(arc["cap_rise"][MID][MID])
+                (rise if arc["type"] == "rising_edge" else fall).append(arc["cap_fall"][MID][MID])
                 rr += [v for row in arc["cap_rise"] for v in row]
                 (rr if arc["type"] == "rising_edge" else ff).extend(v for row in arc["cap_fall"] for v in row)
-        caps[p] = {"rise": rise, "fall": fall, "rise_range": [min(rr), max(rr)], "fall_range": [min(ff), max(ff)]}
+        caps[p] = {"rise": max(rise), "fall": max(fall), "rise_range": [min(rr), max(rr)],
+                   "fall_range": [min(ff), max(ff)], "states": st}
     res["pins"] = caps
     return res
 

@@ -56,13 +56,17 @@ Timelines (`_stimulus`; every copy written from a DC operating point):
   Both phases end at FF_STRIKE + FF_SAMPLE + T_LOOK: T_LOOK after that falling edge.
 
 Survived: the output Q (Y) never crossed mid-rail between the strike and the end, and at
-the end it is within 10 % of VDD of its stored level.  "restored": every storage node of
+the end it is within 10 % of VDD of its stored level; then, from every net's value at that
+end (.ic) with the inputs at their last levels, a T_LONG transient (the long hold, issue 14)
+in which the output must again never cross mid-rail and end at its level: a state left
+floating after a strike is lost to leakage microseconds to milliseconds later.  "restored": every storage node of
 the phase back on its pre-strike side of mid-rail at the end (master phase: just before CLK
 falls, the master's own state).
 
 Exposed nodes: a node joined to the output through a channel that the phase's clocks hold
-on (the latch's Q itself; in the flip-flop's master phase N1, which TG6 wires to Q while
-the slave is transparent, the paper's fast path N1 -> TG6 -> Q).  A strike there reaches Q
+on, or the input of a static stage that drives the output (the latch's Q and QB, its output
+inverter's input; in the flip-flop's master phase N1, which TG6 wires to Q while the slave is
+transparent, the paper's fast path N1 -> TG6 -> Q).  A strike there reaches Q
 through a wire, not through the storage loop: no cell avoids that glitch, so for targets
 with an exposed node the claim is only that the stored state comes back (`problems`).  The
 set is computed from the netlist's devices and the clock levels (`exposed`), not listed.
@@ -841,8 +845,17 @@ def sweep(case: Case, corner: str, work: Path, progress=None, tau1: float = TAU1
                     fallbacks += 1
                     say(f"{name}: round {rounds}: {ses.last_trouble[:60]}...; "
                         f"again with '{SOLVER[i + 1][0] or 'default'}' step {SOLVER[i + 1][1]:g}")
-            held = _long(these, r) if long_hold and not ses.last_trouble else {}
-            return _judge(these, r, meas, pre, held)
+            res = _judge(these, r, meas, pre)
+            if long_hold:
+                # the window alone is not enough: the output must also hold from the post-strike
+                # state (copies already lost in the window need no long hold)
+                alive = [t for t in these if any(res[t.k])]
+                held = _long(alive, r) if alive else {}
+                for t in these:
+                    h = held.get(t.k, False)
+                    res[t.k] = tuple(x and h for x in res[t.k])
+                    t.last_held = h
+            return res
 
         def _long(these, r) -> dict[int, bool]:
             """Per copy: the output stays on its side of mid-rail through a T_LONG transient that
@@ -917,7 +930,7 @@ def sweep(case: Case, corner: str, work: Path, progress=None, tau1: float = TAU1
             cmds += ["destroy all", "remcirc"]
             return ses.cmd([x.lower() for x in cmds]), meas
 
-        def _judge(these, r, meas, pre, held):
+        def _judge(these, r, meas, pre):
             if ses.last_trouble:
                 raise SpiceError(f"{ses.deck}: round {rounds}: ngspice: {ses.last_trouble}; see {ses.logpath}")
             if "uq" not in r:
@@ -941,10 +954,6 @@ def sweep(case: Case, corner: str, work: Path, progress=None, tau1: float = TAU1
                 end = eo > 0.9 * V if t.value else eo < 0.1 * V
                 ok = end and (r[f"mn{t.k}"] > V / 2 if t.value else r[f"mx{t.k}"] < V / 2)
                 restored = all((e[n] > V / 2) == (t.pre[n] > V / 2) for n in nodes)
-                if long_hold:   # the window alone is not enough: the state must also hold
-                    h = held[t.k]
-                    ok, restored, end = ok and h, restored and h, end and h
-                    t.last_held = h
                 res[t.k] = (ok, restored, end)
             return res
 
@@ -1092,8 +1101,8 @@ def problems(res: dict, case: Case) -> list[str]:
 
 
 CSV_HEAD = ["cell", "netlist", "corner", "vdd_V", "temp_C", "phase", "stored", "target", "kind", "exposed",
-            "survives_stated", "restored_stated", "output_at_level_stated", "largest_survived_fC",
-            "critical_fC", "status"]
+            "survives_stated", "restored_stated", "output_at_level_stated", "holds_long_stated",
+            "largest_survived_fC", "critical_fC", "status"]
 
 
 def _b(x) -> str:
@@ -1110,6 +1119,7 @@ def csv_text(results: list[dict]) -> str:
                         t["value"], t["label"], "pair" if len(t["nodes"]) > 1 else "node",
                         int(bool(set(r["exposed"][t["phase"]]) & set(t["nodes"]))),
                         _b(t["at_stated"]), _b(t["restored_stated"]), _b(t.get("end_stated")),
+                        _b(t.get("held_stated")),
                         "" if t["status"] == "no-hold" else f"{t['lo']:.4g}",
                         crit(t).replace(" ", ""), t["status"]])
     return f.getvalue()
@@ -1199,12 +1209,21 @@ def report(results: list[dict], cases: list[Case], total: float, jobs: int) -> s
          f"* **We look {T_LOOK * 1e9:g} ns after the strike** (flip-flop: {T_LOOK * 1e9:g} ns after the master "
          f"phase's falling edge, {(FF_SAMPLE + T_LOOK) * 1e9:g} ns after the strike, in both phases). Outputs "
          f"unloaded. Largest time step {TMAX * 1e12:g} ps.",
-         f"* Survived: the output (Q, Y) never crossed mid-rail after the strike and is within 10 % of VDD of "
-         f"its stored level at the end. \"restored\": every storage node of the phase back on its "
-         "pre-strike side of mid-rail by then (master phase: just before CLK falls). \"at level\": the output "
-         "ended at its stored level (it may have crossed mid-rail on the way).",
-         "* Exposed: a struck node joined to the output through channels the phase's clocks hold on, found from the "
-         "netlist (latch: Q; flip-flop slave hold: Q; master hold: N1, which TG6 wires to Q while the slave is "
+         f"* **Then the long hold** (issue 14): from every node's value at the end of that window, with the inputs "
+         f"at their last levels, a transient of {T_LONG * 1e3:g} ms (steps up to {LONG_TMAX * 1e3:g} ms): the output "
+         "must not cross mid-rail and must end within 10 % of VDD of its level. A state that only floats (a node "
+         "left undriven, as the C-element output and N3 of the latch before issue 14 after a DICE double upset) is "
+         "lost there to leakage (tests/cases/tuf_dlhr_1_floating.cdl, tests/test_seu.py). A DC operating point "
+         "from those values (.nodeset) was tried first: on these bistable copies ngspice's Newton fails and falls "
+         "back to gmin and source stepping, which lose the starting point, so the verdict is the transient.",
+         f"* Survived: the output (Q, Y) never crossed mid-rail after the strike, is within 10 % of VDD of "
+         f"its stored level at the end, and holds through the long hold. \"restored\": every storage node of the phase back on its "
+         "pre-strike side of mid-rail by then (master phase: just before CLK falls) and the output held through the "
+         "long hold. \"at level\": the output ended at its stored level (it may have crossed mid-rail on the way) "
+         "and held through the long hold.",
+         "* Exposed: a struck node joined to the output through channels the phase's clocks hold on, or the input of "
+         "the static stage that drives the output, found from the "
+         "netlist (latch: QB and Q; flip-flop slave hold: Q; master hold: N1, which TG6 wires to Q while the slave is "
          "transparent, the paper's fast path). A strike there glitches Q through a wire, so there the claim is only "
          "that the stored state comes back.",
          f"* Critical charge: the smallest charge per node that upset, by bisection to {REL * 100:g} % "
@@ -1330,15 +1349,16 @@ def report(results: list[dict], cases: list[Case], total: float, jobs: int) -> s
                   f"{r['runs']} transient runs of up to {GROUP} copies ({r['fallbacks']} re-run with another "
                   f"solver setting), {r['runtime']:.1f} s. Exposed nodes: {ex}.", ""]
             L += ["| phase | stored | target | survives " + f"{Q_STATED:g} fC | restored at {Q_STATED:g} fC | "
-                  "at level | largest survived fC | critical fC |",
-                  "|---|---|---|---|---|---|---|---|"]
+                  f"at level | holds {T_LONG * 1e3:g} ms | largest survived fC | critical fC |",
+                  "|---|---|---|---|---|---|---|---|---|"]
             for t in r["targets"]:
                 if t["status"] == "no-hold":
-                    L.append(f"| {t['phase']} | {t['value']} | {t['label']} | does not hold without a strike | | | | |")
+                    L.append(f"| {t['phase']} | {t['value']} | {t['label']} | does not hold without a strike | | | | | |")
                     continue
                 lo = f">= {t['lo']:g}" if t["hi"] is None else _fc(t["lo"])
                 L.append(f"| {t['phase']} | {t['value']} | {t['label']} | {'yes' if t['at_stated'] else 'NO'} | "
                          f"{'yes' if t['restored_stated'] else 'no'} | {'yes' if t.get('end_stated') else 'no'} | "
+                         f"{ {True: 'yes', False: 'no', None: '-'}[t.get('held_stated')] } | "
                          f"{lo} | {crit(t)} |")
             L.append("")
     return "\n".join(L).rstrip() + "\n"
@@ -1408,6 +1428,7 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--gds", default=str(ROOT / "build" / "gds"), help="the cells of `make lib` (extracted here)")
     ap.add_argument("--cdl-dir", default=str(ROOT / "cells"), help="where the storage cells' CDL is read")
     ap.add_argument("--no-schematic", action="store_true", help="skip the library cells' schematic sweeps")
+    ap.add_argument("--corner", action="append", help="sweep only this corner (repeatable; default: every corner)")
     ap.add_argument("--report", default=str(ROOT / "reports" / "upset.md"))
     ap.add_argument("--csv", default=str(ROOT / "reports" / "upset.csv"))
     a = ap.parse_args(argv[1:])
@@ -1415,6 +1436,9 @@ def main(argv: list[str]) -> int:
     t0 = time.time()
     subs = {}
     try:
+        for k in a.corner or []:
+            if k not in spice.CORNERS:
+                raise SeuError(f"corner {k}: unknown (known: {', '.join(spice.CORNERS)})")
         cases = default_cases(Path(a.cdl_dir), Path(a.gds), schematic=not a.no_schematic)
         for case in cases:       # bad input stops here, before any simulation
             subs[case.key] = case.load(Path(a.work))
@@ -1422,7 +1446,8 @@ def main(argv: list[str]) -> int:
         print(f"tufrad.seu: error: {e}", file=sys.stderr)
         return 1
     log(f"netlists ready ({time.time() - t0:.0f} s): " + ", ".join(subs))
-    tasks = [(case, corner, a.work, subs[case.key]) for case in cases for corner in case.corners()]
+    tasks = [(case, corner, a.work, subs[case.key]) for case in cases for corner in case.corners()
+             if not a.corner or corner in a.corner]
     # the longest first: the most copies, extracted before schematic
     tasks.sort(key=lambda t: -(sum(len(p.nodes) + len(p.pairs) for p in t[0].phases)
                                * (3 if t[0].netlist == "extracted" else 1)))
