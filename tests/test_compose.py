@@ -1,6 +1,6 @@
-"""Composed cells (tufrad/compose.py): the HLCRT latch tuf_dlhr_1 is placed and routed
-as two parts joined on Metal4/Metal5, the HLCRT flip-flop tuf_dfhr_1 as four parts in
-two rows.  The library build signs them off with every other cell (tests/test_cells.py);
+"""Composed cells (tufrad/compose.py): the hardened latch tuf_dlhr_1 is placed and routed
+as five parts in two rows joined on Metal4/Metal5, the HLCRT flip-flop tuf_dfhr_1 as four
+parts in two rows.  The library build signs them off with every other cell (tests/test_cells.py);
 here, the part split and the faults only they can have."""
 from pathlib import Path
 
@@ -19,11 +19,17 @@ CLOCK = {LATCH: "GATE", FF: "CLK"}
 
 def test_latch_parts_share_the_expected_nets():
     cell = parse(CELLS / f"{LATCH}.cdl")
-    parts, shared = split(cell, library()[LATCH]["parts"])
-    assert shared == ["D", "GATE", "N1b", "N2", "N2b", "NCK"]
-    assert [len(p.devices) for p in parts] == [16, 22]
-    assert "N1" not in parts[0].ports and "Q" not in parts[0].ports   # N1 stays inside the DICE part
-    assert ("N3", "Q") in parts[1].separate                            # <N3, Q> kept apart in its part
+    spec = library()[LATCH]
+    parts, shared = split(cell, spec["parts"])
+    assert shared == ["CK", "DB", "N1", "N1b", "N2", "N2b", "N3", "NCK", "QB"]
+    assert [len(p.devices) for p in parts] == [16, 8, 10, 6, 8]
+    assert spec["rows"] == [[0, 1], [2, 3, 4]]
+    # <N3, QB> is kept apart by the rows, not inside a part: the N3 stage (part 2, top row,
+    # left) has no QB drain, and every QB drain is in parts 1 and 4 (the other row or the far end)
+    drains = lambda p, n: [d.name for d in p.devices if n in (d.nets["d"], d.nets["s"])]
+    assert not drains(parts[2], "QB") and drains(parts[2], "N3")
+    assert [k for k, p in enumerate(parts) if drains(p, "QB")] == [1, 4]
+    assert not any(p.separate for p in parts)
 
 
 def test_flip_flop_parts_and_rows():
@@ -64,13 +70,14 @@ def _lvs(out: Path, gds: Path, tag: str, cell: str = LATCH):
     return checks.run_kit_lvs(row, CELLS / f"{cell}.cdl", out / "damage" / tag, cell)
 
 
-@pytest.mark.parametrize("cell, rows", [(LATCH, 1), (FF, 2)])
+@pytest.mark.parametrize("cell, rows", [(LATCH, 2), (FF, 2)])
 def test_composed_cell_is_signed_off(built_lib, cell, rows):
     out, _ = built_lib
     import json
     s = json.loads((out / "signoff.json").read_text())
     assert s["lvs"][cell][0], s["lvs"][cell]
     assert s["sensitive"][cell] == []
+    assert s["own_sens"][cell] == {}                                  # SENS.a in sign-off, with its pairs
     import klayout.db as db
     ly = db.Layout()
     ly.read(str(out / "gds" / f"{cell}.gds"))
@@ -99,7 +106,7 @@ def test_lvs_catches_a_cut_join_between_the_parts(built_lib, cell):
     assert not r.match, r
 
 
-@pytest.mark.parametrize("cell, a, b", [(LATCH, "N3", "Q"), (FF, "N3", "M"), (FF, "N6", "Q")])
+@pytest.mark.parametrize("cell, a, b", [(LATCH, "N3", "QB"), (FF, "N3", "M"), (FF, "N6", "Q")])
 def test_checker_and_own_deck_catch_separate_drains_moved_closer(built_lib, tmp_path, cell, a, b):
     """The real hardened cell passes the independent spacing checker (tufrad/verify.py) and
     the own deck's SENS.a between taps; a copy made from it with the drains of one

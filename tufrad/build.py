@@ -105,12 +105,20 @@ def build(out: Path, jobs: int, lef_out: Path | None, report: bool = True) -> in
         if lib[n]["kind"] in ("tap", "fill"):
             phys[n] = checks.physical_only(out / "gds" / f"{n}.gds", n, lib[n]["kind"])
             log(f"  physical-only check {n}: {'ok' if not phys[n] else '; '.join(phys[n])}")
-    sens, spacing = {}, {}
+    sens, spacing, own_sens = {}, {}, {}
     for n in names:
         c = parse(CELLS / f"{n}.cdl")
         if c.sensitive:
             sens[n] = verify.check(out / "gds" / f"{n}.gds", CELLS / f"{n}.cdl")
             spacing[n] = (c, verify.drain_spacings(out / "gds" / f"{n}.gds", n, c.sensitive))
+        if c.separate:
+            # SENS.a of the own deck on the cell between two taps, with the cell's own pairs
+            # (the abutment array above runs the deck without pairs: node names repeat across cells)
+            row = arrays.lvs_wrap(n, out / "gds" / f"{n}.gds", out / "gds" / f"{arrays.TAP}.gds",
+                                  out / "own" / f"{n}.row.gds")
+            own_sens[n] = dict(checks.run_own_deck(row, out / "own" / n, c.separate))
+            log(f"  own deck SENS.a on {n} between taps ({', '.join(f'<{a}, {b}>' for a, b in c.separate)}): "
+                f"{sum(own_sens[n].values())} errors {own_sens[n] or ''}")
     same = {n: xor.equal_kit_cells(out / "gds" / f"{n}.gds", n) for n in names}
     log(f"  XOR against the kit: {sum(bool(v) for v in same.values())} cells equal to a kit cell")
 
@@ -152,12 +160,13 @@ def build(out: Path, jobs: int, lef_out: Path | None, report: bool = True) -> in
         })
     total = time.monotonic() - t_start
     if report:
-        write_report(rows, drc_bt, drc_ab, own, total, t_gen, tpl)
+        write_report(rows, drc_bt, drc_ab, own, total, t_gen, tpl, own_sens)
         write_hardening_report(rows, spacing, tpl)
-    (out / "signoff.json").write_text(json.dumps({"rows": rows, "drc_between_taps": drc_bt, "drc_abutment": drc_ab, "own": dict(own), "lvs": {k: [v[0], v[1], v[2]] for k, v in lvs.items()}, "physical": phys, "sensitive": sens, "xor": same}, indent=1))
+    (out / "signoff.json").write_text(json.dumps({"rows": rows, "drc_between_taps": drc_bt, "drc_abutment": drc_ab, "own": dict(own), "lvs": {k: [v[0], v[1], v[2]] for k, v in lvs.items()}, "physical": phys, "sensitive": sens, "own_sens": own_sens, "xor": same}, indent=1))
     bad = (sum(drc_bt.values()) + sum(drc_ab.values()) + sum(own.values())
            + sum(not v[0] for v in lvs.values()) + sum(bool(v) for v in phys.values())
-           + sum(bool(v) for v in sens.values()) + sum(bool(v) for v in same.values()) + len(lef_probs))
+           + sum(bool(v) for v in sens.values()) + sum(sum(v.values()) for v in own_sens.values())
+           + sum(bool(v) for v in same.values()) + len(lef_probs))
     log(f"library built and signed off in {total:.0f} s: {'all clean' if not bad else f'{bad} FAILURES'}")
     return 1 if bad else 0
 
@@ -168,7 +177,7 @@ PUBLIC_SEQ = {"dlhq_1": 102.8, "dfrbp_1": 157.7}
 PUBLIC_33V = {"tuf_inv_1": 13.7, "tuf_nand2_1": 20.6, "tuf_nor2_1": 24.0, "tuf_dlhr_1": 102.8, "tuf_dfhr_1": 157.7}
 
 
-def write_report(rows, drc_bt, drc_ab, own, total, t_gen, tpl):
+def write_report(rows, drc_bt, drc_ab, own, total, t_gen, tpl, own_sens=None):
     rep = ROOT / "reports"
     rep.mkdir(exist_ok=True)
     with open(rep / "cells.csv", "w", newline="") as f:
@@ -195,7 +204,9 @@ def write_report(rows, drc_bt, drc_ab, own, total, t_gen, tpl):
         f"abutment array (every cell beside every other, mirrored in X, alternate rows flipped) "
         f"{sum(drc_ab.values())} errors.",
         f"* Own hardening deck on the abutment array (tap distance, ring width and closure): "
-        f"{sum(own.values())} errors.",
+        f"{sum(own.values())} errors. Its SENS.a (drains of each `*.SEPARATE` pair at least "
+        f"{tpl.sens_space / 1000} um apart) on each hardened cell between two tap cells, with that cell's pairs: "
+        + ", ".join(f"{n} {sum(v.values())} errors" for n, v in (own_sens or {}).items()) + ".",
         "* Kit LVS: each cell between two tap cells, flattened, against its hand-written CDL; a match "
         "needs the log's \"Netlists match\", no error entry in the lvsdb and every port paired "
         "with the layout net of its name. Tap and fill cells have no devices, so no LVS verdict: "

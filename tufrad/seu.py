@@ -129,6 +129,11 @@ TMAX = 20e-12         # s, largest time step away from the pulse (the pulse itse
 # the same critical charges as the trapezoidal rule at a 2 ps step (ref_dlh_hv, typ, both
 # stored values, within the 2 % bisection step; checked when the harness was written).
 SOLVER = [("method=gear", TMAX), ("method=gear chgtol=1e-16", TMAX), ("", TMAX), ("method=gear", TMAX / 10)]
+# The long hold's settings, tried in turn on "timestep too small" (a floating node of the
+# flip-flop drifting past a rail stopped Gear and the trapezoidal rule alike at 2-5 ms); the
+# last adds 1 Pohm from every node to ground (3.3 fA at full swing; the leakage that loses a
+# floating ~10 fF node in 1 ms is ~16 fA), and every copy that needed it is counted in the report.
+LONG_SOLVER = ["method=gear", "method=gear chgtol=1e-16", "", "method=gear rshunt=1e15"]
 GROUP = 4             # copies per transient run (one deck of every copy is slower: shared time steps)
 Q_STATED = 100.0      # fC per node: the verdict charge (yan2021 swept up to 45 fC)
 Q_MAX = 200.0         # fC per node: the largest charge tried (at 300-500 fC the solver fails on
@@ -819,6 +824,7 @@ def sweep(case: Case, corner: str, work: Path, progress=None, tau1: float = TAU1
     rounds = 0
     sims = 0
     fallbacks = 0
+    long_fallbacks = 0
     ts = t_strike(case)
     oppath = ses.work / f"{stem}.op.raw"
     nodeset: dict = {}
@@ -862,7 +868,7 @@ def sweep(case: Case, corner: str, work: Path, progress=None, tau1: float = TAU1
             starts from the post-strike node values, and ends at its level.  (A DC operating point
             from those values as .nodeset was tried first: on these bistable copies ngspice's
             Newton fails, falls back to gmin and source stepping and so loses the starting point.)"""
-            nonlocal sims
+            nonlocal sims, long_fallbacks
             ends = {}
             for t in these:
                 nets = copy_nets(case, sub, t)
@@ -870,7 +876,10 @@ def sweep(case: Case, corner: str, work: Path, progress=None, tau1: float = TAU1
                     raise SpiceError(f"{ses.deck}: round {rounds}: no post-strike node values; see {ses.logpath}")
                 ends[t.k] = {n: r[f"z{t.k}_{i}"] for i, n in enumerate(nets)}
             deck = ses.deck.with_suffix(".long.sp")
-            for opts, _ in SOLVER:
+            for i, opts in enumerate(LONG_SOLVER):
+                if i:
+                    long_fallbacks += len(these)
+                    say(f"{name}: round {rounds}: long hold: {ses.last_trouble[:60]}...; again with '{opts or 'default'}'")
                 sims += 1
                 deck.write_text(long_deck(case, sub, c, these, ends, f"round {rounds} run {sims}", opts))
                 cmds = [f"source {deck.name}", f"tran {fmt(LONG_TMAX / 10)} {fmt(T_LONG)} 0 {fmt(LONG_TMAX)}"]
@@ -1031,7 +1040,7 @@ def sweep(case: Case, corner: str, work: Path, progress=None, tau1: float = TAU1
     return {"cell": case.name, "netlist": case.netlist, "corner": corner, "vdd": V, "temp": c.temp,
             "mos": c.mos, "kit": case.kit, "source": sub.source,
             "runtime": time.time() - t0, "rounds": rounds, "copies": len(targets), "runs": sims,
-            "fallbacks": fallbacks, "bisect": bisect, "long_hold": long_hold,
+            "fallbacks": fallbacks, "bisect": bisect, "long_hold": long_hold, "long_fallbacks": long_fallbacks,
             "devices": len(sub.devices), "caps": len(getattr(sub, "caps", [])),
             "named": dict(getattr(sub, "labels", {})),
             "note": case.note, "out": case.out, "exposed": expo,
@@ -1347,7 +1356,8 @@ def report(results: list[dict], cases: list[Case], total: float, jobs: int) -> s
             ex = "; ".join(f"{p}: {', '.join(x) or '-'}" for p, x in r["exposed"].items())
             L += [f"{r['copies'] // 2} targets x 2 stored values, one ngspice session: {r['rounds']} rounds, "
                   f"{r['runs']} transient runs of up to {GROUP} copies ({r['fallbacks']} re-run with another "
-                  f"solver setting), {r['runtime']:.1f} s. Exposed nodes: {ex}.", ""]
+                  f"solver setting; long hold: {r.get('long_fallbacks', 0)} copy runs re-run with another setting, "
+                  f"settings in tufrad/seu.py LONG_SOLVER), {r['runtime']:.1f} s. Exposed nodes: {ex}.", ""]
             L += ["| phase | stored | target | survives " + f"{Q_STATED:g} fC | restored at {Q_STATED:g} fC | "
                   f"at level | holds {T_LONG * 1e3:g} ms | largest survived fC | critical fC |",
                   "|---|---|---|---|---|---|---|---|---|"]

@@ -50,41 +50,24 @@ flagged by exactly the rule that owns it.
   (tests/test_latch_function.py); not yet in the Liberty (sequential: needs state-dependent
   arcs). Its first keeper (one minimum device per side) was stronger than the three-high C
   stack and held Y at 1 for good; the bench found it, the keeper is now three devices in series.
-* **tuf_dlhr_1** (HLCRT latch, `cells/tuf_dlhr_1.cdl`, 38 transistors, the paper's node names,
-  differences from the paper stated in its header): the schematic passes the transparent /
-  hold / D-changes-in-hold bench at typ and slow and the upset sweeps (reports/upset.md):
-  every internal node and every pair without Q survives 200 fC per node at both corners; Q
-  itself (and so <N3, Q>) glitches at 13 fC (typ) / 10 fC (slow), as any latch output does.
-  **In the library** since this release: 40 sites (19.2 um x 5.04 um = 96.8 um^2; 0.94x the
-  public 3.3 V `dlhq_1`, 3.14x the kit's thin-oxide `sg13g2_dlhq_1`), kit DRC 0 between taps
-  and in the abutment array, kit LVS match against the hand CDL, own deck clean; every
-  sensitive pair's drain spacing is in reports/hardening.md (<N3, Q>: 6.16 um against 2.0).
-  How it is built (tufrad/compose.py, `parts` in cells/library.toml):
-  - In one row the whole latch cannot be routed on Metal1-Metal3 (measured in the previous
-    release: infeasible for two placements, with and without Metal2 jumpers). It is therefore
-    placed and routed as two parts side by side, each an ordinary row cell: the DICE part (TG1,
-    TG2, the four DICE split inverters; 17 sites) and the rest (clock inverter, TG3, N3
-    inverter and keeper, C-element; 23 sites). Each part's width is proven minimal by the
-    placer; the split itself is the spec's choice, so the whole width is not proven minimal.
-  - The six nets the parts share (D, GATE, NCK, N1b, N2, N2b) get, in each part, a point where
-    a Via3 may land: on the net's own Metal3 line if it has one, else a Via2 + Metal3 pad on
-    its Metal2 line, else a full Via1..Metal3 stack on its access point. The stack shapes are
-    part of the net's route options, so the router keeps every other net clear of them.
-  - z3 then joins each shared net by a Via3, a vertical Metal4 riser per point and one
-    horizontal Metal5 line. With Metal4 alone it is unsatisfiable (every shared net spans the
-    cell, so lines and risers cross); with risers on Metal4 and lines on Metal5 it is solved
-    in about 9 s.
-  - The router first checks feasibility on z3's QF_FD (SAT) engine, then asks the optimiser
-    for the cheapest routing; on the DICE part the optimiser reaches the work limit and the
-    feasible routing is used (`Routing.optimal` is False there). The QF_FD check settled the
-    DICE part's placements in 2.5 s (sat) / 3.8 s (unsat) where the optimiser ran past its
-    limit (about a minute) without an answer. The whole latch generates in about 75 s.
-  - Not done: the latch's Liberty (it is in `tufrad.char.PENDING`) and its post-layout function
-    check on the extracted netlist (the upset sweeps now run on it: below). The
-    block uses it (reports/block.md); its Metal4/Metal5 are in the LEF (the shared nets' as pin
-    shapes, the rest as OBS), and the block's Metal4 power stripes run over the tap columns only.
-  - DICE node pairs other than <N3, Q> are reported, not bound: <N1, N2> is 1.36 um apart,
-    under the 2.0 um design value; the placer is not asked to separate it.
+* **tuf_dlhr_1** (hardened latch after the HLCRT latch, `cells/tuf_dlhr_1.cdl`, 48 transistors,
+  rebuilt in issue 14; the design and what was tried: "The latch's held state" below): a DICE,
+  a clock-gated 3-input C-element (output QB), an output inverter QB -> Q, an input inverter
+  D -> DB and a two-inverter clock buffer GATE -> NCK -> CK; every node is driven in hold.
+  **Two rows** of 28 sites (13.44 um x 10.08 um = 135.5 um^2; 1.32x the public 3.3 V `dlhq_1`,
+  4.39x the kit's thin-oxide `sg13g2_dlhq_1`), placed and routed as five parts (spec in
+  cells/library.toml): bottom row TG1, TG2 and the DICE (17 sites), the C-element (9); top row,
+  flipped about the shared VDD rail, the N3 stage (11), the input buffers (8), TG3 with the QB
+  keeper and the output inverter (9).  Every part's width is proven minimal by the placer; the
+  split is the spec's.  One row of 48 transistors is wider than the 40-site gap between tap
+  cells, so the cell is two rows tall and stands on the double site `TufradHvSite2` in a block,
+  like the flip-flop (no tap of its own).  The N3 stage sits in the top-left corner, every QB
+  drain at least 6 sites away: <N3, QB> (kept apart) is 6.28 um, rule 2.0 um (reports/hardening.md).
+  Kit DRC 0 between taps and in the abutment array, kit LVS match against the hand CDL, own deck
+  clean, XOR differs from every kit cell.  The QB stage as one part (TG3, C-element, keeper:
+  14 devices, 7 shared nets) found no routable placement in 50 tries; split in two it routes.
+  The previous latch (38 transistors, one row of 40 sites, 96.8 um^2) is kept as the planted
+  case `tests/cases/tuf_dlhr_1_floating.cdl`.
 * **tuf_dfhr_1** (HLCRT flip-flop, `cells/tuf_dfhr_1.cdl`, 74 transistors; rising-edge
   capture: the master's gates see the paper's CLK/NCK swapped, the slave's as in the latch;
   one clock inverter): two latches' worth of parts in **two rows** (master row: DICE 17 +
@@ -102,6 +85,70 @@ flagged by exactly the rule that owns it.
   (D and GATE low: it holds); outputs INV_Y, NAND_Y, NOR_Y, LAT_Q and the tie net TL are pins.
   Two rows (tie + gates and the latch's DICE below, the rest of the latch above): 34 sites x
   2 rows = 164.5 um^2; kit DRC 0, LVS match.
+
+## The latch's held state (issue 14)
+
+**What was wrong.** The HLCRT latch as the paper draws it (and as this library built it until
+issue 14; kept as `tests/cases/tuf_dlhr_1_floating.cdl`) drives its C-element output Q and its
+third C-element input N3 only while the storage agrees.  A double strike that flips the whole
+DICE (<N1, N2>, <N1, N1b> stored 0, <N1b, N2b>, <N2, N2b>, ...) leaves the C-element's inputs
+disagreeing, so Q is not driven, and N3's keeper (a C-element of Q and N2) lets go too.  2 ns
+after the strike everything still looks right; leakage then finishes the upset (the issue
+measured 49-57 us at slow, 0.2-5 ms at typ).  yan2021 notes N3 and Q are high-impedance in
+hold and leans on a short clock period; our users clock-gate registers for hours.  Its pins
+were transmission gates: D drove Q's external load through TG3 while transparent.
+
+**The criterion that sees it.** The upset sweep's verdict now needs the state to hold after the
+strike window: from every node's value at the end of the window (.ic), with the inputs at
+their last levels, a 100 ms transient (`T_LONG` in tufrad/seu.py; steps up to 1 ms, a few
+hundred points) in which the output must never cross mid-rail and must end at its level.
+Measured on the planted copy (schematic, tests/test_seu.py): looking 2 ns after the strike it
+survives every DICE pair at 100 fC per node at both corners; with the long hold the pairs that
+flip the DICE are lost (typ: <N1, N2>, <N1, N1b>, <N1b, N2b>, <N2, N2b> stored 0, <N1, N2b>,
+<N1b, N2>, <N1b, N2b> stored 1; slow: the same and <N1, N2> stored 1).  A DC operating point
+from the post-strike values (`.nodeset`) was tried first: on these bistable copies ngspice's
+Newton fails from there and falls back to gmin and source stepping, which lose the starting
+point (a copy that recovers in the transient came out at the wrong level), so the verdict is
+the transient.
+
+**The new latch** (`cells/tuf_dlhr_1.cdl`).  The state lives in three places: the DICE (which
+heals any single node by itself), N3, and QB (with Q, its inverter).  A tolerable double upset
+corrupts at most one of them for good, or two for a moment.  Each of N3 and QB is therefore
+driven from the agreement of the others, and held by itself when they disagree, in a way that
+never lets a wrong node drag a right one:
+* QB: the clock-gated C-element of N1b, N2b, N3 (the paper's), plus a keeper that is a 2-input
+  C-element of Q and N3 (minimum devices).  It holds QB while Q and N3 agree: after a DICE flip
+  (the C-element lets go, the keeper holds).  It lets go when a strike flips Q or N3, and it
+  never fights the C-element (whose third input is N3), so no sizing race.
+* N3: written and restored through a path that needs QB, N1 and N2 to agree (a 3-stack of
+  x1 devices; no double strike can make all three agree on a wrong value), and held through
+  minimum devices while QB agrees with N3X = !N3 (after a DICE flip).  A strike on QB (alone or
+  with one DICE node) leaves QB agreeing with neither, so N3 keeps its charge for the
+  nanoseconds the C-element needs to restore QB.  This also replaces the paper's clock-gated
+  inverter N2 -> N3: N3 follows QB, N1, N2, which TG1-TG3 write together.
+* Pins: D -> inverter -> DB feeds TG1-TG3; GATE -> NCK -> CK (two inverters) clocks every gated
+  device; QB -> inverter (x1) -> Q.  GATE and D each see one x1 inverter input.
+* What was tried on the schematic (typ, 100 fC per node) before this: a keeper Q -> QB of three
+  minimum devices in series per side plus a plain weak inverter QB -> N3 (three in series):
+  a strike on QB alone was lost (N3 crossed mid-rail 0.5 ns after the strike, and the
+  C-element's 4-high stack, fighting the QB keeper, had brought QB back only to 0.84 V);
+  QB's keeper as a C-element of Q and N3 with the plain N3 keeper: 8 targets lost with the
+  long hold, every one with QB (QB alone, QB with a DICE node, <QB, Q>); N3's keeper as a
+  C-element of QB and N2 with the N3X hold path: only <N2, QB> (stored 1) lost, N2 and QB wrong
+  together drove N3; adding N1 to the restore path fixed that, and then the paper's gated N3
+  inverter was no longer needed.  Every tolerable pair, with the long hold, passes at both
+  corners on the schematic and on the extracted netlist (reports/upset.md).
+* <N3, QB> is the pair the latch cannot lose together (both wrong: the C-element lets go, N3's
+  paths let go, QB's keeper holds the wrong pair); it is kept apart (6.28 um, SENS.a in
+  sign-off).  <N3X, QB> is tolerable: the C-element restores QB before the minimum hold path can
+  move N3.
+* What a DICE flip leaves behind: Q stays right and static, but the DICE stays flipped until
+  the next transparent phase; a further strike on QB or N3 alone before then is a second
+  event on a weakened cell (its C-element is off).  Not swept (the claims are about one
+  strike of one or two nodes).
+* Layout: five parts in two rows (above).  The QB stage as one part found no routable
+  placement; the N3 stage and the QB drains had to go to opposite corners (the rows' pmos
+  bands face each other 0.8 um apart across the shared VDD rail).
 
 ## Upset sweeps on the extracted netlists (`tufrad/seu.py`, `make seu`, issue 6)
 
