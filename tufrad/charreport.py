@@ -82,6 +82,66 @@ def storage_section(names, ours) -> list[str]:
     return L
 
 
+# The latch before issue 14 (38 transistors, one row of 40 sites; its D, GATE pins fed transmission
+# gates and Q was the C-element's own node), as reports/characterization.md gave it at commit
+# a47dcd8 (same harness, extracted, typ 3.3 V 25 C / slow 3.0 V 125 C).  Kept so the rebuilt
+# latch is shown beside it; a figure, not an input of any view.
+PREVIOUS_LATCH = {
+    "typ": {"area um^2": 96.77, "D pin cap fF": 6.76, "GATE pin cap fF": 35.40, "D -> Q rise / fall ps": (109, 103),
+            "GATE -> Q rise / fall ps": (322, 175), "setup D rise / fall ps": (229, 195),
+            "hold D rise / fall ps": (105, 252), "min pulse width high ps": 333,
+            "leakage pW": {"!D&!GATE&!Q": 6.804, "!D&!GATE&Q": 8.334, "!D&GATE&!Q": 4.9, "D&!GATE&!Q": 5.618,
+                           "D&!GATE&Q": 4.348, "D&GATE&Q": 4.528}},
+    "slow": {"area um^2": 96.77, "D pin cap fF": 6.84, "GATE pin cap fF": 34.77, "D -> Q rise / fall ps": (164, 149),
+             "GATE -> Q rise / fall ps": (456, 237), "setup D rise / fall ps": (246, 242),
+             "hold D rise / fall ps": (143, 297), "min pulse width high ps": 447,
+             "leakage pW": {"!D&!GATE&!Q": 554, "!D&!GATE&Q": 649.1, "!D&GATE&!Q": 450, "D&!GATE&!Q": 730.4,
+                            "D&!GATE&Q": 316.1, "D&GATE&Q": 422.4}},
+}
+
+
+def latch_before_after(ours, areas) -> list[str]:
+    """tuf_dlhr_1 beside the latch before issue 14 (PREVIOUS_LATCH)."""
+    from .char import CONSTRAINT_SLEWS
+    n = "tuf_dlhr_1"
+    if (n, "typ") not in ours:
+        return []
+    k = CONSTRAINT_SLEWS.index(0.2) if 0.2 in CONSTRAINT_SLEWS else 0
+    L = ["## tuf_dlhr_1 beside the latch before issue 14", "",
+         "The rebuilt latch (buffered D, GATE and Q, every node driven in hold; docs/hardening.md) beside the one it "
+         "replaced (figures of reports/characterization.md at commit a47dcd8, same harness). Delays at input 0.2 ns, "
+         "load 0.02 pF; setup and hold at 0.2 ns slews; pin capacitance: the largest over the states measured.", "",
+         "| figure | corner | before | now |", "|---|---|---|---|"]
+    pair = lambda a, b: f"{a:.0f} / {b:.0f}"
+    for c in spice.CORNERS:
+        r, p = ours[(n, c)], PREVIOUS_LATCH[c]
+        arcs = {a["pin"]: a for a in r["arcs"]}
+        con = {x["check"]: x for x in r.get("constraints", [])}
+        cap = lambda pin: (r["pins"][pin]["rise"] + r["pins"][pin]["fall"]) / 2 * 1e3
+        now = {"area um^2": f"{areas.get(n, 0):.2f}",
+               "D pin cap fF": f"{cap('D'):.2f}", "GATE pin cap fF": f"{cap('GATE'):.2f}"}
+        for pin in ("D", "GATE"):
+            a = arcs.get(pin)
+            if a:
+                now[f"{pin} -> Q rise / fall ps"] = pair(a["cell_rise"][MID][MID] * 1e3, a["cell_fall"][MID][MID] * 1e3)
+        for chk in ("setup", "hold"):
+            if chk in con:
+                now[f"{chk} D rise / fall ps"] = pair(con[chk]["rise"][k][k] * 1e3, con[chk]["fall"][k][k] * 1e3)
+        if "high" in r.get("mpw", {}):
+            now["min pulse width high ps"] = f"{r['mpw']['high'] * 1e3:.0f}"
+        for fig, before in p.items():
+            if fig == "leakage pW":
+                continue
+            b = pair(*before) if isinstance(before, tuple) else (f"{before:.2f}" if isinstance(before, float) else f"{before}")
+            L.append(f"| {fig} | {c} | {b} | {now.get(fig, '-')} |")
+        lk = {x["when"]: x["power_pw"] for x in r.get("leakage", [])}
+        for st in sorted(set(p["leakage pW"]) | set(lk)):
+            b, v = p["leakage pW"].get(st), lk.get(st)
+            L.append(f"| leakage pW, {st} | {c} | {'-' if b is None else f'{b:.4g}'} | {'-' if v is None else f'{v:.4g}'} |")
+    L.append("")
+    return L
+
+
 def report(names, ours, kit, areas, t_char, total, jobs, pending=None, kept: int = 0) -> str:
     C = spice.CORNERS
     L = ["# Characterization of the first release", "",
@@ -177,6 +237,7 @@ def report(names, ours, kit, areas, t_char, total, jobs, pending=None, kept: int
     L.append("")
     if seq:
         L += storage_section(seq, ours)
+        L += latch_before_after(ours, areas)
     L += ["## Tie, decap, antenna, tap and fill cells", "",
           f"* Tie cells: output with no load, with a resistor to the other rail that draws {TIE_LOAD * 1e6:g} uA "
           "at full swing, and after a supply ramp 0 -> VDD in 100 ns with that load:", "",

@@ -35,7 +35,7 @@ klayout 0.30.8 (same version as the `klayout` binary), pytest 9.2.0, pytest-xdis
 | `tufrad/checks.py` | runs the kit's decks and the own deck, parses their reports |
 | `cells/<cell>.cdl`, `cells/library.toml` | the hand-written schematics and the short per-cell spec |
 | `tufrad/cdl.py`, `place.py`, `route.py`, `draw.py`, `lef.py` | CDL reader, CP-SAT placer, z3 router, GDS and LEF emitters (docs/engine.md) |
-| `tufrad/compose.py` | cells placed and routed as parts side by side, in one row (the HLCRT latch) or two (the HLCRT flip-flop, the spare-gate cell), shared nets joined on Metal4/Metal5 (docs/hardening.md) |
+| `tufrad/compose.py` | cells placed and routed as parts side by side in two rows (the hardened latch, the HLCRT flip-flop, the spare-gate cell), shared nets joined on Metal4/Metal5 (docs/hardening.md) |
 | `tufrad/verify.py`, `xor.py`, `arrays.py` | sensitive spacings re-measured on the GDS, XOR against the kit, DRC/LVS test layouts |
 | `tufrad/build.py` | builds and signs off the whole library, writes `lef/tufrad.lef` and `reports/cells.md` |
 | `lef/tufrad.lef` | committed LEF (a test requires it to equal the build's) |
@@ -48,7 +48,9 @@ klayout 0.30.8 (same version as the `klayout` binary), pytest 9.2.0, pytest-xdis
 | `flow/`, `tufrad/block.py` | the first OpenROAD block: housekeeping RTL and testbench, Yosys / OpenROAD / OpenSTA scripts, the flow driver (merged GDS, kit DRC and LVS) |
 | `reports/block.md` | the block: area, utilisation, cells, slack per corner, DRC, LVS, run time |
 | `tufrad/latchsim.py`, `tufrad/seu.py` | latch and C-element function benches; upset sweeps (critical charge per node and pair) |
-| `reports/upset.md`, `reports/upset.csv` | upset sweeps on the extracted netlists of the latch, the flip-flop and the C-element (and the schematics), with unhardened references |
+| `reports/upset.md`, `reports/upset.csv` | upset sweeps on the extracted netlists of the latch, the flip-flop and the C-element (and the schematics), with unhardened references; a strike survives only if the output also holds through a 100 ms long hold |
+| `reports/unmet.md`, `tufrad/unmet.py` | the one list of figures not yet met, printed at the end of `.ci/run`; a gate whose figure is missed looks its row up there (no skip, no xfail) |
+| `tests/cases/tuf_dlhr_1_floating.cdl` | planted case: the latch before issue 14, whose state floats after a DICE double upset (the long hold must fail it) |
 | `tests/` | the gates; `tests/cases/` inputs written by the project |
 
 Make targets: `make` (everything), `make lib` (cells, LEF, sign-off, report), `make char`
