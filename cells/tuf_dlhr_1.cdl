@@ -33,9 +33,11 @@
 * from N2.  The paper's fourth transmission gate is in its Fig. 4 only, which the text copy
 * lacks; it is not drawn.
 *
-* Sizes (W in um; L at the kit's minimum hv lengths, 0.45 nmos / 0.40 pmos): input inverter,
-* clock buffer, output inverter, TG1-TG3, DICE drivers, C-element stacks and N3's restore path
-* 0.74/1.48 (x1); N3's hold path, N3X and QB's keeper 0.30/0.30 (the kit's minimum).
+* Sizes (W in um; L at the kit's minimum hv lengths, 0.45 nmos / 0.40 pmos): the input inverter,
+* the clock buffer's second stage (CK) and the output inverter x2 (two fingers of x1: with x1,
+* DB, which charges N1, N2 and QB through TG1-TG3, made D->Q 728 / 951 ps at typ, extracted);
+* the clock buffer's first stage (GATE's load), TG1-TG3, DICE drivers, C-element stacks and N3's
+* restore path 0.74/1.48 (x1); N3's hold path, N3X and QB's keeper 0.30/0.30 (the kit's minimum).
 *
 *.PININFO D:I GATE:I Q:O VDD:P VSS:G
 *.SENSITIVE N1:N2 N1:N1b N1:N2b N1b:N2 N1b:N2b N2:N2b N1:N3 N1b:N3 N2:N3 N2b:N3
@@ -43,13 +45,13 @@
 *.SEPARATE N3:QB
 .SUBCKT tuf_dlhr_1 D GATE Q VDD VSS
 * input stage
-MNI0 DB D VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
-MPI0 DB D VDD VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
+MNI0 DB D VSS VSS sg13_hv_nmos w=1.48u l=0.45u ng=2 m=1
+MPI0 DB D VDD VDD sg13_hv_pmos w=2.96u l=0.40u ng=2 m=1
 * local clock buffer
 MNC NCK GATE VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
 MPC NCK GATE VDD VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
-MNB CK NCK VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
-MPB CK NCK VDD VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
+MNB CK NCK VSS VSS sg13_hv_nmos w=1.48u l=0.45u ng=2 m=1
+MPB CK NCK VDD VDD sg13_hv_pmos w=2.96u l=0.40u ng=2 m=1
 * TG1, TG2, TG3
 MNT1 N1 CK DB VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
 MPT1 N1 NCK DB VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
@@ -103,6 +105,6 @@ MPQ2 QB N3 j1 VDD sg13_hv_pmos w=0.30u l=0.40u ng=1 m=1
 MNQ2 QB N3 k1 VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
 MNQ1 k1 Q VSS VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
 * output inverter
-MNO Q QB VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
-MPO Q QB VDD VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
+MNO Q QB VSS VSS sg13_hv_nmos w=1.48u l=0.45u ng=2 m=1
+MPO Q QB VDD VDD sg13_hv_pmos w=2.96u l=0.40u ng=2 m=1
 .ENDS

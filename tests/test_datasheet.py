@@ -165,7 +165,7 @@ def test_damaged_upset_table_caught(tmp_path, gds):
     differs from the committed one, in that pair's row."""
     lines = datasheet.UPSET.read_text().splitlines(keepends=True)
     i = next(k for k, l in enumerate(lines)
-             if l.startswith('tuf_dlhr_1,extracted,typ,') and ',hold,0,"<N3, Q>",pair,' in l)
+             if l.startswith('tuf_dlhr_1,extracted,typ,') and ',hold,0,"<N3, QB>",pair,' in l)
     old = lines[i].rstrip("\n").split(",")[-2]
     assert re.fullmatch(r"\d+(\.\d+)?", old), lines[i]
     new = f"{float(old) * 2:g}"
@@ -174,7 +174,7 @@ def test_damaged_upset_table_caught(tmp_path, gds):
     bad.write_text("".join(lines))
     diff = differences(datasheet.render_all(datasheet.load_views(upset=bad), gds), COMMITTED)
     assert len(diff) == 1 and diff[0].startswith("tuf_dlhr_1.md:"), diff
-    assert f"| <N3, Q> | hold |" in diff[0] and f"| {new} |" in diff[0] and f"| {old} |" in diff[0], diff
+    assert f"| <N3, QB> | hold |" in diff[0] and f"| {new} |" in diff[0] and f"| {old} |" in diff[0], diff
 
 
 def test_bad_upset_table_one_line_error_nothing_written(tmp_path):

@@ -350,12 +350,28 @@ def _wl(params: str | dict) -> tuple[int, int]:
     return round(p["w"] * 1e9), round(p["l"] * 1e9)
 
 
+def fingers(devices: list[tuple[str, list[str], str, str]]) -> list[tuple[str, list[str], str, str]]:
+    """A CDL's devices as the extraction sees them: a device of ng fingers is ng devices of
+    width w / ng (named <device>_f<k>)."""
+    out = []
+    for name, nets, model, params in devices:
+        p = {k.lower(): v for k, v in (x.split("=", 1) for x in params.split())}
+        ng = int(float(p.get("ng", "1")))
+        if ng <= 1:
+            out.append((name, nets, model, params))
+            continue
+        w = _num(p["w"].rstrip("uU") + "u") if p["w"][-1] in "uU" else _num(p["w"])
+        rest = " ".join(f"{k}={v}" for k, v in p.items() if k not in ("w", "ng"))
+        out += [(f"{name}_f{k}", nets, model, f"w={w / ng:.6g} ng=1 {rest}") for k in range(ng)]
+    return out
+
+
 def match_nets(ref: Subckt, devs: list[tuple[str, list[str], str, tuple[int, int]]],
                ports: list[str], where: str) -> dict[str, str]:
     """{extracted net: CDL net} from the devices alone (colour refinement from the ports).
     devs: the extraction's (name, [d g s b], model, (W, L)).  Refuses an ambiguous or
     impossible match: the netlists must be the same circuit up to net names."""
-    A = [(n, m, _wl(p)) for _, n, m, p in ref.devices]
+    A = [(n, m, _wl(p)) for _, n, m, p in fingers(ref.devices)]
     B = [(n, m, wl) for _, n, m, wl in devs]
     if sorted(ref.ports) != sorted(ports):
         raise SeuError(f"{where}: ports {sorted(ports)} differ from the CDL's {sorted(ref.ports)}")
@@ -446,7 +462,7 @@ def extracted(cell: str, gds_dir: Path, work: Path, cdl: Path) -> Netlist:
         raise SeuError(f"{where}: label {missing[0]} names no net of the extraction")
     # devices take the name of the CDL device they match (for the planted faults)
     pool: dict[tuple, list[str]] = {}
-    for name, nets, model, params in ref.devices:
+    for name, nets, model, params in fingers(ref.devices):
         k = (model, _wl(params), nets[1], tuple(sorted((nets[0], nets[2]))), nets[3])
         pool.setdefault(k, []).append(name)
     devs = []
