@@ -16,17 +16,20 @@ The characterizer's result (`char.run_cell`, shared with tests/test_char.py, one
 and corner) is written through the Liberty writer and its `rise_capacitance` /
 `fall_capacitance` must be within PINCAP_TOL of the bench's largest state, edge by edge.
 
-Damaged copies of the result, each just past the limit:
-* the cap of the smaller state (the one before issue 14 for the latch: GATE = 0 only) - on
-  tuf_nand2_1 A, whose states differ by about 40 % (B = 0: no Miller charge through Y).  The
-  latch's D is buffered (an inverter first), so its states differ by only about 0.2 % (5.60 /
-  5.59 fF): no 10 % check can tell them apart, and that sub-case is left out for it;
+Damaged copies of the result the check must catch, and the limit itself:
+* the cap of the smaller state (for the latch that was the rule before issue 14: GATE = 0
+  only) - on tuf_nand2_1 A, whose B = 0 state takes 35-38 % less charge than B = 1 (no Miller
+  charge through Y, which stays put).  The latch's D is buffered (an inverter first), so its
+  states differ by well under 1 % (GATE = 1: 10.99 fF, GATE = 0: 10.98 fF at typ with the x2
+  input inverter of 5f3dec6): no 10 % check can tell them apart, and that sub-case is left
+  out for it;
 * a factor-2 value;
 * 9 % off the bench passes, 11 % off fails, up and down, rise and fall each on its own
   (the other edge intact: rise and fall are checked separately).
 Rise and fall swapped is left out: on both cells the largest rise and fall charges agree to
-about 0.1 % (and no input of the library differs by 10 % between rise and fall at typ), so a
-swap is no error a 10 % check could see.
+about 0.1 %, and no input of the library has rise and fall more than about 4 % apart at either
+corner (the most: tuf_c3_1 B and C), so there is no pair where a swap is an error a 10 % check
+could see.
 """
 import copy
 import json

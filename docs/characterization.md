@@ -69,9 +69,27 @@ process measures a whole table:
 * **Internal power**: supply energy in each edge window minus leakage times the window; for the
   edge where the output rises, minus C_load x VDD^2 (the load's share, which tools count as
   switching power). Units pJ (pF x V^2).
-* **Pin capacitance**: charge delivered by the input source over the whole window / VDD, rise and
-  fall, at the middle of the table (with `rise/fall_capacitance_range` over all 49 points). It
-  includes the Miller charge; the kit's tiny inverter comes out 1.31x its Liberty value this way.
+* **Pin capacitance**: charge delivered by the input source over an edge's whole window / VDD,
+  rise and fall, measured in every state of the other inputs and written as the largest (below).
+  It includes the Miller charge; the kit's tiny inverter comes out 1.31x its Liberty value this way.
+
+**Pin capacitance, the rule for every cell.** An input's `rise_capacitance` (`fall_capacitance`) is
+the largest charge per rising (falling) edge / VDD over every state the pin can toggle in, at the
+middle slew (0.2 ns) and middle load (0.02 pF x drive); `capacitance` is their mean. Combinational
+cells: one more copy per combination of the other inputs, sensitizing or not (in a non-sensitizing
+state the output must stay put, in a sensitizing one follow the input, within 2 % of its rail at
+the end of each window), in the deck of the pin's arc, in its windows (no extra process). Storage
+cells: one more copy per input and stored state of `seq_states` (latch 6, flip-flop 8, C-element 14:
+both clock states, both stored values), in the deck of the pin's first held-output variant: the
+inputs walk into the state (`STATE_STEP` = 2.5 ns apart), the output must hold the stored value,
+then the pin makes its one edge out of that state at the middle slew, and the output must end
+where the cell's function puts it (the latch's D while GATE is high: Q follows). The held-output
+variants and the arcs' windows at the middle point (the latch's D->Q: D toggling while
+transparent) join the same maximum. `rise/fall_capacitance_range` span everything measured: every
+state, every table point of the pin's arcs, every slew of its held-output variants. The per-state
+charges stay in the results (`pins.<pin>.states`, `build/char/raw.json`); `tests/test_pincap.py`
+re-measures the latch's D (GATE high, GATE low holding 0 and 1) and the nand2's A (B = 0, B = 1)
+on a bench of its own and requires the written value within 10 % of the largest state.
 * **Leakage**: DC operating point of every input state (a copy each), power drawn from VDD and
   from the inputs. Liberty writes values under 0.001 pW as 0 (below the solver's resolution).
 * **Function**: one copy steps through every input vector and back (5 ns each, 0.1 ns edges,
@@ -110,10 +128,10 @@ its edges, not by the step limit (a flip-flop deck: 10.2 s at 20 ps, 8.4 s at 50
   that pin, so it is taken out of the internal power of that pin's arcs (GATE->Q, CLK->Q, A/B/C->Y);
   the latch's D->Q keeps all of its energy (D's power only counts while GATE is low). Internal
   power of an arc as for the combinational cells otherwise (window energy, leakage and, on the
-  rising edge, C_load x VDD^2 taken out). Pin capacitance: the held-output charge per edge at the
-  middle slew (the larger of a pin's `when` variants); `rise/fall_capacitance_range` spans every
-  slew and every arc window of the pin. The latch's D range reaches 0.2 pF: while GATE is high,
-  D drives Q through TG3, so its driver sees Q's load (see "what this cannot say" below).
+  rising edge, C_load x VDD^2 taken out). Pin capacitance: the largest charge per edge over every
+  input and stored state, the held-output variants and the arcs' windows at the middle point
+  ("the rule for every cell" above); `rise/fall_capacitance_range` spans all of them, every slew
+  and every arc window of the pin.
 * **Setup and hold** (`setup_rising`/`hold_rising` of D against CLK, `setup_falling`/
   `hold_falling` of D against GATE; `rise_constraint` for D rising, `fall_constraint` for D
   falling) on a **4 x 4 grid**, data slew x clock slew `0.02 0.2 0.8 1.6` ns (`CONSTRAINT_SLEWS`,
@@ -189,7 +207,7 @@ with the reason (now none); any other unknown cell family stops the run. A run i
 or failed late can go on with `--resume` (each finished task is kept in `build/char/done/`);
 the report then says how many tasks were kept.
 
-## Tests (tests/test_char.py, tests/test_char_seq.py) and the damaged copy each must catch
+## Tests (tests/test_char.py, tests/test_char_seq.py, tests/test_pincap.py) and the damaged copy each must catch
 
 | check | tolerance | damaged copy that fails it |
 |---|---|---|
@@ -201,6 +219,7 @@ the report then says how many tasks were kept.
 | tie level under load and after power-up | 90 % / 10 % of VDD | tiehi without its pmos |
 | decap capacitance, DC path | 0.9 x area estimate, 10 nA | capacitor gate shorted to its plate; capacitor removed; 100 Mohm rail to rail |
 | antenna diode | 10 nA forward, 10 nA reverse | diode removed; 100 Mohm A to VSS |
+| pin capacitance = the largest state: tuf_dlhr_1 D (GATE high; GATE low holding 0, 1) and tuf_nand2_1 A (B = 0, 1) on an own bench (tests/test_pincap.py, typ), through the Liberty writer | 10 %, rise and fall each | the smaller state's charge (nand2 A, B = 0; the latch's D states differ by under 1 %); doubled; 11 % off (9 % passes), up and down, rise and fall |
 | one arc per cell (first input, table point 4,4): OpenSTA on the committed Liberty vs a fresh one-copy simulation at a 1 ps step | 10 % on delay and transition, rise and fall | cell_rise of that point halved |
 | OpenSTA reads each file, all cells, no warning or error | none | a table row one value short |
 | Yosys `abc -liberty` + `hilomap` maps a small design onto tuf_* cells only, proven equivalent (SAT) with the behavioural models | exact | nand2's function written as an and |
