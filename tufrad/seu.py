@@ -841,6 +841,7 @@ def sweep(case: Case, corner: str, work: Path, progress=None, tau1: float = TAU1
     sims = 0
     fallbacks = 0
     long_fallbacks = 0
+    long_undecided = 0
     ts = t_strike(case)
     oppath = ses.work / f"{stem}.op.raw"
     nodeset: dict = {}
@@ -884,7 +885,7 @@ def sweep(case: Case, corner: str, work: Path, progress=None, tau1: float = TAU1
             starts from the post-strike node values, and ends at its level.  (A DC operating point
             from those values as .nodeset was tried first: on these bistable copies ngspice's
             Newton fails, falls back to gmin and source stepping and so loses the starting point.)"""
-            nonlocal sims, long_fallbacks
+            nonlocal sims, long_fallbacks, long_undecided
             ends = {}
             for t in these:
                 nets = copy_nets(case, sub, t)
@@ -908,12 +909,23 @@ def sweep(case: Case, corner: str, work: Path, progress=None, tau1: float = TAU1
                 q = ses.cmd([x.lower() for x in cmds])
                 if not ses.last_trouble:
                     break
+            else:
+                if len(these) > 1:      # one copy stopped the deck: each copy again on its own
+                    out = {}
+                    for t in these:
+                        out.update(_long([t], r))
+                    return out
+                # no setting follows this copy's floating nodes to the end: no proof that it holds,
+                # so it does not count as held (counted in the report)
+                long_undecided += 1
+                say(f"{name}: round {rounds}: long hold of {these[0].label} (stored {these[0].value}) "
+                    f"not decided by any setting ({ses.last_trouble[:60]}): counted as lost")
+                return {these[0].k: False}
             out = {}
             for t in these:
                 miss = [k for k in (f"lmn{t.k}", f"lmx{t.k}", f"lend{t.k}") if k not in q]
-                if miss or ses.last_trouble:
-                    raise SpiceError(f"{deck}: round {rounds}: long hold: no result {miss[0] if miss else ''} "
-                                     f"{ses.last_trouble}; see {ses.logpath}")
+                if miss:
+                    raise SpiceError(f"{deck}: round {rounds}: long hold: no result {miss[0]}; see {ses.logpath}")
                 at = (lambda x: x > 0.9 * V) if t.value else (lambda x: x < 0.1 * V)
                 cross = q[f"lmn{t.k}"] < V / 2 if t.value else q[f"lmx{t.k}"] > V / 2
                 out[t.k] = at(q[f"lend{t.k}"]) and not cross
@@ -1057,6 +1069,7 @@ def sweep(case: Case, corner: str, work: Path, progress=None, tau1: float = TAU1
             "mos": c.mos, "kit": case.kit, "source": sub.source,
             "runtime": time.time() - t0, "rounds": rounds, "copies": len(targets), "runs": sims,
             "fallbacks": fallbacks, "bisect": bisect, "long_hold": long_hold, "long_fallbacks": long_fallbacks,
+            "long_undecided": long_undecided,
             "devices": len(sub.devices), "caps": len(getattr(sub, "caps", [])),
             "named": dict(getattr(sub, "labels", {})),
             "note": case.note, "out": case.out, "exposed": expo,
@@ -1240,7 +1253,9 @@ def report(results: list[dict], cases: list[Case], total: float, jobs: int) -> s
          "left undriven, as the C-element output and N3 of the latch before issue 14 after a DICE double upset) is "
          "lost there to leakage (tests/cases/tuf_dlhr_1_floating.cdl, tests/test_seu.py). A DC operating point "
          "from those values (.nodeset) was tried first: on these bistable copies ngspice's Newton fails and falls "
-         "back to gmin and source stepping, which lose the starting point, so the verdict is the transient.",
+         "back to gmin and source stepping, which lose the starting point, so the verdict is the transient. "
+         "Where no setting of LONG_SOLVER follows a copy to the end (floating nodes of the flip-flop drifting past "
+         "a rail), there is no proof it holds: that copy counts as lost, and the count is given per session.",
          f"* Survived: the output (Q, Y) never crossed mid-rail after the strike, is within 10 % of VDD of "
          f"its stored level at the end, and holds through the long hold. \"restored\": every storage node of the phase back on its "
          "pre-strike side of mid-rail by then (master phase: just before CLK falls) and the output held through the "
@@ -1373,7 +1388,8 @@ def report(results: list[dict], cases: list[Case], total: float, jobs: int) -> s
             L += [f"{r['copies'] // 2} targets x 2 stored values, one ngspice session: {r['rounds']} rounds, "
                   f"{r['runs']} transient runs of up to {GROUP} copies ({r['fallbacks']} re-run with another "
                   f"solver setting; long hold: {r.get('long_fallbacks', 0)} copy runs re-run with another setting, "
-                  f"settings in tufrad/seu.py LONG_SOLVER), {r['runtime']:.1f} s. Exposed nodes: {ex}.", ""]
+                  f"settings in tufrad/seu.py LONG_SOLVER; {r.get('long_undecided', 0)} copy runs that no setting "
+                  f"followed to the end, counted as lost), {r['runtime']:.1f} s. Exposed nodes: {ex}.", ""]
             L += ["| phase | stored | target | survives " + f"{Q_STATED:g} fC | restored at {Q_STATED:g} fC | "
                   f"at level | holds {T_LONG * 1e3:g} ms | largest survived fC | critical fC |",
                   "|---|---|---|---|---|---|---|---|---|"]
