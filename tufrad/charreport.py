@@ -177,7 +177,8 @@ def report(names, ours, kit, areas, t_char, total, jobs, pending=None, kept: int
     L.append("")
     # summary per cell
     L += ["## Cells at a glance", "",
-          "Input capacitance (mean of rise and fall at the middle of the table), delay and output "
+          "Input capacitance (mean of rise and fall, each the largest over every state of the other inputs "
+          "and, for storage cells, of the clock and the stored value; docs/characterization.md), delay and output "
           "transition at the middle of the table (input 0.2 ns, load 0.02 pF x drive), mean leakage.", "",
           "| cell | area um^2 | corner | pin cap fF | delay rise / fall ps | transition rise / fall ps | leakage pW |",
           "|---|---|---|---|---|---|---|"]

@@ -169,9 +169,10 @@ its edges, not by the step limit (a flip-flop deck: 10.2 s at 20 ps, 8.4 s at 50
   (`ff`, `latch`, `statetable` evaluated by `liberty.seq_rows`) gives its own output per step;
   all three must agree.
 
-What this cannot say: the latch's Q is driven from D through TG3 while GATE is high, so D's
-driver sees Q's load and the D->Q delay depends on that driver; NLDM assumes an ideal input
-ramp. The D->Q table is the delay from a 20-80 % ramp source.
+What this cannot say: NLDM assumes an ideal input ramp; the D->Q table is the delay from a
+20-80 % ramp source. (Until issue 14 the latch's Q was driven from D through TG3 while GATE was
+high, so D's driver saw Q's load; D, GATE and Q are buffered now, and D's capacitance moves by
+about 0.3 % between states.)
 
 ## Liberty
 
