@@ -109,7 +109,10 @@ flip the DICE are lost (typ: <N1, N2>, <N1, N1b>, <N1b, N2b>, <N2, N2b> stored 0
 from the post-strike values (`.nodeset`) was tried first: on these bistable copies ngspice's
 Newton fails from there and falls back to gmin and source stepping, which lose the starting
 point (a copy that recovers in the transient came out at the wrong level), so the verdict is
-the transient.
+the transient.  Where no solver setting follows a copy through the long hold (floating nodes of
+the flip-flop drifting past a rail stopped every setting of `LONG_SOLVER`, 1 Pohm shunts
+included), there is no proof that it holds: the copy counts as lost, and reports/upset.md gives
+the count per session.
 
 **The new latch** (`cells/tuf_dlhr_1.cdl`).  The state lives in three places: the DICE (which
 heals any single node by itself), N3, and QB (with Q, its inverter).  A tolerable double upset
@@ -171,13 +174,14 @@ names are recovered two independent ways, which must agree (`seu.extracted`):
   above). Magic ignores that layer, so the copy of the wrapped GDS handed to Magic carries the
   same texts on Activ (1/0, which the kit's Magic cifinput reads as diffusion labels), and Magic
   names those nets N1, N2, ... itself. Every sensitive node of both cells (latch: N1, N2, N1b,
-  N2b, N3, Q; flip-flop: N1..N6, N1b, N2b, N4b, N5b, M, Q) is found this way;
+  N2b, N3, N3X, QB, Q; flip-flop: N1..N6, N1b, N2b, N4b, N5b, M, Q) is found this way;
 * device terminals: every net is identified by the devices on it (model, W, L, which terminal),
   refined from the ports until each class holds exactly one net of the CDL and one of the
   extraction (colour refinement, as LVS tools do). It names every net, labelled or not (the
   stack nodes a2, g1, ... and NCK, which carry no label). A class left with two nets, or no
   match, is refused.
-A label on a net the devices call otherwise is refused (a test swaps the N1 and N2 labels in a
+A device of ng fingers in the CDL (the latch's x2 inverters) counts as ng devices of W / ng, as
+Magic extracts it (`seu.fingers`). A label on a net the devices call otherwise is refused (a test swaps the N1 and N2 labels in a
 copy of the GDS). Devices take the name of the CDL device they match, so a planted fault
 defined on the CDL (`latchsim.damaged`) is applied to the extracted netlist by device name,
 parasitics kept (`seu.damage_netlist`).
@@ -204,15 +208,16 @@ extracted NCK (one x1 inverter driving every clocked gate) takes about 0.5 ns to
 a 0.4 ns clock pulse the slave did not take the value.
 
 **Exposed nodes.** A node joined to the output through channels the phase's clocks hold on is
-found from the netlist (`seu.exposed`): the latch's Q; the flip-flop's Q in slave hold and **N1
+found from the netlist (`seu.exposed`), with the input of a static stage that drives the output:
+the latch's QB and Q (QB drives Q through the output inverter); the flip-flop's Q in slave hold and **N1
 in master hold** (TG6 wires N1 to Q while the slave is transparent: the paper's fast path
 N1 -> TG6 -> Q). A strike there reaches Q through a wire; for targets with an exposed node the
 claim is only that the stored state comes back.
 
 **Claims** (`seu.problems`, `tests/test_seu.py`), per hold phase, corner and stored value: the cell
 holds without a strike; every single node and every *.SENSITIVE pair without an exposed node
-survives 100 fC per node (Q never crosses mid-rail and ends at its level); targets with an
-exposed node come back; the pairs kept apart (<N3, Q>; <N6, Q> and <N3, M> in the flip-flop)
+survives 100 fC per node (Q never crosses mid-rail, ends at its level and holds through the
+100 ms long hold); targets with an exposed node come back (and hold); the pairs kept apart (<N3, QB> in the latch; <N6, Q> and <N3, M> in the flip-flop)
 upset below 200 fC. Planted faults, made at run time from the real cell and applied to the
 extracted netlist: one DICE feedback connection cut (latch: MND1's gate moved from N2 to N1;
 flip-flop: the slave's MNE1 from N5 to N4): the real cell passes, the cut one fails <N1, N3> /
