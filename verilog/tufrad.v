@@ -321,11 +321,11 @@ module tuf_dlhr_1 (Q, D, GATE);
   always @(D or GATE) if (GATE) IQ = D;
   buf (Q, IQ);
   specify
-    (D => Q) = (0.1094, 0.1033);
-    (posedge GATE => (Q +: D)) = (0.3223, 0.1752);
-    $setup(D, negedge GATE, 0.2285);
-    $hold(negedge GATE, D, 0.2520);
-    $width(posedge GATE, 0.3325);
+    (D => Q) = (0.4639, 0.5700);
+    (posedge GATE => (Q +: D)) = (0.6832, 0.7164);
+    $setup(D, negedge GATE, 0.3730);
+    $hold(negedge GATE, D, 0.0039);
+    $width(posedge GATE, 0.3765);
   endspecify
 endmodule
 `endcelldefine

@@ -19,7 +19,7 @@ A chain of three inverters, each driving the next plus three more copies; delay 
 
 ## Cells at a glance
 
-Input capacitance (mean of rise and fall at the middle of the table), delay and output transition at the middle of the table (input 0.2 ns, load 0.02 pF x drive), mean leakage.
+Input capacitance (mean of rise and fall, each the largest over every state of the other inputs and, for storage cells, of the clock and the stored value; docs/characterization.md), delay and output transition at the middle of the table (input 0.2 ns, load 0.02 pF x drive), mean leakage.
 
 | cell | area um^2 | corner | pin cap fF | delay rise / fall ps | transition rise / fall ps | leakage pW |
 |---|---|---|---|---|---|---|
@@ -65,12 +65,12 @@ Input capacitance (mean of rise and fall at the middle of the table), delay and 
 | tuf_fill_4 | 9.68 | slow |  |  |  | 0 |
 | tuf_fill_8 | 19.35 | typ |  |  |  | 0 |
 | tuf_fill_8 | 19.35 | slow |  |  |  | 0 |
-| tuf_c3_1 | 36.29 | typ | A 4.84, B 3.74, C 3.80 | A: 321 / 526; B: 347 / 547; C: 364 / 524 | A: 208 / 230; B: 211 / 231; C: 208 / 230 | 1.32 |
-| tuf_c3_1 | 36.29 | slow | A 4.63, B 3.63, C 3.69 | A: 503 / 802; B: 529 / 816; C: 548 / 785 | A: 322 / 345; B: 325 / 346; C: 323 / 345 | 112 |
-| tuf_dlhr_1 | 96.77 | typ | D 6.76, GATE 35.40 | D: 109 / 103; GATE: 322 / 175 | D: 269 / 220; GATE: 317 / 151 | 5.76 |
-| tuf_dlhr_1 | 96.77 | slow | D 6.84, GATE 34.77 | D: 164 / 149; GATE: 456 / 237 | D: 343 / 262; GATE: 493 / 205 | 520 |
-| tuf_dfhr_1 | 193.54 | typ | CLK 55.73, D 65.51 | CLK: 643 / 218 | CLK: 899 / 226 | 12.8 |
-| tuf_dfhr_1 | 193.54 | slow | CLK 54.13, D 62.97 | CLK: 948 / 311 | CLK: 1388 / 364 | 943 |
+| tuf_c3_1 | 36.29 | typ | A 4.96, B 5.21, C 5.42 | A: 321 / 526; B: 347 / 547; C: 364 / 524 | A: 208 / 230; B: 211 / 231; C: 208 / 230 | 1.32 |
+| tuf_c3_1 | 36.29 | slow | A 4.75, B 4.99, C 5.24 | A: 503 / 802; B: 529 / 816; C: 548 / 785 | A: 322 / 345; B: 325 / 346; C: 323 / 345 | 112 |
+| tuf_dlhr_1 | 145.15 | typ | D 10.98, GATE 5.68 | D: 464 / 570; GATE: 683 / 716 | D: 151 / 196; GATE: 149 / 195 | 11.5 |
+| tuf_dlhr_1 | 145.15 | slow | D 10.54, GATE 5.46 | D: 663 / 896; GATE: 990 / 1115 | D: 231 / 305; GATE: 230 / 304 | 889 |
+| tuf_dfhr_1 | 193.54 | typ | CLK 60.86, D 66.77 | CLK: 643 / 218 | CLK: 899 / 226 | 12.8 |
+| tuf_dfhr_1 | 193.54 | slow | CLK 59.49, D 65.95 | CLK: 948 / 311 | CLK: 1388 / 364 | 943 |
 | tuf_spare_1 | 164.51 | typ |  |  |  | 8 |
 | tuf_spare_1 | 164.51 | slow |  |  |  | 637 |
 
@@ -155,12 +155,12 @@ Static power drawn from VDD and the inputs (pW), DC operating point with each in
 | tuf_c3_1 | A&B&!C&!Y | 1.555 | 113.3 |
 | tuf_c3_1 | A&B&!C&Y | 0.6999 | 123.1 |
 | tuf_c3_1 | A&B&C&Y | 1.413 | 76.42 |
-| tuf_dlhr_1 | !D&!GATE&!Q | 6.804 | 554 |
-| tuf_dlhr_1 | !D&!GATE&Q | 8.334 | 649.1 |
-| tuf_dlhr_1 | !D&GATE&!Q | 4.9 | 450 |
-| tuf_dlhr_1 | D&!GATE&!Q | 5.618 | 730.4 |
-| tuf_dlhr_1 | D&!GATE&Q | 4.348 | 316.1 |
-| tuf_dlhr_1 | D&GATE&Q | 4.528 | 422.4 |
+| tuf_dlhr_1 | !D&!GATE&!Q | 10.19 | 719.5 |
+| tuf_dlhr_1 | !D&!GATE&Q | 10.94 | 1041 |
+| tuf_dlhr_1 | !D&GATE&!Q | 8.872 | 625.9 |
+| tuf_dlhr_1 | D&!GATE&!Q | 16.7 | 1194 |
+| tuf_dlhr_1 | D&!GATE&Q | 13.13 | 1006 |
+| tuf_dlhr_1 | D&GATE&Q | 9.137 | 750.3 |
 | tuf_dfhr_1 | !D&!CLK&!Q | 12.65 | 912.7 |
 | tuf_dfhr_1 | !D&!CLK&Q | 14.81 | 1008 |
 | tuf_dfhr_1 | !D&CLK&!Q | 13.62 | 983.7 |
@@ -204,21 +204,56 @@ Latch `tuf_dlhr_1`, flip-flop `tuf_dfhr_1`, C-element `tuf_c3_1` on their extrac
 | tuf_c3_1 | slow | A -> Y (combinational) | 503 / 802 | 322 / 345 |
 | tuf_c3_1 | slow | B -> Y (combinational) | 529 / 816 | 325 / 346 |
 | tuf_c3_1 | slow | C -> Y (combinational) | 548 / 785 | 323 / 345 |
-| tuf_dlhr_1 | typ | D -> Q (combinational) | 109 / 103 | 269 / 220 |
-| tuf_dlhr_1 | typ | GATE -> Q (rising_edge) | 322 / 175 | 317 / 151 |
-| tuf_dlhr_1 | slow | D -> Q (combinational) | 164 / 149 | 343 / 262 |
-| tuf_dlhr_1 | slow | GATE -> Q (rising_edge) | 456 / 237 | 493 / 205 |
+| tuf_dlhr_1 | typ | D -> Q (combinational) | 464 / 570 | 151 / 196 |
+| tuf_dlhr_1 | typ | GATE -> Q (rising_edge) | 683 / 716 | 149 / 195 |
+| tuf_dlhr_1 | slow | D -> Q (combinational) | 663 / 896 | 231 / 305 |
+| tuf_dlhr_1 | slow | GATE -> Q (rising_edge) | 990 / 1115 | 230 / 304 |
 | tuf_dfhr_1 | typ | CLK -> Q (rising_edge) | 643 / 218 | 899 / 226 |
 | tuf_dfhr_1 | slow | CLK -> Q (rising_edge) | 948 / 311 | 1388 / 364 |
 
 | cell | corner | setup D rise / fall ps | hold D rise / fall ps | min pulse width ps | clock pin cap fF | run time s |
 |---|---|---|---|---|---|---|
-| tuf_c3_1 | typ | | | | | 74 |
-| tuf_c3_1 | slow | | | | | 80 |
-| tuf_dlhr_1 | typ | 229 / 195 | 105 / 252 | high 333 | 35.40 | 498 |
-| tuf_dlhr_1 | slow | 246 / 242 | 143 / 297 | high 447 | 34.77 | 368 |
-| tuf_dfhr_1 | typ | 232 / 213 | 275 / 80 | high 1159, low 270 | 55.73 | 1008 |
-| tuf_dfhr_1 | slow | 316 / 324 | 346 / 105 | high 1750, low 344 | 54.13 | 1009 |
+| tuf_c3_1 | typ | | | | | 139 |
+| tuf_c3_1 | slow | | | | | 143 |
+| tuf_dlhr_1 | typ | 88 / 373 | 4 / -199 | high 376 | 5.68 | 844 |
+| tuf_dlhr_1 | slow | 119 / 625 | 14 / -348 | high 539 | 5.46 | 624 |
+| tuf_dfhr_1 | typ | 232 / 213 | 275 / 80 | high 1159, low 270 | 60.86 | 1106 |
+| tuf_dfhr_1 | slow | 316 / 324 | 346 / 105 | high 1750, low 344 | 59.49 | 1075 |
+
+## tuf_dlhr_1 beside the latch before issue 14
+
+The rebuilt latch (buffered D, GATE and Q, every node driven in hold; docs/hardening.md) beside the one it replaced (figures of reports/characterization.md at commit a47dcd8, same harness). Delays at input 0.2 ns, load 0.02 pF; setup and hold at 0.2 ns slews; pin capacitance: the largest over the states measured.
+
+| figure | corner | before | now |
+|---|---|---|---|
+| area um^2 | typ | 96.77 | 145.15 |
+| D pin cap fF | typ | 6.76 | 10.98 |
+| GATE pin cap fF | typ | 35.40 | 5.68 |
+| D -> Q rise / fall ps | typ | 109 / 103 | 464 / 570 |
+| GATE -> Q rise / fall ps | typ | 322 / 175 | 683 / 716 |
+| setup D rise / fall ps | typ | 229 / 195 | 88 / 373 |
+| hold D rise / fall ps | typ | 105 / 252 | 4 / -199 |
+| min pulse width high ps | typ | 333 | 376 |
+| leakage pW, !D&!GATE&!Q | typ | 6.804 | 10.19 |
+| leakage pW, !D&!GATE&Q | typ | 8.334 | 10.94 |
+| leakage pW, !D&GATE&!Q | typ | 4.9 | 8.872 |
+| leakage pW, D&!GATE&!Q | typ | 5.618 | 16.7 |
+| leakage pW, D&!GATE&Q | typ | 4.348 | 13.13 |
+| leakage pW, D&GATE&Q | typ | 4.528 | 9.137 |
+| area um^2 | slow | 96.77 | 145.15 |
+| D pin cap fF | slow | 6.84 | 10.54 |
+| GATE pin cap fF | slow | 34.77 | 5.46 |
+| D -> Q rise / fall ps | slow | 164 / 149 | 663 / 896 |
+| GATE -> Q rise / fall ps | slow | 456 / 237 | 990 / 1115 |
+| setup D rise / fall ps | slow | 246 / 242 | 119 / 625 |
+| hold D rise / fall ps | slow | 143 / 297 | 14 / -348 |
+| min pulse width high ps | slow | 447 | 539 |
+| leakage pW, !D&!GATE&!Q | slow | 554 | 719.5 |
+| leakage pW, !D&!GATE&Q | slow | 649.1 | 1041 |
+| leakage pW, !D&GATE&!Q | slow | 450 | 625.9 |
+| leakage pW, D&!GATE&!Q | slow | 730.4 | 1194 |
+| leakage pW, D&!GATE&Q | slow | 316.1 | 1006 |
+| leakage pW, D&GATE&Q | slow | 422.4 | 750.3 |
 
 ## Tie, decap, antenna, tap and fill cells
 
@@ -330,4 +365,4 @@ The kit's schematics (`libs.ref/sg13g2_stdcell/cdl`, thin-oxide `sg13_lv_*`, no 
 
 ## Time
 
-Extraction and characterization of 25 cells at 2 corners plus 3 kit cells: 1009 s on 8 jobs; with the Liberty, Verilog, function, OpenSTA and Yosys checks: 1011 s. Per storage cell and corner (its own decks side by side, sharing the machine with the other tasks): the run time column of the storage-cell table.
+Extraction and characterization of 25 cells at 2 corners plus 3 kit cells: 1113 s on 6 jobs; with the Liberty, Verilog, function, OpenSTA and Yosys checks: 1114 s. Per storage cell and corner (its own decks side by side, sharing the machine with the other tasks): the run time column of the storage-cell table.
