@@ -12,13 +12,13 @@ from that run. `tests/test_block.py` runs the same flow and asserts the results.
 |---|---|
 | die | 117.12 x 120.96 um = 14167 um^2 |
 | core | 107.52 x 110.88 um, 22 rows x 224 sites of TufradHvSite |
-| utilisation | 48.7 % of the core by placed cells (logic, ties, taps, antenna diodes; logic and ties alone 35.6 %); the rest is fill and decap |
+| utilisation | 48.4 % of the core by placed cells (logic, ties, taps, antenna diodes; logic and ties alone 35.3 %); the rest is fill and decap |
 | logic and tie cells | 186 (+ 132 taps, 39 antenna diodes, 306 fill/decap) |
-| routed wire | 4284 um (Metal2 1710, Metal3 1680, Metal4 810, Metal5 84); unrouted nets: 0; detailed-route violations: 0; antenna violations: 0 |
+| routed wire | 4298 um (Metal2 1639, Metal3 1852, Metal4 747, Metal5 60); unrouted nets: 0; detailed-route violations: 0; antenna violations: 0 |
 | tap policy | met (every row starts and ends with tuf_tap, tap cells at most 19.2 um apart edge to edge) |
 | own deck (tap distance TAP.a, tap rings) on the merged GDS | 0 errors  |
 | kit DRC (run_drc.py --no_density) | 0 errors  |
-| kit LVS (run_lvs.py) | match (2604 devices) |
+| kit LVS (run_lvs.py) | match (2608 devices) |
 | gate-level simulation (routed netlist, verilog/tufrad.v) | TB PASS 3881 vectors |
 | picture | `build/block/housekeeping.png` (built by `make block`, not committed) |
 
@@ -28,9 +28,9 @@ from that run. `tests/test_block.py` runs the same flow and asserts the results.
 |---|---|
 | tuf_inv_1 | 16 |
 | tuf_inv_2 | 1 |
-| tuf_inv_4 | 2 |
-| tuf_buf_2 | 28 |
-| tuf_buf_4 | 13 |
+| tuf_inv_4 | 1 |
+| tuf_buf_2 | 30 |
+| tuf_buf_4 | 12 |
 | tuf_nand2_1 | 24 |
 | tuf_nor2_1 | 40 |
 | tuf_nand3_1 | 3 |
@@ -39,14 +39,14 @@ from that run. `tests/test_block.py` runs the same flow and asserts the results.
 | tuf_o21ai_1 | 8 |
 | tuf_tiehi | 4 |
 | tuf_tielo | 4 |
-| tuf_decap_4 | 41 |
-| tuf_decap_8 | 108 |
+| tuf_decap_4 | 37 |
+| tuf_decap_8 | 109 |
 | tuf_antenna | 39 |
 | tuf_tap | 132 |
-| tuf_fill_1 | 51 |
-| tuf_fill_2 | 64 |
-| tuf_fill_4 | 22 |
-| tuf_fill_8 | 20 |
+| tuf_fill_1 | 64 |
+| tuf_fill_2 | 59 |
+| tuf_fill_4 | 14 |
+| tuf_fill_8 | 23 |
 | tuf_c3_1 | 1 |
 | tuf_dlhr_1 | 1 |
 | tuf_dfhr_1 | 16 |
@@ -60,12 +60,12 @@ period, 0.2 ns input transition, 20 fF output load (80 fF on irq / irq_n).
 
 | corner | Liberty | longest path (ns) | worst slack, max (ns) | worst slack, min (ns) | slew / cap / fanout violations |
 |---|---|---|---|---|---|
-| typ | `liberty/tufrad_typ_3p30V_25C.lib` | 1.727 | 0.000 | 0.155 | 0 / 0 / 0 |
-| slow | `liberty/tufrad_slow_3p00V_125C.lib` | 2.583 | 0.000 | 0.230 | 0 / 0 / 0 |
+| typ | `liberty/tufrad_typ_3p30V_25C.lib` | 1.825 | 0.000 | 0.336 | 0 / 0 / 0 |
+| slow | `liberty/tufrad_slow_3p00V_125C.lib` | 2.802 | 0.000 | 0.510 | 0 / 0 / 0 |
 
-typ: the worst max slack ends at `u_seen/D`, a latch that borrows time (OpenSTA charges the borrow to the path out of the latch, so this slack is 0 by construction and that later path carries the margin); the worst endpoint that is not a borrowing latch has 2.273 ns.
+typ: the worst max slack ends at `u_seen/D`, a latch that borrows time (OpenSTA charges the borrow to the path out of the latch, so this slack is 0 by construction and that later path carries the margin); the worst endpoint that is not a borrowing latch has 2.175 ns.
 
-slow: the worst max slack ends at `u_seen/D`, a latch that borrows time (OpenSTA charges the borrow to the path out of the latch, so this slack is 0 by construction and that later path carries the margin); the worst endpoint that is not a borrowing latch has 1.417 ns.
+slow: the worst max slack ends at `u_seen/D`, a latch that borrows time (OpenSTA charges the borrow to the path out of the latch, so this slack is 0 by construction and that later path carries the margin); the worst endpoint that is not a borrowing latch has 1.198 ns.
 
 ## How the block is built (and what the kit needed)
 
@@ -108,4 +108,4 @@ slow: the worst max slack ends at `u_seen/D`, a latch that borrows time (OpenSTA
 
 ## Run time (wall clock, 8 cores)
 
-Yosys 0.6 s, OpenROAD (floorplan to OpenRCX) 56.0 s, OpenSTA 0.1 + 0.1 s, simulation 0.2 + 0.2 s, GDS merge 0.0 s, picture 0.4 s, kit DRC 45.4 s and kit LVS 9.2 s (side by side); whole flow 103.1 s.
+Yosys 0.4 s, OpenROAD (floorplan to OpenRCX) 62.3 s, OpenSTA 0.1 + 0.1 s, simulation 0.2 + 0.2 s, GDS merge 0.0 s, picture 0.3 s, kit DRC 38.7 s and kit LVS 8.4 s (side by side); whole flow 102.3 s.
