@@ -19,7 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PATH = ROOT / "reports" / "unmet.md"
 HEAD = ["key", "figure", "target", "measured", "cell"]
-KEY = re.compile(r"[a-z]+(:[A-Za-z0-9_.-]+)+")
+KEY = re.compile(r"[a-z][a-z0-9]*(:[A-Za-z0-9_.-]+)+")
 
 
 class UnmetError(Exception):

@@ -60,9 +60,9 @@ Statetable (L/H inputs, current state, next state; N: no change):
 
 | pin | typ fF | typ rise / fall fF | slow fF | slow rise / fall fF |
 |---|---|---|---|---|
-| A | 4.839 | 4.916 / 4.762 | 4.629 | 4.702 / 4.555 |
-| B | 3.744 | 3.693 / 3.795 | 3.634 | 3.583 / 3.685 |
-| C | 3.797 | 3.777 / 3.816 | 3.694 | 3.688 / 3.701 |
+| A | 4.965 | 4.978 / 4.952 | 4.746 | 4.762 / 4.730 |
+| B | 5.212 | 5.306 / 5.117 | 4.985 | 5.082 / 4.888 |
+| C | 5.420 | 5.486 / 5.354 | 5.244 | 5.354 / 5.135 |
 
 ## Delay (NLDM excerpt)
 
@@ -196,5 +196,5 @@ Upset sweeps on the extracted netlist (`make seu`, tufrad/seu.py; method, strike
 
 | node | phase | exposed | typ, stored 0 | typ, stored 1 | slow, stored 0 | slow, stored 1 |
 |---|---|---|---|---|---|---|
-| x | hold |  | 19.7 | 22.9 | 17.1 | 20.1 |
+| x | hold | yes | 19.7 | 22.9 | 17.1 | 20.1 |
 | Y | hold | yes | 19.1 | 18.9 | 15 | 14.4 |

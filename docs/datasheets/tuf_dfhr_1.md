@@ -107,8 +107,8 @@ From the Liberty state model: flip-flop: IQ takes `D` on the rising edge of `CLK
 
 | pin | typ fF | typ rise / fall fF | slow fF | slow rise / fall fF |
 |---|---|---|---|---|
-| D | 65.509 | 63.756 / 67.262 | 62.971 | 59.535 / 66.407 |
-| CLK | 55.730 | 55.215 / 56.245 | 54.126 | 52.937 / 55.316 |
+| D | 66.770 | 66.237 / 67.303 | 65.951 | 65.467 / 66.435 |
+| CLK | 60.864 | 59.937 / 61.792 | 59.495 | 58.703 / 60.287 |
 
 ## Delay (NLDM excerpt)
 
@@ -260,19 +260,19 @@ Upset sweeps on the extracted netlist (`make seu`, tufrad/seu.py; method, strike
 | Q | slave | yes | 16.9 | 17.9 | 13.8 | 14.5 |
 | N1 | master | yes | 55.1 | 55.1 | 50 | 47.4 |
 | N2 | master |  | > 200 | > 200 | > 200 | > 200 |
-| N1b | master |  | > 200 | > 200 | > 200 | > 200 |
-| N2b | master |  | > 200 | > 200 | > 200 | > 200 |
+| N1b | master | yes | > 200 | > 200 | > 200 | > 200 |
+| N2b | master | yes | > 200 | > 200 | > 200 | > 200 |
 | N3 | master |  | > 200 | > 200 | > 200 | > 200 |
 | M | master |  | > 200 | > 200 | > 200 | 194 |
 
 | pair | phase | exposed | typ, stored 0 | typ, stored 1 | slow, stored 0 | slow, stored 1 |
 |---|---|---|---|---|---|---|
-| <N4, N5> | slave |  | > 200 | > 200 | > 200 | > 200 |
-| <N4, N4b> | slave |  | > 200 | > 200 | > 200 | > 200 |
-| <N4, N5b> | slave |  | > 200 | > 200 | > 200 | > 200 |
-| <N4b, N5> | slave |  | > 200 | > 200 | > 200 | > 200 |
-| <N4b, N5b> | slave |  | > 200 | > 200 | > 200 | > 200 |
-| <N5, N5b> | slave |  | > 200 | > 200 | > 200 | > 200 |
+| <N4, N5> | slave |  | 63.5 | 60.1 | > 200 | 52.8 |
+| <N4, N4b> | slave |  | 48.9 | > 200 | 44.4 | > 200 |
+| <N4, N5b> | slave |  | > 200 | 43.4 | > 200 | 88.8 |
+| <N4b, N5> | slave |  | > 200 | 60.1 | > 200 | 57.6 |
+| <N4b, N5b> | slave |  | 93.7 | 89.7 | 83.2 | 87.8 |
+| <N5, N5b> | slave |  | 60.8 | > 200 | 55.1 | > 200 |
 | <N4, N6> | slave |  | > 200 | > 200 | > 200 | > 200 |
 | <N4b, N6> | slave |  | > 200 | > 200 | > 200 | > 200 |
 | <N5, N6> | slave |  | > 200 | > 200 | > 200 | > 200 |
@@ -285,15 +285,15 @@ Upset sweeps on the extracted netlist (`make seu`, tufrad/seu.py; method, strike
 | <N1, N2> | master | yes | 54.5 | 53.4 | 49.5 | 45.9 |
 | <N1, N1b> | master | yes | 50 | 51.7 | 43.9 | 44.4 |
 | <N1, N2b> | master | yes | 53.9 | 52.8 | 48.4 | 45.4 |
-| <N1b, N2> | master |  | > 200 | 58.2 | > 200 | 48.9 |
-| <N1b, N2b> | master |  | 119 | 118 | 113 | 111 |
-| <N2, N2b> | master |  | 55.7 | > 200 | 48.4 | > 200 |
+| <N1b, N2> | master | yes | > 200 | 58.2 | > 200 | 48.9 |
+| <N1b, N2b> | master | yes | 119 | 118 | 113 | 111 |
+| <N2, N2b> | master | yes | 55.7 | > 200 | 48.4 | > 200 |
 | <N1, N3> | master | yes | 55.1 | 55.7 | 50 | 47.9 |
-| <N1b, N3> | master |  | > 200 | > 200 | > 200 | > 200 |
+| <N1b, N3> | master | yes | > 200 | > 200 | > 200 | > 200 |
 | <N2, N3> | master |  | > 200 | > 200 | > 200 | > 200 |
-| <N2b, N3> | master |  | > 200 | > 200 | > 200 | > 200 |
+| <N2b, N3> | master | yes | > 200 | > 200 | > 200 | > 200 |
 | <N1, M> | master | yes | 53.9 | 52.8 | 49.5 | 44.9 |
-| <N1b, M> | master |  | > 200 | > 200 | > 200 | 168 |
+| <N1b, M> | master | yes | > 200 | > 200 | > 200 | 168 |
 | <N2, M> | master |  | > 200 | > 200 | 192 | 170 |
-| <N2b, M> | master |  | > 200 | > 200 | 194 | 154 |
-| <N3, M> | master |  | 86.9 | 106 | 82.3 | 90.7 |
+| <N2b, M> | master | yes | > 200 | > 200 | 194 | 154 |
+| <N3, M> | master |  | 86.9 | 106 | 81.4 | 90.7 |
