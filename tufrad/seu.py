@@ -526,10 +526,12 @@ def exposed(sub: Subckt, phase: Phase, out: str) -> list[str]:
         if lvl == (1 if "nmos" in model else 0):
             parent[find(d)] = find(s)
     root = find(out)
-    # the output driver's input: a static stage (one device from a rail to the output) passes a
-    # glitch on its input straight to the output, like a wire (tuf_dlhr_1's QB -> Q inverter)
+    # the output driver's input: a static stage (a device from a rail to the output net itself)
+    # passes a glitch on its input straight to the output, like a wire (tuf_dlhr_1's QB -> Q
+    # inverter); not the drivers of nodes merely wired to the output (the flip-flop's master
+    # DICE drives N1, which TG6 wires to Q: those are storage, not an output stage)
     drv = {find(g) for _, (d, g, s, _b), _, _ in sub.devices
-           if ({d, s} & {"VDD", "VSS"}) and find(s if d in ("VDD", "VSS") else d) == root}
+           if ({d, s} & {"VDD", "VSS"}) and out in (d, s)}
     return [n for n in phase.nodes if find(n) == root or find(n) in drv]
 
 

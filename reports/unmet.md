@@ -7,8 +7,8 @@ while the row stays.  Measured values: reports/upset.md (extracted netlists, `ma
 
 | key | figure | target | measured | cell |
 |---|---|---|---|---|
-| upset:tuf_dfhr_1:master:typ | upset claims, master hold (CLK = 1), typ | every tolerable pair survives 100 fC per node, output held through the 100 ms long hold | lost or upset: <N1, N2>, <N1, N1b>, <N2, N2b> (stored 0); <N1, N2>, <N1, N2b>, <N1b, N2> (stored 1): TG6 wires the master's N1 to Q while the slave is transparent | tuf_dfhr_1 |
-| upset:tuf_dfhr_1:master:slow | upset claims, master hold (CLK = 1), slow | every tolerable pair survives 100 fC per node, output held through the 100 ms long hold | lost or upset: <N1, N2>, <N1, N1b>, <N2, N2b>, <N1, N3>, <N1b, N3>, <N2b, N3> (stored 0); <N1, N2>, <N1, N2b>, <N1b, N2> (stored 1) | tuf_dfhr_1 |
+| upset:tuf_dfhr_1:master:typ | upset claims, master hold (CLK = 1), typ | every tolerable pair survives 100 fC per node, output held through the 100 ms long hold | stored state lost (master DICE flipped, Q right at the end): <N1, N2>, <N1, N1b> (stored 0), <N1, N2>, <N1, N2b> (stored 1); Q upset through TG6 (the master's N1 wired to Q while the slave is transparent): <N2, N2b> 55.7 fC (stored 0), <N1b, N2> 58.2 fC (stored 1) | tuf_dfhr_1 |
+| upset:tuf_dfhr_1:master:slow | upset claims, master hold (CLK = 1), slow | every tolerable pair survives 100 fC per node, output held through the 100 ms long hold | stored state lost: <N1, N2>, <N1, N1b>, <N1, N3> (stored 0), <N1, N2>, <N1, N2b> (stored 1); Q upset through TG6: <N2, N2b> 48.4 fC (stored 0), <N1b, N2> 48.9 fC (stored 1) | tuf_dfhr_1 |
 | upset:tuf_dfhr_1:slave:typ | upset claims, slave hold (CLK = 0), typ | every tolerable pair survives 100 fC per node, output held through the 100 ms long hold | lost in the long hold (the slave's C-element output Q and N6 float after a DICE double upset, as the latch's did before issue 14): <N4, N5> 63.5, <N4, N4b> 48.9, <N4b, N5b> 93.7, <N5, N5b> 60.8 fC (stored 0); <N4, N5> 60.1, <N4, N5b> 43.4, <N4b, N5> 60.1, <N4b, N5b> 89.7 fC (stored 1) | tuf_dfhr_1 |
 | upset:tuf_dfhr_1:slave:slow | upset claims, slave hold (CLK = 0), slow | every tolerable pair survives 100 fC per node, output held through the 100 ms long hold | lost in the long hold: <N4, N4b> 44.4, <N4b, N5b> 83.2, <N5, N5b> 55.1 fC (stored 0); <N4, N5> 52.8, <N4, N5b> 88.8, <N4b, N5> 57.6, <N4b, N5b> 87.8 fC (stored 1) | tuf_dfhr_1 |
 | delay:tuf_dlhr_1:gate_to_q | GATE -> Q, input 0.2 ns, load 0.02 pF (reports/characterization.md) | no slower than the latch before issue 14: 322 / 175 ps typ, 456 / 237 ps slow (rise / fall; issue 14's wish) | 683 / 716 ps typ, 990 / 1115 ps slow: GATE now passes a two-inverter clock buffer and Q an output inverter | tuf_dlhr_1 |

@@ -25,12 +25,12 @@ Weakest node: the smallest critical charge of any single node and the node; unex
 | tuf_dlhr_1 | extracted | slow | hold | 1 | 19.9 (Q) | > 200 | >= 200 | 19.1 (<N3, Q>) | <N3, QB> 48.4 | ok |
 | tuf_dfhr_1 | extracted | typ | slave | 0 | 16.9 (Q) | > 200 | 48.4 (<N4, N4b>) | 16.6 (<N5, Q>) | <N6, Q> 19.9 | 4 NOT MET |
 | tuf_dfhr_1 | extracted | typ | slave | 1 | 17.9 (Q) | > 200 | 43 (<N4, N5b>) | 17.5 (<N5, Q>) | <N6, Q> 22.2 | 4 NOT MET |
-| tuf_dfhr_1 | extracted | typ | master | 0 | 55.1 (N1) | > 200 | >= 200 | 50 (<N1, N1b>) | <N3, M> 86.9 | 3 NOT MET |
-| tuf_dfhr_1 | extracted | typ | master | 1 | 55.1 (N1) | > 200 | >= 200 | 51.7 (<N1, N1b>) | <N3, M> 106 | 3 NOT MET |
+| tuf_dfhr_1 | extracted | typ | master | 0 | 55.1 (N1) | > 200 | 55.1 (<N2, N2b>) | 50 (<N1, N1b>) | <N3, M> 86.9 | 3 NOT MET |
+| tuf_dfhr_1 | extracted | typ | master | 1 | 55.1 (N1) | > 200 | 57.6 (<N1b, N2>) | 51.7 (<N1, N1b>) | <N3, M> 106 | 3 NOT MET |
 | tuf_dfhr_1 | extracted | slow | slave | 0 | 13.8 (Q) | > 200 | 43.9 (<N4, N4b>) | 13.5 (<N5, Q>) | <N6, Q> 16.4 | 3 NOT MET |
 | tuf_dfhr_1 | extracted | slow | slave | 1 | 14.5 (Q) | > 200 | 52.2 (<N4, N5>) | 14.2 (<N5, Q>) | <N6, Q> 17.5 | 4 NOT MET |
-| tuf_dfhr_1 | extracted | slow | master | 0 | 50 (N1) | > 200 | 189 (<N2, M>) | 43.9 (<N1, N1b>) | <N3, M> 81.4 | 6 NOT MET |
-| tuf_dfhr_1 | extracted | slow | master | 1 | 47.4 (N1) | 194 (M) | 168 (<N2, M>) | 44.4 (<N1, N1b>) | <N3, M> 90.7 | 3 NOT MET |
+| tuf_dfhr_1 | extracted | slow | master | 0 | 50 (N1) | > 200 | 47.9 (<N2, N2b>) | 43.9 (<N1, N1b>) | <N3, M> 81.4 | 4 NOT MET |
+| tuf_dfhr_1 | extracted | slow | master | 1 | 47.4 (N1) | 194 (M) | 48.4 (<N1b, N2>) | 44.4 (<N1, N1b>) | <N3, M> 90.7 | 3 NOT MET |
 | tuf_c3_1 | extracted | typ | hold | 0 | 19.1 (Y) | - | - | - | - | - |
 | tuf_c3_1 | extracted | typ | hold | 1 | 18.9 (Y) | - | - | - | - | - |
 | tuf_c3_1 | extracted | slow | hold | 0 | 15 (Y) | - | - | - | - | - |
@@ -71,7 +71,7 @@ Smallest charge per node that upset the output, both stored values; unexposed in
 | typ | sg13g2_dlhq_1 (schematic; 1.2 V, 25 C) | hold | 6.46 | - | 4.77 | > 31 | 5.6 |
 | typ | tuf_dfhr_1 (extracted; 3.3 V, 25 C) | slave | > 200 | 43.4 | 16.9 | | |
 | typ | ref_dff_hv (schematic; 3.3 V, 25 C) | slave | 34.2 | - | 9.43 | > 5.84 | 1.79 |
-| typ | tuf_dfhr_1 (extracted; 3.3 V, 25 C) | master | > 200 | > 200 | 55.1 | | |
+| typ | tuf_dfhr_1 (extracted; 3.3 V, 25 C) | master | > 200 | 55.7 | 55.1 | | |
 | typ | ref_dff_hv (schematic; 3.3 V, 25 C) | master | 34.6 | - | > 200 | > 5.78 | - |
 | slow | tuf_dlhr_1 (extracted; 3 V, 125 C) | hold | > 200 | > 200 | 19.9 | | |
 | slow | tuf_dlhr_1 (schematic; 3 V, 125 C) | hold | > 200 | > 200 | 14.2 | | |
@@ -79,7 +79,7 @@ Smallest charge per node that upset the output, both stored values; unexposed in
 | slow | sg13g2_dlhq_1 (schematic; 1.08 V, 125 C) | hold | 5.55 | - | 3.3 | > 36 | 6.04 |
 | slow | tuf_dfhr_1 (extracted; 3 V, 125 C) | slave | > 200 | 44.4 | 13.8 | | |
 | slow | ref_dff_hv (schematic; 3 V, 125 C) | slave | 29.7 | - | 6.82 | > 6.73 | 2.02 |
-| slow | tuf_dfhr_1 (extracted; 3 V, 125 C) | master | 194 | 170 | 47.4 | | |
+| slow | tuf_dfhr_1 (extracted; 3 V, 125 C) | master | 194 | 48.4 | 47.4 | | |
 | slow | ref_dff_hv (schematic; 3 V, 125 C) | master | 29.7 | - | > 200 | 6.51 | - |
 
 ## Claims not met
@@ -90,30 +90,28 @@ Smallest charge per node that upset the output, both stored values; unexposed in
 * tuf_dfhr_1 (extracted) typ slave hold, stored 0, <N5, N5b>: upset at 100 fC per node (Q ends off its level; critical 60.8 fC; a storage node still flipped)
 * tuf_dfhr_1 (extracted) typ master hold, stored 0, <N1, N2>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
 * tuf_dfhr_1 (extracted) typ master hold, stored 0, <N1, N1b>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
-* tuf_dfhr_1 (extracted) typ master hold, stored 0, <N2, N2b>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
+* tuf_dfhr_1 (extracted) typ master hold, stored 0, <N2, N2b>: upset at 100 fC per node (Q crossed mid-rail and came back; critical 55.7 fC; a storage node still flipped)
 * tuf_dfhr_1 (extracted) typ slave hold, stored 1, <N4, N5>: upset at 100 fC per node (Q ends off its level; critical 60.1 fC; a storage node still flipped)
 * tuf_dfhr_1 (extracted) typ slave hold, stored 1, <N4, N5b>: upset at 100 fC per node (Q ends off its level; critical 43.4 fC; a storage node still flipped)
 * tuf_dfhr_1 (extracted) typ slave hold, stored 1, <N4b, N5>: upset at 100 fC per node (Q ends off its level; critical 60.1 fC; a storage node still flipped)
 * tuf_dfhr_1 (extracted) typ slave hold, stored 1, <N4b, N5b>: upset at 100 fC per node (Q ends off its level; critical 89.7 fC; a storage node still flipped)
 * tuf_dfhr_1 (extracted) typ master hold, stored 1, <N1, N2>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
 * tuf_dfhr_1 (extracted) typ master hold, stored 1, <N1, N2b>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
-* tuf_dfhr_1 (extracted) typ master hold, stored 1, <N1b, N2>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
+* tuf_dfhr_1 (extracted) typ master hold, stored 1, <N1b, N2>: upset at 100 fC per node (Q crossed mid-rail and came back; critical 58.2 fC; a storage node still flipped)
 * tuf_dfhr_1 (extracted) slow slave hold, stored 0, <N4, N4b>: upset at 100 fC per node (Q ends off its level; critical 44.4 fC; a storage node still flipped)
 * tuf_dfhr_1 (extracted) slow slave hold, stored 0, <N4b, N5b>: upset at 100 fC per node (Q ends off its level; critical 83.2 fC; a storage node still flipped)
 * tuf_dfhr_1 (extracted) slow slave hold, stored 0, <N5, N5b>: upset at 100 fC per node (Q ends off its level; critical 55.1 fC; a storage node still flipped)
 * tuf_dfhr_1 (extracted) slow master hold, stored 0, <N1, N2>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
 * tuf_dfhr_1 (extracted) slow master hold, stored 0, <N1, N1b>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
-* tuf_dfhr_1 (extracted) slow master hold, stored 0, <N2, N2b>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
+* tuf_dfhr_1 (extracted) slow master hold, stored 0, <N2, N2b>: upset at 100 fC per node (Q crossed mid-rail and came back; critical 48.4 fC; a storage node still flipped)
 * tuf_dfhr_1 (extracted) slow master hold, stored 0, <N1, N3>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
-* tuf_dfhr_1 (extracted) slow master hold, stored 0, <N1b, N3>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
-* tuf_dfhr_1 (extracted) slow master hold, stored 0, <N2b, N3>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
 * tuf_dfhr_1 (extracted) slow slave hold, stored 1, <N4, N5>: upset at 100 fC per node (Q ends off its level; critical 52.8 fC; a storage node still flipped)
 * tuf_dfhr_1 (extracted) slow slave hold, stored 1, <N4, N5b>: upset at 100 fC per node (Q ends off its level; critical 88.8 fC; a storage node still flipped)
 * tuf_dfhr_1 (extracted) slow slave hold, stored 1, <N4b, N5>: upset at 100 fC per node (Q ends off its level; critical 57.6 fC; a storage node still flipped)
 * tuf_dfhr_1 (extracted) slow slave hold, stored 1, <N4b, N5b>: upset at 100 fC per node (Q ends off its level; critical 87.8 fC; a storage node still flipped)
 * tuf_dfhr_1 (extracted) slow master hold, stored 1, <N1, N2>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
 * tuf_dfhr_1 (extracted) slow master hold, stored 1, <N1, N2b>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
-* tuf_dfhr_1 (extracted) slow master hold, stored 1, <N1b, N2>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
+* tuf_dfhr_1 (extracted) slow master hold, stored 1, <N1b, N2>: upset at 100 fC per node (Q crossed mid-rail and came back; critical 48.9 fC; a storage node still flipped)
 
 ## tuf_dlhr_1, extracted, typ (mos_tt, 3.3 V, 25 C)
 
@@ -261,7 +259,7 @@ Extracted: 54 devices, 249 coupling capacitances; nodes named by layout label an
 
 Extracted: 74 devices, 422 coupling capacitances; nodes named by layout label and devices (agreeing): M, N1, N1b, N2, N2b, N3, N4, N4b, N5, N5b, N6, Q; every other net by its devices.
 
-42 targets x 2 stored values, one ngspice session: 11 rounds, 344 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 221 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 4 copy runs that no setting followed to the end, counted as lost), 1521.1 s. Exposed nodes: slave: Q; master: N1, N1b, N2b.
+42 targets x 2 stored values, one ngspice session: 11 rounds, 344 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 221 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 4 copy runs that no setting followed to the end, counted as lost), 1521.1 s. Exposed nodes: slave: Q; master: N1.
 
 | phase | stored | target | survives 100 fC | restored at 100 fC | at level | holds 100 ms | largest survived fC | critical fC |
 |---|---|---|---|---|---|---|---|---|
@@ -354,7 +352,7 @@ Extracted: 74 devices, 422 coupling capacitances; nodes named by layout label an
 
 Extracted: 74 devices, 422 coupling capacitances; nodes named by layout label and devices (agreeing): M, N1, N1b, N2, N2b, N3, N4, N4b, N5, N5b, N6, Q; every other net by its devices.
 
-42 targets x 2 stored values, one ngspice session: 11 rounds, 241 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 12 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 1144.5 s. Exposed nodes: slave: Q; master: N1, N1b, N2b.
+42 targets x 2 stored values, one ngspice session: 11 rounds, 241 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 12 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 1144.5 s. Exposed nodes: slave: Q; master: N1.
 
 | phase | stored | target | survives 100 fC | restored at 100 fC | at level | holds 100 ms | largest survived fC | critical fC |
 |---|---|---|---|---|---|---|---|---|
