@@ -260,8 +260,8 @@ Upset sweeps on the extracted netlist (`make seu`, tufrad/seu.py; method, strike
 | Q | slave | yes | 16.9 | 17.9 | 13.8 | 14.5 |
 | N1 | master | yes | 55.1 | 55.1 | 50 | 47.4 |
 | N2 | master |  | > 200 | > 200 | > 200 | > 200 |
-| N1b | master | yes | > 200 | > 200 | > 200 | > 200 |
-| N2b | master | yes | > 200 | > 200 | > 200 | > 200 |
+| N1b | master |  | > 200 | > 200 | > 200 | > 200 |
+| N2b | master |  | > 200 | > 200 | > 200 | > 200 |
 | N3 | master |  | > 200 | > 200 | > 200 | > 200 |
 | M | master |  | > 200 | > 200 | > 200 | 194 |
 
@@ -285,15 +285,15 @@ Upset sweeps on the extracted netlist (`make seu`, tufrad/seu.py; method, strike
 | <N1, N2> | master | yes | 54.5 | 53.4 | 49.5 | 45.9 |
 | <N1, N1b> | master | yes | 50 | 51.7 | 43.9 | 44.4 |
 | <N1, N2b> | master | yes | 53.9 | 52.8 | 48.4 | 45.4 |
-| <N1b, N2> | master | yes | > 200 | 58.2 | > 200 | 48.9 |
-| <N1b, N2b> | master | yes | 119 | 118 | 113 | 111 |
-| <N2, N2b> | master | yes | 55.7 | > 200 | 48.4 | > 200 |
+| <N1b, N2> | master |  | > 200 | 58.2 | > 200 | 48.9 |
+| <N1b, N2b> | master |  | 119 | 118 | 113 | 111 |
+| <N2, N2b> | master |  | 55.7 | > 200 | 48.4 | > 200 |
 | <N1, N3> | master | yes | 55.1 | 55.7 | 50 | 47.9 |
-| <N1b, N3> | master | yes | > 200 | > 200 | > 200 | > 200 |
+| <N1b, N3> | master |  | > 200 | > 200 | > 200 | > 200 |
 | <N2, N3> | master |  | > 200 | > 200 | > 200 | > 200 |
-| <N2b, N3> | master | yes | > 200 | > 200 | > 200 | > 200 |
+| <N2b, N3> | master |  | > 200 | > 200 | > 200 | > 200 |
 | <N1, M> | master | yes | 53.9 | 52.8 | 49.5 | 44.9 |
-| <N1b, M> | master | yes | > 200 | > 200 | > 200 | 168 |
+| <N1b, M> | master |  | > 200 | > 200 | > 200 | 168 |
 | <N2, M> | master |  | > 200 | > 200 | 192 | 170 |
-| <N2b, M> | master | yes | > 200 | > 200 | 194 | 154 |
+| <N2b, M> | master |  | > 200 | > 200 | 194 | 154 |
 | <N3, M> | master |  | 86.9 | 106 | 81.4 | 90.7 |
