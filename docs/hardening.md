@@ -223,13 +223,18 @@ extracted netlist: one DICE feedback connection cut (latch: MND1's gate moved fr
 flip-flop: the slave's MNE1 from N5 to N4): the real cell passes, the cut one fails <N1, N3> /
 <N4, N6> (stored 0) and <N1, Q> / <N4, Q> (both values) at 100 fC, at both corners.
 
-**Results (extracted, this release; numbers in reports/upset.md).**
-* tuf_dlhr_1: every claim holds at both corners. No internal node or pair without Q upsets up to
-  200 fC; Q (exposed) glitches from 17.1 fC (typ) / 13.2 fC (slow), 26-29 % above the
-  schematic's 13.3 / 10.5 fC (the layout's node capacitance); <N3, Q> upsets at 18.7 / 14.4 fC (6.16 um
-  apart).
-* tuf_dfhr_1, slave hold: every claim holds at both corners, the same picture as the latch
-  (Q from 16.9 / 13.8 fC, <N6, Q> at 19.9 / 16.4 fC, 6.16 um apart).
+**Results (extracted, this release; numbers in reports/upset.md; verdicts with the 100 ms long hold).**
+* tuf_dlhr_1 (rebuilt, issue 14): every claim holds at both corners. No internal node and no pair
+  without an exposed node (QB, Q) upsets up to 200 fC per node; the exposed nodes glitch Q from
+  26.7 fC (typ) / 19.9 fC (slow) and come back; <N3, QB> (kept apart, 9.04 um) upsets at
+  55.1-58.8 fC (typ) / 46.9-48.4 fC (slow).  Schematic: the same verdicts (Q from 20.4 / 14.2 fC).
+  The latch before issue 14 (tests/cases/tuf_dlhr_1_floating.cdl) fails the long hold on the
+  DICE pairs at both corners (tests/test_seu.py).
+* **tuf_dfhr_1, slave hold: the claims no longer hold with the long hold** (8 targets at typ, 7
+  at slow; reports/unmet.md).  Its slave is the paper's latch, built like the latch before
+  issue 14: a DICE pair that flips the slave's DICE leaves Q and N6 floating, and leakage loses
+  Q within the 100 ms (pairs in the slave DICE from 43-94 fC per node).  2 ns after the strike
+  it looked survived, as the latch did.  Issue 15 rebuilds the flip-flop from the new latch.
 * **tuf_dfhr_1, master hold: the DNU claim does not hold** (6 targets at typ, 7 at slow over
   both stored values, listed in the report). A pair inside the master's DICE that flips N1 (<N1, N2>,
   <N1, N1b>, <N1, N2b>, <N1, N3>, and <N2, N2b>, <N1b, N2>, which drag N1 along) from 44-58 fC
@@ -240,7 +245,7 @@ flip-flop: the slave's MNE1 from N5 to N4): the real cell passes, the cut one fa
   from M instead of N1 (TG6's source) was tried: M is the master's C-element output, which these
   pairs cannot flip, but at the slow corner the no-strike baseline failed (M held at 0.74 V
   while it drives Q through TG6 with the 4-high stack), so the paper's topology is kept and
-  `tests/test_seu.py` records the master-hold claims as a strict expected failure.
+  the master-hold claims are rows of reports/unmet.md (tests/test_seu.py requires the rows while they fail).
   A second variant was built and measured on 2026-12-16 (layout, extraction and sweep; not
   committed): no TG6 at all, the slave's C-element not clock-gated (so Q is always its output),
   and a clock inverter of its own for the slave. Same width (40 sites x 2 rows), 72 devices.
@@ -261,14 +266,18 @@ flip-flop: the slave's MNE1 from N5 to N4): the real cell passes, the cut one fa
   slow, M alone upsets at 194 fC (stored 1): M, restored by the master's C-element (a 4-high
   stack), is not back when CLK falls 1 ns later. So a strike on M close to a falling edge is
   captured by the slave whatever its size (the flip-flop's latching window; not swept).
-* Against the references (unexposed internal nodes, both stored values): latch > 6.3x (typ) /
-  > 7.8x (slow) ref_dlh_hv and > 31x / > 36x the kit's 1.2 V latch; flip-flop > 6.2x / > 7.7x
-  ref_dff_hv in slave hold, > 5.8x / 6.5x in master hold.
-* tuf_c3_1 alone is not hardened (x from 20 / 17 fC): it is a part of the latch, reported only.
+* Against the references (unexposed internal nodes, both stored values; a reference's output
+  inverter input counts as exposed, as the latch's QB does): latch > 5.8x (typ) / > 6.8x (slow)
+  ref_dlh_hv and > 31x / > 36x the kit's 1.2 V latch; flip-flop > 5.8x / > 6.7x ref_dff_hv in
+  slave hold (single nodes), > 5.8x / 6.5x in master hold.
+* tuf_c3_1 alone is not hardened (Y from 19 / 14 fC): it is a part of the flip-flop, reported only.
 
-**Cost.** The whole sweep (16 sessions on 8 processes, full bisection) took 1011 s wall clock
-on a shared machine (load about 40 on 8 cores); the flip-flop's extracted sessions are the long
-pole (900-1000 s each, 84 copies per corner). The tests (`tests/test_seu.py`) sweep at 100 fC only,
+**Cost.** The whole sweep (16 sessions on 4 processes, full bisection, long hold) took 1523 s
+wall clock beside a characterization run (load 20-95 on 8 cores); the flip-flop's extracted
+sessions are the long pole (1145 s slow, 1521 s typ: its floating nodes make the long hold
+re-run 221 copy runs with another solver setting at typ, and 4 were followed by none and count
+as lost); the latch's extracted sessions took 469-501 s (before the long hold: 1011 s for the
+whole sweep on 8 processes). The tests (`tests/test_seu.py`) sweep at 100 fC only,
 plus 200 fC on the pairs kept apart, one phase per session: about 8 min with the library build.
 The baseline's operating point is handed to every deck as `.nodeset` (the DC point of four
 bistable flip-flop copies otherwise took about 1500 Newton iterations, half the deck's time).
