@@ -21,8 +21,8 @@ def test_latch_parts_share_the_expected_nets():
     cell = parse(CELLS / f"{LATCH}.cdl")
     spec = library()[LATCH]
     parts, shared = split(cell, spec["parts"])
-    assert shared == ["CK", "DB", "N1", "N1b", "N2", "N2b", "N3", "NCK", "QB"]
-    assert [len(p.devices) for p in parts] == [16, 8, 10, 6, 8]
+    assert shared == ["CK", "DB", "N1", "N1b", "N2", "N2b", "N3", "NCK", "Q", "QB"]
+    assert [len(p.devices) for p in parts] == [16, 10, 10, 6, 6]
     assert spec["rows"] == [[0, 1], [2, 3, 4]]
     # <N3, QB> is kept apart by the rows, not inside a part: the N3 stage (part 2, top row,
     # left) has no QB drain, and every QB drain is in parts 1 and 4 (the other row or the far end)
@@ -120,7 +120,9 @@ def test_checker_and_own_deck_catch_separate_drains_moved_closer(built_lib, tmp_
     assert verify.check(gds, cdl) == []
     row = arrays.lvs_wrap(cell, gds, out / "gds" / "tuf_tap.gds", tmp_path / "good.row.gds")
     assert sum(checks.run_own_deck(row, tmp_path / "own", pairs).values()) == 0
-    bad = damage.move_drains_closer(gds, cell, a, b, rule, tmp_path / f"{cell}.gds")
+    # the latch's top row holds the pins' buffers between the N3 stage and the QB stage: only the
+    # QB stage moves (moving the buffers too would push them out of the cell)
+    bad = damage.move_drains_closer(gds, cell, a, b, rule, tmp_path / f"{cell}.gds", from_b=cell == LATCH)
     assert verify.check(bad, cdl) == [f"{cell}: drains of {a} and {b} are "
                                       f"{verify.drain_spacings(bad, cell, [(a, b)])[(a, b)] / 1000:.3f} um apart "
                                       f"< {rule / 1000} um"]

@@ -110,7 +110,7 @@ def test_swapped_layout_labels_are_refused(gds, tmp_path):
 
 def test_device_matching_refuses_another_circuit():
     ref = read_cdl(ROOT / "cells" / "tuf_dlhr_1.cdl")
-    devs = [(d, list(n), m, seu._wl(p)) for d, n, m, p in ref.devices]
+    devs = [(d, list(n), m, seu._wl(p)) for d, n, m, p in seu.fingers(ref.devices)]   # as Magic extracts them
     ren = {n: f"a_{i}#" for i, n in enumerate(sorted(ref.nets() - set(ref.ports)))}
     anon = [(d, [ren.get(x, x) for x in n], m, wl) for d, n, m, wl in devs]
     got = seu.match_nets(ref, anon, ref.ports, "anon")

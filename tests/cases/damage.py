@@ -141,11 +141,14 @@ def cut_upper_join(gds: Path, cell: str, out: Path) -> Path:
     return out
 
 
-def move_drains_closer(gds: Path, cell: str, a: str, b: str, space_nm: int, out: Path) -> Path:
+def move_drains_closer(gds: Path, cell: str, a: str, b: str, space_nm: int, out: Path,
+                       from_b: bool = False) -> Path:
     """A copy of a real (flat) cell in which the drains of nodes a and b end closer than
     space_nm: every device shape, TufradSens label and short Metal1 box of a's row beyond a
     cut line halfway between the two nodes' nearest labels moves toward the other node,
-    further each try until the independent checker measures less than space_nm."""
+    further each try until the independent checker measures less than space_nm.
+    from_b: only the shapes from b's nearest label in a's row on move (where a's row holds other
+    devices between the two nodes, moving all of them would push some out of the cell)."""
     from tufrad.template import load
     from tufrad.verify import drain_spacings
     d0 = drain_spacings(gds, cell, [(a, b)])[(a, b)]
@@ -163,6 +166,11 @@ def move_drains_closer(gds: Path, cell: str, a: str, b: str, space_nm: int, out:
     rows = {t.text_pos.y // h for t in labels if t.text_string == a}
     y0, y1 = min(rows) * h, (max(rows) + 1) * h
     inrow = lambda bx: bx.bottom >= y0 and bx.top <= y1
+    if from_b:
+        xr = [t.text_pos.x for t in labels if t.text_string == b and y0 <= t.text_pos.y < y1]
+        if not xr:
+            raise ValueError(f"{gds}: no TufradSens label of {b} in the row of {a} in {cell}")
+        cut = min(xr) - 480 if sign > 0 else max(xr) + 480
     beyond = ((lambda bx: bx.left > cut and inrow(bx)) if sign > 0 else
               (lambda bx: bx.right < cut and inrow(bx)))
     dx = (d0 - space_nm + 480) // 10 * 10
