@@ -29,7 +29,7 @@ def test_latch_parts_share_the_expected_nets():
     drains = lambda p, n: [d.name for d in p.devices if n in (d.nets["d"], d.nets["s"])]
     assert not drains(parts[2], "QB") and drains(parts[2], "N3")
     assert [k for k, p in enumerate(parts) if drains(p, "QB")] == [1, 4]
-    assert not any(p.separate for p in parts)
+    assert not any(drains(p, "N3") and drains(p, "QB") for p in parts)
 
 
 def test_flip_flop_parts_and_rows():
