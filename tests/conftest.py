@@ -41,6 +41,17 @@ def build_dir() -> Path:
     return d
 
 
+# ---- order: the upset sweeps first ----------------------------------------------
+# Their flip-flop sessions are single-threaded ngspice runs of minutes each; collected last
+# (alphabetically) they ran alone after everything else, 270 s with the machine nearly idle
+# (load 7 of 8 cores).  Started first, they run beside the characterization instead.
+FIRST = ("test_seu.py",)
+
+
+def pytest_collection_modifyitems(session, config, items):
+    items.sort(key=lambda it: 0 if it.path.name in FIRST else 1)     # stable: the rest keep their order
+
+
 # ---- CI hygiene: stage times, and a skipped gate is a failure ---------------
 
 _spans: dict[str, list[float]] = {}
