@@ -60,13 +60,15 @@ the layout pictures),
 `reports/block.md`), `make seu` (upset sweeps, `reports/upset.md`), `make test`, `make drc`, `make lvs` (those gates alone), `make rules` (regenerate the
 rule dump), `make template` (validate the template), `make clean`.
 
-Time on this 8-core machine (2026-12-16, 25 cells): `make test` 26.5 min wall clock on 8 workers
-(185 CPU-minutes under a load of 20-80), 27.4 min on 6 workers beside another run (146
-CPU-minutes). `.ci/run` on a fresh clone held to 2 cores (`taskset -c 0,1`): 81.7 min with 25 cells
-(another run shared the machine for its first 28 min; 73.7 min with 21 cells), under CI's
-90-minute limit (`reports/stage_times.md` keeps each landing's stage times). `make lib` about 2 min, `make char` about 17 min (its rebuild inside
-`make test`; the storage cells' setup/hold searches are most of it), `make block` about 2 min,
-`make seu` about 17 min, plus about a minute for the venv on a fresh machine.
+Time on this 8-core machine (2026-12-17, 25 cells, with issue 14's long-hold upset criterion and
+pin capacitance in every state): `.ci/run` on a fresh clone with an empty HOME, alone: 18.6 min
+(`make test` 1096 s on 8 workers, 399 passed; 1346 s before the upset sweeps were collected first,
+`tests/conftest.py`). Earlier: 81.7 min on a fresh clone held to 2 cores (`taskset -c 0,1`) with
+the previous latch (`reports/stage_times.md` keeps each landing's stage times). `make lib` about
+2 min, `make char` about 19 min (its rebuild inside `make test`; the storage cells' setup/hold
+searches are most of it), `make block` about 2 min, `make seu` about 25 min on 4 processes (the
+flip-flop's extracted sessions with the 100 ms long hold are the long pole), plus about a minute
+for the venv on a fresh machine.
 
 Extraction uses Magic (on PATH, with the kit's magicrc) rather than klayout-pex: see
 docs/characterization.md.

@@ -4,6 +4,42 @@ Wall-clock span of each test module (stage) in one `make test` run with `-n 8` o
 
 | landing | stage | starts s | lasts s |
 |---|---|---|---|
+| 2026-12-16 (98502bf, the landing: upset sweeps collected first; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1096 s pytest, 18.6 min with the venv) | test_seu | 0.0 | 1093.1 |
+| 2026-12-16 (98502bf, the landing: upset sweeps collected first; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1096 s pytest, 18.6 min with the venv) | test_cdl | 0.0 | 264.9 |
+| 2026-12-16 (98502bf, the landing: upset sweeps collected first; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1096 s pytest, 18.6 min with the venv) | test_cells | 0.0 | 150.2 |
+| 2026-12-16 (98502bf, the landing: upset sweeps collected first; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1096 s pytest, 18.6 min with the venv) | test_block | 0.0 | 307.6 |
+| 2026-12-16 (98502bf, the landing: upset sweeps collected first; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1096 s pytest, 18.6 min with the venv) | test_char | 0.0 | 1076.6 |
+| 2026-12-16 (98502bf, the landing: upset sweeps collected first; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1096 s pytest, 18.6 min with the venv) | test_char_seq | 533.5 | 537.3 |
+| 2026-12-16 (98502bf, the landing: upset sweeps collected first; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1096 s pytest, 18.6 min with the venv) | test_checks | 807.7 | 0.0 |
+| 2026-12-16 (98502bf, the landing: upset sweeps collected first; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1096 s pytest, 18.6 min with the venv) | test_ci | 807.8 | 1.6 |
+| 2026-12-16 (98502bf, the landing: upset sweeps collected first; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1096 s pytest, 18.6 min with the venv) | test_compose | 809.3 | 31.0 |
+| 2026-12-16 (98502bf, the landing: upset sweeps collected first; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1096 s pytest, 18.6 min with the venv) | test_datasheet | 840.3 | 4.4 |
+| 2026-12-16 (98502bf, the landing: upset sweeps collected first; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1096 s pytest, 18.6 min with the venv) | test_hardening_deck | 844.7 | 13.5 |
+| 2026-12-16 (98502bf, the landing: upset sweeps collected first; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1096 s pytest, 18.6 min with the venv) | test_latch_function | 858.2 | 234.8 |
+| 2026-12-16 (98502bf, the landing: upset sweeps collected first; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1096 s pytest, 18.6 min with the venv) | test_pincap | 912.5 | 34.8 |
+| 2026-12-16 (98502bf, the landing: upset sweeps collected first; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1096 s pytest, 18.6 min with the venv) | test_place | 947.3 | 3.5 |
+| 2026-12-16 (98502bf, the landing: upset sweeps collected first; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1096 s pytest, 18.6 min with the venv) | test_route_metal3 | 947.3 | 49.9 |
+| 2026-12-16 (98502bf, the landing: upset sweeps collected first; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1096 s pytest, 18.6 min with the venv) | test_rules | 950.8 | 0.1 |
+| 2026-12-16 (98502bf, the landing: upset sweeps collected first; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1096 s pytest, 18.6 min with the venv) | test_template | 950.9 | 1.0 |
+| 2026-12-16 (98502bf, the landing: upset sweeps collected first; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1096 s pytest, 18.6 min with the venv) | all (pytest) | 0 | 1093.1 |
+| 2026-12-16 (bfe38a7, issue 14: rebuilt latch, long hold, pin caps in every state; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1346 s pytest) | test_cells | 0.0 | 158.4 |
+| 2026-12-16 (bfe38a7, issue 14: rebuilt latch, long hold, pin caps in every state; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1346 s pytest) | test_char | 0.0 | 1089.0 |
+| 2026-12-16 (bfe38a7, issue 14: rebuilt latch, long hold, pin caps in every state; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1346 s pytest) | test_cdl | 0.0 | 276.8 |
+| 2026-12-16 (bfe38a7, issue 14: rebuilt latch, long hold, pin caps in every state; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1346 s pytest) | test_block | 0.0 | 276.8 |
+| 2026-12-16 (bfe38a7, issue 14: rebuilt latch, long hold, pin caps in every state; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1346 s pytest) | test_char_seq | 342.9 | 828.3 |
+| 2026-12-16 (bfe38a7, issue 14: rebuilt latch, long hold, pin caps in every state; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1346 s pytest) | test_checks | 794.6 | 0.0 |
+| 2026-12-16 (bfe38a7, issue 14: rebuilt latch, long hold, pin caps in every state; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1346 s pytest) | test_ci | 794.6 | 1.6 |
+| 2026-12-16 (bfe38a7, issue 14: rebuilt latch, long hold, pin caps in every state; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1346 s pytest) | test_compose | 796.2 | 34.4 |
+| 2026-12-16 (bfe38a7, issue 14: rebuilt latch, long hold, pin caps in every state; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1346 s pytest) | test_datasheet | 830.6 | 5.3 |
+| 2026-12-16 (bfe38a7, issue 14: rebuilt latch, long hold, pin caps in every state; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1346 s pytest) | test_hardening_deck | 835.8 | 14.9 |
+| 2026-12-16 (bfe38a7, issue 14: rebuilt latch, long hold, pin caps in every state; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1346 s pytest) | test_latch_function | 850.7 | 182.4 |
+| 2026-12-16 (bfe38a7, issue 14: rebuilt latch, long hold, pin caps in every state; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1346 s pytest) | test_pincap | 1033.1 | 22.7 |
+| 2026-12-16 (bfe38a7, issue 14: rebuilt latch, long hold, pin caps in every state; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1346 s pytest) | test_place | 1055.8 | 3.5 |
+| 2026-12-16 (bfe38a7, issue 14: rebuilt latch, long hold, pin caps in every state; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1346 s pytest) | test_route_metal3 | 1059.3 | 75.1 |
+| 2026-12-16 (bfe38a7, issue 14: rebuilt latch, long hold, pin caps in every state; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1346 s pytest) | test_rules | 1059.3 | 0.1 |
+| 2026-12-16 (bfe38a7, issue 14: rebuilt latch, long hold, pin caps in every state; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1346 s pytest) | test_seu | 1059.4 | 269.3 |
+| 2026-12-16 (bfe38a7, issue 14: rebuilt latch, long hold, pin caps in every state; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1346 s pytest) | test_template | 1155.3 | 0.9 |
+| 2026-12-16 (bfe38a7, issue 14: rebuilt latch, long hold, pin caps in every state; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1346 s pytest) | all (pytest) | 0 | 1328.6 |
 | 2026-12-16 (e99e2e9, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone; a 6-worker run beside it for its first 28 min) | test_char | 0.0 | 4418.8 |
 | 2026-12-16 (e99e2e9, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone; a 6-worker run beside it for its first 28 min) | test_block | 0.0 | 552.6 |
 | 2026-12-16 (e99e2e9, 2 cores: `taskset -c 0,1 .ci/run` on a fresh clone; a 6-worker run beside it for its first 28 min) | test_cdl | 552.6 | 0.6 |
