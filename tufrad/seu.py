@@ -724,14 +724,8 @@ def long_deck(case: Case, sub: Subckt, c: Corner, targets: list[Target], ends: d
     """The long-hold check of copies `targets` from their post-strike node values `ends`: the inputs
     at their final levels, every net's value given as .ic (the transient's first operating point
     is solved with the nets held there, then they are let go)."""
-    V = c.vdd
-    out = [f"* long hold {case.name} ({case.netlist}) {c.name} {title}", f".lib {c.mos_lib} {c.mos}",
-           f".lib cornerDIO.lib {c.dio}", f".temp {fmt(c.temp)}",
-           f".options nomod {options}", f"VDD vdd 0 {fmt(V)}"]
-    for ph in sorted({t.phase for t in targets}):
-        for value in (0, 1):
-            for p, x in _final(case, ph, value, V).items():
-                out.append(f"V{p}_{ph}_{value} in_{p}_{ph}_{value} 0 DC {fmt(x)}")
+    final = lambda case, ph, value, V: {p: f"DC {fmt(x)}" for p, x in _final(case, ph, value, V).items()}
+    out = _head(case, c, "long hold", title, options, targets, final)
     for t in targets:
         conn, _, _ = names_of(case, sub, t)
         out += flat_netlist(sub, f"c{t.k}", conn)
@@ -739,6 +733,19 @@ def long_deck(case: Case, sub: Subckt, c: Corner, targets: list[Target], ends: d
             out.append(f".ic v({n})={x:.6g}")
     out.append(".end")
     return "\n".join(out) + "\n"
+
+
+def _head(case: Case, c: Corner, what: str, title: str, options: str, targets: list[Target], inputs) -> list[str]:
+    """A deck's models, options, supply and one source per input, phase and stored value
+    (inputs(case, phase, value, V) -> {pin: source text})."""
+    out = [f"* {what} {case.name} ({case.netlist}) {c.name} {title}", f".lib {c.mos_lib} {c.mos}",
+           f".lib cornerDIO.lib {c.dio}", f".temp {fmt(c.temp)}",
+           f".options nomod {options}", f"VDD vdd 0 {fmt(c.vdd)}"]
+    for ph in sorted({t.phase for t in targets}):
+        for value in (0, 1):
+            for p, w in inputs(case, ph, value, c.vdd).items():
+                out.append(f"V{p}_{ph}_{value} in_{p}_{ph}_{value} 0 {w}")
+    return out
 
 
 def names_of(case: Case, sub: Subckt, t: Target) -> tuple[dict, str, dict]:
@@ -756,15 +763,8 @@ def build_deck(case: Case, sub: Subckt, c: Corner, targets: list[Target], charge
     """Netlist of the copies `targets`, copy k struck with charges[k] fC per node (signed per node).
     nodeset: {(phase, value): {net: volts}}, the baseline's operating point, handed to each copy
     as .nodeset (the DC point of a few bistable copies otherwise takes ~1500 iterations)."""
-    V = c.vdd
     ts = t_strike(case)
-    out = [f"* upset sweep {case.name} ({case.netlist}) {c.name} {title}", f".lib {c.mos_lib} {c.mos}",
-           f".lib cornerDIO.lib {c.dio}", f".temp {fmt(c.temp)}",
-           f".options nomod {options}", f"VDD vdd 0 {fmt(V)}"]
-    for ph in sorted({t.phase for t in targets}):
-        for value in (0, 1):
-            for p, w in _stimulus(case, ph, value, V).items():
-                out.append(f"V{p}_{ph}_{value} in_{p}_{ph}_{value} 0 {w}")
+    out = _head(case, c, "upset sweep", title, options, targets, _stimulus)
     ipk = unit_charge / (tau2 - tau1)   # EXP with td2 = td1: charge = Ipk (tau2 - tau1)
     out.append(f"IU 0 upulse EXP(0 {ipk:.6e} {fmt(ts)} {tau1:.6e} {fmt(ts)} {tau2:.6e})")
     out.append(f"RU upulse 0 {fmt(UNIT_R)}")
