@@ -52,7 +52,7 @@ def pytest_collection_modifyitems(session, config, items):
     items.sort(key=lambda it: 0 if it.path.name in FIRST else 1)     # stable: the rest keep their order
 
 
-# ---- CI hygiene: stage times, and a skipped gate is a failure ---------------
+# ---- CI hygiene: stage times, and a gate without a verdict is a failure -----
 
 _spans: dict[str, list[float]] = {}
 
@@ -79,16 +79,24 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("stage,start_s,duration_s\n" + "".join(
         f"{st},{a - t0:.1f},{b - a:.1f}\n" for st, (a, b) in rows))
-    skipped = terminalreporter.stats.get("skipped", [])
-    if skipped:
-        terminalreporter.write_sep("!", f"{len(skipped)} gate(s) skipped: a skipped gate is a failure")
-    xf = terminalreporter.stats.get("xfailed", []) + terminalreporter.stats.get("xpassed", [])
-    if xf:
-        terminalreporter.write_sep("!", f"{len(xf)} gate(s) marked xfail: an xfailed gate is a failure "
-                                        "(a figure not met is a row of reports/unmet.md)")
+    bad = _without_verdict(terminalreporter)
+    if bad:
+        terminalreporter.write_sep("!", f"{sum(bad.values())} gate(s) without a pass or fail verdict "
+                                        f"({', '.join(f'{k} {n}' for k, n in sorted(bad.items()))}): a gate that "
+                                        "did not run to a verdict is a failure (a figure not met is a row of "
+                                        "reports/unmet.md)")
+
+
+# Every gate passes or fails: any other outcome pytest counts (a skip, an expected failure, an
+# unexpected pass) is a gate that did not decide, and fails the run.
+VERDICTS = {"passed", "failed", "error", "deselected", "warnings", ""}
+
+
+def _without_verdict(tr) -> dict[str, int]:
+    return {k: len(v) for k, v in tr.stats.items() if k not in VERDICTS and v}
 
 
 def pytest_sessionfinish(session, exitstatus):
     tr = session.config.pluginmanager.get_plugin("terminalreporter")
-    if tr is not None and session.exitstatus == 0 and any(tr.stats.get(k) for k in ("skipped", "xfailed", "xpassed")):
+    if tr is not None and session.exitstatus == 0 and _without_verdict(tr):
         session.exitstatus = 1

@@ -37,8 +37,8 @@ def test_unmet_list_is_printed_and_read_strictly(tmp_path):
         assert p.returncode == 1 and len(err) == 1 and str(f) in err[0] and why in err[0], (why, p.stderr)
 
 
-@pytest.mark.parametrize("body,says", [("pytest.skip('tool missing')", "a skipped gate"),
-                                       ("pytest.xfail('known')", "an xfailed gate")])
+@pytest.mark.parametrize("body,says", [("pytest.skip('tool missing')", "skipped 1"),
+                                       ("pytest.xfail('known')", "xfailed 1")])
 def test_a_skipped_or_xfailed_gate_fails_the_run(tmp_path, body, says):
     t = tmp_path / "test_gate.py"
     t.write_text(f"import pytest\n\ndef test_gate():\n    {body}\n")
@@ -50,4 +50,4 @@ def test_a_skipped_or_xfailed_gate_fails_the_run(tmp_path, body, says):
     assert run(ok).returncode == 0
     r = run(t)
     assert r.returncode != 0, r.stdout
-    assert f"{says} is a failure" in r.stdout
+    assert says in r.stdout and "a gate that did not run to a verdict is a failure" in r.stdout
