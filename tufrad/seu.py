@@ -360,7 +360,7 @@ def fingers(devices: list[tuple[str, list[str], str, str]]) -> list[tuple[str, l
         if ng <= 1:
             out.append((name, nets, model, params))
             continue
-        w = _num(p["w"].rstrip("uU") + "u") if p["w"][-1] in "uU" else _num(p["w"])
+        w = _num(p["w"].lower())
         rest = " ".join(f"{k}={v}" for k, v in p.items() if k not in ("w", "ng"))
         out += [(f"{name}_f{k}", nets, model, f"w={w / ng:.6g} ng=1 {rest}") for k in range(ng)]
     return out
@@ -845,6 +845,13 @@ def sweep(case: Case, corner: str, work: Path, progress=None, tau1: float = TAU1
     long_fallbacks = 0
     long_undecided = 0
     ts = t_strike(case)
+    _nets: dict[int, list[str]] = {}
+
+    def nets_of(t: Target) -> list[str]:
+        """copy_nets of a copy, once per sweep (every round asks again)."""
+        if t.k not in _nets:
+            _nets[t.k] = copy_nets(case, sub, t)
+        return _nets[t.k]
     oppath = ses.work / f"{stem}.op.raw"
     nodeset: dict = {}
     try:
@@ -890,7 +897,7 @@ def sweep(case: Case, corner: str, work: Path, progress=None, tau1: float = TAU1
             nonlocal sims, long_fallbacks, long_undecided
             ends = {}
             for t in these:
-                nets = copy_nets(case, sub, t)
+                nets = nets_of(t)
                 if any(f"z{t.k}_{i}" not in r for i in range(len(nets))):
                     raise SpiceError(f"{ses.deck}: round {rounds}: no post-strike node values; see {ses.logpath}")
                 ends[t.k] = {n: r[f"z{t.k}_{i}"] for i, n in enumerate(nets)}
@@ -950,7 +957,7 @@ def sweep(case: Case, corner: str, work: Path, progress=None, tau1: float = TAU1
                 tr = fmt(t_restore(case, t.phase))
                 cmds += [f"save v({o})"] + [f"save v({x})" for x in nodes.values() if x != o]
                 if long_hold:
-                    cmds += [f"save v({x})" for x in copy_nets(case, sub, t) if x != o and x not in nodes.values()]
+                    cmds += [f"save v({x})" for x in nets_of(t) if x != o and x not in nodes.values()]
                 meas += [(f"mn{t.k}", f"min v({o}) from={fmt(ts)} to={te}"),
                          (f"mx{t.k}", f"max v({o}) from={fmt(ts)} to={te}"),
                          (f"eo{t.k}", f"find v({o}) at={te}")]
@@ -961,7 +968,7 @@ def sweep(case: Case, corner: str, work: Path, progress=None, tau1: float = TAU1
                 if pre:
                     meas.append((f"po{t.k}", f"find v({o}) at={tp}"))
                 if long_hold:
-                    meas += [(f"z{t.k}_{i}", f"find v({x}) at={te}") for i, x in enumerate(copy_nets(case, sub, t))]
+                    meas += [(f"z{t.k}_{i}", f"find v({x}) at={te}") for i, x in enumerate(nets_of(t))]
             meas.append(("uq", f"integ v(upulse) from=0 to={te}"))
             cmds.append(f"tran 1p {te} 0 {fmt(tmax)}")
             for n, spec in meas:
