@@ -42,19 +42,22 @@ set tap_master [[ord::get_db] findMaster tuf_tap]
 set tap_sites [expr {round([ord::dbu_to_microns [$tap_master getWidth]] / $site_w)}]
 set gap_sites [expr {int(floor($::env(TUF_TAP_GAP) / $site_w + 1e-6))}]
 set pitch_sites [expr {$tap_sites + $gap_sites}]
-set rows [expr {2 * int(ceil(sqrt($core_area) / $row_h / 2))}]
+set rows [expr {4 * int(ceil(sqrt($core_area) / $row_h / 4))}]   ;# whole four-row bands (the flip-flop)
 set sites [expr {int(ceil($core_area / ($rows * $row_h) / $site_w))}]
 set sites [expr {$tap_sites + $pitch_sites * int(ceil(double($sites - $tap_sites) / $pitch_sites))}]
 set cw [expr {$sites * $site_w}]
 set ch [expr {$rows * $row_h}]
 set mx [expr {10 * $site_w}]
 set my $row_h
-# a two-row cell (the flip-flop, the spare-gate cell) stands on a row of the double site,
-# laid over every other row of the single site, where its VSS-VDD-VSS rails fit
+# a multi-row cell (the spare-gate cell and the latch: two rows; the flip-flop: four) stands
+# on a row of the site of its height, laid over the single site's rows where its rails fit
 set extra {}
 foreach lib [[ord::get_db] getLibs] {
-  if {[$lib findSite TufradHvSite2] ne "NULL"} { set extra [list -additional_sites TufradHvSite2] }
+  foreach n {2 3 4} {
+    if {[$lib findSite TufradHvSite$n] ne "NULL"} { lappend extra TufradHvSite$n }
+  }
 }
+if {$extra ne {}} { set extra [list -additional_sites [lsort -unique $extra]] }
 initialize_floorplan -site TufradHvSite {*}$extra \
   -die_area [list 0 0 [expr {$cw + 2 * $mx}] [expr {$ch + 2 * $my}]] \
   -core_area [list $mx $my [expr {$mx + $cw}] [expr {$my + $ch}]]

@@ -74,7 +74,7 @@ def test_placer_widths_proven(lib):
 def _lvs(lib, gds, name, tag):
     out, _, _ = lib
     row = arrays.lvs_wrap(name, gds, out / "gds" / "tuf_tap.gds", out / "damage" / f"{tag}.row.gds")
-    return checks.run_kit_lvs(row, CELLS / f"{name}.cdl", out / "damage" / tag, name)
+    return checks.run_kit_lvs(row, CELLS / f"{name}.cdl", out / "damage" / tag, name, arrays.split_rails(gds, name))
 
 
 def test_lvs_catches_removed_contact(lib):
@@ -183,4 +183,5 @@ def test_lef_upper_pins_are_not_obstructions():
     assert "LAYER Metal5 ;" in clk and "LAYER Metal4 ;" in clk
     obs = mac[mac.index("  OBS"):]
     assert "LAYER Via4 ;" in obs
-    assert "SITE TufradHvSite2 ;" in mac and re.search(r"SITE TufradHvSite2\n.*?SIZE 0.48 BY 10.08 ;", text, re.S)
+    assert "SITE TufradHvSite4 ;" in mac and re.search(r"SITE TufradHvSite4\n.*?SIZE 0.48 BY 20.16 ;", text, re.S)
+    assert re.search(r"SITE TufradHvSite2\n.*?SIZE 0.48 BY 10.08 ;", text, re.S)   # the latch, the spare cell

@@ -1,6 +1,6 @@
 """Composed cells (tufrad/compose.py): the hardened latch tuf_dlhr_1 is placed and routed
-as five parts in two rows joined on Metal4/Metal5, the HLCRT flip-flop tuf_dfhr_1 as four
-parts in two rows.  The library build signs them off with every other cell (tests/test_cells.py);
+as five parts in two rows joined on Metal4/Metal5, the hardened flip-flop tuf_dfhr_1 as ten
+parts in four rows (two latches).  The library build signs them off with every other cell (tests/test_cells.py);
 here, the part split and the faults only they can have."""
 from pathlib import Path
 
@@ -33,16 +33,23 @@ def test_latch_parts_share_the_expected_nets():
 
 
 def test_flip_flop_parts_and_rows():
+    """The flip-flop is two latches laid out as the latch is, master in rows 0-1 and slave in
+    rows 2-3; only CLK and the master's output M cross between the halves (each latch has its
+    own clock buffer), and no part holds drains of both nodes of a pair kept apart."""
     cell = parse(CELLS / f"{FF}.cdl")
     spec = library()[FF]
     parts, shared = split(cell, spec["parts"])
-    assert [len(p.devices) for p in parts] == [16, 22, 16, 20]
-    assert spec["rows"] == [[0, 1], [2, 3]]
-    # the nets that cross between the rows: the clocks, the master's output M and its N1
-    # (the fast path to Q through TG6)
-    cross = {n for n in shared if {n} & set(parts[0].ports + parts[1].ports) and {n} & set(parts[2].ports + parts[3].ports)}
-    assert cross == {"CLK", "NCK", "M", "N1"}
-    assert ("N6", "Q") in parts[3].separate and ("N3", "M") in parts[1].separate
+    assert [len(p.devices) for p in parts] == [16, 10, 10, 8, 6, 16, 10, 10, 4, 6]
+    assert spec["rows"] == [[4, 3, 2], [0, 1], [5, 6], [9, 8, 7]]
+    master = {n for p in parts[:5] for n in p.ports}
+    slave = {n for p in parts[5:] for n in p.ports}
+    assert {n for n in shared if n in master and n in slave} == {"CLK", "M"}
+    drains = lambda p, n: [d.name for d in p.devices if n in (d.nets["d"], d.nets["s"])]
+    for a, b, near in (("N3", "MB", [1, 4]), ("N6", "QB", [6, 9])):
+        assert [k for k, p in enumerate(parts) if drains(p, a)] == [near[0] + 1]
+        assert [k for k, p in enumerate(parts) if drains(p, b)] == near
+        assert not any(drains(p, a) and drains(p, b) for p in parts)
+    assert set(map(tuple, cell.separate)) == {("N3", "MB"), ("N6", "QB")}
 
 
 @pytest.mark.parametrize("rows", [[[0, 1], [1, 2]], [[0, 1], [2]], [[0, 1, 2, 3, 4]]])
@@ -67,10 +74,10 @@ def test_bad_parts_refused_naming_the_cdl(groups, why):
 
 def _lvs(out: Path, gds: Path, tag: str, cell: str = LATCH):
     row = arrays.lvs_wrap(cell, gds, out / "gds" / "tuf_tap.gds", out / "damage" / f"{tag}.row.gds")
-    return checks.run_kit_lvs(row, CELLS / f"{cell}.cdl", out / "damage" / tag, cell)
+    return checks.run_kit_lvs(row, CELLS / f"{cell}.cdl", out / "damage" / tag, cell, arrays.split_rails(gds, cell))
 
 
-@pytest.mark.parametrize("cell, rows", [(LATCH, 2), (FF, 2)])
+@pytest.mark.parametrize("cell, rows", [(LATCH, 2), (FF, 4)])
 def test_composed_cell_is_signed_off(built_lib, cell, rows):
     out, _ = built_lib
     import json
@@ -106,7 +113,7 @@ def test_lvs_catches_a_cut_join_between_the_parts(built_lib, cell):
     assert not r.match, r
 
 
-@pytest.mark.parametrize("cell, a, b", [(LATCH, "N3", "QB"), (FF, "N3", "M"), (FF, "N6", "Q")])
+@pytest.mark.parametrize("cell, a, b", [(LATCH, "N3", "QB"), (FF, "N3", "MB"), (FF, "N6", "QB")])
 def test_checker_and_own_deck_catch_separate_drains_moved_closer(built_lib, tmp_path, cell, a, b):
     """The real hardened cell passes the independent spacing checker (tufrad/verify.py) and
     the own deck's SENS.a between taps; a copy made from it with the drains of one

@@ -145,6 +145,17 @@ def abutment(names: list[str], gds_dir: Path, out: Path) -> Path:
     return out
 
 
+def split_rails(gds: Path, name: str, power: str = "VDD") -> tuple[str, ...]:
+    """The supply nets a cell leaves on rails its own layout does not join, for the cell's LVS
+    (checks.run_kit_lvs `implicit`): the power net of a cell of three rows or more.  Its rows
+    alternate about their rails (VSS, VDD, VSS, VDD, VSS for four), so each VDD rail has an NWell
+    of its own (the substrate joins the VSS rails); in a block the power grid's stripes over the
+    tap columns join them, and the block's LVS checks that without this."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    return (power,) if _nrows(ly.cell(name), load()) >= 3 else ()
+
+
 def lvs_wrap(name: str, gds: Path, tap_gds: Path, out: Path) -> Path:
     tpl = load()
     ly = db.Layout()

@@ -48,7 +48,8 @@ def _lvs(args):
     build = Path(build)
     g = arrays.lvs_wrap(name, build / "gds" / f"{name}.gds", build / "gds" / f"{arrays.TAP}.gds",
                         build / "lvs" / f"{name}.gds")
-    r = checks.run_kit_lvs(g, CELLS / f"{name}.cdl", build / "lvs" / name, name)
+    r = checks.run_kit_lvs(g, CELLS / f"{name}.cdl", build / "lvs" / name, name,
+                           arrays.split_rails(build / "gds" / f"{name}.gds", name))
     return name, r.match, r.devices, r.problems
 
 

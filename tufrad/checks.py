@@ -124,11 +124,13 @@ class LvsResult:
         return f"LvsResult(match={self.match}, problems={self.problems[:5]})"
 
 
-def run_kit_lvs(gds: Path, cdl: Path, run_dir: Path, topcell: str) -> LvsResult:
+def run_kit_lvs(gds: Path, cdl: Path, run_dir: Path, topcell: str, implicit: tuple[str, ...] = ()) -> LvsResult:
     """The kit's run_lvs.py.  Its exit code and its lvsdb circuit status are not
     enough (both say yes with swapped or floating pins): we require the log's
     "Netlists match", no error entry in the lvsdb, and that every schematic port
-    pairs with a layout net of the same name."""
+    pairs with a layout net of the same name.  `implicit`: supply nets a cell leaves on
+    separate rails for the block's power grid to join (the kit's --implicit_nets, which its
+    README keeps for bottom-up checks, never for a block's sign-off: arrays.split_rails)."""
     import klayout.db as kdb
     need_tool(KIT_PYTHON)
     deck = kit_root() / "libs.tech/klayout/tech/lvs/run_lvs.py"
@@ -137,7 +139,7 @@ def run_kit_lvs(gds: Path, cdl: Path, run_dir: Path, topcell: str) -> LvsResult:
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     cmd = [KIT_PYTHON, str(deck), f"--layout={gds}", f"--netlist={cdl}", f"--run_dir={run_dir}",
-           f"--topcell={topcell}"]
+           f"--topcell={topcell}"] + ([f"--implicit_nets={','.join(implicit)}"] if implicit else [])
     p = subprocess.run(cmd, capture_output=True, text=True, env=kit_env())
     log = p.stdout + p.stderr
     (run_dir / "run_lvs.out").write_text(log)

@@ -88,8 +88,12 @@ def join_upper(points: dict[str, list[tuple[int, int]]], width: int, tpl: Templa
     edge = ceil_grid(space / 2, g5)
     lo = tpl.rail_width // 2 + half
     hi = nrows * tpl.height - lo    # Metal4/Metal5 pass over the inner rails of a multi-row cell
+    # line levels every 50 nm (a quarter of a Metal5 pitch) in a cell of one or two rows; every
+    # 100 nm in four rows, so the number of levels (and the SMT text, levels^2 per pair of
+    # nets) stays that of a two-row cell
+    step = 10 * g5 * max(1, nrows // 2)
     levels = sorted({y for pts in points.values() for _, y in pts if lo <= y <= hi}
-                    | set(range(ceil_grid(lo, 10), hi + 1, 10 * g5)))
+                    | set(range(ceil_grid(lo, 10), hi + 1, step)))
     opts: dict[str, list[list[tuple[str, tuple]]]] = {}
     cost: dict[str, list[int]] = {}
     for net, pts in points.items():
@@ -222,8 +226,17 @@ def compose(ly: db.Layout, cell: Cell, spec: dict, tpl: Template, rules: RuleTab
     # nets whose stacks stand one above the other in both rows cannot be joined.  Mirroring
     # a row's parts moves their stacks: the first arrangement z3 can join is taken, rows
     # unmirrored first (a one-row cell has only that).
+    # A spec may name the arrangement (`mirror = [true, false, ...]`, one per row): it is tried
+    # first (the flip-flop's four rows: each arrangement z3 cannot join costs ~17 s to refute).
     errors = []
-    for mirror in itertools.product((False, True), repeat=len(rows)) if len(rows) > 1 else [(False,)]:
+    order = list(itertools.product((False, True), repeat=len(rows))) if len(rows) > 1 else [(False,)]
+    if "mirror" in spec:
+        first = tuple(bool(m) for m in spec["mirror"])
+        if len(first) != len(rows):
+            raise ComposeError(f"{cell.path}: mirror {spec['mirror']} must name one flag per row ({len(rows)})")
+        order.remove(first) if first in order else None
+        order.insert(0, first)
+    for mirror in order:
         points: dict[str, list[tuple[int, int]]] = {}
         for i, p in enumerate(parts):
             t = trans(i, mirror)

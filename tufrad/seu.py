@@ -65,8 +65,9 @@ falls, the master's own state).
 
 Exposed nodes: a node joined to the output through a channel that the phase's clocks hold
 on, or the input of a static stage that drives the output (the latch's Q and QB, its output
-inverter's input; in the flip-flop's master phase N1, which TG6 wires to Q while the slave is
-transparent, the paper's fast path N1 -> TG6 -> Q).  A strike there reaches Q
+inverter's input; in the flip-flop's master phase also the master's output M, which the slave's
+transmission gates wire to QB while the slave is transparent, and MB, the input of M's driver).
+A strike there reaches Q
 through a wire, not through the storage loop: no cell avoids that glitch, so for targets
 with an exposed node the claim is only that the stored state comes back (`problems`).  The
 set is computed from the netlist's devices and the clock levels (`exposed`), not listed.
@@ -219,8 +220,8 @@ class Case:
 
 
 LATCH_HOLD = {"GATE": 0, "NCK": 1, "CK": 0}   # nets a cell lacks are ignored (`exposed`)
-FF_MASTER_NODES = ["N1", "N2", "N1b", "N2b", "N3", "M"]
-FF_SLAVE_NODES = ["N4", "N5", "N4b", "N5b", "N6", "Q"]
+FF_MASTER_NODES = ["N1", "N2", "N1b", "N2b", "N3", "MB", "M", "N3X"]
+FF_SLAVE_NODES = ["N4", "N5", "N4b", "N5b", "N6", "QB", "Q", "N6X"]
 
 
 def pair_nodes(pairs) -> list[str]:
@@ -265,9 +266,9 @@ def hardened_cases(cdl_dir: Path, netlist: str = "extracted", gds: Path | None =
         latch_case(latch, **kw),
         Case("tuf_dfhr_1", "ff", f"cdl:{ff}",
              [Phase("slave", FF_SLAVE_NODES, _split(fs.sensitive, FF_SLAVE_NODES),
-                    _split(fs.separate, FF_SLAVE_NODES), {"CLK": 0, "NCK": 1}),
+                    _split(fs.separate, FF_SLAVE_NODES), {"CLK": 0, "NCKM": 1, "CKM": 0, "NCKS": 1, "CKS": 0}),
               Phase("master", FF_MASTER_NODES, _split(fs.sensitive, FF_MASTER_NODES),
-                    _split(fs.separate, FF_MASTER_NODES), {"CLK": 1, "NCK": 0})], **kw),
+                    _split(fs.separate, FF_MASTER_NODES), {"CLK": 1, "NCKM": 0, "CKM": 1, "NCKS": 0, "CKS": 1})], **kw),
         Case("tuf_c3_1", "c3", f"cdl:{cdl_dir / 'tuf_c3_1.cdl'}", [Phase("hold", ["x", "Y"])], **kw),
     ]
 
@@ -512,7 +513,10 @@ def damage_netlist(sub: Subckt, cdl: Path, kind: str, work: Path) -> Subckt:
 def exposed(sub: Subckt, phase: Phase, out: str) -> list[str]:
     """The phase's target nodes joined to `out` through channels its clock levels hold on
     (nmos gate at 1, pmos gate at 0), the supplies excluded, and the input of a static stage
-    that drives `out` from a rail (an output inverter)."""
+    (a device from a rail to the net) that drives them (an output inverter); beyond a channel
+    held on, one static stage further (the flip-flop's master hold: MB -> M -> the slave's
+    transmission gates -> QB -> Q).  Storage nodes merely wired to such a stage through
+    stages of their own (a keeper, a C-element) are not exposed."""
     parent: dict[str, str] = {}
 
     def find(a):
@@ -525,14 +529,24 @@ def exposed(sub: Subckt, phase: Phase, out: str) -> list[str]:
             continue
         if lvl == (1 if "nmos" in model else 0):
             parent[find(d)] = find(s)
+    members: dict[str, set[str]] = {}
+    for n in sub.nets():
+        members.setdefault(find(n), set()).add(n)
     root = find(out)
-    # the output driver's input: a static stage (a device from a rail to the output net itself)
-    # passes a glitch on its input straight to the output, like a wire (tuf_dlhr_1's QB -> Q
-    # inverter); not the drivers of nodes merely wired to the output (the flip-flop's master
-    # DICE drives N1, which TG6 wires to Q: those are storage, not an output stage)
-    drv = {find(g) for _, (d, g, s, _b), _, _ in sub.devices
-           if ({d, s} & {"VDD", "VSS"}) and out in (d, s)}
-    return [n for n in phase.nodes if find(n) == root or find(n) in drv]
+    hit, todo = {root}, [root]
+    while todo:
+        cls = todo.pop()
+        # a static stage driving this class from a rail passes a glitch on its input straight
+        # through, like a wire (tuf_dlhr_1's QB -> Q inverter)
+        for _, (d, g, s, _b), _, _ in sub.devices:
+            if {d, s} & {"VDD", "VSS"} and ({d, s} - {"VDD", "VSS"}) and find(({d, s} - {"VDD", "VSS"}).pop()) == cls:
+                k = find(g)
+                if k in hit:
+                    continue
+                hit.add(k)
+                if len(members.get(k, ())) > 1:   # joined through a channel held on: one stage further
+                    todo.append(k)
+    return [n for n in phase.nodes if find(n) in hit]
 
 
 def spacings(path: Path | None = None) -> dict[str, dict[str, float]]:
@@ -1122,7 +1136,7 @@ def problems(res: dict, case: Case) -> list[str]:
     * a target without an exposed node survives (the output never crosses mid-rail and ends
       at its level);
     * a target with an exposed node (wired to the output in that phase: the latch's Q, the
-      flip-flop's Q in slave hold and N1 in master hold) must at least come back: every
+      flip-flop's QB and Q in slave hold, MB and M in master hold) must at least come back: every
       storage node of the phase on its pre-strike side afterwards;
     * the pair kept apart (*.SEPARATE) upsets below Q_MAX (if it does not, the strikes do nothing)."""
     out = []
@@ -1271,9 +1285,9 @@ def report(results: list[dict], cases: list[Case], total: float, jobs: int) -> s
          "long hold. \"at level\": the output ended at its stored level (it may have crossed mid-rail on the way) "
          "and held through the long hold.",
          "* Exposed: a struck node joined to the output through channels the phase's clocks hold on, or the input of "
-         "the static stage that drives the output, found from the "
-         "netlist (latch: QB and Q; flip-flop slave hold: Q; master hold: N1, which TG6 wires to Q while the slave is "
-         "transparent, the paper's fast path). A strike there glitches Q through a wire, so there the claim is only "
+         "the static stage that drives the output (beyond a transmission gate held on, one stage further), found from the "
+         "netlist (latch: QB and Q; flip-flop slave hold: QB and Q; master hold: MB and M, the master's output stage, "
+         "which the slave's transmission gates wire to QB while the slave is transparent). A strike there glitches Q through a wire, so there the claim is only "
          "that the stored state comes back.",
          f"* Critical charge: the smallest charge per node that upset, by bisection to {REL * 100:g} % "
          f"(geometric once bracketed) between the largest charge survived and it; \"> {Q_MAX:g}\": {Q_MAX:g} fC "
@@ -1340,7 +1354,7 @@ def report(results: list[dict], cases: list[Case], total: float, jobs: int) -> s
     # gains
     L += ["## Gain over unhardened references", "",
           "Smallest charge per node that upset the output, both stored values; unexposed internal nodes and exposed "
-          "nodes (Q, or N1 in master hold) apart. References on their schematics (no layout).", "",
+          "nodes (QB and Q, or MB and M in master hold) apart. References on their schematics (no layout).", "",
           "| corner | cell (netlist) | phase | unexposed single node fC | unexposed pair fC (kept-apart pair excluded) "
           "| exposed node fC | ratio unexposed single (tuf extracted / reference) | ratio exposed |",
           "|---|---|---|---|---|---|---|---|"]
