@@ -5,20 +5,25 @@
 *
 * Input stages: D enters through two inverters (DN x1, so the pin sees one small gate; DI x2,
 * which writes the master through its three transmission gates); CLK through one clock buffer
-* per latch, each the latch's (x1 then x2): NCKM, CKM clock the master, NCKS, CKS the slave.  Two
+* per latch (x1 or x1.5, then x2): NCKM, CKM clock the master, NCKS, CKS the slave.  Two
 * buffers, not one, so each latch's clocks stay inside its two rows of the layout (one buffer's
 * CK and NCK, rising through four rows to every part, could not be joined on Metal4/Metal5);
-* CLK sees two x1 gates.  Master transparent while CLK = 0 (its gates see CKM and NCKM where
+* CLK sees their two first stages.  Master transparent while CLK = 0 (its gates see CKM and NCKM where
 * the latch has CK and NCK, swapped), slave while CLK = 1.
 *
 * Master: N1, N2 (written from DI through TG1, TG2), N1b, N2b (its DICE), N3 (its C-element's
-* third input) and N3X = !N3, MB (its C-element output, TG3 from DI), M = !MB (an x2 inverter:
+* third input) and N3X = !N3, MB (its C-element output, TG3 from DI), M = !MB (an x3 inverter:
 * the master's output, also its keeper's input).  Slave: the same with N4, N5, N4b, N5b, N6,
-* N6X, QB, written from M through TG4, TG5, TG6, and Q = !QB from an x2 output inverter.
+* N6X, QB, written from M through TG4, TG5, TG6, and Q = !QB from an x3 output inverter.
 * The slave is written from M, the master's C-element output through an inverter, never from a
 * DICE node: while the slave is transparent (master hold) a master DICE pair cannot reach Q
 * (the paper's fast path N1 -> TG6 -> Q let <N1, N1b> upset Q at 44-58 fC; docs/hardening.md).
 * Polarity: DI = D, N1 = N2 = MB = D, M = !D, N4 = N5 = QB = !D, Q = D.
+*
+* Sizes are the latch's (W in um; L 0.45 nmos / 0.40 pmos) but on the CLK -> Q path, sized for
+* it (schematic, typ, inv_1 drivers, 4 x inv_1 load; latch sizes gave 464 / 520 ps): the slave's
+* first clock stage x1.5 (1.10 / 2.20; with the master's x1, CLK sees 5.5 um of gate, 1.8 inv_1
+* inputs), TG6 x2 (QB written from M), the M driver x3 and the Q driver x3: 351 / 360 ps.
 * The pairs neither latch can undo, <N3, MB> and <N6, QB>, are kept apart (*.SEPARATE).
 *
 *.PININFO D:I CLK:I Q:O VDD:P VSS:G
@@ -38,9 +43,9 @@ MNC NCKM CLK VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
 MPC NCKM CLK VDD VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
 MNB CKM NCKM VSS VSS sg13_hv_nmos w=1.48u l=0.45u ng=2 m=1
 MPB CKM NCKM VDD VDD sg13_hv_pmos w=2.96u l=0.40u ng=2 m=1
-* ---- the slave's clock buffer CLK -> NCKS (x1) -> CKS (x2)
-MNCS NCKS CLK VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
-MPCS NCKS CLK VDD VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
+* ---- the slave's clock buffer CLK -> NCKS (x1.5) -> CKS (x2)
+MNCS NCKS CLK VSS VSS sg13_hv_nmos w=1.10u l=0.45u ng=1 m=1
+MPCS NCKS CLK VDD VDD sg13_hv_pmos w=2.20u l=0.40u ng=2 m=1
 MNBS CKS NCKS VSS VSS sg13_hv_nmos w=1.48u l=0.45u ng=2 m=1
 MPBS CKS NCKS VDD VDD sg13_hv_pmos w=2.96u l=0.40u ng=2 m=1
 * ==== master: transparent while CLK = 0 (n gates of its TGs on NCKM, p gates on CKM)
@@ -88,16 +93,16 @@ MPQ1 j1 M VDD VDD sg13_hv_pmos w=0.30u l=0.40u ng=1 m=1
 MPQ2 MB N3 j1 VDD sg13_hv_pmos w=0.30u l=0.40u ng=1 m=1
 MNQ2 MB N3 k1 VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
 MNQ1 k1 M VSS VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
-* master output M = !MB: writes the slave
-MNO M MB VSS VSS sg13_hv_nmos w=1.48u l=0.45u ng=2 m=1
-MPO M MB VDD VDD sg13_hv_pmos w=2.96u l=0.40u ng=2 m=1
+* master output M = !MB (x3): writes the slave through TG4-TG6
+MNO M MB VSS VSS sg13_hv_nmos w=2.22u l=0.45u ng=3 m=1
+MPO M MB VDD VDD sg13_hv_pmos w=4.44u l=0.40u ng=3 m=1
 * ==== slave: transparent while CLK = 1 (n gates of its TGs on CKS, p gates on NCKS), the latch
 MNT4 N4 CKS M VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
 MPT4 N4 NCKS M VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
 MNT5 N5 CKS M VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
 MPT5 N5 NCKS M VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
-MNT6 QB CKS M VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
-MPT6 QB NCKS M VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
+MNT6 QB CKS M VSS sg13_hv_nmos w=1.48u l=0.45u ng=2 m=1
+MPT6 QB NCKS M VDD sg13_hv_pmos w=2.96u l=0.40u ng=2 m=1
 * DICE: N4b(p:N4,n:N5) N5(p:N4b,n:N5b) N5b(p:N5,n:N4) N4(p:N5b,n:N4b); drivers of N4, N5 gated
 MPE1 N4b N4 VDD VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
 MNE1 N4b N5 VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
@@ -136,7 +141,7 @@ MPR1 j2 Q VDD VDD sg13_hv_pmos w=0.30u l=0.40u ng=1 m=1
 MPR2 QB N6 j2 VDD sg13_hv_pmos w=0.30u l=0.40u ng=1 m=1
 MNR2 QB N6 k2 VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
 MNR1 k2 Q VSS VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
-* output driver Q = !QB
-MNS Q QB VSS VSS sg13_hv_nmos w=1.48u l=0.45u ng=2 m=1
-MPS Q QB VDD VDD sg13_hv_pmos w=2.96u l=0.40u ng=2 m=1
+* output driver Q = !QB (x3)
+MNS Q QB VSS VSS sg13_hv_nmos w=2.22u l=0.45u ng=3 m=1
+MPS Q QB VDD VDD sg13_hv_pmos w=4.44u l=0.40u ng=3 m=1
 .ENDS

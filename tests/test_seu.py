@@ -4,7 +4,8 @@ damaged copy (or damaged input) it must catch.
 
 * Node names: in the Magic netlists of tuf_dlhr_1 and tuf_dfhr_1 every sensitive node is
   named by its layout label and, independently, by its devices; the phases' exposed nodes are
-  found from the netlist (latch: Q; flip-flop slave hold: Q; master hold: N1 through TG6).
+  found from the netlist (latch: QB, Q; flip-flop slave hold: QB, Q; master hold: MB, M, the
+  master's output stage, which the transparent slave wires to QB).
   Damaged: a GDS copy with the N1 and N2 labels swapped is refused (the two namings disagree);
   a device moved to another net is refused by the device matching.
 * tuf_dlhr_1 (hold) and tuf_dfhr_1 (slave hold, master hold), one sweep per phase and corner
@@ -78,7 +79,7 @@ def _sweep(build_dir: Path, key: str, corner: str, gds: Path | None = None, dama
 # ---------------------------------------------------------------- node names
 
 @pytest.mark.parametrize("key,exposed", [(LATCH, {"hold": ["QB", "Q"]}),
-                                         (FF, {"slave": ["Q"], "master": ["N1"]})])
+                                         (FF, {"slave": ["QB", "Q"], "master": ["MB", "M"]})])
 def test_extracted_nodes_are_named_and_exposed(key, exposed, gds, build_dir):
     case = _cases(gds)[key]
     sub = case.load(build_dir / "seu" / "names")
@@ -128,8 +129,7 @@ def test_device_matching_refuses_another_circuit():
 @pytest.mark.parametrize("key,phase", [(LATCH, "hold"), (FF, "slave"), (FF, "master")])
 def test_upset_claims(key, phase, corner, gds, build_dir):
     """Every claim met, or the miss is a row of reports/unmet.md (and a row there is a miss:
-    a claim met while its row stays listed fails too).  The flip-flop's master hold is listed:
-    the paper's fast path TG6 wires the master's N1 to Q while the slave is transparent."""
+    a claim met while its row stays listed fails too)."""
     res = _sweep(build_dir, key, corner, gds, phase=phase)
     probs = seu.problems(res, _cases(gds)[key])
     row = unmet.upset_key(res["cell"], phase, corner)
@@ -169,8 +169,8 @@ def test_cut_dice_feedback_is_flagged(key, corner, gds, build_dir):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("key,phase,pair", [(LATCH, "hold", "<N3, QB>"), (FF, "slave", "<N6, Q>"),
-                                            (FF, "master", "<N3, M>")])
+@pytest.mark.parametrize("key,phase,pair", [(LATCH, "hold", "<N3, QB>"), (FF, "slave", "<N6, QB>"),
+                                            (FF, "master", "<N3, MB>")])
 def test_intolerable_pair_must_upset(key, phase, pair, corner, gds, build_dir):
     res = copy.deepcopy(_sweep(build_dir, key, corner, gds, phase=phase))
     case = _cases(gds)[key]
