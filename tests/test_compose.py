@@ -40,7 +40,7 @@ def test_flip_flop_parts_and_rows():
     spec = library()[FF]
     parts, shared = split(cell, spec["parts"])
     assert [len(p.devices) for p in parts] == [16, 10, 10, 8, 6, 16, 10, 10, 4, 6]
-    assert spec["rows"] == [[4, 3, 2], [0, 1], [5, 6], [9, 8, 7]]
+    assert spec["rows"] == [[0, 1], [2, 3, 4], [5, 6], [7, 8, 9]]
     master = {n for p in parts[:5] for n in p.ports}
     slave = {n for p in parts[5:] for n in p.ports}
     assert {n for n in shared if n in master and n in slave} == {"CLK", "M"}
