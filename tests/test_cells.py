@@ -158,19 +158,20 @@ def test_lef_gate_catches_moved_pin(lib):
 
 
 def test_lef_gate_catches_moved_upper_pin(lib):
-    """The flip-flop's D pin has Metal5 (its shared net's join line): a LEF copy with that
-    rectangle moved off the cell is caught by the check against the drawn metal."""
+    """The flip-flop's CLK pin has Metal5 (the join line of CLK, which both clock buffers
+    share): a LEF copy with that rectangle moved off the cell is caught by the check against
+    the drawn metal."""
     out, _, _ = lib
     import re
     text = (ROOT / "lef" / "tufrad.lef").read_text()
-    m = re.search(r"MACRO tuf_dfhr_1\n.*?  PIN D\n.*?LAYER Metal5 ;\n\s+RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;",
+    m = re.search(r"MACRO tuf_dfhr_1\n.*?  PIN CLK\n.*?LAYER Metal5 ;\n\s+RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;",
                   text, re.S)
-    assert m, "tuf_dfhr_1 pin D has no Metal5 in the LEF"
+    assert m and "END CLK" not in text[m.start():m.start(1)], "tuf_dfhr_1 pin CLK has no Metal5 in the LEF"
     x0, y0, x1, y1 = (float(v) for v in m.groups())
     # off the cell altogether: no drawn Metal5 there
     moved = text[:m.start(1)] + f"{x0 + 40:g} {y0:g} {x1 + 40:g} {y1:g} ;" + text[m.end(4) + 2:]
     probs = lef.check_against_gds(moved, out / "gds")
-    assert any("tuf_dfhr_1: pin D Metal5" in p for p in probs), probs
+    assert any("tuf_dfhr_1: pin CLK Metal5" in p for p in probs), probs
 
 
 def test_lef_upper_pins_are_not_obstructions():
@@ -185,3 +186,22 @@ def test_lef_upper_pins_are_not_obstructions():
     assert "LAYER Via4 ;" in obs
     assert "SITE TufradHvSite4 ;" in mac and re.search(r"SITE TufradHvSite4\n.*?SIZE 0.48 BY 20.16 ;", text, re.S)
     assert re.search(r"SITE TufradHvSite2\n.*?SIZE 0.48 BY 10.08 ;", text, re.S)   # the latch, the spare cell
+
+
+# ---- goals the library may still miss (reports/unmet.md) ---------------------
+
+FF_AREA_GOAL = 1.5   # issue 15: the flip-flop at most 1.5x the public 3.3 V dfrbp_1
+
+
+def test_flip_flop_area_goal(lib):
+    """The flip-flop's area against 1.5x the public 3.3 V dfrbp_1 (157.7 um^2): a miss is the
+    row area:tuf_dfhr_1 of reports/unmet.md, and a met goal must not be listed; an area 1 % past
+    the goal with no row fails, 1 % inside it with the row still listed fails."""
+    from tufrad import unmet
+    from tufrad.build import PUBLIC_33V
+    _, _, s = lib
+    row = next(r for r in s["rows"] if r["cell"] == "tuf_dfhr_1")
+    goal, key = FF_AREA_GOAL * PUBLIC_33V["tuf_dfhr_1"], "area:tuf_dfhr_1"
+    assert unmet.verdict(key, float(row["area_um2"]) > goal) == ""
+    assert unmet.verdict(key, 1.01 * goal > goal, listed=set())
+    assert unmet.verdict(key, 0.99 * goal > goal, listed={key})

@@ -373,3 +373,79 @@ def test_bad_spice_netlist_refused(tmp_path):
 def test_bad_liberty_refused(tmp_path):
     with pytest.raises(liberty.LibertyError, match="truncated|unbalanced"):
         liberty.parse(LIBS["typ"].read_text()[:5000], "cut.lib")
+
+
+# ---------------------------------------------------------------- the flip-flop's pins (issue 15)
+
+FF_Q_DRIVE = 1.0     # Q's max_capacitance at least tuf_inv_1 Y's, at every corner
+FF_CLK_PIN = 2.0     # CLK's capacitance at most twice tuf_inv_1 A's (rise and fall, the larger)
+
+
+def _pin(text: str, cell: str, pin: str) -> liberty.Group:
+    g = liberty.parse(liberty.split_cells(text)[1][cell])
+    return g.sub("pin", pin)[0]
+
+
+def ff_pin_problems(text: str, where: str) -> list[str]:
+    """The flip-flop's pin figures of issue 15 in one Liberty text: Q drives at least what
+    tuf_inv_1's Y drives (max_capacitance), CLK loads at most two tuf_inv_1 inputs."""
+    p = []
+    q, y = (float(_pin(text, c, o).attrs["max_capacitance"]) for c, o in (("tuf_dfhr_1", "Q"), ("tuf_inv_1", "Y")))
+    if q < FF_Q_DRIVE * y:
+        p.append(f"{where}: tuf_dfhr_1 Q max_capacitance {q:g} pF < tuf_inv_1 Y {y:g} pF")
+    cap = lambda c, n: max(float(_pin(text, c, n).attrs[k]) for k in ("rise_capacitance", "fall_capacitance"))
+    clk, a = cap("tuf_dfhr_1", "CLK"), cap("tuf_inv_1", "A")
+    if clk > FF_CLK_PIN * a:
+        p.append(f"{where}: tuf_dfhr_1 CLK {clk:g} pF > {FF_CLK_PIN:g} x tuf_inv_1 A {a:g} pF")
+    return p
+
+
+def _set_attr(text: str, cell: str, pin: str, attr: str, value: float) -> str:
+    head, cells = liberty.split_cells(text)
+    g = cells[cell]
+    m = re.search(rf"    pin \({pin}\) \{{.*?\n      {attr} : ([0-9.eE+-]+);", g, re.S)
+    return text.replace(g, g[:m.start(1)] + f"{value:.6g}" + g[m.end(1):])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_flip_flop_q_drives_and_clk_loads_like_inverters(corner):
+    """Q's max_capacitance >= tuf_inv_1 Y's and CLK <= 2 tuf_inv_1 inputs, in the committed
+    Liberty; just past each limit (Q 1 % under Y's, CLK 1 % over twice A's, rise and fall)
+    fails, exactly at it passes."""
+    text = LIBS[corner].read_text()
+    assert ff_pin_problems(text, corner) == []
+    y = float(_pin(text, "tuf_inv_1", "Y").attrs["max_capacitance"])
+    a = max(float(_pin(text, "tuf_inv_1", "A").attrs[k]) for k in ("rise_capacitance", "fall_capacitance"))
+    assert ff_pin_problems(_set_attr(text, "tuf_dfhr_1", "Q", "max_capacitance", y), corner) == []
+    assert "Q max_capacitance" in " ".join(ff_pin_problems(
+        _set_attr(text, "tuf_dfhr_1", "Q", "max_capacitance", 0.99 * y), corner))
+    for k in ("rise_capacitance", "fall_capacitance"):
+        assert ff_pin_problems(_set_attr(text, "tuf_dfhr_1", "CLK", k, 2 * a), corner) == []
+        assert "CLK" in " ".join(ff_pin_problems(_set_attr(text, "tuf_dfhr_1", "CLK", k, 2.02 * a), corner))
+
+
+def ffbench_rows(text: str) -> dict[str, tuple[float, float]]:
+    """{corner: (rise, fall) ps} of this run's tuf_dfhr_1 rows in the brief's harness table of
+    reports/characterization.md."""
+    return {m.group(1): (float(m.group(2)), float(m.group(3)))
+            for m in re.finditer(r"^\| tuf_dfhr_1 \(this run\) \| (\w+) \| ([0-9.]+) / ([0-9.]+) \|", text, re.M)}
+
+
+def test_flip_flop_clk_to_q_goal():
+    """CLK -> Q in the brief's harness (tufrad/ffbench.py, in reports/characterization.md) against
+    the public 3.3 V dfrbp_1 there (typ, rise and fall): slower on either edge is the row
+    delay:tuf_dfhr_1:clk_to_q of reports/unmet.md, and faster must not be listed.  Cases: 1 %
+    slower than the public cell on one edge with no row fails; 1 % faster on both with the row
+    listed fails."""
+    from tufrad import unmet
+    from tufrad.ffbench import BRIEF_PS
+    pub = BRIEF_PS["public dfrbp_1"]
+    got = ffbench_rows((ROOT / "reports" / "characterization.md").read_text())
+    assert set(got) == set(CORNERS), got
+    key = "delay:tuf_dfhr_1:clk_to_q"
+    slower = lambda rf: rf[0] > pub[0] or rf[1] > pub[1]
+    assert unmet.verdict(key, slower(got["typ"])) == ""
+    for edge in (0, 1):
+        past = tuple(p * (1.01 if k == edge else 0.99) for k, p in enumerate(pub))
+        assert unmet.verdict(key, slower(past), listed=set())
+    assert unmet.verdict(key, slower(tuple(0.99 * p for p in pub)), listed={key})

@@ -127,9 +127,10 @@ def test_checker_and_own_deck_catch_separate_drains_moved_closer(built_lib, tmp_
     assert verify.check(gds, cdl) == []
     row = arrays.lvs_wrap(cell, gds, out / "gds" / "tuf_tap.gds", tmp_path / "good.row.gds")
     assert sum(checks.run_own_deck(row, tmp_path / "own", pairs).values()) == 0
-    # the latch's top row holds the pins' buffers between the N3 stage and the QB stage: only the
-    # QB stage moves (moving the buffers too would push them out of the cell)
-    bad = damage.move_drains_closer(gds, cell, a, b, rule, tmp_path / f"{cell}.gds", from_b=cell == LATCH)
+    # the latch's top row (and each of the flip-flop's latches) holds the pins' buffers between the
+    # N3 stage and the QB stage: only the QB stage moves (moving the buffers too would push them
+    # out of the cell)
+    bad = damage.move_drains_closer(gds, cell, a, b, rule, tmp_path / f"{cell}.gds", from_b=True)
     assert verify.check(bad, cdl) == [f"{cell}: drains of {a} and {b} are "
                                       f"{verify.drain_spacings(bad, cell, [(a, b)])[(a, b)] / 1000:.3f} um apart "
                                       f"< {rule / 1000} um"]

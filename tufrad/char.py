@@ -1608,9 +1608,13 @@ def main(argv: list[str]) -> int:
              "kit": {f"{n}|{c}": r for (n, c), r in theirs.items()},
              "seconds": {"characterization": t_char, "total": total}, "jobs": a.jobs}, indent=1))
         if not a.no_kit:
+            from . import ffbench
             from .charreport import report
             pending = {n: PENDING[n] for n in everything if n in PENDING}
-            _atomic_write(Path(a.report), report(names, ours, theirs, areas, t_char, total, a.jobs, pending, kept))
+            # the flip-flop in the project brief's harness (its own bench and extraction)
+            bench = {c: ffbench.measure(Path(a.gds).resolve(), work / "ffbench", c) for c in spice.CORNERS}
+            _atomic_write(Path(a.report), report(names, ours, theirs, areas, t_char, total, a.jobs, pending, kept,
+                                                 libs, bench))
         log(f"wrote {a.liberty}/*.lib, {a.verilog}" + ("" if a.no_kit else f", {a.report}")
             + f" in {total:.0f} s")
     except (CharError, SpiceError, ExtractError) as e:

@@ -100,6 +100,88 @@ PREVIOUS_LATCH = {
 }
 
 
+# tuf_dfhr_1 before issue 15 (the paper's flip-flop: TG6 wired the master's N1 to Q, one clock
+# inverter, unbuffered D): reports/characterization.md and the Liberty files at commit 682c4ab.
+PREVIOUS_FF = {
+    "typ": {"area um^2": 193.54, "D pin cap fF": 66.77, "CLK pin cap fF": 60.86, "CLK -> Q rise / fall ps": (643, 218),
+            "Q transition rise / fall ps": (899, 226), "Q max_capacitance pF": 0.07169,
+            "setup D rise / fall ps": (232, 213), "hold D rise / fall ps": (275, 80),
+            "min pulse width high ps": 1159, "min pulse width low ps": 270,
+            "leakage pW": {"!D&!CLK&!Q": 12.65, "!D&!CLK&Q": 14.81, "!D&CLK&!Q": 13.62, "!D&CLK&Q": 15.41,
+                           "D&!CLK&!Q": 12.01, "D&!CLK&Q": 9.856, "D&CLK&!Q": 13.36, "D&CLK&Q": 10.83}},
+    "slow": {"area um^2": 193.54, "D pin cap fF": 65.95, "CLK pin cap fF": 59.49, "CLK -> Q rise / fall ps": (948, 311),
+             "Q transition rise / fall ps": (1388, 364), "Q max_capacitance pF": 0.02701,
+             "setup D rise / fall ps": (316, 324), "hold D rise / fall ps": (346, 105),
+             "min pulse width high ps": 1750, "min pulse width low ps": 344,
+             "leakage pW": {"!D&!CLK&!Q": 912.7, "!D&!CLK&Q": 1008, "!D&CLK&!Q": 983.7, "!D&CLK&Q": 1051,
+                            "D&!CLK&!Q": 1061, "D&!CLK&Q": 647.1, "D&CLK&!Q": 1160, "D&CLK&Q": 718.1}},
+}
+
+
+def ff_before_after(ours, areas, libs: dict[str, str] | None = None, bench: dict | None = None) -> list[str]:
+    """tuf_dfhr_1 beside the flip-flop before issue 15 (PREVIOUS_FF), and CLK -> Q in the brief's
+    harness (tufrad/ffbench.py) beside the brief's figures."""
+    from .char import CONSTRAINT_SLEWS
+    from .ffbench import BRIEF_PS
+    from .liberty import split_cells
+    n = "tuf_dfhr_1"
+    if (n, "typ") not in ours:
+        return []
+    k = CONSTRAINT_SLEWS.index(0.2) if 0.2 in CONSTRAINT_SLEWS else 0
+    L = ["## tuf_dfhr_1 beside the flip-flop before issue 15", "",
+         "The rebuilt flip-flop (two hardened latches, buffered D, a clock buffer per latch, Q from an x3 driver; "
+         "docs/hardening.md) beside the one it replaced (figures of reports/characterization.md and the Liberty at "
+         "commit 682c4ab, same harness). Delays and transitions at input 0.2 ns, load 0.02 pF; setup and hold at "
+         "0.2 ns slews; pin capacitance: the largest over the states measured; Q max_capacitance as in the Liberty "
+         "(every input slew; tuf_inv_1's Y: the largest table load).", "",
+         "| figure | corner | before | now |", "|---|---|---|---|"]
+    pair = lambda a, b: f"{a:.0f} / {b:.0f}"
+    for c in spice.CORNERS:
+        r, p = ours[(n, c)], PREVIOUS_FF[c]
+        arc = next(a for a in r["arcs"] if a["pin"] == "CLK")
+        con = {x["check"]: x for x in r.get("constraints", [])}
+        cap = lambda pin: (r["pins"][pin]["rise"] + r["pins"][pin]["fall"]) / 2 * 1e3
+        now = {"area um^2": f"{areas.get(n, 0):.2f}", "D pin cap fF": f"{cap('D'):.2f}",
+               "CLK pin cap fF": f"{cap('CLK'):.2f}",
+               "CLK -> Q rise / fall ps": pair(arc["cell_rise"][MID][MID] * 1e3, arc["cell_fall"][MID][MID] * 1e3),
+               "Q transition rise / fall ps": pair(arc["rise_transition"][MID][MID] * 1e3,
+                                                   arc["fall_transition"][MID][MID] * 1e3)}
+        if libs and c in libs:
+            m = re.search(r"max_capacitance : ([0-9.eE+-]+);", split_cells(libs[c])[1].get(n, ""))
+            if m:
+                now["Q max_capacitance pF"] = m.group(1)
+        for chk in ("setup", "hold"):
+            if chk in con:
+                now[f"{chk} D rise / fall ps"] = pair(con[chk]["rise"][k][k] * 1e3, con[chk]["fall"][k][k] * 1e3)
+        for kind in ("high", "low"):
+            if kind in r.get("mpw", {}):
+                now[f"min pulse width {kind} ps"] = f"{r['mpw'][kind] * 1e3:.0f}"
+        for fig, before in p.items():
+            if fig == "leakage pW":
+                continue
+            if isinstance(before, tuple):
+                b = pair(*before)
+            else:
+                b = f"{before:.2f}" if fig.endswith("fF") or fig.startswith("area") else f"{before}"
+            L.append(f"| {fig} | {c} | {b} | {now.get(fig, '-')} |")
+        lk = {x["when"]: x["power_pw"] for x in r.get("leakage", [])}
+        for st in sorted(set(p["leakage pW"]) | set(lk)):
+            b, v = p["leakage pW"].get(st), lk.get(st)
+            L.append(f"| leakage pW, {st} | {c} | {'-' if b is None else f'{b:.4g}'} | {'-' if v is None else f'{v:.4g}'} |")
+    L += ["", "CLK -> Q in the project brief's harness (`tufrad/ffbench.py`: extracted netlists, each input driven "
+          "by a tuf_inv_1, Q loaded by four tuf_inv_1 inputs, 50 % to 50 %); the brief measured the other two in "
+          "the same harness, typ only:", "",
+          "| flip-flop | corner | CLK -> Q rise / fall ps | Q transition rise / fall ps | CLK pin transition ps |",
+          "|---|---|---|---|---|"]
+    for who, (a, b) in BRIEF_PS.items():
+        L.append(f"| {who} (project brief) | typ | {a:.0f} / {b:.0f} | | |")
+    for c, m in (bench or {}).items():
+        L.append(f"| tuf_dfhr_1 (this run) | {c} | {m['cq_rise']:.0f} / {m['cq_fall']:.0f} | "
+                 f"{m['q_rise_tr']:.0f} / {m['q_fall_tr']:.0f} | {m['clk_tr']:.0f} |")
+    L.append("")
+    return L
+
+
 def latch_before_after(ours, areas) -> list[str]:
     """tuf_dlhr_1 beside the latch before issue 14 (PREVIOUS_LATCH)."""
     from .char import CONSTRAINT_SLEWS
@@ -142,7 +224,8 @@ def latch_before_after(ours, areas) -> list[str]:
     return L
 
 
-def report(names, ours, kit, areas, t_char, total, jobs, pending=None, kept: int = 0) -> str:
+def report(names, ours, kit, areas, t_char, total, jobs, pending=None, kept: int = 0,
+           libs: dict[str, str] | None = None, bench: dict | None = None) -> str:
     C = spice.CORNERS
     L = ["# Characterization of the first release", "",
          "Generated by `make char` (`python -m tufrad.char`); every number below is from that run. "
@@ -239,6 +322,7 @@ def report(names, ours, kit, areas, t_char, total, jobs, pending=None, kept: int
     if seq:
         L += storage_section(seq, ours)
         L += latch_before_after(ours, areas)
+        L += ff_before_after(ours, areas, libs, bench)
     L += ["## Tie, decap, antenna, tap and fill cells", "",
           f"* Tie cells: output with no load, with a resistor to the other rail that draws {TIE_LOAD * 1e6:g} uA "
           "at full swing, and after a supply ramp 0 -> VDD in 100 ns with that load:", "",

@@ -69,6 +69,17 @@ def keys(path: Path | str = PATH) -> set[str]:
     return {r["key"] for r in rows(path)}
 
 
+def verdict(key: str, missed: bool, listed: set[str] | None = None, path: Path | str = PATH) -> str:
+    """A gate's verdict on a figure it may miss: "" when the figure is met and not listed or
+    missed and listed; else what is wrong (a miss must be a row; a row must be a miss)."""
+    listed = keys(path) if listed is None else listed
+    if missed and key not in listed:
+        return f"{key}: missed, and not a row of {path}"
+    if not missed and key in listed:
+        return f"{key}: met, but still a row of {path}"
+    return ""
+
+
 def main(argv: list[str]) -> int:
     """Prints the list (for .ci/run); exit 0 whatever it holds, 1 on a malformed list."""
     path = Path(argv[1]) if len(argv) > 1 else PATH

@@ -115,6 +115,12 @@ preparing edges (0.1 ns slew), then applies the measured edge. Largest time step
 every arc is re-simulated at a 1 ps step by a test (below). The time a deck takes is set by
 its edges, not by the step limit (a flip-flop deck: 10.2 s at 20 ps, 8.4 s at 50 ps).
 
+* **The flip-flop in the project brief's harness** (`tufrad/ffbench.py`, run by `make char` for
+  the report, its own bench): CLK -> Q on the extracted netlist, each input driven by an
+  extracted tuf_inv_1 (itself fed by a 0.2 ns ramp through another tuf_inv_1), Q loaded by four
+  tuf_inv_1 inputs, 50 % to 50 %.  The brief measured the public 3.3 V dfrbp_1 (585 / 616 ps typ)
+  and the flip-flop before issue 15 (885 / 350 ps) in the same harness; the report shows them
+  beside this run, and `tests/test_char.py` holds the comparison to reports/unmet.md.
 * **Arcs** (7 x 7, the combinational grid, one deck per input slew): latch D->Q (GATE high,
   `combinational`, positive unate) and GATE->Q (`rising_edge`: D changed while closed, then
   GATE opens); flip-flop CLK->Q (`rising_edge`: capture 0, D up, capture 1, D down, capture 0);

@@ -20,8 +20,9 @@ diffusion shapes themselves, so moving a drain moves the measurement.
 **Shown to catch a real fault.** `tests/test_compose.py` makes, at run time from each built
 hardened cell, a copy in which the devices on one side of a `*.SEPARATE` pair are moved
 toward the other node until the drains are closer than 2.0 um (`tests/cases/damage.py
-move_drains_closer`: <N3, Q> of the latch, <N3, M> and <N6, Q> of the flip-flop, 6.16 um
-apart as built, 1.36 um in the copy). The independent checker (`tufrad/verify.py`, which
+move_drains_closer`: <N3, QB> of the latch, <N3, MB> and <N6, QB> of the flip-flop, 9.04,
+10.0 and 7.32 um apart as built; in each copy only the QB (MB) stage of the pair's row moves,
+until the drains are under 2.0 um). The independent checker (`tufrad/verify.py`, which
 extracts connectivity from the GDS itself) and SENS.a of this deck pass the real cell and
 both flag the copy, on that pair alone.
 
@@ -68,24 +69,65 @@ flagged by exactly the rule that owns it.
   14 devices, 7 shared nets) found no routable placement in 50 tries; split in two it routes.
   The previous latch (38 transistors, one row of 40 sites, 96.8 um^2) is kept as the planted
   case `tests/cases/tuf_dlhr_1_floating.cdl`.
-* **tuf_dfhr_1** (HLCRT flip-flop, `cells/tuf_dfhr_1.cdl`, 74 transistors; rising-edge
-  capture: the master's gates see the paper's CLK/NCK swapped, the slave's as in the latch;
-  one clock inverter): two latches' worth of parts in **two rows** (master row: DICE 17 +
-  rest 23 sites; slave row: DICE 17 + rest 21 sites + 2 sites of fill, flipped about the
-  shared VDD rail), 40 sites x 2 rows = 193.5 um^2: 1.23x the public 3.3 V `dfrbp_1` (157.7),
-  3.68x the kit's thin-oxide `sg13g2_dfrbp_1`. One row of 78 sites would be wider than the
-  gap the tap policy allows between two tap cells (40 sites, docs/template.md). Kit DRC 0
-  (between taps, abutment band), kit LVS match, own deck clean; <N6, Q> and <N3, M> 6.16 um.
-  In a block it stands on the double site `TufradHvSite2` (rows over every other row). The
-  z3 join of the shared nets needed the slave row's parts mirrored (tried automatically:
-  with both rows unmirrored, CLK and NCK rise at the same x in both rows and cannot be
-  joined); the join is built with numpy and handed to z3 as SMT-LIB (553 s -> 9 s).
-* **tuf_spare_1** (spare-gate cell, `cells/tuf_spare_1.cdl`, 50 transistors): a tie-low
-  structure (tuf_tielo's pair, net TL) feeds an inverter, a nand2, a nor2 and an HLCRT latch
-  (D and GATE low: it holds); outputs INV_Y, NAND_Y, NOR_Y, LAT_Q and the tie net TL are pins.
-  Two rows (tie + gates and the latch's DICE below, the rest of the latch above): 34 sites x
-  2 rows = 164.5 um^2; kit DRC 0, LVS match.
+* **tuf_dfhr_1** (hardened flip-flop, `cells/tuf_dfhr_1.cdl`, rebuilt in issue 15; design below,
+  "The flip-flop from two latches"): a master and a slave copy of the latch (DICE, clock-gated
+  C-element, N3/N6 stage, keeper of the C-element output), D through two inverters (x1, x2), a
+  clock buffer per latch, the slave written from M (the master's C-element output MB through an
+  x3 inverter), Q from an x3 driver.  **Four rows** of 32 sites (15.36 um x 20.16 um = 309.7 um^2:
+  1.96x the public 3.3 V `dfrbp_1`, over the 1.5x goal, a row of reports/unmet.md; 5.89x the
+  kit's thin-oxide `sg13g2_dfrbp_1`), placed and routed as ten parts: each latch's five parts
+  laid out as the latch's (rows 0-1 master, 2-3 slave), every part mirrored in its slot.  Four
+  rows, not three: the cell's bottom and top rails are then both VSS, like the two-row cells', and
+  it stands on a four-row site (`TufradHvSite4`) in a block.  Its two VDD rails (rows 0-1 and 2-3
+  each have an NWell of their own) are joined by the block's power grid, not inside the cell: the
+  cell's own kit LVS joins them with the kit's `--implicit_nets=VDD` (`arrays.split_rails`; the
+  kit's README keeps that switch for bottom-up checks), the block's LVS runs without it.  Kit DRC
+  0 between taps and in the abutment array, kit LVS match (96 devices), own deck clean, XOR
+  differs; <N3, MB> 10 um or more, <N6, QB> 7.32 um (rule 2.0 um).
+* **tuf_spare_1** (spare-gate cell, `cells/tuf_spare_1.cdl`, 58 transistors): a tie-low
+  structure (tuf_tielo's pair, net TL) feeds an inverter, a nand2, a nor2 and the hardened latch
+  tuf_dlhr_1 as it is (issue 15; D and GATE on TL, so it holds); outputs INV_Y, NAND_Y, NOR_Y,
+  LAT_Q and the tie net TL are pins.  Two rows: the latch in its own two-row arrangement, the tie
+  structure with the inverter at the end of the bottom row, the NAND and NOR at the end of the top
+  row (38 sites x 2 rows = 183.9 um^2; with the gates as one part, no arrangement of the latch's
+  parts in two rows of at most 40 sites could be joined on Metal4/Metal5).  Kit DRC 0, LVS match,
+  <N3, QB> 9.04 um.
 
+## The flip-flop from two latches (issue 15)
+
+The flip-flop before issue 15 was the paper's: two HLCRT latches of the old kind, one clock
+inverter, D straight into three transmission gates (D 66.8 fF, CLK 60.9 fF), and TG6 writing Q
+from the master's N1 while the slave is transparent.  Three faults followed: a master DICE pair
+that flips N1 reached Q during the master hold (44-58 fC per node), Q and N6 floated after a
+slave DICE pair (the latch's fault before issue 14), and Q could not drive (max_capacitance
+0.027 pF at slow, 0.66 ns rise at 2 fF).
+
+The rebuilt cell is two copies of the latch of issue 14 with what the pair needs around them:
+* **No path from a master DICE node to Q.**  The slave is written, TG4-TG6, from M, an inverter
+  of MB, the master's C-element output.  MB follows the DICE only when N1b, N2b and N3 all agree
+  (or through its keeper, a C-element of M and N3), so a pair in the master DICE leaves MB, M and
+  Q alone.  What is left exposed in master hold is the master's output stage itself: a strike on
+  MB or M reaches Q through the transparent slave like a wire (`seu.exposed`: one static stage
+  further beyond a transmission gate held on); Q comes back when the strike is over.
+* **Buffered pins.**  D enters through an x1 inverter (the pin's load) and an x2 inverter (DI,
+  which writes N1, N2, MB).  CLK drives one clock buffer per latch (x1 for the master, x1.5 for
+  the slave, each then x2): two buffers, not one, because one buffer's CK and NCK go to every part
+  in four rows, and the Metal4/Metal5 join (one Metal5 line per net) found no solution for them;
+  with a buffer per latch every clock net stays inside its latch's two rows, and only CLK and M
+  cross between the halves.
+* **A Q that drives.**  Q comes from an x3 inverter; the CLK -> Q path was sized on the schematic
+  in the brief's harness (inv_1 drivers, 4 x inv_1 load, typ): the latch's sizes gave 464 / 520 ps
+  (rise / fall); TG6 x2: 433 / 454; Q x3: 422 / 446; slave clock x1.5: 390 / 405; M x3: 351 / 360.
+* **Layout.**  Ten parts, each latch's five as in the latch, in four rows of at most 32 sites.
+  The order and mirroring were searched (`cells/library.toml` names the result): every order of
+  the parts within and of each latch's rows and every mirroring was joined on its latch's own nets
+  (about 40 of 96 join per latch), each joinable half was drawn and its pair kept apart measured,
+  and the full join was tried on the pairs of halves in order of that spacing.  A spec may now
+  name the mirroring (`mirror`), which compose tries first; each arrangement z3 refutes costs
+  about 17 s in four rows.  The join's line levels are every 100 nm in four rows (50 nm in one or
+  two), so the SMT text stays that of a two-row cell.
+
+## The latch's held state (issue 14)
 ## The latch's held state (issue 14)
 
 **What was wrong.** The HLCRT latch as the paper draws it (and as this library built it until

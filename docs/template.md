@@ -59,10 +59,11 @@ resistance. For single-event latch-up margin we allow half the kit's limit:
 tap of its well.  The tap's rings sit `pSD.a + pSD.d1` = 0.34 um inside its edges, so a
 point between two tap cells is at most half the gap plus 0.34 um from a ring: the gap
 between two tap cells (edge to edge) is at most 2 x (10 - 0.34) um, in whole sites
-19.2 um = 40 sites (`Template.tap_max_gap`); the widest cell (the HLCRT latch and
-flip-flop, 40 sites) fits exactly.  Arrays and the block place taps by that gap; the
-block puts its tap cells in aligned columns (one every 44 sites, a tap column at both
-ends of every row), so a two-row cell finds the same gap in both of its rows.
+19.2 um = 40 sites (`Template.tap_max_gap`); the widest cells (the spare-gate cell, 38
+sites; the flip-flop, 32 sites in four rows) fit.  Arrays and the block place taps by
+that gap; the block puts its tap cells in aligned columns (one every 44 sites, a tap
+column at both ends of every row), so a multi-row cell finds the same gap in each of its
+rows.
 Rule TAP.a of the own deck (`tech/tufrad_hardening.drc`) enforces the distance on any
 layout; RING.a/RING.b enforce the ring width and continuity.
 

@@ -13,3 +13,4 @@ while the row stays.  Measured values: reports/upset.md (extracted netlists, `ma
 | upset:tuf_dfhr_1:slave:slow | upset claims, slave hold (CLK = 0), slow | every tolerable pair survives 100 fC per node, output held through the 100 ms long hold | lost in the long hold: <N4, N4b> 44.4, <N4b, N5b> 83.2, <N5, N5b> 55.1 fC (stored 0); <N4, N5> 52.8, <N4, N5b> 88.8, <N4b, N5> 57.6, <N4b, N5b> 87.8 fC (stored 1) | tuf_dfhr_1 |
 | delay:tuf_dlhr_1:gate_to_q | GATE -> Q, input 0.2 ns, load 0.02 pF (reports/characterization.md) | no slower than the latch before issue 14: 322 / 175 ps typ, 456 / 237 ps slow (rise / fall; issue 14's wish) | 683 / 716 ps typ, 990 / 1115 ps slow: GATE now passes a two-inverter clock buffer and Q an output inverter | tuf_dlhr_1 |
 | fo4:tuf_inv_1:typ | inverter FO4, typ (reports/characterization.md) | no worse than 142 ps (the public 3.3 V library's inverter FO4 on its own bench) | 162.8 ps (its inverter measures 219 ps in our harness) | tuf_inv_1 |
+| area:tuf_dfhr_1 | flip-flop area (reports/cells.md) | at most 1.5x the public 3.3 V dfrbp_1: 236.6 um^2 (issue 15's goal) | 309.66 um^2, 1.96x: four rows of 32 sites (two latches of 145 um^2 each, a buffer per latch; docs/hardening.md) | tuf_dfhr_1 |
