@@ -528,7 +528,8 @@ SETTLE = 1.5               # ns: after the criterion time Q must sit at its rail
 PREP = 0.1                 # ns: slew of the edges that only prepare a state
 MPW_SLEW = SLEWS[MID]      # ns: clock slew of the minimum pulse width search
 SEQ_THREADS = 8            # ngspice processes of one cell and corner at a time
-DC_STEP = 0.02             # control steps of the leakage sweep (3 segments of 1)
+LEAK_STEPS = (0.02, 0.005, 0.01)   # control steps of a leakage sweep (segments of 1), tried in turn
+                                   # until the state is reached (_leakage_seq)
 GMIN_DC = 1e-15            # S: the sweep keeps gmin on every junction (1e-12 by default: ~1 nW of false leakage)
 
 
@@ -1060,32 +1061,49 @@ def seq_states(spec: CellSpec) -> list[tuple[dict, list[dict]]]:
 
 
 def _leakage_seq(spec, c, work) -> list[dict]:
+    """Leakage per input and stored state: each state written quasi-statically by a DC sweep
+    of its own deck (one copy), the supply and input currents taken at the sweep's end.
+
+    A sweep that meets a point where Newton fails restarts there by gmin stepping, which
+    forgets what the cell stores: in one deck of every state the flip-flop of issue 15 lost
+    its state at the clock's switching point (typ: Q = !CLK whatever was written), and one
+    copy per deck still lost one state of eight at typ.  So each state is swept alone and its
+    stored output checked at the end; a state not reached is swept again at the next step of
+    LEAK_STEPS (a bounded number of tries), and a state no step reaches is an error."""
     V = c.vdd
     o = seq_info(spec)["out"]
-    d = _DcDeck(c, f"{spec.name} at {c.name}: leakage per stored state")
-    d.includes = [spec.netlist]
-    d.options = f"gmin={GMIN_DC:g}"
-    d.add("Vctl ctl 0 0")
-    states = seq_states(spec)
-    n = len(states[0][1]) - 1
-    for s, (st, way) in enumerate(states):
-        k = f"s{s}"
-        d.add(f"Vdd_{k} vdd_{k} 0 {fmt(V)}")
-        nets = {spec.vdd: f"vdd_{k}", spec.vss: "0", o: f"out_{k}_{o}"}
-        terms = [f"{fmt(V)}*i(vdd_{k})"]
-        for p in spec.inputs:
-            pts = ", ".join(f"{m}, {fmt(V * wp[p])}" for m, wp in enumerate(way))
-            d.add(f"B_{k}_{p} src_{k}_{p} 0 V=pwl(v(ctl), {pts})")
-            d.add(f"Vin_{k}_{p} src_{k}_{p} in_{k}_{p} 0")   # current into the cell's input
-            nets[p] = f"in_{k}_{p}"
-            d.dcmeas.append((f"i_{k}_{p}", f"FIND i(vin_{k}_{p}) AT={n}"))
-        d.add(instance(k, spec.name, spec.ports, nets))
-        d.dcmeas += [(f"i_{k}", f"FIND i(vdd_{k}) AT={n}"), (f"q_{k}", f"FIND v(out_{k}_{o}) AT={n}")]
-    d.sweep = f"Vctl 0 {n} {DC_STEP}"
-    r = spice.run(d, work, f"{spec.name}_{c.name}_leak")
     out = []
-    for s, (st, _) in enumerate(states):
-        k = f"s{s}"
+    for s, (st, way) in enumerate(seq_states(spec)):
+        n = len(way) - 1
+        tried = []
+        for step in LEAK_STEPS:
+            d = _DcDeck(c, f"{spec.name} at {c.name}: leakage of state {when(st)}, sweep step {step}")
+            d.includes = [spec.netlist]
+            d.options = f"gmin={GMIN_DC:g}"
+            d.add("Vctl ctl 0 0")
+            k = f"s{s}"
+            d.add(f"Vdd_{k} vdd_{k} 0 {fmt(V)}")
+            nets = {spec.vdd: f"vdd_{k}", spec.vss: "0", o: f"out_{k}_{o}"}
+            for p in spec.inputs:
+                pts = ", ".join(f"{m}, {fmt(V * wp[p])}" for m, wp in enumerate(way))
+                d.add(f"B_{k}_{p} src_{k}_{p} 0 V=pwl(v(ctl), {pts})")
+                d.add(f"Vin_{k}_{p} src_{k}_{p} in_{k}_{p} 0")   # current into the cell's input
+                nets[p] = f"in_{k}_{p}"
+                d.dcmeas.append((f"i_{k}_{p}", f"FIND i(vin_{k}_{p}) AT={n}"))
+            d.add(instance(k, spec.name, spec.ports, nets))
+            d.dcmeas += [(f"i_{k}", f"FIND i(vdd_{k}) AT={n}"), (f"q_{k}", f"FIND v(out_{k}_{o}) AT={n}")]
+            d.sweep = f"Vctl 0 {fmt(n + 2 * step)} {step}"   # past n: ngspice may stop a rounding short of it
+            try:
+                r = spice.run(d, work, f"{spec.name}_{c.name}_leak_{k}_{len(tried)}")
+            except SpiceError as e:      # the sweep stopped short: as if the state were not reached
+                tried.append(f"{step}: {e}")
+                continue
+            tried.append(f"{step}: {o} = {r[f'q_{k}']:.3g} V")
+            if level(r[f"q_{k}"], V) == str(st[o]):
+                break
+        else:
+            raise CharError(f"{spec.name} at {c.name}: the DC sweep did not reach state {when(st)} "
+                            f"({'; '.join(tried)})")
         pw = -V * r[f"i_{k}"] + sum(V * st[p] * r[f"i_{k}_{p}"] for p in spec.inputs)
         out.append({"inputs": {p: st[p] for p in spec.inputs}, "state": st[o], "when": when(st),
                     "power_pw": pw * 1e12, "dc": {o: r[f"q_{k}"]}})
