@@ -340,11 +340,11 @@ module tuf_dfhr_1 (Q, D, CLK);
   always @(posedge CLK) IQ <= D;
   buf (Q, IQ);
   specify
-    (posedge CLK => (Q +: D)) = (0.6430, 0.2182);
-    $setup(D, posedge CLK, 0.2324);
-    $hold(posedge CLK, D, 0.2754);
-    $width(posedge CLK, 1.1587);
-    $width(negedge CLK, 0.2695);
+    (posedge CLK => (Q +: D)) = (0.5114, 0.5066);
+    $setup(D, posedge CLK, 0.4824);
+    $hold(posedge CLK, D, 0.0000);
+    $width(posedge CLK, 0.2915);
+    $width(negedge CLK, 0.5215);
   endspecify
 endmodule
 `endcelldefine

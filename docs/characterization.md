@@ -168,6 +168,17 @@ its edges, not by the step limit (a flip-flop deck: 10.2 s at 20 ps, 8.4 s at 50
   at the end is the held state. The sweep keeps gmin on every junction (1e-12 S: 1 nW of false
   leakage), so these decks set `gmin=1e-15`; a transparent latch state then agrees with the
   plain `op` to 5 digits (4.8997 pW). The output's DC level must be the stored value.
+  Each state is swept in a deck of its own (issue 15): where Newton fails at a point of the
+  sweep, ngspice restarts by gmin stepping, which forgets the stored state, and in one deck of
+  every state that restart hits every copy.  With all eight states in one deck the rebuilt
+  flip-flop ended with Q = !CLK whatever was written (typ), and pairs of states at slow with the
+  same value; the latch's `!D&!GATE&Q` read 10.94 pW at typ, from a held state whose Q was right
+  but whose inner nodes were not (its schematic swept alone to that state, N1 = N2 = QB = 0,
+  N1b = N2b = N3 = 1, draws 8.27 pW; the per-state sweep gives 8.28).  A state whose output does
+  not end at its stored value is swept again at the next control step of `LEAK_STEPS` (0.02,
+  0.005, 0.01: three tries), and a state no step reaches stops the run.  The output is the one
+  node checked: in a hardened cell Q can be right with a DICE node wrong, which this check
+  would not see (the latch's 10.94 pW passed it).
 * **Function** on the extracted netlist: the step sequences of `tufrad/latchsim.py` (`LATCH_STEPS`,
   `FF_STEPS`, `C3_STEPS`: 5 ns steps, 0.1 ns edges, the checks of the schematic bench: the level
   at the end of each step, and in a hold step the output must not cross mid-rail), middle-table

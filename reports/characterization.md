@@ -67,12 +67,12 @@ Input capacitance (mean of rise and fall, each the largest over every state of t
 | tuf_fill_8 | 19.35 | slow |  |  |  | 0 |
 | tuf_c3_1 | 36.29 | typ | A 4.96, B 5.21, C 5.42 | A: 321 / 526; B: 347 / 547; C: 364 / 524 | A: 208 / 230; B: 211 / 231; C: 208 / 230 | 1.32 |
 | tuf_c3_1 | 36.29 | slow | A 4.75, B 4.99, C 5.24 | A: 503 / 802; B: 529 / 816; C: 548 / 785 | A: 322 / 345; B: 325 / 346; C: 323 / 345 | 112 |
-| tuf_dlhr_1 | 145.15 | typ | D 10.98, GATE 5.68 | D: 464 / 570; GATE: 683 / 716 | D: 151 / 196; GATE: 149 / 195 | 11.5 |
+| tuf_dlhr_1 | 145.15 | typ | D 10.98, GATE 5.68 | D: 464 / 570; GATE: 683 / 716 | D: 151 / 196; GATE: 149 / 195 | 11.1 |
 | tuf_dlhr_1 | 145.15 | slow | D 10.54, GATE 5.46 | D: 663 / 896; GATE: 990 / 1115 | D: 231 / 305; GATE: 230 / 304 | 889 |
-| tuf_dfhr_1 | 193.54 | typ | CLK 60.86, D 66.77 | CLK: 643 / 218 | CLK: 899 / 226 | 12.8 |
-| tuf_dfhr_1 | 193.54 | slow | CLK 59.49, D 65.95 | CLK: 948 / 311 | CLK: 1388 / 364 | 943 |
-| tuf_spare_1 | 164.51 | typ |  |  |  | 8 |
-| tuf_spare_1 | 164.51 | slow |  |  |  | 637 |
+| tuf_dfhr_1 | 309.66 | typ | CLK 17.16, D 5.70 | CLK: 511 / 507 | CLK: 109 / 127 | 22.9 |
+| tuf_dfhr_1 | 309.66 | slow | CLK 16.59, D 5.47 | CLK: 741 / 770 | CLK: 167 / 198 | 1.81e+03 |
+| tuf_spare_1 | 183.86 | typ |  |  |  | 11.4 |
+| tuf_spare_1 | 183.86 | slow |  |  |  | 802 |
 
 ## Leakage per cell and input state
 
@@ -142,34 +142,34 @@ Static power drawn from VDD and the inputs (pW), DC operating point with each in
 | tuf_fill_4 | - | 0 | 0 |
 | tuf_fill_8 | - | 0 | 0 |
 | tuf_c3_1 | !A&!B&!C&!Y | 1.296 | 96.12 |
-| tuf_c3_1 | !A&!B&C&!Y | 1.318 | 98.15 |
+| tuf_c3_1 | !A&!B&C&!Y | 1.318 | 98.14 |
 | tuf_c3_1 | !A&!B&C&Y | 1.757 | 123.1 |
 | tuf_c3_1 | !A&B&!C&!Y | 1.315 | 98.29 |
-| tuf_c3_1 | !A&B&!C&Y | 0.9215 | 154.9 |
+| tuf_c3_1 | !A&B&!C&Y | 0.921 | 154.9 |
 | tuf_c3_1 | !A&B&C&!Y | 1.487 | 109.5 |
 | tuf_c3_1 | !A&B&C&Y | 1.473 | 85.24 |
 | tuf_c3_1 | A&!B&!C&!Y | 1.315 | 98.25 |
-| tuf_c3_1 | A&!B&!C&Y | 0.919 | 193.5 |
+| tuf_c3_1 | A&!B&!C&Y | 0.9192 | 193.5 |
 | tuf_c3_1 | A&!B&C&!Y | 1.485 | 109.5 |
 | tuf_c3_1 | A&!B&C&Y | 1.473 | 86.04 |
 | tuf_c3_1 | A&B&!C&!Y | 1.555 | 113.3 |
-| tuf_c3_1 | A&B&!C&Y | 0.6999 | 123.1 |
+| tuf_c3_1 | A&B&!C&Y | 0.6992 | 123.1 |
 | tuf_c3_1 | A&B&C&Y | 1.413 | 76.42 |
 | tuf_dlhr_1 | !D&!GATE&!Q | 10.19 | 719.5 |
-| tuf_dlhr_1 | !D&!GATE&Q | 10.94 | 1041 |
+| tuf_dlhr_1 | !D&!GATE&Q | 8.283 | 1041 |
 | tuf_dlhr_1 | !D&GATE&!Q | 8.872 | 625.9 |
 | tuf_dlhr_1 | D&!GATE&!Q | 16.7 | 1194 |
 | tuf_dlhr_1 | D&!GATE&Q | 13.13 | 1006 |
-| tuf_dlhr_1 | D&GATE&Q | 9.137 | 750.3 |
-| tuf_dfhr_1 | !D&!CLK&!Q | 12.65 | 912.7 |
-| tuf_dfhr_1 | !D&!CLK&Q | 14.81 | 1008 |
-| tuf_dfhr_1 | !D&CLK&!Q | 13.62 | 983.7 |
-| tuf_dfhr_1 | !D&CLK&Q | 15.41 | 1051 |
-| tuf_dfhr_1 | D&!CLK&!Q | 12.01 | 1061 |
-| tuf_dfhr_1 | D&!CLK&Q | 9.856 | 647.1 |
-| tuf_dfhr_1 | D&CLK&!Q | 13.36 | 1160 |
-| tuf_dfhr_1 | D&CLK&Q | 10.83 | 718.1 |
-| tuf_spare_1 | - | 8.003 | 637.3 |
+| tuf_dlhr_1 | D&GATE&Q | 9.138 | 750.3 |
+| tuf_dfhr_1 | !D&!CLK&!Q | 21.71 | 1640 |
+| tuf_dfhr_1 | !D&!CLK&Q | 21.69 | 2002 |
+| tuf_dfhr_1 | !D&CLK&!Q | 22.98 | 1702 |
+| tuf_dfhr_1 | !D&CLK&Q | 24.86 | 1924 |
+| tuf_dfhr_1 | D&!CLK&!Q | 27.58 | 2101 |
+| tuf_dfhr_1 | D&!CLK&Q | 25.03 | 1783 |
+| tuf_dfhr_1 | D&CLK&!Q | 19.86 | 1809 |
+| tuf_dfhr_1 | D&CLK&Q | 19.34 | 1521 |
+| tuf_spare_1 | - | 11.38 | 802.5 |
 
 ## Post-layout function
 
@@ -208,17 +208,17 @@ Latch `tuf_dlhr_1`, flip-flop `tuf_dfhr_1`, C-element `tuf_c3_1` on their extrac
 | tuf_dlhr_1 | typ | GATE -> Q (rising_edge) | 683 / 716 | 149 / 195 |
 | tuf_dlhr_1 | slow | D -> Q (combinational) | 663 / 896 | 231 / 305 |
 | tuf_dlhr_1 | slow | GATE -> Q (rising_edge) | 990 / 1115 | 230 / 304 |
-| tuf_dfhr_1 | typ | CLK -> Q (rising_edge) | 643 / 218 | 899 / 226 |
-| tuf_dfhr_1 | slow | CLK -> Q (rising_edge) | 948 / 311 | 1388 / 364 |
+| tuf_dfhr_1 | typ | CLK -> Q (rising_edge) | 511 / 507 | 109 / 127 |
+| tuf_dfhr_1 | slow | CLK -> Q (rising_edge) | 741 / 770 | 167 / 198 |
 
 | cell | corner | setup D rise / fall ps | hold D rise / fall ps | min pulse width ps | clock pin cap fF | run time s |
 |---|---|---|---|---|---|---|
-| tuf_c3_1 | typ | | | | | 139 |
-| tuf_c3_1 | slow | | | | | 143 |
-| tuf_dlhr_1 | typ | 88 / 373 | 4 / -199 | high 376 | 5.68 | 844 |
-| tuf_dlhr_1 | slow | 119 / 625 | 14 / -348 | high 539 | 5.46 | 624 |
-| tuf_dfhr_1 | typ | 232 / 213 | 275 / 80 | high 1159, low 270 | 60.86 | 1106 |
-| tuf_dfhr_1 | slow | 316 / 324 | 346 / 105 | high 1750, low 344 | 59.49 | 1075 |
+| tuf_c3_1 | typ | | | | | 287 |
+| tuf_c3_1 | slow | | | | | 301 |
+| tuf_dlhr_1 | typ | 88 / 373 | 4 / -199 | high 376 | 5.68 | 1742 |
+| tuf_dlhr_1 | slow | 119 / 625 | 14 / -348 | high 539 | 5.46 | 1210 |
+| tuf_dfhr_1 | typ | 463 / 482 | -102 / -211 | high 292, low 521 | 17.16 | 913 |
+| tuf_dfhr_1 | slow | 758 / 721 | -168 / -281 | high 407, low 850 | 16.59 | 2145 |
 
 ## tuf_dlhr_1 beside the latch before issue 14
 
@@ -235,11 +235,11 @@ The rebuilt latch (buffered D, GATE and Q, every node driven in hold; docs/harde
 | hold D rise / fall ps | typ | 105 / 252 | 4 / -199 |
 | min pulse width high ps | typ | 333 | 376 |
 | leakage pW, !D&!GATE&!Q | typ | 6.804 | 10.19 |
-| leakage pW, !D&!GATE&Q | typ | 8.334 | 10.94 |
+| leakage pW, !D&!GATE&Q | typ | 8.334 | 8.283 |
 | leakage pW, !D&GATE&!Q | typ | 4.9 | 8.872 |
 | leakage pW, D&!GATE&!Q | typ | 5.618 | 16.7 |
 | leakage pW, D&!GATE&Q | typ | 4.348 | 13.13 |
-| leakage pW, D&GATE&Q | typ | 4.528 | 9.137 |
+| leakage pW, D&GATE&Q | typ | 4.528 | 9.138 |
 | area um^2 | slow | 96.77 | 145.15 |
 | D pin cap fF | slow | 6.84 | 10.54 |
 | GATE pin cap fF | slow | 34.77 | 5.46 |
@@ -255,6 +255,58 @@ The rebuilt latch (buffered D, GATE and Q, every node driven in hold; docs/harde
 | leakage pW, D&!GATE&Q | slow | 316.1 | 1006 |
 | leakage pW, D&GATE&Q | slow | 422.4 | 750.3 |
 
+## tuf_dfhr_1 beside the flip-flop before issue 15
+
+The rebuilt flip-flop (two hardened latches, buffered D, a clock buffer per latch, Q from an x3 driver; docs/hardening.md) beside the one it replaced (figures of reports/characterization.md and the Liberty at commit 682c4ab, same harness). Delays and transitions at input 0.2 ns, load 0.02 pF; setup and hold at 0.2 ns slews; pin capacitance: the largest over the states measured; Q max_capacitance as in the Liberty (every input slew; tuf_inv_1's Y: the largest table load).
+
+| figure | corner | before | now |
+|---|---|---|---|
+| area um^2 | typ | 193.54 | 309.66 |
+| D pin cap fF | typ | 66.77 | 5.70 |
+| CLK pin cap fF | typ | 60.86 | 17.16 |
+| CLK -> Q rise / fall ps | typ | 643 / 218 | 511 / 507 |
+| Q transition rise / fall ps | typ | 899 / 226 | 109 / 127 |
+| Q max_capacitance pF | typ | 0.07169 | 0.16 |
+| setup D rise / fall ps | typ | 232 / 213 | 463 / 482 |
+| hold D rise / fall ps | typ | 275 / 80 | -102 / -211 |
+| min pulse width high ps | typ | 1159 | 292 |
+| min pulse width low ps | typ | 270 | 521 |
+| leakage pW, !D&!CLK&!Q | typ | 12.65 | 21.71 |
+| leakage pW, !D&!CLK&Q | typ | 14.81 | 21.69 |
+| leakage pW, !D&CLK&!Q | typ | 13.62 | 22.98 |
+| leakage pW, !D&CLK&Q | typ | 15.41 | 24.86 |
+| leakage pW, D&!CLK&!Q | typ | 12.01 | 27.58 |
+| leakage pW, D&!CLK&Q | typ | 9.856 | 25.03 |
+| leakage pW, D&CLK&!Q | typ | 13.36 | 19.86 |
+| leakage pW, D&CLK&Q | typ | 10.83 | 19.34 |
+| area um^2 | slow | 193.54 | 309.66 |
+| D pin cap fF | slow | 65.95 | 5.47 |
+| CLK pin cap fF | slow | 59.49 | 16.59 |
+| CLK -> Q rise / fall ps | slow | 948 / 311 | 741 / 770 |
+| Q transition rise / fall ps | slow | 1388 / 364 | 167 / 198 |
+| Q max_capacitance pF | slow | 0.02701 | 0.16 |
+| setup D rise / fall ps | slow | 316 / 324 | 758 / 721 |
+| hold D rise / fall ps | slow | 346 / 105 | -168 / -281 |
+| min pulse width high ps | slow | 1750 | 407 |
+| min pulse width low ps | slow | 344 | 850 |
+| leakage pW, !D&!CLK&!Q | slow | 912.7 | 1640 |
+| leakage pW, !D&!CLK&Q | slow | 1008 | 2002 |
+| leakage pW, !D&CLK&!Q | slow | 983.7 | 1702 |
+| leakage pW, !D&CLK&Q | slow | 1051 | 1924 |
+| leakage pW, D&!CLK&!Q | slow | 1061 | 2101 |
+| leakage pW, D&!CLK&Q | slow | 647.1 | 1783 |
+| leakage pW, D&CLK&!Q | slow | 1160 | 1809 |
+| leakage pW, D&CLK&Q | slow | 718.1 | 1521 |
+
+CLK -> Q in the project brief's harness (`tufrad/ffbench.py`: extracted netlists, each input driven by a tuf_inv_1, Q loaded by four tuf_inv_1 inputs, 50 % to 50 %); the brief measured the other two in the same harness, typ only:
+
+| flip-flop | corner | CLK -> Q rise / fall ps | Q transition rise / fall ps | CLK pin transition ps |
+|---|---|---|---|---|
+| public dfrbp_1 (project brief) | typ | 585 / 616 | | |
+| tuf_dfhr_1 before issue 15 (project brief) | typ | 885 / 350 | | |
+| tuf_dfhr_1 (this run) | typ | 519 / 512 | 148 / 167 | 110 |
+| tuf_dfhr_1 (this run) | slow | 776 / 801 | 224 / 252 | 167 |
+
 ## Tie, decap, antenna, tap and fill cells
 
 * Tie cells: output with no load, with a resistor to the other rail that draws 10 uA at full swing, and after a supply ramp 0 -> VDD in 100 ns with that load:
@@ -265,14 +317,14 @@ The rebuilt latch (buffered D, GATE and Q, every node driven in hold; docs/harde
 | tuf_tiehi HI | slow | 3.000 | 2.952 | 2.952 | -9.76e-07 |
 | tuf_tielo LO | typ | 0.000 | 0.020 | 0.020 | 3.29e-05 |
 | tuf_tielo LO | slow | 0.000 | 0.031 | 0.031 | 2.44e-05 |
-| tuf_spare_1 INV_Y | typ | 3.300 | 3.274 | 3.274 | 8 |
-| tuf_spare_1 NAND_Y | typ | 3.300 | 3.285 | 3.285 | 8 |
-| tuf_spare_1 NOR_Y | typ | 3.300 | 3.249 | 3.249 | 8 |
-| tuf_spare_1 TL | typ | 0.000 | 0.020 | 0.020 | 8 |
-| tuf_spare_1 INV_Y | slow | 3.000 | 2.958 | 2.958 | 637 |
-| tuf_spare_1 NAND_Y | slow | 3.000 | 2.976 | 2.976 | 637 |
-| tuf_spare_1 NOR_Y | slow | 3.000 | 2.916 | 2.916 | 637 |
-| tuf_spare_1 TL | slow | 0.000 | 0.031 | 0.031 | 637 |
+| tuf_spare_1 INV_Y | typ | 3.300 | 3.274 | 3.274 | 11.4 |
+| tuf_spare_1 NAND_Y | typ | 3.300 | 3.285 | 3.285 | 11.4 |
+| tuf_spare_1 NOR_Y | typ | 3.300 | 3.249 | 3.249 | 11.4 |
+| tuf_spare_1 TL | typ | 0.000 | 0.020 | 0.020 | 11.4 |
+| tuf_spare_1 INV_Y | slow | 3.000 | 2.958 | 2.958 | 802 |
+| tuf_spare_1 NAND_Y | slow | 3.000 | 2.976 | 2.976 | 802 |
+| tuf_spare_1 NOR_Y | slow | 3.000 | 2.916 | 2.916 | 802 |
+| tuf_spare_1 TL | slow | 0.000 | 0.031 | 0.031 | 802 |
 
 * Decap: capacitance VDD-VSS by AC at 1 MHz; what the capacitor devices add (cell minus the cell without them) must reach 0.9 x their gate area times the capacitance per area of a 10 x 10 um reference device of the same model and bias; DC current must stay under 10 nA.
 
@@ -365,4 +417,4 @@ The kit's schematics (`libs.ref/sg13g2_stdcell/cdl`, thin-oxide `sg13_lv_*`, no 
 
 ## Time
 
-Extraction and characterization of 25 cells at 2 corners plus 3 kit cells: 1113 s on 6 jobs; with the Liberty, Verilog, function, OpenSTA and Yosys checks: 1114 s. Per storage cell and corner (its own decks side by side, sharing the machine with the other tasks): the run time column of the storage-cell table.
+Extraction and characterization of 25 cells at 2 corners plus 3 kit cells: 914 s on 6 jobs (a resumed run: 55 finished tasks kept from the run before, `--resume`); with the Liberty, Verilog, function, OpenSTA and Yosys checks: 915 s. Per storage cell and corner (its own decks side by side, sharing the machine with the other tasks): the run time column of the storage-cell table.

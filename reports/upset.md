@@ -9,9 +9,9 @@
 * **We look 2 ns after the strike** (flip-flop: 2 ns after the master phase's falling edge, 3 ns after the strike, in both phases). Outputs unloaded. Largest time step 20 ps.
 * **Then the long hold** (issue 14): from every node's value at the end of that window, with the inputs at their last levels, a transient of 100 ms (steps up to 1 ms): the output must not cross mid-rail and must end within 10 % of VDD of its level. A state that only floats (a node left undriven, as the C-element output and N3 of the latch before issue 14 after a DICE double upset) is lost there to leakage (tests/cases/tuf_dlhr_1_floating.cdl, tests/test_seu.py). A DC operating point from those values (.nodeset) was tried first: on these bistable copies ngspice's Newton fails and falls back to gmin and source stepping, which lose the starting point, so the verdict is the transient. Where no setting of LONG_SOLVER follows a copy to the end (floating nodes of the flip-flop drifting past a rail), there is no proof it holds: that copy counts as lost, and the count is given per session.
 * Survived: the output (Q, Y) never crossed mid-rail after the strike, is within 10 % of VDD of its stored level at the end, and holds through the long hold. "restored": every storage node of the phase back on its pre-strike side of mid-rail by then (master phase: just before CLK falls) and the output held through the long hold. "at level": the output ended at its stored level (it may have crossed mid-rail on the way) and held through the long hold.
-* Exposed: a struck node joined to the output through channels the phase's clocks hold on, or the input of the static stage that drives the output, found from the netlist (latch: QB and Q; flip-flop slave hold: Q; master hold: N1, which TG6 wires to Q while the slave is transparent, the paper's fast path). A strike there glitches Q through a wire, so there the claim is only that the stored state comes back.
+* Exposed: a struck node joined to the output through channels the phase's clocks hold on, or the input of the static stage that drives the output (beyond a transmission gate held on, one stage further), found from the netlist (latch: QB and Q; flip-flop slave hold: QB and Q; master hold: MB and M, the master's output stage, which the slave's transmission gates wire to QB while the slave is transparent). A strike there glitches Q through a wire, so there the claim is only that the stored state comes back.
 * Critical charge: the smallest charge per node that upset, by bisection to 2 % (geometric once bracketed) between the largest charge survived and it; "> 200": 200 fC per node survived. Verdict at **100 fC per node** for nodes and pairs (yan2021 injected up to 45 fC).
-* One ngspice session per cell, netlist and corner (pipe mode; each bisection round loads a deck of the copies still open, 4 copies per transient run, the baseline's operating point as .nodeset); sessions side by side on 4 processes. Gear integration (tufrad/seu.py SOLVER: settings tried when a run stops). Charges above 200 fC per node are not tried: there the solver stops on nodes driven volts beyond the rails. **Whole sweep: 1523 s wall clock** (per session below).
+* One ngspice session per cell, netlist and corner (pipe mode; each bisection round loads a deck of the copies still open, 4 copies per transient run, the baseline's operating point as .nodeset); sessions side by side on 3 processes. Gear integration (tufrad/seu.py SOLVER: settings tried when a run stops). Charges above 200 fC per node are not tried: there the solver stops on nodes driven volts beyond the rails. **Whole sweep: 5449 s wall clock** (per session below).
 
 ## Summary per cell, netlist, corner, phase and stored value
 
@@ -23,14 +23,14 @@ Weakest node: the smallest critical charge of any single node and the node; unex
 | tuf_dlhr_1 | extracted | typ | hold | 1 | 26.7 (Q) | > 200 | >= 200 | 25.5 (<N3, Q>) | <N3, QB> 55.1 | ok |
 | tuf_dlhr_1 | extracted | slow | hold | 0 | 19.9 (Q) | > 200 | >= 200 | 18.9 (<N3, Q>) | <N3, QB> 46.9 | ok |
 | tuf_dlhr_1 | extracted | slow | hold | 1 | 19.9 (Q) | > 200 | >= 200 | 19.1 (<N3, Q>) | <N3, QB> 48.4 | ok |
-| tuf_dfhr_1 | extracted | typ | slave | 0 | 16.9 (Q) | > 200 | 48.4 (<N4, N4b>) | 16.6 (<N5, Q>) | <N6, Q> 19.9 | 4 NOT MET |
-| tuf_dfhr_1 | extracted | typ | slave | 1 | 17.9 (Q) | > 200 | 43 (<N4, N5b>) | 17.5 (<N5, Q>) | <N6, Q> 22.2 | 4 NOT MET |
-| tuf_dfhr_1 | extracted | typ | master | 0 | 55.1 (N1) | > 200 | 55.1 (<N2, N2b>) | 50 (<N1, N1b>) | <N3, M> 86.9 | 3 NOT MET |
-| tuf_dfhr_1 | extracted | typ | master | 1 | 55.1 (N1) | > 200 | 57.6 (<N1b, N2>) | 51.7 (<N1, N1b>) | <N3, M> 106 | 3 NOT MET |
-| tuf_dfhr_1 | extracted | slow | slave | 0 | 13.8 (Q) | > 200 | 43.9 (<N4, N4b>) | 13.5 (<N5, Q>) | <N6, Q> 16.4 | 3 NOT MET |
-| tuf_dfhr_1 | extracted | slow | slave | 1 | 14.5 (Q) | > 200 | 52.2 (<N4, N5>) | 14.2 (<N5, Q>) | <N6, Q> 17.5 | 4 NOT MET |
-| tuf_dfhr_1 | extracted | slow | master | 0 | 50 (N1) | > 200 | 47.9 (<N2, N2b>) | 43.9 (<N1, N1b>) | <N3, M> 81.4 | 4 NOT MET |
-| tuf_dfhr_1 | extracted | slow | master | 1 | 47.4 (N1) | 194 (M) | 48.4 (<N1b, N2>) | 44.4 (<N1, N1b>) | <N3, M> 90.7 | 3 NOT MET |
+| tuf_dfhr_1 | extracted | typ | slave | 0 | 39.4 (Q) | > 200 | >= 200 | 37.3 (<N6, Q>) | <N6, QB> 73.8 | ok |
+| tuf_dfhr_1 | extracted | typ | slave | 1 | 38.6 (Q) | > 200 | >= 200 | 36.5 (<N6, Q>) | <N6, QB> 67 | ok |
+| tuf_dfhr_1 | extracted | typ | master | 0 | 119 (MB) | > 200 | >= 200 | 97.9 (<MB, M>) | <N3, MB> 62.1 | ok |
+| tuf_dfhr_1 | extracted | typ | master | 1 | 106 (MB) | > 200 | >= 200 | 93.7 (<MB, M>) | <N3, MB> 71.5 | ok |
+| tuf_dfhr_1 | extracted | slow | slave | 0 | 29.7 (Q) | > 200 | >= 200 | 28.2 (<N6, Q>) | <N6, QB> 62.8 | ok |
+| tuf_dfhr_1 | extracted | slow | slave | 1 | 29.1 (Q) | > 200 | >= 200 | 27 (<N6, Q>) | <N6, QB> 58.8 | ok |
+| tuf_dfhr_1 | extracted | slow | master | 0 | 101 (MB) | > 200 | >= 200 | 84.1 (<MB, M>) | <N3, MB> 58.2 | 2 NOT MET |
+| tuf_dfhr_1 | extracted | slow | master | 1 | 91.7 (MB) | > 200 | >= 200 | 80.5 (<MB, M>) | <N3, MB> 64.1 | 7 NOT MET |
 | tuf_c3_1 | extracted | typ | hold | 0 | 19.1 (Y) | - | - | - | - | - |
 | tuf_c3_1 | extracted | typ | hold | 1 | 18.9 (Y) | - | - | - | - | - |
 | tuf_c3_1 | extracted | slow | hold | 0 | 15 (Y) | - | - | - | - | - |
@@ -52,16 +52,16 @@ Drain spacing: the smallest distance between the two nodes' source/drain diffusi
 |---|---|---|---|---|---|---|---|
 | tuf_dlhr_1 | extracted | typ | hold | <N3, QB> | 58.8 | 55.1 | 9.040 |
 | tuf_dlhr_1 | extracted | slow | hold | <N3, QB> | 46.9 | 48.4 | 9.040 |
-| tuf_dfhr_1 | extracted | typ | slave | <N6, Q> | 19.9 | 22.2 | 6.160 |
-| tuf_dfhr_1 | extracted | typ | master | <N3, M> | 86.9 | 106 | 6.160 |
-| tuf_dfhr_1 | extracted | slow | slave | <N6, Q> | 16.4 | 17.5 | 6.160 |
-| tuf_dfhr_1 | extracted | slow | master | <N3, M> | 81.4 | 90.7 | 6.160 |
+| tuf_dfhr_1 | extracted | typ | slave | <N6, QB> | 73.8 | 67 | 7.315 |
+| tuf_dfhr_1 | extracted | typ | master | <N3, MB> | 62.1 | 71.5 | 10.000 |
+| tuf_dfhr_1 | extracted | slow | slave | <N6, QB> | 62.8 | 58.8 | 7.315 |
+| tuf_dfhr_1 | extracted | slow | master | <N3, MB> | 58.2 | 64.1 | 10.000 |
 | tuf_dlhr_1 | schematic | typ | hold | <N3, QB> | 42.5 | 36.5 | 9.040 |
 | tuf_dlhr_1 | schematic | slow | hold | <N3, QB> | 35.4 | 32.1 | 9.040 |
 
 ## Gain over unhardened references
 
-Smallest charge per node that upset the output, both stored values; unexposed internal nodes and exposed nodes (Q, or N1 in master hold) apart. References on their schematics (no layout).
+Smallest charge per node that upset the output, both stored values; unexposed internal nodes and exposed nodes (QB and Q, or MB and M in master hold) apart. References on their schematics (no layout).
 
 | corner | cell (netlist) | phase | unexposed single node fC | unexposed pair fC (kept-apart pair excluded) | exposed node fC | ratio unexposed single (tuf extracted / reference) | ratio exposed |
 |---|---|---|---|---|---|---|---|
@@ -69,55 +69,36 @@ Smallest charge per node that upset the output, both stored values; unexposed in
 | typ | tuf_dlhr_1 (schematic; 3.3 V, 25 C) | hold | > 200 | > 200 | 20.4 | | |
 | typ | ref_dlh_hv (schematic; 3.3 V, 25 C) | hold | 34.2 | - | 9.43 | > 5.84 | 2.83 |
 | typ | sg13g2_dlhq_1 (schematic; 1.2 V, 25 C) | hold | 6.46 | - | 4.77 | > 31 | 5.6 |
-| typ | tuf_dfhr_1 (extracted; 3.3 V, 25 C) | slave | > 200 | 43.4 | 16.9 | | |
-| typ | ref_dff_hv (schematic; 3.3 V, 25 C) | slave | 34.2 | - | 9.43 | > 5.84 | 1.79 |
-| typ | tuf_dfhr_1 (extracted; 3.3 V, 25 C) | master | > 200 | 55.7 | 55.1 | | |
+| typ | tuf_dfhr_1 (extracted; 3.3 V, 25 C) | slave | > 200 | > 200 | 38.6 | | |
+| typ | ref_dff_hv (schematic; 3.3 V, 25 C) | slave | 34.2 | - | 9.43 | > 5.84 | 4.09 |
+| typ | tuf_dfhr_1 (extracted; 3.3 V, 25 C) | master | > 200 | > 200 | 106 | | |
 | typ | ref_dff_hv (schematic; 3.3 V, 25 C) | master | 34.6 | - | > 200 | > 5.78 | - |
 | slow | tuf_dlhr_1 (extracted; 3 V, 125 C) | hold | > 200 | > 200 | 19.9 | | |
 | slow | tuf_dlhr_1 (schematic; 3 V, 125 C) | hold | > 200 | > 200 | 14.2 | | |
 | slow | ref_dlh_hv (schematic; 3 V, 125 C) | hold | 29.4 | - | 6.82 | > 6.8 | 2.92 |
 | slow | sg13g2_dlhq_1 (schematic; 1.08 V, 125 C) | hold | 5.55 | - | 3.3 | > 36 | 6.04 |
-| slow | tuf_dfhr_1 (extracted; 3 V, 125 C) | slave | > 200 | 44.4 | 13.8 | | |
-| slow | ref_dff_hv (schematic; 3 V, 125 C) | slave | 29.7 | - | 6.82 | > 6.73 | 2.02 |
-| slow | tuf_dfhr_1 (extracted; 3 V, 125 C) | master | 194 | 48.4 | 47.4 | | |
-| slow | ref_dff_hv (schematic; 3 V, 125 C) | master | 29.7 | - | > 200 | 6.51 | - |
+| slow | tuf_dfhr_1 (extracted; 3 V, 125 C) | slave | > 200 | > 200 | 29.1 | | |
+| slow | ref_dff_hv (schematic; 3 V, 125 C) | slave | 29.7 | - | 6.82 | > 6.73 | 4.27 |
+| slow | tuf_dfhr_1 (extracted; 3 V, 125 C) | master | > 200 | > 200 | 91.7 | | |
+| slow | ref_dff_hv (schematic; 3 V, 125 C) | master | 29.7 | - | > 200 | > 6.73 | - |
 
 ## Claims not met
 
-* tuf_dfhr_1 (extracted) typ slave hold, stored 0, <N4, N5>: upset at 100 fC per node (Q ends off its level; critical 63.5 fC; a storage node still flipped)
-* tuf_dfhr_1 (extracted) typ slave hold, stored 0, <N4, N4b>: upset at 100 fC per node (Q ends off its level; critical 48.9 fC; a storage node still flipped)
-* tuf_dfhr_1 (extracted) typ slave hold, stored 0, <N4b, N5b>: upset at 100 fC per node (Q ends off its level; critical 93.7 fC; a storage node still flipped)
-* tuf_dfhr_1 (extracted) typ slave hold, stored 0, <N5, N5b>: upset at 100 fC per node (Q ends off its level; critical 60.8 fC; a storage node still flipped)
-* tuf_dfhr_1 (extracted) typ master hold, stored 0, <N1, N2>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
-* tuf_dfhr_1 (extracted) typ master hold, stored 0, <N1, N1b>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
-* tuf_dfhr_1 (extracted) typ master hold, stored 0, <N2, N2b>: upset at 100 fC per node (Q crossed mid-rail and came back; critical 55.7 fC; a storage node still flipped)
-* tuf_dfhr_1 (extracted) typ slave hold, stored 1, <N4, N5>: upset at 100 fC per node (Q ends off its level; critical 60.1 fC; a storage node still flipped)
-* tuf_dfhr_1 (extracted) typ slave hold, stored 1, <N4, N5b>: upset at 100 fC per node (Q ends off its level; critical 43.4 fC; a storage node still flipped)
-* tuf_dfhr_1 (extracted) typ slave hold, stored 1, <N4b, N5>: upset at 100 fC per node (Q ends off its level; critical 60.1 fC; a storage node still flipped)
-* tuf_dfhr_1 (extracted) typ slave hold, stored 1, <N4b, N5b>: upset at 100 fC per node (Q ends off its level; critical 89.7 fC; a storage node still flipped)
-* tuf_dfhr_1 (extracted) typ master hold, stored 1, <N1, N2>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
-* tuf_dfhr_1 (extracted) typ master hold, stored 1, <N1, N2b>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
-* tuf_dfhr_1 (extracted) typ master hold, stored 1, <N1b, N2>: upset at 100 fC per node (Q crossed mid-rail and came back; critical 58.2 fC; a storage node still flipped)
-* tuf_dfhr_1 (extracted) slow slave hold, stored 0, <N4, N4b>: upset at 100 fC per node (Q ends off its level; critical 44.4 fC; a storage node still flipped)
-* tuf_dfhr_1 (extracted) slow slave hold, stored 0, <N4b, N5b>: upset at 100 fC per node (Q ends off its level; critical 83.2 fC; a storage node still flipped)
-* tuf_dfhr_1 (extracted) slow slave hold, stored 0, <N5, N5b>: upset at 100 fC per node (Q ends off its level; critical 55.1 fC; a storage node still flipped)
-* tuf_dfhr_1 (extracted) slow master hold, stored 0, <N1, N2>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
-* tuf_dfhr_1 (extracted) slow master hold, stored 0, <N1, N1b>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
-* tuf_dfhr_1 (extracted) slow master hold, stored 0, <N2, N2b>: upset at 100 fC per node (Q crossed mid-rail and came back; critical 48.4 fC; a storage node still flipped)
-* tuf_dfhr_1 (extracted) slow master hold, stored 0, <N1, N3>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
-* tuf_dfhr_1 (extracted) slow slave hold, stored 1, <N4, N5>: upset at 100 fC per node (Q ends off its level; critical 52.8 fC; a storage node still flipped)
-* tuf_dfhr_1 (extracted) slow slave hold, stored 1, <N4, N5b>: upset at 100 fC per node (Q ends off its level; critical 88.8 fC; a storage node still flipped)
-* tuf_dfhr_1 (extracted) slow slave hold, stored 1, <N4b, N5>: upset at 100 fC per node (Q ends off its level; critical 57.6 fC; a storage node still flipped)
-* tuf_dfhr_1 (extracted) slow slave hold, stored 1, <N4b, N5b>: upset at 100 fC per node (Q ends off its level; critical 87.8 fC; a storage node still flipped)
-* tuf_dfhr_1 (extracted) slow master hold, stored 1, <N1, N2>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
-* tuf_dfhr_1 (extracted) slow master hold, stored 1, <N1, N2b>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
-* tuf_dfhr_1 (extracted) slow master hold, stored 1, <N1b, N2>: upset at 100 fC per node (Q crossed mid-rail and came back; critical 48.9 fC; a storage node still flipped)
+* tuf_dfhr_1 (extracted) slow master hold, stored 0, <N1b, MB>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
+* tuf_dfhr_1 (extracted) slow master hold, stored 0, <N2b, MB>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends off its level)
+* tuf_dfhr_1 (extracted) slow master hold, stored 1, MB: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
+* tuf_dfhr_1 (extracted) slow master hold, stored 1, <N1, MB>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
+* tuf_dfhr_1 (extracted) slow master hold, stored 1, <N1b, MB>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends off its level)
+* tuf_dfhr_1 (extracted) slow master hold, stored 1, <N2, MB>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
+* tuf_dfhr_1 (extracted) slow master hold, stored 1, <N2b, MB>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends off its level)
+* tuf_dfhr_1 (extracted) slow master hold, stored 1, <MB, M>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends off its level)
+* tuf_dfhr_1 (extracted) slow master hold, stored 1, <N3X, MB>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends off its level)
 
 ## tuf_dlhr_1, extracted, typ (mos_tt, 3.3 V, 25 C)
 
 Extracted: 54 devices, 249 coupling capacitances; nodes named by layout label and devices (agreeing): N1, N1b, N2, N2b, N3, N3X, Q, QB; every other net by its devices.
 
-31 targets x 2 stored values, one ngspice session: 10 rounds, 158 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 469.2 s. Exposed nodes: hold: QB, Q.
+31 targets x 2 stored values, one ngspice session: 10 rounds, 158 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 2763.3 s. Exposed nodes: hold: QB, Q.
 
 | phase | stored | target | survives 100 fC | restored at 100 fC | at level | holds 100 ms | largest survived fC | critical fC |
 |---|---|---|---|---|---|---|---|---|
@@ -188,7 +169,7 @@ Extracted: 54 devices, 249 coupling capacitances; nodes named by layout label an
 
 Extracted: 54 devices, 249 coupling capacitances; nodes named by layout label and devices (agreeing): N1, N1b, N2, N2b, N3, N3X, Q, QB; every other net by its devices.
 
-31 targets x 2 stored values, one ngspice session: 11 rounds, 170 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 500.5 s. Exposed nodes: hold: QB, Q.
+31 targets x 2 stored values, one ngspice session: 11 rounds, 170 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 570.5 s. Exposed nodes: hold: QB, Q.
 
 | phase | stored | target | survives 100 fC | restored at 100 fC | at level | holds 100 ms | largest survived fC | critical fC |
 |---|---|---|---|---|---|---|---|---|
@@ -257,9 +238,9 @@ Extracted: 54 devices, 249 coupling capacitances; nodes named by layout label an
 
 ## tuf_dfhr_1, extracted, typ (mos_tt, 3.3 V, 25 C)
 
-Extracted: 74 devices, 422 coupling capacitances; nodes named by layout label and devices (agreeing): M, N1, N1b, N2, N2b, N3, N4, N4b, N5, N5b, N6, Q; every other net by its devices.
+Extracted: 113 devices, 634 coupling capacitances; nodes named by layout label and devices (agreeing): M, MB, N1, N1b, N2, N2b, N3, N3X, N4, N4b, N5, N5b, N6, N6X, Q, QB; every other net by its devices.
 
-42 targets x 2 stored values, one ngspice session: 11 rounds, 344 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 221 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 4 copy runs that no setting followed to the end, counted as lost), 1521.1 s. Exposed nodes: slave: Q; master: N1.
+62 targets x 2 stored values, one ngspice session: 10 rounds, 266 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 5445.6 s. Exposed nodes: slave: QB, Q; master: MB, M.
 
 | phase | stored | target | survives 100 fC | restored at 100 fC | at level | holds 100 ms | largest survived fC | critical fC |
 |---|---|---|---|---|---|---|---|---|
@@ -268,91 +249,131 @@ Extracted: 74 devices, 422 coupling capacitances; nodes named by layout label an
 | slave | 0 | N4b | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 0 | N5b | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 0 | N6 | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 0 | Q | NO | yes | yes | yes | 16.7 | 16.9 |
-| slave | 0 | <N4, N5> | NO | no | no | no | 62.8 | 63.5 |
-| slave | 0 | <N4, N4b> | NO | no | no | no | 48.4 | 48.9 |
-| slave | 0 | <N4, N5b> | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 0 | <N4b, N5> | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 0 | <N4b, N5b> | NO | no | no | no | 92.7 | 93.7 |
-| slave | 0 | <N5, N5b> | NO | no | no | no | 60.1 | 60.8 |
+| slave | 0 | QB | NO | yes | yes | yes | 75.5 | 76.3 |
+| slave | 0 | Q | NO | yes | yes | yes | 39 | 39.4 |
+| slave | 0 | N6X | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 0 | <N4, N5> | yes | no | yes | yes | >= 200 | > 200 |
+| slave | 0 | <N4, N4b> | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 0 | <N4, N5b> | yes | no | yes | yes | >= 200 | > 200 |
+| slave | 0 | <N4b, N5> | yes | no | yes | yes | >= 200 | > 200 |
+| slave | 0 | <N4b, N5b> | yes | no | yes | yes | >= 200 | > 200 |
+| slave | 0 | <N5, N5b> | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 0 | <N4, N6> | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 0 | <N4b, N6> | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 0 | <N5, N6> | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 0 | <N5b, N6> | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 0 | <N4, Q> | NO | yes | yes | yes | 16.6 | 16.7 |
-| slave | 0 | <N4b, Q> | NO | yes | yes | yes | 16.9 | 17.1 |
-| slave | 0 | <N5, Q> | NO | yes | yes | yes | 16.4 | 16.6 |
-| slave | 0 | <N5b, Q> | NO | yes | yes | yes | 17.1 | 17.3 |
-| slave | 0 | <N6, Q> | NO | no | no | no | 19.7 | 19.9 |
-| master | 0 | N1 | NO | yes | yes | yes | 54.5 | 55.1 |
+| slave | 0 | <N4, QB> | NO | yes | yes | yes | 72.3 | 73 |
+| slave | 0 | <N4b, QB> | NO | yes | yes | yes | 76.3 | 77.1 |
+| slave | 0 | <N5, QB> | NO | yes | yes | yes | 73.8 | 74.6 |
+| slave | 0 | <N5b, QB> | NO | yes | yes | yes | 76.3 | 77.1 |
+| slave | 0 | <N4, Q> | NO | yes | yes | yes | 39 | 39.4 |
+| slave | 0 | <N4b, Q> | NO | yes | yes | yes | 38.6 | 39 |
+| slave | 0 | <N5, Q> | NO | yes | yes | yes | 39.4 | 39.8 |
+| slave | 0 | <N5b, Q> | NO | yes | yes | yes | 38.1 | 38.6 |
+| slave | 0 | <N6, Q> | NO | yes | yes | yes | 36.9 | 37.3 |
+| slave | 0 | <QB, Q> | NO | yes | yes | yes | 38.6 | 39 |
+| slave | 0 | <N6, QB> | NO | no | no | no | 73 | 73.8 |
+| slave | 0 | <N6X, QB> | NO | yes | yes | yes | 73.8 | 74.6 |
+| slave | 0 | <N6, N6X> | yes | yes | yes | yes | >= 200 | > 200 |
+| master | 0 | N1 | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | N2 | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | N1b | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | N2b | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | N3 | yes | yes | yes | yes | >= 200 | > 200 |
+| master | 0 | MB | yes | yes | yes | yes | 118 | 119 |
 | master | 0 | M | yes | yes | yes | yes | >= 200 | > 200 |
-| master | 0 | <N1, N2> | NO | no | yes | yes | 53.9 | 54.5 |
-| master | 0 | <N1, N1b> | NO | no | yes | yes | 49.5 | 50 |
-| master | 0 | <N1, N2b> | NO | yes | yes | yes | 53.4 | 53.9 |
+| master | 0 | N3X | yes | yes | yes | yes | >= 200 | > 200 |
+| master | 0 | <N1, N2> | yes | no | yes | yes | >= 200 | > 200 |
+| master | 0 | <N1, N1b> | yes | no | yes | yes | >= 200 | > 200 |
+| master | 0 | <N1, N2b> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | <N1b, N2> | yes | yes | yes | yes | >= 200 | > 200 |
-| master | 0 | <N1b, N2b> | yes | yes | yes | yes | 118 | 119 |
-| master | 0 | <N2, N2b> | NO | no | yes | yes | 55.1 | 55.7 |
-| master | 0 | <N1, N3> | NO | yes | yes | yes | 54.5 | 55.1 |
+| master | 0 | <N1b, N2b> | yes | no | yes | yes | >= 200 | > 200 |
+| master | 0 | <N2, N2b> | yes | no | yes | yes | >= 200 | > 200 |
+| master | 0 | <N1, N3> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | <N1b, N3> | yes | yes | yes | yes | >= 200 | > 200 |
-| master | 0 | <N2, N3> | yes | no | yes | yes | >= 200 | > 200 |
+| master | 0 | <N2, N3> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | <N2b, N3> | yes | yes | yes | yes | >= 200 | > 200 |
-| master | 0 | <N1, M> | NO | yes | yes | yes | 53.4 | 53.9 |
+| master | 0 | <N1, MB> | yes | yes | yes | yes | 113 | 114 |
+| master | 0 | <N1b, MB> | yes | yes | yes | yes | 104 | 106 |
+| master | 0 | <N2, MB> | yes | yes | yes | yes | 115 | 116 |
+| master | 0 | <N2b, MB> | yes | yes | yes | yes | 103 | 104 |
+| master | 0 | <N1, M> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | <N1b, M> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | <N2, M> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | <N2b, M> | yes | yes | yes | yes | >= 200 | > 200 |
-| master | 0 | <N3, M> | NO | no | no | no | 85.9 | 86.9 |
+| master | 0 | <N3, M> | yes | yes | yes | yes | >= 200 | > 200 |
+| master | 0 | <MB, M> | NO | yes | yes | yes | 96.8 | 97.9 |
+| master | 0 | <N3, MB> | NO | no | no | no | 61.4 | 62.1 |
+| master | 0 | <N3X, MB> | yes | yes | yes | yes | 115 | 116 |
+| master | 0 | <N3, N3X> | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 1 | N4 | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 1 | N5 | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 1 | N4b | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 1 | N5b | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 1 | N6 | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | Q | NO | yes | yes | yes | 17.7 | 17.9 |
-| slave | 1 | <N4, N5> | NO | no | no | no | 59.5 | 60.1 |
-| slave | 1 | <N4, N4b> | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | <N4, N5b> | NO | no | no | no | 43 | 43.4 |
-| slave | 1 | <N4b, N5> | NO | no | no | no | 59.5 | 60.1 |
-| slave | 1 | <N4b, N5b> | NO | no | no | no | 88.8 | 89.7 |
-| slave | 1 | <N5, N5b> | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | QB | NO | yes | yes | yes | 75.5 | 76.3 |
+| slave | 1 | Q | NO | yes | yes | yes | 38.1 | 38.6 |
+| slave | 1 | N6X | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N4, N5> | yes | no | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N4, N4b> | yes | no | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N4, N5b> | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N4b, N5> | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N4b, N5b> | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N5, N5b> | yes | no | yes | yes | >= 200 | > 200 |
 | slave | 1 | <N4, N6> | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 1 | <N4b, N6> | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 1 | <N5, N6> | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 1 | <N5b, N6> | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | <N4, Q> | NO | yes | yes | yes | 17.7 | 17.9 |
-| slave | 1 | <N4b, Q> | NO | yes | yes | yes | 17.9 | 18.1 |
-| slave | 1 | <N5, Q> | NO | yes | yes | yes | 17.3 | 17.5 |
-| slave | 1 | <N5b, Q> | NO | yes | yes | yes | 18.3 | 18.5 |
-| slave | 1 | <N6, Q> | NO | no | no | no | 22 | 22.2 |
-| master | 1 | N1 | NO | yes | yes | yes | 54.5 | 55.1 |
+| slave | 1 | <N4, QB> | NO | yes | yes | yes | 73.8 | 74.6 |
+| slave | 1 | <N4b, QB> | NO | yes | yes | yes | 73.8 | 74.6 |
+| slave | 1 | <N5, QB> | NO | yes | yes | yes | 73.8 | 74.6 |
+| slave | 1 | <N5b, QB> | NO | yes | yes | yes | 72.3 | 73 |
+| slave | 1 | <N4, Q> | NO | yes | yes | yes | 38.6 | 39 |
+| slave | 1 | <N4b, Q> | NO | yes | yes | yes | 38.1 | 38.6 |
+| slave | 1 | <N5, Q> | NO | yes | yes | yes | 39 | 39.4 |
+| slave | 1 | <N5b, Q> | NO | yes | yes | yes | 37.3 | 37.7 |
+| slave | 1 | <N6, Q> | NO | yes | yes | yes | 36.1 | 36.5 |
+| slave | 1 | <QB, Q> | NO | yes | yes | yes | 39 | 39.4 |
+| slave | 1 | <N6, QB> | NO | no | no | no | 66.3 | 67 |
+| slave | 1 | <N6X, QB> | NO | yes | yes | yes | 75.5 | 76.3 |
+| slave | 1 | <N6, N6X> | yes | yes | yes | yes | >= 200 | > 200 |
+| master | 1 | N1 | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | N2 | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | N1b | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | N2b | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | N3 | yes | yes | yes | yes | >= 200 | > 200 |
+| master | 1 | MB | yes | yes | yes | yes | 104 | 106 |
 | master | 1 | M | yes | yes | yes | yes | >= 200 | > 200 |
-| master | 1 | <N1, N2> | NO | no | yes | yes | 52.8 | 53.4 |
-| master | 1 | <N1, N1b> | NO | yes | yes | yes | 51.1 | 51.7 |
-| master | 1 | <N1, N2b> | NO | no | yes | yes | 52.2 | 52.8 |
-| master | 1 | <N1b, N2> | NO | no | yes | yes | 57.6 | 58.2 |
-| master | 1 | <N1b, N2b> | yes | yes | yes | yes | 116 | 118 |
+| master | 1 | N3X | yes | yes | yes | yes | >= 200 | > 200 |
+| master | 1 | <N1, N2> | yes | no | yes | yes | >= 200 | > 200 |
+| master | 1 | <N1, N1b> | yes | yes | yes | yes | >= 200 | > 200 |
+| master | 1 | <N1, N2b> | yes | no | yes | yes | >= 200 | > 200 |
+| master | 1 | <N1b, N2> | yes | no | yes | yes | >= 200 | > 200 |
+| master | 1 | <N1b, N2b> | yes | no | yes | yes | >= 200 | > 200 |
 | master | 1 | <N2, N2b> | yes | yes | yes | yes | >= 200 | > 200 |
-| master | 1 | <N1, N3> | NO | yes | yes | yes | 55.1 | 55.7 |
+| master | 1 | <N1, N3> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | <N1b, N3> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | <N2, N3> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | <N2b, N3> | yes | yes | yes | yes | >= 200 | > 200 |
-| master | 1 | <N1, M> | NO | yes | yes | yes | 52.2 | 52.8 |
+| master | 1 | <N1, MB> | yes | yes | yes | yes | 103 | 104 |
+| master | 1 | <N1b, MB> | yes | yes | yes | yes | 101 | 102 |
+| master | 1 | <N2, MB> | yes | yes | yes | yes | 103 | 104 |
+| master | 1 | <N2b, MB> | NO | yes | yes | yes | 97.9 | 98.9 |
+| master | 1 | <N1, M> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | <N1b, M> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | <N2, M> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | <N2b, M> | yes | yes | yes | yes | >= 200 | > 200 |
-| master | 1 | <N3, M> | yes | no | yes | yes | 104 | 106 |
+| master | 1 | <N3, M> | yes | yes | yes | yes | >= 200 | > 200 |
+| master | 1 | <MB, M> | NO | yes | yes | yes | 92.7 | 93.7 |
+| master | 1 | <N3, MB> | NO | no | no | no | 70.7 | 71.5 |
+| master | 1 | <N3X, MB> | yes | yes | yes | yes | 104 | 106 |
+| master | 1 | <N3, N3X> | yes | yes | yes | yes | >= 200 | > 200 |
 
 ## tuf_dfhr_1, extracted, slow (mos_ss, 3 V, 125 C)
 
-Extracted: 74 devices, 422 coupling capacitances; nodes named by layout label and devices (agreeing): M, N1, N1b, N2, N2b, N3, N4, N4b, N5, N5b, N6, Q; every other net by its devices.
+Extracted: 113 devices, 634 coupling capacitances; nodes named by layout label and devices (agreeing): M, MB, N1, N1b, N2, N2b, N3, N3X, N4, N4b, N5, N5b, N6, N6X, Q, QB; every other net by its devices.
 
-42 targets x 2 stored values, one ngspice session: 11 rounds, 241 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 12 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 1144.5 s. Exposed nodes: slave: Q; master: N1.
+62 targets x 2 stored values, one ngspice session: 10 rounds, 266 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 5330.7 s. Exposed nodes: slave: QB, Q; master: MB, M.
 
 | phase | stored | target | survives 100 fC | restored at 100 fC | at level | holds 100 ms | largest survived fC | critical fC |
 |---|---|---|---|---|---|---|---|---|
@@ -361,91 +382,131 @@ Extracted: 74 devices, 422 coupling capacitances; nodes named by layout label an
 | slave | 0 | N4b | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 0 | N5b | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 0 | N6 | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 0 | Q | NO | yes | yes | yes | 13.6 | 13.8 |
+| slave | 0 | QB | NO | yes | yes | yes | 64.1 | 64.8 |
+| slave | 0 | Q | NO | yes | yes | yes | 29.4 | 29.7 |
+| slave | 0 | N6X | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 0 | <N4, N5> | yes | no | yes | yes | >= 200 | > 200 |
-| slave | 0 | <N4, N4b> | NO | no | no | no | 43.9 | 44.4 |
-| slave | 0 | <N4, N5b> | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 0 | <N4b, N5> | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 0 | <N4b, N5b> | NO | no | no | no | 82.3 | 83.2 |
-| slave | 0 | <N5, N5b> | NO | no | no | no | 54.5 | 55.1 |
+| slave | 0 | <N4, N4b> | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 0 | <N4, N5b> | yes | no | yes | yes | >= 200 | > 200 |
+| slave | 0 | <N4b, N5> | yes | no | yes | yes | >= 200 | > 200 |
+| slave | 0 | <N4b, N5b> | yes | no | yes | yes | >= 200 | > 200 |
+| slave | 0 | <N5, N5b> | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 0 | <N4, N6> | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 0 | <N4b, N6> | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 0 | <N5, N6> | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 0 | <N5b, N6> | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 0 | <N4, Q> | NO | yes | yes | yes | 13.5 | 13.6 |
-| slave | 0 | <N4b, Q> | NO | yes | yes | yes | 13.8 | 13.9 |
-| slave | 0 | <N5, Q> | NO | yes | yes | yes | 13.3 | 13.5 |
-| slave | 0 | <N5b, Q> | NO | yes | yes | yes | 13.9 | 14.1 |
-| slave | 0 | <N6, Q> | NO | no | no | no | 16.2 | 16.4 |
-| master | 0 | N1 | NO | yes | yes | yes | 49.5 | 50 |
+| slave | 0 | <N4, QB> | NO | yes | yes | yes | 61.4 | 62.1 |
+| slave | 0 | <N4b, QB> | NO | yes | yes | yes | 64.8 | 65.5 |
+| slave | 0 | <N5, QB> | NO | yes | yes | yes | 62.8 | 63.5 |
+| slave | 0 | <N5b, QB> | NO | yes | yes | yes | 64.8 | 65.5 |
+| slave | 0 | <N4, Q> | NO | yes | yes | yes | 29.7 | 30.1 |
+| slave | 0 | <N4b, Q> | NO | yes | yes | yes | 29.4 | 29.7 |
+| slave | 0 | <N5, Q> | NO | yes | yes | yes | 29.7 | 30.1 |
+| slave | 0 | <N5b, Q> | NO | yes | yes | yes | 28.8 | 29.1 |
+| slave | 0 | <N6, Q> | NO | yes | yes | yes | 27.9 | 28.2 |
+| slave | 0 | <QB, Q> | NO | yes | yes | yes | 29.7 | 30.1 |
+| slave | 0 | <N6, QB> | NO | no | no | no | 62.1 | 62.8 |
+| slave | 0 | <N6X, QB> | NO | yes | yes | yes | 62.8 | 63.5 |
+| slave | 0 | <N6, N6X> | yes | yes | yes | yes | >= 200 | > 200 |
+| master | 0 | N1 | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | N2 | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | N1b | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | N2b | yes | yes | yes | yes | >= 200 | > 200 |
-| master | 0 | N3 | yes | no | yes | yes | >= 200 | > 200 |
+| master | 0 | N3 | yes | yes | yes | yes | >= 200 | > 200 |
+| master | 0 | MB | yes | yes | yes | yes | 100 | 101 |
 | master | 0 | M | yes | yes | yes | yes | >= 200 | > 200 |
-| master | 0 | <N1, N2> | NO | no | yes | yes | 48.9 | 49.5 |
-| master | 0 | <N1, N1b> | NO | no | yes | yes | 43.4 | 43.9 |
-| master | 0 | <N1, N2b> | NO | yes | yes | yes | 47.9 | 48.4 |
+| master | 0 | N3X | yes | yes | yes | yes | >= 200 | > 200 |
+| master | 0 | <N1, N2> | yes | no | yes | yes | >= 200 | > 200 |
+| master | 0 | <N1, N1b> | yes | no | yes | yes | >= 200 | > 200 |
+| master | 0 | <N1, N2b> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | <N1b, N2> | yes | yes | yes | yes | >= 200 | > 200 |
-| master | 0 | <N1b, N2b> | yes | yes | yes | yes | 111 | 113 |
-| master | 0 | <N2, N2b> | NO | no | yes | yes | 47.9 | 48.4 |
-| master | 0 | <N1, N3> | NO | no | yes | yes | 49.5 | 50 |
-| master | 0 | <N1b, N3> | yes | no | yes | yes | >= 200 | > 200 |
+| master | 0 | <N1b, N2b> | yes | no | yes | yes | >= 200 | > 200 |
+| master | 0 | <N2, N2b> | yes | no | yes | yes | >= 200 | > 200 |
+| master | 0 | <N1, N3> | yes | no | yes | yes | >= 200 | > 200 |
+| master | 0 | <N1b, N3> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | <N2, N3> | yes | no | yes | yes | >= 200 | > 200 |
-| master | 0 | <N2b, N3> | yes | no | yes | yes | >= 200 | > 200 |
-| master | 0 | <N1, M> | NO | yes | yes | yes | 48.9 | 49.5 |
+| master | 0 | <N2b, N3> | yes | yes | yes | yes | >= 200 | > 200 |
+| master | 0 | <N1, MB> | NO | yes | yes | yes | 94.7 | 95.8 |
+| master | 0 | <N1b, MB> | NO | no | yes | yes | 89.7 | 90.7 |
+| master | 0 | <N2, MB> | NO | yes | yes | yes | 96.8 | 97.9 |
+| master | 0 | <N2b, MB> | NO | no | no | no | 87.8 | 88.8 |
+| master | 0 | <N1, M> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | <N1b, M> | yes | yes | yes | yes | >= 200 | > 200 |
-| master | 0 | <N2, M> | yes | yes | yes | yes | 189 | 192 |
-| master | 0 | <N2b, M> | yes | yes | yes | yes | 192 | 194 |
-| master | 0 | <N3, M> | NO | no | no | no | 80.5 | 81.4 |
+| master | 0 | <N2, M> | yes | yes | yes | yes | >= 200 | > 200 |
+| master | 0 | <N2b, M> | yes | yes | yes | yes | >= 200 | > 200 |
+| master | 0 | <N3, M> | yes | yes | yes | yes | >= 200 | > 200 |
+| master | 0 | <MB, M> | NO | yes | yes | yes | 83.2 | 84.1 |
+| master | 0 | <N3, MB> | NO | no | no | no | 57.6 | 58.2 |
+| master | 0 | <N3X, MB> | NO | yes | yes | yes | 96.8 | 97.9 |
+| master | 0 | <N3, N3X> | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 1 | N4 | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 1 | N5 | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 1 | N4b | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 1 | N5b | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 1 | N6 | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | Q | NO | yes | yes | yes | 14.4 | 14.5 |
-| slave | 1 | <N4, N5> | NO | no | no | no | 52.2 | 52.8 |
-| slave | 1 | <N4, N4b> | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | <N4, N5b> | NO | no | no | no | 87.8 | 88.8 |
-| slave | 1 | <N4b, N5> | NO | no | no | no | 56.9 | 57.6 |
-| slave | 1 | <N4b, N5b> | NO | no | no | no | 86.9 | 87.8 |
-| slave | 1 | <N5, N5b> | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | QB | NO | yes | yes | yes | 67.7 | 68.5 |
+| slave | 1 | Q | NO | yes | yes | yes | 28.8 | 29.1 |
+| slave | 1 | N6X | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N4, N5> | yes | no | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N4, N4b> | yes | no | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N4, N5b> | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N4b, N5> | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N4b, N5b> | yes | no | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N5, N5b> | yes | no | yes | yes | >= 200 | > 200 |
 | slave | 1 | <N4, N6> | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 1 | <N4b, N6> | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 1 | <N5, N6> | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 1 | <N5b, N6> | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | <N4, Q> | NO | yes | yes | yes | 14.2 | 14.4 |
-| slave | 1 | <N4b, Q> | NO | yes | yes | yes | 14.5 | 14.7 |
-| slave | 1 | <N5, Q> | NO | yes | yes | yes | 14.1 | 14.2 |
-| slave | 1 | <N5b, Q> | NO | yes | yes | yes | 14.7 | 14.9 |
-| slave | 1 | <N6, Q> | NO | no | no | no | 17.3 | 17.5 |
-| master | 1 | N1 | NO | yes | yes | yes | 46.9 | 47.4 |
+| slave | 1 | <N4, QB> | NO | yes | yes | yes | 65.5 | 66.3 |
+| slave | 1 | <N4b, QB> | NO | yes | yes | yes | 65.5 | 66.3 |
+| slave | 1 | <N5, QB> | NO | yes | yes | yes | 66.3 | 67 |
+| slave | 1 | <N5b, QB> | NO | yes | yes | yes | 64.1 | 64.8 |
+| slave | 1 | <N4, Q> | NO | yes | yes | yes | 29.1 | 29.4 |
+| slave | 1 | <N4b, Q> | NO | yes | yes | yes | 28.5 | 28.8 |
+| slave | 1 | <N5, Q> | NO | yes | yes | yes | 29.4 | 29.7 |
+| slave | 1 | <N5b, Q> | NO | yes | yes | yes | 28.2 | 28.5 |
+| slave | 1 | <N6, Q> | NO | yes | yes | yes | 26.7 | 27 |
+| slave | 1 | <QB, Q> | NO | yes | yes | yes | 30.7 | 31 |
+| slave | 1 | <N6, QB> | NO | no | no | no | 58.2 | 58.8 |
+| slave | 1 | <N6X, QB> | NO | yes | yes | yes | 67 | 67.7 |
+| slave | 1 | <N6, N6X> | yes | yes | yes | yes | >= 200 | > 200 |
+| master | 1 | N1 | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | N2 | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | N1b | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | N2b | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | N3 | yes | yes | yes | yes | >= 200 | > 200 |
-| master | 1 | M | yes | yes | yes | yes | 192 | 194 |
-| master | 1 | <N1, N2> | NO | no | yes | yes | 45.4 | 45.9 |
-| master | 1 | <N1, N1b> | NO | yes | yes | yes | 43.9 | 44.4 |
-| master | 1 | <N1, N2b> | NO | no | yes | yes | 44.9 | 45.4 |
-| master | 1 | <N1b, N2> | NO | no | yes | yes | 48.4 | 48.9 |
-| master | 1 | <N1b, N2b> | yes | yes | yes | yes | 110 | 111 |
+| master | 1 | MB | NO | no | yes | yes | 90.7 | 91.7 |
+| master | 1 | M | yes | yes | yes | yes | >= 200 | > 200 |
+| master | 1 | N3X | yes | yes | yes | yes | >= 200 | > 200 |
+| master | 1 | <N1, N2> | yes | no | yes | yes | >= 200 | > 200 |
+| master | 1 | <N1, N1b> | yes | yes | yes | yes | >= 200 | > 200 |
+| master | 1 | <N1, N2b> | yes | no | yes | yes | >= 200 | > 200 |
+| master | 1 | <N1b, N2> | yes | no | yes | yes | >= 200 | > 200 |
+| master | 1 | <N1b, N2b> | yes | no | yes | yes | >= 200 | > 200 |
 | master | 1 | <N2, N2b> | yes | yes | yes | yes | >= 200 | > 200 |
-| master | 1 | <N1, N3> | NO | yes | yes | yes | 47.4 | 47.9 |
+| master | 1 | <N1, N3> | yes | no | yes | yes | >= 200 | > 200 |
 | master | 1 | <N1b, N3> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | <N2, N3> | yes | no | yes | yes | >= 200 | > 200 |
 | master | 1 | <N2b, N3> | yes | yes | yes | yes | >= 200 | > 200 |
-| master | 1 | <N1, M> | NO | yes | yes | yes | 44.4 | 44.9 |
-| master | 1 | <N1b, M> | yes | yes | yes | yes | 166 | 168 |
-| master | 1 | <N2, M> | yes | yes | yes | yes | 168 | 170 |
-| master | 1 | <N2b, M> | yes | yes | yes | yes | 153 | 154 |
-| master | 1 | <N3, M> | NO | no | no | no | 89.7 | 90.7 |
+| master | 1 | <N1, MB> | NO | no | yes | yes | 89.7 | 90.7 |
+| master | 1 | <N1b, MB> | NO | no | no | no | 87.8 | 88.8 |
+| master | 1 | <N2, MB> | NO | no | yes | yes | 89.7 | 90.7 |
+| master | 1 | <N2b, MB> | NO | no | no | no | 85.9 | 86.9 |
+| master | 1 | <N1, M> | yes | yes | yes | yes | >= 200 | > 200 |
+| master | 1 | <N1b, M> | yes | yes | yes | yes | >= 200 | > 200 |
+| master | 1 | <N2, M> | yes | yes | yes | yes | >= 200 | > 200 |
+| master | 1 | <N2b, M> | yes | yes | yes | yes | >= 200 | > 200 |
+| master | 1 | <N3, M> | yes | yes | yes | yes | >= 200 | > 200 |
+| master | 1 | <MB, M> | NO | no | no | no | 79.7 | 80.5 |
+| master | 1 | <N3, MB> | NO | no | no | no | 63.5 | 64.1 |
+| master | 1 | <N3X, MB> | NO | no | no | no | 90.7 | 91.7 |
+| master | 1 | <N3, N3X> | yes | yes | yes | yes | >= 200 | > 200 |
 
 ## tuf_c3_1, extracted, typ (mos_tt, 3.3 V, 25 C)
 
 Extracted: 14 devices, 42 coupling capacitances; nodes named by layout label and devices (agreeing): ; every other net by its devices.
 
-2 targets x 2 stored values, one ngspice session: 11 rounds, 22 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 8.2 s. Exposed nodes: hold: x, Y.
+2 targets x 2 stored values, one ngspice session: 11 rounds, 22 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 16.2 s. Exposed nodes: hold: x, Y.
 
 | phase | stored | target | survives 100 fC | restored at 100 fC | at level | holds 100 ms | largest survived fC | critical fC |
 |---|---|---|---|---|---|---|---|---|
@@ -458,7 +519,7 @@ Extracted: 14 devices, 42 coupling capacitances; nodes named by layout label and
 
 Extracted: 14 devices, 42 coupling capacitances; nodes named by layout label and devices (agreeing): ; every other net by its devices.
 
-2 targets x 2 stored values, one ngspice session: 11 rounds, 22 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 8.5 s. Exposed nodes: hold: x, Y.
+2 targets x 2 stored values, one ngspice session: 11 rounds, 22 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 16.4 s. Exposed nodes: hold: x, Y.
 
 | phase | stored | target | survives 100 fC | restored at 100 fC | at level | holds 100 ms | largest survived fC | critical fC |
 |---|---|---|---|---|---|---|---|---|
@@ -469,7 +530,7 @@ Extracted: 14 devices, 42 coupling capacitances; nodes named by layout label and
 
 ## tuf_dlhr_1, schematic, typ (mos_tt, 3.3 V, 25 C)
 
-31 targets x 2 stored values, one ngspice session: 11 rounds, 173 transient runs of up to 4 copies (1 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 362.1 s. Exposed nodes: hold: QB, Q.
+31 targets x 2 stored values, one ngspice session: 11 rounds, 173 transient runs of up to 4 copies (1 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 607.5 s. Exposed nodes: hold: QB, Q.
 
 | phase | stored | target | survives 100 fC | restored at 100 fC | at level | holds 100 ms | largest survived fC | critical fC |
 |---|---|---|---|---|---|---|---|---|
@@ -538,7 +599,7 @@ Extracted: 14 devices, 42 coupling capacitances; nodes named by layout label and
 
 ## tuf_dlhr_1, schematic, slow (mos_ss, 3 V, 125 C)
 
-31 targets x 2 stored values, one ngspice session: 11 rounds, 175 transient runs of up to 4 copies (3 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 369.9 s. Exposed nodes: hold: QB, Q.
+31 targets x 2 stored values, one ngspice session: 11 rounds, 175 transient runs of up to 4 copies (3 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 552.1 s. Exposed nodes: hold: QB, Q.
 
 | phase | stored | target | survives 100 fC | restored at 100 fC | at level | holds 100 ms | largest survived fC | critical fC |
 |---|---|---|---|---|---|---|---|---|
@@ -607,7 +668,7 @@ Extracted: 14 devices, 42 coupling capacitances; nodes named by layout label and
 
 ## tuf_c3_1, schematic, typ (mos_tt, 3.3 V, 25 C)
 
-2 targets x 2 stored values, one ngspice session: 11 rounds, 22 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 7.5 s. Exposed nodes: hold: x, Y.
+2 targets x 2 stored values, one ngspice session: 11 rounds, 22 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 29.4 s. Exposed nodes: hold: x, Y.
 
 | phase | stored | target | survives 100 fC | restored at 100 fC | at level | holds 100 ms | largest survived fC | critical fC |
 |---|---|---|---|---|---|---|---|---|
@@ -618,7 +679,7 @@ Extracted: 14 devices, 42 coupling capacitances; nodes named by layout label and
 
 ## tuf_c3_1, schematic, slow (mos_ss, 3 V, 125 C)
 
-2 targets x 2 stored values, one ngspice session: 12 rounds, 24 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 8.1 s. Exposed nodes: hold: x, Y.
+2 targets x 2 stored values, one ngspice session: 12 rounds, 24 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 26.4 s. Exposed nodes: hold: x, Y.
 
 | phase | stored | target | survives 100 fC | restored at 100 fC | at level | holds 100 ms | largest survived fC | critical fC |
 |---|---|---|---|---|---|---|---|---|
@@ -631,7 +692,7 @@ Extracted: 14 devices, 42 coupling capacitances; nodes named by layout label and
 
 unhardened reference, thick oxide 3.3 V (tests/cases/ref_dlh_hv.cdl).
 
-3 targets x 2 stored values, one ngspice session: 12 rounds, 42 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 11.4 s. Exposed nodes: hold: MB, Q.
+3 targets x 2 stored values, one ngspice session: 12 rounds, 42 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 79.4 s. Exposed nodes: hold: MB, Q.
 
 | phase | stored | target | survives 100 fC | restored at 100 fC | at level | holds 100 ms | largest survived fC | critical fC |
 |---|---|---|---|---|---|---|---|---|
@@ -646,7 +707,7 @@ unhardened reference, thick oxide 3.3 V (tests/cases/ref_dlh_hv.cdl).
 
 unhardened reference, thick oxide 3.3 V (tests/cases/ref_dlh_hv.cdl).
 
-3 targets x 2 stored values, one ngspice session: 12 rounds, 42 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 11.2 s. Exposed nodes: hold: MB, Q.
+3 targets x 2 stored values, one ngspice session: 12 rounds, 42 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 115.8 s. Exposed nodes: hold: MB, Q.
 
 | phase | stored | target | survives 100 fC | restored at 100 fC | at level | holds 100 ms | largest survived fC | critical fC |
 |---|---|---|---|---|---|---|---|---|
@@ -661,7 +722,7 @@ unhardened reference, thick oxide 3.3 V (tests/cases/ref_dlh_hv.cdl).
 
 unhardened reference: the kit's 1.2 V thin-oxide latch at its own corners.
 
-3 targets x 2 stored values, one ngspice session: 13 rounds, 48 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 21.4 s. Exposed nodes: hold: qint_b, Q.
+3 targets x 2 stored values, one ngspice session: 13 rounds, 48 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 132.9 s. Exposed nodes: hold: qint_b, Q.
 
 | phase | stored | target | survives 100 fC | restored at 100 fC | at level | holds 100 ms | largest survived fC | critical fC |
 |---|---|---|---|---|---|---|---|---|
@@ -676,7 +737,7 @@ unhardened reference: the kit's 1.2 V thin-oxide latch at its own corners.
 
 unhardened reference: the kit's 1.2 V thin-oxide latch at its own corners.
 
-3 targets x 2 stored values, one ngspice session: 13 rounds, 48 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 22.6 s. Exposed nodes: hold: qint_b, Q.
+3 targets x 2 stored values, one ngspice session: 13 rounds, 48 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 85.8 s. Exposed nodes: hold: qint_b, Q.
 
 | phase | stored | target | survives 100 fC | restored at 100 fC | at level | holds 100 ms | largest survived fC | critical fC |
 |---|---|---|---|---|---|---|---|---|
@@ -691,7 +752,7 @@ unhardened reference: the kit's 1.2 V thin-oxide latch at its own corners.
 
 unhardened reference flip-flop: two ref_dlh_hv latches (master clocked by an inverted CLK, slave by CLK), thick oxide 3.3 V, made in tufrad/seu.py `two_latch_ff`.
 
-6 targets x 2 stored values, one ngspice session: 12 rounds, 58 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 49.7 s. Exposed nodes: slave: s_MB, Q; master: -.
+6 targets x 2 stored values, one ngspice session: 12 rounds, 58 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 132.9 s. Exposed nodes: slave: s_MB, Q; master: -.
 
 | phase | stored | target | survives 100 fC | restored at 100 fC | at level | holds 100 ms | largest survived fC | critical fC |
 |---|---|---|---|---|---|---|---|---|
@@ -712,7 +773,7 @@ unhardened reference flip-flop: two ref_dlh_hv latches (master clocked by an inv
 
 unhardened reference flip-flop: two ref_dlh_hv latches (master clocked by an inverted CLK, slave by CLK), thick oxide 3.3 V, made in tufrad/seu.py `two_latch_ff`.
 
-6 targets x 2 stored values, one ngspice session: 12 rounds, 58 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 48.1 s. Exposed nodes: slave: s_MB, Q; master: -.
+6 targets x 2 stored values, one ngspice session: 12 rounds, 58 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 368.2 s. Exposed nodes: slave: s_MB, Q; master: -.
 
 | phase | stored | target | survives 100 fC | restored at 100 fC | at level | holds 100 ms | largest survived fC | critical fC |
 |---|---|---|---|---|---|---|---|---|
