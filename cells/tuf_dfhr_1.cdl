@@ -5,7 +5,7 @@
 *
 * Input stages: D enters through two inverters (DN x1, so the pin sees one small gate; DI x2,
 * which writes the master through its three transmission gates); CLK through one clock buffer
-* per latch (x1 or x1.5, then x2): NCKM, CKM clock the master, NCKS, CKS the slave.  Two
+* per latch (x1, then x2): NCKM, CKM clock the master, NCKS, CKS the slave.  Two
 * buffers, not one, so each latch's clocks stay inside its two rows of the layout (one buffer's
 * CK and NCK, rising through four rows to every part, could not be joined on Metal4/Metal5);
 * CLK sees their two first stages.  Master transparent while CLK = 0 (its gates see CKM and NCKM where
@@ -21,9 +21,10 @@
 * Polarity: DI = D, N1 = N2 = MB = D, M = !D, N4 = N5 = QB = !D, Q = D.
 *
 * Sizes are the latch's (W in um; L 0.45 nmos / 0.40 pmos) but on the CLK -> Q path, sized for
-* it (schematic, typ, inv_1 drivers, 4 x inv_1 load; latch sizes gave 464 / 520 ps): the slave's
-* first clock stage x1.5 (1.10 / 2.20; with the master's x1, CLK sees 5.5 um of gate, 1.8 inv_1
-* inputs), TG6 x2 (QB written from M), the M driver x3 and the Q driver x3: 351 / 360 ps.
+* it (schematic, typ, inv_1 drivers, 4 x inv_1 load; latch sizes gave 464 / 520 ps): TG6 x2 (QB
+* written from M), the M driver x3 and the Q driver x3.  The slave's first clock stage stays x1:
+* at x1.5 (1.10 / 2.20) CLK->Q was 30-40 ps faster, but CLK measured 17.4 fF, 2.3 inv_1 inputs
+* (extracted, typ), over the 2x limit of issue 15.
 * The pairs neither latch can undo, <N3, MB> and <N6, QB>, are kept apart (*.SEPARATE).
 *
 *.PININFO D:I CLK:I Q:O VDD:P VSS:G
@@ -43,9 +44,9 @@ MNC NCKM CLK VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
 MPC NCKM CLK VDD VDD sg13_hv_pmos w=1.48u l=0.40u ng=1 m=1
 MNB CKM NCKM VSS VSS sg13_hv_nmos w=1.48u l=0.45u ng=2 m=1
 MPB CKM NCKM VDD VDD sg13_hv_pmos w=2.96u l=0.40u ng=2 m=1
-* ---- the slave's clock buffer CLK -> NCKS (x1.5) -> CKS (x2)
-MNCS NCKS CLK VSS VSS sg13_hv_nmos w=1.10u l=0.45u ng=1 m=1
-MPCS NCKS CLK VDD VDD sg13_hv_pmos w=2.20u l=0.40u ng=2 m=1
+* ---- the slave's clock buffer CLK -> NCKS (x1; its pmos in two fingers) -> CKS (x2)
+MNCS NCKS CLK VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
+MPCS NCKS CLK VDD VDD sg13_hv_pmos w=1.48u l=0.40u ng=2 m=1
 MNBS CKS NCKS VSS VSS sg13_hv_nmos w=1.48u l=0.45u ng=2 m=1
 MPBS CKS NCKS VDD VDD sg13_hv_pmos w=2.96u l=0.40u ng=2 m=1
 * ==== master: transparent while CLK = 0 (n gates of its TGs on NCKM, p gates on CKM)

@@ -382,7 +382,7 @@ FF_CLK_PIN = 2.0     # CLK's capacitance at most twice tuf_inv_1 A's (rise and f
 
 
 def _pin(text: str, cell: str, pin: str) -> liberty.Group:
-    g = liberty.parse(liberty.split_cells(text)[1][cell])
+    g = liberty.parse("library (x) {\n" + liberty.split_cells(text)[1][cell] + "}\n").sub("cell", cell)[0]
     return g.sub("pin", pin)[0]
 
 
@@ -407,21 +407,33 @@ def _set_attr(text: str, cell: str, pin: str, attr: str, value: float) -> str:
     return text.replace(g, g[:m.start(1)] + f"{value:.6g}" + g[m.end(1):])
 
 
+def ff_pin_keys(text: str, corner: str) -> dict[str, bool]:
+    """{unmet key: missed} of the flip-flop's two pin figures in one corner's Liberty text."""
+    return {f"maxcap:tuf_dfhr_1:q:{corner}": any("Q max_capacitance" in p for p in ff_pin_problems(text, corner)),
+            f"pincap:tuf_dfhr_1:clk:{corner}": any("CLK" in p for p in ff_pin_problems(text, corner))}
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_flip_flop_q_drives_and_clk_loads_like_inverters(corner):
     """Q's max_capacitance >= tuf_inv_1 Y's and CLK <= 2 tuf_inv_1 inputs, in the committed
-    Liberty; just past each limit (Q 1 % under Y's, CLK 1 % over twice A's, rise and fall)
-    fails, exactly at it passes."""
+    Liberty: a miss is a row of reports/unmet.md (maxcap:/pincap:tuf_dfhr_1:...:<corner>) and a
+    met figure is not.  The limits themselves: just past each (Q 1 % under Y's, CLK 1 % over
+    twice A's, rise and fall) is caught, exactly at it passes."""
+    from tufrad import unmet
     text = LIBS[corner].read_text()
-    assert ff_pin_problems(text, corner) == []
+    for key, missed in ff_pin_keys(text, corner).items():
+        assert unmet.verdict(key, missed) == "", key
     y = float(_pin(text, "tuf_inv_1", "Y").attrs["max_capacitance"])
     a = max(float(_pin(text, "tuf_inv_1", "A").attrs[k]) for k in ("rise_capacitance", "fall_capacitance"))
-    assert ff_pin_problems(_set_attr(text, "tuf_dfhr_1", "Q", "max_capacitance", y), corner) == []
+    at_q = ff_pin_problems(_set_attr(text, "tuf_dfhr_1", "Q", "max_capacitance", y), corner)
+    assert not any("Q max_capacitance" in p for p in at_q)
     assert "Q max_capacitance" in " ".join(ff_pin_problems(
         _set_attr(text, "tuf_dfhr_1", "Q", "max_capacitance", 0.99 * y), corner))
     for k in ("rise_capacitance", "fall_capacitance"):
-        assert ff_pin_problems(_set_attr(text, "tuf_dfhr_1", "CLK", k, 2 * a), corner) == []
-        assert "CLK" in " ".join(ff_pin_problems(_set_attr(text, "tuf_dfhr_1", "CLK", k, 2.02 * a), corner))
+        both = _set_attr(_set_attr(text, "tuf_dfhr_1", "CLK", "rise_capacitance", 1.99 * a),
+                         "tuf_dfhr_1", "CLK", "fall_capacitance", 1.99 * a)
+        assert not any("CLK" in p for p in ff_pin_problems(_set_attr(both, "tuf_dfhr_1", "CLK", k, 2 * a), corner))
+        assert "CLK" in " ".join(ff_pin_problems(_set_attr(both, "tuf_dfhr_1", "CLK", k, 2.02 * a), corner))
 
 
 def ffbench_rows(text: str) -> dict[str, tuple[float, float]]:

@@ -340,11 +340,11 @@ module tuf_dfhr_1 (Q, D, CLK);
   always @(posedge CLK) IQ <= D;
   buf (Q, IQ);
   specify
-    (posedge CLK => (Q +: D)) = (0.5114, 0.5066);
-    $setup(D, posedge CLK, 0.4824);
+    (posedge CLK => (Q +: D)) = (0.5978, 0.5855);
+    $setup(D, posedge CLK, 0.4805);
     $hold(posedge CLK, D, 0.0000);
-    $width(posedge CLK, 0.2915);
-    $width(negedge CLK, 0.5215);
+    $width(posedge CLK, 0.3574);
+    $width(negedge CLK, 0.5185);
   endspecify
 endmodule
 `endcelldefine

@@ -110,14 +110,17 @@ The rebuilt cell is two copies of the latch of issue 14 with what the pair needs
   MB or M reaches Q through the transparent slave like a wire (`seu.exposed`: one static stage
   further beyond a transmission gate held on); Q comes back when the strike is over.
 * **Buffered pins.**  D enters through an x1 inverter (the pin's load) and an x2 inverter (DI,
-  which writes N1, N2, MB).  CLK drives one clock buffer per latch (x1 for the master, x1.5 for
-  the slave, each then x2): two buffers, not one, because one buffer's CK and NCK go to every part
-  in four rows, and the Metal4/Metal5 join (one Metal5 line per net) found no solution for them;
-  with a buffer per latch every clock net stays inside its latch's two rows, and only CLK and M
-  cross between the halves.
+  which writes N1, N2, MB).  CLK drives one clock buffer per latch (x1, then x2), where issue 15
+  asked for one: one buffer's CK and NCK go to every part in four rows, and the Metal4/Metal5 join
+  (one Metal5 line per net) found no solution for them in any order or mirroring of the parts
+  tried; with a buffer per latch every clock net stays inside its latch's two rows, and only CLK
+  and M cross between the halves.  CLK sees the two x1 first stages (measured in the Liberty).
 * **A Q that drives.**  Q comes from an x3 inverter; the CLK -> Q path was sized on the schematic
   in the brief's harness (inv_1 drivers, 4 x inv_1 load, typ): the latch's sizes gave 464 / 520 ps
-  (rise / fall); TG6 x2: 433 / 454; Q x3: 422 / 446; slave clock x1.5: 390 / 405; M x3: 351 / 360.
+  (rise / fall); TG6 x2: 433 / 454; Q x3: 422 / 446; M x3 with them: 384 / 402.  A slave clock
+  stage of x1.5 took another 30-40 ps off, but CLK then measured 17.4 fF (extracted, typ), 2.3
+  inv_1 inputs, over issue 15's limit of 2: it was built, characterized and swept, then taken
+  back to x1 (its pmos kept in two fingers, so the layout's arrangement still joins).
 * **Layout.**  Ten parts, each latch's five as in the latch, in four rows of at most 32 sites.
   The order and mirroring were searched (`cells/library.toml` names the result): every order of
   the parts within and of each latch's rows and every mirroring was joined on its latch's own nets
@@ -216,7 +219,7 @@ names are recovered two independent ways, which must agree (`seu.extracted`):
   above). Magic ignores that layer, so the copy of the wrapped GDS handed to Magic carries the
   same texts on Activ (1/0, which the kit's Magic cifinput reads as diffusion labels), and Magic
   names those nets N1, N2, ... itself. Every sensitive node of both cells (latch: N1, N2, N1b,
-  N2b, N3, N3X, QB, Q; flip-flop: N1..N6, N1b, N2b, N4b, N5b, M, Q) is found this way;
+  N2b, N3, N3X, QB, Q; flip-flop: N1..N6, N1b, N2b, N4b, N5b, N3X, N6X, MB, M, QB, Q) is found this way;
 * device terminals: every net is identified by the devices on it (model, W, L, which terminal),
   refined from the ports until each class holds exactly one net of the CDL and one of the
   extraction (colour refinement, as LVS tools do). It names every net, labelled or not (the
@@ -250,20 +253,24 @@ extracted NCK (one x1 inverter driving every clocked gate) takes about 0.5 ns to
 a 0.4 ns clock pulse the slave did not take the value.
 
 **Exposed nodes.** A node joined to the output through channels the phase's clocks hold on is
-found from the netlist (`seu.exposed`), with the input of a static stage that drives the output:
-the latch's QB and Q (QB drives Q through the output inverter); the flip-flop's Q in slave hold and **N1
-in master hold** (TG6 wires N1 to Q while the slave is transparent: the paper's fast path
-N1 -> TG6 -> Q). A strike there reaches Q through a wire; for targets with an exposed node the
-claim is only that the stored state comes back.
+found from the netlist (`seu.exposed`), with the input of a static stage that drives the output
+and, beyond a transmission gate held on, one static stage further: the latch's QB and Q (QB
+drives Q through the output inverter); the flip-flop's QB and Q in slave hold, and MB and M in
+master hold (M, the master's output, is wired to the slave's QB by TG6 while the slave is
+transparent, and MB drives M).  A strike there reaches Q through a wire; for targets with an
+exposed node the claim is only that the stored state comes back (master hold: before CLK falls,
+1 ns after the strike).  The rule leaves the references as they were (ref_dlh_hv: MB, Q;
+sg13g2_dlhq_1: qint_b, Q; ref_dff_hv: s_MB, Q in slave hold, none in master hold).
 
 **Claims** (`seu.problems`, `tests/test_seu.py`), per hold phase, corner and stored value: the cell
 holds without a strike; every single node and every *.SENSITIVE pair without an exposed node
 survives 100 fC per node (Q never crosses mid-rail, ends at its level and holds through the
-100 ms long hold); targets with an exposed node come back (and hold); the pairs kept apart (<N3, QB> in the latch; <N6, Q> and <N3, M> in the flip-flop)
-upset below 200 fC. Planted faults, made at run time from the real cell and applied to the
-extracted netlist: one DICE feedback connection cut (latch: MND1's gate moved from N2 to N1;
-flip-flop: the slave's MNE1 from N5 to N4): the real cell passes, the cut one fails <N1, N3> /
-<N4, N6> (stored 0) and <N1, Q> / <N4, Q> (both values) at 100 fC, at both corners.
+100 ms long hold); targets with an exposed node come back (and hold); the pairs kept apart
+upset below 200 fC (<N3, QB> in the latch; <N6, QB> and <N3, MB> in the flip-flop). Planted
+faults, made at run time from the real cell and applied to the extracted netlist: one DICE
+feedback connection cut (latch: MND1's gate moved from N2 to N1; flip-flop: the slave's MNE1 from
+N5 to N4): the real cell passes, the cut one fails a target the real cell survives, at both
+corners (tests/test_seu.py).
 
 **Results (extracted, this release; numbers in reports/upset.md; verdicts with the 100 ms long hold).**
 * tuf_dlhr_1 (rebuilt, issue 14): every claim holds at both corners. No internal node and no pair
@@ -272,54 +279,31 @@ flip-flop: the slave's MNE1 from N5 to N4): the real cell passes, the cut one fa
   55.1-58.8 fC (typ) / 46.9-48.4 fC (slow).  Schematic: the same verdicts (Q from 20.4 / 14.2 fC).
   The latch before issue 14 (tests/cases/tuf_dlhr_1_floating.cdl) fails the long hold on the
   DICE pairs at both corners (tests/test_seu.py).
-* **tuf_dfhr_1, slave hold: the claims no longer hold with the long hold** (8 targets at typ, 7
-  at slow; reports/unmet.md).  Its slave is the paper's latch, built like the latch before
-  issue 14: a DICE pair that flips the slave's DICE leaves Q and N6 floating, and leakage loses
-  Q within the 100 ms (pairs in the slave DICE from 43-94 fC per node).  2 ns after the strike
-  it looked survived, as the latch did.  Issue 15 rebuilds the flip-flop from the new latch.
-* **tuf_dfhr_1, master hold: the DNU claim does not hold** (6 targets at typ, 7 at slow over
-  both stored values, listed in the report). A pair inside the master's DICE that flips N1 (<N1, N2>,
-  <N1, N1b>, <N1, N2b>, <N1, N3>, and <N2, N2b>, <N1b, N2>, which drag N1 along) from 44-58 fC
-  per node drives Q to the wrong value through TG6 for the rest of the master phase. M stays
-  right (N3 keeps the master's C-element off), so the slave takes the right value when CLK
-  falls and Q ends at its level: an error on Q lasting until the falling edge, not a lost
-  state. The paper (yan2021 Sec. IV-B) argues DNU tolerance for the slave hold only. Writing Q
-  from M instead of N1 (TG6's source) was tried: M is the master's C-element output, which these
-  pairs cannot flip, but at the slow corner the no-strike baseline failed (M held at 0.74 V
-  while it drives Q through TG6 with the 4-high stack), so the paper's topology is kept and
-  the master-hold claims are rows of reports/unmet.md (tests/test_seu.py requires the rows while they fail).
-  A second variant was built and measured on 2026-12-16 (layout, extraction and sweep; not
-  committed): no TG6 at all, the slave's C-element not clock-gated (so Q is always its output),
-  and a clock inverter of its own for the slave. Same width (40 sites x 2 rows), 72 devices.
-  Its master hold met every claim at slow for stored 0 (no target upset at 100 fC), as the
-  C-element filter predicts. But M, the master's C-element output, now has to charge the
-  slave's N4 and N5 through TG4/TG5 alone, and charge sharing with the slave's old value pulls
-  it to about 0.4 V at the edge: CLK->Q at 20 fF rose to 1.69 ns (rise) / 0.77 ns (fall) at typ
-  and 2.63 / 1.22 ns at slow, against 0.61 / 0.18 and 0.91 / 0.27 ns for this cell (ngspice on
-  both extracted netlists, the same bench), and the sweep's 0.9 ns capture pulse no longer
-  wrote a 1 at slow. A stronger M (wider C-element stacks) does not fit: both rows are at the
-  40-site limit between tap cells. We kept the fast cell. What the master-hold error means in
-  a rising-edge design: Q is wrong from the strike until CLK falls and right again after the
-  falling edge, so flip-flops of the same clock that sample at the next rising edge see the
-  right value if Q settles in time; logic that samples while CLK is high (a latch transparent
-  on CLK, an output read asynchronously) can see the error. The single node N1 (exposed) glitches Q from 47-55 fC
-  and comes back. <N3, M> upsets at 82-106 fC: M floats mid-rail between the two disagreeing
-  C-elements and the slave takes the wrong value (or a mid-rail one) at the falling edge. At
-  slow, M alone upsets at 194 fC (stored 1): M, restored by the master's C-element (a 4-high
-  stack), is not back when CLK falls 1 ns later. So a strike on M close to a falling edge is
-  captured by the slave whatever its size (the flip-flop's latching window; not swept).
+* **tuf_dfhr_1 (rebuilt, issue 15).** No unexposed node and no pair without an exposed node
+  upsets up to 200 fC per node, in either phase, at either corner, for either stored value
+  (with the long hold).  Slave hold: every claim holds at both corners; Q and QB (exposed) glitch
+  Q from @SQT@ fC (typ) / @SQS@ fC (slow) and come back; <N6, QB> (kept apart, 7.32 um) upsets at
+  @N6T@ fC (typ) / @N6S@ fC (slow).  Master hold: a pair in the master DICE no longer reaches Q
+  (before issue 15: 44-58 fC through TG6); the exposed MB and M (the master's output stage,
+  which the transparent slave passes to Q) glitch Q from @MBT@ fC (typ) / @MBS@ fC (slow), and
+  <N3, MB> (kept apart, 10.0 um) upsets at @N3T@ fC (typ) / @N3S@ fC (slow).  Every claim holds at
+  typ; **at slow, the master hold misses** (reports/unmet.md): after 100 fC on MB, alone or with
+  a DICE node, N3X or M, MB is not back when CLK falls 1 ns later, and the slave takes what MB
+  shows (critical @MBS@ fC for MB alone, from @MBPS@ fC for the pairs).  That is the flip-flop's
+  latching window on its master's output, which a faster MB restore (a wider master C-element)
+  would narrow; not built.
 * Against the references (unexposed internal nodes, both stored values; a reference's output
-  inverter input counts as exposed, as the latch's QB does): latch > 5.8x (typ) / > 6.8x (slow)
-  ref_dlh_hv and > 31x / > 36x the kit's 1.2 V latch; flip-flop > 5.8x / > 6.7x ref_dff_hv in
-  slave hold (single nodes), > 5.8x / 6.5x in master hold.
+  inverter input counts as exposed, as the latch's QB does): reports/upset.md, "Gain over
+  unhardened references" (latch > 5.8x (typ) / > 6.8x (slow) ref_dlh_hv).
 * tuf_c3_1 alone is not hardened (Y from 19 / 14 fC): it is a part of the flip-flop, reported only.
 
-**Cost.** The whole sweep (16 sessions on 4 processes, full bisection, long hold) took 1523 s
-wall clock beside a characterization run (load 20-95 on 8 cores); the flip-flop's extracted
-sessions are the long pole (1145 s slow, 1521 s typ: its floating nodes make the long hold
-re-run 221 copy runs with another solver setting at typ, and 4 were followed by none and count
-as lost); the latch's extracted sessions took 469-501 s (before the long hold: 1011 s for the
-whole sweep on 8 processes). The tests (`tests/test_seu.py`) sweep at 100 fC only,
+**Cost.** `make seu` (16 sessions on 3 processes, full bisection, long hold) took 5449 s wall
+clock beside a characterization run (load 20-80 on 8 cores) with the flip-flop of issue 15 sized
+for an x1.5 slave clock stage; its two extracted sessions (124 copies each, ten bisection
+rounds) are the long pole, about 90 min each.  After the slave clock stage went back to x1, the
+flip-flop alone was swept again, one session per corner and phase on 4 processes
+(@FFT@ s), and merged with the other cells' results of that run (their netlists did not change).
+The tests (`tests/test_seu.py`) sweep at 100 fC only,
 plus 200 fC on the pairs kept apart, one phase per session: about 8 min with the library build.
 The baseline's operating point is handed to every deck as `.nodeset` (the DC point of four
 bistable flip-flop copies otherwise took about 1500 Newton iterations, half the deck's time).
