@@ -121,6 +121,15 @@ The rebuilt cell is two copies of the latch of issue 14 with what the pair needs
   stage of x1.5 took another 30-40 ps off, but CLK then measured 17.4 fF (extracted, typ), 2.3
   inv_1 inputs, over issue 15's limit of 2: it was built, characterized and swept, then taken
   back to x1 (its pmos kept in two fingers, so the layout's arrangement still joins).
+* **What it costs and buys** (extracted; reports/characterization.md, "tuf_dfhr_1 beside the
+  flip-flop before issue 15"): area 309.66 um^2 against 193.54 (1.96x the public dfrbp_1, over
+  the 1.5x goal); D 5.70 fF (was 66.8), CLK 15.28 fF (was 60.9; 2.006x an inv_1 input at typ,
+  2.03x at slow: just over issue 15's 2x, a row of reports/unmet.md); Q max_capacitance 0.16 pF at
+  both corners, tuf_inv_1's (was 0.072 / 0.027); CLK -> Q at 0.2 ns / 20 fF 598 / 586 ps typ (was
+  643 / 218); in the brief's harness 603 / 589 ps typ (was 885 / 350; the public dfrbp_1 585 /
+  616, so the rise misses the goal by 3 %, a row of reports/unmet.md); hold at 0.2 / 0.2 ns slews
+  -152 / -279 ps typ, -248 / -379 ps slow (was 275 / 80 and 346 / 105); setup 430 / 480 ps typ
+  (was 232 / 213): D now passes two inverters before the master.
 * **Layout.**  Ten parts, each latch's five as in the latch, in four rows of at most 32 sites.
   The order and mirroring were searched (`cells/library.toml` names the result): every order of
   the parts within and of each latch's rows and every mirroring was joined on its latch's own nets

@@ -10,15 +10,15 @@ from that run. `tests/test_block.py` runs the same flow and asserts the results.
 
 | | |
 |---|---|
-| die | 117.12 x 120.96 um = 14167 um^2 |
-| core | 107.52 x 110.88 um, 22 rows x 224 sites of TufradHvSite |
-| utilisation | 48.4 % of the core by placed cells (logic, ties, taps, antenna diodes; logic and ties alone 35.3 %); the rest is fill and decap |
-| logic and tie cells | 186 (+ 132 taps, 39 antenna diodes, 306 fill/decap) |
-| routed wire | 4298 um (Metal2 1639, Metal3 1852, Metal4 747, Metal5 60); unrouted nets: 0; detailed-route violations: 0; antenna violations: 0 |
+| die | 138.24 x 131.04 um = 18115 um^2 |
+| core | 128.64 x 120.96 um, 24 rows x 268 sites of TufradHvSite |
+| utilisation | 34.5 % of the core by placed cells (logic, ties, taps, antenna diodes; logic and ties alone 22.3 %); the rest is fill and decap |
+| logic and tie cells | 159 (+ 168 taps, 39 antenna diodes, 470 fill/decap) |
+| routed wire | 4521 um (Metal2 1899, Metal3 1795, Metal4 545, Metal5 282); unrouted nets: 0; detailed-route violations: 0; antenna violations: 0 |
 | tap policy | met (every row starts and ends with tuf_tap, tap cells at most 19.2 um apart edge to edge) |
 | own deck (tap distance TAP.a, tap rings) on the merged GDS | 0 errors  |
 | kit DRC (run_drc.py --no_density) | 0 errors  |
-| kit LVS (run_lvs.py) | match (2608 devices) |
+| kit LVS (run_lvs.py) | match (3098 devices) |
 | gate-level simulation (routed netlist, verilog/tufrad.v) | TB PASS 3881 vectors |
 | picture | `build/block/housekeeping.png` (built by `make block`, not committed) |
 
@@ -28,8 +28,8 @@ from that run. `tests/test_block.py` runs the same flow and asserts the results.
 |---|---|
 | tuf_inv_1 | 16 |
 | tuf_inv_2 | 1 |
-| tuf_inv_4 | 1 |
-| tuf_buf_2 | 30 |
+| tuf_inv_4 | 2 |
+| tuf_buf_2 | 2 |
 | tuf_buf_4 | 12 |
 | tuf_nand2_1 | 24 |
 | tuf_nor2_1 | 40 |
@@ -39,14 +39,14 @@ from that run. `tests/test_block.py` runs the same flow and asserts the results.
 | tuf_o21ai_1 | 8 |
 | tuf_tiehi | 4 |
 | tuf_tielo | 4 |
-| tuf_decap_4 | 37 |
-| tuf_decap_8 | 109 |
+| tuf_decap_4 | 77 |
+| tuf_decap_8 | 136 |
 | tuf_antenna | 39 |
-| tuf_tap | 132 |
-| tuf_fill_1 | 64 |
-| tuf_fill_2 | 59 |
-| tuf_fill_4 | 14 |
-| tuf_fill_8 | 23 |
+| tuf_tap | 168 |
+| tuf_fill_1 | 90 |
+| tuf_fill_2 | 111 |
+| tuf_fill_4 | 18 |
+| tuf_fill_8 | 38 |
 | tuf_c3_1 | 1 |
 | tuf_dlhr_1 | 1 |
 | tuf_dfhr_1 | 16 |
@@ -60,12 +60,12 @@ period, 0.2 ns input transition, 20 fF output load (80 fF on irq / irq_n).
 
 | corner | Liberty | longest path (ns) | worst slack, max (ns) | worst slack, min (ns) | slew / cap / fanout violations |
 |---|---|---|---|---|---|
-| typ | `liberty/tufrad_typ_3p30V_25C.lib` | 1.825 | 0.000 | 0.336 | 0 / 0 / 0 |
-| slow | `liberty/tufrad_slow_3p00V_125C.lib` | 2.802 | 0.000 | 0.510 | 0 / 0 / 0 |
+| typ | `liberty/tufrad_typ_3p30V_25C.lib` | 1.844 | 0.000 | 0.903 | 0 / 0 / 0 |
+| slow | `liberty/tufrad_slow_3p00V_125C.lib` | 2.831 | 0.000 | 1.405 | 0 / 0 / 0 |
 
-typ: the worst max slack ends at `u_seen/D`, a latch that borrows time (OpenSTA charges the borrow to the path out of the latch, so this slack is 0 by construction and that later path carries the margin); the worst endpoint that is not a borrowing latch has 2.175 ns.
+typ: the worst max slack ends at `u_seen/D`, a latch that borrows time (OpenSTA charges the borrow to the path out of the latch, so this slack is 0 by construction and that later path carries the margin); the worst endpoint that is not a borrowing latch has 2.156 ns.
 
-slow: the worst max slack ends at `u_seen/D`, a latch that borrows time (OpenSTA charges the borrow to the path out of the latch, so this slack is 0 by construction and that later path carries the margin); the worst endpoint that is not a borrowing latch has 1.198 ns.
+slow: the worst max slack ends at `u_seen/D`, a latch that borrows time (OpenSTA charges the borrow to the path out of the latch, so this slack is 0 by construction and that later path carries the margin); the worst endpoint that is not a borrowing latch has 1.169 ns.
 
 ## How the block is built (and what the kit needed)
 
@@ -75,10 +75,13 @@ slow: the worst max slack ends at `u_seen/D`, a latch that borrows time (OpenSTA
 * Floorplan: core at a whole number of sites from the die origin, so the Metal2 tracks
   (x = 0.24 + 0.48 k, `make_tracks`) cross every cell pin. Tap cells in aligned columns, one
   every 44 sites (a tap, then the widest gap the tap policy allows, 40 sites), a column at both
-  ends of every row, so a two-row cell finds the same gap in both rows (OpenROAD's `tapcell`
-  staggers its rows); the DEF is re-checked row by row (`tap_check`) and the merged GDS by the
-  own deck's TAP.a. Two-row cells (tuf_dfhr_1, tuf_spare_1) stand on rows of the double site
-  TufradHvSite2 laid over every other row (`initialize_floorplan -additional_sites`).
+  ends of every row, so a multi-row cell finds the same gap in each of its rows (OpenROAD's
+  `tapcell` staggers its rows); the DEF is re-checked row by row (`tap_check`) and the merged GDS
+  by the own deck's TAP.a. Multi-row cells stand on rows of the site of their height laid over
+  the single site's rows (`initialize_floorplan -additional_sites`): the latch and the spare cell
+  on TufradHvSite2, the flip-flop (four rows) on TufradHvSite4; the core is whole four-row bands.
+  A four-row cell's two VDD rails are joined only by the power grid's stripes (the block's LVS
+  runs without the implicit joins the cells' own LVS uses for them).
 * Clock tree: `clock_tree_synthesis` with tuf_buf_4 at the root and tuf_buf_2/4 in the tree.
 * One tuf_antenna on every primary input (the nets that leave the block are the long ones);
   `check_antennas` finds no violation inside the block, so `repair_antennas` has nothing to add.
@@ -108,4 +111,4 @@ slow: the worst max slack ends at `u_seen/D`, a latch that borrows time (OpenSTA
 
 ## Run time (wall clock, 8 cores)
 
-Yosys 0.4 s, OpenROAD (floorplan to OpenRCX) 62.3 s, OpenSTA 0.1 + 0.1 s, simulation 0.2 + 0.2 s, GDS merge 0.0 s, picture 0.3 s, kit DRC 38.7 s and kit LVS 8.4 s (side by side); whole flow 102.3 s.
+Yosys 0.5 s, OpenROAD (floorplan to OpenRCX) 140.0 s, OpenSTA 0.1 + 0.1 s, simulation 0.2 + 0.2 s, GDS merge 0.0 s, picture 0.3 s, kit DRC 49.8 s and kit LVS 11.5 s (side by side); whole flow 191.4 s.
