@@ -290,15 +290,15 @@ corners (tests/test_seu.py).
   DICE pairs at both corners (tests/test_seu.py).
 * **tuf_dfhr_1 (rebuilt, issue 15).** No unexposed node and no pair without an exposed node
   upsets up to 200 fC per node, in either phase, at either corner, for either stored value
-  (with the long hold).  Slave hold: every claim holds at both corners; Q and QB (exposed) glitch
-  Q from @SQT@ fC (typ) / @SQS@ fC (slow) and come back; <N6, QB> (kept apart, 7.32 um) upsets at
-  @N6T@ fC (typ) / @N6S@ fC (slow).  Master hold: a pair in the master DICE no longer reaches Q
-  (before issue 15: 44-58 fC through TG6); the exposed MB and M (the master's output stage,
-  which the transparent slave passes to Q) glitch Q from @MBT@ fC (typ) / @MBS@ fC (slow), and
-  <N3, MB> (kept apart, 10.0 um) upsets at @N3T@ fC (typ) / @N3S@ fC (slow).  Every claim holds at
+  (with the long hold).  Slave hold: every claim holds at both corners; targets with Q or QB
+  (exposed) glitch Q from 35.7 fC (typ) / 26.4 fC (slow) and come back; <N6, QB> (kept apart, 7.32 um) upsets at
+  68.5-77.1 fC (typ) / 60.8-64.1 fC (slow).  Master hold: a pair in the master DICE no longer reaches Q
+  (before issue 15: 44-58 fC through TG6); targets with the exposed MB or M (the master's
+  output stage, which the transparent slave passes to Q) glitch Q from 93.7 fC (typ) / 80.5 fC (slow), and
+  <N3, MB> (kept apart, 10.0 um) upsets at 61.4-70.7 fC (typ) / 56.3-63.5 fC (slow).  Every claim holds at
   typ; **at slow, the master hold misses** (reports/unmet.md): after 100 fC on MB, alone or with
   a DICE node, N3X or M, MB is not back when CLK falls 1 ns later, and the slave takes what MB
-  shows (critical @MBS@ fC for MB alone, from @MBPS@ fC for the pairs).  That is the flip-flop's
+  shows (critical 91.7 fC for MB alone, stored 1; from 80.5 fC for <MB, M>).  That is the flip-flop's
   latching window on its master's output, which a faster MB restore (a wider master C-element)
   would narrow; not built.
 * Against the references (unexposed internal nodes, both stored values; a reference's output
@@ -311,7 +311,7 @@ clock beside a characterization run (load 20-80 on 8 cores) with the flip-flop o
 for an x1.5 slave clock stage; its two extracted sessions (124 copies each, ten bisection
 rounds) are the long pole, about 90 min each.  After the slave clock stage went back to x1, the
 flip-flop alone was swept again, one session per corner and phase on 4 processes
-(@FFT@ s), and merged with the other cells' results of that run (their netlists did not change).
+(1670 s), and merged with the other cells' results of that run (their netlists did not change).
 The tests (`tests/test_seu.py`) sweep at 100 fC only,
 plus 200 fC on the pairs kept apart, one phase per session: about 8 min with the library build.
 The baseline's operating point is handed to every deck as `.nodeset` (the DC point of four

@@ -11,7 +11,7 @@
 * Survived: the output (Q, Y) never crossed mid-rail after the strike, is within 10 % of VDD of its stored level at the end, and holds through the long hold. "restored": every storage node of the phase back on its pre-strike side of mid-rail by then (master phase: just before CLK falls) and the output held through the long hold. "at level": the output ended at its stored level (it may have crossed mid-rail on the way) and held through the long hold.
 * Exposed: a struck node joined to the output through channels the phase's clocks hold on, or the input of the static stage that drives the output (beyond a transmission gate held on, one stage further), found from the netlist (latch: QB and Q; flip-flop slave hold: QB and Q; master hold: MB and M, the master's output stage, which the slave's transmission gates wire to QB while the slave is transparent). A strike there glitches Q through a wire, so there the claim is only that the stored state comes back.
 * Critical charge: the smallest charge per node that upset, by bisection to 2 % (geometric once bracketed) between the largest charge survived and it; "> 200": 200 fC per node survived. Verdict at **100 fC per node** for nodes and pairs (yan2021 injected up to 45 fC).
-* One ngspice session per cell, netlist and corner (pipe mode; each bisection round loads a deck of the copies still open, 4 copies per transient run, the baseline's operating point as .nodeset); sessions side by side on 3 processes. Gear integration (tufrad/seu.py SOLVER: settings tried when a run stops). Charges above 200 fC per node are not tried: there the solver stops on nodes driven volts beyond the rails. **Whole sweep: 5449 s wall clock** (per session below).
+* One ngspice session per cell, netlist and corner (pipe mode; each bisection round loads a deck of the copies still open, 4 copies per transient run, the baseline's operating point as .nodeset); sessions side by side on 4 processes. Gear integration (tufrad/seu.py SOLVER: settings tried when a run stops). Charges above 200 fC per node are not tried: there the solver stops on nodes driven volts beyond the rails. **Whole sweep: 1670 s wall clock** (per session below).
 
 ## Summary per cell, netlist, corner, phase and stored value
 
@@ -23,14 +23,14 @@ Weakest node: the smallest critical charge of any single node and the node; unex
 | tuf_dlhr_1 | extracted | typ | hold | 1 | 26.7 (Q) | > 200 | >= 200 | 25.5 (<N3, Q>) | <N3, QB> 55.1 | ok |
 | tuf_dlhr_1 | extracted | slow | hold | 0 | 19.9 (Q) | > 200 | >= 200 | 18.9 (<N3, Q>) | <N3, QB> 46.9 | ok |
 | tuf_dlhr_1 | extracted | slow | hold | 1 | 19.9 (Q) | > 200 | >= 200 | 19.1 (<N3, Q>) | <N3, QB> 48.4 | ok |
-| tuf_dfhr_1 | extracted | typ | slave | 0 | 39.4 (Q) | > 200 | >= 200 | 37.3 (<N6, Q>) | <N6, QB> 73.8 | ok |
-| tuf_dfhr_1 | extracted | typ | slave | 1 | 38.6 (Q) | > 200 | >= 200 | 36.5 (<N6, Q>) | <N6, QB> 67 | ok |
-| tuf_dfhr_1 | extracted | typ | master | 0 | 119 (MB) | > 200 | >= 200 | 97.9 (<MB, M>) | <N3, MB> 62.1 | ok |
-| tuf_dfhr_1 | extracted | typ | master | 1 | 106 (MB) | > 200 | >= 200 | 93.7 (<MB, M>) | <N3, MB> 71.5 | ok |
-| tuf_dfhr_1 | extracted | slow | slave | 0 | 29.7 (Q) | > 200 | >= 200 | 28.2 (<N6, Q>) | <N6, QB> 62.8 | ok |
-| tuf_dfhr_1 | extracted | slow | slave | 1 | 29.1 (Q) | > 200 | >= 200 | 27 (<N6, Q>) | <N6, QB> 58.8 | ok |
-| tuf_dfhr_1 | extracted | slow | master | 0 | 101 (MB) | > 200 | >= 200 | 84.1 (<MB, M>) | <N3, MB> 58.2 | 2 NOT MET |
-| tuf_dfhr_1 | extracted | slow | master | 1 | 91.7 (MB) | > 200 | >= 200 | 80.5 (<MB, M>) | <N3, MB> 64.1 | 7 NOT MET |
+| tuf_dfhr_1 | extracted | typ | slave | 0 | 38.1 (Q) | > 200 | >= 200 | 36.1 (<N6, Q>) | <N6, QB> 77.1 | ok |
+| tuf_dfhr_1 | extracted | typ | slave | 1 | 37.7 (Q) | > 200 | >= 200 | 35.7 (<N6, Q>) | <N6, QB> 68.5 | ok |
+| tuf_dfhr_1 | extracted | typ | master | 0 | 119 (MB) | > 200 | >= 200 | 97.9 (<MB, M>) | <N3, MB> 61.4 | ok |
+| tuf_dfhr_1 | extracted | typ | master | 1 | 106 (MB) | > 200 | >= 200 | 93.7 (<MB, M>) | <N3, MB> 70.7 | ok |
+| tuf_dfhr_1 | extracted | slow | slave | 0 | 28.8 (Q) | > 200 | >= 200 | 27.3 (<N6, Q>) | <N6, QB> 64.1 | ok |
+| tuf_dfhr_1 | extracted | slow | slave | 1 | 28.2 (Q) | > 200 | >= 200 | 26.4 (<N6, Q>) | <N6, QB> 60.8 | ok |
+| tuf_dfhr_1 | extracted | slow | master | 0 | 100 (MB) | > 200 | >= 200 | 84.1 (<MB, M>) | <N3, MB> 56.3 | 2 NOT MET |
+| tuf_dfhr_1 | extracted | slow | master | 1 | 91.7 (MB) | > 200 | >= 200 | 80.5 (<MB, M>) | <N3, MB> 63.5 | 7 NOT MET |
 | tuf_c3_1 | extracted | typ | hold | 0 | 19.1 (Y) | - | - | - | - | - |
 | tuf_c3_1 | extracted | typ | hold | 1 | 18.9 (Y) | - | - | - | - | - |
 | tuf_c3_1 | extracted | slow | hold | 0 | 15 (Y) | - | - | - | - | - |
@@ -52,10 +52,10 @@ Drain spacing: the smallest distance between the two nodes' source/drain diffusi
 |---|---|---|---|---|---|---|---|
 | tuf_dlhr_1 | extracted | typ | hold | <N3, QB> | 58.8 | 55.1 | 9.040 |
 | tuf_dlhr_1 | extracted | slow | hold | <N3, QB> | 46.9 | 48.4 | 9.040 |
-| tuf_dfhr_1 | extracted | typ | slave | <N6, QB> | 73.8 | 67 | 7.315 |
-| tuf_dfhr_1 | extracted | typ | master | <N3, MB> | 62.1 | 71.5 | 10.000 |
-| tuf_dfhr_1 | extracted | slow | slave | <N6, QB> | 62.8 | 58.8 | 7.315 |
-| tuf_dfhr_1 | extracted | slow | master | <N3, MB> | 58.2 | 64.1 | 10.000 |
+| tuf_dfhr_1 | extracted | typ | slave | <N6, QB> | 77.1 | 68.5 | 7.315 |
+| tuf_dfhr_1 | extracted | typ | master | <N3, MB> | 61.4 | 70.7 | 10.000 |
+| tuf_dfhr_1 | extracted | slow | slave | <N6, QB> | 64.1 | 60.8 | 7.315 |
+| tuf_dfhr_1 | extracted | slow | master | <N3, MB> | 56.3 | 63.5 | 10.000 |
 | tuf_dlhr_1 | schematic | typ | hold | <N3, QB> | 42.5 | 36.5 | 9.040 |
 | tuf_dlhr_1 | schematic | slow | hold | <N3, QB> | 35.4 | 32.1 | 9.040 |
 
@@ -69,16 +69,16 @@ Smallest charge per node that upset the output, both stored values; unexposed in
 | typ | tuf_dlhr_1 (schematic; 3.3 V, 25 C) | hold | > 200 | > 200 | 20.4 | | |
 | typ | ref_dlh_hv (schematic; 3.3 V, 25 C) | hold | 34.2 | - | 9.43 | > 5.84 | 2.83 |
 | typ | sg13g2_dlhq_1 (schematic; 1.2 V, 25 C) | hold | 6.46 | - | 4.77 | > 31 | 5.6 |
-| typ | tuf_dfhr_1 (extracted; 3.3 V, 25 C) | slave | > 200 | > 200 | 38.6 | | |
-| typ | ref_dff_hv (schematic; 3.3 V, 25 C) | slave | 34.2 | - | 9.43 | > 5.84 | 4.09 |
+| typ | tuf_dfhr_1 (extracted; 3.3 V, 25 C) | slave | > 200 | > 200 | 37.7 | | |
+| typ | ref_dff_hv (schematic; 3.3 V, 25 C) | slave | 34.2 | - | 9.43 | > 5.84 | 4 |
 | typ | tuf_dfhr_1 (extracted; 3.3 V, 25 C) | master | > 200 | > 200 | 106 | | |
 | typ | ref_dff_hv (schematic; 3.3 V, 25 C) | master | 34.6 | - | > 200 | > 5.78 | - |
 | slow | tuf_dlhr_1 (extracted; 3 V, 125 C) | hold | > 200 | > 200 | 19.9 | | |
 | slow | tuf_dlhr_1 (schematic; 3 V, 125 C) | hold | > 200 | > 200 | 14.2 | | |
 | slow | ref_dlh_hv (schematic; 3 V, 125 C) | hold | 29.4 | - | 6.82 | > 6.8 | 2.92 |
 | slow | sg13g2_dlhq_1 (schematic; 1.08 V, 125 C) | hold | 5.55 | - | 3.3 | > 36 | 6.04 |
-| slow | tuf_dfhr_1 (extracted; 3 V, 125 C) | slave | > 200 | > 200 | 29.1 | | |
-| slow | ref_dff_hv (schematic; 3 V, 125 C) | slave | 29.7 | - | 6.82 | > 6.73 | 4.27 |
+| slow | tuf_dfhr_1 (extracted; 3 V, 125 C) | slave | > 200 | > 200 | 28.2 | | |
+| slow | ref_dff_hv (schematic; 3 V, 125 C) | slave | 29.7 | - | 6.82 | > 6.73 | 4.13 |
 | slow | tuf_dfhr_1 (extracted; 3 V, 125 C) | master | > 200 | > 200 | 91.7 | | |
 | slow | ref_dff_hv (schematic; 3 V, 125 C) | master | 29.7 | - | > 200 | > 6.73 | - |
 
@@ -92,7 +92,7 @@ Smallest charge per node that upset the output, both stored values; unexposed in
 * tuf_dfhr_1 (extracted) slow master hold, stored 1, <N2, MB>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
 * tuf_dfhr_1 (extracted) slow master hold, stored 1, <N2b, MB>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends off its level)
 * tuf_dfhr_1 (extracted) slow master hold, stored 1, <MB, M>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends off its level)
-* tuf_dfhr_1 (extracted) slow master hold, stored 1, <N3X, MB>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends off its level)
+* tuf_dfhr_1 (extracted) slow master hold, stored 1, <N3X, MB>: stored state lost at 100 fC per node (a storage node of the phase still flipped when we look; Q ends at its level)
 
 ## tuf_dlhr_1, extracted, typ (mos_tt, 3.3 V, 25 C)
 
@@ -238,9 +238,9 @@ Extracted: 54 devices, 249 coupling capacitances; nodes named by layout label an
 
 ## tuf_dfhr_1, extracted, typ (mos_tt, 3.3 V, 25 C)
 
-Extracted: 113 devices, 634 coupling capacitances; nodes named by layout label and devices (agreeing): M, MB, N1, N1b, N2, N2b, N3, N3X, N4, N4b, N5, N5b, N6, N6X, Q, QB; every other net by its devices.
+Extracted: 113 devices, 633 coupling capacitances; nodes named by layout label and devices (agreeing): M, MB, N1, N1b, N2, N2b, N3, N3X, N4, N4b, N5, N5b, N6, N6X, Q, QB; every other net by its devices.
 
-62 targets x 2 stored values, one ngspice session: 10 rounds, 266 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 5445.6 s. Exposed nodes: slave: QB, Q; master: MB, M.
+62 targets x 2 stored values, one ngspice session: 10 rounds, 272 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 1669.3 s. Exposed nodes: slave: QB, Q; master: MB, M.
 
 | phase | stored | target | survives 100 fC | restored at 100 fC | at level | holds 100 ms | largest survived fC | critical fC |
 |---|---|---|---|---|---|---|---|---|
@@ -249,8 +249,8 @@ Extracted: 113 devices, 634 coupling capacitances; nodes named by layout label a
 | slave | 0 | N4b | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 0 | N5b | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 0 | N6 | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 0 | QB | NO | yes | yes | yes | 75.5 | 76.3 |
-| slave | 0 | Q | NO | yes | yes | yes | 39 | 39.4 |
+| slave | 0 | QB | NO | yes | yes | yes | 77.1 | 78 |
+| slave | 0 | Q | NO | yes | yes | yes | 37.7 | 38.1 |
 | slave | 0 | N6X | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 0 | <N4, N5> | yes | no | yes | yes | >= 200 | > 200 |
 | slave | 0 | <N4, N4b> | yes | yes | yes | yes | >= 200 | > 200 |
@@ -262,19 +262,50 @@ Extracted: 113 devices, 634 coupling capacitances; nodes named by layout label a
 | slave | 0 | <N4b, N6> | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 0 | <N5, N6> | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 0 | <N5b, N6> | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 0 | <N4, QB> | NO | yes | yes | yes | 72.3 | 73 |
-| slave | 0 | <N4b, QB> | NO | yes | yes | yes | 76.3 | 77.1 |
-| slave | 0 | <N5, QB> | NO | yes | yes | yes | 73.8 | 74.6 |
-| slave | 0 | <N5b, QB> | NO | yes | yes | yes | 76.3 | 77.1 |
-| slave | 0 | <N4, Q> | NO | yes | yes | yes | 39 | 39.4 |
-| slave | 0 | <N4b, Q> | NO | yes | yes | yes | 38.6 | 39 |
-| slave | 0 | <N5, Q> | NO | yes | yes | yes | 39.4 | 39.8 |
-| slave | 0 | <N5b, Q> | NO | yes | yes | yes | 38.1 | 38.6 |
-| slave | 0 | <N6, Q> | NO | yes | yes | yes | 36.9 | 37.3 |
-| slave | 0 | <QB, Q> | NO | yes | yes | yes | 38.6 | 39 |
-| slave | 0 | <N6, QB> | NO | no | no | no | 73 | 73.8 |
-| slave | 0 | <N6X, QB> | NO | yes | yes | yes | 73.8 | 74.6 |
+| slave | 0 | <N4, QB> | NO | yes | yes | yes | 75.5 | 76.3 |
+| slave | 0 | <N4b, QB> | NO | yes | yes | yes | 78 | 78.8 |
+| slave | 0 | <N5, QB> | NO | yes | yes | yes | 75.5 | 76.3 |
+| slave | 0 | <N5b, QB> | NO | yes | yes | yes | 78 | 78.8 |
+| slave | 0 | <N4, Q> | NO | yes | yes | yes | 38.1 | 38.6 |
+| slave | 0 | <N4b, Q> | NO | yes | yes | yes | 37.7 | 38.1 |
+| slave | 0 | <N5, Q> | NO | yes | yes | yes | 38.1 | 38.6 |
+| slave | 0 | <N5b, Q> | NO | yes | yes | yes | 36.9 | 37.3 |
+| slave | 0 | <N6, Q> | NO | yes | yes | yes | 35.7 | 36.1 |
+| slave | 0 | <QB, Q> | NO | yes | yes | yes | 37.7 | 38.1 |
+| slave | 0 | <N6, QB> | NO | no | no | no | 76.3 | 77.1 |
+| slave | 0 | <N6X, QB> | NO | yes | yes | yes | 76.3 | 77.1 |
 | slave | 0 | <N6, N6X> | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | N4 | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | N5 | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | N4b | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | N5b | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | N6 | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | QB | NO | yes | yes | yes | 77.1 | 78 |
+| slave | 1 | Q | NO | yes | yes | yes | 37.3 | 37.7 |
+| slave | 1 | N6X | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N4, N5> | yes | no | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N4, N4b> | yes | no | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N4, N5b> | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N4b, N5> | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N4b, N5b> | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N5, N5b> | yes | no | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N4, N6> | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N4b, N6> | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N5, N6> | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N5b, N6> | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N4, QB> | NO | yes | yes | yes | 76.3 | 77.1 |
+| slave | 1 | <N4b, QB> | NO | yes | yes | yes | 75.5 | 76.3 |
+| slave | 1 | <N5, QB> | NO | yes | yes | yes | 75.5 | 76.3 |
+| slave | 1 | <N5b, QB> | NO | yes | yes | yes | 73.8 | 74.6 |
+| slave | 1 | <N4, Q> | NO | yes | yes | yes | 37.7 | 38.1 |
+| slave | 1 | <N4b, Q> | NO | yes | yes | yes | 36.9 | 37.3 |
+| slave | 1 | <N5, Q> | NO | yes | yes | yes | 37.7 | 38.1 |
+| slave | 1 | <N5b, Q> | NO | yes | yes | yes | 36.5 | 36.9 |
+| slave | 1 | <N6, Q> | NO | yes | yes | yes | 35.4 | 35.7 |
+| slave | 1 | <QB, Q> | NO | yes | yes | yes | 38.1 | 38.6 |
+| slave | 1 | <N6, QB> | NO | no | no | no | 67.7 | 68.5 |
+| slave | 1 | <N6X, QB> | NO | yes | yes | yes | 77.1 | 78 |
+| slave | 1 | <N6, N6X> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | N1 | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | N2 | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | N1b | yes | yes | yes | yes | >= 200 | > 200 |
@@ -303,40 +334,9 @@ Extracted: 113 devices, 634 coupling capacitances; nodes named by layout label a
 | master | 0 | <N2b, M> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | <N3, M> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | <MB, M> | NO | yes | yes | yes | 96.8 | 97.9 |
-| master | 0 | <N3, MB> | NO | no | no | no | 61.4 | 62.1 |
+| master | 0 | <N3, MB> | NO | no | no | no | 60.8 | 61.4 |
 | master | 0 | <N3X, MB> | yes | yes | yes | yes | 115 | 116 |
 | master | 0 | <N3, N3X> | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | N4 | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | N5 | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | N4b | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | N5b | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | N6 | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | QB | NO | yes | yes | yes | 75.5 | 76.3 |
-| slave | 1 | Q | NO | yes | yes | yes | 38.1 | 38.6 |
-| slave | 1 | N6X | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | <N4, N5> | yes | no | yes | yes | >= 200 | > 200 |
-| slave | 1 | <N4, N4b> | yes | no | yes | yes | >= 200 | > 200 |
-| slave | 1 | <N4, N5b> | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | <N4b, N5> | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | <N4b, N5b> | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | <N5, N5b> | yes | no | yes | yes | >= 200 | > 200 |
-| slave | 1 | <N4, N6> | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | <N4b, N6> | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | <N5, N6> | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | <N5b, N6> | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | <N4, QB> | NO | yes | yes | yes | 73.8 | 74.6 |
-| slave | 1 | <N4b, QB> | NO | yes | yes | yes | 73.8 | 74.6 |
-| slave | 1 | <N5, QB> | NO | yes | yes | yes | 73.8 | 74.6 |
-| slave | 1 | <N5b, QB> | NO | yes | yes | yes | 72.3 | 73 |
-| slave | 1 | <N4, Q> | NO | yes | yes | yes | 38.6 | 39 |
-| slave | 1 | <N4b, Q> | NO | yes | yes | yes | 38.1 | 38.6 |
-| slave | 1 | <N5, Q> | NO | yes | yes | yes | 39 | 39.4 |
-| slave | 1 | <N5b, Q> | NO | yes | yes | yes | 37.3 | 37.7 |
-| slave | 1 | <N6, Q> | NO | yes | yes | yes | 36.1 | 36.5 |
-| slave | 1 | <QB, Q> | NO | yes | yes | yes | 39 | 39.4 |
-| slave | 1 | <N6, QB> | NO | no | no | no | 66.3 | 67 |
-| slave | 1 | <N6X, QB> | NO | yes | yes | yes | 75.5 | 76.3 |
-| slave | 1 | <N6, N6X> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | N1 | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | N2 | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | N1b | yes | yes | yes | yes | >= 200 | > 200 |
@@ -355,8 +355,8 @@ Extracted: 113 devices, 634 coupling capacitances; nodes named by layout label a
 | master | 1 | <N1b, N3> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | <N2, N3> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | <N2b, N3> | yes | yes | yes | yes | >= 200 | > 200 |
-| master | 1 | <N1, MB> | yes | yes | yes | yes | 103 | 104 |
-| master | 1 | <N1b, MB> | yes | yes | yes | yes | 101 | 102 |
+| master | 1 | <N1, MB> | yes | yes | yes | yes | 104 | 106 |
+| master | 1 | <N1b, MB> | yes | yes | yes | yes | 100 | 101 |
 | master | 1 | <N2, MB> | yes | yes | yes | yes | 103 | 104 |
 | master | 1 | <N2b, MB> | NO | yes | yes | yes | 97.9 | 98.9 |
 | master | 1 | <N1, M> | yes | yes | yes | yes | >= 200 | > 200 |
@@ -365,15 +365,15 @@ Extracted: 113 devices, 634 coupling capacitances; nodes named by layout label a
 | master | 1 | <N2b, M> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | <N3, M> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | <MB, M> | NO | yes | yes | yes | 92.7 | 93.7 |
-| master | 1 | <N3, MB> | NO | no | no | no | 70.7 | 71.5 |
+| master | 1 | <N3, MB> | NO | no | no | no | 69.9 | 70.7 |
 | master | 1 | <N3X, MB> | yes | yes | yes | yes | 104 | 106 |
 | master | 1 | <N3, N3X> | yes | yes | yes | yes | >= 200 | > 200 |
 
 ## tuf_dfhr_1, extracted, slow (mos_ss, 3 V, 125 C)
 
-Extracted: 113 devices, 634 coupling capacitances; nodes named by layout label and devices (agreeing): M, MB, N1, N1b, N2, N2b, N3, N3X, N4, N4b, N5, N5b, N6, N6X, Q, QB; every other net by its devices.
+Extracted: 113 devices, 633 coupling capacitances; nodes named by layout label and devices (agreeing): M, MB, N1, N1b, N2, N2b, N3, N3X, N4, N4b, N5, N5b, N6, N6X, Q, QB; every other net by its devices.
 
-62 targets x 2 stored values, one ngspice session: 10 rounds, 266 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 5330.7 s. Exposed nodes: slave: QB, Q; master: MB, M.
+62 targets x 2 stored values, one ngspice session: 10 rounds, 272 transient runs of up to 4 copies (0 re-run with another solver setting; long hold: 0 copy runs re-run with another setting, settings in tufrad/seu.py LONG_SOLVER; 0 copy runs that no setting followed to the end, counted as lost), 1665.9 s. Exposed nodes: slave: QB, Q; master: MB, M.
 
 | phase | stored | target | survives 100 fC | restored at 100 fC | at level | holds 100 ms | largest survived fC | critical fC |
 |---|---|---|---|---|---|---|---|---|
@@ -383,7 +383,7 @@ Extracted: 113 devices, 634 coupling capacitances; nodes named by layout label a
 | slave | 0 | N5b | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 0 | N6 | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 0 | QB | NO | yes | yes | yes | 64.1 | 64.8 |
-| slave | 0 | Q | NO | yes | yes | yes | 29.4 | 29.7 |
+| slave | 0 | Q | NO | yes | yes | yes | 28.5 | 28.8 |
 | slave | 0 | N6X | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 0 | <N4, N5> | yes | no | yes | yes | >= 200 | > 200 |
 | slave | 0 | <N4, N4b> | yes | yes | yes | yes | >= 200 | > 200 |
@@ -395,25 +395,56 @@ Extracted: 113 devices, 634 coupling capacitances; nodes named by layout label a
 | slave | 0 | <N4b, N6> | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 0 | <N5, N6> | yes | yes | yes | yes | >= 200 | > 200 |
 | slave | 0 | <N5b, N6> | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 0 | <N4, QB> | NO | yes | yes | yes | 61.4 | 62.1 |
+| slave | 0 | <N4, QB> | NO | yes | yes | yes | 62.8 | 63.5 |
 | slave | 0 | <N4b, QB> | NO | yes | yes | yes | 64.8 | 65.5 |
 | slave | 0 | <N5, QB> | NO | yes | yes | yes | 62.8 | 63.5 |
 | slave | 0 | <N5b, QB> | NO | yes | yes | yes | 64.8 | 65.5 |
-| slave | 0 | <N4, Q> | NO | yes | yes | yes | 29.7 | 30.1 |
-| slave | 0 | <N4b, Q> | NO | yes | yes | yes | 29.4 | 29.7 |
-| slave | 0 | <N5, Q> | NO | yes | yes | yes | 29.7 | 30.1 |
-| slave | 0 | <N5b, Q> | NO | yes | yes | yes | 28.8 | 29.1 |
-| slave | 0 | <N6, Q> | NO | yes | yes | yes | 27.9 | 28.2 |
-| slave | 0 | <QB, Q> | NO | yes | yes | yes | 29.7 | 30.1 |
-| slave | 0 | <N6, QB> | NO | no | no | no | 62.1 | 62.8 |
-| slave | 0 | <N6X, QB> | NO | yes | yes | yes | 62.8 | 63.5 |
+| slave | 0 | <N4, Q> | NO | yes | yes | yes | 28.5 | 28.8 |
+| slave | 0 | <N4b, Q> | NO | yes | yes | yes | 28.2 | 28.5 |
+| slave | 0 | <N5, Q> | NO | yes | yes | yes | 28.8 | 29.1 |
+| slave | 0 | <N5b, Q> | NO | yes | yes | yes | 27.9 | 28.2 |
+| slave | 0 | <N6, Q> | NO | yes | yes | yes | 27 | 27.3 |
+| slave | 0 | <QB, Q> | NO | yes | yes | yes | 28.5 | 28.8 |
+| slave | 0 | <N6, QB> | NO | no | no | no | 63.5 | 64.1 |
+| slave | 0 | <N6X, QB> | NO | yes | yes | yes | 63.5 | 64.1 |
 | slave | 0 | <N6, N6X> | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | N4 | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | N5 | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | N4b | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | N5b | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | N6 | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | QB | NO | yes | yes | yes | 69.2 | 69.9 |
+| slave | 1 | Q | NO | yes | yes | yes | 27.9 | 28.2 |
+| slave | 1 | N6X | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N4, N5> | yes | no | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N4, N4b> | yes | no | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N4, N5b> | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N4b, N5> | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N4b, N5b> | yes | no | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N5, N5b> | yes | no | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N4, N6> | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N4b, N6> | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N5, N6> | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N5b, N6> | yes | yes | yes | yes | >= 200 | > 200 |
+| slave | 1 | <N4, QB> | NO | yes | yes | yes | 67.7 | 68.5 |
+| slave | 1 | <N4b, QB> | NO | yes | yes | yes | 67.7 | 68.5 |
+| slave | 1 | <N5, QB> | NO | yes | yes | yes | 67 | 67.7 |
+| slave | 1 | <N5b, QB> | NO | yes | yes | yes | 66.3 | 67 |
+| slave | 1 | <N4, Q> | NO | yes | yes | yes | 28.2 | 28.5 |
+| slave | 1 | <N4b, Q> | NO | yes | yes | yes | 27.6 | 27.9 |
+| slave | 1 | <N5, Q> | NO | yes | yes | yes | 28.5 | 28.8 |
+| slave | 1 | <N5b, Q> | NO | yes | yes | yes | 27.3 | 27.6 |
+| slave | 1 | <N6, Q> | NO | yes | yes | yes | 26.1 | 26.4 |
+| slave | 1 | <QB, Q> | NO | yes | yes | yes | 29.7 | 30.1 |
+| slave | 1 | <N6, QB> | NO | no | no | no | 60.1 | 60.8 |
+| slave | 1 | <N6X, QB> | NO | yes | yes | yes | 68.5 | 69.2 |
+| slave | 1 | <N6, N6X> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | N1 | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | N2 | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | N1b | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | N2b | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | N3 | yes | yes | yes | yes | >= 200 | > 200 |
-| master | 0 | MB | yes | yes | yes | yes | 100 | 101 |
+| master | 0 | MB | NO | yes | yes | yes | 98.9 | 100 |
 | master | 0 | M | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | N3X | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | <N1, N2> | yes | no | yes | yes | >= 200 | > 200 |
@@ -426,7 +457,7 @@ Extracted: 113 devices, 634 coupling capacitances; nodes named by layout label a
 | master | 0 | <N1b, N3> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | <N2, N3> | yes | no | yes | yes | >= 200 | > 200 |
 | master | 0 | <N2b, N3> | yes | yes | yes | yes | >= 200 | > 200 |
-| master | 0 | <N1, MB> | NO | yes | yes | yes | 94.7 | 95.8 |
+| master | 0 | <N1, MB> | NO | yes | yes | yes | 95.8 | 96.8 |
 | master | 0 | <N1b, MB> | NO | no | yes | yes | 89.7 | 90.7 |
 | master | 0 | <N2, MB> | NO | yes | yes | yes | 96.8 | 97.9 |
 | master | 0 | <N2b, MB> | NO | no | no | no | 87.8 | 88.8 |
@@ -436,40 +467,9 @@ Extracted: 113 devices, 634 coupling capacitances; nodes named by layout label a
 | master | 0 | <N2b, M> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | <N3, M> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 0 | <MB, M> | NO | yes | yes | yes | 83.2 | 84.1 |
-| master | 0 | <N3, MB> | NO | no | no | no | 57.6 | 58.2 |
+| master | 0 | <N3, MB> | NO | no | no | no | 55.7 | 56.3 |
 | master | 0 | <N3X, MB> | NO | yes | yes | yes | 96.8 | 97.9 |
 | master | 0 | <N3, N3X> | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | N4 | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | N5 | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | N4b | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | N5b | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | N6 | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | QB | NO | yes | yes | yes | 67.7 | 68.5 |
-| slave | 1 | Q | NO | yes | yes | yes | 28.8 | 29.1 |
-| slave | 1 | N6X | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | <N4, N5> | yes | no | yes | yes | >= 200 | > 200 |
-| slave | 1 | <N4, N4b> | yes | no | yes | yes | >= 200 | > 200 |
-| slave | 1 | <N4, N5b> | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | <N4b, N5> | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | <N4b, N5b> | yes | no | yes | yes | >= 200 | > 200 |
-| slave | 1 | <N5, N5b> | yes | no | yes | yes | >= 200 | > 200 |
-| slave | 1 | <N4, N6> | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | <N4b, N6> | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | <N5, N6> | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | <N5b, N6> | yes | yes | yes | yes | >= 200 | > 200 |
-| slave | 1 | <N4, QB> | NO | yes | yes | yes | 65.5 | 66.3 |
-| slave | 1 | <N4b, QB> | NO | yes | yes | yes | 65.5 | 66.3 |
-| slave | 1 | <N5, QB> | NO | yes | yes | yes | 66.3 | 67 |
-| slave | 1 | <N5b, QB> | NO | yes | yes | yes | 64.1 | 64.8 |
-| slave | 1 | <N4, Q> | NO | yes | yes | yes | 29.1 | 29.4 |
-| slave | 1 | <N4b, Q> | NO | yes | yes | yes | 28.5 | 28.8 |
-| slave | 1 | <N5, Q> | NO | yes | yes | yes | 29.4 | 29.7 |
-| slave | 1 | <N5b, Q> | NO | yes | yes | yes | 28.2 | 28.5 |
-| slave | 1 | <N6, Q> | NO | yes | yes | yes | 26.7 | 27 |
-| slave | 1 | <QB, Q> | NO | yes | yes | yes | 30.7 | 31 |
-| slave | 1 | <N6, QB> | NO | no | no | no | 58.2 | 58.8 |
-| slave | 1 | <N6X, QB> | NO | yes | yes | yes | 67 | 67.7 |
-| slave | 1 | <N6, N6X> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | N1 | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | N2 | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | N1b | yes | yes | yes | yes | >= 200 | > 200 |
@@ -488,7 +488,7 @@ Extracted: 113 devices, 634 coupling capacitances; nodes named by layout label a
 | master | 1 | <N1b, N3> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | <N2, N3> | yes | no | yes | yes | >= 200 | > 200 |
 | master | 1 | <N2b, N3> | yes | yes | yes | yes | >= 200 | > 200 |
-| master | 1 | <N1, MB> | NO | no | yes | yes | 89.7 | 90.7 |
+| master | 1 | <N1, MB> | NO | no | yes | yes | 90.7 | 91.7 |
 | master | 1 | <N1b, MB> | NO | no | no | no | 87.8 | 88.8 |
 | master | 1 | <N2, MB> | NO | no | yes | yes | 89.7 | 90.7 |
 | master | 1 | <N2b, MB> | NO | no | no | no | 85.9 | 86.9 |
@@ -498,8 +498,8 @@ Extracted: 113 devices, 634 coupling capacitances; nodes named by layout label a
 | master | 1 | <N2b, M> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | <N3, M> | yes | yes | yes | yes | >= 200 | > 200 |
 | master | 1 | <MB, M> | NO | no | no | no | 79.7 | 80.5 |
-| master | 1 | <N3, MB> | NO | no | no | no | 63.5 | 64.1 |
-| master | 1 | <N3X, MB> | NO | no | no | no | 90.7 | 91.7 |
+| master | 1 | <N3, MB> | NO | no | no | no | 62.8 | 63.5 |
+| master | 1 | <N3X, MB> | NO | no | yes | yes | 89.7 | 90.7 |
 | master | 1 | <N3, N3X> | yes | yes | yes | yes | >= 200 | > 200 |
 
 ## tuf_c3_1, extracted, typ (mos_tt, 3.3 V, 25 C)

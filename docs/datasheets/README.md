@@ -29,5 +29,5 @@ One page per cell of `cells/library.toml`, generated from the committed CDL, LEF
 | [tuf_fill_8](tuf_fill_8.md) | `fill` | `CORE SPACER` | 8 | 19.35 |  | yes |
 | [tuf_c3_1](tuf_c3_1.md) | `logic` | `CORE` | 15 | 36.29 | statetable on `A B C`: IQ follows the inputs when they agree, holds otherwise | yes |
 | [tuf_dlhr_1](tuf_dlhr_1.md) | `logic` | `CORE` | 30 | 145.15 | latch: IQ follows `D` while `GATE` is 1, holds otherwise | yes |
-| [tuf_dfhr_1](tuf_dfhr_1.md) | `logic` | `CORE` | 40 | 193.54 | flip-flop: IQ takes `D` on the rising edge of `CLK` | yes |
-| [tuf_spare_1](tuf_spare_1.md) | `logic` | `CORE` | 34 | 164.51 | INV_Y = `1`; NAND_Y = `1`; NOR_Y = `1`; TL = `0` | yes |
+| [tuf_dfhr_1](tuf_dfhr_1.md) | `logic` | `CORE` | 32 | 309.66 | flip-flop: IQ takes `D` on the rising edge of `CLK` | yes |
+| [tuf_spare_1](tuf_spare_1.md) | `logic` | `CORE` | 38 | 183.86 | INV_Y = `1`; NAND_Y = `1`; NOR_Y = `1`; TL = `0` | yes |

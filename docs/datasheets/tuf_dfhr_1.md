@@ -12,9 +12,9 @@ The picture is built, not committed: `make datasheets` draws `build/datasheets/t
 
 | quantity | value |
 |---|---|
-| size | 19.2 x 10.08 um |
-| area | 193.54 um^2 |
-| width | 40 sites of 0.48 um |
+| size | 15.36 x 20.16 um |
+| area | 309.66 um^2 |
+| width | 32 sites of 0.48 um |
 | LEF class | `CORE` |
 | kind (cells/library.toml) | `logic` |
 
@@ -24,80 +24,102 @@ Ports: D (input), CLK (input), Q (output), VDD (power), VSS (ground).
 
 | device | model | drain | gate | source | bulk | W um | L um | ng |
 |---|---|---|---|---|---|---|---|---|
-| MNC | sg13_hv_nmos | NCK | CLK | VSS | VSS | 0.74 | 0.45 | 1 |
-| MPC | sg13_hv_pmos | NCK | CLK | VDD | VDD | 1.48 | 0.40 | 1 |
-| MNT1 | sg13_hv_nmos | N1 | NCK | D | VSS | 0.74 | 0.45 | 1 |
-| MPT1 | sg13_hv_pmos | N1 | CLK | D | VDD | 1.48 | 0.40 | 1 |
-| MNT2 | sg13_hv_nmos | N2 | NCK | D | VSS | 0.74 | 0.45 | 1 |
-| MPT2 | sg13_hv_pmos | N2 | CLK | D | VDD | 1.48 | 0.40 | 1 |
-| MNT3 | sg13_hv_nmos | M | NCK | D | VSS | 0.74 | 0.45 | 1 |
-| MPT3 | sg13_hv_pmos | M | CLK | D | VDD | 1.48 | 0.40 | 1 |
+| MNI0 | sg13_hv_nmos | DN | D | VSS | VSS | 0.74 | 0.45 | 1 |
+| MPI0 | sg13_hv_pmos | DN | D | VDD | VDD | 1.48 | 0.40 | 1 |
+| MNI1 | sg13_hv_nmos | DI | DN | VSS | VSS | 1.48 | 0.45 | 2 |
+| MPI1 | sg13_hv_pmos | DI | DN | VDD | VDD | 2.96 | 0.40 | 2 |
+| MNC | sg13_hv_nmos | NCKM | CLK | VSS | VSS | 0.74 | 0.45 | 1 |
+| MPC | sg13_hv_pmos | NCKM | CLK | VDD | VDD | 1.48 | 0.40 | 1 |
+| MNB | sg13_hv_nmos | CKM | NCKM | VSS | VSS | 1.48 | 0.45 | 2 |
+| MPB | sg13_hv_pmos | CKM | NCKM | VDD | VDD | 2.96 | 0.40 | 2 |
+| MNCS | sg13_hv_nmos | NCKS | CLK | VSS | VSS | 0.74 | 0.45 | 1 |
+| MPCS | sg13_hv_pmos | NCKS | CLK | VDD | VDD | 1.48 | 0.40 | 2 |
+| MNBS | sg13_hv_nmos | CKS | NCKS | VSS | VSS | 1.48 | 0.45 | 2 |
+| MPBS | sg13_hv_pmos | CKS | NCKS | VDD | VDD | 2.96 | 0.40 | 2 |
+| MNT1 | sg13_hv_nmos | N1 | NCKM | DI | VSS | 0.74 | 0.45 | 1 |
+| MPT1 | sg13_hv_pmos | N1 | CKM | DI | VDD | 1.48 | 0.40 | 1 |
+| MNT2 | sg13_hv_nmos | N2 | NCKM | DI | VSS | 0.74 | 0.45 | 1 |
+| MPT2 | sg13_hv_pmos | N2 | CKM | DI | VDD | 1.48 | 0.40 | 1 |
+| MNT3 | sg13_hv_nmos | MB | NCKM | DI | VSS | 0.74 | 0.45 | 1 |
+| MPT3 | sg13_hv_pmos | MB | CKM | DI | VDD | 1.48 | 0.40 | 1 |
 | MPD1 | sg13_hv_pmos | N1b | N1 | VDD | VDD | 1.48 | 0.40 | 1 |
 | MND1 | sg13_hv_nmos | N1b | N2 | VSS | VSS | 0.74 | 0.45 | 1 |
 | MPD2 | sg13_hv_pmos | a2 | N1b | VDD | VDD | 1.48 | 0.40 | 1 |
-| MPG2 | sg13_hv_pmos | N2 | NCK | a2 | VDD | 1.48 | 0.40 | 1 |
-| MNG2 | sg13_hv_nmos | N2 | CLK | b2 | VSS | 0.74 | 0.45 | 1 |
+| MPG2 | sg13_hv_pmos | N2 | NCKM | a2 | VDD | 1.48 | 0.40 | 1 |
+| MNG2 | sg13_hv_nmos | N2 | CKM | b2 | VSS | 0.74 | 0.45 | 1 |
 | MND2 | sg13_hv_nmos | b2 | N2b | VSS | VSS | 0.74 | 0.45 | 1 |
 | MPD3 | sg13_hv_pmos | N2b | N2 | VDD | VDD | 1.48 | 0.40 | 1 |
 | MND3 | sg13_hv_nmos | N2b | N1 | VSS | VSS | 0.74 | 0.45 | 1 |
 | MPD4 | sg13_hv_pmos | a4 | N2b | VDD | VDD | 1.48 | 0.40 | 1 |
-| MPG4 | sg13_hv_pmos | N1 | NCK | a4 | VDD | 1.48 | 0.40 | 1 |
-| MNG4 | sg13_hv_nmos | N1 | CLK | b4 | VSS | 0.74 | 0.45 | 1 |
+| MPG4 | sg13_hv_pmos | N1 | NCKM | a4 | VDD | 1.48 | 0.40 | 1 |
+| MNG4 | sg13_hv_nmos | N1 | CKM | b4 | VSS | 0.74 | 0.45 | 1 |
 | MND4 | sg13_hv_nmos | b4 | N1b | VSS | VSS | 0.74 | 0.45 | 1 |
-| MPI | sg13_hv_pmos | c1 | N2 | VDD | VDD | 1.48 | 0.40 | 1 |
-| MPIG | sg13_hv_pmos | N3 | CLK | c1 | VDD | 1.48 | 0.40 | 1 |
-| MNIG | sg13_hv_nmos | N3 | NCK | d1 | VSS | 0.74 | 0.45 | 1 |
-| MNI | sg13_hv_nmos | d1 | N2 | VSS | VSS | 0.74 | 0.45 | 1 |
-| MPK | sg13_hv_pmos | e1 | M | VDD | VDD | 0.30 | 0.40 | 1 |
-| MPK2 | sg13_hv_pmos | e2 | N2 | e1 | VDD | 0.30 | 0.40 | 1 |
-| MPKG | sg13_hv_pmos | N3 | NCK | e2 | VDD | 0.30 | 0.40 | 1 |
-| MNKG | sg13_hv_nmos | N3 | CLK | f1 | VSS | 0.30 | 0.45 | 1 |
-| MNK2 | sg13_hv_nmos | f1 | N2 | f2 | VSS | 0.30 | 0.45 | 1 |
-| MNK | sg13_hv_nmos | f2 | M | VSS | VSS | 0.30 | 0.45 | 1 |
+| MPK1 | sg13_hv_pmos | e1 | MB | VDD | VDD | 1.48 | 0.40 | 1 |
+| MPK4 | sg13_hv_pmos | e2 | N1 | e1 | VDD | 1.48 | 0.40 | 1 |
+| MPK2 | sg13_hv_pmos | N3 | N2 | e2 | VDD | 1.48 | 0.40 | 1 |
+| MPK3 | sg13_hv_pmos | N3 | N3X | e1 | VDD | 0.30 | 0.40 | 1 |
+| MNK3 | sg13_hv_nmos | N3 | N3X | f1 | VSS | 0.30 | 0.45 | 1 |
+| MNK2 | sg13_hv_nmos | N3 | N2 | f2 | VSS | 0.74 | 0.45 | 1 |
+| MNK4 | sg13_hv_nmos | f2 | N1 | f1 | VSS | 0.74 | 0.45 | 1 |
+| MNK1 | sg13_hv_nmos | f1 | MB | VSS | VSS | 0.74 | 0.45 | 1 |
+| MPX | sg13_hv_pmos | N3X | N3 | VDD | VDD | 0.30 | 0.40 | 1 |
+| MNX | sg13_hv_nmos | N3X | N3 | VSS | VSS | 0.30 | 0.45 | 1 |
 | MPC1 | sg13_hv_pmos | g1 | N1b | VDD | VDD | 1.48 | 0.40 | 1 |
 | MPC2 | sg13_hv_pmos | g2 | N2b | g1 | VDD | 1.48 | 0.40 | 1 |
 | MPC3 | sg13_hv_pmos | g3 | N3 | g2 | VDD | 1.48 | 0.40 | 1 |
-| MPCG | sg13_hv_pmos | M | NCK | g3 | VDD | 1.48 | 0.40 | 1 |
-| MNCG | sg13_hv_nmos | M | CLK | h3 | VSS | 0.74 | 0.45 | 1 |
+| MPCG | sg13_hv_pmos | MB | NCKM | g3 | VDD | 1.48 | 0.40 | 1 |
+| MNCG | sg13_hv_nmos | MB | CKM | h3 | VSS | 0.74 | 0.45 | 1 |
 | MNC3 | sg13_hv_nmos | h3 | N3 | h2 | VSS | 0.74 | 0.45 | 1 |
 | MNC2 | sg13_hv_nmos | h2 | N2b | h1 | VSS | 0.74 | 0.45 | 1 |
 | MNC1 | sg13_hv_nmos | h1 | N1b | VSS | VSS | 0.74 | 0.45 | 1 |
-| MNT4 | sg13_hv_nmos | N4 | CLK | M | VSS | 0.74 | 0.45 | 1 |
-| MPT4 | sg13_hv_pmos | N4 | NCK | M | VDD | 1.48 | 0.40 | 1 |
-| MNT5 | sg13_hv_nmos | N5 | CLK | M | VSS | 0.74 | 0.45 | 1 |
-| MPT5 | sg13_hv_pmos | N5 | NCK | M | VDD | 1.48 | 0.40 | 1 |
-| MNT6 | sg13_hv_nmos | Q | CLK | N1 | VSS | 0.74 | 0.45 | 1 |
-| MPT6 | sg13_hv_pmos | Q | NCK | N1 | VDD | 1.48 | 0.40 | 1 |
+| MPQ1 | sg13_hv_pmos | j1 | M | VDD | VDD | 0.30 | 0.40 | 1 |
+| MPQ2 | sg13_hv_pmos | MB | N3 | j1 | VDD | 0.30 | 0.40 | 1 |
+| MNQ2 | sg13_hv_nmos | MB | N3 | k1 | VSS | 0.30 | 0.45 | 1 |
+| MNQ1 | sg13_hv_nmos | k1 | M | VSS | VSS | 0.30 | 0.45 | 1 |
+| MNO | sg13_hv_nmos | M | MB | VSS | VSS | 2.22 | 0.45 | 3 |
+| MPO | sg13_hv_pmos | M | MB | VDD | VDD | 4.44 | 0.40 | 3 |
+| MNT4 | sg13_hv_nmos | N4 | CKS | M | VSS | 0.74 | 0.45 | 1 |
+| MPT4 | sg13_hv_pmos | N4 | NCKS | M | VDD | 1.48 | 0.40 | 1 |
+| MNT5 | sg13_hv_nmos | N5 | CKS | M | VSS | 0.74 | 0.45 | 1 |
+| MPT5 | sg13_hv_pmos | N5 | NCKS | M | VDD | 1.48 | 0.40 | 1 |
+| MNT6 | sg13_hv_nmos | QB | CKS | M | VSS | 1.48 | 0.45 | 2 |
+| MPT6 | sg13_hv_pmos | QB | NCKS | M | VDD | 2.96 | 0.40 | 2 |
 | MPE1 | sg13_hv_pmos | N4b | N4 | VDD | VDD | 1.48 | 0.40 | 1 |
 | MNE1 | sg13_hv_nmos | N4b | N5 | VSS | VSS | 0.74 | 0.45 | 1 |
 | MPE2 | sg13_hv_pmos | a6 | N4b | VDD | VDD | 1.48 | 0.40 | 1 |
-| MPH2 | sg13_hv_pmos | N5 | CLK | a6 | VDD | 1.48 | 0.40 | 1 |
-| MNH2 | sg13_hv_nmos | N5 | NCK | b6 | VSS | 0.74 | 0.45 | 1 |
+| MPH2 | sg13_hv_pmos | N5 | CKS | a6 | VDD | 1.48 | 0.40 | 1 |
+| MNH2 | sg13_hv_nmos | N5 | NCKS | b6 | VSS | 0.74 | 0.45 | 1 |
 | MNE2 | sg13_hv_nmos | b6 | N5b | VSS | VSS | 0.74 | 0.45 | 1 |
 | MPE3 | sg13_hv_pmos | N5b | N5 | VDD | VDD | 1.48 | 0.40 | 1 |
 | MNE3 | sg13_hv_nmos | N5b | N4 | VSS | VSS | 0.74 | 0.45 | 1 |
 | MPE4 | sg13_hv_pmos | a8 | N5b | VDD | VDD | 1.48 | 0.40 | 1 |
-| MPH4 | sg13_hv_pmos | N4 | CLK | a8 | VDD | 1.48 | 0.40 | 1 |
-| MNH4 | sg13_hv_nmos | N4 | NCK | b8 | VSS | 0.74 | 0.45 | 1 |
+| MPH4 | sg13_hv_pmos | N4 | CKS | a8 | VDD | 1.48 | 0.40 | 1 |
+| MNH4 | sg13_hv_nmos | N4 | NCKS | b8 | VSS | 0.74 | 0.45 | 1 |
 | MNE4 | sg13_hv_nmos | b8 | N4b | VSS | VSS | 0.74 | 0.45 | 1 |
-| MPJ | sg13_hv_pmos | c2 | N5 | VDD | VDD | 1.48 | 0.40 | 1 |
-| MPJG | sg13_hv_pmos | N6 | NCK | c2 | VDD | 1.48 | 0.40 | 1 |
-| MNJG | sg13_hv_nmos | N6 | CLK | d2 | VSS | 0.74 | 0.45 | 1 |
-| MNJ | sg13_hv_nmos | d2 | N5 | VSS | VSS | 0.74 | 0.45 | 1 |
-| MPL | sg13_hv_pmos | e3 | Q | VDD | VDD | 0.30 | 0.40 | 1 |
-| MPL2 | sg13_hv_pmos | e4 | N5 | e3 | VDD | 0.30 | 0.40 | 1 |
-| MPLG | sg13_hv_pmos | N6 | CLK | e4 | VDD | 0.30 | 0.40 | 1 |
-| MNLG | sg13_hv_nmos | N6 | NCK | f3 | VSS | 0.30 | 0.45 | 1 |
-| MNL2 | sg13_hv_nmos | f3 | N5 | f4 | VSS | 0.30 | 0.45 | 1 |
-| MNL | sg13_hv_nmos | f4 | Q | VSS | VSS | 0.30 | 0.45 | 1 |
+| MPL1 | sg13_hv_pmos | e3 | QB | VDD | VDD | 1.48 | 0.40 | 1 |
+| MPL4 | sg13_hv_pmos | e4 | N4 | e3 | VDD | 1.48 | 0.40 | 1 |
+| MPL2 | sg13_hv_pmos | N6 | N5 | e4 | VDD | 1.48 | 0.40 | 1 |
+| MPL3 | sg13_hv_pmos | N6 | N6X | e3 | VDD | 0.30 | 0.40 | 1 |
+| MNL3 | sg13_hv_nmos | N6 | N6X | f3 | VSS | 0.30 | 0.45 | 1 |
+| MNL2 | sg13_hv_nmos | N6 | N5 | f4 | VSS | 0.74 | 0.45 | 1 |
+| MNL4 | sg13_hv_nmos | f4 | N4 | f3 | VSS | 0.74 | 0.45 | 1 |
+| MNL1 | sg13_hv_nmos | f3 | QB | VSS | VSS | 0.74 | 0.45 | 1 |
+| MPY | sg13_hv_pmos | N6X | N6 | VDD | VDD | 0.30 | 0.40 | 1 |
+| MNY | sg13_hv_nmos | N6X | N6 | VSS | VSS | 0.30 | 0.45 | 1 |
 | MPF1 | sg13_hv_pmos | g4 | N4b | VDD | VDD | 1.48 | 0.40 | 1 |
 | MPF2 | sg13_hv_pmos | g5 | N5b | g4 | VDD | 1.48 | 0.40 | 1 |
 | MPF3 | sg13_hv_pmos | g6 | N6 | g5 | VDD | 1.48 | 0.40 | 1 |
-| MPFG | sg13_hv_pmos | Q | CLK | g6 | VDD | 1.48 | 0.40 | 1 |
-| MNFG | sg13_hv_nmos | Q | NCK | h6 | VSS | 0.74 | 0.45 | 1 |
+| MPFG | sg13_hv_pmos | QB | CKS | g6 | VDD | 1.48 | 0.40 | 1 |
+| MNFG | sg13_hv_nmos | QB | NCKS | h6 | VSS | 0.74 | 0.45 | 1 |
 | MNF3 | sg13_hv_nmos | h6 | N6 | h5 | VSS | 0.74 | 0.45 | 1 |
 | MNF2 | sg13_hv_nmos | h5 | N5b | h4 | VSS | 0.74 | 0.45 | 1 |
 | MNF1 | sg13_hv_nmos | h4 | N4b | VSS | VSS | 0.74 | 0.45 | 1 |
+| MPR1 | sg13_hv_pmos | j2 | Q | VDD | VDD | 0.30 | 0.40 | 1 |
+| MPR2 | sg13_hv_pmos | QB | N6 | j2 | VDD | 0.30 | 0.40 | 1 |
+| MNR2 | sg13_hv_nmos | QB | N6 | k2 | VSS | 0.30 | 0.45 | 1 |
+| MNR1 | sg13_hv_nmos | k2 | Q | VSS | VSS | 0.30 | 0.45 | 1 |
+| MNS | sg13_hv_nmos | Q | QB | VSS | VSS | 2.22 | 0.45 | 3 |
+| MPS | sg13_hv_pmos | Q | QB | VDD | VDD | 4.44 | 0.40 | 3 |
 
 ## Function
 
@@ -107,8 +129,8 @@ From the Liberty state model: flip-flop: IQ takes `D` on the rising edge of `CLK
 
 | pin | typ fF | typ rise / fall fF | slow fF | slow rise / fall fF |
 |---|---|---|---|---|
-| D | 66.770 | 66.237 / 67.303 | 65.951 | 65.467 / 66.435 |
-| CLK | 60.864 | 59.937 / 61.792 | 59.495 | 58.703 / 60.287 |
+| D | 5.696 | 5.697 / 5.695 | 5.467 | 5.463 / 5.471 |
+| CLK | 15.141 | 15.002 / 15.280 | 14.693 | 14.560 / 14.826 |
 
 ## Delay (NLDM excerpt)
 
@@ -118,33 +140,33 @@ delay, CLK -> Q (non_unate), typ (3.3 V, 25 C, `liberty/tufrad_typ_3p30V_25C.lib
 
 | slew ns \ load pF | 0.002 | 0.02 | 0.16 |
 |---|---|---|---|
-| 0.02 | 420.5 / 75.9 | 606.5 / 173.4 | 1918.5 / 1243.4 |
-| 0.2 | 458.5 / 110.5 | 643.0 / 218.2 | 1961.0 / 1292.1 |
-| 1.6 | 742.7 / 43.6 | 908.1 / 321.1 | 2117.4 / 1654.5 |
+| 0.02 | 504.1 / 480.8 | 552.0 / 540.8 | 812.1 / 832.6 |
+| 0.2 | 549.7 / 525.5 | 597.9 / 585.5 | 857.8 / 877.2 |
+| 1.6 | 791.8 / 795.4 | 839.6 / 855.9 | 1099.4 / 1147.2 |
 
 output transition, CLK -> Q (non_unate), typ (3.3 V, 25 C, `liberty/tufrad_typ_3p30V_25C.lib`):
 
 | slew ns \ load pF | 0.002 | 0.02 | 0.16 |
 |---|---|---|---|
-| 0.02 | 657.6 / 69.7 | 937.3 / 215.2 | 2986.4 / 2073.6 |
-| 0.2 | 618.2 / 99.8 | 899.0 / 225.7 | 2986.5 / 2075.2 |
-| 1.6 | 485.5 / 344.8 | 773.2 / 536.1 | 2968.4 / 2172.7 |
+| 0.02 | 68.1 / 82.3 | 108.6 / 129.6 | 414.4 / 399.5 |
+| 0.2 | 67.7 / 81.4 | 109.0 / 129.5 | 414.4 / 399.5 |
+| 1.6 | 66.7 / 85.9 | 108.4 / 133.5 | 414.3 / 400.8 |
 
 delay, CLK -> Q (non_unate), slow (3 V, 125 C, `liberty/tufrad_slow_3p00V_125C.lib`):
 
 | slew ns \ load pF | 0.002 | 0.02 | 0.16 |
 |---|---|---|---|
-| 0.02 | 584.1 / 108.3 | 898.7 / 258.9 | 3040.0 / 1985.5 |
-| 0.2 | 641.7 / 158.2 | 947.8 / 310.9 | 3095.4 / 2045.0 |
-| 1.6 | 1044.3 / 200.6 | 1283.2 / 559.1 | 3365.1 / 2450.4 |
+| 0.02 | 739.6 / 746.2 | 815.0 / 840.8 | 1221.1 / 1283.0 |
+| 0.2 | 791.3 / 790.3 | 866.6 / 884.7 | 1272.8 / 1326.1 |
+| 1.6 | 1131.5 / 1150.8 | 1206.7 / 1245.0 | 1612.6 / 1684.4 |
 
 output transition, CLK -> Q (non_unate), slow (3 V, 125 C, `liberty/tufrad_slow_3p00V_125C.lib`):
 
 | slew ns \ load pF | 0.002 | 0.02 | 0.16 |
 |---|---|---|---|
-| 0.02 | 950.3 / 104.6 | 1415.5 / 354.6 | 4799.9 / 3328.6 |
-| 0.2 | 910.1 / 120.6 | 1387.8 / 363.6 | 4800.0 / 3330.4 |
-| 1.6 | 773.1 / 383.9 | 1224.0 / 666.2 | 4804.6 / 3343.6 |
+| 0.02 | 99.9 / 129.3 | 167.0 / 202.5 | 649.1 / 603.1 |
+| 0.2 | 100.0 / 128.2 | 167.1 / 201.8 | 649.1 / 602.4 |
+| 1.6 | 99.5 / 130.3 | 166.6 / 203.2 | 649.1 / 602.0 |
 
 ## Timing checks
 
@@ -154,44 +176,44 @@ setup_rising, D against CLK, typ (3.3 V, 25 C, `liberty/tufrad_typ_3p30V_25C.lib
 
 | data \ clock slew ns | 0.02 | 0.2 | 0.8 | 1.6 |
 |---|---|---|---|---|
-| 0.02 | 166.0 / 187.5 | 189.5 / 177.7 | 339.8 / 316.4 | 400.4 / 556.6 |
-| 0.2 | 207.0 / 218.8 | 232.4 / 212.9 | 384.8 / 353.5 | 443.4 / 595.7 |
-| 0.8 | 400.4 / 527.3 | 464.8 / 529.3 | 669.9 / 668.0 | 726.6 / 912.1 |
-| 1.6 | 642.6 / 1089.8 | 748.0 / 1099.6 | 1150.4 / 1250.0 | 1191.4 / 1502.0 |
+| 0.02 | 427.7 / 462.9 | 386.7 / 421.9 | 287.1 / 371.1 | 197.3 / 365.2 |
+| 0.2 | 472.7 / 521.5 | 429.7 / 480.5 | 332.0 / 429.7 | 242.2 / 423.8 |
+| 0.8 | 548.8 / 658.2 | 507.8 / 617.2 | 408.2 / 566.4 | 318.4 / 558.6 |
+| 1.6 | 597.7 / 791.0 | 556.6 / 750.0 | 459.0 / 697.3 | 369.1 / 689.5 |
 
 hold_rising, D against CLK, typ (3.3 V, 25 C, `liberty/tufrad_typ_3p30V_25C.lib`):
 
 | data \ clock slew ns | 0.02 | 0.2 | 0.8 | 1.6 |
 |---|---|---|---|---|
-| 0.02 | 146.5 / 93.8 | 183.6 / 128.9 | 283.2 / 209.0 | 312.5 / 240.2 |
-| 0.2 | 242.2 / 62.5 | 275.4 / 80.1 | 378.9 / 154.3 | 414.1 / 187.5 |
-| 0.8 | 646.5 / 152.3 | 669.9 / 128.9 | 781.2 / 332.0 | 830.1 / 304.7 |
-| 1.6 | 1216.8 / 398.4 | 1244.1 / 371.1 | 1365.2 / 902.3 | 1425.8 / 918.0 |
+| 0.02 | -148.4 / -240.2 | -107.4 / -220.7 | -2.0 / -205.1 | 68.4 / -207.0 |
+| 0.2 | -195.3 / -298.8 | -152.3 / -279.3 | -44.9 / -261.7 | 25.4 / -263.7 |
+| 0.8 | -275.4 / -435.6 | -230.5 / -416.0 | -121.1 / -398.4 | -50.8 / -398.4 |
+| 1.6 | -328.1 / -566.4 | -283.2 / -544.9 | -171.9 / -527.3 | -99.6 / -527.3 |
 
 setup_rising, D against CLK, slow (3 V, 125 C, `liberty/tufrad_slow_3p00V_125C.lib`):
 
 | data \ clock slew ns | 0.02 | 0.2 | 0.8 | 1.6 |
 |---|---|---|---|---|
-| 0.02 | 259.8 / 353.5 | 273.4 / 306.6 | 416.0 / 345.7 | 505.9 / 509.8 |
-| 0.2 | 306.6 / 359.4 | 316.4 / 324.2 | 455.1 / 376.9 | 541.0 / 546.9 |
-| 0.8 | 554.7 / 578.1 | 576.2 / 556.6 | 716.8 / 609.4 | 826.2 / 783.2 |
-| 1.6 | 908.2 / 1097.7 | 923.8 / 1080.1 | 1134.8 / 1127.0 | 1236.3 / 1304.7 |
+| 0.02 | 707.0 / 709.0 | 654.3 / 660.2 | 515.6 / 556.6 | 390.6 / 509.8 |
+| 0.2 | 759.8 / 767.6 | 707.0 / 716.8 | 566.4 / 613.3 | 443.4 / 566.4 |
+| 0.8 | 878.9 / 914.1 | 824.2 / 863.3 | 685.5 / 757.8 | 560.5 / 709.0 |
+| 1.6 | 968.8 / 1046.9 | 916.0 / 994.1 | 775.4 / 888.7 | 652.3 / 839.8 |
 
 hold_rising, D against CLK, slow (3 V, 125 C, `liberty/tufrad_slow_3p00V_125C.lib`):
 
 | data \ clock slew ns | 0.02 | 0.2 | 0.8 | 1.6 |
 |---|---|---|---|---|
-| 0.02 | 212.9 / 125.0 | 255.9 / 162.1 | 402.3 / 277.3 | 515.6 / 339.8 |
-| 0.2 | 304.7 / 82.0 | 345.7 / 105.5 | 492.2 / 209.0 | 605.5 / 275.4 |
-| 0.8 | 699.2 / 179.7 | 732.4 / 128.9 | 873.0 / 156.2 | 994.1 / 185.5 |
-| 1.6 | 1277.3 / 521.5 | 1302.7 / 414.1 | 1433.6 / 644.5 | 1560.5 / 664.1 |
+| 0.02 | -210.9 / -322.3 | -181.6 / -310.6 | -56.6 / -293.0 | 46.9 / -267.6 |
+| 0.2 | -287.1 / -398.4 | -248.0 / -378.9 | -111.3 / -349.6 | -5.9 / -322.3 |
+| 0.8 | -429.7 / -560.5 | -380.9 / -533.2 | -234.4 / -496.1 | -123.1 / -466.8 |
+| 1.6 | -525.4 / -693.4 | -476.6 / -664.1 | -326.2 / -625.0 | -212.9 / -595.7 |
 
 Minimum pulse width (50 %-50 %), ps:
 
 | pin | typ ps | slow ps |
 |---|---|---|
-| CLK high | 1158.7 | 1750.5 |
-| CLK low | 269.5 | 344.2 |
+| CLK high | 357.4 | 487.8 |
+| CLK low | 518.5 | 843.8 |
 
 ## Leakage per state
 
@@ -199,15 +221,15 @@ pW, from the Liberty `leakage_power` groups; values under 0.01 pW (simulator noi
 
 | state | typ pW | slow pW |
 |---|---|---|
-| `!D&!CLK&!Q` | 12.65 | 912.7 |
-| `!D&!CLK&Q` | 14.81 | 1008 |
-| `!D&CLK&!Q` | 13.62 | 983.7 |
-| `!D&CLK&Q` | 15.41 | 1051 |
-| `D&!CLK&!Q` | 12.01 | 1061 |
-| `D&!CLK&Q` | 9.856 | 647.1 |
-| `D&CLK&!Q` | 13.36 | 1160 |
-| `D&CLK&Q` | 10.83 | 718.1 |
-| mean (`cell_leakage_power`) | 12.82 | 942.7 |
+| `!D&!CLK&!Q` | 21.57 | 1632 |
+| `!D&!CLK&Q` | 21.55 | 1749 |
+| `!D&CLK&!Q` | 22.47 | 1666 |
+| `!D&CLK&Q` | 21.34 | 1887 |
+| `D&!CLK&!Q` | 27.44 | 2093 |
+| `D&!CLK&Q` | 24.89 | 1775 |
+| `D&CLK&!Q` | 19.35 | 1772 |
+| `D&CLK&Q` | 18.83 | 1484 |
+| mean (`cell_leakage_power`) | 22.18 | 1757 |
 
 ## Sensitive node pairs
 
@@ -216,35 +238,51 @@ Smallest distance between the source/drain diffusions of the two nodes, measured
 | pair | CDL | measured um | required um |  |
 |---|---|---|---|---|
 | N1:N2 | SENSITIVE | 1.36 |  |  |
-| N1:N1b | SENSITIVE | 1.29 |  |  |
+| N1:N1b | SENSITIVE | 2.32 |  |  |
 | N1:N2b | SENSITIVE | 4.24 |  |  |
 | N1b:N2 | SENSITIVE | 4.24 |  |  |
 | N1b:N2b | SENSITIVE | 7.12 |  |  |
 | N2:N2b | SENSITIVE | 2.32 |  |  |
-| N1:N3 | SENSITIVE | 2.63 |  |  |
-| N1b:N3 | SENSITIVE | 3.00 |  |  |
-| N2:N3 | SENSITIVE | 7.60 |  |  |
-| N2b:N3 | SENSITIVE | 10.48 |  |  |
-| N1:M | SENSITIVE | 1.31 |  |  |
-| N1b:M | SENSITIVE | 3.51 |  |  |
-| N2:M | SENSITIVE | 1.31 |  |  |
-| N2b:M | SENSITIVE | 3.51 |  |  |
-| N3:M | SEPARATE | 6.16 | 2.00 | kept |
+| N1:N3 | SENSITIVE | 1.42 |  |  |
+| N1b:N3 | SENSITIVE | 1.85 |  |  |
+| N2:N3 | SENSITIVE | 2.88 |  |  |
+| N2b:N3 | SENSITIVE | 5.62 |  |  |
+| N1:MB | SENSITIVE | 9.13 |  |  |
+| N1b:MB | SENSITIVE | 11.98 |  |  |
+| N2:MB | SENSITIVE | 7.23 |  |  |
+| N2b:MB | SENSITIVE | 4.61 |  |  |
+| N1:M | SENSITIVE | 4.92 |  |  |
+| N1b:M | SENSITIVE | 7.39 |  |  |
+| N2:M | SENSITIVE | 3.00 |  |  |
+| N2b:M | SENSITIVE | 0.31 |  |  |
+| N3:M | SENSITIVE | 2.52 |  |  |
+| MB:M | SENSITIVE | 2.22 |  |  |
+| N3:MB | SEPARATE | 10.00 | 2.00 | kept |
+| N3X:MB | SENSITIVE | 7.32 |  |  |
+| N3:N3X | SENSITIVE | 2.32 |  |  |
 | N4:N5 | SENSITIVE | 1.36 |  |  |
 | N4:N4b | SENSITIVE | 2.32 |  |  |
 | N4:N5b | SENSITIVE | 4.24 |  |  |
 | N4b:N5 | SENSITIVE | 4.24 |  |  |
 | N4b:N5b | SENSITIVE | 7.12 |  |  |
 | N5:N5b | SENSITIVE | 2.32 |  |  |
-| N4:N6 | SENSITIVE | 12.40 |  |  |
-| N4b:N6 | SENSITIVE | 15.28 |  |  |
-| N5:N6 | SENSITIVE | 10.48 |  |  |
-| N5b:N6 | SENSITIVE | 7.79 |  |  |
-| N4:Q | SENSITIVE | 5.68 |  |  |
-| N4b:Q | SENSITIVE | 8.56 |  |  |
-| N5:Q | SENSITIVE | 3.76 |  |  |
-| N5b:Q | SENSITIVE | 1.07 |  |  |
-| N6:Q | SEPARATE | 6.16 | 2.00 | kept |
+| N4:N6 | SENSITIVE | 1.42 |  |  |
+| N4b:N6 | SENSITIVE | 1.85 |  |  |
+| N5:N6 | SENSITIVE | 2.88 |  |  |
+| N5b:N6 | SENSITIVE | 5.62 |  |  |
+| N4:QB | SENSITIVE | 6.48 |  |  |
+| N4b:QB | SENSITIVE | 9.32 |  |  |
+| N5:QB | SENSITIVE | 4.61 |  |  |
+| N5b:QB | SENSITIVE | 2.15 |  |  |
+| N4:Q | SENSITIVE | 4.92 |  |  |
+| N4b:Q | SENSITIVE | 7.79 |  |  |
+| N5:Q | SENSITIVE | 3.00 |  |  |
+| N5b:Q | SENSITIVE | 0.31 |  |  |
+| N6:Q | SENSITIVE | 6.28 |  |  |
+| QB:Q | SENSITIVE | 1.25 |  |  |
+| N6:QB | SEPARATE | 7.32 | 2.00 | kept |
+| N6X:QB | SENSITIVE | 4.63 |  |  |
+| N6:N6X | SENSITIVE | 2.32 |  |  |
 
 ## Critical charge
 
@@ -257,43 +295,63 @@ Upset sweeps on the extracted netlist (`make seu`, tufrad/seu.py; method, strike
 | N4b | slave |  | > 200 | > 200 | > 200 | > 200 |
 | N5b | slave |  | > 200 | > 200 | > 200 | > 200 |
 | N6 | slave |  | > 200 | > 200 | > 200 | > 200 |
-| Q | slave | yes | 16.9 | 17.9 | 13.8 | 14.5 |
-| N1 | master | yes | 55.1 | 55.1 | 50 | 47.4 |
+| QB | slave | yes | 78 | 78 | 64.8 | 69.9 |
+| Q | slave | yes | 38.1 | 37.7 | 28.8 | 28.2 |
+| N6X | slave |  | > 200 | > 200 | > 200 | > 200 |
+| N1 | master |  | > 200 | > 200 | > 200 | > 200 |
 | N2 | master |  | > 200 | > 200 | > 200 | > 200 |
 | N1b | master |  | > 200 | > 200 | > 200 | > 200 |
 | N2b | master |  | > 200 | > 200 | > 200 | > 200 |
 | N3 | master |  | > 200 | > 200 | > 200 | > 200 |
-| M | master |  | > 200 | > 200 | > 200 | 194 |
+| MB | master | yes | 119 | 106 | 100 | 91.7 |
+| M | master | yes | > 200 | > 200 | > 200 | > 200 |
+| N3X | master |  | > 200 | > 200 | > 200 | > 200 |
 
 | pair | phase | exposed | typ, stored 0 | typ, stored 1 | slow, stored 0 | slow, stored 1 |
 |---|---|---|---|---|---|---|
-| <N4, N5> | slave |  | 63.5 | 60.1 | > 200 | 52.8 |
-| <N4, N4b> | slave |  | 48.9 | > 200 | 44.4 | > 200 |
-| <N4, N5b> | slave |  | > 200 | 43.4 | > 200 | 88.8 |
-| <N4b, N5> | slave |  | > 200 | 60.1 | > 200 | 57.6 |
-| <N4b, N5b> | slave |  | 93.7 | 89.7 | 83.2 | 87.8 |
-| <N5, N5b> | slave |  | 60.8 | > 200 | 55.1 | > 200 |
+| <N4, N5> | slave |  | > 200 | > 200 | > 200 | > 200 |
+| <N4, N4b> | slave |  | > 200 | > 200 | > 200 | > 200 |
+| <N4, N5b> | slave |  | > 200 | > 200 | > 200 | > 200 |
+| <N4b, N5> | slave |  | > 200 | > 200 | > 200 | > 200 |
+| <N4b, N5b> | slave |  | > 200 | > 200 | > 200 | > 200 |
+| <N5, N5b> | slave |  | > 200 | > 200 | > 200 | > 200 |
 | <N4, N6> | slave |  | > 200 | > 200 | > 200 | > 200 |
 | <N4b, N6> | slave |  | > 200 | > 200 | > 200 | > 200 |
 | <N5, N6> | slave |  | > 200 | > 200 | > 200 | > 200 |
 | <N5b, N6> | slave |  | > 200 | > 200 | > 200 | > 200 |
-| <N4, Q> | slave | yes | 16.7 | 17.9 | 13.6 | 14.4 |
-| <N4b, Q> | slave | yes | 17.1 | 18.1 | 13.9 | 14.7 |
-| <N5, Q> | slave | yes | 16.6 | 17.5 | 13.5 | 14.2 |
-| <N5b, Q> | slave | yes | 17.3 | 18.5 | 14.1 | 14.9 |
-| <N6, Q> | slave | yes | 19.9 | 22.2 | 16.4 | 17.5 |
-| <N1, N2> | master | yes | 54.5 | 53.4 | 49.5 | 45.9 |
-| <N1, N1b> | master | yes | 50 | 51.7 | 43.9 | 44.4 |
-| <N1, N2b> | master | yes | 53.9 | 52.8 | 48.4 | 45.4 |
-| <N1b, N2> | master |  | > 200 | 58.2 | > 200 | 48.9 |
-| <N1b, N2b> | master |  | 119 | 118 | 113 | 111 |
-| <N2, N2b> | master |  | 55.7 | > 200 | 48.4 | > 200 |
-| <N1, N3> | master | yes | 55.1 | 55.7 | 50 | 47.9 |
+| <N4, QB> | slave | yes | 76.3 | 77.1 | 63.5 | 68.5 |
+| <N4b, QB> | slave | yes | 78.8 | 76.3 | 65.5 | 68.5 |
+| <N5, QB> | slave | yes | 76.3 | 76.3 | 63.5 | 67.7 |
+| <N5b, QB> | slave | yes | 78.8 | 74.6 | 65.5 | 67 |
+| <N4, Q> | slave | yes | 38.6 | 38.1 | 28.8 | 28.5 |
+| <N4b, Q> | slave | yes | 38.1 | 37.3 | 28.5 | 27.9 |
+| <N5, Q> | slave | yes | 38.6 | 38.1 | 29.1 | 28.8 |
+| <N5b, Q> | slave | yes | 37.3 | 36.9 | 28.2 | 27.6 |
+| <N6, Q> | slave | yes | 36.1 | 35.7 | 27.3 | 26.4 |
+| <QB, Q> | slave | yes | 38.1 | 38.6 | 28.8 | 30.1 |
+| <N6, QB> | slave | yes | 77.1 | 68.5 | 64.1 | 60.8 |
+| <N6X, QB> | slave | yes | 77.1 | 78 | 64.1 | 69.2 |
+| <N6, N6X> | slave |  | > 200 | > 200 | > 200 | > 200 |
+| <N1, N2> | master |  | > 200 | > 200 | > 200 | > 200 |
+| <N1, N1b> | master |  | > 200 | > 200 | > 200 | > 200 |
+| <N1, N2b> | master |  | > 200 | > 200 | > 200 | > 200 |
+| <N1b, N2> | master |  | > 200 | > 200 | > 200 | > 200 |
+| <N1b, N2b> | master |  | > 200 | > 200 | > 200 | > 200 |
+| <N2, N2b> | master |  | > 200 | > 200 | > 200 | > 200 |
+| <N1, N3> | master |  | > 200 | > 200 | > 200 | > 200 |
 | <N1b, N3> | master |  | > 200 | > 200 | > 200 | > 200 |
 | <N2, N3> | master |  | > 200 | > 200 | > 200 | > 200 |
 | <N2b, N3> | master |  | > 200 | > 200 | > 200 | > 200 |
-| <N1, M> | master | yes | 53.9 | 52.8 | 49.5 | 44.9 |
-| <N1b, M> | master |  | > 200 | > 200 | > 200 | 168 |
-| <N2, M> | master |  | > 200 | > 200 | 192 | 170 |
-| <N2b, M> | master |  | > 200 | > 200 | 194 | 154 |
-| <N3, M> | master |  | 86.9 | 106 | 81.4 | 90.7 |
+| <N1, MB> | master | yes | 114 | 106 | 96.8 | 91.7 |
+| <N1b, MB> | master | yes | 106 | 101 | 90.7 | 88.8 |
+| <N2, MB> | master | yes | 116 | 104 | 97.9 | 90.7 |
+| <N2b, MB> | master | yes | 104 | 98.9 | 88.8 | 86.9 |
+| <N1, M> | master | yes | > 200 | > 200 | > 200 | > 200 |
+| <N1b, M> | master | yes | > 200 | > 200 | > 200 | > 200 |
+| <N2, M> | master | yes | > 200 | > 200 | > 200 | > 200 |
+| <N2b, M> | master | yes | > 200 | > 200 | > 200 | > 200 |
+| <N3, M> | master | yes | > 200 | > 200 | > 200 | > 200 |
+| <MB, M> | master | yes | 97.9 | 93.7 | 84.1 | 80.5 |
+| <N3, MB> | master | yes | 61.4 | 70.7 | 56.3 | 63.5 |
+| <N3X, MB> | master | yes | 116 | 106 | 97.9 | 90.7 |
+| <N3, N3X> | master |  | > 200 | > 200 | > 200 | > 200 |

@@ -205,12 +205,12 @@ pW, from the Liberty `leakage_power` groups; values under 0.01 pW (simulator noi
 | state | typ pW | slow pW |
 |---|---|---|
 | `!D&!GATE&!Q` | 10.19 | 719.5 |
-| `!D&!GATE&Q` | 10.94 | 1041 |
-| `!D&GATE&!Q` | 8.873 | 625.9 |
+| `!D&!GATE&Q` | 8.283 | 1041 |
+| `!D&GATE&!Q` | 8.872 | 625.9 |
 | `D&!GATE&!Q` | 16.7 | 1194 |
 | `D&!GATE&Q` | 13.13 | 1006 |
-| `D&GATE&Q` | 9.137 | 750.3 |
-| mean (`cell_leakage_power`) | 11.49 | 889.3 |
+| `D&GATE&Q` | 9.138 | 750.3 |
+| mean (`cell_leakage_power`) | 11.05 | 889.3 |
 
 ## Sensitive node pairs
 

@@ -12,9 +12,9 @@ The picture is built, not committed: `make datasheets` draws `build/datasheets/t
 
 | quantity | value |
 |---|---|
-| size | 16.32 x 10.08 um |
-| area | 164.51 um^2 |
-| width | 34 sites of 0.48 um |
+| size | 18.24 x 10.08 um |
+| area | 183.86 um^2 |
+| width | 38 sites of 0.48 um |
 | LEF class | `CORE` |
 | kind (cells/library.toml) | `logic` |
 
@@ -36,44 +36,54 @@ Ports: INV_Y (output), NAND_Y (output), NOR_Y (output), LAT_Q (output), TL (outp
 | MNO1 | sg13_hv_nmos | NOR_Y | TL | VSS | VSS | 0.74 | 0.45 | 1 |
 | MPO0 | sg13_hv_pmos | NOR_Y | TL | po1 | VDD | 1.70 | 0.40 | 1 |
 | MPO1 | sg13_hv_pmos | po1 | TL | VDD | VDD | 1.70 | 0.40 | 1 |
+| MNI0 | sg13_hv_nmos | DB | TL | VSS | VSS | 1.48 | 0.45 | 2 |
+| MPI0 | sg13_hv_pmos | DB | TL | VDD | VDD | 2.96 | 0.40 | 2 |
 | MNC | sg13_hv_nmos | NCK | TL | VSS | VSS | 0.74 | 0.45 | 1 |
 | MPC | sg13_hv_pmos | NCK | TL | VDD | VDD | 1.48 | 0.40 | 1 |
-| MNT1 | sg13_hv_nmos | N1 | TL | TL | VSS | 0.74 | 0.45 | 1 |
-| MPT1 | sg13_hv_pmos | N1 | NCK | TL | VDD | 1.48 | 0.40 | 1 |
-| MNT2 | sg13_hv_nmos | N2 | TL | TL | VSS | 0.74 | 0.45 | 1 |
-| MPT2 | sg13_hv_pmos | N2 | NCK | TL | VDD | 1.48 | 0.40 | 1 |
-| MNT3 | sg13_hv_nmos | LAT_Q | TL | TL | VSS | 0.74 | 0.45 | 1 |
-| MPT3 | sg13_hv_pmos | LAT_Q | NCK | TL | VDD | 1.48 | 0.40 | 1 |
+| MNB | sg13_hv_nmos | CK | NCK | VSS | VSS | 1.48 | 0.45 | 2 |
+| MPB | sg13_hv_pmos | CK | NCK | VDD | VDD | 2.96 | 0.40 | 2 |
+| MNT1 | sg13_hv_nmos | N1 | CK | DB | VSS | 0.74 | 0.45 | 1 |
+| MPT1 | sg13_hv_pmos | N1 | NCK | DB | VDD | 1.48 | 0.40 | 1 |
+| MNT2 | sg13_hv_nmos | N2 | CK | DB | VSS | 0.74 | 0.45 | 1 |
+| MPT2 | sg13_hv_pmos | N2 | NCK | DB | VDD | 1.48 | 0.40 | 1 |
+| MNT3 | sg13_hv_nmos | QB | CK | DB | VSS | 0.74 | 0.45 | 1 |
+| MPT3 | sg13_hv_pmos | QB | NCK | DB | VDD | 1.48 | 0.40 | 1 |
 | MPD1 | sg13_hv_pmos | N1b | N1 | VDD | VDD | 1.48 | 0.40 | 1 |
 | MND1 | sg13_hv_nmos | N1b | N2 | VSS | VSS | 0.74 | 0.45 | 1 |
 | MPD2 | sg13_hv_pmos | a2 | N1b | VDD | VDD | 1.48 | 0.40 | 1 |
-| MPG2 | sg13_hv_pmos | N2 | TL | a2 | VDD | 1.48 | 0.40 | 1 |
+| MPG2 | sg13_hv_pmos | N2 | CK | a2 | VDD | 1.48 | 0.40 | 1 |
 | MNG2 | sg13_hv_nmos | N2 | NCK | b2 | VSS | 0.74 | 0.45 | 1 |
 | MND2 | sg13_hv_nmos | b2 | N2b | VSS | VSS | 0.74 | 0.45 | 1 |
 | MPD3 | sg13_hv_pmos | N2b | N2 | VDD | VDD | 1.48 | 0.40 | 1 |
 | MND3 | sg13_hv_nmos | N2b | N1 | VSS | VSS | 0.74 | 0.45 | 1 |
 | MPD4 | sg13_hv_pmos | a4 | N2b | VDD | VDD | 1.48 | 0.40 | 1 |
-| MPG4 | sg13_hv_pmos | N1 | TL | a4 | VDD | 1.48 | 0.40 | 1 |
+| MPG4 | sg13_hv_pmos | N1 | CK | a4 | VDD | 1.48 | 0.40 | 1 |
 | MNG4 | sg13_hv_nmos | N1 | NCK | b4 | VSS | 0.74 | 0.45 | 1 |
 | MND4 | sg13_hv_nmos | b4 | N1b | VSS | VSS | 0.74 | 0.45 | 1 |
-| MPI | sg13_hv_pmos | c1 | N2 | VDD | VDD | 1.48 | 0.40 | 1 |
-| MPIG | sg13_hv_pmos | N3 | NCK | c1 | VDD | 1.48 | 0.40 | 1 |
-| MNIG | sg13_hv_nmos | N3 | TL | d1 | VSS | 0.74 | 0.45 | 1 |
-| MNI | sg13_hv_nmos | d1 | N2 | VSS | VSS | 0.74 | 0.45 | 1 |
-| MPK | sg13_hv_pmos | e1 | LAT_Q | VDD | VDD | 0.30 | 0.40 | 1 |
-| MPK2 | sg13_hv_pmos | e2 | N2 | e1 | VDD | 0.30 | 0.40 | 1 |
-| MPKG | sg13_hv_pmos | N3 | TL | e2 | VDD | 0.30 | 0.40 | 1 |
-| MNKG | sg13_hv_nmos | N3 | NCK | f1 | VSS | 0.30 | 0.45 | 1 |
-| MNK2 | sg13_hv_nmos | f1 | N2 | f2 | VSS | 0.30 | 0.45 | 1 |
-| MNK | sg13_hv_nmos | f2 | LAT_Q | VSS | VSS | 0.30 | 0.45 | 1 |
+| MPK1 | sg13_hv_pmos | e1 | QB | VDD | VDD | 1.48 | 0.40 | 1 |
+| MPK4 | sg13_hv_pmos | e2 | N1 | e1 | VDD | 1.48 | 0.40 | 1 |
+| MPK2 | sg13_hv_pmos | N3 | N2 | e2 | VDD | 1.48 | 0.40 | 1 |
+| MPK3 | sg13_hv_pmos | N3 | N3X | e1 | VDD | 0.30 | 0.40 | 1 |
+| MNK3 | sg13_hv_nmos | N3 | N3X | f1 | VSS | 0.30 | 0.45 | 1 |
+| MNK2 | sg13_hv_nmos | N3 | N2 | f2 | VSS | 0.74 | 0.45 | 1 |
+| MNK4 | sg13_hv_nmos | f2 | N1 | f1 | VSS | 0.74 | 0.45 | 1 |
+| MNK1 | sg13_hv_nmos | f1 | QB | VSS | VSS | 0.74 | 0.45 | 1 |
+| MPX | sg13_hv_pmos | N3X | N3 | VDD | VDD | 0.30 | 0.40 | 1 |
+| MNX | sg13_hv_nmos | N3X | N3 | VSS | VSS | 0.30 | 0.45 | 1 |
 | MPC1 | sg13_hv_pmos | g1 | N1b | VDD | VDD | 1.48 | 0.40 | 1 |
 | MPC2 | sg13_hv_pmos | g2 | N2b | g1 | VDD | 1.48 | 0.40 | 1 |
 | MPC3 | sg13_hv_pmos | g3 | N3 | g2 | VDD | 1.48 | 0.40 | 1 |
-| MPCG | sg13_hv_pmos | LAT_Q | TL | g3 | VDD | 1.48 | 0.40 | 1 |
-| MNCG | sg13_hv_nmos | LAT_Q | NCK | h3 | VSS | 0.74 | 0.45 | 1 |
+| MPCG | sg13_hv_pmos | QB | CK | g3 | VDD | 1.48 | 0.40 | 1 |
+| MNCG | sg13_hv_nmos | QB | NCK | h3 | VSS | 0.74 | 0.45 | 1 |
 | MNC3 | sg13_hv_nmos | h3 | N3 | h2 | VSS | 0.74 | 0.45 | 1 |
 | MNC2 | sg13_hv_nmos | h2 | N2b | h1 | VSS | 0.74 | 0.45 | 1 |
 | MNC1 | sg13_hv_nmos | h1 | N1b | VSS | VSS | 0.74 | 0.45 | 1 |
+| MPQ1 | sg13_hv_pmos | j1 | LAT_Q | VDD | VDD | 0.30 | 0.40 | 1 |
+| MPQ2 | sg13_hv_pmos | QB | N3 | j1 | VDD | 0.30 | 0.40 | 1 |
+| MNQ2 | sg13_hv_nmos | QB | N3 | k1 | VSS | 0.30 | 0.45 | 1 |
+| MNQ1 | sg13_hv_nmos | k1 | LAT_Q | VSS | VSS | 0.30 | 0.45 | 1 |
+| MNO | sg13_hv_nmos | LAT_Q | QB | VSS | VSS | 1.48 | 0.45 | 2 |
+| MPO | sg13_hv_pmos | LAT_Q | QB | VDD | VDD | 2.96 | 0.40 | 2 |
 
 ## Function
 
@@ -97,7 +107,7 @@ pW, from the Liberty `leakage_power` groups; values under 0.01 pW (simulator noi
 
 | state | typ pW | slow pW |
 |---|---|---|
-| all states (`cell_leakage_power`) | 8.003 | 637.3 |
+| all states (`cell_leakage_power`) | 11.38 | 802.5 |
 
 ## Sensitive node pairs
 
@@ -111,15 +121,23 @@ Smallest distance between the source/drain diffusions of the two nodes, measured
 | N1b:N2 | SENSITIVE | 4.24 |  |  |
 | N1b:N2b | SENSITIVE | 7.12 |  |  |
 | N2:N2b | SENSITIVE | 2.32 |  |  |
-| N1:N3 | SENSITIVE | 4.88 |  |  |
-| N1b:N3 | SENSITIVE | 7.70 |  |  |
-| N2:N3 | SENSITIVE | 3.07 |  |  |
-| N2b:N3 | SENSITIVE | 1.25 |  |  |
-| N1:LAT_Q | SENSITIVE | 11.51 |  |  |
-| N1b:LAT_Q | SENSITIVE | 14.37 |  |  |
-| N2:LAT_Q | SENSITIVE | 9.60 |  |  |
-| N2b:LAT_Q | SENSITIVE | 6.95 |  |  |
-| N3:LAT_Q | SEPARATE | 6.16 | 2.00 | kept |
+| N1:N3 | SENSITIVE | 1.42 |  |  |
+| N1b:N3 | SENSITIVE | 1.85 |  |  |
+| N2:N3 | SENSITIVE | 2.88 |  |  |
+| N2b:N3 | SENSITIVE | 5.62 |  |  |
+| N1:QB | SENSITIVE | 8.18 |  |  |
+| N1b:QB | SENSITIVE | 11.03 |  |  |
+| N2:QB | SENSITIVE | 6.29 |  |  |
+| N2b:QB | SENSITIVE | 3.69 |  |  |
+| N1:LAT_Q | SENSITIVE | 5.68 |  |  |
+| N1b:LAT_Q | SENSITIVE | 8.56 |  |  |
+| N2:LAT_Q | SENSITIVE | 3.76 |  |  |
+| N2b:LAT_Q | SENSITIVE | 1.07 |  |  |
+| N3:LAT_Q | SENSITIVE | 7.03 |  |  |
+| QB:LAT_Q | SENSITIVE | 2.22 |  |  |
+| N3:QB | SEPARATE | 9.04 | 2.00 | kept |
+| N3X:QB | SENSITIVE | 6.36 |  |  |
+| N3:N3X | SENSITIVE | 2.32 |  |  |
 
 ## Critical charge
 
