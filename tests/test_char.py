@@ -160,15 +160,20 @@ def test_max_capacitance_keeps_max_transition(corner):
 
 
 def test_load_limit_check_catches_the_table_maximum():
-    """The flip-flop's Q with the table's largest load as its limit (as before): caught."""
+    """The weakest output's limit (tuf_nor3_1 Y at slow; the flip-flop's Q, used here before
+    issue 15, now drives the whole table) set to the table's largest load, and 1 % above its
+    derived value: caught; the derived value itself passes."""
     text = LIBS["slow"].read_text()
     _, cells = liberty.split_cells(text)
-    g = cells["tuf_dfhr_1"]
+    g = cells["tuf_nor3_1"]
     m = re.search(r"max_capacitance : ([0-9.]+);", g)
-    bad = text.replace(g, g[:m.start(1)] + "0.16" + g[m.end(1):])
-    assert bad != text
-    p = liberty.load_limit_problems(bad, "bad")
-    assert p and all("tuf_dfhr_1 Q" in x for x in p), p
+    v = float(m.group(1))
+    for limit in ("0.16", f"{1.01 * v:.6g}"):
+        bad = text.replace(g, g[:m.start(1)] + limit + g[m.end(1):])
+        assert bad != text
+        p = liberty.load_limit_problems(bad, "bad")
+        assert p and all("tuf_nor3_1 Y" in x for x in p), (limit, p)
+    assert liberty.load_limit_problems(text, "good") == []
 
 
 def test_liberty_comparison_catches_one_changed_digit():

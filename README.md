@@ -61,15 +61,14 @@ the layout pictures),
 `reports/block.md`), `make seu` (upset sweeps, `reports/upset.md`), `make test`, `make drc`, `make lvs` (those gates alone), `make rules` (regenerate the
 rule dump), `make template` (validate the template), `make clean`.
 
-Time on this 8-core machine (2026-12-17, 25 cells, with issue 14's long-hold upset criterion and
-pin capacitance in every state): `.ci/run` on a fresh clone with an empty HOME, alone: 18.6 min
-(`make test` 1096 s on 8 workers, 399 passed; 1346 s before the upset sweeps were collected first,
-`tests/conftest.py`). Earlier: 81.7 min on a fresh clone held to 2 cores (`taskset -c 0,1`) with
-the previous latch (`reports/stage_times.md` keeps each landing's stage times). `make lib` about
-2 min, `make char` about 19 min (its rebuild inside `make test`; the storage cells' setup/hold
-searches are most of it), `make block` about 2 min, `make seu` about 25 min on 4 processes (the
-flip-flop's extracted sessions with the 100 ms long hold are the long pole), plus about a minute
-for the venv on a fresh machine.
+Time on this 8-core machine (2026-12-17, 25 cells, with issue 15's four-row flip-flop):
+`.ci/run` on a fresh clone with an empty HOME, alone: 39.3 min (`make test` 2331 s on 8 workers,
+402 passed; the upset sweeps, 2328 s, are the long pole: the flip-flop's sessions sweep 62 targets
+per phase, 42 before). Before issue 15: 18.6 min (`reports/stage_times.md` keeps each landing's
+stage times). `make lib` about 4 min, `make char` about 20 min alone (the storage cells'
+setup/hold searches are most of it), `make block` about 3 min, `make seu` about 90 min on 3
+processes (the flip-flop's extracted sessions, about 90 min each, are the long pole), plus about a
+minute for the venv on a fresh machine.
 
 Extraction uses Magic (on PATH, with the kit's magicrc) rather than klayout-pex: see
 docs/characterization.md.

@@ -4,6 +4,24 @@ Wall-clock span of each test module (stage) in one `make test` run with `-n 8` o
 
 | landing | stage | starts s | lasts s |
 |---|---|---|---|
+| 2026-12-17 (7313870, issue 15: flip-flop from two latches, four rows; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 402 passed, 1 failed (a test that damaged the flip-flop's Q limit, which the new Q meets: moved to tuf_nor3_1 in the next commit), 2331 s pytest, 39.3 min) | test_seu | 0.0 | 2328.1 |
+| 2026-12-17 (7313870, issue 15: flip-flop from two latches, four rows; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 402 passed, 1 failed (a test that damaged the flip-flop's Q limit, which the new Q meets: moved to tuf_nor3_1 in the next commit), 2331 s pytest, 39.3 min) | test_cells | 0.0 | 270.4 |
+| 2026-12-17 (7313870, issue 15: flip-flop from two latches, four rows; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 402 passed, 1 failed (a test that damaged the flip-flop's Q limit, which the new Q meets: moved to tuf_nor3_1 in the next commit), 2331 s pytest, 39.3 min) | test_cdl | 0.0 | 467.6 |
+| 2026-12-17 (7313870, issue 15: flip-flop from two latches, four rows; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 402 passed, 1 failed (a test that damaged the flip-flop's Q limit, which the new Q meets: moved to tuf_nor3_1 in the next commit), 2331 s pytest, 39.3 min) | test_block | 0.0 | 508.3 |
+| 2026-12-17 (7313870, issue 15: flip-flop from two latches, four rows; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 402 passed, 1 failed (a test that damaged the flip-flop's Q limit, which the new Q meets: moved to tuf_nor3_1 in the next commit), 2331 s pytest, 39.3 min) | test_char | 0.0 | 1985.2 |
+| 2026-12-17 (7313870, issue 15: flip-flop from two latches, four rows; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 402 passed, 1 failed (a test that damaged the flip-flop's Q limit, which the new Q meets: moved to tuf_nor3_1 in the next commit), 2331 s pytest, 39.3 min) | test_char_seq | 885.2 | 1085.2 |
+| 2026-12-17 (7313870, issue 15: flip-flop from two latches, four rows; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 402 passed, 1 failed (a test that damaged the flip-flop's Q limit, which the new Q meets: moved to tuf_nor3_1 in the next commit), 2331 s pytest, 39.3 min) | test_checks | 1433.5 | 0.0 |
+| 2026-12-17 (7313870, issue 15: flip-flop from two latches, four rows; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 402 passed, 1 failed (a test that damaged the flip-flop's Q limit, which the new Q meets: moved to tuf_nor3_1 in the next commit), 2331 s pytest, 39.3 min) | test_ci | 1433.5 | 2.0 |
+| 2026-12-17 (7313870, issue 15: flip-flop from two latches, four rows; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 402 passed, 1 failed (a test that damaged the flip-flop's Q limit, which the new Q meets: moved to tuf_nor3_1 in the next commit), 2331 s pytest, 39.3 min) | test_compose | 1435.5 | 44.3 |
+| 2026-12-17 (7313870, issue 15: flip-flop from two latches, four rows; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 402 passed, 1 failed (a test that damaged the flip-flop's Q limit, which the new Q meets: moved to tuf_nor3_1 in the next commit), 2331 s pytest, 39.3 min) | test_datasheet | 1479.8 | 42.0 |
+| 2026-12-17 (7313870, issue 15: flip-flop from two latches, four rows; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 402 passed, 1 failed (a test that damaged the flip-flop's Q limit, which the new Q meets: moved to tuf_nor3_1 in the next commit), 2331 s pytest, 39.3 min) | test_hardening_deck | 1482.4 | 17.5 |
+| 2026-12-17 (7313870, issue 15: flip-flop from two latches, four rows; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 402 passed, 1 failed (a test that damaged the flip-flop's Q limit, which the new Q meets: moved to tuf_nor3_1 in the next commit), 2331 s pytest, 39.3 min) | test_latch_function | 1499.9 | 494.3 |
+| 2026-12-17 (7313870, issue 15: flip-flop from two latches, four rows; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 402 passed, 1 failed (a test that damaged the flip-flop's Q limit, which the new Q meets: moved to tuf_nor3_1 in the next commit), 2331 s pytest, 39.3 min) | test_pincap | 1637.7 | 95.0 |
+| 2026-12-17 (7313870, issue 15: flip-flop from two latches, four rows; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 402 passed, 1 failed (a test that damaged the flip-flop's Q limit, which the new Q meets: moved to tuf_nor3_1 in the next commit), 2331 s pytest, 39.3 min) | test_place | 1732.7 | 7.5 |
+| 2026-12-17 (7313870, issue 15: flip-flop from two latches, four rows; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 402 passed, 1 failed (a test that damaged the flip-flop's Q limit, which the new Q meets: moved to tuf_nor3_1 in the next commit), 2331 s pytest, 39.3 min) | test_route_metal3 | 1732.9 | 134.1 |
+| 2026-12-17 (7313870, issue 15: flip-flop from two latches, four rows; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 402 passed, 1 failed (a test that damaged the flip-flop's Q limit, which the new Q meets: moved to tuf_nor3_1 in the next commit), 2331 s pytest, 39.3 min) | test_rules | 1740.3 | 0.2 |
+| 2026-12-17 (7313870, issue 15: flip-flop from two latches, four rows; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 402 passed, 1 failed (a test that damaged the flip-flop's Q limit, which the new Q meets: moved to tuf_nor3_1 in the next commit), 2331 s pytest, 39.3 min) | test_template | 1740.5 | 2.2 |
+| 2026-12-17 (7313870, issue 15: flip-flop from two latches, four rows; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 402 passed, 1 failed (a test that damaged the flip-flop's Q limit, which the new Q meets: moved to tuf_nor3_1 in the next commit), 2331 s pytest, 39.3 min) | all (pytest) | 0 | 2328.1 |
 | 2026-12-16 (98502bf, the landing: upset sweeps collected first; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1096 s pytest, 18.6 min with the venv) | test_seu | 0.0 | 1093.1 |
 | 2026-12-16 (98502bf, the landing: upset sweeps collected first; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1096 s pytest, 18.6 min with the venv) | test_cdl | 0.0 | 264.9 |
 | 2026-12-16 (98502bf, the landing: upset sweeps collected first; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 399 passed, 1096 s pytest, 18.6 min with the venv) | test_cells | 0.0 | 150.2 |
