@@ -118,16 +118,52 @@ PREVIOUS_FF = {
 }
 
 
+def _now_common(r: dict, area: float, pins: tuple[str, ...]) -> dict[str, str]:
+    """The figures a storage cell's before/after table shares: area, pin capacitance (mean of
+    rise and fall), setup and hold at 0.2 ns slews, minimum pulse widths."""
+    from .char import CONSTRAINT_SLEWS
+    k = CONSTRAINT_SLEWS.index(0.2) if 0.2 in CONSTRAINT_SLEWS else 0
+    pair = lambda a, b: f"{a:.0f} / {b:.0f}"
+    now = {"area um^2": f"{area:.2f}"}
+    for pin in pins:
+        now[f"{pin} pin cap fF"] = f"{(r['pins'][pin]['rise'] + r['pins'][pin]['fall']) / 2 * 1e3:.2f}"
+    con = {x["check"]: x for x in r.get("constraints", [])}
+    for chk in ("setup", "hold"):
+        if chk in con:
+            now[f"{chk} D rise / fall ps"] = pair(con[chk]["rise"][k][k] * 1e3, con[chk]["fall"][k][k] * 1e3)
+    for kind in ("high", "low"):
+        if kind in r.get("mpw", {}):
+            now[f"min pulse width {kind} ps"] = f"{r['mpw'][kind] * 1e3:.0f}"
+    return now
+
+
+def _before_now_rows(c: str, before: dict, now: dict[str, str], r: dict) -> list[str]:
+    """One corner's rows of a before/after table: every figure of `before` (a tuple is rise /
+    fall; fF and area to 2 decimals), then leakage per state."""
+    L = []
+    for fig, b in before.items():
+        if fig == "leakage pW":
+            continue
+        if isinstance(b, tuple):
+            b = f"{b[0]:.0f} / {b[1]:.0f}"
+        else:
+            b = f"{b:.2f}" if fig.endswith("fF") or fig.startswith("area") else f"{b}"
+        L.append(f"| {fig} | {c} | {b} | {now.get(fig, '-')} |")
+    lk = {x["when"]: x["power_pw"] for x in r.get("leakage", [])}
+    for st in sorted(set(before["leakage pW"]) | set(lk)):
+        b, v = before["leakage pW"].get(st), lk.get(st)
+        L.append(f"| leakage pW, {st} | {c} | {'-' if b is None else f'{b:.4g}'} | {'-' if v is None else f'{v:.4g}'} |")
+    return L
+
+
 def ff_before_after(ours, areas, libs: dict[str, str] | None = None, bench: dict | None = None) -> list[str]:
     """tuf_dfhr_1 beside the flip-flop before issue 15 (PREVIOUS_FF), and CLK -> Q in the brief's
     harness (tufrad/ffbench.py) beside the brief's figures."""
-    from .char import CONSTRAINT_SLEWS
     from .ffbench import BRIEF_PS
     from .liberty import split_cells
     n = "tuf_dfhr_1"
     if (n, "typ") not in ours:
         return []
-    k = CONSTRAINT_SLEWS.index(0.2) if 0.2 in CONSTRAINT_SLEWS else 0
     L = ["## tuf_dfhr_1 beside the flip-flop before issue 15", "",
          "The rebuilt flip-flop (two hardened latches, buffered D, a clock buffer per latch, Q from an x3 driver; "
          "docs/hardening.md) beside the one it replaced (figures of reports/characterization.md and the Liberty at "
@@ -137,37 +173,17 @@ def ff_before_after(ours, areas, libs: dict[str, str] | None = None, bench: dict
          "| figure | corner | before | now |", "|---|---|---|---|"]
     pair = lambda a, b: f"{a:.0f} / {b:.0f}"
     for c in spice.CORNERS:
-        r, p = ours[(n, c)], PREVIOUS_FF[c]
+        r = ours[(n, c)]
         arc = next(a for a in r["arcs"] if a["pin"] == "CLK")
-        con = {x["check"]: x for x in r.get("constraints", [])}
-        cap = lambda pin: (r["pins"][pin]["rise"] + r["pins"][pin]["fall"]) / 2 * 1e3
-        now = {"area um^2": f"{areas.get(n, 0):.2f}", "D pin cap fF": f"{cap('D'):.2f}",
-               "CLK pin cap fF": f"{cap('CLK'):.2f}",
-               "CLK -> Q rise / fall ps": pair(arc["cell_rise"][MID][MID] * 1e3, arc["cell_fall"][MID][MID] * 1e3),
-               "Q transition rise / fall ps": pair(arc["rise_transition"][MID][MID] * 1e3,
-                                                   arc["fall_transition"][MID][MID] * 1e3)}
+        now = _now_common(r, areas.get(n, 0), ("D", "CLK"))
+        now["CLK -> Q rise / fall ps"] = pair(arc["cell_rise"][MID][MID] * 1e3, arc["cell_fall"][MID][MID] * 1e3)
+        now["Q transition rise / fall ps"] = pair(arc["rise_transition"][MID][MID] * 1e3,
+                                                  arc["fall_transition"][MID][MID] * 1e3)
         if libs and c in libs:
             m = re.search(r"max_capacitance : ([0-9.eE+-]+);", split_cells(libs[c])[1].get(n, ""))
             if m:
                 now["Q max_capacitance pF"] = m.group(1)
-        for chk in ("setup", "hold"):
-            if chk in con:
-                now[f"{chk} D rise / fall ps"] = pair(con[chk]["rise"][k][k] * 1e3, con[chk]["fall"][k][k] * 1e3)
-        for kind in ("high", "low"):
-            if kind in r.get("mpw", {}):
-                now[f"min pulse width {kind} ps"] = f"{r['mpw'][kind] * 1e3:.0f}"
-        for fig, before in p.items():
-            if fig == "leakage pW":
-                continue
-            if isinstance(before, tuple):
-                b = pair(*before)
-            else:
-                b = f"{before:.2f}" if fig.endswith("fF") or fig.startswith("area") else f"{before}"
-            L.append(f"| {fig} | {c} | {b} | {now.get(fig, '-')} |")
-        lk = {x["when"]: x["power_pw"] for x in r.get("leakage", [])}
-        for st in sorted(set(p["leakage pW"]) | set(lk)):
-            b, v = p["leakage pW"].get(st), lk.get(st)
-            L.append(f"| leakage pW, {st} | {c} | {'-' if b is None else f'{b:.4g}'} | {'-' if v is None else f'{v:.4g}'} |")
+        L += _before_now_rows(c, PREVIOUS_FF[c], now, r)
     L += ["", "CLK -> Q in the project brief's harness (`tufrad/ffbench.py`: extracted netlists, each input driven "
           "by a tuf_inv_1, Q loaded by four tuf_inv_1 inputs, 50 % to 50 %); the brief measured the other two in "
           "the same harness, typ only:", "",
@@ -184,42 +200,24 @@ def ff_before_after(ours, areas, libs: dict[str, str] | None = None, bench: dict
 
 def latch_before_after(ours, areas) -> list[str]:
     """tuf_dlhr_1 beside the latch before issue 14 (PREVIOUS_LATCH)."""
-    from .char import CONSTRAINT_SLEWS
     n = "tuf_dlhr_1"
     if (n, "typ") not in ours:
         return []
-    k = CONSTRAINT_SLEWS.index(0.2) if 0.2 in CONSTRAINT_SLEWS else 0
     L = ["## tuf_dlhr_1 beside the latch before issue 14", "",
          "The rebuilt latch (buffered D, GATE and Q, every node driven in hold; docs/hardening.md) beside the one it "
          "replaced (figures of reports/characterization.md at commit a47dcd8, same harness). Delays at input 0.2 ns, "
          "load 0.02 pF; setup and hold at 0.2 ns slews; pin capacitance: the largest over the states measured.", "",
          "| figure | corner | before | now |", "|---|---|---|---|"]
-    pair = lambda a, b: f"{a:.0f} / {b:.0f}"
     for c in spice.CORNERS:
-        r, p = ours[(n, c)], PREVIOUS_LATCH[c]
+        r = ours[(n, c)]
         arcs = {a["pin"]: a for a in r["arcs"]}
-        con = {x["check"]: x for x in r.get("constraints", [])}
-        cap = lambda pin: (r["pins"][pin]["rise"] + r["pins"][pin]["fall"]) / 2 * 1e3
-        now = {"area um^2": f"{areas.get(n, 0):.2f}",
-               "D pin cap fF": f"{cap('D'):.2f}", "GATE pin cap fF": f"{cap('GATE'):.2f}"}
+        now = _now_common(r, areas.get(n, 0), ("D", "GATE"))
         for pin in ("D", "GATE"):
             a = arcs.get(pin)
             if a:
-                now[f"{pin} -> Q rise / fall ps"] = pair(a["cell_rise"][MID][MID] * 1e3, a["cell_fall"][MID][MID] * 1e3)
-        for chk in ("setup", "hold"):
-            if chk in con:
-                now[f"{chk} D rise / fall ps"] = pair(con[chk]["rise"][k][k] * 1e3, con[chk]["fall"][k][k] * 1e3)
-        if "high" in r.get("mpw", {}):
-            now["min pulse width high ps"] = f"{r['mpw']['high'] * 1e3:.0f}"
-        for fig, before in p.items():
-            if fig == "leakage pW":
-                continue
-            b = pair(*before) if isinstance(before, tuple) else (f"{before:.2f}" if isinstance(before, float) else f"{before}")
-            L.append(f"| {fig} | {c} | {b} | {now.get(fig, '-')} |")
-        lk = {x["when"]: x["power_pw"] for x in r.get("leakage", [])}
-        for st in sorted(set(p["leakage pW"]) | set(lk)):
-            b, v = p["leakage pW"].get(st), lk.get(st)
-            L.append(f"| leakage pW, {st} | {c} | {'-' if b is None else f'{b:.4g}'} | {'-' if v is None else f'{v:.4g}'} |")
+                now[f"{pin} -> Q rise / fall ps"] = (f"{a['cell_rise'][MID][MID] * 1e3:.0f} / "
+                                                     f"{a['cell_fall'][MID][MID] * 1e3:.0f}")
+        L += _before_now_rows(c, PREVIOUS_LATCH[c], now, r)
     L.append("")
     return L
 

@@ -234,7 +234,8 @@ def compose(ly: db.Layout, cell: Cell, spec: dict, tpl: Template, rules: RuleTab
         first = tuple(bool(m) for m in spec["mirror"])
         if len(first) != len(rows):
             raise ComposeError(f"{cell.path}: mirror {spec['mirror']} must name one flag per row ({len(rows)})")
-        order.remove(first) if first in order else None
+        if first in order:
+            order.remove(first)
         order.insert(0, first)
     for mirror in order:
         points: dict[str, list[tuple[int, int]]] = {}
