@@ -10,9 +10,9 @@ JOBS      ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all lib venv rules template test drc lvs clean char datasheets block seu
+.PHONY: all lib venv rules template test drc lvs clean char datasheets block seu libcheck figcheck
 
-all: venv rules template lib char datasheets block seu
+all: venv rules template lib char libcheck datasheets block seu figcheck
 	@echo "tufrad: library built in $(BUILD)/ ; LEF in lef/ ; reports in reports/"
 
 # Every cell and view, signed off (kit DRC, kit LVS, own deck, XOR), reports/cells.md.
@@ -30,6 +30,17 @@ $(VENV)/.stamp: requirements.txt
 # (needs the cells of `make lib` in $(BUILD)/gds).
 char: venv lib
 	$(PY) -m tufrad.char --jobs $(JOBS) --gds $(BUILD)/gds --work $(BUILD)/char
+
+# The independent check of the committed Liberty files (tufrad/libcheck.py: its own benches on
+# the extracted cells of `make lib`; every entry type of every cell at every corner of the spec).
+libcheck: venv lib
+	$(PY) -m tufrad.libcheck --jobs $(JOBS) --gds $(BUILD)/gds --work $(BUILD)/libcheck
+
+# The independent check of the reported figures (tufrad/figcheck.py: FO4, the kit cells' harness
+# leakage, the cells-at-a-glance table against the Liberty, one node's and one pair's critical
+# charge per hardened cell) against reports/characterization.md and reports/upset.csv.
+figcheck: venv lib
+	$(PY) -m tufrad.figcheck --jobs $(JOBS) --gds $(BUILD)/gds --work $(BUILD)/figcheck
 
 # One datasheet per cell, docs/datasheets/<cell>.md (committed), from the committed CDL, LEF and
 # Liberty; layout pictures (not committed) into $(BUILD)/datasheets from the cells of `make lib`.

@@ -45,11 +45,13 @@ def build_dir() -> Path:
 # Their flip-flop sessions are single-threaded ngspice runs of minutes each; collected last
 # (alphabetically) they ran alone after everything else, 270 s with the machine nearly idle
 # (load 7 of 8 cores).  Started first, they run beside the characterization instead.
-FIRST = ("test_seu.py",)
+# The independent Liberty check's storage cells (minutes each) come next, for the same reason.
+FIRST = ("test_seu.py", "test_libcheck.py")
 
 
 def pytest_collection_modifyitems(session, config, items):
-    items.sort(key=lambda it: 0 if it.path.name in FIRST else 1)     # stable: the rest keep their order
+    # stable: the rest keep their order
+    items.sort(key=lambda it: FIRST.index(it.path.name) if it.path.name in FIRST else len(FIRST))
 
 
 # ---- CI hygiene: stage times, and a gate without a verdict is a failure -----

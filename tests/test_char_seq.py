@@ -210,6 +210,18 @@ def _edit_mpw(text: str, cell: str, which: str, fn) -> str:
     return text.replace(g, g.replace(m.group(0), f"min_pulse_width_{which} : {liberty.num(fn(float(m.group(1))))};"))
 
 
+@pytest.mark.parametrize("found,want", [
+    ({"high1": 0.30, "high0": 0.34}, {"high": 0.34}),
+    ({"high0": 0.34, "high1": 0.30}, {"high": 0.34}),
+    ({"high1": 0.34, "high0": 0.30, "low0": 0.50, "low1": 0.55}, {"high": 0.34, "low": 0.55}),
+    ({"low1": 0.55, "low0": 0.50, "high0": 0.30, "high1": 0.34}, {"high": 0.34, "low": 0.55}),
+])
+def test_min_pulse_width_is_the_wider_write(found, want):
+    """The written width of a pulse level is the wider of writing a 1 and a 0, whichever
+    comes first (the narrower fails to write the other value)."""
+    assert char.widest(found) == want
+
+
 def _scale_constraint(cell: str, timing_type: str, key: str, factor: float):
     """Liberty edit: one constraint table's value at the checked point (1, 1) scaled."""
     def edit(text: str) -> str:

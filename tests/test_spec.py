@@ -124,7 +124,8 @@ def limit_problems(s: spec.Spec, gates_text: str) -> list[str]:
     """The spec's tolerances and goals against the limits docs/gates.md states."""
     table = gates_limits(gates_text)
     p = []
-    for sec, keys in (("tolerances", spec.TOLERANCES), ("goals", spec.GOALS)):
+    for sec, keys in (("tolerances", spec.TOLERANCES), ("goals", spec.GOALS), ("libcheck", spec.LIBCHECK),
+                      ("figcheck", spec.FIGCHECK)):
         for k in keys:
             key = f"{sec}.{k}"
             if key not in table:
@@ -153,6 +154,23 @@ def test_loosened_tolerance_in_a_copy_fails(key, old, new):
     copy = spec.parse(SPEC.path, text.replace(old, new))
     p = limit_problems(copy, GATES.read_text())
     assert len(p) == 1 and f"tolerances.{key} = " in p[0], p
+
+
+@pytest.mark.parametrize("key,old,new", [
+    ("libcheck.delay_rel", "delay_rel = 0.03 ", "delay_rel = 0.031 "),
+    ("libcheck.power_abs", "power_abs = 0.002 ", "power_abs = 0.0021 "),
+    ("libcheck.constraint_abs", "constraint_abs = 0.015 ", "constraint_abs = 0.016 "),
+    ("libcheck.max_capacitance_rel", "max_capacitance_rel = 0.05 ", "max_capacitance_rel = 0.051 "),
+    ("figcheck.qcrit_rel", "qcrit_rel = 0.10 ", "qcrit_rel = 0.11 "),
+])
+def test_loosened_check_tolerance_in_a_copy_fails(key, old, new):
+    """The independent checks' tolerances are the gates table's too: one loosened in a copy of
+    the spec is the one problem found."""
+    text = SPEC.path.read_text()
+    assert text.count(old) == 1, old
+    copy = spec.parse(SPEC.path, text.replace(old, new))
+    p = limit_problems(copy, GATES.read_text())
+    assert len(p) == 1 and f"{key} = " in p[0], p
 
 
 # ---- bad spec: one line naming the file and the cause ---------------------------------

@@ -546,6 +546,12 @@ PUSHOUT = 0.10             # a capture counts when CLK->Q (latch setup: D->Q) is
 GLITCH = 0.10              # latch hold: Q may move at most this x VDD off its stored rail
 SETTLE = 1.5               # ns: after the criterion time Q must sit at its rail (90 % / 10 %)
 PREP = 0.1                 # ns: slew of the edges that only prepare a state
+# ns from the last preparing edge to a measured window: what a preparing edge sets off must be
+# over before the window opens.  With 0.5 ns the C-element's stack nodes were still moving
+# (A->Y rise at (0.02 ns, 2 fF) slow read 317 ps against 303 ps settled: 303.2 at 3 ns, 303.15 at
+# 5 ns), and the latch's D input power when closed took in the tail of GATE's fall (0.033 pJ
+# against 0.0042 settled, typ; 0.0045 at 2 ns); both found by tufrad/libcheck.py
+PREP_LEAD = 3.0
 MPW_SLEW = SLEWS[MID]      # ns: clock slew of the minimum pulse width search
 SEQ_THREADS = 8            # ngspice processes of one cell and corner at a time
 # A leakage sweep's control step (segments of 1) and Newton's iteration limit per sweep point
@@ -553,6 +559,11 @@ SEQ_THREADS = 8            # ngspice processes of one cell and corner at a time
 # more iterations a point converges from the one before instead of restarting by gmin stepping
 LEAK_TRIES = ((0.02, 0), (0.005, 0), (0.01, 0), (0.02, 1000), (0.005, 1000))
 GMIN_DC = 1e-15            # S: the sweep keeps gmin on every junction (1e-12 by default: ~1 nW of false leakage)
+# A: Newton's current tolerance of the sweep.  The default (1e-12) is a pW cell's whole supply
+# current: a point that starts from its neighbour passes it at once, a pA off (the latch's
+# !D&!GATE&Q read 8.28 pW where the converged point, and 1 ms of hold, draw 10.94; found by
+# tufrad/libcheck.py)
+ABSTOL_DC = 1e-15
 
 
 def seq_info(spec: CellSpec) -> dict:
@@ -631,8 +642,8 @@ def _arc_plan(spec: CellSpec, arc: dict, s: float, T: float):
         return waves, [(ta, tb, "RISE", "RISE"), (tb, tb + T, "FALL", "FALL")]
     if info["kind"] == "latch":                                 # GATE opens onto a new D
         d, g = info["data"], p
-        ta = 1.5
-        tb = ta + T + 1.5
+        ta = 1.0 + PREP_LEAD
+        tb = ta + T + 1.0 + PREP_LEAD
         waves = {d: (0, [(1.0, 1, PREP), (ta + T + 1.0, 0, PREP)]),
                  g: (1, [(0.5, 0, PREP), (ta + r / 2, 1, s), (ta + T + 0.5, 0, PREP), (tb + r / 2, 1, s)])}
         return waves, [(ta, ta + T, "RISE", "RISE"), (tb, tb + T, "RISE", "FALL")]
@@ -640,16 +651,16 @@ def _arc_plan(spec: CellSpec, arc: dict, s: float, T: float):
         # Q starts wherever the operating point put it: the first capture gets a whole
         # window to settle (the slow corner's largest load needs 5 ns)
         d, k = info["data"], p
-        ta = 1.5 + T
-        tb = ta + T + 2.5
+        ta = max(1.5 + T, 1.0 + T / 2 + PREP_LEAD)
+        tb = ta + T + 1.5 + PREP_LEAD
         waves = {d: (0, [(1.0 + T / 2, 1, PREP), (ta + T + 1.5, 0, PREP)]),
                  k: (0, [(0.5, 1, PREP), (0.5 + T / 2, 0, PREP), (ta + r / 2, 1, s), (ta + T + 0.5, 0, PREP),
                          (tb + r / 2, 1, s)])}
         return waves, [(ta, ta + T, "RISE", "RISE"), (tb, tb + T, "RISE", "FALL")]
     # C-element: the other inputs go up first (Y holds 0), the pin's rise makes Y rise;
     # the others go down (Y holds 1), the pin's fall makes Y fall
-    ta = 1.0
-    tb = ta + T + 1.0
+    ta = 0.5 + PREP_LEAD
+    tb = ta + T + 0.5 + PREP_LEAD
     waves = {q: (0, [(0.5, 1, PREP), (ta + T + 0.5, 0, PREP)]) for q in info["inputs"] if q != p}
     waves[p] = (0, [(ta + r / 2, 1, s), (tb + r / 2, 0, s)])
     return waves, [(ta, ta + T, "RISE", "RISE"), (tb, tb + T, "FALL", "FALL")]
@@ -730,11 +741,11 @@ def _passive_plan(spec: CellSpec, pin: str, when: str, s: float, T: float):
     if info["kind"] in ("latch", "ff") and pin == info["data"]:
         clk = info["clock"]
         if info["kind"] == "latch":     # closed: GATE falls first
-            pre, ta = {clk: (1, [(0.5, 0, PREP)])}, 1.0
+            pre, ta = {clk: (1, [(0.5, 0, PREP)])}, 0.5 + PREP_LEAD
         elif when.startswith("!"):      # CLK low after capturing 0
-            pre, ta = {clk: (0, [(0.5, 1, PREP), (1.5, 0, PREP)])}, 2.0
+            pre, ta = {clk: (0, [(0.5, 1, PREP), (1.5, 0, PREP)])}, 1.5 + PREP_LEAD
         else:                           # CLK high after capturing 0 (Q settles: 1.5 ns at the slow corner)
-            pre, ta = {clk: (0, [(0.5, 1, PREP)])}, 2.0
+            pre, ta = {clk: (0, [(0.5, 1, PREP)])}, 0.5 + PREP_LEAD
         tb = ta + T
         waves = dict(pre)
         waves[pin] = (0, [(ta + r / 2, 1, s), (tb + r / 2, 0, s)])
@@ -745,13 +756,13 @@ def _passive_plan(spec: CellSpec, pin: str, when: str, s: float, T: float):
         return ({info["data"]: (0, []), pin: (1, [(ta + r / 2, 0, s), (tb + r / 2, 1, s)])},
                 [(ta, tb, "FALL"), (tb, tb + T, "RISE")])
     if info["kind"] == "ff":            # CLK up and down on D = Q = 0
-        ta = 2.0
+        ta = 1.5 + PREP_LEAD
         tb = ta + T
         return ({info["data"]: (0, []), pin: (0, [(0.5, 1, PREP), (1.5, 0, PREP), (ta + r / 2, 1, s), (tb + r / 2, 0, s)])},
                 [(ta, tb, "RISE"), (tb, tb + T, "FALL")])
     ins = info["inputs"]
     nxt = ins[(ins.index(pin) + 1) % len(ins)]
-    ta = 1.0
+    ta = 0.5 + PREP_LEAD
     tb = ta + T
     waves = {q: (0, []) for q in ins}
     waves[nxt] = (0, [(0.5, 1, PREP)])
@@ -998,20 +1009,36 @@ def mpw_variants(spec: CellSpec) -> list[str]:
     return ["high", "low"] if seq_info(spec)["kind"] == "ff" else ["high"]
 
 
-def _mpw_plan(spec: CellSpec, which: str, w: float):
-    """A clock pulse of width w (50 %-50 %) that must write a new value: Q must hold it afterwards."""
+def _mpw_plan(spec: CellSpec, which: str, w: float, a: int = 1):
+    """A clock pulse of width w (50 %-50 %) that must write a new value a (Q from !a): Q must
+    hold it afterwards."""
     info = seq_info(spec)
     d, k = info["data"], info["clock"]
     s = MPW_SLEW
     r = s / 0.6
     if info["kind"] == "latch":
         te = 2.5 + r / 2
-        return {k: (1, [(0.5, 0, PREP), (te, 1, s), (te + w, 0, s)]), d: (0, [(1.5, 1, PREP)])}, te + w + r / 2
+        return {k: (1, [(0.5, 0, PREP), (te, 1, s), (te + w, 0, s)]), d: (1 - a, [(1.5, a, PREP)])}, te + w + r / 2
     if which == "high":
         te = 3.5 + r / 2
-        return {k: (0, [(0.5, 1, PREP), (1.5, 0, PREP), (te, 1, s), (te + w, 0, s)]), d: (0, [(2.5, 1, PREP)])}, te + w + r / 2
+        return ({k: (0, [(0.5, 1, PREP), (1.5, 0, PREP), (te, 1, s), (te + w, 0, s)]), d: (1 - a, [(2.5, a, PREP)])},
+                te + w + r / 2)
     te = 2.5 + r / 2
-    return {k: (0, [(0.5, 1, PREP), (te, 0, s), (te + w, 1, s)]), d: (0, [(1.5, 1, PREP)])}, te + w + r / 2
+    return {k: (0, [(0.5, 1, PREP), (te, 0, s), (te + w, 1, s)]), d: (1 - a, [(1.5, a, PREP)])}, te + w + r / 2
+
+
+def mpw_keys(spec: CellSpec) -> list[str]:
+    """One searched point per pulse level and written value: 'high1' writes a 1 with a high pulse."""
+    return [f"{k}{a}" for k in mpw_variants(spec) for a in (1, 0)]
+
+
+def widest(found: dict[str, float]) -> dict[str, float]:
+    """The minimum pulse width of each level: the wider of writing a 1 and writing a 0 (the
+    latch writes a 0 in a pulse 5 % wider than a 1: tufrad/libcheck.py found it)."""
+    out: dict[str, float] = {}
+    for key, w in found.items():
+        out[key[:-1]] = max(out.get(key[:-1], w), w)
+    return out
 
 
 def _mpw_deck(spec, c, load, xs: dict) -> Deck:
@@ -1020,7 +1047,7 @@ def _mpw_deck(spec, c, load, xs: dict) -> Deck:
     d = _seq_deck(spec, c, "minimum pulse width")
     end = 0.0
     for p, w in xs.items():
-        waves, t = _mpw_plan(spec, p, w)
+        waves, t = _mpw_plan(spec, p[:-1], w, int(p[-1]))
         _seq_copy(d, spec, f"w{p}", V, waves, load)
         d.meas.append((f"e_w{p}", f"FIND v(out_w{p}_{o}) AT={_ns(t + 1.5 * SETTLE)}"))
         end = max(end, t + 1.5 * SETTLE)
@@ -1028,13 +1055,16 @@ def _mpw_deck(spec, c, load, xs: dict) -> Deck:
     return d
 
 
+def _mpw_written(r: dict, key: str, V: float) -> bool:
+    return level(r[f"e_w{key}"], V) == key[-1]
+
+
 def _mpw(spec, c, load, work) -> dict:
     V = c.vdd
-    which = mpw_variants(spec)
     deck = lambda xs: _mpw_deck(spec, c, load, xs)
-    found = _bisect(which, deck, lambda r, p: (level(r[f"e_w{p}"], V) == "1", r[f"e_w{p}"] - 0.9 * V), WIDTH_BRACKET, work,
+    found = _bisect(mpw_keys(spec), deck, lambda r, p: (_mpw_written(r, p, V), None), WIDTH_BRACKET, work,
                     f"{spec.name}_{c.name}_mpw", f"{spec.name} at {c.name}: minimum pulse width")
-    return found
+    return widest(found)
 
 
 # ---- leakage per input and stored state (DC sweep), function (the latchsim vectors)
@@ -1103,7 +1133,7 @@ def _leakage_seq(spec, c, work) -> list[dict]:
             d = _DcDeck(c, f"{spec.name} at {c.name}: leakage of state {when(st)}, sweep step {step}"
                            + (f", itl2 {itl2}" if itl2 else ""))
             d.includes = [spec.netlist]
-            d.options = f"gmin={GMIN_DC:g}" + (f" itl2={itl2}" if itl2 else "")
+            d.options = f"gmin={GMIN_DC:g} abstol={ABSTOL_DC:g}" + (f" itl2={itl2}" if itl2 else "")
             d.add("Vctl ctl 0 0")
             k = f"s{s}"
             d.add(f"Vdd_{k} vdd_{k} 0 {fmt(V)}")
@@ -1775,9 +1805,12 @@ def check_problems(lib: Path, spec: CellSpec, corner: str, work: Path, i: int = 
         for k in mpw_variants(spec):
             v = float(pin.attrs[f"min_pulse_width_{k}"])
             ok = []
+            # the width must write both values; one step under it, one of them must fail
             for n, w in enumerate((v + CHECK_MARGIN, v - max(CHECK_MARGIN, CHECK_TOL * abs(v)))):
-                r = spice.run(_mpw_deck(spec, c, load, {k: w}), work, f"{spec.name}_{corner}_check_mpw{k}_{n}")
-                ok.append(level(r[f"e_w{k}"], V) == "1")
+                keys = [f"{k}{a}" for a in (1, 0)]
+                r = spice.run(_mpw_deck(spec, c, load, {x: w for x in keys}), work,
+                              f"{spec.name}_{corner}_check_mpw{k}_{n}")
+                ok.append(all(_mpw_written(r, x, V) for x in keys))
             judge(f"min_pulse_width_{k}", v, *ok)
     return p
 

@@ -5,8 +5,8 @@ from __future__ import annotations
 import re
 
 from . import spice
-from .char import (DECAP_MIN_FRACTION, I_DC_MAX, I_FWD_MIN, KIT_LIB, LOADS_X1, MID, SLEWS, TIE_LOAD,
-                   TMAX, V_FWD)
+from .char import (DECAP_MIN_FRACTION, I_DC_MAX, I_FWD_MIN, KIT_LIB, LOADS_X1, MID, PREP_LEAD, SLEWS,
+                   TIE_LOAD, TMAX, V_FWD)
 from .liberty import parse, table_values
 from .rules import kit_root
 
@@ -222,6 +222,72 @@ def latch_before_after(ours, areas) -> list[str]:
     return L
 
 
+def checks_section() -> list[str]:
+    """How each Liberty entry type is measured here and how tufrad/libcheck.py checks it, with
+    the spec's tolerances (the same text whatever the run: tests/test_libcheck.py compares it)."""
+    from .spec import load
+    t = load().section("libcheck")
+    pct = lambda k: f"{t[k] * 100:g} %"
+    rows = [
+        ("cell_rise, cell_fall", "50 % input to 50 % output, one copy per (slew, load), the other inputs at the first "
+         "state that makes the output follow (storage cells: after a walk into the state, preparing edges "
+         f"{PREP_LEAD:g} ns before the window)",
+         "its own copies at (first slew, first load), (first, last), (middle, middle), (last, last), in every "
+         "state of the other inputs that makes the output follow (the Liberty value must lie in their band)",
+         f"{pct('delay_rel')} + {t['delay_abs'] * 1e3:g} ps"),
+        ("rise_transition, fall_transition", "20-80 % of the output edge of the same copies",
+         "the same copies, thresholds read from the Liberty header", f"{pct('transition_rel')} + "
+         f"{t['transition_abs'] * 1e3:g} ps"),
+        ("timing_sense", "from the cell's function", "the direction the output moved for each input edge", "exact"),
+        ("rise_power, fall_power (arcs)", "supply energy over the edge's window, less C V^2 of a rising output, "
+         "less the DC leakage of the state the window ends in, plus the load's charge still due",
+         "supply energy over a 30 ns window (doubled until output and energy settle), less C V^2 of a rising "
+         "output and the pin's own input power where the tools add it", f"{pct('power_rel')} + "
+         f"{t['power_abs'] * 1e3:g} fJ"),
+        ("internal_power of an input (output held), per `when`", "supply energy of the pin's edge with the "
+         "output held, at every slew", "the same at the first, middle and last slew in every held state the "
+         "`when` covers (band)", f"{pct('power_rel')} + {t['power_abs'] * 1e3:g} fJ"),
+        ("capacitance, rise_capacitance, fall_capacitance", "the largest charge per edge / VDD at the middle "
+         "slew and load over every state of the other inputs (and stored value)", "the same, its own copies; "
+         "the ranges must hold every state", pct("pin_cap_rel")),
+        ("leakage_power per `when`, cell_leakage_power", "DC point per input state (storage cells: a DC "
+         "sweep writing each input and stored state, Newton's current tolerance 1e-15 A); the cell's value is "
+         "the mean", "a transient walk into the state, "
+         "then a DC point from it (nodeset, 1e-15 A), every inner node on its side of mid-rail",
+         f"{pct('leakage_rel')} + {t['leakage_abs']:g} pW"),
+        ("setup_rising, setup_falling, hold_rising, hold_falling (rise_constraint, fall_constraint)", "bisection to 2 ps: a capture "
+         f"counts when clock -> Q (latch setup: D -> Q) is at most {pct('pushout')} over its reference; the "
+         f"latch's hold: Q within {pct('glitch')} of VDD of its rail", "two simulations: must pass at the "
+         "value + t and fail at the value - t, same criteria", f"t = max({pct('constraint_rel')}, "
+         f"{t['constraint_abs'] * 1e3:g} ps)"),
+        ("min_pulse_width_high, min_pulse_width_low", "bisection to 2 ps: the narrowest pulse writing a 1 and a 0 (the wider "
+         "of the two)", "two simulations per written value: both must write at the value + t, one must fail at "
+         "the value - t", f"t = max({pct('constraint_rel')}, {t['constraint_abs'] * 1e3:g} ps)"),
+        ("max_capacitance", "the largest load whose transition stays within max_transition at every "
+         "tabulated input slew", f"at (1 - {t['max_capacitance_rel']:g}) x the value every arc at every slew "
+         f"within max_transition; at (1 + {t['max_capacitance_rel']:g}) x (below the largest table load) some "
+         "arc above it", pct("max_capacitance_rel")),
+    ]
+    L = ["## How each entry type is measured and checked", "",
+         "Every entry type of every cell at both corners is re-simulated by an independent bench "
+         "(tufrad/libcheck.py, `make libcheck`; its own decks on the extracted cells, not this "
+         "characterizer's deck builders, windows or thresholds: it reads the thresholds and units from "
+         "the Liberty header). Tolerances: `[libcheck]` of tech/spec.toml, with their reasons; "
+         "docs/gates.md lists the cases just past them.", "",
+         "| entry | measured (tufrad/char.py) | checked (tufrad/libcheck.py) | tolerance |",
+         "|---|---|---|---|"]
+    L += [f"| {a} | {b} | {c} | {d} |" for a, b, c, d in rows]
+    f = load().section("figcheck")
+    L += ["", "The figures of this report are checked the same way by tufrad/figcheck.py (`make figcheck`; "
+          f"tolerances `[figcheck]`): FO4 by a chain of its own ({f['fo4_rel'] * 100:g} %), the kit cells' "
+          f"harness leakage by DC points of its own ({f['leakage_rel'] * 100:g} %), the cells-at-a-glance "
+          "table against the committed Liberty to the printed digits (the Liberty's middle points being "
+          "re-simulated above), and one node's and one pair's critical charge per hardened cell in "
+          "reports/upset.csv by a strike bench of its own (survives at "
+          f"(1 - {f['qcrit_rel']:g}) x, upsets at (1 + {f['qcrit_rel']:g}) x)."]
+    return L + [""]
+
+
 def report(names, ours, kit, areas, t_char, total, jobs, pending=None, kept: int = 0,
            libs: dict[str, str] | None = None, bench: dict | None = None) -> str:
     C = spice.CORNERS
@@ -412,6 +478,7 @@ def report(names, ours, kit, areas, t_char, total, jobs, pending=None, kept: int
                 L.append(f"| sg13g2_decap_4 | capacitance fF (added by capacitors / expected) | "
                          f"{t['cap_f'] * 1e15:.2f} ({t['cap_added_f'] * 1e15:.2f} / {t['cap_expected_f'] * 1e15:.2f}) | - |")
             L.append("")
+    L += checks_section()
     L += ["## Time", "",
           f"Extraction and characterization of {len(names)} cells at {len(C)} corners"
           + (f" plus {len(set(n for n, _ in kit))} kit cells" if kit else "")

@@ -28,6 +28,7 @@ GOALS = ("ff_q_drive", "ff_clk_pin", "ff_area")
 LIBCHECK = ("delay_rel", "delay_abs", "transition_rel", "transition_abs", "power_rel", "power_abs", "leakage_rel",
             "leakage_abs", "pin_cap_rel", "constraint_rel", "constraint_abs", "max_capacitance_rel", "pushout",
             "glitch")      # tufrad/libcheck.py's tolerances and criteria
+FIGCHECK = ("fo4_rel", "leakage_rel", "qcrit_rel", "printed", "leak_zero")   # tufrad/figcheck.py's
 MAX_CAP_RULES = ("every-slew",)
 IRQ_PORTS = ("irq", "irq_n")     # the block's outputs that leave the chip region (load_irq)
 
@@ -143,7 +144,7 @@ def parse(path: Path, text: str | None = None) -> Spec:
     if lib.get("max_capacitance_rule") not in MAX_CAP_RULES:
         bad(f"[liberty] max_capacitance_rule = {lib.get('max_capacitance_rule')!r} unknown "
             f"(known: {', '.join(MAX_CAP_RULES)})")
-    for group, keys in (("tolerances", TOLERANCES), ("goals", GOALS), ("libcheck", LIBCHECK)):
+    for group, keys in (("tolerances", TOLERANCES), ("goals", GOALS), ("libcheck", LIBCHECK), ("figcheck", FIGCHECK)):
         s = sec(group)
         for k in keys:
             if k not in s:

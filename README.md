@@ -50,6 +50,8 @@ klayout 0.30.8 (same version as the `klayout` binary), pytest 9.2.0, pytest-xdis
 | `tufrad/extract.py`, `spice.py`, `char.py`, `liberty.py`, `verilog.py` | Magic extraction, ngspice benches, Liberty and Verilog views (docs/characterization.md) |
 | `liberty/*.lib`, `verilog/tufrad.v` | committed Liberty (typ 3.3 V 25 C, slow 3.0 V 125 C) and Verilog models (a test requires them to equal the build's) |
 | `reports/characterization.md` | FO4, pin capacitance, delay, leakage per state, the kit's cells through the same harness |
+| `tufrad/libcheck.py` | the independent Liberty check (`make libcheck`): its own ngspice benches re-simulate every entry type of every cell at every corner at chosen table points and compare within the spec's `[libcheck]` tolerances (reports/characterization.md, "How each entry type is measured and checked") |
+| `tufrad/figcheck.py` | the independent check of the reported figures: FO4, the kit cells' harness leakage, the cells-at-a-glance table against the Liberty, one node's and one pair's critical charge per hardened cell |
 | `tufrad/datasheet.py`, `docs/datasheets/` | one generated datasheet per cell (committed; a test requires them to equal the generator's), layout pictures built into `build/datasheets/` |
 | `flow/`, `tufrad/block.py` | the first OpenROAD block: housekeeping RTL and testbench, Yosys / OpenROAD / OpenSTA scripts, the flow driver (merged GDS, kit DRC and LVS) |
 | `reports/block.md` | the block: area, utilisation, cells, slack per corner, DRC, LVS, run time |
@@ -60,7 +62,8 @@ klayout 0.30.8 (same version as the `klayout` binary), pytest 9.2.0, pytest-xdis
 | `tests/` | the gates; `tests/cases/` inputs written by the project |
 
 Make targets: `make` (everything), `make lib` (cells, LEF, sign-off, report), `make char`
-(extraction, Liberty, Verilog, characterization report), `make datasheets` (docs/datasheets and
+(extraction, Liberty, Verilog, characterization report), `make libcheck` (the independent
+Liberty check), `make datasheets` (docs/datasheets and
 the layout pictures),
 `make block` (the housekeeping block of `flow/` through Yosys, OpenROAD, OpenSTA and the kit's DRC/LVS,
 `reports/block.md`), `make seu` (upset sweeps, `reports/upset.md`), `make test`, `make drc`, `make lvs` (those gates alone), `make rules` (regenerate the

@@ -116,7 +116,12 @@ on a bench of its own and requires the written value within 10 % of the largest 
 ### Storage cells: latch `tuf_dlhr_1`, flip-flop `tuf_dfhr_1`, C-element `tuf_c3_1`
 
 Same harness, with history: each copy first drives the cell into a known state with
-preparing edges (0.1 ns slew), then applies the measured edge. Largest time step 20 ps
+preparing edges (0.1 ns slew), then applies the measured edge, whose window opens 3 ns
+(`PREP_LEAD`) after the last preparing edge. With 0.5 ns, what a preparing edge set off was
+not over: the C-element's stack nodes were still moving (A -> Y rise at (0.02 ns, 2 fF), slow,
+317 ps against 303 ps settled) and the latch's D input power while closed took in the tail of
+GATE's fall (0.033 pJ against 0.0042 pJ, typ); the independent check (`tufrad/libcheck.py`,
+below) found both. Largest time step 20 ps
 (`SEQ_TMAX`): on the latch's D->Q at 0.2 ns / 0.02 pF, 5 ps and 20 ps agree within 0.01 ps;
 every arc is re-simulated at a 1 ps step by a test (below). The time a deck takes is set by
 its edges, not by the step limit (a flip-flop deck: 10.2 s at 20 ps, 8.4 s at 50 ps).
@@ -164,7 +169,9 @@ its edges, not by the step limit (a flip-flop deck: 10.2 s at 20 ps, 8.4 s at 50
     can only give a smaller hold); a downstream gate sees no glitch beyond 10 % of VDD.
 * **Minimum pulse width** (`min_pulse_width_high` of GATE and CLK, `min_pulse_width_low` of
   CLK) at clock slew 0.2 ns: the narrowest pulse (50 %-50 %; narrower than its edges, a
-  triangle) after which Q holds a new value, bisected in `0 .. 3` ns to 2 ps. The latch has no
+  triangle) after which Q holds a new value, bisected in `0 .. 3` ns to 2 ps, once writing a 1
+  and once writing a 0; the wider is written (the latch writes a 0 in a pulse about 5 % wider
+  than a 1: the independent check found the value of the 1 alone optimistic). The latch has no
   low-pulse requirement (GATE low only holds).
 * **Leakage per input and stored state** (`when` with the output: `"!D&GATE&!Q"`): every input
   state with every value the cell can hold in it (latch 6, flip-flop 8, C-element 14 states).
@@ -173,14 +180,17 @@ its edges, not by the step limit (a flip-flop deck: 10.2 s at 20 ps, 8.4 s at 50
   B-source PWLs (write the value, close, move the inputs to the state), and the operating point
   at the end is the held state. The sweep keeps gmin on every junction (1e-12 S: 1 nW of false
   leakage), so these decks set `gmin=1e-15`; a transparent latch state then agrees with the
-  plain `op` to 5 digits (4.8997 pW). The output's DC level must be the stored value.
+  plain `op` to 5 digits (4.8997 pW). Newton's current tolerance is 1e-15 A (`ABSTOL_DC`): at
+  the default 1e-12 A, a pW cell's whole supply current, a sweep point that starts from its
+  neighbour passes the test at once, a pA off. The output's DC level must be the stored value.
   Each state is swept in a deck of its own (issue 15): where Newton fails at a point of the
   sweep, ngspice restarts by gmin stepping, which forgets the stored state, and in one deck of
   every state that restart hits every copy.  With all eight states in one deck the rebuilt
   flip-flop ended with Q = !CLK whatever was written (typ), and pairs of states at slow with the
-  same value; the latch's `!D&!GATE&Q` read 10.94 pW at typ, from a held state whose Q was right
-  but whose inner nodes were not (its schematic swept alone to that state, N1 = N2 = QB = 0,
-  N1b = N2b = N3 = 1, draws 8.27 pW; the per-state sweep gives 8.28).  A state whose output does
+  same value.  The latch's `!D&!GATE&Q` at typ is 10.94 pW: the independent check's transient
+  walk into the state, 1 ms of hold from it, and this sweep at 1e-15 A agree (the sweep at the
+  default current tolerance read 8.28 pW with every node within 2 mV of the same point; an
+  earlier note here took 8.28 for the right state).  A state whose output does
   not end at its stored value is swept again at the next try of `LEAK_TRIES`: control steps
   0.02, 0.005, 0.01, then 0.02 and 0.005 with Newton's iteration limit per sweep point (ngspice
   `itl2`) raised from 50 to 1000, so a point converges from the one before instead of restarting
@@ -188,8 +198,9 @@ its edges, not by the step limit (a flip-flop deck: 10.2 s at 20 ps, 8.4 s at 50
   master's first clock stage at 3/4 of x1 (typ) reached `D&!CLK&!Q` only with `itl2`: at every
   step with 50 iterations the slave lost Q while D rose behind the closed slave (the schematic
   too), in the DC sweep only (the transient function bench holds it).  The output is the one
-  node checked: in a hardened cell Q can be right with a DICE node wrong, which this check
-  would not see (the latch's 10.94 pW passed it).
+  node checked here: in a hardened cell Q can be right with a DICE node wrong; the independent
+  check (`tufrad/libcheck.py`) requires every inner node of its point on the side of mid-rail
+  its transient walk left it.
 * **Function** on the extracted netlist: the step sequences of `tufrad/latchsim.py` (`LATCH_STEPS`,
   `FF_STEPS`, `C3_STEPS`: 5 ns steps, 0.1 ns edges, the checks of the schematic bench: the level
   at the end of each step, and in a hold step the output must not cross mid-rail), middle-table
@@ -243,6 +254,20 @@ Cells of `cells/library.toml` that are not characterized are listed in `tufrad.c
 with the reason (now none); any other unknown cell family stops the run. A run interrupted
 or failed late can go on with `--resume` (each finished task is kept in `build/char/done/`);
 the report then says how many tasks were kept.
+
+## The independent check (tufrad/libcheck.py, `make libcheck`, tests/test_libcheck.py)
+
+A second bench, written apart from `tufrad/char.py` (it calls none of its deck builders,
+windows or thresholds), reads each committed Liberty file, takes the thresholds, units and
+table indices from it, builds its own copies on the extracted cells and compares every entry
+type at (first slew, first load), (first, last), (middle, middle) and (last, last) of each
+table (a transposed table shows at (first, last)), in every state of the other inputs that makes
+the output follow (a value without `when` must lie in their band). Storage cells walk into each
+state by single-input changes found on the Liberty's own state model, 8 ns apart; energies are
+taken over 30 ns windows, doubled until the output and the supply energy have settled.
+`reports/characterization.md` ("How each entry type is measured and checked") gives each entry
+type's method on both sides and the spec's tolerance; docs/gates.md the cases just past them.
+`make libcheck` runs it on every cell at both corners, and so does `make test`.
 
 ## Tests (tests/test_char.py, tests/test_char_seq.py, tests/test_pincap.py) and the damaged copy each must catch
 

@@ -27,6 +27,25 @@ alone fails that test.
 | flip-flop Q drive | 1.0 x tuf_inv_1 Y max_capacitance | `goals.ff_q_drive` | 0.99 x | 1.0 x | tests/test_char.py |
 | flip-flop CLK load | 2.0 x tuf_inv_1 A capacitance | `goals.ff_clk_pin` | 2.02 x | 2.0 x | tests/test_char.py |
 | flip-flop area | 1.5 x the public 3.3 V dfrbp_1 | `goals.ff_area` | 1 % over (a met figure still listed in reports/unmet.md fails too) | 1 % under | tests/test_cells.py |
+| independent Liberty check: cell_rise, cell_fall | 0.03 of the bench's value (its band over the sensitizing states), plus the floor below | `libcheck.delay_rel` | inv_1 typ cell_fall at (0.2, 0.02) 1.1 x the tolerance above and below the bench; a table transposed; cell_rise and cell_fall swapped | 0.9 x the tolerance above and below | tests/test_libcheck.py |
+| independent Liberty check: delay floor | 0.002 ns added to the relative tolerance | `libcheck.delay_abs` | (in the delay cases above: the limit is rel x value + this) | (as above) | tests/test_libcheck.py |
+| independent Liberty check: rise_transition, fall_transition | 0.03 of the bench's value, plus the floor below | `libcheck.transition_rel` | inv_1 typ rise_transition at (1.6, 0.16) 1.1 x the tolerance above and below | 0.9 x | tests/test_libcheck.py |
+| independent Liberty check: transition floor | 0.002 ns added | `libcheck.transition_abs` | (in the transition cases above) | (as above) | tests/test_libcheck.py |
+| independent Liberty check: rise_power, fall_power, input internal_power | 0.05 of the bench's energy, plus the floor below | `libcheck.power_rel` | inv_1 typ fall_power at (0.02, 0.002) 1.1 x the tolerance above and below; one power value doubled | 0.9 x | tests/test_libcheck.py |
+| independent Liberty check: energy floor | 0.002 pJ added | `libcheck.power_abs` | (in the power cases above) | (as above) | tests/test_libcheck.py |
+| independent Liberty check: leakage_power per `when`, cell_leakage_power | 0.05 of the bench's DC point, plus the floor below | `libcheck.leakage_rel` | inv_1 typ leakage when !A 1.1 x the tolerance above and below; a leakage value doubled | 0.9 x | tests/test_libcheck.py |
+| independent Liberty check: leakage floor | 0.001 pW added (the Liberty writes less as 0) | `libcheck.leakage_abs` | (in the leakage cases above) | (as above) | tests/test_libcheck.py |
+| independent Liberty check: pin capacitance | 0.03 of the bench's largest state | `libcheck.pin_cap_rel` | inv_1 typ A rise_capacitance 1.1 x the tolerance above and below; nand2 A written with its smaller state | 0.9 x | tests/test_libcheck.py |
+| independent Liberty check: setup, hold, minimum pulse width | 0.05 of the value, at least the floor below: must pass at value + t, fail at value - t | `libcheck.constraint_rel` | the latch's setup (0.2, 0.2) at the bench's boundary +- 1.3 t; a setup table halved; a min_pulse_width halved | at the boundary +- 0.7 t | tests/test_libcheck.py |
+| independent Liberty check: constraint floor | 0.015 ns | `libcheck.constraint_abs` | (in the constraint cases above: t = max(rel x value, this)) | (as above) | tests/test_libcheck.py |
+| independent Liberty check: max_capacitance | 0.05: every transition within max_transition at (1 - this) x, some above at (1 + this) x | `libcheck.max_capacitance_rel` | nand2 slow written at the bench's own limit x (1 +- 1.3 x 0.05); inv_1 slow at 0.5 pF and at 0.04 pF | x (1 +- 0.7 x 0.05) | tests/test_libcheck.py |
+| independent Liberty check: capture criterion | 0.10: clock -> Q (latch setup: D -> Q) at most this over its reference | `libcheck.pushout` | (the criterion of the constraint cases above) | (as above) | tests/test_libcheck.py |
+| independent Liberty check: latch hold criterion | 0.10 of VDD off Q's stored rail | `libcheck.glitch` | (the criterion of the latch's hold cases) | (as above) | tests/test_libcheck.py |
+| FO4 of tuf_inv_1 against an independent bench (rise, fall, FO4; typ and slow) | 0.02 of the bench | `figcheck.fo4_rel` | one corner's rise, fall and FO4 1.1 x the tolerance high, low (the other corner right); rise alone 1.1 x; rise and fall swapped | 0.9 x the tolerance high, low | tests/test_figcheck.py |
+| kit-cell harness leakage against a DC bench of its own (sg13g2_inv_1 !A and A, sg13g2_tiehi, sg13g2_decap_4; kit corners) | 0.02 of the bench | `figcheck.leakage_rel` | one item 1.1 x the tolerance high, low (the rest right); a factor 2 | 0.9 x high, low | tests/test_figcheck.py |
+| reported critical charge (one node and one pair per hardened cell, typ and slow): survive at (1 - t) x, upset at (1 + t) x | 0.10 of the reported charge | `figcheck.qcrit_rel` | the reported charge x (1 + 1.3 t), x (1 - 1.3 t) on one target (the rest right); its largest survived charge (1 - 1.1 t) x it (the window-only survival at (1 - t) x then lacks the report's long hold) | x (1 + 0.7 t), x (1 - 0.7 t); largest survived (1 - 0.9 t) x | tests/test_figcheck.py |
+| printed figures: Cells at a glance = the committed Liberty; kit Liberty and harness / kit columns; FO4 = mean of rise and fall | 0.5 of the unit of the last printed digit | `figcheck.printed` | one unit of the last digit up, down (pin cap, delay, transition, leakage; kit column, ratio); a glance delay with rise and fall swapped; a leakage x 2; FO4 0.3 % off the mean | the Liberty value printed with more digits | tests/test_figcheck.py |
+| a Liberty leakage of 0 (the writer's resolution) against a printed value | 0.001 pW | `figcheck.leak_zero` | 0.0011 pW printed | 0.0009 pW printed | tests/test_figcheck.py |
 
 ## Limits held by the kit or the template
 
