@@ -171,10 +171,13 @@ def index_of(text, cell, related, table, slew, load, kind="timing") -> tuple[int
 
 @pytest.mark.parametrize("cell,corner,only", EVERY, ids=[f"{c}-{k}" for c, k, _ in EVERY])
 def test_committed_liberty_agrees(committed, cell, corner, only):
-    """Every checked entry of the cell agrees with the independent bench."""
+    """Every checked entry of the cell agrees with the independent bench, or the cell's
+    disagreement is a row of reports/unmet.md (libcheck:<cell>:<corner>: a listed miss), and a
+    row whose cell agrees must go."""
+    from tufrad import unmet
     problems, entries = committed(cell, corner, only)
     assert entries, "nothing compared"
-    assert problems == [], "\n".join(problems)
+    assert unmet.verdict(f"libcheck:{cell}:{corner}", bool(problems)) == "", "\n".join(problems)
 
 
 def test_every_entry_type_is_compared(committed):

@@ -532,10 +532,9 @@ def characterize(spec: CellSpec, c: Corner, work: Path, **kw) -> dict:
 #
 # Same harness as the combinational cells (one ngspice process per deck, independent copies
 # side by side), with history: every copy first drives the cell into a known state with
-# short preparing edges, then applies the measured edge.  Leakage per stored state comes
-# from a DC sweep (continuation), not a transient: the stored state is written by sweeping
-# the inputs quasi-statically, so the operating point at the end is the held state; a
-# transient hold settles far too slowly (stack nodes still moved after 3 us) for pW.
+# short preparing edges, then applies the measured edge.  Leakage per stored state: a
+# transient walk writes the state, and an operating point from the nodes it left gives the
+# power (a transient hold settles far too slowly for pW: stack nodes still moved after 3 us).
 
 SEQ_TMAX = 20e-12          # s: largest time step of the storage-cell decks (docs/characterization.md)
 CONSTRAINT_SLEWS = list(_SPEC.liberty["constraint_slews"])   # ns: setup/hold grid, data x clock slew
@@ -550,19 +549,19 @@ PREP = 0.1                 # ns: slew of the edges that only prepare a state
 # over before the window opens.  With 0.5 ns the C-element's stack nodes were still moving
 # (A->Y rise at (0.02 ns, 2 fF) slow read 317 ps against 303 ps settled: 303.2 at 3 ns, 303.15 at
 # 5 ns), and the latch's D input power when closed took in the tail of GATE's fall (0.033 pJ
-# against 0.0042 settled, typ; 0.0045 at 2 ns); both found by tufrad/libcheck.py
+# against 0.0042 settled, typ; 0.0045 at 2 ns); both found by tufrad/libcheck.py.  The setup,
+# hold and pulse-width copies keep the same lead before their clock edge (the flip-flop's hold at
+# slow, 1.3 ns after its preparing D edge, came out more than 15 ps pessimistic)
 PREP_LEAD = 3.0
 MPW_SLEW = SLEWS[MID]      # ns: clock slew of the minimum pulse width search
 SEQ_THREADS = 8            # ngspice processes of one cell and corner at a time
-# A leakage sweep's control step (segments of 1) and Newton's iteration limit per sweep point
-# (ngspice itl2, 50 unless given), tried in turn until the state is reached (_leakage_seq): with
-# more iterations a point converges from the one before instead of restarting by gmin stepping
-LEAK_TRIES = ((0.02, 0), (0.005, 0), (0.01, 0), (0.02, 1000), (0.005, 1000))
-GMIN_DC = 1e-15            # S: the sweep keeps gmin on every junction (1e-12 by default: ~1 nW of false leakage)
-# A: Newton's current tolerance of the sweep.  The default (1e-12) is a pW cell's whole supply
-# current: a point that starts from its neighbour passes it at once, a pA off (the latch's
-# !D&!GATE&Q read 8.28 pW where the converged point, and 1 ms of hold, draw 10.94; found by
-# tufrad/libcheck.py)
+LEAK_STEP = 5.0            # ns between the waypoints of a leakage state's walk (Q settles in 1.5 ns at slow)
+LEAK_LOOK = (8.0, 16.0)    # ns after the last waypoint: where the operating point starts, in turn
+GMIN_DC = 1e-15            # S: gmin of the leakage operating points (1e-12 by default on every junction)
+# A: Newton's current tolerance of the leakage operating points.  The default (1e-12) is a pW
+# cell's whole supply current: a point that starts near its answer passes at once, a pA off
+# (the latch's !D&!GATE&Q read 8.28 pW where the converged point, and 1 ms of hold, draw 10.94;
+# found by tufrad/libcheck.py)
 ABSTOL_DC = 1e-15
 
 
@@ -877,7 +876,7 @@ def _constraint_plan(spec: CellSpec, check: str, a: int, sd: float, sc: float, x
     if check == "setup":
         xd = BRACKET[1] if x is None else x
         if info["kind"] == "ff":      # capture !a first, then D -> a at te - x, CLK rises at te
-            te = 2.3 + max(0.0, xd) + rd / 2 + rc / 2
+            te = 1.5 + PREP_LEAD + max(0.0, xd) + rd / 2 + rc / 2
             waves = {k: (0, [(0.5, 1, PREP), (1.5, 0, PREP), (te, 1, sc)]), d: (1 - a, [(te - xd, a, sd)])}
         else:                         # transparent on !a, D -> a at te - x, GATE falls at te
             te = 0.5 + max(0.0, xd) + rd / 2 + rc / 2
@@ -885,7 +884,7 @@ def _constraint_plan(spec: CellSpec, check: str, a: int, sd: float, sc: float, x
         return waves, te, a, te - xd
     xh = 0.0 if x is None else x
     if info["kind"] == "ff":          # capture a, D -> !a, CLK rises at te (Q -> !a), D -> a at te + x
-        te = 3.3 + max(0.0, -xh) + rd / 2 + rc / 2
+        te = 2.0 + PREP_LEAD + max(0.0, -xh) + rd / 2 + rc / 2
         ev = [(2.0, 1 - a, PREP)] + ([] if x is None else [(te + x, a, sd)])
         waves = {k: (0, [(0.5, 1, PREP), (1.5, 0, PREP), (te, 1, sc)]), d: (a, ev)}
         return waves, te, 1 - a, te + xh
@@ -1017,13 +1016,13 @@ def _mpw_plan(spec: CellSpec, which: str, w: float, a: int = 1):
     s = MPW_SLEW
     r = s / 0.6
     if info["kind"] == "latch":
-        te = 2.5 + r / 2
+        te = 1.5 + PREP_LEAD + r / 2
         return {k: (1, [(0.5, 0, PREP), (te, 1, s), (te + w, 0, s)]), d: (1 - a, [(1.5, a, PREP)])}, te + w + r / 2
     if which == "high":
-        te = 3.5 + r / 2
+        te = 2.5 + PREP_LEAD + r / 2
         return ({k: (0, [(0.5, 1, PREP), (1.5, 0, PREP), (te, 1, s), (te + w, 0, s)]), d: (1 - a, [(2.5, a, PREP)])},
                 te + w + r / 2)
-    te = 2.5 + r / 2
+    te = 1.5 + PREP_LEAD + r / 2
     return {k: (0, [(0.5, 1, PREP), (te, 0, s), (te + w, 1, s)]), d: (1 - a, [(1.5, a, PREP)])}, te + w + r / 2
 
 
@@ -1034,7 +1033,7 @@ def mpw_keys(spec: CellSpec) -> list[str]:
 
 def widest(found: dict[str, float]) -> dict[str, float]:
     """The minimum pulse width of each level: the wider of writing a 1 and writing a 0 (the
-    latch writes a 0 in a pulse 5 % wider than a 1: tufrad/libcheck.py found it)."""
+    latch's 0 failed at 395 ps where writing a 1 gave 376 ps: tufrad/libcheck.py found it)."""
     out: dict[str, float] = {}
     for key, w in found.items():
         out[key[:-1]] = max(out.get(key[:-1], w), w)
@@ -1067,24 +1066,7 @@ def _mpw(spec, c, load, work) -> dict:
     return widest(found)
 
 
-# ---- leakage per input and stored state (DC sweep), function (the latchsim vectors)
-
-@dataclass
-class _DcDeck(Deck):
-    """A deck with a DC sweep of Vctl after its op: inputs follow Vctl through B-source
-    PWLs, so the cell is written quasi-statically and keeps what it stores."""
-    sweep: str = ""
-    dcmeas: list[tuple[str, str]] = field(default_factory=list)
-
-    def text(self) -> str:
-        ctl = [f"dc {self.sweep}"]
-        for n, s in self.dcmeas:
-            ctl += [f"meas dc {n} {s}", f"echo RES {n} $&{n}"]
-        return super().text().replace(".endc\n", "\n".join(ctl) + "\n.endc\n")
-
-    def names(self) -> list[str]:
-        return super().names() + [n for n, _ in self.dcmeas]
-
+# ---- leakage per input and stored state (a walk, then an operating point), function (the latchsim vectors)
 
 def seq_states(spec: CellSpec) -> list[tuple[dict, list[dict]]]:
     """Every input state with every value the cell can store in it: ({inputs, output},
@@ -1113,55 +1095,79 @@ def seq_states(spec: CellSpec) -> list[tuple[dict, list[dict]]]:
 
 
 def _leakage_seq(spec, c, work) -> list[dict]:
-    """Leakage per input and stored state: each state written quasi-statically by a DC sweep
-    of its own deck (one copy), the supply and input currents taken at the sweep's end.
+    """Leakage per input and stored state: one transient copy per state walks into it (the
+    waypoints of seq_states, LEAK_STEP apart, PREP edges: the cell is written as it is in use),
+    and every inner node is read LEAK_LOOK after the last waypoint; from there an operating
+    point of the state alone, every node set (_leakage_point), gives the supply and input power.
 
-    A sweep that meets a point where Newton fails restarts there by gmin stepping, which
-    forgets what the cell stores: in one deck of every state the flip-flop of issue 15 lost
-    its state at the clock's switching point (typ: Q = !CLK whatever was written), and one
-    copy per deck still lost one state of eight at typ.  So each state is swept alone and its
-    stored output checked at the end; a state not reached is swept again at the next step of
-    LEAK_TRIES (a bounded number of tries: the control step, then Newton's iteration limit), and
-    a state no try reaches is an error."""
+    A DC sweep wrote the states before: where Newton failed at a sweep point ngspice restarted by
+    gmin stepping, which lost the stored state (the flip-flop of issue 15 ended with Q = !CLK
+    in one deck of every state) or, worse, left a mixed one with Q right: the flip-flop's
+    D&!CLK&!Q at typ read 27.55 pW from a slave whose three clock-gated nodes disagreed; written
+    by a transient it sits at 29.27 pW, through 1 ms of hold (tufrad/libcheck.py found it).  A
+    transient does not restart.  The first look whose point keeps the state is taken; a state
+    no look keeps stops the run."""
     V = c.vdd
     o = seq_info(spec)["out"]
+    inner = sorted(x for x in parse_spice(spec.netlist).nets() if x not in spec.ports)
+    states = seq_states(spec)
+    d = _seq_deck(spec, c, "leakage: a walk into each state")
+    end = 0.0
+    for s, (st, way) in enumerate(states):
+        k = f"s{s}"
+        waves = {p: (way[0][p], [(m * LEAK_STEP, way[m][p], PREP) for m in range(1, len(way))
+                                 if way[m][p] != way[m - 1][p]]) for p in spec.inputs}
+        _seq_copy(d, spec, k, V, waves, 0.0)
+        for i, look in enumerate(LEAK_LOOK):
+            t = (len(way) - 1) * LEAK_STEP + look
+            d.meas.append((f"q{i}_{k}", f"FIND v(out_{k}_{o}) AT={_ns(t)}"))
+            d.meas += [(f"n{i}_{k}_{j}", f"FIND v(x{k}.{nd.lower()}) AT={_ns(t)}") for j, nd in enumerate(inner)]
+            end = max(end, t)
+    d.tstop = (end + 0.1) * 1e-9
+    r = spice.run(d, work, f"{spec.name}_{c.name}_leak_walk")
     out = []
-    for s, (st, way) in enumerate(seq_states(spec)):
-        n = len(way) - 1
+    for s, (st, way) in enumerate(states):
+        k = f"s{s}"
         tried = []
-        for step, itl2 in LEAK_TRIES:
-            d = _DcDeck(c, f"{spec.name} at {c.name}: leakage of state {when(st)}, sweep step {step}"
-                           + (f", itl2 {itl2}" if itl2 else ""))
-            d.includes = [spec.netlist]
-            d.options = f"gmin={GMIN_DC:g} abstol={ABSTOL_DC:g}" + (f" itl2={itl2}" if itl2 else "")
-            d.add("Vctl ctl 0 0")
-            k = f"s{s}"
-            d.add(f"Vdd_{k} vdd_{k} 0 {fmt(V)}")
-            nets = {spec.vdd: f"vdd_{k}", spec.vss: "0", o: f"out_{k}_{o}"}
-            for p in spec.inputs:
-                pts = ", ".join(f"{m}, {fmt(V * wp[p])}" for m, wp in enumerate(way))
-                d.add(f"B_{k}_{p} src_{k}_{p} 0 V=pwl(v(ctl), {pts})")
-                d.add(f"Vin_{k}_{p} src_{k}_{p} in_{k}_{p} 0")   # current into the cell's input
-                nets[p] = f"in_{k}_{p}"
-                d.dcmeas.append((f"i_{k}_{p}", f"FIND i(vin_{k}_{p}) AT={n}"))
-            d.add(instance(k, spec.name, spec.ports, nets))
-            d.dcmeas += [(f"i_{k}", f"FIND i(vdd_{k}) AT={n}"), (f"q_{k}", f"FIND v(out_{k}_{o}) AT={n}")]
-            d.sweep = f"Vctl 0 {fmt(n + 2 * step)} {step}"   # past n: ngspice may stop a rounding short of it
+        for i, look in enumerate(LEAK_LOOK):
+            nodes = {nd: r[f"n{i}_{k}_{j}"] for j, nd in enumerate(inner)}
             try:
-                r = spice.run(d, work, f"{spec.name}_{c.name}_leak_{k}_{len(tried)}")
-            except SpiceError as e:      # the sweep stopped short: as if the state were not reached
-                tried.append(f"{step}/{itl2 or 50}: {e}")
-                continue
-            tried.append(f"{step}/{itl2 or 50}: {o} = {r[f'q_{k}']:.3g} V")
-            if level(r[f"q_{k}"], V) == str(st[o]):
+                pw, q = _leakage_point(spec, c, st, nodes, r[f"q{i}_{k}"], work, f"{spec.name}_{c.name}_leak_{k}_{i}")
                 break
+            except CharError as e:
+                tried.append(f"{look:g} ns: {e}")
         else:
-            raise CharError(f"{spec.name} at {c.name}: the DC sweep did not reach state {when(st)} "
-                            f"({'; '.join(tried)})")
-        pw = -V * r[f"i_{k}"] + sum(V * st[p] * r[f"i_{k}_{p}"] for p in spec.inputs)
+            raise CharError(f"{spec.name} at {c.name}: no operating point kept state {when(st)} ({'; '.join(tried)})")
         out.append({"inputs": {p: st[p] for p in spec.inputs}, "state": st[o], "when": when(st),
-                    "power_pw": pw * 1e12, "dc": {o: r[f"q_{k}"]}})
+                    "power_pw": pw * 1e12, "dc": {o: q}})
     return out
+
+
+def _leakage_point(spec, c, st: dict, nodes: dict[str, float], q: float, work, stem) -> tuple[float, float]:
+    """(power W, output V) of the operating point at ABSTOL_DC from where a walk left the cell
+    (inputs at the state, every inner node and the output set to the walk's values); the
+    point must keep the state: the output at its stored level and no inner node at a logic level
+    across mid-rail."""
+    V = c.vdd
+    o = seq_info(spec)["out"]
+    d = Deck(c, f"{spec.name} at {c.name}: leakage of state {when(st)}, operating point from its walk")
+    d.includes = [spec.netlist]
+    d.options = f"gmin={GMIN_DC:g} abstol={ABSTOL_DC:g} itl1=1000"
+    nets = _copy(d, spec, "l", fmt(V), {p: fmt(V * st[p]) for p in spec.inputs})
+    clamp = lambda v: fmt(min(max(v, 0.0), V))     # a stack node kicked past a rail leaks back
+    d.add(".nodeset " + " ".join([f"v(xl.{nd.lower()})={clamp(v)}" for nd, v in nodes.items()]
+                                 + [f"v({nets[o]})={clamp(q)}"]))
+    d.op.append(("p", _static_power("l", spec, V, {p: V * st[p] for p in spec.inputs})))
+    d.op.append(("q", f"v({nets[o]})"))
+    d.op += [(f"n{j}", f"v(xl.{nd.lower()})") for j, nd in enumerate(nodes)]
+    r = spice.run(d, work, stem)
+    # a node the walk left at a logic level must stay on its side (a stack node between the
+    # levels floats, and may settle on either)
+    moved = [nd for j, nd in enumerate(nodes) if level(nodes[nd], V) != "X" and (r[f"n{j}"] > V / 2) != (nodes[nd] > V / 2)]
+    if level(r["q"], V) != str(st[o]) or moved:
+        raise CharError(f"{spec.name} at {c.name}: state {when(st)} lost at its operating point "
+                        f"({o} = {r['q']:.3g} V" + (f"; {len(moved)} inner nodes moved, first {moved[0]})" if moved else ")"))
+    return r["p"], r["q"]
 
 
 def _function_seq(spec, c, load, work) -> dict:

@@ -250,10 +250,11 @@ def checks_section() -> list[str]:
         ("capacitance, rise_capacitance, fall_capacitance", "the largest charge per edge / VDD at the middle "
          "slew and load over every state of the other inputs (and stored value)", "the same, its own copies; "
          "the ranges must hold every state", pct("pin_cap_rel")),
-        ("leakage_power per `when`, cell_leakage_power", "DC point per input state (storage cells: a DC "
-         "sweep writing each input and stored state, Newton's current tolerance 1e-15 A); the cell's value is "
-         "the mean", "a transient walk into the state, "
-         "then a DC point from it (nodeset, 1e-15 A), every inner node on its side of mid-rail",
+        ("leakage_power per `when`, cell_leakage_power", "DC point per input state (storage cells: a "
+         "transient walk writes each input and stored state, then a DC point from every node it left, Newton's "
+         "current tolerance 1e-15 A); the cell's value is the mean", "its own walk into the state (single-input "
+         "changes on the Liberty's state model, 8 ns apart), then a DC point from it (nodeset, 1e-15 A); every "
+         "inner node the walk left at a logic level must stay on its side",
          f"{pct('leakage_rel')} + {t['leakage_abs']:g} pW"),
         ("setup_rising, setup_falling, hold_rising, hold_falling (rise_constraint, fall_constraint)", "bisection to 2 ps: a capture "
          f"counts when clock -> Q (latch setup: D -> Q) is at most {pct('pushout')} over its reference; the "

@@ -907,7 +907,7 @@ class Bench:
     def leakage(self, states: list[tuple[dict, dict | None, dict | None]]) -> list[tuple[float, dict]]:
         """(power in W drawn from VDD and the inputs, output voltages) of each state (input
         levels, internal node voltages and output voltages for a nodeset, or None)."""
-        key = json.dumps(["leak3", LEAK_OPTIONS, [(sorted(v.items()), sorted((n or {}).items()), sorted((o or {}).items()))
+        key = json.dumps(["leak4", LEAK_OPTIONS, [(sorted(v.items()), sorted((n or {}).items()), sorted((o or {}).items()))
                                                   for v, n, o in states]], sort_keys=True)
         if key in self.cache:
             return self.cache[key]
@@ -952,10 +952,13 @@ class Bench:
         if re.search(r"source stepping failed|no convergence|singular matrix", log, re.I):
             # ngspice prints numbers for a point it did not find: they must not be compared
             raise spice.SpiceError(f"{self.work / h.corner.name / stem}.sp: operating point did not converge")
-        # the point is the held state only if no node crossed mid-rail from where the walk left it
+        # the point is the held state only if no node the walk left at a logic level crossed
+        # mid-rail (a stack node left between the levels floats: the flip-flop's sit near VDD / 2
+        # and settle on either side without any stored node moving)
         out = []
         for k, (vec, nodes, outs) in enumerate(states):
-            moved = [n for i, n in enumerate(nodes or {}) if (r[f"n_{k}_{i}"] > V / 2) != (nodes[n] > V / 2)]
+            moved = [n for i, n in enumerate(nodes or {}) if spice.level(nodes[n], V) != "X"
+                     and (r[f"n_{k}_{i}"] > V / 2) != (nodes[n] > V / 2)]
             out.append((r[f"p_{k}"], {o: r[f"o_{k}_{o}"] for o in cell.outputs}, moved))
         self.cache[key] = out
         self._save()

@@ -304,9 +304,9 @@ module tuf_c3_1 (Y, A, B, C);
     else if (!A & !B & !C) IQ = 1'b0;
   buf (Y, IQ);
   specify
-    (A => Y) = (0.3207, 0.5260);
-    (B => Y) = (0.3469, 0.5470);
-    (C => Y) = (0.3638, 0.5241);
+    (A => Y) = (0.3192, 0.5288);
+    (B => Y) = (0.3440, 0.5475);
+    (C => Y) = (0.3587, 0.5240);
   endspecify
 endmodule
 `endcelldefine
@@ -322,10 +322,10 @@ module tuf_dlhr_1 (Q, D, GATE);
   buf (Q, IQ);
   specify
     (D => Q) = (0.4639, 0.5700);
-    (posedge GATE => (Q +: D)) = (0.6832, 0.7164);
+    (posedge GATE => (Q +: D)) = (0.6831, 0.7164);
     $setup(D, negedge GATE, 0.3730);
     $hold(negedge GATE, D, 0.0039);
-    $width(posedge GATE, 0.3765);
+    $width(posedge GATE, 0.5259);
   endspecify
 endmodule
 `endcelldefine
@@ -340,11 +340,11 @@ module tuf_dfhr_1 (Q, D, CLK);
   always @(posedge CLK) IQ <= D;
   buf (Q, IQ);
   specify
-    (posedge CLK => (Q +: D)) = (0.5981, 0.5850);
+    (posedge CLK => (Q +: D)) = (0.5981, 0.5846);
     $setup(D, posedge CLK, 0.4570);
     $hold(posedge CLK, D, 0.0000);
-    $width(posedge CLK, 0.3574);
-    $width(negedge CLK, 0.5610);
+    $width(posedge CLK, 0.4424);
+    $width(negedge CLK, 0.6299);
   endspecify
 endmodule
 `endcelldefine

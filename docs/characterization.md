@@ -117,7 +117,8 @@ on a bench of its own and requires the written value within 10 % of the largest 
 
 Same harness, with history: each copy first drives the cell into a known state with
 preparing edges (0.1 ns slew), then applies the measured edge, whose window opens 3 ns
-(`PREP_LEAD`) after the last preparing edge. With 0.5 ns, what a preparing edge set off was
+(`PREP_LEAD`) after the last preparing edge (the same lead before the clock edge of a setup,
+hold or pulse-width copy). With 0.5 ns, what a preparing edge set off was
 not over: the C-element's stack nodes were still moving (A -> Y rise at (0.02 ns, 2 fF), slow,
 317 ps against 303 ps settled) and the latch's D input power while closed took in the tail of
 GATE's fall (0.033 pJ against 0.0042 pJ, typ); the independent check (`tufrad/libcheck.py`,
@@ -170,37 +171,30 @@ its edges, not by the step limit (a flip-flop deck: 10.2 s at 20 ps, 8.4 s at 50
 * **Minimum pulse width** (`min_pulse_width_high` of GATE and CLK, `min_pulse_width_low` of
   CLK) at clock slew 0.2 ns: the narrowest pulse (50 %-50 %; narrower than its edges, a
   triangle) after which Q holds a new value, bisected in `0 .. 3` ns to 2 ps, once writing a 1
-  and once writing a 0; the wider is written (the latch writes a 0 in a pulse about 5 % wider
-  than a 1: the independent check found the value of the 1 alone optimistic). The latch has no
+  and once writing a 0; the wider is written (tuf_dlhr_1 typ: 526 ps; the value of writing a 1
+  alone, 376 ps, was written before, and the independent check found it optimistic writing a 0:
+  the 0 fails at 395 ps). The latch has no
   low-pulse requirement (GATE low only holds).
 * **Leakage per input and stored state** (`when` with the output: `"!D&GATE&!Q"`): every input
   state with every value the cell can hold in it (latch 6, flip-flop 8, C-element 14 states).
-  A transient hold does not settle (stack nodes still moved after 3 us: 1 nW instead of pW),
-  so a DC sweep writes the state quasi-statically: the inputs follow a swept control through
-  B-source PWLs (write the value, close, move the inputs to the state), and the operating point
-  at the end is the held state. The sweep keeps gmin on every junction (1e-12 S: 1 nW of false
-  leakage), so these decks set `gmin=1e-15`; a transparent latch state then agrees with the
-  plain `op` to 5 digits (4.8997 pW). Newton's current tolerance is 1e-15 A (`ABSTOL_DC`): at
-  the default 1e-12 A, a pW cell's whole supply current, a sweep point that starts from its
-  neighbour passes the test at once, a pA off. The output's DC level must be the stored value.
-  Each state is swept in a deck of its own (issue 15): where Newton fails at a point of the
-  sweep, ngspice restarts by gmin stepping, which forgets the stored state, and in one deck of
-  every state that restart hits every copy.  With all eight states in one deck the rebuilt
-  flip-flop ended with Q = !CLK whatever was written (typ), and pairs of states at slow with the
-  same value.  The latch's `!D&!GATE&Q` at typ is 10.94 pW: the independent check's transient
-  walk into the state, 1 ms of hold from it, and this sweep at 1e-15 A agree (the sweep at the
-  default current tolerance read 8.28 pW with every node within 2 mV of the same point; an
-  earlier note here took 8.28 for the right state).  A state whose output does
-  not end at its stored value is swept again at the next try of `LEAK_TRIES`: control steps
-  0.02, 0.005, 0.01, then 0.02 and 0.005 with Newton's iteration limit per sweep point (ngspice
-  `itl2`) raised from 50 to 1000, so a point converges from the one before instead of restarting
-  by gmin stepping (five tries); a state no try reaches stops the run.  The flip-flop with its
-  master's first clock stage at 3/4 of x1 (typ) reached `D&!CLK&!Q` only with `itl2`: at every
-  step with 50 iterations the slave lost Q while D rose behind the closed slave (the schematic
-  too), in the DC sweep only (the transient function bench holds it).  The output is the one
-  node checked here: in a hardened cell Q can be right with a DICE node wrong; the independent
-  check (`tufrad/libcheck.py`) requires every inner node of its point on the side of mid-rail
-  its transient walk left it.
+  One transient copy per state walks into it (the waypoints write the value, close, move the
+  inputs to the state; `LEAK_STEP` 5 ns apart, 0.1 ns edges), every inner node is read 8 ns
+  after the last waypoint (`LEAK_LOOK`), and an operating point of that state alone, every node
+  set there (`.nodeset`, clamped to the rails), gives the power drawn from VDD and the inputs.
+  A transient hold alone does not settle for pW (stack nodes still moved after 3 us). The point
+  uses gmin 1e-15 S and Newton's current tolerance 1e-15 A (`ABSTOL_DC`; at the default 1e-12 A,
+  a pW cell's whole supply current, a point that starts near its answer passes at once, a pA
+  off: the latch's `!D&!GATE&Q` read 8.28 pW where the converged point draws 10.94). It must
+  keep the state: the output at its stored level and every inner node the walk left at a logic
+  level on its side of mid-rail (a stack node between the levels floats); else the point starts
+  again from the nodes 16 ns after the last waypoint, and a state neither keeps stops the run.
+  A DC sweep of the inputs wrote the states before. Where Newton failed at a sweep point, ngspice
+  restarted by gmin stepping, which lost the stored state (in one deck of every state the
+  flip-flop ended with Q = !CLK) or left a mixed one with Q right: the flip-flop's `D&!CLK&!Q` at
+  typ read 27.55 pW from a slave whose three clock-gated nodes disagreed (one at the value for
+  Q = 0, two at the value for Q = 1), a state that is stable but that no write reaches; written
+  by a transient it draws 29.27 pW and keeps the same nodes through 1 ms of hold. The
+  independent check (`tufrad/libcheck.py`) found both.
 * **Function** on the extracted netlist: the step sequences of `tufrad/latchsim.py` (`LATCH_STEPS`,
   `FF_STEPS`, `C3_STEPS`: 5 ns steps, 0.1 ns edges, the checks of the schematic bench: the level
   at the end of each step, and in a hold step the output must not cross mid-rail), middle-table

@@ -65,12 +65,12 @@ Input capacitance (mean of rise and fall, each the largest over every state of t
 | tuf_fill_4 | 9.68 | slow |  |  |  | 0 |
 | tuf_fill_8 | 19.35 | typ |  |  |  | 0 |
 | tuf_fill_8 | 19.35 | slow |  |  |  | 0 |
-| tuf_c3_1 | 36.29 | typ | A 4.96, B 5.21, C 5.42 | A: 321 / 526; B: 347 / 547; C: 364 / 524 | A: 208 / 230; B: 211 / 231; C: 208 / 230 | 1.32 |
-| tuf_c3_1 | 36.29 | slow | A 4.75, B 4.99, C 5.24 | A: 503 / 802; B: 529 / 816; C: 548 / 785 | A: 322 / 345; B: 325 / 346; C: 323 / 345 | 112 |
-| tuf_dlhr_1 | 145.15 | typ | D 10.98, GATE 5.68 | D: 464 / 570; GATE: 683 / 716 | D: 151 / 196; GATE: 149 / 195 | 11.1 |
-| tuf_dlhr_1 | 145.15 | slow | D 10.54, GATE 5.46 | D: 663 / 896; GATE: 990 / 1115 | D: 231 / 305; GATE: 230 / 304 | 889 |
-| tuf_dfhr_1 | 309.66 | typ | CLK 13.85, D 5.70 | CLK: 598 / 585 | CLK: 109 / 130 | 22.2 |
-| tuf_dfhr_1 | 309.66 | slow | CLK 13.46, D 5.47 | CLK: 867 / 884 | CLK: 167 / 202 | 1.78e+03 |
+| tuf_c3_1 | 36.29 | typ | A 4.97, B 5.19, C 5.35 | A: 319 / 529; B: 344 / 548; C: 359 / 524 | A: 209 / 230; B: 211 / 231; C: 208 / 230 | 1.32 |
+| tuf_c3_1 | 36.29 | slow | A 4.75, B 4.95, C 5.13 | A: 494 / 808; B: 519 / 818; C: 533 / 783 | A: 322 / 345; B: 325 / 346; C: 322 / 345 | 112 |
+| tuf_dlhr_1 | 145.15 | typ | D 10.98, GATE 5.68 | D: 464 / 570; GATE: 683 / 716 | D: 151 / 196; GATE: 149 / 195 | 11.5 |
+| tuf_dlhr_1 | 145.15 | slow | D 10.54, GATE 5.46 | D: 663 / 896; GATE: 991 / 1115 | D: 231 / 305; GATE: 229 / 304 | 889 |
+| tuf_dfhr_1 | 309.66 | typ | CLK 13.84, D 5.69 | CLK: 598 / 585 | CLK: 109 / 129 | 23 |
+| tuf_dfhr_1 | 309.66 | slow | CLK 13.44, D 5.47 | CLK: 867 / 877 | CLK: 167 / 201 | 1.78e+03 |
 | tuf_spare_1 | 183.86 | typ |  |  |  | 11.4 |
 | tuf_spare_1 | 183.86 | slow |  |  |  | 802 |
 
@@ -145,29 +145,29 @@ Static power drawn from VDD and the inputs (pW), DC operating point with each in
 | tuf_c3_1 | !A&!B&C&!Y | 1.318 | 98.14 |
 | tuf_c3_1 | !A&!B&C&Y | 1.757 | 123.1 |
 | tuf_c3_1 | !A&B&!C&!Y | 1.315 | 98.29 |
-| tuf_c3_1 | !A&B&!C&Y | 0.921 | 154.9 |
+| tuf_c3_1 | !A&B&!C&Y | 0.9215 | 154.9 |
 | tuf_c3_1 | !A&B&C&!Y | 1.487 | 109.5 |
 | tuf_c3_1 | !A&B&C&Y | 1.473 | 85.24 |
 | tuf_c3_1 | A&!B&!C&!Y | 1.315 | 98.25 |
-| tuf_c3_1 | A&!B&!C&Y | 0.9192 | 193.5 |
+| tuf_c3_1 | A&!B&!C&Y | 0.9193 | 193.5 |
 | tuf_c3_1 | A&!B&C&!Y | 1.485 | 109.5 |
-| tuf_c3_1 | A&!B&C&Y | 1.473 | 86.04 |
+| tuf_c3_1 | A&!B&C&Y | 1.474 | 86.03 |
 | tuf_c3_1 | A&B&!C&!Y | 1.555 | 113.3 |
-| tuf_c3_1 | A&B&!C&Y | 0.6992 | 123.1 |
+| tuf_c3_1 | A&B&!C&Y | 0.6997 | 123.1 |
 | tuf_c3_1 | A&B&C&Y | 1.413 | 76.42 |
 | tuf_dlhr_1 | !D&!GATE&!Q | 10.19 | 719.5 |
-| tuf_dlhr_1 | !D&!GATE&Q | 8.283 | 1041 |
+| tuf_dlhr_1 | !D&!GATE&Q | 10.94 | 1041 |
 | tuf_dlhr_1 | !D&GATE&!Q | 8.872 | 625.9 |
 | tuf_dlhr_1 | D&!GATE&!Q | 16.7 | 1194 |
 | tuf_dlhr_1 | D&!GATE&Q | 13.13 | 1006 |
-| tuf_dlhr_1 | D&GATE&Q | 9.138 | 750.3 |
+| tuf_dlhr_1 | D&GATE&Q | 9.137 | 750.3 |
 | tuf_dfhr_1 | !D&!CLK&!Q | 21.5 | 1628 |
-| tuf_dfhr_1 | !D&!CLK&Q | 21.48 | 1990 |
+| tuf_dfhr_1 | !D&!CLK&Q | 22.81 | 1990 |
 | tuf_dfhr_1 | !D&CLK&!Q | 22.19 | 1645 |
-| tuf_dfhr_1 | !D&CLK&Q | 24.07 | 1867 |
-| tuf_dfhr_1 | D&!CLK&!Q | 25.66 | 2089 |
+| tuf_dfhr_1 | !D&CLK&Q | 24.1 | 1867 |
+| tuf_dfhr_1 | D&!CLK&!Q | 29.27 | 2089 |
 | tuf_dfhr_1 | D&!CLK&Q | 24.82 | 1771 |
-| tuf_dfhr_1 | D&CLK&!Q | 19.06 | 1751 |
+| tuf_dfhr_1 | D&CLK&!Q | 20.96 | 1751 |
 | tuf_dfhr_1 | D&CLK&Q | 18.55 | 1464 |
 | tuf_spare_1 | - | 11.38 | 802.5 |
 
@@ -198,27 +198,27 @@ Latch `tuf_dlhr_1`, flip-flop `tuf_dfhr_1`, C-element `tuf_c3_1` on their extrac
 
 | cell | corner | arc | delay rise / fall ps | transition rise / fall ps |
 |---|---|---|---|---|
-| tuf_c3_1 | typ | A -> Y (combinational) | 321 / 526 | 208 / 230 |
-| tuf_c3_1 | typ | B -> Y (combinational) | 347 / 547 | 211 / 231 |
-| tuf_c3_1 | typ | C -> Y (combinational) | 364 / 524 | 208 / 230 |
-| tuf_c3_1 | slow | A -> Y (combinational) | 503 / 802 | 322 / 345 |
-| tuf_c3_1 | slow | B -> Y (combinational) | 529 / 816 | 325 / 346 |
-| tuf_c3_1 | slow | C -> Y (combinational) | 548 / 785 | 323 / 345 |
+| tuf_c3_1 | typ | A -> Y (combinational) | 319 / 529 | 209 / 230 |
+| tuf_c3_1 | typ | B -> Y (combinational) | 344 / 548 | 211 / 231 |
+| tuf_c3_1 | typ | C -> Y (combinational) | 359 / 524 | 208 / 230 |
+| tuf_c3_1 | slow | A -> Y (combinational) | 494 / 808 | 322 / 345 |
+| tuf_c3_1 | slow | B -> Y (combinational) | 519 / 818 | 325 / 346 |
+| tuf_c3_1 | slow | C -> Y (combinational) | 533 / 783 | 322 / 345 |
 | tuf_dlhr_1 | typ | D -> Q (combinational) | 464 / 570 | 151 / 196 |
 | tuf_dlhr_1 | typ | GATE -> Q (rising_edge) | 683 / 716 | 149 / 195 |
 | tuf_dlhr_1 | slow | D -> Q (combinational) | 663 / 896 | 231 / 305 |
-| tuf_dlhr_1 | slow | GATE -> Q (rising_edge) | 990 / 1115 | 230 / 304 |
-| tuf_dfhr_1 | typ | CLK -> Q (rising_edge) | 598 / 585 | 109 / 130 |
-| tuf_dfhr_1 | slow | CLK -> Q (rising_edge) | 867 / 884 | 167 / 202 |
+| tuf_dlhr_1 | slow | GATE -> Q (rising_edge) | 991 / 1115 | 229 / 304 |
+| tuf_dfhr_1 | typ | CLK -> Q (rising_edge) | 598 / 585 | 109 / 129 |
+| tuf_dfhr_1 | slow | CLK -> Q (rising_edge) | 867 / 877 | 167 / 201 |
 
 | cell | corner | setup D rise / fall ps | hold D rise / fall ps | min pulse width ps | clock pin cap fF | run time s |
 |---|---|---|---|---|---|---|
-| tuf_c3_1 | typ | | | | | 205 |
-| tuf_c3_1 | slow | | | | | 216 |
-| tuf_dlhr_1 | typ | 88 / 373 | 4 / -199 | high 376 | 5.68 | 1017 |
-| tuf_dlhr_1 | slow | 119 / 625 | 14 / -348 | high 539 | 5.46 | 757 |
-| tuf_dfhr_1 | typ | 400 / 457 | -72 / -232 | high 357, low 561 | 13.85 | 1448 |
-| tuf_dfhr_1 | slow | 660 / 686 | -129 / -316 | high 489, low 908 | 13.46 | 1356 |
+| tuf_c3_1 | typ | | | | | 180 |
+| tuf_c3_1 | slow | | | | | 175 |
+| tuf_dlhr_1 | typ | 88 / 373 | 4 / -199 | high 526 | 5.68 | 675 |
+| tuf_dlhr_1 | slow | 119 / 625 | 14 / -348 | high 848 | 5.46 | 503 |
+| tuf_dfhr_1 | typ | 400 / 457 | -72 / -232 | high 442, low 630 | 13.84 | 982 |
+| tuf_dfhr_1 | slow | 660 / 686 | -150 / -328 | high 653, low 943 | 13.44 | 904 |
 
 ## tuf_dlhr_1 beside the latch before issue 14
 
@@ -233,21 +233,21 @@ The rebuilt latch (buffered D, GATE and Q, every node driven in hold; docs/harde
 | GATE -> Q rise / fall ps | typ | 322 / 175 | 683 / 716 |
 | setup D rise / fall ps | typ | 229 / 195 | 88 / 373 |
 | hold D rise / fall ps | typ | 105 / 252 | 4 / -199 |
-| min pulse width high ps | typ | 333 | 376 |
+| min pulse width high ps | typ | 333 | 526 |
 | leakage pW, !D&!GATE&!Q | typ | 6.804 | 10.19 |
-| leakage pW, !D&!GATE&Q | typ | 8.334 | 8.283 |
+| leakage pW, !D&!GATE&Q | typ | 8.334 | 10.94 |
 | leakage pW, !D&GATE&!Q | typ | 4.9 | 8.872 |
 | leakage pW, D&!GATE&!Q | typ | 5.618 | 16.7 |
 | leakage pW, D&!GATE&Q | typ | 4.348 | 13.13 |
-| leakage pW, D&GATE&Q | typ | 4.528 | 9.138 |
+| leakage pW, D&GATE&Q | typ | 4.528 | 9.137 |
 | area um^2 | slow | 96.77 | 145.15 |
 | D pin cap fF | slow | 6.84 | 10.54 |
 | GATE pin cap fF | slow | 34.77 | 5.46 |
 | D -> Q rise / fall ps | slow | 164 / 149 | 663 / 896 |
-| GATE -> Q rise / fall ps | slow | 456 / 237 | 990 / 1115 |
+| GATE -> Q rise / fall ps | slow | 456 / 237 | 991 / 1115 |
 | setup D rise / fall ps | slow | 246 / 242 | 119 / 625 |
 | hold D rise / fall ps | slow | 143 / 297 | 14 / -348 |
-| min pulse width high ps | slow | 447 | 539 |
+| min pulse width high ps | slow | 447 | 848 |
 | leakage pW, !D&!GATE&!Q | slow | 554 | 719.5 |
 | leakage pW, !D&!GATE&Q | slow | 649.1 | 1041 |
 | leakage pW, !D&GATE&!Q | slow | 450 | 625.9 |
@@ -262,33 +262,33 @@ The rebuilt flip-flop (two hardened latches, buffered D, a clock buffer per latc
 | figure | corner | before | now |
 |---|---|---|---|
 | area um^2 | typ | 193.54 | 309.66 |
-| D pin cap fF | typ | 66.77 | 5.70 |
-| CLK pin cap fF | typ | 60.86 | 13.85 |
+| D pin cap fF | typ | 66.77 | 5.69 |
+| CLK pin cap fF | typ | 60.86 | 13.84 |
 | CLK -> Q rise / fall ps | typ | 643 / 218 | 598 / 585 |
-| Q transition rise / fall ps | typ | 899 / 226 | 109 / 130 |
+| Q transition rise / fall ps | typ | 899 / 226 | 109 / 129 |
 | Q max_capacitance pF | typ | 0.07169 | 0.16 |
 | setup D rise / fall ps | typ | 232 / 213 | 400 / 457 |
 | hold D rise / fall ps | typ | 275 / 80 | -72 / -232 |
-| min pulse width high ps | typ | 1159 | 357 |
-| min pulse width low ps | typ | 270 | 561 |
+| min pulse width high ps | typ | 1159 | 442 |
+| min pulse width low ps | typ | 270 | 630 |
 | leakage pW, !D&!CLK&!Q | typ | 12.65 | 21.5 |
-| leakage pW, !D&!CLK&Q | typ | 14.81 | 21.48 |
+| leakage pW, !D&!CLK&Q | typ | 14.81 | 22.81 |
 | leakage pW, !D&CLK&!Q | typ | 13.62 | 22.19 |
-| leakage pW, !D&CLK&Q | typ | 15.41 | 24.07 |
-| leakage pW, D&!CLK&!Q | typ | 12.01 | 25.66 |
+| leakage pW, !D&CLK&Q | typ | 15.41 | 24.1 |
+| leakage pW, D&!CLK&!Q | typ | 12.01 | 29.27 |
 | leakage pW, D&!CLK&Q | typ | 9.856 | 24.82 |
-| leakage pW, D&CLK&!Q | typ | 13.36 | 19.06 |
+| leakage pW, D&CLK&!Q | typ | 13.36 | 20.96 |
 | leakage pW, D&CLK&Q | typ | 10.83 | 18.55 |
 | area um^2 | slow | 193.54 | 309.66 |
 | D pin cap fF | slow | 65.95 | 5.47 |
-| CLK pin cap fF | slow | 59.49 | 13.46 |
-| CLK -> Q rise / fall ps | slow | 948 / 311 | 867 / 884 |
-| Q transition rise / fall ps | slow | 1388 / 364 | 167 / 202 |
+| CLK pin cap fF | slow | 59.49 | 13.44 |
+| CLK -> Q rise / fall ps | slow | 948 / 311 | 867 / 877 |
+| Q transition rise / fall ps | slow | 1388 / 364 | 167 / 201 |
 | Q max_capacitance pF | slow | 0.02701 | 0.16 |
 | setup D rise / fall ps | slow | 316 / 324 | 660 / 686 |
-| hold D rise / fall ps | slow | 346 / 105 | -129 / -316 |
-| min pulse width high ps | slow | 1750 | 489 |
-| min pulse width low ps | slow | 344 | 908 |
+| hold D rise / fall ps | slow | 346 / 105 | -150 / -328 |
+| min pulse width high ps | slow | 1750 | 653 |
+| min pulse width low ps | slow | 344 | 943 |
 | leakage pW, !D&!CLK&!Q | slow | 912.7 | 1628 |
 | leakage pW, !D&!CLK&Q | slow | 1008 | 1990 |
 | leakage pW, !D&CLK&!Q | slow | 983.7 | 1645 |
@@ -415,6 +415,25 @@ The kit's schematics (`libs.ref/sg13g2_stdcell/cdl`, thin-oxide `sg13_lv_*`, no 
 | sg13g2_decap_4 | leakage pW | 98.7 | 98.643 |
 | sg13g2_decap_4 | capacitance fF (added by capacitors / expected) | 17.07 (17.07 / 16.72) | - |
 
+## How each entry type is measured and checked
+
+Every entry type of every cell at both corners is re-simulated by an independent bench (tufrad/libcheck.py, `make libcheck`; its own decks on the extracted cells, not this characterizer's deck builders, windows or thresholds: it reads the thresholds and units from the Liberty header). Tolerances: `[libcheck]` of tech/spec.toml, with their reasons; docs/gates.md lists the cases just past them.
+
+| entry | measured (tufrad/char.py) | checked (tufrad/libcheck.py) | tolerance |
+|---|---|---|---|
+| cell_rise, cell_fall | 50 % input to 50 % output, one copy per (slew, load), the other inputs at the first state that makes the output follow (storage cells: after a walk into the state, preparing edges 3 ns before the window) | its own copies at (first slew, first load), (first, last), (middle, middle), (last, last), in every state of the other inputs that makes the output follow (the Liberty value must lie in their band) | 3 % + 2 ps |
+| rise_transition, fall_transition | 20-80 % of the output edge of the same copies | the same copies, thresholds read from the Liberty header | 3 % + 2 ps |
+| timing_sense | from the cell's function | the direction the output moved for each input edge | exact |
+| rise_power, fall_power (arcs) | supply energy over the edge's window, less C V^2 of a rising output, less the DC leakage of the state the window ends in, plus the load's charge still due | supply energy over a 30 ns window (doubled until output and energy settle), less C V^2 of a rising output and the pin's own input power where the tools add it | 5 % + 2 fJ |
+| internal_power of an input (output held), per `when` | supply energy of the pin's edge with the output held, at every slew | the same at the first, middle and last slew in every held state the `when` covers (band) | 5 % + 2 fJ |
+| capacitance, rise_capacitance, fall_capacitance | the largest charge per edge / VDD at the middle slew and load over every state of the other inputs (and stored value) | the same, its own copies; the ranges must hold every state | 3 % |
+| leakage_power per `when`, cell_leakage_power | DC point per input state (storage cells: a transient walk writes each input and stored state, then a DC point from every node it left, Newton's current tolerance 1e-15 A); the cell's value is the mean | its own walk into the state (single-input changes on the Liberty's state model, 8 ns apart), then a DC point from it (nodeset, 1e-15 A); every inner node the walk left at a logic level must stay on its side | 5 % + 0.001 pW |
+| setup_rising, setup_falling, hold_rising, hold_falling (rise_constraint, fall_constraint) | bisection to 2 ps: a capture counts when clock -> Q (latch setup: D -> Q) is at most 10 % over its reference; the latch's hold: Q within 10 % of VDD of its rail | two simulations: must pass at the value + t and fail at the value - t, same criteria | t = max(5 %, 15 ps) |
+| min_pulse_width_high, min_pulse_width_low | bisection to 2 ps: the narrowest pulse writing a 1 and a 0 (the wider of the two) | two simulations per written value: both must write at the value + t, one must fail at the value - t | t = max(5 %, 15 ps) |
+| max_capacitance | the largest load whose transition stays within max_transition at every tabulated input slew | at (1 - 0.05) x the value every arc at every slew within max_transition; at (1 + 0.05) x (below the largest table load) some arc above it | 5 % |
+
+The figures of this report are checked the same way by tufrad/figcheck.py (`make figcheck`; tolerances `[figcheck]`): FO4 by a chain of its own (2 %), the kit cells' harness leakage by DC points of its own (2 %), the cells-at-a-glance table against the committed Liberty to the printed digits (the Liberty's middle points being re-simulated above), and one node's and one pair's critical charge per hardened cell in reports/upset.csv by a strike bench of its own (survives at (1 - 0.1) x, upsets at (1 + 0.1) x).
+
 ## Time
 
-Extraction and characterization of 25 cells at 2 corners plus 3 kit cells: 1449 s on 7 jobs; with the Liberty, Verilog, function, OpenSTA and Yosys checks: 1451 s. Per storage cell and corner (its own decks side by side, sharing the machine with the other tasks): the run time column of the storage-cell table.
+Extraction and characterization of 25 cells at 2 corners plus 3 kit cells: 982 s on 8 jobs (a resumed run: 50 finished tasks kept from the run before, `--resume`); with the Liberty, Verilog, function, OpenSTA and Yosys checks: 984 s. Per storage cell and corner (its own decks side by side, sharing the machine with the other tasks): the run time column of the storage-cell table.
