@@ -58,12 +58,12 @@ Constraint (`flow/housekeeping.sdc`, written from `tech/spec.toml`): clk at 10 n
 
 | corner | Liberty | RC corner | longest path (ns) | worst slack, max (ns) | worst slack, min (ns) | slew / cap / fanout violations |
 |---|---|---|---|---|---|---|
-| typ | `liberty/tufrad_typ_3p30V_25C.lib` | nom | 1.922 | 0.000 | 0.682 | 0 / 0 / 0 |
-| slow | `liberty/tufrad_slow_3p00V_125C.lib` | nom | 2.953 | 0.000 | 1.123 | 0 / 0 / 0 |
+| typ | `liberty/tufrad_typ_3p30V_25C.lib` | nom | 1.922 | 0.000 | 0.681 | 0 / 0 / 0 |
+| slow | `liberty/tufrad_slow_3p00V_125C.lib` | nom | 2.954 | 0.000 | 1.139 | 0 / 0 / 0 |
 
 typ: the worst max slack ends at `u_seen/D`, a latch that borrows time (OpenSTA charges the borrow to the path out of the latch, so this slack is 0 by construction and that later path carries the margin); the worst endpoint that is not a borrowing latch has 1.978 ns.
 
-slow: the worst max slack ends at `u_seen/D`, a latch that borrows time (OpenSTA charges the borrow to the path out of the latch, so this slack is 0 by construction and that later path carries the margin); the worst endpoint that is not a borrowing latch has 0.947 ns.
+slow: the worst max slack ends at `u_seen/D`, a latch that borrows time (OpenSTA charges the borrow to the path out of the latch, so this slack is 0 by construction and that later path carries the margin); the worst endpoint that is not a borrowing latch has 0.946 ns.
 
 ## How the block is built (and what the kit needed)
 
@@ -111,4 +111,4 @@ slow: the worst max slack ends at `u_seen/D`, a latch that borrows time (OpenSTA
 
 ## Run time (wall clock, OpenROAD on 8 threads)
 
-Yosys 0.5 s, OpenROAD (floorplan to OpenRCX) 77.4 s, OpenSTA 0.1 + 0.1 s, simulation 0.2 + 0.2 s, GDS merge 0.0 s, picture 0.6 s, kit DRC 59.0 s and kit LVS 10.1 s (side by side); whole flow 138.1 s.
+Yosys 0.4 s, OpenROAD (floorplan to OpenRCX) 61.4 s, OpenSTA 0.1 + 0.1 s, simulation 0.3 + 0.2 s, GDS merge 0.1 s, picture 0.4 s, kit DRC 54.8 s and kit LVS 10.4 s (side by side); whole flow 117.7 s.
