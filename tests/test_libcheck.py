@@ -15,7 +15,10 @@ tolerance; 0.7 and 1.3 of the tolerance).
 
 The bench results are kept per copy (build/tests/libcheck/<run>/cache), so a damaged copy
 re-simulates only what its change moves (a constraint at a new value, a new max_capacitance
-load).  Cost: reports/stage_times.md (test_libcheck) and reports/characterization.md.
+load).  Cost of the whole check on a fresh cache (`python -m tufrad.libcheck --jobs 6`, commit
+6d85c01): 2771 CPU-s (user + sys), 977 s wall, 2073 entries of 50 cell-corners, 0 disagreements;
+the flip-flop is the long pole (950 s typ, 822 s slow, each on one thread).  In `make test`:
+reports/stage_times.md (test_libcheck).
 """
 import fcntl
 import re
