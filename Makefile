@@ -65,8 +65,10 @@ rules: venv
 template: venv
 	$(PY) -m tufrad.template
 
+# one test at a time per worker: a test waiting on another's lock (the independent Liberty
+# check's cells) holds no queued tests back
 test: venv
-	TUFRAD_BUILD=$(abspath $(BUILD)) $(PY) -m pytest -q -n $(JOBS) tests
+	TUFRAD_BUILD=$(abspath $(BUILD)) $(PY) -m pytest -q -n $(JOBS) --maxschedchunk=1 tests
 
 # The kit's DRC / LVS gates alone (with their planted faults).
 drc: venv

@@ -47,11 +47,17 @@ def build_dir() -> Path:
 # (load 7 of 8 cores).  Started first, they run beside the characterization instead.
 # The independent Liberty check's storage cells (minutes each) come next, for the same reason.
 FIRST = ("test_seu.py", "test_libcheck.py")
+# Tests that wait for every cell of the independent Liberty check: collected last, so the worker
+# that runs one waits when little else is left.
+LAST = ("test_every_entry_type_is_compared",)
 
 
 def pytest_collection_modifyitems(session, config, items):
-    # stable: the rest keep their order
-    items.sort(key=lambda it: FIRST.index(it.path.name) if it.path.name in FIRST else len(FIRST))
+    def key(it):
+        if it.name in LAST:
+            return len(FIRST) + 1
+        return FIRST.index(it.path.name) if it.path.name in FIRST else len(FIRST)
+    items.sort(key=key)     # stable: the rest keep their order
 
 
 # ---- CI hygiene: stage times, and a gate without a verdict is a failure -----

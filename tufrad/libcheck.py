@@ -72,7 +72,7 @@ from .spec import SpecError, load as load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBERTY_DIR = ROOT / "liberty"
-VERSION = 4                 # of the bench: part of every cached result's key
+VERSION = 6                 # of the bench: part of every cached result's key
 
 # bench constants (stimulus and numerics only; the tolerances are the spec's)
 PREP_SLEW = 0.1             # ns, 20-80 %: the edges that walk a storage cell into a state
@@ -523,15 +523,19 @@ class Model:
                     out.append((bits, q))
         return out
 
-    def walk(self, start: tuple | None, target) -> list[tuple[str, int]] | None:
+    def walk(self, start: tuple | None, target, written: bool = False) -> list[tuple[str, int]] | None:
         """The shortest list of single-input changes from `start` ((vector, q); None: any
-        vector held from an unknown state) to a state where target(vec, q) holds."""
+        vector held from an unknown state) to a state where target(vec, q) holds; `written`:
+        from no start that holds it already (the walk writes the state at least once)."""
         ins = self.cell.inputs
         if start is None:
             froms = []
             for bits in itertools.product((0, 1), repeat=len(ins)):
                 vec = dict(zip(ins, bits))
-                froms.append(((bits, self.settle(vec)), [("init", bits)]))
+                q = self.settle(vec)
+                if written and (not self.storage or q is not None) and target(vec, q):
+                    continue
+                froms.append(((bits, q), [("init", bits)]))
         else:
             froms = [(start, [])]
         seen = {s for s, _ in froms}
@@ -582,6 +586,7 @@ class Copy:
     windows: list[Window]
     tag: str = ""                       # what it is for (readable)
     energy: bool = False                # its energies are compared: its windows must settle
+    alone: bool = False                 # a timing check: runs in a deck of its own (not part of the key)
 
     def key(self) -> str:
         d = {"init": sorted(self.init.items()), "load": f"{self.load:.6g}",
@@ -743,13 +748,17 @@ class Bench:
         for attempt in range(TRIES):
             if not todo:
                 break
-            # decks of at most DECK_COPIES, those with the fine grid apart from those without
-            graded = [c for c in todo if any(w.grid and w.edges for w in c.windows)]
-            plain = [c for c in todo if c not in graded]
+            # decks of at most DECK_COPIES, those with the fine grid apart from those without; a
+            # timing check alone: a deck's time step is every copy's, and near a pushout boundary
+            # a few ps of delay move the verdict by more (the latch's setup passed 9 ps under
+            # where it failed in another deck)
+            alone = [c for c in todo if c.alone]
+            graded = [c for c in todo if not c.alone and any(w.grid and w.edges for w in c.windows)]
+            plain = [c for c in todo if not c.alone and c not in graded]
             res = {}
-            for group in (graded, plain):
-                for n in range(0, len(group), DECK_COPIES):
-                    chunk = group[n:n + DECK_COPIES]
+            for group, size in ((graded, DECK_COPIES), (plain, DECK_COPIES), (alone, 1)):
+                for n in range(0, len(group), size):
+                    chunk = group[n:n + size]
                     # a deck without energies only needs its outputs to arrive: short windows
                     w = window if any(want_energy[c.key()] for c in chunk) else PLAIN_WINDOW
                     res.update(self._run(chunk, w, slot, attempt))
@@ -1548,7 +1557,9 @@ class Checker:
         m, cell = self.model, self.cell
         start, init, wins = None, None, []
         for target, edges, pin, glitch, may_fail in windows:
-            walk = m.walk(start, target)
+            # the first window too starts from a written state, not from the DC point the
+            # transient starts at (its floating nodes differ: the latch's setup moved 9 ps)
+            walk = m.walk(start, target, written=True)
             if walk is None:
                 raise CheckError(f"{self.where}: the state model reaches no state for {tag}")
             if start is None:
@@ -1565,7 +1576,7 @@ class Checker:
                 q, vec = m.next_q(vec, nv, q), nv
             start = (tuple(vec[i] for i in cell.inputs), None if may_fail else q)
             wins.append(Window(walk, edges, pin, glitch, grid=CHECK_GRID))
-        return Copy(init, self._load(load), wins, tag)
+        return Copy(init, self._load(load), wins, tag, alone=True)
 
     def _check_pins(self) -> bool:
         """D, K, the clock level that opens (latch) or the edge that captures (ff), and a
@@ -1993,7 +2004,7 @@ _extracted: dict[tuple, extract.Extracted] = {}
 
 
 def extracted(name: str, gds: Path, work: Path) -> extract.Extracted:
-    key = (name, str(gds))
+    key = (name, str(gds), str(work))      # each work folder its own netlist file
     with _extract_lock:
         if key not in _extracted:
             try:

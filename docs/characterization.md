@@ -258,7 +258,11 @@ type at (first slew, first load), (first, last), (middle, middle) and (last, las
 table (a transposed table shows at (first, last)), in every state of the other inputs that makes
 the output follow (a value without `when` must lie in their band). Storage cells walk into each
 state by single-input changes found on the Liberty's own state model, 8 ns apart; energies are
-taken over 30 ns windows, doubled until the output and the supply energy have settled.
+taken over 30 ns windows, doubled until the output and the supply energy have settled. Copies
+share decks of ten, except the timing checks (setup, hold, pulse width and their references),
+each in a deck of its own: a deck's time step is every copy's, and near a push-out boundary a
+few ps of delay move the verdict by more (the latch's setup passed 9 ps under where it failed in
+another deck's company), as the characterizer's own searches found before.
 `reports/characterization.md` ("How each entry type is measured and checked") gives each entry
 type's method on both sides and the spec's tolerance; docs/gates.md the cases just past them.
 `make libcheck` runs it on every cell at both corners, and so does `make test`.

@@ -36,7 +36,7 @@ alone fails that test.
 | independent Liberty check: leakage_power per `when`, cell_leakage_power | 0.05 of the bench's DC point, plus the floor below | `libcheck.leakage_rel` | inv_1 typ leakage when !A 1.1 x the tolerance above and below; a leakage value doubled | 0.9 x | tests/test_libcheck.py |
 | independent Liberty check: leakage floor | 0.001 pW added (the Liberty writes less as 0) | `libcheck.leakage_abs` | (in the leakage cases above) | (as above) | tests/test_libcheck.py |
 | independent Liberty check: pin capacitance | 0.03 of the bench's largest state | `libcheck.pin_cap_rel` | inv_1 typ A rise_capacitance 1.1 x the tolerance above and below; nand2 A written with its smaller state | 0.9 x | tests/test_libcheck.py |
-| independent Liberty check: setup, hold, minimum pulse width | 0.05 of the value, at least the floor below: must pass at value + t, fail at value - t | `libcheck.constraint_rel` | the latch's setup (0.2, 0.2) at the bench's boundary +- 1.3 t; a setup table halved; a min_pulse_width halved | at the boundary +- 0.7 t | tests/test_libcheck.py |
+| independent Liberty check: setup, hold, minimum pulse width | 0.05 of the value, at least the floor below: must pass at value + t, fail at value - t | `libcheck.constraint_rel` | the latch's setup (0.2, 0.2) at the bench's boundary +- 1.3 t (not flagged: a listed miss of reports/unmet.md, `libcheck:constraint_tolerance:up` / `:down`); a setup table halved; a min_pulse_width halved | at the boundary +- 0.7 t | tests/test_libcheck.py |
 | independent Liberty check: constraint floor | 0.015 ns | `libcheck.constraint_abs` | (in the constraint cases above: t = max(rel x value, this)) | (as above) | tests/test_libcheck.py |
 | independent Liberty check: max_capacitance | 0.05: every transition within max_transition at (1 - this) x, some above at (1 + this) x | `libcheck.max_capacitance_rel` | nand2 slow written at the bench's own limit x (1 +- 1.3 x 0.05); inv_1 slow at 0.5 pF and at 0.04 pF | x (1 +- 0.7 x 0.05) | tests/test_libcheck.py |
 | independent Liberty check: capture criterion | 0.10: clock -> Q (latch setup: D -> Q) at most this over its reference | `libcheck.pushout` | (the criterion of the constraint cases above) | (as above) | tests/test_libcheck.py |

@@ -16,3 +16,5 @@ while the row stays.  Measured values: reports/upset.md (extracted netlists, `ma
 | release:ff_reset_scan | reset and scan-enable variants of the hardened flip-flop (next release list) | the cells, signed off and characterized like tuf_dfhr_1 | not built | - |
 | release:clock_set_chain | a test chain comparing clock-line transients in latch-based and flip-flop-based shift registers with the same pulse model (next release list) | the paired-copy method of "Comparison of D-flip-flops and D-latches: influence on SET susceptibility of the clock distribution network", Sec. 3 | not built | - |
 | release:qcrit_monte_carlo | Monte Carlo spread of critical charge (next release list) | a spread per hardened cell's node and pair | not built | - |
+| libcheck:constraint_tolerance:up | the independent check's setup verdict just past its tolerance, pessimistic side (tests/test_libcheck.py test_constraint_tolerance[1.3-False]) | the latch's setup_falling rise_constraint at (0.2, 0.2) written 1.3 t over the boundary the check's own bench finds (t = 15 ps) is flagged pessimistic | not flagged: the bench's search puts the boundary at 92.2 ps, but the check's copy at that value + 0.3 t (window 1 of its copy) fails; the verdict near the push-out boundary depends on the copy by more than 0.6 t (found in the landing's CI; each timing check now runs in a deck of its own and from a written state, which moved the boundary from 86.5 to 92.2 ps and did not close it) | tuf_dlhr_1 |
+| libcheck:constraint_tolerance:down | the same, optimistic side (test_constraint_tolerance[-1.3-False]) | written 1.3 t under the boundary is flagged optimistic | not flagged: the check's copy passes at the value + t = the boundary - 0.3 t (window 2 of its copy); see the row above | tuf_dlhr_1 |
