@@ -24,7 +24,9 @@ def test_unmet_list_is_printed_and_read_strictly(tmp_path):
     from tufrad import unmet
     p = subprocess.run([sys.executable, "-m", "tufrad.unmet"], cwd=ROOT, capture_output=True, text=True)
     assert p.returncode == 0 and "figures not yet met" in p.stdout, p.stderr
-    assert len(unmet.rows()) == p.stdout.count("[")
+    # one printed line per row, each ending with its key in brackets (a row's text may hold brackets)
+    printed = [ln.rsplit("[", 1)[1][:-1] for ln in p.stdout.splitlines() if ln.endswith("]")]
+    assert printed == [r["key"] for r in unmet.rows()], printed
     good = (ROOT / "reports" / "unmet.md").read_text()
     for bad, why in ((good.replace("| key |", "| name |"), "columns"),
                      (good + "| upset:x:y:z | f | t | m |  |\n", "non-empty"),

@@ -4,6 +4,48 @@ Wall-clock span of each test module (stage) in one `make test` run with `-n 8` o
 
 | landing | stage | starts s | lasts s |
 |---|---|---|---|
+| 2026-12-17 (bfba8e8, issue 17: the independent checks on every cell at both corners, one test at a time per worker; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 687 passed, 1 failed (tests/test_ci.py counted brackets in reports/unmet.md's printed rows; it reads the keys at the line ends now), 2479 s pytest, 41.6 min) | test_seu | 0.0 | 600.3 |
+| 2026-12-17 (bfba8e8, issue 17: the independent checks on every cell at both corners, one test at a time per worker; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 687 passed, 1 failed (tests/test_ci.py counted brackets in reports/unmet.md's printed rows; it reads the keys at the line ends now), 2479 s pytest, 41.6 min) | test_libcheck | 265.2 | 2188.4 |
+| 2026-12-17 (bfba8e8, issue 17: the independent checks on every cell at both corners, one test at a time per worker; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 687 passed, 1 failed (tests/test_ci.py counted brackets in reports/unmet.md's printed rows; it reads the keys at the line ends now), 2479 s pytest, 41.6 min) | test_block | 562.0 | 178.6 |
+| 2026-12-17 (bfba8e8, issue 17: the independent checks on every cell at both corners, one test at a time per worker; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 687 passed, 1 failed (tests/test_ci.py counted brackets in reports/unmet.md's printed rows; it reads the keys at the line ends now), 2479 s pytest, 41.6 min) | test_cdl | 678.6 | 62.0 |
+| 2026-12-17 (bfba8e8, issue 17: the independent checks on every cell at both corners, one test at a time per worker; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 687 passed, 1 failed (tests/test_ci.py counted brackets in reports/unmet.md's printed rows; it reads the keys at the line ends now), 2479 s pytest, 41.6 min) | test_cells | 678.9 | 32.7 |
+| 2026-12-17 (bfba8e8, issue 17: the independent checks on every cell at both corners, one test at a time per worker; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 687 passed, 1 failed (tests/test_ci.py counted brackets in reports/unmet.md's printed rows; it reads the keys at the line ends now), 2479 s pytest, 41.6 min) | test_char | 689.6 | 1200.7 |
+| 2026-12-17 (bfba8e8, issue 17: the independent checks on every cell at both corners, one test at a time per worker; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 687 passed, 1 failed (tests/test_ci.py counted brackets in reports/unmet.md's printed rows; it reads the keys at the line ends now), 2479 s pytest, 41.6 min) | test_char_seq | 1397.9 | 1077.9 |
+| 2026-12-17 (bfba8e8, issue 17: the independent checks on every cell at both corners, one test at a time per worker; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 687 passed, 1 failed (tests/test_ci.py counted brackets in reports/unmet.md's printed rows; it reads the keys at the line ends now), 2479 s pytest, 41.6 min) | test_checks | 1890.3 | 0.1 |
+| 2026-12-17 (bfba8e8, issue 17: the independent checks on every cell at both corners, one test at a time per worker; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 687 passed, 1 failed (tests/test_ci.py counted brackets in reports/unmet.md's printed rows; it reads the keys at the line ends now), 2479 s pytest, 41.6 min) | test_ci | 1890.4 | 0.8 |
+| 2026-12-17 (bfba8e8, issue 17: the independent checks on every cell at both corners, one test at a time per worker; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 687 passed, 1 failed (tests/test_ci.py counted brackets in reports/unmet.md's printed rows; it reads the keys at the line ends now), 2479 s pytest, 41.6 min) | test_compose | 1890.7 | 40.3 |
+| 2026-12-17 (bfba8e8, issue 17: the independent checks on every cell at both corners, one test at a time per worker; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 687 passed, 1 failed (tests/test_ci.py counted brackets in reports/unmet.md's printed rows; it reads the keys at the line ends now), 2479 s pytest, 41.6 min) | test_datasheet | 1895.8 | 40.3 |
+| 2026-12-17 (bfba8e8, issue 17: the independent checks on every cell at both corners, one test at a time per worker; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 687 passed, 1 failed (tests/test_ci.py counted brackets in reports/unmet.md's printed rows; it reads the keys at the line ends now), 2479 s pytest, 41.6 min) | test_figcheck | 1898.9 | 30.4 |
+| 2026-12-17 (bfba8e8, issue 17: the independent checks on every cell at both corners, one test at a time per worker; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 687 passed, 1 failed (tests/test_ci.py counted brackets in reports/unmet.md's printed rows; it reads the keys at the line ends now), 2479 s pytest, 41.6 min) | test_hardening_deck | 1924.4 | 10.4 |
+| 2026-12-17 (bfba8e8, issue 17: the independent checks on every cell at both corners, one test at a time per worker; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 687 passed, 1 failed (tests/test_ci.py counted brackets in reports/unmet.md's printed rows; it reads the keys at the line ends now), 2479 s pytest, 41.6 min) | test_latch_function | 1931.6 | 34.4 |
+| 2026-12-17 (bfba8e8, issue 17: the independent checks on every cell at both corners, one test at a time per worker; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 687 passed, 1 failed (tests/test_ci.py counted brackets in reports/unmet.md's printed rows; it reads the keys at the line ends now), 2479 s pytest, 41.6 min) | test_pincap | 1938.1 | 33.4 |
+| 2026-12-17 (bfba8e8, issue 17: the independent checks on every cell at both corners, one test at a time per worker; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 687 passed, 1 failed (tests/test_ci.py counted brackets in reports/unmet.md's printed rows; it reads the keys at the line ends now), 2479 s pytest, 41.6 min) | test_route_metal3 | 1971.5 | 42.5 |
+| 2026-12-17 (bfba8e8, issue 17: the independent checks on every cell at both corners, one test at a time per worker; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 687 passed, 1 failed (tests/test_ci.py counted brackets in reports/unmet.md's printed rows; it reads the keys at the line ends now), 2479 s pytest, 41.6 min) | test_rules | 1971.5 | 42.5 |
+| 2026-12-17 (bfba8e8, issue 17: the independent checks on every cell at both corners, one test at a time per worker; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 687 passed, 1 failed (tests/test_ci.py counted brackets in reports/unmet.md's printed rows; it reads the keys at the line ends now), 2479 s pytest, 41.6 min) | test_place | 1971.5 | 3.3 |
+| 2026-12-17 (bfba8e8, issue 17: the independent checks on every cell at both corners, one test at a time per worker; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 687 passed, 1 failed (tests/test_ci.py counted brackets in reports/unmet.md's printed rows; it reads the keys at the line ends now), 2479 s pytest, 41.6 min) | test_spec | 1971.5 | 0.2 |
+| 2026-12-17 (bfba8e8, issue 17: the independent checks on every cell at both corners, one test at a time per worker; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 687 passed, 1 failed (tests/test_ci.py counted brackets in reports/unmet.md's printed rows; it reads the keys at the line ends now), 2479 s pytest, 41.6 min) | test_template | 1971.7 | 0.5 |
+| 2026-12-17 (bfba8e8, issue 17: the independent checks on every cell at both corners, one test at a time per worker; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 687 passed, 1 failed (tests/test_ci.py counted brackets in reports/unmet.md's printed rows; it reads the keys at the line ends now), 2479 s pytest, 41.6 min) | all (pytest) | 0 | 2475.8 |
+| 2026-12-17 (39e74fd, issue 17: the independent Liberty check on every cell at both corners, the figure check; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 686 passed, 2 failed (the setup-tolerance cases at 1.3 t, since listed in reports/unmet.md), 3651 s pytest, 61.2 min: the flip-flop's two corners waited on one lock, and tests queued behind a waiting worker) | test_libcheck | 0.0 | 3646.3 |
+| 2026-12-17 (39e74fd, issue 17: the independent Liberty check on every cell at both corners, the figure check; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 686 passed, 2 failed (the setup-tolerance cases at 1.3 t, since listed in reports/unmet.md), 3651 s pytest, 61.2 min: the flip-flop's two corners waited on one lock, and tests queued behind a waiting worker) | test_seu | 0.0 | 1825.0 |
+| 2026-12-17 (39e74fd, issue 17: the independent Liberty check on every cell at both corners, the figure check; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 686 passed, 2 failed (the setup-tolerance cases at 1.3 t, since listed in reports/unmet.md), 3651 s pytest, 61.2 min: the flip-flop's two corners waited on one lock, and tests queued behind a waiting worker) | test_block | 0.0 | 445.3 |
+| 2026-12-17 (39e74fd, issue 17: the independent Liberty check on every cell at both corners, the figure check; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 686 passed, 2 failed (the setup-tolerance cases at 1.3 t, since listed in reports/unmet.md), 3651 s pytest, 61.2 min: the flip-flop's two corners waited on one lock, and tests queued behind a waiting worker) | test_cdl | 0.0 | 348.8 |
+| 2026-12-17 (39e74fd, issue 17: the independent Liberty check on every cell at both corners, the figure check; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 686 passed, 2 failed (the setup-tolerance cases at 1.3 t, since listed in reports/unmet.md), 3651 s pytest, 61.2 min: the flip-flop's two corners waited on one lock, and tests queued behind a waiting worker) | test_cells | 0.5 | 266.6 |
+| 2026-12-17 (39e74fd, issue 17: the independent Liberty check on every cell at both corners, the figure check; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 686 passed, 2 failed (the setup-tolerance cases at 1.3 t, since listed in reports/unmet.md), 3651 s pytest, 61.2 min: the flip-flop's two corners waited on one lock, and tests queued behind a waiting worker) | test_char | 267.2 | 3379.8 |
+| 2026-12-17 (39e74fd, issue 17: the independent Liberty check on every cell at both corners, the figure check; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 686 passed, 2 failed (the setup-tolerance cases at 1.3 t, since listed in reports/unmet.md), 3651 s pytest, 61.2 min: the flip-flop's two corners waited on one lock, and tests queued behind a waiting worker) | test_char_seq | 506.1 | 1294.4 |
+| 2026-12-17 (39e74fd, issue 17: the independent Liberty check on every cell at both corners, the figure check; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 686 passed, 2 failed (the setup-tolerance cases at 1.3 t, since listed in reports/unmet.md), 3651 s pytest, 61.2 min: the flip-flop's two corners waited on one lock, and tests queued behind a waiting worker) | test_ci | 1157.7 | 1.7 |
+| 2026-12-17 (39e74fd, issue 17: the independent Liberty check on every cell at both corners, the figure check; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 686 passed, 2 failed (the setup-tolerance cases at 1.3 t, since listed in reports/unmet.md), 3651 s pytest, 61.2 min: the flip-flop's two corners waited on one lock, and tests queued behind a waiting worker) | test_checks | 1157.7 | 0.0 |
+| 2026-12-17 (39e74fd, issue 17: the independent Liberty check on every cell at both corners, the figure check; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 686 passed, 2 failed (the setup-tolerance cases at 1.3 t, since listed in reports/unmet.md), 3651 s pytest, 61.2 min: the flip-flop's two corners waited on one lock, and tests queued behind a waiting worker) | test_compose | 1159.5 | 21.8 |
+| 2026-12-17 (39e74fd, issue 17: the independent Liberty check on every cell at both corners, the figure check; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 686 passed, 2 failed (the setup-tolerance cases at 1.3 t, since listed in reports/unmet.md), 3651 s pytest, 61.2 min: the flip-flop's two corners waited on one lock, and tests queued behind a waiting worker) | test_datasheet | 1181.2 | 4.2 |
+| 2026-12-17 (39e74fd, issue 17: the independent Liberty check on every cell at both corners, the figure check; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 686 passed, 2 failed (the setup-tolerance cases at 1.3 t, since listed in reports/unmet.md), 3651 s pytest, 61.2 min: the flip-flop's two corners waited on one lock, and tests queued behind a waiting worker) | test_figcheck | 1185.4 | 127.5 |
+| 2026-12-17 (39e74fd, issue 17: the independent Liberty check on every cell at both corners, the figure check; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 686 passed, 2 failed (the setup-tolerance cases at 1.3 t, since listed in reports/unmet.md), 3651 s pytest, 61.2 min: the flip-flop's two corners waited on one lock, and tests queued behind a waiting worker) | test_hardening_deck | 1312.9 | 16.3 |
+| 2026-12-17 (39e74fd, issue 17: the independent Liberty check on every cell at both corners, the figure check; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 686 passed, 2 failed (the setup-tolerance cases at 1.3 t, since listed in reports/unmet.md), 3651 s pytest, 61.2 min: the flip-flop's two corners waited on one lock, and tests queued behind a waiting worker) | test_latch_function | 1329.2 | 106.9 |
+| 2026-12-17 (39e74fd, issue 17: the independent Liberty check on every cell at both corners, the figure check; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 686 passed, 2 failed (the setup-tolerance cases at 1.3 t, since listed in reports/unmet.md), 3651 s pytest, 61.2 min: the flip-flop's two corners waited on one lock, and tests queued behind a waiting worker) | test_pincap | 1436.0 | 38.4 |
+| 2026-12-17 (39e74fd, issue 17: the independent Liberty check on every cell at both corners, the figure check; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 686 passed, 2 failed (the setup-tolerance cases at 1.3 t, since listed in reports/unmet.md), 3651 s pytest, 61.2 min: the flip-flop's two corners waited on one lock, and tests queued behind a waiting worker) | test_route_metal3 | 1474.4 | 45.6 |
+| 2026-12-17 (39e74fd, issue 17: the independent Liberty check on every cell at both corners, the figure check; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 686 passed, 2 failed (the setup-tolerance cases at 1.3 t, since listed in reports/unmet.md), 3651 s pytest, 61.2 min: the flip-flop's two corners waited on one lock, and tests queued behind a waiting worker) | test_place | 1474.4 | 3.2 |
+| 2026-12-17 (39e74fd, issue 17: the independent Liberty check on every cell at both corners, the figure check; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 686 passed, 2 failed (the setup-tolerance cases at 1.3 t, since listed in reports/unmet.md), 3651 s pytest, 61.2 min: the flip-flop's two corners waited on one lock, and tests queued behind a waiting worker) | test_rules | 1474.5 | 45.5 |
+| 2026-12-17 (39e74fd, issue 17: the independent Liberty check on every cell at both corners, the figure check; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 686 passed, 2 failed (the setup-tolerance cases at 1.3 t, since listed in reports/unmet.md), 3651 s pytest, 61.2 min: the flip-flop's two corners waited on one lock, and tests queued behind a waiting worker) | test_spec | 1474.5 | 0.2 |
+| 2026-12-17 (39e74fd, issue 17: the independent Liberty check on every cell at both corners, the figure check; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 686 passed, 2 failed (the setup-tolerance cases at 1.3 t, since listed in reports/unmet.md), 3651 s pytest, 61.2 min: the flip-flop's two corners waited on one lock, and tests queued behind a waiting worker) | test_template | 1474.7 | 0.9 |
+| 2026-12-17 (39e74fd, issue 17: the independent Liberty check on every cell at both corners, the figure check; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 686 passed, 2 failed (the setup-tolerance cases at 1.3 t, since listed in reports/unmet.md), 3651 s pytest, 61.2 min: the flip-flop's two corners waited on one lock, and tests queued behind a waiting worker) | all (pytest) | 0 | 3646.9 |
 | 2026-12-17 (d876fe1, issues 15, 16 and 17 items 1, 2, 4; `.ci/run` on a fresh clone, empty HOME, 8 cores shared with one helper's ngspice runs: 512 passed, 2519 s pytest, about 46 min with the venv; the upset sweeps are the long pole: the damaged flip-flop's sweep waits for the real one) | test_cells | 0.0 | 307.2 |
 | 2026-12-17 (d876fe1, issues 15, 16 and 17 items 1, 2, 4; `.ci/run` on a fresh clone, empty HOME, 8 cores shared with one helper's ngspice runs: 512 passed, 2519 s pytest, about 46 min with the venv; the upset sweeps are the long pole: the damaged flip-flop's sweep waits for the real one) | test_cdl | 0.0 | 377.0 |
 | 2026-12-17 (d876fe1, issues 15, 16 and 17 items 1, 2, 4; `.ci/run` on a fresh clone, empty HOME, 8 cores shared with one helper's ngspice runs: 512 passed, 2519 s pytest, about 46 min with the venv; the upset sweeps are the long pole: the damaged flip-flop's sweep waits for the real one) | test_block | 0.0 | 447.7 |
