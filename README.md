@@ -69,14 +69,16 @@ the layout pictures),
 `reports/block.md`), `make seu` (upset sweeps, `reports/upset.md`), `make test`, `make drc`, `make lvs` (those gates alone), `make rules` (regenerate the
 rule dump), `make template` (validate the template), `make clean`.
 
-Time on this 8-core machine (2026-12-17, 25 cells, issues 15-17): `.ci/run` on a fresh clone with
-an empty HOME, beside one other ngspice user: about 46 min (`make test` 2519 s on 8 workers, 512
-passed; the upset sweeps, 2515 s, are the long pole: the damaged flip-flop's sweep waits for the
-real one; 39.3 min for issue 15 alone, 18.6 min before it; `reports/stage_times.md` keeps each
-landing's stage times). `make lib` about 3 min, `make char` about 24 min (the storage cells'
-setup/hold searches are most of it), `make block` about 3 min, `make seu` about 45 min on 5
-processes (one session per cell, netlist, corner and phase; the flip-flop's extracted sessions,
-16-35 min each, are the long pole), plus about a minute for the venv on a fresh machine.
+Time on this 8-core machine (2026-12-17, 25 cells, issue 17 landing): `.ci/run` on a fresh clone
+with an empty HOME, alone: 41.6 min (`make test` 2479 s on 8 workers, one test at a time per
+worker; 687 passed, 1 failed in that run, a test fixed since; the independent Liberty check of
+every cell at both corners is the long pole, its flip-flop checks about 15-35 min each beside
+the rest; `reports/stage_times.md` keeps each landing's stage times). `make lib` about 4 min,
+`make char` about 24 min (the storage cells' setup/hold searches are most of it), `make libcheck`
+16 min on 6 jobs (2771 CPU-s; the flip-flop's 950 s on one thread is the long pole),
+`make figcheck` under a minute, `make block` about 2 min, `make seu` about 45 min on 5 processes
+(one session per cell, netlist, corner and phase; the flip-flop's extracted sessions, 16-35 min
+each, are the long pole), plus about a minute for the venv on a fresh machine.
 
 Extraction uses Magic (on PATH, with the kit's magicrc) rather than klayout-pex: see
 docs/characterization.md.
