@@ -70,8 +70,8 @@ the layout pictures),
 rule dump), `make template` (validate the template), `make clean`.
 
 Time on this 8-core machine (2026-12-17, 25 cells, issue 17 landing): `.ci/run` on a fresh clone
-with an empty HOME, alone: 41.6 min (`make test` 2479 s on 8 workers, one test at a time per
-worker; 687 passed, 1 failed in that run, a test fixed since; the independent Liberty check of
+with an empty HOME, alone: 36.9 min (`make test` 2196 s on 8 workers, one test at a time per
+worker, 688 passed, at 77dea60; the independent Liberty check of
 every cell at both corners is the long pole, its flip-flop checks about 15-35 min each beside
 the rest; `reports/stage_times.md` keeps each landing's stage times). `make lib` about 4 min,
 `make char` about 24 min (the storage cells' setup/hold searches are most of it), `make libcheck`

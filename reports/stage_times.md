@@ -4,6 +4,27 @@ Wall-clock span of each test module (stage) in one `make test` run with `-n 8` o
 
 | landing | stage | starts s | lasts s |
 |---|---|---|---|
+| 2026-12-17 (77dea60, issue 17 landing: the independent checks on every cell at both corners; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 688 passed, 0 failed, 2196 s pytest, 36.9 min) | test_seu | 0.0 | 580.8 |
+| 2026-12-17 (77dea60, issue 17 landing: the independent checks on every cell at both corners; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 688 passed, 0 failed, 2196 s pytest, 36.9 min) | test_libcheck | 284.7 | 1907.7 |
+| 2026-12-17 (77dea60, issue 17 landing: the independent checks on every cell at both corners; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 688 passed, 0 failed, 2196 s pytest, 36.9 min) | test_block | 581.4 | 148.8 |
+| 2026-12-17 (77dea60, issue 17 landing: the independent checks on every cell at both corners; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 688 passed, 0 failed, 2196 s pytest, 36.9 min) | test_cdl | 684.3 | 0.7 |
+| 2026-12-17 (77dea60, issue 17 landing: the independent checks on every cell at both corners; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 688 passed, 0 failed, 2196 s pytest, 36.9 min) | test_cells | 685.1 | 32.6 |
+| 2026-12-17 (77dea60, issue 17 landing: the independent checks on every cell at both corners; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 688 passed, 0 failed, 2196 s pytest, 36.9 min) | test_char | 701.6 | 1022.7 |
+| 2026-12-17 (77dea60, issue 17 landing: the independent checks on every cell at both corners; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 688 passed, 0 failed, 2196 s pytest, 36.9 min) | test_char_seq | 1279.1 | 897.2 |
+| 2026-12-17 (77dea60, issue 17 landing: the independent checks on every cell at both corners; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 688 passed, 0 failed, 2196 s pytest, 36.9 min) | test_ci | 1733.2 | 1.4 |
+| 2026-12-17 (77dea60, issue 17 landing: the independent checks on every cell at both corners; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 688 passed, 0 failed, 2196 s pytest, 36.9 min) | test_checks | 1733.2 | 0.0 |
+| 2026-12-17 (77dea60, issue 17 landing: the independent checks on every cell at both corners; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 688 passed, 0 failed, 2196 s pytest, 36.9 min) | test_compose | 1734.7 | 55.7 |
+| 2026-12-17 (77dea60, issue 17 landing: the independent checks on every cell at both corners; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 688 passed, 0 failed, 2196 s pytest, 36.9 min) | test_datasheet | 1749.6 | 201.3 |
+| 2026-12-17 (77dea60, issue 17 landing: the independent checks on every cell at both corners; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 688 passed, 0 failed, 2196 s pytest, 36.9 min) | test_figcheck | 1753.1 | 33.4 |
+| 2026-12-17 (77dea60, issue 17 landing: the independent checks on every cell at both corners; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 688 passed, 0 failed, 2196 s pytest, 36.9 min) | test_hardening_deck | 1782.6 | 10.5 |
+| 2026-12-17 (77dea60, issue 17 landing: the independent checks on every cell at both corners; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 688 passed, 0 failed, 2196 s pytest, 36.9 min) | test_latch_function | 1788.9 | 23.9 |
+| 2026-12-17 (77dea60, issue 17 landing: the independent checks on every cell at both corners; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 688 passed, 0 failed, 2196 s pytest, 36.9 min) | test_pincap | 1799.3 | 32.0 |
+| 2026-12-17 (77dea60, issue 17 landing: the independent checks on every cell at both corners; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 688 passed, 0 failed, 2196 s pytest, 36.9 min) | test_route_metal3 | 1831.3 | 38.7 |
+| 2026-12-17 (77dea60, issue 17 landing: the independent checks on every cell at both corners; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 688 passed, 0 failed, 2196 s pytest, 36.9 min) | test_rules | 1831.3 | 38.7 |
+| 2026-12-17 (77dea60, issue 17 landing: the independent checks on every cell at both corners; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 688 passed, 0 failed, 2196 s pytest, 36.9 min) | test_place | 1831.3 | 2.2 |
+| 2026-12-17 (77dea60, issue 17 landing: the independent checks on every cell at both corners; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 688 passed, 0 failed, 2196 s pytest, 36.9 min) | test_spec | 1831.3 | 0.1 |
+| 2026-12-17 (77dea60, issue 17 landing: the independent checks on every cell at both corners; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 688 passed, 0 failed, 2196 s pytest, 36.9 min) | test_template | 1831.5 | 0.5 |
+| 2026-12-17 (77dea60, issue 17 landing: the independent checks on every cell at both corners; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 688 passed, 0 failed, 2196 s pytest, 36.9 min) | all (pytest) | 0 | 2192.4 |
 | 2026-12-17 (bfba8e8, issue 17: the independent checks on every cell at both corners, one test at a time per worker; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 687 passed, 1 failed (tests/test_ci.py counted brackets in reports/unmet.md's printed rows; it reads the keys at the line ends now), 2479 s pytest, 41.6 min) | test_seu | 0.0 | 600.3 |
 | 2026-12-17 (bfba8e8, issue 17: the independent checks on every cell at both corners, one test at a time per worker; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 687 passed, 1 failed (tests/test_ci.py counted brackets in reports/unmet.md's printed rows; it reads the keys at the line ends now), 2479 s pytest, 41.6 min) | test_libcheck | 265.2 | 2188.4 |
 | 2026-12-17 (bfba8e8, issue 17: the independent checks on every cell at both corners, one test at a time per worker; `.ci/run` on a fresh clone, empty HOME, 8 cores, alone: 687 passed, 1 failed (tests/test_ci.py counted brackets in reports/unmet.md's printed rows; it reads the keys at the line ends now), 2479 s pytest, 41.6 min) | test_block | 562.0 | 178.6 |
