@@ -1,7 +1,8 @@
 * Hardened flip-flop: D captured on the rising edge of CLK (like the kit's dfrbp, no reset), a
 * master-slave pair of the hardened latch (cells/tuf_dlhr_1.cdl, whose comments give each
 * stage, the differences from the paper and every size), after Yan et al., J. Electron. Test.
-* 37 (2021) 489-502, Sec. IV (yan2021 in the project's references).  Issue 15.
+* 37 (2021) 489-502, "Design of Radiation Hardened Latch and Flip-Flop with Cost-Effectiveness
+* for Low-Orbit Aerospace Applications", Sec. IV.
 *
 * Input stages: D enters through two inverters (DN x1, so the pin sees one small gate; DI x2,
 * which writes the master through its three transmission gates); CLK through one clock buffer

@@ -1,7 +1,7 @@
 * Hardened latch, transparent while GATE is high (the kit's latch clock name): a DICE cell,
 * a clock-gated 3-input C-element and an output inverter, after the HLCRT latch of
-* Yan et al., J. Electron. Test. 37 (2021) 489-502, Sec. III-A (yan2021 in the project's
-* references).  Node names are the paper's: N1, N2 (written through TG1, TG2), N1b, N2b (the
+* Yan et al., "Design of Radiation Hardened Latch and Flip-Flop with Cost-Effectiveness for
+* Low-Orbit Aerospace Applications", J. Electron. Test. 37 (2021) 489-502, Sec. III-A.  Node names are the paper's: N1, N2 (written through TG1, TG2), N1b, N2b (the
 * DICE's other two nodes), N3 (the C-element's third input); QB is the C-element's output,
 * Q the pin, N3X the inverse of N3.
 *

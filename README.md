@@ -41,7 +41,7 @@ klayout 0.30.8 (same version as the `klayout` binary), pytest 9.2.0, pytest-xdis
 | `cells/<cell>.cdl`, `cells/library.toml` | the hand-written schematics and the short per-cell spec |
 | `tufrad/cdl.py`, `place.py`, `route.py`, `draw.py`, `lef.py` | CDL reader, CP-SAT placer, z3 router, GDS and LEF emitters (docs/engine.md) |
 | `tufrad/compose.py` | cells placed and routed as parts side by side in rows (the hardened latch and the spare-gate cell in two rows, the flip-flop in four), shared nets joined on Metal4/Metal5 (docs/hardening.md) |
-| `tufrad/ffbench.py` | the flip-flop's CLK -> Q in the project brief's harness (inv_1 drivers, 4 x inv_1 load), its own bench, in reports/characterization.md |
+| `tufrad/ffbench.py` | the flip-flop's CLK -> Q in the inv_1 harness (inv_1 drivers, 4 x inv_1 load; its missed goal is the row `delay:tuf_dfhr_1:clk_to_q` of reports/unmet.md), its own bench, in reports/characterization.md |
 | `tufrad/verify.py`, `xor.py`, `arrays.py` | sensitive spacings re-measured on the GDS, XOR against the kit, DRC/LVS test layouts |
 | `tufrad/build.py` | builds and signs off the whole library, writes `lef/tufrad.lef` and `reports/cells.md` |
 | `lef/tufrad.lef` | committed LEF (a test requires it to equal the build's) |

@@ -127,7 +127,7 @@ below) found both. Largest time step 20 ps
 every arc is re-simulated at a 1 ps step by a test (below). The time a deck takes is set by
 its edges, not by the step limit (a flip-flop deck: 10.2 s at 20 ps, 8.4 s at 50 ps).
 
-* **The flip-flop in the project brief's harness** (`tufrad/ffbench.py`, run by `make char` for
+* **The flip-flop in the inv_1 harness** (`tufrad/ffbench.py`, run by `make char` for
   the report, its own bench): CLK -> Q on the extracted netlist, each input driven by an
   extracted tuf_inv_1 (itself fed by a 0.2 ns ramp through another tuf_inv_1), Q loaded by four
   tuf_inv_1 inputs, 50 % to 50 %.  The brief measured the public 3.3 V dfrbp_1 (585 / 616 ps typ)

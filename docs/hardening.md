@@ -31,8 +31,8 @@ collected by every reverse-biased junction nearby; in 130 nm bulk processes this
 sharing between neighbouring devices is well documented (e.g. Amusan et al., "Charge
 collection and charge sharing in a 130 nm CMOS technology", IEEE Trans. Nucl. Sci. 53(6),
 2006; Black et al., IEEE TNS 55(6), 2008), and it decays with the distance between the
-collecting junctions. DICE-style hardening (the HLCRT latch, yan2021 in
-`../shared/references`) only works if the node pairs that must not upset together are
+collecting junctions. DICE-style hardening (the HLCRT latch of "Design of Radiation Hardened Latch and Flip-Flop with Cost-Effectiveness for Low-Orbit Aerospace Applications",
+Sec. III-A) only works if the node pairs that must not upset together are
 not struck together. We take 2.0 um as the design value: several times the Act.b
 spacing, and a distance a 0.48 um site grid can afford inside a latch of under 1.5x the
 area of the unhardened one. The papers above are cited from memory and are not in
